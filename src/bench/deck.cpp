@@ -1,0 +1,303 @@
+#include "bench/deck.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include "bench/figures.h"
+#include "error.h"
+
+namespace kaptra::bench {
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+struct Pwl {
+    std::vector<std::pair<double, double>> points;
+    void add(double time, double value) { points.emplace_back(time, value); }
+    // ramp from the current level to value, starting at start over ramp seconds
+    void ramp(double start, double ramp_time, double value) {
+        add(start, points.back().second);
+        add(start + ramp_time, value);
+    }
+    std::string text() const {
+        std::string out;
+        for (const auto& [time, value] : points) out += number(time) + " " + number(value) + " ";
+        if (!out.empty()) out.pop_back();
+        return out;
+    }
+};
+
+double threshold(const kit::LibertyHeader& header, Edge edge) {
+    return edge == Edge::rise ? header.input_threshold_rise : header.input_threshold_fall;
+}
+
+std::string fill(std::string text, const std::map<std::string, std::string>& values) {
+    for (const auto& [key, value] : values) {
+        std::string token = "{{" + key + "}}";
+        for (size_t at = text.find(token); at != std::string::npos; at = text.find(token, at + value.size()))
+            text.replace(at, token.size(), value);
+    }
+    size_t left = text.find("{{");
+    if (left != std::string::npos)
+        throw Error("deck template: no value for " + text.substr(left, text.find("}}", left) + 2 - left));
+    return text;
+}
+
+const kit::Subcircuit& cell(const DeckContext& context, const std::string& name) {
+    auto found = context.cells.find(name);
+    if (found == context.cells.end()) throw Error("cell " + name + " is not in the prepared netlist");
+    return found->second;
+}
+
+// Instance line with ports bound by name; ports not named are left on their own node
+std::string instance(const DeckContext& context, const std::string& name, const std::string& cell_name,
+                     const std::map<std::string, std::string>& nodes) {
+    const kit::Subcircuit& subcircuit = cell(context, cell_name);
+    for (const auto& [port, node] : nodes) {
+        bool found = false;
+        for (const auto& known : subcircuit.ports) found = found || known == port;
+        if (!found) throw Error("cell " + cell_name + " has no pin " + port);
+    }
+    std::string line = "x" + name;
+    for (const auto& port : subcircuit.ports) {
+        auto bound = nodes.find(port);
+        if (bound != nodes.end())
+            line += " " + bound->second;
+        else if (port == "VSS")
+            line += " 0";
+        else if (port == "VDD")
+            line += " vdd";
+        else
+            line += " " + name + "_" + port;
+    }
+    return line + " " + cell_name;
+}
+
+std::map<std::string, std::string> tie_nodes(const std::map<std::string, int>& ties) {
+    std::map<std::string, std::string> nodes;
+    for (const auto& [pin, level] : ties) nodes[pin] = level ? "vdd" : "0";
+    return nodes;
+}
+
+}  // namespace
+
+const kit::LayerRC& DeckContext::layer(const config::Net& net) const {
+    auto found = wires.find(net.layer);
+    if (found == wires.end()) throw Error("net " + net.name + ": the wire source has no values for layer " + net.layer);
+    return found->second;
+}
+
+const char* phase_name(Phase phase) { return phase == Phase::in_phase ? "in_phase" : "anti_phase"; }
+
+const char* kind_name(CaseKind kind) {
+    switch (kind) {
+        case CaseKind::quiet: return "quiet";
+        case CaseKind::coupled: return "coupled";
+        case CaseKind::grounded: return "grounded";
+        case CaseKind::glitch: return "glitch";
+    }
+    return "unknown";
+}
+
+std::string Case::label() const {
+    std::ostringstream out;
+    out << kind_name(kind);
+    if (kind == CaseKind::glitch)
+        out << " held_" << (held_high ? "high" : "low") << " aggressors_" << (aggressors_rise ? "rise" : "fall");
+    else
+        out << " " << spice::edge_name(edge);
+    if (kind == CaseKind::quiet || kind == CaseKind::coupled) out << " " << phase_name(phase);
+    if (kind == CaseKind::grounded) out << " k=" << k;
+    out << " slew=" << slew * 1e12 << "ps ratio=" << ratio;
+    if (kind == CaseKind::coupled || kind == CaseKind::glitch) out << " skew=" << skew * 1e12 << "ps";
+    return out.str();
+}
+
+std::string own_setup(const std::string& models, double temp, const std::string& cells) {
+    return ".include " + models + "\n.temp " + number(temp) + "\n.include " + cells;
+}
+
+std::string signoff_setup(const std::string& header, const std::string& netlist) {
+    return ".include " + header + "\n.include " + netlist;
+}
+
+Edge driver_input_edge(const config::Net& net, Edge victim_edge) {
+    if (net.driver.kind == "flop") return Edge::rise;
+    if (!net.driver.inverting) return victim_edge;
+    return victim_edge == Edge::rise ? Edge::fall : Edge::rise;
+}
+
+bool aggressors_rise(const Case& item) {
+    if (item.kind == CaseKind::glitch) return item.aggressors_rise;
+    bool victim_rises = item.edge == Edge::rise;
+    return item.phase == Phase::in_phase ? victim_rises : !victim_rises;
+}
+
+double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew) {
+    double lower = edge == Edge::rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double upper = edge == Edge::rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    if (!(upper > lower) || !(thresholds.slew_derate > 0)) throw Error("Liberty header: slew thresholds out of order");
+    return slew * thresholds.slew_derate / (upper - lower);
+}
+
+double victim_input_crossing(const DeckContext& context, const config::Net& net, const Case& item) {
+    Edge input_edge = driver_input_edge(net, item.edge);
+    double ramp = ramp_time(context.thresholds, input_edge, item.slew);
+    double level = threshold(context.thresholds, input_edge);
+    return context.timing.edge_start + ramp * (input_edge == Edge::rise ? level : 1.0 - level);
+}
+
+Probes probes(const config::Net& net) {
+    Probes names;
+    int n = net.segments;
+    names.near = "v(v0)";
+    names.middle = "v(v" + std::to_string(n / 2) + ")";
+    names.far = "v(v" + std::to_string(n) + ")";
+    names.aggressor_middle = "v(a" + std::to_string(n / 2) + ")";
+    return names;
+}
+
+std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item) {
+    const config::Timing& timing = context.timing;
+    double vdd = context.corner.vdd;
+    const config::Driver& driver = net.driver;
+
+    // victim driver input and data
+    bool glitch = item.kind == CaseKind::glitch;
+    Pwl input, data;
+    input.add(0, 0);
+    bool victim_final_high = glitch ? item.held_high : item.edge == Edge::rise;
+    bool victim_start_high = glitch ? item.held_high : !victim_final_high;
+    if (driver.kind == "flop") {
+        bool data_start = victim_start_high != driver.inverting;
+        bool data_final = victim_final_high != driver.inverting;
+        data.add(0, data_start ? vdd : 0);
+        data.ramp(timing.data_change, timing.settle_ramp, data_final ? vdd : 0);
+        input.ramp(timing.settle_rise, timing.settle_ramp, vdd);
+        input.ramp(timing.settle_fall, timing.settle_ramp, 0);
+        if (!glitch) input.ramp(timing.edge_start, ramp_time(context.thresholds, Edge::rise, item.slew), vdd);
+    } else {
+        data.add(0, 0);
+        bool input_start_high = victim_start_high != driver.inverting;
+        bool input_final_high = victim_final_high != driver.inverting;
+        input.ramp(timing.settle_rise, timing.settle_ramp, vdd);
+        if (!input_start_high) input.ramp(timing.settle_fall, timing.settle_ramp, 0);
+        if (!glitch && input_final_high != input_start_high) {
+            Edge input_edge = input_final_high ? Edge::rise : Edge::fall;
+            input.ramp(timing.edge_start, ramp_time(context.thresholds, input_edge, item.slew),
+                       input_final_high ? vdd : 0);
+        }
+    }
+
+    // aggressor inputs
+    bool rise = aggressors_rise(item);
+    Edge aggressor_edge = rise ? Edge::rise : Edge::fall;
+    double aggressor_ramp = ramp_time(context.thresholds, aggressor_edge, item.slew);
+    double aggressor_level = threshold(context.thresholds, aggressor_edge);
+    double to_threshold = aggressor_ramp * (rise ? aggressor_level : 1.0 - aggressor_level);
+    Pwl aggressor_a, aggressor_b;
+    aggressor_a.add(0, rise ? 0 : vdd);
+    aggressor_b.add(0, rise ? 0 : vdd);
+    if (item.kind == CaseKind::coupled) {
+        double crossing = victim_input_crossing(context, net, item) + item.skew;
+        aggressor_a.ramp(crossing - to_threshold, aggressor_ramp, rise ? vdd : 0);
+        aggressor_b.ramp(crossing - to_threshold, aggressor_ramp, rise ? vdd : 0);
+    } else if (glitch) {
+        double crossing = timing.edge_start + to_threshold;
+        aggressor_a.ramp(crossing - to_threshold, aggressor_ramp, rise ? vdd : 0);
+        aggressor_b.ramp(crossing + item.skew - to_threshold, aggressor_ramp, rise ? vdd : 0);
+    }
+
+    // lines
+    double length = net.length_um;
+    double cint = context.layer(net).capacitance_f_per_um * length;
+    double cc = item.ratio * cint;
+    int n = net.segments;
+    if (item.kind == CaseKind::grounded && !(grounded_node_capacitance(cint, item.ratio, item.k) > 0))
+        throw Error("grounded node capacitance is not positive at ratio " + number(item.ratio) + " and k " +
+                    number(item.k));
+    std::ostringstream wire;
+    for (int i = 0; i < n; ++i)
+        for (const char* line : {"v", "a", "b"})
+            wire << "r" << line << i << " " << line << i << " " << line << i + 1 << " {rseg}\n";
+    for (int i = 0; i <= n; ++i) {
+        double share = (i == 0 || i == n) ? 0.5 : 1.0;
+        std::string scale = share == 0.5 ? "0.5*" : "";
+        wire << "cgv" << i << " v" << i << " 0 {" << scale << "cground_v}\n";
+        wire << "cga" << i << " a" << i << " 0 {" << scale << "cground_a}\n";
+        wire << "cgb" << i << " b" << i << " 0 {" << scale << "cground_a}\n";
+        if (item.kind == CaseKind::grounded) {
+            wire << "ccva" << i << " v" << i << " 0 {" << scale << number(item.k) << "*ccouple}\n";
+            wire << "ccvb" << i << " v" << i << " 0 {" << scale << number(item.k) << "*ccouple}\n";
+            wire << "ccav" << i << " a" << i << " 0 {" << scale << "ccouple}\n";
+            wire << "ccbv" << i << " b" << i << " 0 {" << scale << "ccouple}\n";
+        } else {
+            wire << "ccva" << i << " v" << i << " a" << i << " {" << scale << "ccouple}\n";
+            wire << "ccvb" << i << " v" << i << " b" << i << " {" << scale << "ccouple}\n";
+        }
+    }
+
+    // instances
+    auto driver_nodes = tie_nodes(driver.ties);
+    driver_nodes[driver.input] = "vin";
+    if (driver.kind == "flop") driver_nodes[driver.data] = "vdata";
+    driver_nodes[driver.output] = "v0";
+    std::string driver_line = instance(context, "driver", driver.cell, driver_nodes);
+
+    std::string aggressor_lines =
+        instance(context, "aggressor_a", context.aggressor.cell,
+                 {{context.aggressor.input, "ina"}, {context.aggressor.output, "a0"}}) + "\n" +
+        instance(context, "aggressor_b", context.aggressor.cell,
+                 {{context.aggressor.input, "inb"}, {context.aggressor.output, "b0"}});
+
+    std::string receiver_lines;
+    int index = 0;
+    for (const auto& receiver : net.receivers) {
+        auto nodes = tie_nodes(receiver.ties);
+        nodes[receiver.pin] = "v" + std::to_string(n);
+        for (int copy = 0; copy < receiver.count; ++copy)
+            receiver_lines += instance(context, "receiver" + std::to_string(index++), receiver.cell, nodes) + "\n";
+    }
+    if (!receiver_lines.empty()) receiver_lines.pop_back();
+
+    Probes names = probes(net);
+    std::string probe_list = names.victim_input + " " + names.victim_data + " " + names.aggressor_a_input + " " +
+                             names.aggressor_b_input + " " + names.near + " " + names.middle + " " + names.far + " " +
+                             names.aggressor_middle;
+
+    if (!(item.tstop > timing.edge_start)) throw Error("deck " + item.label() + ": stop time is before the edge");
+
+    return fill(context.deck_template,
+                {{"net", net.name},
+                 {"case", item.label() + " corner=" + context.corner.name},
+                 {"segments", std::to_string(n)},
+                 {"length_um", number(length)},
+                 {"layer", net.layer},
+                 {"edge_start_ps", number(timing.edge_start * 1e12)},
+                 {"vdd", number(vdd)},
+                 {"r_segment", number(context.layer(net).resistance_ohm_per_um * length / n)},
+                 {"c_ground_victim", number((cint - cc) / n)},
+                 {"c_ground_aggressor", number((cint - 0.5 * cc) / n)},
+                 {"c_couple", number(0.5 * cc / n)},
+                 {"setup", context.setup},
+                 {"victim_input", input.text()},
+                 {"victim_data", data.text()},
+                 {"aggressor_a", aggressor_a.text()},
+                 {"aggressor_b", aggressor_b.text()},
+                 {"driver", driver_line},
+                 {"aggressors", aggressor_lines},
+                 {"wire", wire.str()},
+                 {"receivers", receiver_lines},
+                 {"step", number(timing.step)},
+                 {"tstop", number(item.tstop)},
+                 {"max_step", number(timing.max_step)},
+                 {"probes", probe_list}});
+}
+
+}  // namespace kaptra::bench

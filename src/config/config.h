@@ -1,0 +1,93 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace kaptra::config {
+
+namespace fs = std::filesystem;
+
+struct Corner {
+    std::string name;     // tt
+    std::string process;  // TT, as in the kit's file names
+    double vdd = 0;
+    double temp = 0;
+};
+
+struct Kit {
+    std::string name, flavour;
+    std::string netlist, osdi, models, liberty, tech_lef;  // patterns with $PDK_ROOT, $FLOW_HOME, {PROCESS}
+    std::string wire_source;                               // set_layer_rc or tech_lef
+    std::string set_layer_rc;
+    std::vector<Corner> corners;
+    const Corner& corner(const std::string& name) const;
+};
+
+struct Driver {
+    std::string cell;
+    std::string kind;     // gate: output follows input; flop: clock edge launches data
+    std::string input;    // driven by the ramp
+    std::string data;     // flop only
+    std::string output;
+    bool inverting = false;
+    std::map<std::string, int> ties;  // 1 = VDD, 0 = VSS
+};
+
+struct Receiver {
+    std::string cell;
+    std::string pin;
+    int count = 1;
+    std::map<std::string, int> ties;
+};
+
+struct Net {
+    std::string name;
+    std::string net_class;  // clock, data, reset
+    std::string layer;
+    double length_um = 0;
+    int segments = 0;
+    Driver driver;
+    std::vector<Receiver> receivers;
+    bool edge_sensitive() const { return net_class == "clock" || net_class == "reset"; }
+};
+
+struct Aggressor {
+    std::string cell, input, output;
+};
+
+struct Timing {
+    double settle_ramp = 0, settle_rise = 0, settle_fall = 0, data_change = 0, edge_start = 0;
+    double quiet_after = 0, settle_after_factor = 0, margin = 0, step = 0, max_step = 0;
+};
+
+struct Bench {
+    std::vector<double> slews, ratios;
+    int skews = 0;
+    double report_slew = 0, report_ratio = 0;
+    double check_slew = 0, check_ratio = 0;
+    int check_skews = 0;
+    std::vector<double> glitch_skews;
+    int search_coarse = 0, search_bisection = 0;
+    Timing timing;
+    int workers = 2;
+    double segments_limit = 0;
+    std::vector<int> segments_counts;
+};
+
+struct Config {
+    fs::path root;  // repository root; decks/ lives there
+    Kit kit;
+    Aggressor aggressor;
+    std::vector<Net> nets;
+    Bench bench;
+    const Net& net(const std::string& name) const;
+    std::vector<std::string> cells() const;  // every cell the nets use, once, in order of first use
+};
+
+// Reads config/kit.toml, config/nets.toml and config/bench.toml under root. A missing file, key or a
+// value of the wrong type is an Error naming the file and key. Times in the files are in ps.
+Config load(const fs::path& root);
+
+}  // namespace kaptra::config

@@ -1,0 +1,82 @@
+#pragma once
+
+#include <atomic>
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace kaptra::spice {
+
+namespace fs = std::filesystem;
+
+// Waveforms written by "wrdata FILE v(a) v(b) ..." with wr_singlescale and wr_vecnames set
+struct Waveform {
+    std::vector<std::string> names;             // column names without the time column, as printed: v(a)
+    std::vector<double> time;
+    std::vector<std::vector<double>> columns;   // columns[i] belongs to names[i]
+    const std::vector<double>& at(const std::string& name) const;  // throws Error naming a missing column
+};
+
+// Throws Error on an empty text, a bad header, a row with the wrong column count, a value that is not
+// a number or a time that does not increase
+Waveform parse_wrdata(const std::string& text, const std::string& source_name);
+
+// Deck text with every .include / .inc / .lib FILE line replaced by that file's text, recursively.
+// Relative paths are taken from base_dir. A missing file is an Error naming it.
+std::string expand_includes(const std::string& deck, const fs::path& base_dir);
+
+struct Job {
+    std::string name;      // label for progress and errors: net/arc/case/point
+    std::string deck;      // whole deck text; it writes its waveforms with wrdata to output_file
+    std::string output_file = "wave.txt";
+    bool use_cache = true; // false for benches run by signoff
+};
+
+struct JobResult {
+    std::string raw;       // the output file's text, from ngspice or from the cache
+    bool cached = false;
+};
+
+struct RunnerOptions {
+    int workers = 2;
+    fs::path run_root = "build/runs";    // workers use run_root/w0, w1, ...
+    fs::path cache_dir = "build/cache";
+    fs::path osdi;                       // bsimcmg.osdi, loaded in each worker's .spiceinit
+    std::string ngspice = "ngspice";
+    bool progress = true;                // prints "runs done/total, cached, failed" to stderr
+};
+
+struct RunnerStats {
+    int runs = 0;     // ngspice processes started
+    int cached = 0;
+    int failed = 0;
+    double seconds = 0;
+};
+
+// Pool of ngspice workers, one process per worker at a time, num_threads=1. Each result is cached
+// under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version.
+// A failed run is never cached: run() throws Error naming the job, the deck file and the log tail
+// after the jobs under way have finished. A garbled cache entry is an Error, not a miss.
+class Runner {
+public:
+    explicit Runner(RunnerOptions options);
+    std::vector<JobResult> run(const std::vector<Job>& jobs);
+    const RunnerStats& stats() const { return stats_; }
+    std::string cache_key(const Job& job) const;
+    const std::string& spiceinit_text() const { return spiceinit_; }
+    const std::string& ngspice_version() const { return version_; }
+
+private:
+    RunnerOptions options_;
+    std::string spiceinit_;
+    std::string version_;
+    std::string osdi_bytes_hash_;
+    RunnerStats stats_;
+};
+
+// Lowercase hex SHA-256
+std::string sha256_hex(const std::string& data);
+
+}  // namespace kaptra::spice

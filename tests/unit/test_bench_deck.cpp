@@ -1,0 +1,518 @@
+#include "bench/deck.h"
+#include "bench/figures.h"
+#include "config/config.h"
+
+#include "error.h"
+
+#include <gtest/gtest.h>
+
+#include <cctype>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+namespace {
+
+using namespace kaptra;
+using namespace kaptra::bench;
+namespace fs = std::filesystem;
+
+constexpr double ps = 1e-12;
+
+fs::path source_dir() { return fs::path(KAPTRA_SOURCE_DIR); }
+
+std::string read_all(const fs::path& path) {
+    std::ifstream stream(path);
+    std::ostringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+template <typename Body>
+std::string error_of(Body body) {
+    try {
+        body();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no kaptra::Error thrown";
+    return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);) lines.push_back(line);
+    return lines;
+}
+
+std::vector<std::string> words_of(const std::string& line) {
+    std::vector<std::string> words;
+    std::istringstream stream(line);
+    for (std::string word; stream >> word;) words.push_back(word);
+    return words;
+}
+
+// Context and cases
+
+const config::Config& repository_config() {
+    static const config::Config config = config::load(source_dir());
+    return config;
+}
+
+DeckContext make_context() {
+    const config::Config& config = repository_config();
+    DeckContext context;
+    context.corner = config.kit.corner("tt");
+    context.setup = ".include models.pm\n.temp 25\n.include cells.sp";
+    auto add = [&](const std::string& name, std::vector<std::string> ports) {
+        context.cells[name] = kit::Subcircuit{name, std::move(ports)};
+    };
+    add("ICGx2_ASAP7_75t_R", {"VSS", "VDD", "ENA", "SE", "CLK", "GCLK"});
+    add("DFFHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
+    add("BUFx4f_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
+    add("INVx2_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
+
+    kit::LibertyHeader& header = context.thresholds;
+    header.input_threshold_rise = header.input_threshold_fall = 0.5;
+    header.output_threshold_rise = header.output_threshold_fall = 0.5;
+    header.slew_lower_rise = header.slew_lower_fall = 0.1;
+    header.slew_upper_rise = header.slew_upper_fall = 0.9;
+    header.slew_derate = 1.0;
+
+    context.wires["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
+    context.timing = config.bench.timing;
+    context.aggressor = config.aggressor;
+    context.deck_template = read_all(source_dir() / "decks/coupled_net.sp");
+    return context;
+}
+
+const config::Net& clock_net() { return repository_config().net("clk_icg"); }
+const config::Net& flop_net() { return repository_config().net("q_dffh"); }
+
+// clk_icg with an inverter as its driver
+config::Net inverter_net() {
+    config::Net net = clock_net();
+    net.name = "inv_line";
+    net.driver.cell = "INVx2_ASAP7_75t_R";
+    net.driver.input = "A";
+    net.driver.output = "Y";
+    net.driver.inverting = true;
+    net.driver.ties.clear();
+    return net;
+}
+
+Case coupled(Edge edge, Phase phase, double skew, double ratio = 0.7) {
+    Case item;
+    item.kind = CaseKind::coupled;
+    item.edge = edge;
+    item.phase = phase;
+    item.slew = 20 * ps;
+    item.ratio = ratio;
+    item.skew = skew;
+    item.tstop = 1e-9;
+    return item;
+}
+
+Case grounded(Edge edge, double ratio, double k) {
+    Case item;
+    item.kind = CaseKind::grounded;
+    item.edge = edge;
+    item.slew = 20 * ps;
+    item.ratio = ratio;
+    item.k = k;
+    item.tstop = 1e-9;
+    return item;
+}
+
+// Deck text readers
+
+std::vector<std::pair<double, double>> pwl_of(const std::string& deck, const std::string& source) {
+    for (const std::string& line : lines_of(deck)) {
+        if (line.rfind(source + " ", 0) != 0) continue;
+        size_t open = line.find("pwl(");
+        size_t close = line.find(')', open);
+        if (open == std::string::npos || close == std::string::npos)
+            throw std::logic_error("no pwl() on the line of " + source);
+        std::istringstream stream(line.substr(open + 4, close - open - 4));
+        std::vector<std::pair<double, double>> points;
+        for (double time, value; stream >> time >> value;) points.emplace_back(time, value);
+        return points;
+    }
+    throw std::logic_error("deck has no source " + source);
+}
+
+// Time of the last crossing of level, linearly interpolated; throws when there is none
+double last_crossing(const std::vector<std::pair<double, double>>& points, double level) {
+    bool found = false;
+    double time = 0;
+    for (size_t i = 1; i < points.size(); ++i) {
+        auto [t0, v0] = points[i - 1];
+        auto [t1, v1] = points[i];
+        if ((v0 < level) == (v1 < level)) continue;
+        time = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
+        found = true;
+    }
+    if (!found) throw std::logic_error("pwl never crosses the level");
+    return time;
+}
+
+std::map<std::string, double> params_of(const std::string& deck) {
+    std::map<std::string, double> params;
+    for (const std::string& line : lines_of(deck)) {
+        if (line.rfind(".param ", 0) != 0) continue;
+        std::string body = line.substr(7);
+        size_t equals = body.find('=');
+        params[body.substr(0, equals)] = std::stod(body.substr(equals + 1));
+    }
+    return params;
+}
+
+// Value of "{0.5*-0.24*ccouple}" and the like
+double value_of(std::string expression, const std::map<std::string, double>& params) {
+    if (expression.size() < 2 || expression.front() != '{' || expression.back() != '}')
+        throw std::logic_error("element value is not a {} expression: " + expression);
+    expression = expression.substr(1, expression.size() - 2);
+    double product = 1;
+    std::istringstream stream(expression);
+    for (std::string factor; std::getline(stream, factor, '*');) {
+        auto param = params.find(factor);
+        product *= param != params.end() ? param->second : std::stod(factor);
+    }
+    return product;
+}
+
+struct Element {
+    std::string name, first, second, value;
+};
+
+std::vector<Element> elements_of(const std::string& deck, char kind) {
+    std::vector<Element> elements;
+    for (const std::string& line : lines_of(deck)) {
+        if (line.empty() || line[0] != kind) continue;
+        auto words = words_of(line);
+        if (!std::isdigit(static_cast<unsigned char>(words[0].back()))) continue;
+        if (words.size() != 4) throw std::logic_error("element line without four fields: " + line);
+        elements.push_back(Element{words[0], words[1], words[2], words[3]});
+    }
+    return elements;
+}
+
+bool on_line(const std::string& node, char line) {
+    if (node.size() < 2 || node[0] != line) return false;
+    for (size_t i = 1; i < node.size(); ++i)
+        if (!std::isdigit(static_cast<unsigned char>(node[i]))) return false;
+    return true;
+}
+
+// Sum of every capacitor touching a node of the line (v, a or b)
+double line_capacitance(const std::string& deck, char line) {
+    auto params = params_of(deck);
+    double total = 0;
+    for (const Element& element : elements_of(deck, 'c'))
+        if (on_line(element.first, line) || on_line(element.second, line)) total += value_of(element.value, params);
+    return total;
+}
+
+std::vector<std::string> instance_lines(const std::string& deck, const std::string& prefix) {
+    std::vector<std::string> lines;
+    for (const std::string& line : lines_of(deck))
+        if (line.rfind(prefix, 0) == 0) lines.push_back(line);
+    return lines;
+}
+
+double total_cint() { return 0.184542e-15 * 40; }
+
+// Aggressor timing
+
+TEST(BenchDeck, AntiPhaseRiseAggressorCrossingFollowsSkew) {
+    DeckContext context = make_context();
+    for (double skew : {30 * ps, -30 * ps}) {
+        Case item = coupled(Edge::rise, Phase::anti_phase, skew);
+        std::string deck = write_deck(context, clock_net(), item);
+
+        // 20 ps slew over 10-90% is a 25 ps ramp from 300 ps, crossing half supply at 312.5 ps
+        double victim = last_crossing(pwl_of(deck, "vvictim_in"), 0.35);
+        EXPECT_NEAR(victim, 312.5 * ps, 1e-16);
+        EXPECT_NEAR(victim_input_crossing(context, clock_net(), item), victim, 1e-16);
+
+        double aggressor_a = last_crossing(pwl_of(deck, "vaggressor_a"), 0.35);
+        double aggressor_b = last_crossing(pwl_of(deck, "vaggressor_b"), 0.35);
+        EXPECT_NEAR(aggressor_a - victim, skew, 1e-16) << "skew " << skew / ps << " ps";
+        EXPECT_NEAR(aggressor_b - victim, skew, 1e-16) << "skew " << skew / ps << " ps";
+    }
+}
+
+TEST(BenchDeck, AggressorCrossingFollowsSkewOnEveryArc) {
+    DeckContext context = make_context();
+    std::vector<config::Net> nets{clock_net(), inverter_net(), flop_net()};
+    for (const config::Net& net : nets)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (Phase phase : {Phase::in_phase, Phase::anti_phase})
+                for (double skew : {-30 * ps, 0.0, 30 * ps}) {
+                    Case item = coupled(edge, phase, skew);
+                    std::string deck = write_deck(context, net, item);
+                    double victim = last_crossing(pwl_of(deck, "vvictim_in"), 0.35);
+                    double aggressor = last_crossing(pwl_of(deck, "vaggressor_a"), 0.35);
+                    EXPECT_NEAR(victim, 312.5 * ps, 1e-16) << net.name << " " << item.label();
+                    EXPECT_NEAR(aggressor - victim, skew, 1e-16) << net.name << " " << item.label();
+                }
+}
+
+TEST(BenchDeck, AggressorDirectionFollowsPhase) {
+    DeckContext context = make_context();
+    std::vector<config::Net> nets{clock_net(), inverter_net(), flop_net()};
+    for (const config::Net& net : nets)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
+                Case item = coupled(edge, phase, 0.0);
+                std::string deck = write_deck(context, net, item);
+                std::string where = net.name + " " + item.label();
+                bool victim_rises = edge == Edge::rise;
+
+                for (const char* source : {"vaggressor_a", "vaggressor_b"}) {
+                    auto points = pwl_of(deck, source);
+                    bool aggressor_rises = points.back().second > points.front().second;
+                    EXPECT_NE(points.back().second, points.front().second) << where;
+                    EXPECT_EQ(aggressor_rises, phase == Phase::in_phase ? victim_rises : !victim_rises)
+                        << where << " " << source;
+                }
+
+                // the driver input moves so that the output takes the victim edge
+                auto input = pwl_of(deck, "vvictim_in");
+                double input_final = input.back().second;
+                if (net.driver.kind == "flop") {
+                    EXPECT_DOUBLE_EQ(input_final, 0.7) << where;
+                    double data_final = pwl_of(deck, "vvictim_data").back().second;
+                    EXPECT_DOUBLE_EQ(data_final, victim_rises != net.driver.inverting ? 0.7 : 0.0) << where;
+                } else {
+                    EXPECT_DOUBLE_EQ(input_final, victim_rises != net.driver.inverting ? 0.7 : 0.0) << where;
+                }
+            }
+}
+
+TEST(BenchDeck, GlitchSkewIsBMinusA) {
+    DeckContext context = make_context();
+    Case item;
+    item.kind = CaseKind::glitch;
+    item.slew = 20 * ps;
+    item.ratio = 0.7;
+    item.skew = -20 * ps;
+    item.held_high = true;
+    item.aggressors_rise = false;
+    item.tstop = 1e-9;
+    std::string deck = write_deck(context, clock_net(), item);
+    auto a = pwl_of(deck, "vaggressor_a");
+    auto b = pwl_of(deck, "vaggressor_b");
+    EXPECT_LT(a.back().second, a.front().second);
+    EXPECT_NEAR(last_crossing(b, 0.35) - last_crossing(a, 0.35), -20 * ps, 1e-16);
+}
+
+// Line capacitance and resistance
+
+TEST(BenchDeck, CoupledVictimCapacitanceIsCintTimesLength) {
+    DeckContext context = make_context();
+    for (double ratio : {0.3, 0.7, 0.85}) {
+        std::string deck = write_deck(context, clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0, ratio));
+        EXPECT_NEAR(line_capacitance(deck, 'v'), total_cint(), 1e-9 * total_cint()) << "ratio " << ratio;
+        EXPECT_NEAR(line_capacitance(deck, 'a'), total_cint(), 1e-9 * total_cint()) << "ratio " << ratio;
+        EXPECT_NEAR(line_capacitance(deck, 'b'), total_cint(), 1e-9 * total_cint()) << "ratio " << ratio;
+
+        // coupling part alone is ratio * Cint
+        auto params = params_of(deck);
+        double coupling = 0;
+        for (const Element& element : elements_of(deck, 'c'))
+            if (on_line(element.first, 'v') && element.second != "0") coupling += value_of(element.value, params);
+        EXPECT_NEAR(coupling, ratio * total_cint(), 1e-9 * total_cint());
+    }
+}
+
+TEST(BenchDeck, EndNodesCarryHalf) {
+    std::string deck = write_deck(make_context(), clock_net(), coupled(Edge::rise, Phase::in_phase, 0.0));
+    std::map<std::string, Element> by_name;
+    for (const Element& element : elements_of(deck, 'c')) by_name[element.name] = element;
+    EXPECT_EQ(by_name.at("cgv0").value, "{0.5*cground_v}");
+    EXPECT_EQ(by_name.at("cgv16").value, "{0.5*cground_v}");
+    EXPECT_EQ(by_name.at("cgv1").value, "{cground_v}");
+    EXPECT_EQ(by_name.at("ccva0").value, "{0.5*ccouple}");
+    EXPECT_EQ(by_name.at("ccva8").value, "{ccouple}");
+    EXPECT_EQ(by_name.at("ccvb16").second, "b16");
+    EXPECT_EQ(by_name.count("cgv17"), 0u);
+}
+
+TEST(BenchDeck, GroundedDeckHasNoCouplingAndScalesByK) {
+    DeckContext context = make_context();
+    for (double k : {0.0, 1.0, 1.5, 2.0, -0.24}) {
+        std::string deck = write_deck(context, clock_net(), grounded(Edge::fall, 0.7, k));
+        for (const Element& element : elements_of(deck, 'c')) {
+            bool victim = on_line(element.first, 'v') || on_line(element.second, 'v');
+            bool aggressor = on_line(element.first, 'a') || on_line(element.second, 'a') ||
+                             on_line(element.first, 'b') || on_line(element.second, 'b');
+            EXPECT_FALSE(victim && aggressor) << element.name << " couples the lines at k " << k;
+            if (victim) {
+                EXPECT_EQ(element.second, "0") << element.name;
+            }
+        }
+        EXPECT_NEAR(line_capacitance(deck, 'v'), grounded_node_capacitance(total_cint(), 0.7, k),
+                    1e-9 * total_cint())
+            << "k " << k;
+        EXPECT_NEAR(line_capacitance(deck, 'a'), total_cint(), 1e-9 * total_cint()) << "k " << k;
+    }
+}
+
+TEST(BenchDeck, GroundedAtZeroNodeCapacitanceRefused) {
+    DeckContext context = make_context();
+    std::string message = error_of([&] { write_deck(context, clock_net(), grounded(Edge::rise, 0.8, -0.25)); });
+    EXPECT_TRUE(contains(message, "0.8")) << message;
+    EXPECT_TRUE(contains(message, "-0.25")) << message;
+
+    std::string deck = write_deck(context, clock_net(), grounded(Edge::rise, 0.8, -0.24));
+    EXPECT_GT(line_capacitance(deck, 'v'), 0);
+    EXPECT_NEAR(line_capacitance(deck, 'v'), grounded_node_capacitance(total_cint(), 0.8, -0.24),
+                1e-9 * total_cint());
+}
+
+TEST(BenchDeck, SegmentResistorsSumToRTimesLength) {
+    std::string deck = write_deck(make_context(), clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0));
+    auto params = params_of(deck);
+    int victim_segments = 0;
+    double victim_resistance = 0;
+    for (const Element& element : elements_of(deck, 'r')) {
+        EXPECT_EQ(element.value, "{rseg}") << element.name;
+        if (!on_line(element.first, 'v')) continue;
+        int from = std::stoi(element.first.substr(1));
+        EXPECT_EQ(element.second, "v" + std::to_string(from + 1)) << element.name;
+        ++victim_segments;
+        victim_resistance += value_of(element.value, params);
+    }
+    EXPECT_EQ(victim_segments, 16);
+    EXPECT_EQ(elements_of(deck, 'r').size(), 3u * 16);
+    EXPECT_NEAR(victim_resistance, 46.2311 * 40, 1e-6);
+}
+
+// Instances
+
+TEST(BenchDeck, ReceiverCountGivesInstanceLines) {
+    DeckContext context = make_context();
+    std::string deck = write_deck(context, clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0));
+    auto receivers = instance_lines(deck, "xreceiver");
+    ASSERT_EQ(receivers.size(), 4u);
+    EXPECT_EQ(receivers[0], "xreceiver0 0 vdd v16 0 receiver0_QN DFFHQNx1_ASAP7_75t_R");
+    EXPECT_EQ(receivers[3], "xreceiver3 0 vdd v16 0 receiver3_QN DFFHQNx1_ASAP7_75t_R");
+
+    deck = write_deck(context, flop_net(), coupled(Edge::rise, Phase::anti_phase, 0.0));
+    receivers = instance_lines(deck, "xreceiver");
+    ASSERT_EQ(receivers.size(), 1u);
+    EXPECT_EQ(receivers[0], "xreceiver0 0 vdd 0 v16 receiver0_QN DFFHQNx1_ASAP7_75t_R");
+}
+
+TEST(BenchDeck, DriverAndAggressorLines) {
+    DeckContext context = make_context();
+    std::string deck = write_deck(context, clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0));
+    EXPECT_EQ(instance_lines(deck, "xdriver"),
+              (std::vector<std::string>{"xdriver 0 vdd vdd 0 vin v0 ICGx2_ASAP7_75t_R"}));
+    EXPECT_EQ(instance_lines(deck, "xaggressor"),
+              (std::vector<std::string>{"xaggressor_a 0 vdd ina a0 BUFx4f_ASAP7_75t_R",
+                                        "xaggressor_b 0 vdd inb b0 BUFx4f_ASAP7_75t_R"}));
+
+    deck = write_deck(context, flop_net(), coupled(Edge::fall, Phase::in_phase, 0.0));
+    EXPECT_EQ(instance_lines(deck, "xdriver"),
+              (std::vector<std::string>{"xdriver 0 vdd vin vdata v0 DFFHQNx1_ASAP7_75t_R"}));
+}
+
+TEST(BenchDeck, NoInstanceCarriesMultiplier) {
+    DeckContext context = make_context();
+    std::vector<std::pair<config::Net, Case>> decks{
+        {clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0)},
+        {flop_net(), coupled(Edge::fall, Phase::in_phase, 0.0)},
+        {inverter_net(), grounded(Edge::rise, 0.7, 1.0)},
+    };
+    for (const auto& [net, item] : decks) {
+        std::string deck = write_deck(context, net, item);
+        int instances = 0;
+        for (const std::string& line : lines_of(deck)) {
+            if (line.empty() || (line[0] != 'x' && line[0] != 'X')) continue;
+            ++instances;
+            std::string lower;
+            for (char c : line) lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+            EXPECT_FALSE(contains(lower, "m=")) << line;
+        }
+        EXPECT_EQ(instances, 3 + net.receivers[0].count) << net.name;
+    }
+}
+
+// Deck as a whole
+
+TEST(BenchDeck, EveryPlaceholderFilled) {
+    DeckContext context = make_context();
+    std::string deck = write_deck(context, clock_net(), coupled(Edge::fall, Phase::in_phase, 10 * ps));
+    EXPECT_FALSE(contains(deck, "{{")) << deck;
+    EXPECT_FALSE(contains(deck, "}}")) << deck;
+    EXPECT_EQ(deck.rfind("* kaptra coupled net clk_icg: coupled fall in_phase", 0), 0u) << lines_of(deck)[0];
+    EXPECT_TRUE(contains(deck, "\n.include models.pm\n.temp 25\n.include cells.sp\n"));
+    EXPECT_TRUE(contains(deck, "\n.param vdd=0.7\n"));
+    EXPECT_TRUE(contains(deck, "\n.tran 1e-12 1e-09 0 1e-12 uic\n"));
+    EXPECT_TRUE(contains(deck, "wrdata wave.txt v(vin) v(vdata) v(ina) v(inb) v(v0) v(v8) v(v16) v(a8)\n"));
+}
+
+TEST(BenchDeck, PlaceholderWithoutValueIsError) {
+    DeckContext context = make_context();
+    context.deck_template += "* {{mystery}}\n";
+    std::string message =
+        error_of([&] { write_deck(context, clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0)); });
+    EXPECT_TRUE(contains(message, "{{mystery}}")) << message;
+}
+
+TEST(BenchDeck, MissingPinIsNamed) {
+    DeckContext context = make_context();
+    Case item = coupled(Edge::rise, Phase::anti_phase, 0.0);
+
+    config::Net tie = clock_net();
+    tie.driver.ties["TE"] = 0;
+    std::string message = error_of([&] { write_deck(context, tie, item); });
+    EXPECT_TRUE(contains(message, "ICGx2_ASAP7_75t_R")) << message;
+    EXPECT_TRUE(contains(message, "TE")) << message;
+
+    config::Net receiver = clock_net();
+    receiver.receivers[0].pin = "CK";
+    message = error_of([&] { write_deck(context, receiver, item); });
+    EXPECT_TRUE(contains(message, "DFFHQNx1_ASAP7_75t_R")) << message;
+    EXPECT_TRUE(contains(message, "pin CK")) << message;
+
+    DeckContext aggressor = make_context();
+    aggressor.aggressor.output = "Z";
+    message = error_of([&] { write_deck(aggressor, clock_net(), item); });
+    EXPECT_TRUE(contains(message, "BUFx4f_ASAP7_75t_R")) << message;
+    EXPECT_TRUE(contains(message, "pin Z")) << message;
+}
+
+TEST(BenchDeck, MissingCellIsNamed) {
+    DeckContext context = make_context();
+    context.cells.erase("DFFHQNx1_ASAP7_75t_R");
+    std::string message =
+        error_of([&] { write_deck(context, clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0)); });
+    EXPECT_TRUE(contains(message, "DFFHQNx1_ASAP7_75t_R")) << message;
+}
+
+TEST(BenchDeck, UnknownLayerIsNamed) {
+    config::Net net = clock_net();
+    net.layer = "M5";
+    std::string message =
+        error_of([&] { write_deck(make_context(), net, coupled(Edge::rise, Phase::anti_phase, 0.0)); });
+    EXPECT_TRUE(contains(message, "M5")) << message;
+}
+
+TEST(BenchDeck, StopBeforeEdgeIsError) {
+    Case item = coupled(Edge::rise, Phase::anti_phase, 0.0);
+    item.tstop = 300 * ps;
+    EXPECT_FALSE(error_of([&] { write_deck(make_context(), clock_net(), item); }).empty());
+    item.tstop = 301 * ps;
+    EXPECT_FALSE(write_deck(make_context(), clock_net(), item).empty());
+}
+
+}  // namespace

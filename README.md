@@ -1,0 +1,31 @@
+# Kaptra
+
+Kaptra builds crosstalk models of the clock and data nets that drive flip-flops in the open ASAP7 kit (R flavour). For each net a victim line is placed between two aggressor lines, driven by a real kit cell and loaded with real flip-flop pins, and ngspice 45 runs quiet, in-phase, anti-phase, grounded and glitch cases on it. From those runs we take the delay change, the slew change, the sensitivity to coupling, the switch factor with its `dCc/Cc`, and the signed glitch peaks at both ends of the line. Every figure comes from our own ngspice runs.
+
+The tool is one C++17 command, `kaptra`, with TOML configuration under `config/`, SPICE deck templates under `decks/` and a pool of two ngspice workers whose results are cached under a SHA-256 of each expanded deck.
+
+## Set-up and use
+
+On a fresh Debian machine with the kit (`$PDK_ROOT/asap7`), the flow platforms (`$FLOW_HOME/platforms/asap7`), ngspice and `signoff` on the PATH, two commands do everything:
+
+    make bench     # installs the packages, builds, and runs the benches of every net at tt, ss and ff
+    make test      # installs the packages, builds, runs ctest and then signoff run signoff/kaptra.toml
+
+`make bench` writes the results under `build/results/CORNER/` and the short reports to `doc/results/CORNER.md`. `make test` is what CI runs.
+
+## Sign-off
+
+The project needs the `signoff` command. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every unmet figure and every part, net, cell and fault of the specification that is not built yet. The locked limits in `signoff/*.limits.toml` are copies of the specification's files and must not be edited.
+
+`signoff/kaptra.toml` runs `kaptra check` as its `benches` bench at each corner. That command sweeps the aggressor skew of every delay edge of `clk_icg` and `q_dffh` at one slew and ratio, and the skew between the aggressors of each glitch arc, under signoff's own header and cell netlist, with no cache. It prints `sense_violations` and `skew_err_ps`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `kaptra kit` | prepares the cells under `build/kit/`, prints the Liberty header facts and the wire values with their source |
+| `kaptra bench [--corner C] [--report DIR]` | runs the benches and writes the short report of each corner |
+| `kaptra check` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
+| `kaptra segments --net NAME` | segment count of a net by the 0.5% convergence rule |
+
+The method is described in `doc/method.rst`, and the findings of the design reviews in `doc/design_review.rst`.
