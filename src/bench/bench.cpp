@@ -80,16 +80,23 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     if (aggressors_switch) {
         double start_level = (rise ? slew_lower(header, aggressor_edge) : slew_upper(header, aggressor_edge)) * vdd;
         double end_level = (rise ? slew_upper(header, aggressor_edge) : slew_lower(header, aggressor_edge)) * vdd;
-        Crossings start = require_crossing(wave, names.aggressor_middle, start_level, aggressor_edge, settled, label);
-        Crossings end = require_crossing(wave, names.aggressor_middle, end_level, aggressor_edge, settled, label);
+        // The aggressor buffers can kick their lines while the run starts from zero, so the midpoint is
+        // searched from the aggressor input ramp on, which may lie inside the settling interval.
+        double level_share = rise ? input_threshold(header, aggressor_edge) : 1.0 - input_threshold(header, aggressor_edge);
+        double ramp_start = std::min(result.aggressor_a, result.aggressor_b) -
+                            level_share * ramp_time(header, aggressor_edge, item.slew);
+        Crossings start = require_crossing(wave, names.aggressor_middle, start_level, aggressor_edge, ramp_start, label);
+        Crossings end = require_crossing(wave, names.aggressor_middle, end_level, aggressor_edge, ramp_start, label);
         result.aggressor_mid_start = start.first - result.aggressor_a;
         result.aggressor_mid_end = end.last - result.aggressor_a;
     }
 
     if (item.kind == CaseKind::glitch) {
         double held = item.held_high ? vdd : 0.0;
+        double to_threshold = input_threshold(header, aggressor_edge);
+        if (!rise) to_threshold = 1.0 - to_threshold;
         double from = std::min(result.aggressor_a, result.aggressor_b) -
-                      ramp_time(header, aggressor_edge, item.slew);
+                      to_threshold * ramp_time(header, aggressor_edge, item.slew);
         const auto& far = wave.at(names.far);
         auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);
         if (before == wave.time.end()) throw Error(label + ": the run ends before the aggressors switch");

@@ -22,6 +22,9 @@ struct Pwl {
     void add(double time, double value) { points.emplace_back(time, value); }
     // ramp from the current level to value, starting at start over ramp seconds
     void ramp(double start, double ramp_time, double value) {
+        if (!(start > points.back().first))
+            throw Error("a ramp at " + number(start * 1e12) + " ps does not start after the previous point at " +
+                        number(points.back().first * 1e12) + " ps");
         add(start, points.back().second);
         add(start + ramp_time, value);
     }

@@ -61,7 +61,12 @@ std::vector<std::string> words_of(const std::string& line) {
 // Context and cases
 
 const config::Config& repository_config() {
-    static const config::Config config = config::load(source_dir());
+    // 16 segments, not the configured count, so that end, middle and interior nodes all differ
+    static const config::Config config = [] {
+        config::Config loaded = config::load(source_dir());
+        for (auto& net : loaded.nets) net.segments = 16;
+        return loaded;
+    }();
     return config;
 }
 

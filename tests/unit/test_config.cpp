@@ -105,7 +105,7 @@ TEST(Config, ReadsNets) {
     EXPECT_TRUE(clock.edge_sensitive());
     EXPECT_EQ(clock.layer, "M2");
     EXPECT_DOUBLE_EQ(clock.length_um, 40);
-    EXPECT_EQ(clock.segments, 16);
+    EXPECT_EQ(clock.segments, 2);
     EXPECT_EQ(clock.driver.cell, "ICGx2_ASAP7_75t_R");
     EXPECT_EQ(clock.driver.kind, "gate");
     EXPECT_EQ(clock.driver.input, "CLK");
@@ -190,7 +190,7 @@ TEST(Config, GarbledTomlNamesFile) {
 // Missing keys
 
 TEST(Config, MissingNetSegments) {
-    std::string message = error_with("net_segments", "nets.toml", "segments = 16\n", "");
+    std::string message = error_with("net_segments", "nets.toml", "segments = 2\n", "");
     EXPECT_TRUE(contains(message, "nets.toml")) << message;
     EXPECT_TRUE(contains(message, "net[0].segments")) << message;
     EXPECT_TRUE(contains(message, "missing key")) << message;
@@ -237,7 +237,7 @@ TEST(Config, WrongTypes) {
     EXPECT_TRUE(contains(message, "nets.toml")) << message;
     EXPECT_TRUE(contains(message, "net[0].length_um must be a number")) << message;
 
-    message = error_with("segments_float", "nets.toml", "segments = 16", "segments = 16.5");
+    message = error_with("segments_float", "nets.toml", "segments = 2", "segments = 2.5");
     EXPECT_TRUE(contains(message, "net[0].segments must be an integer")) << message;
 
     message = error_with("inverting", "nets.toml", "inverting = false", "inverting = \"no\"");
@@ -330,7 +330,7 @@ TEST(Config, TieLevelOfTwo) {
 }
 
 TEST(Config, NetShape) {
-    std::string message = error_with("odd_segments", "nets.toml", "segments = 16", "segments = 15");
+    std::string message = error_with("odd_segments", "nets.toml", "segments = 2", "segments = 3");
     EXPECT_TRUE(contains(message, "nets.toml")) << message;
     EXPECT_TRUE(contains(message, "clk_icg")) << message;
     EXPECT_TRUE(contains(message, "segment")) << message;

@@ -212,6 +212,17 @@ TEST_F(SpiceRunner, ErrorInLogFails) {
     EXPECT_FALSE(fs::exists(entry(runner, job)));
 }
 
+TEST_F(SpiceRunner, UnknownModelFails) {
+    // A resistor value written without braces reads as a model name; ngspice only warns and runs on
+    std::string deck = rc_deck(load);
+    deck.replace(deck.find("R1 in out 1k"), 12, ".param rvalue=1k\nR1 in out rvalue");
+    Runner runner(options());
+    const Job job{"rc/model", deck};
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "can't find model")) << message;
+    EXPECT_FALSE(fs::exists(entry(runner, job)));
+}
+
 TEST_F(SpiceRunner, FailureStopsUnstartedJobs) {
     Runner runner(options(1));
     const std::vector<Job> jobs{{"bad", broken_deck}, {"good/a", rc_deck(load, 0.5)}, {"good/b", rc_deck(load, 0.6)}};

@@ -1,0 +1,271 @@
+// Second checks of the bench figures against hand calculations and ngspice's own measurements
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <memory>
+#include <regex>
+#include <sstream>
+
+#include "bench/bench.h"
+#include "bench/setup.h"
+#include "config/config.h"
+#include "error.h"
+#include "spice/measure.h"
+#include "spice/spice.h"
+
+using namespace kaptra;
+using namespace kaptra::bench;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ff = 1e-15;
+
+struct Shared {
+    fs::path folder;
+    config::Config config;
+    std::unique_ptr<spice::Runner> runner;
+    std::unique_ptr<Bench> bench;
+};
+
+Shared& shared() {
+    static Shared* state = [] {
+        auto* created = new Shared;
+        char pattern[] = "/tmp/kaptra-checks-XXXXXX";
+        created->folder = mkdtemp(pattern);
+        created->config = config::load(KAPTRA_SOURCE_DIR);
+        DeckContext context = own_context(created->config, "tt", created->folder / "kit");
+        created->runner = std::make_unique<spice::Runner>(
+            runner_options(created->config, created->folder / "runs", created->folder / "cache"));
+        created->bench = std::make_unique<Bench>(created->config, context, *created->runner, false);
+        return created;
+    }();
+    return *state;
+}
+
+// Runs a deck in its own folder and returns ngspice's log
+std::string run_ngspice(const std::string& name, const std::string& deck) {
+    fs::path folder = shared().folder / name;
+    fs::create_directories(folder);
+    std::ofstream(folder / ".spiceinit") << shared().runner->spiceinit_text();
+    std::ofstream(folder / "deck.sp") << deck;
+    std::string command = "cd '" + folder.string() + "' && ngspice -b deck.sp > run.log 2>&1";
+    if (std::system(command.c_str()) != 0) throw Error("ngspice failed in " + folder.string());
+    std::ifstream log(folder / "run.log");
+    std::ostringstream text;
+    text << log.rdbuf();
+    return text.str();
+}
+
+double meas_value(const std::string& log, const std::string& name) {
+    std::regex pattern("^" + name + "\\s*=\\s*([-+0-9.eE]+)", std::regex::multiline | std::regex::icase);
+    std::smatch match;
+    if (!std::regex_search(log, match, pattern)) throw Error("no .meas result " + name + " in the log");
+    return std::stod(match[1]);
+}
+
+std::string insert_before(const std::string& deck, const std::string& marker, const std::string& lines) {
+    size_t at = deck.find(marker);
+    if (at == std::string::npos) throw Error("deck has no " + marker);
+    return deck.substr(0, at) + lines + deck.substr(at);
+}
+
+std::string without_lines(const std::string& deck, const std::string& prefix) {
+    std::istringstream in(deck);
+    std::string line, out;
+    while (std::getline(in, line))
+        if (line.compare(0, prefix.size(), prefix) != 0) out += line + "\n";
+    return out;
+}
+
+Case coupled(Edge edge, Phase phase, double skew) {
+    Case item;
+    item.kind = CaseKind::coupled;
+    item.edge = edge;
+    item.phase = phase;
+    item.slew = 20 * ps;
+    item.ratio = 0.7;
+    item.skew = skew;
+    item.tstop = shared().bench->quiet_stop() + 100 * ps;
+    return item;
+}
+
+Case glitch(bool held_high, double slew, double skew, double tstop) {
+    Case item;
+    item.kind = CaseKind::glitch;
+    item.held_high = held_high;
+    item.aggressors_rise = !held_high;
+    item.edge = held_high ? Edge::fall : Edge::rise;
+    item.slew = slew;
+    item.ratio = 0.7;
+    item.skew = skew;
+    item.tstop = tstop;
+    return item;
+}
+
+Measured measure_deck(const config::Net& net, const Case& item, const std::string& deck) {
+    spice::Job job{net.name + " " + item.label(), deck, "wave.txt", false};
+    auto results = shared().runner->run({job});
+    return measure(spice::parse_wrdata(results.front().raw, job.name), shared().bench->context(), net, item);
+}
+
+}  // namespace
+
+TEST(BenchChecks, MeasuredSkewFollowsRequestedSkew) {
+    const config::Net& net = shared().config.net("clk_icg");
+    double stop = shared().bench->quiet_stop() + 100 * ps;
+    auto runs = shared().bench->run(net, {coupled(Edge::rise, Phase::anti_phase, 30 * ps),
+                                          coupled(Edge::fall, Phase::in_phase, -30 * ps),
+                                          glitch(false, 20 * ps, 20 * ps, stop)});
+    EXPECT_NEAR(runs[0].aggressor_a - runs[0].victim_input, 30 * ps, 0.05 * ps);
+    EXPECT_NEAR(runs[0].aggressor_b - runs[0].victim_input, 30 * ps, 0.05 * ps);
+    EXPECT_NEAR(runs[1].aggressor_a - runs[1].victim_input, -30 * ps, 0.05 * ps);
+    EXPECT_NEAR(runs[2].aggressor_b - runs[2].aggressor_a, 20 * ps, 0.05 * ps);
+}
+
+TEST(BenchChecks, CrossingsAndDelayMatchNgspiceMeas) {
+    // anti-phase clk_icg near its edge crosses the receiver threshold twice
+    const config::Net& net = shared().config.net("clk_icg");
+    const DeckContext& context = shared().bench->context();
+    Case item = coupled(Edge::rise, Phase::anti_phase, 22 * ps);
+    std::string deck = write_deck(context, net, item);
+    std::string far = probes(net).far;
+    std::string meas =
+        ".meas tran cross_first when " + far + "=0.35 rise=1 td=150p\n"
+        ".meas tran cross_last when " + far + "=0.35 rise=last td=150p\n"
+        ".meas tran delay_first trig v(vin) val=0.35 rise=1 td=250p targ " + far + " val=0.35 rise=1 td=150p\n"
+        ".meas tran delay_last trig v(vin) val=0.35 rise=1 td=250p targ " + far + " val=0.35 rise=last td=150p\n";
+    std::string log = run_ngspice("meas_crossings", insert_before(deck, ".control", meas));
+
+    Measured measured = measure_deck(net, item, deck);
+    ASSERT_GE(measured.far.count, 2) << "the case must cross twice for cross=1 and cross=LAST to differ";
+    EXPECT_TRUE(measured.double_edge);
+    EXPECT_NEAR(measured.far.first, meas_value(log, "cross_first"), 0.05 * ps);
+    EXPECT_NEAR(measured.far.last, meas_value(log, "cross_last"), 0.05 * ps);
+    EXPECT_NEAR(measured.far.last - measured.far.first,
+                meas_value(log, "delay_last") - meas_value(log, "delay_first"), 0.05 * ps);
+
+    // a data net takes a delay: last crossing for anti-phase, first for in-phase
+    const config::Net& data = shared().config.net("q_dffh");
+    for (Phase phase : {Phase::anti_phase, Phase::in_phase}) {
+        Case data_item = coupled(Edge::rise, phase, 40 * ps);
+        data_item.tstop = shared().bench->quiet_stop() + 200 * ps;
+        std::string data_deck = write_deck(context, data, data_item);
+        std::string pick = phase == Phase::anti_phase ? "last" : "1";
+        std::string data_far = probes(data).far;
+        std::string data_meas = ".meas tran delay trig v(vin) val=0.35 rise=1 td=250p targ " + data_far +
+                                " val=0.35 rise=" + pick + " td=150p\n.meas tran slew trig " + data_far +
+                                " val=0.07 rise=" + pick + " td=150p targ " + data_far + " val=0.63 rise=" + pick +
+                                " td=150p\n";
+        std::string data_log = run_ngspice(std::string("meas_delay_") + phase_name(phase),
+                                           insert_before(data_deck, ".control", data_meas));
+        Measured data_measured = measure_deck(data, data_item, data_deck);
+        EXPECT_NEAR(data_measured.delay, meas_value(data_log, "delay"), 0.05 * ps) << phase_name(phase);
+        EXPECT_NEAR(data_measured.slew, meas_value(data_log, "slew"), 0.05 * ps) << phase_name(phase);
+    }
+}
+
+TEST(BenchChecks, GlitchWithoutDriverMatchesChargeDivider) {
+    const config::Net& net = shared().config.net("q_dffh");
+    const DeckContext& context = shared().bench->context();
+    double vdd = context.corner.vdd;
+
+    // receiver pin capacitance from its charge over a 0 to 0.45 V ramp
+    std::ostringstream pin_deck;
+    pin_deck << "* receiver pin charge\n"
+             << context.setup << "\nvsupply vdd 0 " << vdd << "\nvpin pin 0 pwl(0 0 100p 0 200p 0.45)\n"
+             << "xreceiver 0 vdd 0 pin qn DFFHQNx1_ASAP7_75t_R\n"
+             << ".options abstol=1e-10\n.tran 1p 400p 0 1p uic\n"
+             << ".meas tran charge integ i(vpin) from=90p to=400p\n.end\n";
+    double pin_cap = std::fabs(meas_value(run_ngspice("pin_charge", pin_deck.str()), "charge")) / 0.45;
+    ASSERT_GT(pin_cap, 0.05 * ff);
+    ASSERT_LT(pin_cap, 5 * ff);
+
+    double cint = context.layer(net).capacitance_f_per_um * net.length_um;
+    double cc = 0.7 * cint, cground = cint - cc;
+    double stop = shared().bench->quiet_stop();
+    for (bool held_high : {false, true}) {
+        // With no driver the line floats wherever the settling left it, so the excursion is taken from
+        // its level when the aggressors start.
+        Case item = glitch(held_high, 20 * ps, 0, stop);
+        std::string deck = without_lines(write_deck(context, net, item), "xdriver");
+        spice::Job job{"no driver", deck, "wave.txt", false};
+        spice::Waveform wave = spice::parse_wrdata(shared().runner->run({job}).front().raw, job.name);
+        double start = context.timing.edge_start;
+        size_t at = std::lower_bound(wave.time.begin(), wave.time.end(), start) - wave.time.begin();
+        double expected = (held_high ? -1 : 1) * vdd * cc / (cc + cground + pin_cap);
+        for (const std::string& end : {probes(net).near, probes(net).far}) {
+            double level = wave.at(end)[at];
+            double peak = spice::peak_excursion(wave.time, wave.at(end), level, start);
+            EXPECT_NEAR(peak, expected, 0.03 * std::fabs(expected)) << end << " held " << (held_high ? "high" : "low");
+        }
+    }
+}
+
+TEST(BenchChecks, GlitchWithDriverMatchesOnResistance) {
+    const config::Net& net = shared().config.net("clk_icg");
+    const DeckContext& context = shared().bench->context();
+    double vdd = context.corner.vdd;
+
+    // on-resistance of the held-low driver from a settled run with 5 mV forced at its output
+    std::ostringstream on_deck;
+    on_deck << "* driver on-resistance\n"
+            << context.setup << "\nvsupply vdd 0 " << vdd << "\nvprobe out 0 5m\n"
+            << "xdriver 0 vdd vdd 0 0 out ICGx2_ASAP7_75t_R\n"
+            << ".options abstol=1e-10\n.tran 1p 300p 0 1p uic\n"
+            << ".meas tran current find i(vprobe) at=290p\n.end\n";
+    double on_resistance = 5e-3 / std::fabs(meas_value(run_ngspice("on_resistance", on_deck.str()), "current"));
+    ASSERT_GT(on_resistance, 100.0);
+
+    // aggressor lines follow a slow input ramp exactly, so the coupling current is Cc Vdd / t_ramp
+    double slew = 2000 * ps;
+    Case item = glitch(false, slew, 0, shared().bench->context().timing.edge_start + 3000 * ps);
+    std::string deck = write_deck(context, net, item);
+    deck = without_lines(without_lines(deck, "xaggressor_a"), "xaggressor_b");
+    deck = insert_before(deck, "* coupled lines", "eaggressor_a a0 0 ina 0 1\neaggressor_b b0 0 inb 0 1\n");
+    Measured measured = measure_deck(net, item, deck);
+
+    double cc = 0.7 * context.layer(net).capacitance_f_per_um * net.length_um;
+    double ramp = ramp_time(context.thresholds, Edge::rise, slew);
+    double expected = on_resistance * cc * vdd / ramp;
+    EXPECT_GT(measured.peak_near, 0);
+    EXPECT_NEAR(measured.peak_near, expected, 0.2 * expected);
+    EXPECT_GT(measured.peak_far, measured.peak_near);
+}
+
+TEST(BenchChecks, GroundedRunAtMeasuredFactorGivesCoupledDelay) {
+    const config::Net& net = shared().config.net("clk_icg");
+    Bench& bench = *shared().bench;
+    double cc = 0.7 * bench.context().layer(net).capacitance_f_per_um * net.length_um;
+
+    std::vector<Case> references;
+    for (double k : {0.0, 2.0}) {
+        Case grounded;
+        grounded.kind = CaseKind::grounded;
+        grounded.edge = Edge::rise;
+        grounded.slew = 20 * ps;
+        grounded.ratio = 0.7;
+        grounded.k = k;
+        grounded.tstop = bench.quiet_stop();
+        references.push_back(grounded);
+    }
+    references.push_back(timing_cases(bench, Edge::rise, Phase::anti_phase, 20 * ps, 0.7).front());
+    auto runs = bench.run(net, references);
+    double s = sensitivity(runs[0].delay, runs[1].delay, cc);
+
+    Case item = coupled(Edge::rise, Phase::anti_phase, 0);
+    item.tstop = bench.coupled_stop(runs[2], item);
+    Measured coupled_run = bench.run(net, {item}).front();
+    ASSERT_FALSE(coupled_run.double_edge);
+    double k = switch_factor(coupled_run.delay, runs[0].delay, s, cc);
+    ASSERT_GT(k, 1.0) << "anti-phase coupling must slow the victim";
+
+    Case at_factor = references[0];
+    at_factor.k = k;
+    Measured grounded = bench.run(net, {at_factor}).front();
+    EXPECT_NEAR(grounded.delay, coupled_run.delay, std::max(0.05 * coupled_run.delay, 2 * ps));
+}
