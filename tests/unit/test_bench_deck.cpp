@@ -1,3 +1,4 @@
+#include "support.h"
 #include "bench/deck.h"
 #include "bench/figures.h"
 #include "config/config.h"
@@ -16,33 +17,17 @@
 
 namespace {
 
+using namespace kaptra::testing;
+
 using namespace kaptra;
 using namespace kaptra::bench;
 namespace fs = std::filesystem;
 
 constexpr double ps = 1e-12;
 
-fs::path source_dir() { return fs::path(KAPTRA_SOURCE_DIR); }
 
-std::string read_all(const fs::path& path) {
-    std::ifstream stream(path);
-    std::ostringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
 
-template <typename Body>
-std::string error_of(Body body) {
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no kaptra::Error thrown";
-    return "";
-}
 
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 std::vector<std::string> lines_of(const std::string& text) {
     std::vector<std::string> lines;

@@ -1,3 +1,4 @@
+#include "support.h"
 #include "bench/bench.h"
 #include "bench/figures.h"
 
@@ -13,24 +14,15 @@
 
 namespace {
 
+using namespace kaptra::testing;
+
 using namespace kaptra;
 using namespace kaptra::bench;
 
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 
-template <typename Body>
-std::string error_of(Body body) {
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no kaptra::Error thrown";
-    return "";
-}
 
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // Grounded node capacitance
 

@@ -1,3 +1,4 @@
+#include "support.h"
 #include "kit/kit.h"
 
 #include "error.h"
@@ -13,21 +14,16 @@
 
 namespace {
 
+using namespace kaptra::testing;
+
 using namespace kaptra;
 using namespace kaptra::kit;
 
-fs::path source_dir() { return fs::path(KAPTRA_SOURCE_DIR); }
 fs::path case_file(const std::string& name) { return source_dir() / "tests/cases/kit" / name; }
 fs::path fixture_file(const std::string& name) { return source_dir() / "tests/fixtures/kit" / name; }
 
 fs::path kit_netlist() { return expand_path("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"); }
 
-std::string read_all(const fs::path& path) {
-    std::ifstream stream(path);
-    std::ostringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
 
 // Fresh folder under the system temp directory, one per test
 fs::path scratch_dir(const std::string& name) {
@@ -37,17 +33,6 @@ fs::path scratch_dir(const std::string& name) {
     return dir;
 }
 
-// Runs the body and returns the Error message; fails the test when nothing is thrown
-template <typename Body>
-std::string error_of(Body body) {
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no kaptra::Error thrown";
-    return "";
-}
 
 std::vector<std::string> lines_of(const std::string& text) {
     std::vector<std::string> lines;

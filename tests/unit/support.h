@@ -1,0 +1,37 @@
+#pragma once
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "error.h"
+
+namespace kaptra::testing {
+
+inline std::filesystem::path source_dir() { return std::filesystem::path(KAPTRA_SOURCE_DIR); }
+
+inline std::string read_all(const std::filesystem::path& path) {
+    std::ifstream stream(path);
+    std::ostringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+// Runs the body and returns the Error message; fails the test when nothing is thrown
+template <typename Body>
+std::string error_of(Body body) {
+    try {
+        body();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no kaptra::Error thrown";
+    return "";
+}
+
+inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace kaptra::testing
