@@ -31,6 +31,10 @@ vaggressor_b inb 0 pwl({{aggressor_b}})
 * receivers
 {{receivers}}
 
+* Lines start at their settled levels, because a weak driver at ss cannot charge a heavily
+* loaded line from zero within the settling interval.
+{{initial}}
+
 * analysis
 * abstol is raised from 1 pA to 0.1 nA because the flip-flop's leakage otherwise collapses the
 * time step after the settling pulse; the quiet delay moved by 2 fs in the probe.

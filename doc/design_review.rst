@@ -61,7 +61,7 @@ First review
        first; a second crossing on a clock or reset pin is a functional failure with no delay.
      - ``BenchMeasure.SecondCrossingOnClockPinIsFailure``, ``BenchMeasure.SecondCrossingOnDataNetPicksByArc``,
        ``BenchChecks.CrossingsAndDelayMatchNgspiceMeas``; the tt report lists three clk_icg
-       rise anti-phase failures between 19.9 and 26.5 ps.
+       rise anti-phase failures between 19.9 and 26.6 ps.
    * - L2
      - The extremes lie between grid points and the edge moves out of a window fixed for all corners.
      - high
@@ -131,7 +131,7 @@ Each case was taken to the shortest run that shows it where the part exists.
      - The model and SPEF give ordinary delays where a clock net has a double edge.
      - not built yet, listed
      - The premise holds. In the tt report the clk_icg rise anti-phase search found double edges at
-       19.9, 22.1 and 26.5 ps, and its worst delay (64.2 ps at 19.3 ps) lies at the edge of that
+       19.9, 22.1 and 26.6 ps, and its worst delay (64.4 ps at 19.4 ps) lies at the edge of that
        region. The bench writes such points as failures. The model and SPEF parts must hold the
        region, return a failure inside it and stop the SPEF writer (``case:double_edge_in_model``).
    * - 2

@@ -77,26 +77,26 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     }
 
     // aggressor line midpoint
+    double aggressor_ramp_start = 0;
     if (aggressors_switch) {
         double start_level = (rise ? slew_lower(header, aggressor_edge) : slew_upper(header, aggressor_edge)) * vdd;
         double end_level = (rise ? slew_upper(header, aggressor_edge) : slew_lower(header, aggressor_edge)) * vdd;
         // The aggressor buffers can kick their lines while the run starts from zero, so the midpoint is
         // searched from the aggressor input ramp on, which may lie inside the settling interval.
         double level_share = rise ? input_threshold(header, aggressor_edge) : 1.0 - input_threshold(header, aggressor_edge);
-        double ramp_start = std::min(result.aggressor_a, result.aggressor_b) -
-                            level_share * ramp_time(header, aggressor_edge, item.slew);
-        Crossings start = require_crossing(wave, names.aggressor_middle, start_level, aggressor_edge, ramp_start, label);
-        Crossings end = require_crossing(wave, names.aggressor_middle, end_level, aggressor_edge, ramp_start, label);
+        aggressor_ramp_start = std::min(result.aggressor_a, result.aggressor_b) -
+                               level_share * ramp_time(header, aggressor_edge, item.slew);
+        Crossings start =
+            require_crossing(wave, names.aggressor_middle, start_level, aggressor_edge, aggressor_ramp_start, label);
+        Crossings end =
+            require_crossing(wave, names.aggressor_middle, end_level, aggressor_edge, aggressor_ramp_start, label);
         result.aggressor_mid_start = start.first - result.aggressor_a;
         result.aggressor_mid_end = end.last - result.aggressor_a;
     }
 
     if (item.kind == CaseKind::glitch) {
         double held = item.held_high ? vdd : 0.0;
-        double to_threshold = input_threshold(header, aggressor_edge);
-        if (!rise) to_threshold = 1.0 - to_threshold;
-        double from = std::min(result.aggressor_a, result.aggressor_b) -
-                      to_threshold * ramp_time(header, aggressor_edge, item.slew);
+        double from = aggressor_ramp_start;
         const auto& far = wave.at(names.far);
         auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);
         if (before == wave.time.end()) throw Error(label + ": the run ends before the aggressors switch");
@@ -110,6 +110,21 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
         return result;
     }
 
+    // victim at its start level before anything moves it
+    Edge edge = item.edge;
+    double check_time = timing.edge_start;
+    if (aggressors_switch) check_time = std::min(check_time, aggressor_ramp_start);
+    if (check_time < settled) {
+        result.aggressors_in_settling = true;
+    } else {
+        double start_level = edge == Edge::rise ? 0.0 : vdd;
+        auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
+        if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
+        double level = wave.at(names.far)[at - wave.time.begin()];
+        if (std::fabs(level - start_level) > 0.1 * vdd)
+            throw Error(label + ": receiver at " + std::to_string(level) + " V before the edge, not at its start level");
+    }
+
     // victim driver input
     Edge input_edge = driver_input_edge(net, item.edge);
     result.victim_input = single_crossing(wave, names.victim_input, input_threshold(header, input_edge) * vdd,
@@ -118,7 +133,6 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
 
     // receiver
     bool first = (item.kind == CaseKind::coupled || item.kind == CaseKind::quiet) && item.phase == Phase::in_phase;
-    Edge edge = item.edge;
     result.far = require_crossing(wave, names.far, input_threshold(header, edge) * vdd, edge, settled, label);
     if (result.far.count > 1 && net.edge_sensitive()) {
         result.double_edge = true;
@@ -348,6 +362,11 @@ CheckResult run_check(Bench& bench) {
             result.lines.push_back(line.str());
         }
     }
+    int early = 0;
+    for (const auto& run : sweeps) early += run.aggressors_in_settling ? 1 : 0;
+    if (early)
+        result.lines.push_back(std::to_string(early) +
+                               " swept runs place the aggressor ramps inside the settling interval, so their start level was not checked");
     for (const auto& failure : result.failures) {
         std::ostringstream line;
         line << "functional failure: " << failure.net << " " << failure.arc << " at " << failure.corner << ", slew "
@@ -450,6 +469,7 @@ CornerReport run_report(Bench& bench) {
             // direct extremes over skew
             for (Phase phase : phases) {
                 const ArcTiming& timing = phase == Phase::in_phase ? timing_in : timing_anti;
+                std::vector<Measured> searched;
                 auto evaluate = [&](const std::vector<double>& skews) {
                     std::vector<Case> cases;
                     for (double skew : skews) cases.push_back(coupled_case(timing.quiet, phase, skew, bench));
@@ -457,6 +477,7 @@ CornerReport run_report(Bench& bench) {
                     for (const auto& run : bench.run(net, cases)) {
                         if (run.double_edge) report.failures.push_back(failure_of(net, run, corner));
                         values.emplace_back(!run.double_edge, run.delay);
+                        searched.push_back(run);
                     }
                     return values;
                 };
@@ -466,6 +487,11 @@ CornerReport run_report(Bench& bench) {
                 double quiet = worst ? arc.quiet_anti : arc.quiet_in;
                 double factor = switch_factor(found.extreme.value, arc.delay_k0, arc.sensitivity, cc);
                 double dcc = dcc_over_cc(found.extreme.value - quiet, arc.sensitivity, cc);
+                double quiet_slew = timing.quiet.slew, extreme_slew = 0;
+                for (const auto& run : searched)
+                    if (!run.double_edge && run.item.skew == found.extreme.skew) extreme_slew = run.slew;
+                if (worst) arc.slew_change_worst = extreme_slew - quiet_slew;
+                else arc.slew_change_best = extreme_slew - quiet_slew;
                 if (worst) {
                     arc.worst = found.extreme.value;
                     arc.worst_skew = found.extreme.skew;

@@ -20,6 +20,7 @@ struct Measured {
     double skew = 0;               // measured, same sense as Case::skew
     spice::Crossings far;          // receiver crossings of the input threshold
     bool double_edge = false;      // more than one crossing on a clock or reset pin
+    bool aggressors_in_settling = false;  // aggressor ramps start before the settling ends
     double delay = 0;              // from victim_input to the picked receiver crossing; unset on a double edge
     double slew = 0;               // at the receiver
     double mid_start = 0;          // victim leaves its start level at the wire midpoint
@@ -91,6 +92,7 @@ struct ArcReport {
     double sensitivity = 0, coupling_cap = 0;
     double worst = 0, worst_skew = 0, best = 0, best_skew = 0;
     double k_worst = 0, k_best = 0, dcc_worst = 0, dcc_best = 0;
+    double slew_change_worst = 0, slew_change_best = 0;       // receiver slew at the extreme minus quiet
     double grounded_worst = 0, grounded_best = 0;   // grounded runs at k_worst and k_best
     bool grounded_worst_run = false, grounded_best_run = false;
     Window window_in, window_anti;

@@ -269,6 +269,13 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
     }
     if (!receiver_lines.empty()) receiver_lines.pop_back();
 
+    std::ostringstream initial;
+    initial << ".ic";
+    double victim_level = victim_start_high ? vdd : 0.0, aggressor_level_start = rise ? 0.0 : vdd;
+    for (int i = 0; i <= n; ++i)
+        initial << " v(v" << i << ")=" << number(victim_level) << " v(a" << i << ")=" << number(aggressor_level_start)
+                << " v(b" << i << ")=" << number(aggressor_level_start);
+
     Probes names = probes(net);
     std::string probe_list = names.victim_input + " " + names.victim_data + " " + names.aggressor_a_input + " " +
                              names.aggressor_b_input + " " + names.near + " " + names.middle + " " + names.far + " " +
@@ -297,6 +304,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
                  {"aggressors", aggressor_lines},
                  {"wire", wire.str()},
                  {"receivers", receiver_lines},
+                 {"initial", initial.str()},
                  {"step", number(timing.step)},
                  {"tstop", number(item.tstop)},
                  {"max_step", number(timing.max_step)},

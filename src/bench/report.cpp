@@ -39,6 +39,13 @@ std::string report_markdown(const CornerReport& report, const ReportSource& sour
             << fixed((arc.delay_k1 - 0.5 * (arc.delay_k0 + arc.delay_k2)) * 1e12, 2) << " | " << ps(arc.best) << " | "
             << ps(arc.best_skew) << " | " << ps(arc.worst) << " | " << ps(arc.worst_skew) << " |\n";
 
+    out << "\nThe changes at the extremes against the quiet run of the same phase, in ps:\n\n";
+    out << "| net | edge | dd best | ds best | dd worst | ds worst |\n|---|---|---|---|---|---|\n";
+    for (const auto& arc : report.arcs)
+        out << "| " << arc.net << " | " << arc.edge << " | " << ps(arc.best - arc.quiet_in) << " | "
+            << ps(arc.slew_change_best) << " | " << ps(arc.worst - arc.quiet_anti) << " | "
+            << ps(arc.slew_change_worst) << " |\n";
+
     out << "\n## Switch factors\n\n";
     out << "S is in ps per fF. The grounded columns give the delay of a grounded run at each factor, which must "
            "come back to the coupled extreme.\n\n";
@@ -82,7 +89,7 @@ std::string report_markdown(const CornerReport& report, const ReportSource& sour
 std::string report_csv(const CornerReport& report) {
     std::ostringstream out;
     out << "net,edge,slew_ps,ratio,quiet_in_ps,quiet_anti_ps,d_g0_ps,d_g1_ps,d_g2_ps,s_ps_per_ff,best_ps,best_skew_ps,"
-           "worst_ps,worst_skew_ps,k_best,k_worst,dcc_best,dcc_worst,grounded_best_ps,grounded_worst_ps\n";
+           "worst_ps,worst_skew_ps,k_best,k_worst,dcc_best,dcc_worst,grounded_best_ps,grounded_worst_ps,ds_best_ps,ds_worst_ps\n";
     for (const auto& arc : report.arcs)
         out << arc.net << "," << arc.edge << "," << report.slew * 1e12 << "," << report.ratio << ","
             << arc.quiet_in * 1e12 << "," << arc.quiet_anti * 1e12 << "," << arc.delay_k0 * 1e12 << ","
@@ -90,7 +97,8 @@ std::string report_csv(const CornerReport& report) {
             << arc.best * 1e12 << "," << arc.best_skew * 1e12 << "," << arc.worst * 1e12 << ","
             << arc.worst_skew * 1e12 << "," << arc.k_best << "," << arc.k_worst << "," << arc.dcc_best << ","
             << arc.dcc_worst << "," << (arc.grounded_best_run ? std::to_string(arc.grounded_best * 1e12) : "") << ","
-            << (arc.grounded_worst_run ? std::to_string(arc.grounded_worst * 1e12) : "") << "\n";
+            << (arc.grounded_worst_run ? std::to_string(arc.grounded_worst * 1e12) : "") << ","
+            << arc.slew_change_best * 1e12 << "," << arc.slew_change_worst * 1e12 << "\n";
     return out.str();
 }
 

@@ -108,7 +108,7 @@ TEST(BenchMeasure, SecondCrossingOnDataNetPicksByArc) {
 TEST(BenchMeasure, NoCrossingIsNamedError) {
     config::Net net = clock_net();
     try {
-        measure(wave([](double) { return 0.1; }), context(), net, quiet_rise(Phase::anti_phase));
+        measure(wave([](double) { return 0.05; }), context(), net, quiet_rise(Phase::anti_phase));
         FAIL() << "a receiver that never switches must be an error";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("never crosses"), std::string::npos) << error.what();
