@@ -42,6 +42,10 @@ Shared& shared() {
         created->runner = std::make_unique<spice::Runner>(
             runner_options(created->config, created->folder / "runs", created->folder / "cache"));
         created->bench = std::make_unique<Bench>(created->config, context, *created->runner, false);
+        std::atexit([] {
+            std::error_code ignored;
+            fs::remove_all(shared().folder, ignored);
+        });
         return created;
     }();
     return *state;
