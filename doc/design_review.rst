@@ -25,7 +25,7 @@ First review
      - Written allocation of 4 grounded, 2 quiet and 6 coupled runs per delay arc; the ``k = 1`` line
        moves to validation.
      - Not built: ``unbuilt:surrogate``. The tt report gives the ``k = 1`` offset from the line
-       (0.15 to 1.85 ps).
+       (0.14 to 1.75 ps).
    * - O2
      - A flipped skew sign fits the flipped data, and the sense check is symmetric in skew.
      - high

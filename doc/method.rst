@@ -31,7 +31,12 @@ Stimulus and settling
 Transients start with ``uic`` because a flip-flop load makes the operating point fail. Every deck
 therefore applies a settling pulse first (the driver input rises at 10 ps and falls at 110 ps, and a
 flop driver's data changes at 140 ps), so each storage cell holds a known state before the measured
-ramp starts at 300 ps. Nothing is measured before the settling ends.
+ramp starts at 300 ps. Nothing is measured before the settling ends. The three lines start at the
+levels that the settling leaves them at (``.ic``), because at ss the x1 flop could not charge a line
+grounded at ``k`` near 3 from zero within the interval. The receiver must sit within 10% of the
+supply of its start level when the edge starts, or when the aggressors start if that is earlier,
+or the run stops with an error. A run whose aggressor ramps fall inside the settling interval cannot
+be held to that, and ``kaptra check`` counts such runs in its log.
 
 .. list-table::
    :header-rows: 1
