@@ -136,3 +136,24 @@ raw waveform text, is written under a temporary name and renamed, and a garbled 
 A failed run is never cached. The runner also fails a run whose log has an ``Error`` line,
 ``Timestep too small`` or ``can't find model``, because ngspice runs on after the last with a
 default element.
+
+Rules for the parts still to be built
+-------------------------------------
+
+The surrogate, the SPEF writer and the path comparison are not built yet. The second review of the
+plan gave these rules for them, and each stands on ``signoff/pending`` until its part exists.
+
+* The model holds the double-edge region of every clock and reset arc and returns a failure inside
+  it. Signoff checks the region's boundary against ngspice, and the SPEF writer stops on a net that
+  can enter it. The clk_icg rise anti-phase arc has such a region at every corner (``doc/results``).
+* ``sf_equivalence`` runs the grounded deck with the factor that the model file returns for every
+  written arc, and compares it with the searched extreme. Only an arc that is not written uses the
+  factor from its direct runs.
+* Max paths take the worst SPEF for late edges and the best for early edges in one on-chip-variation
+  analysis, with no common-path credit for crosstalk between different clock edges, and one setup
+  and one hold slack are compared with ngspice.
+* Each arc's test points spread over at least eight slew and ratio pairs, with the extremes and both
+  sides of the edge, and each pair has its own simulated quiet reference, counted in the budget.
+* A net whose best factor makes the grounded capacitance negative still gets min-path analysis.
+  The q_dffh in-phase arcs are such nets at every corner (``k`` between -0.71 and -0.94 at ratio 0.7),
+  and the paths bench includes one with its min paths.
