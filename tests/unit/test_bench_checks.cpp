@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iostream>
 #include <memory>
 #include <regex>
 #include <sstream>
@@ -205,6 +206,8 @@ TEST(BenchChecks, GlitchWithoutDriverMatchesChargeDivider) {
         for (const std::string& end : {probes(net).near, probes(net).far}) {
             double level = wave.at(end)[at];
             double peak = spice::peak_excursion(wave.time, wave.at(end), level, start);
+            std::cout << "charge divider " << end << " held " << (held_high ? "high" : "low") << ": " << peak * 1e3
+                      << " mV against " << expected * 1e3 << " mV (pin " << pin_cap / ff << " fF)\n";
             EXPECT_NEAR(peak, expected, 0.03 * std::fabs(expected)) << end << " held " << (held_high ? "high" : "low");
         }
     }
@@ -236,6 +239,8 @@ TEST(BenchChecks, GlitchWithDriverMatchesOnResistance) {
     double cc = 0.7 * context.layer(net).capacitance_f_per_um * net.length_um;
     double ramp = ramp_time(context.thresholds, Edge::rise, slew);
     double expected = on_resistance * cc * vdd / ramp;
+    std::cout << "slow ramp: near " << measured.peak_near * 1e3 << " mV, far " << measured.peak_far * 1e3
+              << " mV, R_on Cc Vdd / t_ramp " << expected * 1e3 << " mV (R_on " << on_resistance << " ohm)\n";
     EXPECT_GT(measured.peak_near, 0);
     EXPECT_NEAR(measured.peak_near, expected, 0.2 * expected);
     EXPECT_GT(measured.peak_far, measured.peak_near);
@@ -271,5 +276,7 @@ TEST(BenchChecks, GroundedRunAtMeasuredFactorGivesCoupledDelay) {
     Case at_factor = references[0];
     at_factor.k = k;
     Measured grounded = bench.run(net, {at_factor}).front();
+    std::cout << "k = " << k << ": coupled " << coupled_run.delay / ps << " ps, grounded " << grounded.delay / ps
+              << " ps\n";
     EXPECT_NEAR(grounded.delay, coupled_run.delay, std::max(0.05 * coupled_run.delay, 2 * ps));
 }
