@@ -66,6 +66,16 @@ std::string run_ngspice(const std::string& name, const std::string& deck) {
     return text.str();
 }
 
+// A small deck of kit cells under the bench's models and supply, with one .meas
+std::string run_cell_deck(const std::string& name, const std::string& body, const std::string& stop,
+                          const std::string& meas) {
+    const DeckContext& context = shared().bench->context();
+    std::ostringstream deck;
+    deck << "* " << name << "\n" << context.setup << "\nvsupply vdd 0 " << context.corner.vdd << "\n" << body
+         << ".options abstol=1e-10\n.tran 1p " << stop << " 0 1p uic\n.meas tran " << meas << "\n.end\n";
+    return run_ngspice(name, deck.str());
+}
+
 double meas_value(const std::string& log, const std::string& name) {
     std::regex pattern("^" + name + "\\s*=\\s*([-+0-9.eE]+)", std::regex::multiline | std::regex::icase);
     std::smatch match;
@@ -180,13 +190,11 @@ TEST(BenchChecks, GlitchWithoutDriverMatchesChargeDivider) {
     double vdd = context.corner.vdd;
 
     // receiver pin capacitance from its charge over a 0 to 0.45 V ramp
-    std::ostringstream pin_deck;
-    pin_deck << "* receiver pin charge\n"
-             << context.setup << "\nvsupply vdd 0 " << vdd << "\nvpin pin 0 pwl(0 0 100p 0 200p 0.45)\n"
-             << "xreceiver 0 vdd 0 pin qn DFFHQNx1_ASAP7_75t_R\n"
-             << ".options abstol=1e-10\n.tran 1p 400p 0 1p uic\n"
-             << ".meas tran charge integ i(vpin) from=90p to=400p\n.end\n";
-    double pin_cap = std::fabs(meas_value(run_ngspice("pin_charge", pin_deck.str()), "charge")) / 0.45;
+    std::string pin_log = run_cell_deck("pin_charge",
+                                        "vpin pin 0 pwl(0 0 100p 0 200p 0.45)\n"
+                                        "xreceiver 0 vdd 0 pin qn DFFHQNx1_ASAP7_75t_R\n",
+                                        "400p", "charge integ i(vpin) from=90p to=400p");
+    double pin_cap = std::fabs(meas_value(pin_log, "charge")) / 0.45;
     ASSERT_GT(pin_cap, 0.05 * ff);
     ASSERT_LT(pin_cap, 5 * ff);
 
@@ -219,13 +227,10 @@ TEST(BenchChecks, GlitchWithDriverMatchesOnResistance) {
     double vdd = context.corner.vdd;
 
     // on-resistance of the held-low driver from a settled run with 5 mV forced at its output
-    std::ostringstream on_deck;
-    on_deck << "* driver on-resistance\n"
-            << context.setup << "\nvsupply vdd 0 " << vdd << "\nvprobe out 0 5m\n"
-            << "xdriver 0 vdd vdd 0 0 out ICGx2_ASAP7_75t_R\n"
-            << ".options abstol=1e-10\n.tran 1p 300p 0 1p uic\n"
-            << ".meas tran current find i(vprobe) at=290p\n.end\n";
-    double on_resistance = 5e-3 / std::fabs(meas_value(run_ngspice("on_resistance", on_deck.str()), "current"));
+    std::string on_log = run_cell_deck("on_resistance",
+                                       "vprobe out 0 5m\nxdriver 0 vdd vdd 0 0 out ICGx2_ASAP7_75t_R\n", "300p",
+                                       "current find i(vprobe) at=290p");
+    double on_resistance = 5e-3 / std::fabs(meas_value(on_log, "current"));
     ASSERT_GT(on_resistance, 100.0);
 
     // aggressor lines follow a slow input ramp exactly, so the coupling current is Cc Vdd / t_ramp
