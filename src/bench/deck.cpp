@@ -6,6 +6,7 @@
 
 #include "bench/figures.h"
 #include "error.h"
+#include "files.h"
 
 namespace kaptra::bench {
 
@@ -36,10 +37,6 @@ struct Pwl {
     }
 };
 
-double threshold(const kit::LibertyHeader& header, Edge edge) {
-    return edge == Edge::rise ? header.input_threshold_rise : header.input_threshold_fall;
-}
-
 std::string fill(std::string text, const std::map<std::string, std::string>& values) {
     for (const auto& [key, value] : values) {
         std::string token = "{{" + key + "}}";
@@ -53,8 +50,8 @@ std::string fill(std::string text, const std::map<std::string, std::string>& val
 }
 
 const kit::Subcircuit& cell(const DeckContext& context, const std::string& name) {
-    auto found = context.cells.find(name);
-    if (found == context.cells.end()) throw Error("cell " + name + " is not in the prepared netlist");
+    auto found = context.kit.cells.find(name);
+    if (found == context.kit.cells.end()) throw Error("cell " + name + " is not in the prepared netlist");
     return found->second;
 }
 
@@ -90,69 +87,26 @@ std::map<std::string, std::string> tie_nodes(const std::map<std::string, int>& t
 
 }  // namespace
 
-const kit::LayerRC& DeckContext::layer(const config::Net& net) const {
-    auto found = wires.find(net.layer);
-    if (found == wires.end()) throw Error("net " + net.name + ": the wire source has no values for layer " + net.layer);
-    return found->second;
-}
-
-const char* phase_name(Phase phase) { return phase == Phase::in_phase ? "in_phase" : "anti_phase"; }
-
-const char* kind_name(CaseKind kind) {
-    switch (kind) {
-        case CaseKind::quiet: return "quiet";
-        case CaseKind::coupled: return "coupled";
-        case CaseKind::grounded: return "grounded";
-        case CaseKind::glitch: return "glitch";
-    }
-    return "unknown";
-}
-
-std::string Case::label() const {
-    std::ostringstream out;
-    out << kind_name(kind);
-    if (kind == CaseKind::glitch)
-        out << " held_" << (held_high ? "high" : "low") << " aggressors_" << (aggressors_rise ? "rise" : "fall");
-    else
-        out << " " << spice::edge_name(edge);
-    if (kind == CaseKind::quiet || kind == CaseKind::coupled) out << " " << phase_name(phase);
-    if (kind == CaseKind::grounded) out << " k=" << k;
-    out << " slew=" << slew * 1e12 << "ps ratio=" << ratio;
-    if (kind == CaseKind::coupled || kind == CaseKind::glitch) out << " skew=" << skew * 1e12 << "ps";
-    return out.str();
-}
-
-std::string own_setup(const std::string& models, double temp, const std::string& cells) {
-    return ".include " + models + "\n.temp " + number(temp) + "\n.include " + cells;
-}
-
-std::string signoff_setup(const std::string& header, const std::string& netlist) {
-    return ".include " + header + "\n.include " + netlist;
-}
-
-Edge driver_input_edge(const config::Net& net, Edge victim_edge) {
-    if (net.driver.kind == "flop") return Edge::rise;
-    if (!net.driver.inverting) return victim_edge;
-    return victim_edge == Edge::rise ? Edge::fall : Edge::rise;
-}
-
-bool aggressors_rise(const Case& item) {
-    if (item.kind == CaseKind::glitch) return item.aggressors_rise;
-    bool victim_rises = item.edge == Edge::rise;
-    return item.phase == Phase::in_phase ? victim_rises : !victim_rises;
+DeckContext coupled_net_context(const config::Config& config, kit::Context kit) {
+    DeckContext context;
+    context.kit = std::move(kit);
+    context.timing = config.bench.timing;
+    context.aggressor = config.aggressor;
+    context.deck_template = files::read(config.root / "decks/coupled_net.sp", "deck template");
+    return context;
 }
 
 double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew) {
-    double lower = edge == Edge::rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
-    double upper = edge == Edge::rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    double lower = thresholds.slew_lower(edge);
+    double upper = thresholds.slew_upper(edge);
     if (!(upper > lower) || !(thresholds.slew_derate > 0)) throw Error("Liberty header: slew thresholds out of order");
     return slew * thresholds.slew_derate / (upper - lower);
 }
 
 double victim_input_crossing(const DeckContext& context, const config::Net& net, const Case& item) {
     Edge input_edge = driver_input_edge(net, item.edge);
-    double ramp = ramp_time(context.thresholds, input_edge, item.slew);
-    double level = threshold(context.thresholds, input_edge);
+    double ramp = ramp_time(context.kit.thresholds, input_edge, item.slew);
+    double level = context.kit.thresholds.input_threshold(input_edge);
     return context.timing.edge_start + ramp * (input_edge == Edge::rise ? level : 1.0 - level);
 }
 
@@ -168,7 +122,7 @@ Probes probes(const config::Net& net) {
 
 std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item) {
     const config::Timing& timing = context.timing;
-    double vdd = context.corner.vdd;
+    double vdd = context.kit.corner.vdd;
     const config::Driver& driver = net.driver;
 
     // victim driver input and data
@@ -184,7 +138,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
         data.ramp(timing.data_change, timing.settle_ramp, data_final ? vdd : 0);
         input.ramp(timing.settle_rise, timing.settle_ramp, vdd);
         input.ramp(timing.settle_fall, timing.settle_ramp, 0);
-        if (!glitch) input.ramp(timing.edge_start, ramp_time(context.thresholds, Edge::rise, item.slew), vdd);
+        if (!glitch) input.ramp(timing.edge_start, ramp_time(context.kit.thresholds, Edge::rise, item.slew), vdd);
     } else {
         data.add(0, 0);
         bool input_start_high = victim_start_high != driver.inverting;
@@ -193,7 +147,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
         if (!input_start_high) input.ramp(timing.settle_fall, timing.settle_ramp, 0);
         if (!glitch && input_final_high != input_start_high) {
             Edge input_edge = input_final_high ? Edge::rise : Edge::fall;
-            input.ramp(timing.edge_start, ramp_time(context.thresholds, input_edge, item.slew),
+            input.ramp(timing.edge_start, ramp_time(context.kit.thresholds, input_edge, item.slew),
                        input_final_high ? vdd : 0);
         }
     }
@@ -201,8 +155,8 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
     // aggressor inputs
     bool rise = aggressors_rise(item);
     Edge aggressor_edge = rise ? Edge::rise : Edge::fall;
-    double aggressor_ramp = ramp_time(context.thresholds, aggressor_edge, item.slew);
-    double aggressor_level = threshold(context.thresholds, aggressor_edge);
+    double aggressor_ramp = ramp_time(context.kit.thresholds, aggressor_edge, item.slew);
+    double aggressor_level = context.kit.thresholds.input_threshold(aggressor_edge);
     double to_threshold = aggressor_ramp * (rise ? aggressor_level : 1.0 - aggressor_level);
     Pwl aggressor_a, aggressor_b;
     aggressor_a.add(0, rise ? 0 : vdd);
@@ -219,7 +173,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
 
     // lines
     double length = net.length_um;
-    double cint = context.layer(net).capacitance_f_per_um * length;
+    double cint = context.kit.layer(net).capacitance_f_per_um * length;
     double cc = item.ratio * cint;
     int n = net.segments;
     if (item.kind == CaseKind::grounded && !(grounded_node_capacitance(cint, item.ratio, item.k) > 0))
@@ -285,17 +239,17 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
 
     return fill(context.deck_template,
                 {{"net", net.name},
-                 {"case", item.label() + " corner=" + context.corner.name},
+                 {"case", item.label() + " corner=" + context.kit.corner.name},
                  {"segments", std::to_string(n)},
                  {"length_um", number(length)},
                  {"layer", net.layer},
                  {"edge_start_ps", number(timing.edge_start * 1e12)},
                  {"vdd", number(vdd)},
-                 {"r_segment", number(context.layer(net).resistance_ohm_per_um * length / n)},
+                 {"r_segment", number(context.kit.layer(net).resistance_ohm_per_um * length / n)},
                  {"c_ground_victim", number((cint - cc) / n)},
                  {"c_ground_aggressor", number((cint - 0.5 * cc) / n)},
                  {"c_couple", number(0.5 * cc / n)},
-                 {"setup", context.setup},
+                 {"setup", context.kit.setup},
                  {"victim_input", input.text()},
                  {"victim_data", data.text()},
                  {"aggressor_a", aggressor_a.text()},

@@ -12,7 +12,8 @@
 #include <sstream>
 
 #include "bench/bench.h"
-#include "bench/setup.h"
+#include "bench/figures.h"
+#include "kit/context.h"
 #include "config/config.h"
 #include "error.h"
 #include "spice/measure.h"
@@ -39,7 +40,7 @@ Shared& shared() {
         char pattern[] = "/tmp/kaptra-checks-XXXXXX";
         created->folder = mkdtemp(pattern);
         created->config = config::load(KAPTRA_SOURCE_DIR);
-        DeckContext context = own_context(created->config, "tt", created->folder / "kit");
+        DeckContext context = coupled_net_context(created->config, kit::own_context(created->config, "tt", created->folder / "kit"));
         created->runner = std::make_unique<spice::Runner>(
             runner_options(created->config, created->folder / "runs", created->folder / "cache"));
         created->bench = std::make_unique<Bench>(created->config, context, *created->runner, false);
@@ -71,7 +72,7 @@ std::string run_cell_deck(const std::string& name, const std::string& body, cons
                           const std::string& meas) {
     const DeckContext& context = shared().bench->context();
     std::ostringstream deck;
-    deck << "* " << name << "\n" << context.setup << "\nvsupply vdd 0 " << context.corner.vdd << "\n" << body
+    deck << "* " << name << "\n" << context.kit.setup << "\nvsupply vdd 0 " << context.kit.corner.vdd << "\n" << body
          << ".options abstol=1e-10\n.tran 1p " << stop << " 0 1p uic\n.meas tran " << meas << "\n.end\n";
     return run_ngspice(name, deck.str());
 }
@@ -187,7 +188,7 @@ TEST(BenchChecks, CrossingsAndDelayMatchNgspiceMeas) {
 TEST(BenchChecks, GlitchWithoutDriverMatchesChargeDivider) {
     const config::Net& net = shared().config.net("q_dffh");
     const DeckContext& context = shared().bench->context();
-    double vdd = context.corner.vdd;
+    double vdd = context.kit.corner.vdd;
 
     // receiver pin capacitance from its charge over a 0 to 0.45 V ramp
     std::string pin_log = run_cell_deck("pin_charge",
@@ -198,7 +199,7 @@ TEST(BenchChecks, GlitchWithoutDriverMatchesChargeDivider) {
     ASSERT_GT(pin_cap, 0.05 * ff);
     ASSERT_LT(pin_cap, 5 * ff);
 
-    double cint = context.layer(net).capacitance_f_per_um * net.length_um;
+    double cint = context.kit.layer(net).capacitance_f_per_um * net.length_um;
     double cc = 0.7 * cint, cground = cint - cc;
     double stop = shared().bench->quiet_stop();
     for (bool held_high : {false, true}) {
@@ -224,7 +225,7 @@ TEST(BenchChecks, GlitchWithoutDriverMatchesChargeDivider) {
 TEST(BenchChecks, GlitchWithDriverMatchesOnResistance) {
     const config::Net& net = shared().config.net("clk_icg");
     const DeckContext& context = shared().bench->context();
-    double vdd = context.corner.vdd;
+    double vdd = context.kit.corner.vdd;
 
     // on-resistance of the held-low driver from a settled run with 5 mV forced at its output
     std::string on_log = run_cell_deck("on_resistance",
@@ -241,8 +242,8 @@ TEST(BenchChecks, GlitchWithDriverMatchesOnResistance) {
     deck = insert_before(deck, "* coupled lines", "eaggressor_a a0 0 ina 0 1\neaggressor_b b0 0 inb 0 1\n");
     Measured measured = measure_deck(net, item, deck);
 
-    double cc = 0.7 * context.layer(net).capacitance_f_per_um * net.length_um;
-    double ramp = ramp_time(context.thresholds, Edge::rise, slew);
+    double cc = 0.7 * context.kit.layer(net).capacitance_f_per_um * net.length_um;
+    double ramp = ramp_time(context.kit.thresholds, Edge::rise, slew);
     double expected = on_resistance * cc * vdd / ramp;
     std::cout << "slow ramp: near " << measured.peak_near * 1e3 << " mV, far " << measured.peak_far * 1e3
               << " mV, R_on Cc Vdd / t_ramp " << expected * 1e3 << " mV (R_on " << on_resistance << " ohm)\n";
@@ -254,7 +255,7 @@ TEST(BenchChecks, GlitchWithDriverMatchesOnResistance) {
 TEST(BenchChecks, GroundedRunAtMeasuredFactorGivesCoupledDelay) {
     const config::Net& net = shared().config.net("clk_icg");
     Bench& bench = *shared().bench;
-    double cc = 0.7 * bench.context().layer(net).capacitance_f_per_um * net.length_um;
+    double cc = 0.7 * bench.context().kit.layer(net).capacitance_f_per_um * net.length_um;
 
     std::vector<Case> references;
     for (double k : {0.0, 2.0}) {
@@ -267,7 +268,7 @@ TEST(BenchChecks, GroundedRunAtMeasuredFactorGivesCoupledDelay) {
         grounded.tstop = bench.quiet_stop();
         references.push_back(grounded);
     }
-    references.push_back(timing_cases(bench, Edge::rise, Phase::anti_phase, 20 * ps, 0.7).front());
+    references.push_back(Case::quiet(Edge::rise, Phase::anti_phase, 20 * ps, 0.7, bench.quiet_stop()));
     auto runs = bench.run(net, references);
     double s = sensitivity(runs[0].delay, runs[1].delay, cc);
 

@@ -1,5 +1,6 @@
 #include "support.h"
 #include "bench/deck.h"
+#include "bench/case.h"
 #include "bench/figures.h"
 #include "config/config.h"
 
@@ -58,24 +59,24 @@ const config::Config& repository_config() {
 DeckContext make_context() {
     const config::Config& config = repository_config();
     DeckContext context;
-    context.corner = config.kit.corner("tt");
-    context.setup = ".include models.pm\n.temp 25\n.include cells.sp";
+    context.kit.corner = config.kit.corner("tt");
+    context.kit.setup = ".include models.pm\n.temp 25\n.include cells.sp";
     auto add = [&](const std::string& name, std::vector<std::string> ports) {
-        context.cells[name] = kit::Subcircuit{name, std::move(ports)};
+        context.kit.cells[name] = kit::Subcircuit{name, std::move(ports)};
     };
     add("ICGx2_ASAP7_75t_R", {"VSS", "VDD", "ENA", "SE", "CLK", "GCLK"});
     add("DFFHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
     add("BUFx4f_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
     add("INVx2_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
 
-    kit::LibertyHeader& header = context.thresholds;
+    kit::LibertyHeader& header = context.kit.thresholds;
     header.input_threshold_rise = header.input_threshold_fall = 0.5;
     header.output_threshold_rise = header.output_threshold_fall = 0.5;
     header.slew_lower_rise = header.slew_lower_fall = 0.1;
     header.slew_upper_rise = header.slew_upper_fall = 0.9;
     header.slew_derate = 1.0;
 
-    context.wires["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
+    context.kit.wire.layers["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
     context.timing = config.bench.timing;
     context.aggressor = config.aggressor;
     context.deck_template = read_all(source_dir() / "decks/coupled_net.sp");
@@ -483,7 +484,7 @@ TEST(BenchDeck, MissingPinIsNamed) {
 
 TEST(BenchDeck, MissingCellIsNamed) {
     DeckContext context = make_context();
-    context.cells.erase("DFFHQNx1_ASAP7_75t_R");
+    context.kit.cells.erase("DFFHQNx1_ASAP7_75t_R");
     std::string message =
         error_of([&] { write_deck(context, clock_net(), coupled(Edge::rise, Phase::anti_phase, 0.0)); });
     EXPECT_TRUE(contains(message, "DFFHQNx1_ASAP7_75t_R")) << message;

@@ -1,5 +1,5 @@
 #include "support.h"
-#include "bench/bench.h"
+#include "bench/search.h"
 #include "bench/figures.h"
 
 #include "error.h"

@@ -29,8 +29,8 @@ config::Net clock_net() {
 
 DeckContext context() {
     DeckContext context;
-    context.corner = config::Corner{"tt", "TT", 0.7, 25};
-    kit::LibertyHeader& header = context.thresholds;
+    context.kit.corner = config::Corner{"tt", "TT", 0.7, 25};
+    kit::LibertyHeader& header = context.kit.thresholds;
     header.input_threshold_rise = header.input_threshold_fall = 0.5;
     header.output_threshold_rise = header.output_threshold_fall = 0.5;
     header.slew_lower_rise = header.slew_lower_fall = 0.1;

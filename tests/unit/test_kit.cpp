@@ -350,10 +350,9 @@ TEST(KitWireRC, KitLefHasNoWireRC) {
     fs::path lef = expand_path("$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef");
     std::string message = error_of([&] { read_lef_rc(lef); });
     EXPECT_NE(message.find(lef.string()), std::string::npos) << message;
-    for (const char* layer : {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "Pad"})
-        EXPECT_NE(message.find(std::string(layer) + " (no RESISTANCE RPERSQ, no CAPACITANCE CPERSQDIST)"),
-                  std::string::npos)
-            << layer << ": " << message;
+    EXPECT_TRUE(contains(message, "M1, M2, M3, M4, M5, M6, M7, M8, M9, Pad (no RESISTANCE RPERSQ, no CAPACITANCE "
+                                  "CPERSQDIST)"))
+        << message;
     EXPECT_EQ(message.find("V1"), std::string::npos) << message;
 }
 

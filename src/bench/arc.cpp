@@ -1,0 +1,143 @@
+#include "bench/arc.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "error.h"
+
+namespace kaptra::bench {
+
+const Edge edges[2] = {Edge::rise, Edge::fall};
+const Phase phases[2] = {Phase::in_phase, Phase::anti_phase};
+
+std::vector<Point> ArcRecord::delays() const {
+    std::vector<Point> points;
+    for (const auto& run : sweep)
+        if (!run.double_edge) points.push_back(Point{run.item.skew, run.delay});
+    return points;
+}
+
+double ArcRecord::extreme_slew() const {
+    if (!extreme) throw Error("arc has no searched extreme");
+    double slew = 0;
+    for (const auto& run : sweep)
+        if (!run.double_edge && run.item.skew == extreme->skew) slew = run.slew;
+    return slew;
+}
+
+const Measured& EdgeRecord::grounded_at(double k) const {
+    auto found = grounded.find(k);
+    if (found == grounded.end())
+        throw Error(net->name + " " + spice::edge_name(edge) + ": no grounded reference at k = " + std::to_string(k));
+    if (found->second.double_edge) throw Error(net->name + ": grounded reference has a double edge");
+    return found->second;
+}
+
+double EdgeRecord::sensitivity() const {
+    return bench::sensitivity(grounded_at(0).delay, grounded_at(2).delay, coupling_cap);
+}
+
+double EdgeRecord::factor(Phase phase) const {
+    const ArcRecord& record = arc(phase);
+    if (!record.extreme) throw Error(name(phase) + ": no searched extreme");
+    return switch_factor(record.extreme->value, grounded_at(0).delay, sensitivity(), coupling_cap);
+}
+
+double EdgeRecord::dcc(Phase phase) const {
+    const ArcRecord& record = arc(phase);
+    if (!record.extreme) throw Error(name(phase) + ": no searched extreme");
+    return dcc_over_cc(record.extreme->value - record.quiet.delay, sensitivity(), coupling_cap);
+}
+
+std::string EdgeRecord::name(Phase phase) const {
+    return net->name + " " + spice::edge_name(edge) + "/" + phase_name(phase);
+}
+
+Point GlitchRecord::largest(bool far_end) const {
+    Point peak;
+    for (const auto& run : sweep) {
+        double value = far_end ? run.peak_far : run.peak_near;
+        if (std::fabs(value) > std::fabs(peak.value)) peak = Point{run.item.skew, value};
+    }
+    return peak;
+}
+
+std::vector<Failure> failures(const EdgeRecord& edge, const std::string& corner) {
+    std::vector<Failure> found;
+    for (Phase phase : phases)
+        for (const auto& run : edge.arc(phase).sweep)
+            if (run.double_edge)
+                found.push_back(Failure{edge.net->name,
+                                        std::string(spice::edge_name(run.item.edge)) + "/" + phase_name(run.item.phase),
+                                        corner, run.item.slew, run.item.ratio, run.item.skew, run.far.count});
+    return found;
+}
+
+std::vector<EdgeRecord> edge_records(const Bench& bench, const std::vector<config::Net>& nets, double slew,
+                                     double ratio) {
+    std::vector<EdgeRecord> records;
+    for (const auto& net : nets)
+        for (Edge edge : edges) {
+            EdgeRecord record;
+            record.net = &net;
+            record.edge = edge;
+            record.slew = slew;
+            record.ratio = ratio;
+            record.cint = bench.context().kit.layer(net).capacitance_f_per_um * net.length_um;
+            record.coupling_cap = ratio * record.cint;
+            record.in_phase.phase = Phase::in_phase;
+            record.anti_phase.phase = Phase::anti_phase;
+            records.push_back(record);
+        }
+    return records;
+}
+
+void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const std::vector<double>& factors) {
+    for (Phase phase : phases) {
+        ArcRecord& arc = edge.arc(phase);
+        batch.add(*edge.net, Case::quiet(edge.edge, phase, edge.slew, edge.ratio, bench.quiet_stop()), arc.quiet);
+        batch.add(*edge.net, Case::aggressors_only(edge.edge, phase, edge.slew, edge.ratio, bench.quiet_stop()),
+                  arc.timing);
+    }
+    for (double k : factors)
+        batch.add(*edge.net, Case::grounded(edge.edge, edge.slew, edge.ratio, k, bench.quiet_stop()), edge.grounded[k]);
+}
+
+void set_windows(EdgeRecord& edge) {
+    for (Phase phase : phases) {
+        ArcRecord& arc = edge.arc(phase);
+        arc.window = skew_window(arc.quiet.mid_start - arc.quiet.victim_input,
+                                 arc.quiet.far_settled - arc.quiet.victim_input, arc.timing.aggressor_mid_start,
+                                 arc.timing.aggressor_mid_end);
+    }
+}
+
+void add_sweep(Batch& batch, const Bench& bench, const EdgeRecord& edge, ArcRecord& arc, int count) {
+    std::vector<double> skews = spread(arc.window.start, arc.window.end, count);
+    arc.sweep.resize(skews.size());
+    for (size_t i = 0; i < skews.size(); ++i) {
+        Case item = Case::coupled(edge.edge, arc.phase, edge.slew, edge.ratio, skews[i], 0);
+        item.tstop = bench.coupled_stop(arc.quiet, item);
+        batch.add(*edge.net, item, arc.sweep[i]);
+    }
+}
+
+std::vector<GlitchRecord> glitch_records(const std::vector<config::Net>& nets) {
+    std::vector<GlitchRecord> records;
+    for (const auto& net : nets)
+        for (bool held_high : {false, true}) records.push_back(GlitchRecord{&net, held_high, {}});
+    return records;
+}
+
+void add_glitch_sweep(Batch& batch, const Bench& bench, GlitchRecord& glitch, double slew, double ratio) {
+    const std::vector<double>& skews = bench.config().bench.glitch_skews;
+    double latest = 0;
+    for (double skew : skews) latest = std::max(latest, skew);
+    glitch.sweep.resize(skews.size());
+    for (size_t i = 0; i < skews.size(); ++i)
+        batch.add(*glitch.net,
+                  Case::glitch(glitch.held_high, !glitch.held_high, slew, ratio, skews[i], bench.quiet_stop() + latest),
+                  glitch.sweep[i]);
+}
+
+}  // namespace kaptra::bench

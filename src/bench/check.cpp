@@ -1,0 +1,139 @@
+#include "bench/check.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <sstream>
+
+#include "kit/context.h"
+#include "kit/paths.h"
+#include "text.h"
+
+namespace kaptra::bench {
+
+namespace {
+
+std::string ps_text(double seconds) { return text::fixed(seconds * 1e12, 2); }
+
+// Near or far peak, whichever is larger, the far end winning a tie
+double larger_end(const GlitchRecord& glitch) {
+    double near = glitch.largest(false).value, far = glitch.largest(true).value;
+    return std::fabs(far) >= std::fabs(near) ? far : near;
+}
+
+}  // namespace
+
+CheckResult run_check(Bench& bench) {
+    const config::Config& config = bench.config();
+    const std::string& corner = bench.context().kit.corner.name;
+    double slew = config.bench.check_slew, ratio = config.bench.check_ratio;
+    CheckResult result;
+    result.edges = edge_records(bench, config.nets, slew, ratio);
+    result.glitches = glitch_records(config.nets);
+
+    // references and glitch sweeps
+    Batch references;
+    for (auto& edge : result.edges) add_references(references, bench, edge, {});
+    for (auto& glitch : result.glitches) add_glitch_sweep(references, bench, glitch, slew, ratio);
+    references.run(bench);
+
+    // skew sweeps
+    Batch sweeps;
+    for (auto& edge : result.edges) {
+        set_windows(edge);
+        for (Phase phase : phases) {
+            ArcRecord& arc = edge.arc(phase);
+            std::ostringstream line;
+            line << edge.name(phase) << " at " << corner << ": quiet " << ps_text(arc.quiet.delay) << " ps, window "
+                 << ps_text(arc.window.start) << " to " << ps_text(arc.window.end) << " ps";
+            result.lines.push_back(line.str());
+            add_sweep(sweeps, bench, edge, arc, config.bench.check_skews);
+        }
+    }
+    sweeps.run(bench);
+
+    // skew error over every run whose aggressors switch
+    for (const auto& edge : result.edges)
+        for (Phase phase : phases) {
+            const ArcRecord& arc = edge.arc(phase);
+            result.skew_err = std::max(result.skew_err, skew_error(arc.timing));
+            for (const auto& run : arc.sweep) result.skew_err = std::max(result.skew_err, skew_error(run));
+        }
+    for (const auto& glitch : result.glitches)
+        for (const auto& run : glitch.sweep) result.skew_err = std::max(result.skew_err, skew_error(run));
+
+    // sense of each delay edge and glitch arc, net by net
+    for (const auto& net : config.nets) {
+        for (const auto& edge : result.edges) {
+            if (edge.net != &net) continue;
+            for (const auto& failure : failures(edge, corner)) result.failures.push_back(failure);
+            std::vector<Point> in_phase = edge.in_phase.delays(), anti_phase = edge.anti_phase.delays();
+            int violation = delay_sense_violations(in_phase, anti_phase);
+            result.sense_violations += violation;
+            std::ostringstream line;
+            line << net.name << " " << spice::edge_name(edge.edge) << " at " << corner << ": in-phase "
+                 << ps_text(least(in_phase).value) << " to " << ps_text(greatest(in_phase).value)
+                 << " ps, anti-phase " << ps_text(least(anti_phase).value) << " to "
+                 << ps_text(greatest(anti_phase).value) << " ps" << (violation ? ", SENSE VIOLATION" : "");
+            result.lines.push_back(line.str());
+        }
+        for (const auto& glitch : result.glitches) {
+            if (glitch.net != &net) continue;
+            int violation = glitch_sense_violation(larger_end(glitch), !glitch.held_high);
+            result.sense_violations += violation;
+            std::ostringstream line;
+            line << net.name << " glitch held " << (glitch.held_high ? "high" : "low") << " at " << corner
+                 << ": near " << glitch.largest(false).value * 1e3 << " mV, far "
+                 << glitch.largest(true).value * 1e3 << " mV" << (violation ? ", SENSE VIOLATION" : "");
+            result.lines.push_back(line.str());
+        }
+    }
+
+    int early = 0;
+    for (const auto& edge : result.edges)
+        for (Phase phase : phases)
+            for (const auto& run : edge.arc(phase).sweep) early += run.aggressors_in_settling ? 1 : 0;
+    if (early)
+        result.lines.push_back(std::to_string(early) +
+                               " swept runs place the aggressor ramps inside the settling interval, so their start "
+                               "level was not checked");
+    for (const auto& failure : result.failures) {
+        std::ostringstream line;
+        line << "functional failure: " << failure.net << " " << failure.arc << " at " << failure.corner << ", slew "
+             << ps_text(failure.slew) << " ps, ratio " << failure.ratio << ", skew " << ps_text(failure.skew)
+             << " ps: " << failure.crossings << " crossings at the clock pin";
+        result.lines.push_back(line.str());
+    }
+    result.runs = bench.runs();
+    return result;
+}
+
+std::string check_figures(const CheckResult& result) {
+    std::ostringstream out;
+    out << "sense_violations = " << result.sense_violations << "\n";
+    out.precision(4);
+    out << "skew_err_ps = " << result.skew_err * 1e12 << "\n";
+    return out.str();
+}
+
+void check_step(const config::Config& config, int workers, std::ostream& out, std::ostream& log) {
+    auto start = std::chrono::steady_clock::now();
+    kit::Context kit = kit::signoff_context(config);
+    std::string wire = kit.wire.statement;
+    std::string corner = kit.corner.name;
+    fs::path folder = kit::require_env("SIGNOFF_DIR");
+    spice::RunnerOptions options = runner_options(config, folder / "runs", folder / "no_cache");
+    if (workers > 0) options.workers = workers;
+    spice::Runner runner(options);
+    Bench bench(config, coupled_net_context(config, std::move(kit)), runner, false);
+    CheckResult result = run_check(bench);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    log << wire << "\n";
+    for (const auto& line : result.lines) log << line << "\n";
+    log << "check " << corner << ": " << runner.stats().runs << " ngspice runs, " << text::fixed(seconds, 0)
+        << " s\n";
+    out << check_figures(result);
+}
+
+}  // namespace kaptra::bench

@@ -1,0 +1,145 @@
+#include "bench/measure.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "error.h"
+
+namespace kaptra::bench {
+
+namespace {
+
+using spice::Crossings;
+using spice::crossings;
+
+// Exactly one crossing of an input source, or an Error
+double single_crossing(const spice::Waveform& wave, const std::string& signal, double level, Edge edge,
+                       double t_from, const std::string& label) {
+    Crossings found = crossings(wave.time, wave.at(signal), level, edge, t_from);
+    if (found.count != 1)
+        throw Error(label + ": " + signal + " crosses " + std::to_string(level) + " V " + std::to_string(found.count) +
+                    " times in the " + spice::edge_name(edge) + " direction, expected once");
+    return found.first;
+}
+
+Crossings require_crossing(const spice::Waveform& wave, const std::string& signal, double level, Edge edge,
+                           double t_from, const std::string& label) {
+    Crossings found = crossings(wave.time, wave.at(signal), level, edge, t_from);
+    if (found.count == 0)
+        throw Error(label + ": " + signal + " never crosses " + std::to_string(level) + " V in the " +
+                    spice::edge_name(edge) + " direction");
+    return found;
+}
+
+}  // namespace
+
+Measured measure(const spice::Waveform& wave, const DeckContext& context, const config::Net& net, const Case& item) {
+    const kit::LibertyHeader& header = context.kit.thresholds;
+    const config::Timing& timing = context.timing;
+    double vdd = context.kit.corner.vdd;
+    Probes names = probes(net);
+    std::string label = net.name + " " + item.label() + " at " + context.kit.corner.name;
+    double settled = timing.data_change + timing.settle_ramp;
+
+    Measured result;
+    result.item = item;
+
+    // aggressor inputs
+    bool rise = aggressors_rise(item);
+    Edge aggressor_edge = rise ? Edge::rise : Edge::fall;
+    double aggressor_level = header.input_threshold(aggressor_edge) * vdd;
+    bool aggressors_switch = item.kind == CaseKind::coupled || item.kind == CaseKind::glitch;
+    if (aggressors_switch) {
+        result.aggressor_a = single_crossing(wave, names.aggressor_a_input, aggressor_level, aggressor_edge, 0, label);
+        result.aggressor_b = single_crossing(wave, names.aggressor_b_input, aggressor_level, aggressor_edge, 0, label);
+    }
+
+    // aggressor line midpoint
+    double aggressor_ramp_start = 0;
+    if (aggressors_switch) {
+        double start_level = (rise ? header.slew_lower(aggressor_edge) : header.slew_upper(aggressor_edge)) * vdd;
+        double end_level = (rise ? header.slew_upper(aggressor_edge) : header.slew_lower(aggressor_edge)) * vdd;
+        // The aggressor buffers can kick their lines while the run starts from zero, so the midpoint is
+        // searched from the aggressor input ramp on, which may lie inside the settling interval.
+        double level_share = rise ? header.input_threshold(aggressor_edge) : 1.0 - header.input_threshold(aggressor_edge);
+        aggressor_ramp_start = std::min(result.aggressor_a, result.aggressor_b) -
+                               level_share * ramp_time(header, aggressor_edge, item.slew);
+        Crossings start =
+            require_crossing(wave, names.aggressor_middle, start_level, aggressor_edge, aggressor_ramp_start, label);
+        Crossings end =
+            require_crossing(wave, names.aggressor_middle, end_level, aggressor_edge, aggressor_ramp_start, label);
+        result.aggressor_mid_start = start.first - result.aggressor_a;
+        result.aggressor_mid_end = end.last - result.aggressor_a;
+    }
+
+    if (item.kind == CaseKind::glitch) {
+        double held = item.held_high ? vdd : 0.0;
+        double from = aggressor_ramp_start;
+        const auto& far = wave.at(names.far);
+        auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);
+        if (before == wave.time.end()) throw Error(label + ": the run ends before the aggressors switch");
+        double level = far[before - wave.time.begin()];
+        if (std::fabs(level - held) > level_tolerance * vdd)
+            throw Error(label + ": victim is at " + std::to_string(level) + " V, not at its held level, when the aggressors start");
+        result.victim_input = result.aggressor_a;
+        result.skew = result.aggressor_b - result.aggressor_a;
+        result.peak_near = spice::peak_excursion(wave.time, wave.at(names.near), held, from);
+        result.peak_far = spice::peak_excursion(wave.time, far, held, from);
+        return result;
+    }
+
+    // victim at its start level before anything moves it
+    Edge edge = item.edge;
+    double check_time = timing.edge_start;
+    if (aggressors_switch) check_time = std::min(check_time, aggressor_ramp_start);
+    if (check_time < settled) {
+        result.aggressors_in_settling = true;
+    } else {
+        double start_level = edge == Edge::rise ? 0.0 : vdd;
+        auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
+        if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
+        double level = wave.at(names.far)[at - wave.time.begin()];
+        if (std::fabs(level - start_level) > level_tolerance * vdd)
+            throw Error(label + ": receiver at " + std::to_string(level) + " V before the edge, not at its start level");
+    }
+
+    // victim driver input
+    Edge input_edge = driver_input_edge(net, item.edge);
+    result.victim_input = single_crossing(wave, names.victim_input, header.input_threshold(input_edge) * vdd,
+                                          input_edge, timing.edge_start - timing.settle_ramp, label);
+    if (aggressors_switch) result.skew = result.aggressor_a - result.victim_input;
+
+    // receiver
+    bool first = (item.kind == CaseKind::coupled || item.kind == CaseKind::quiet) && item.phase == Phase::in_phase;
+    result.far = require_crossing(wave, names.far, header.input_threshold(edge) * vdd, edge, settled, label);
+    if (result.far.count > 1 && net.edge_sensitive()) {
+        result.double_edge = true;
+    } else {
+        result.delay = (first ? result.far.first : result.far.last) - result.victim_input;
+        double lower = header.slew_lower(edge) * vdd, upper = header.slew_upper(edge) * vdd;
+        result.slew = spice::slew(wave.time, wave.at(names.far), lower, upper, edge,
+                                  first ? spice::Pick::first : spice::Pick::last, header.slew_derate, settled,
+                                  label + " " + names.far);
+    }
+
+    // victim timing for the skew window
+    double lower = header.slew_lower(edge) * vdd, upper = header.slew_upper(edge) * vdd;
+    double leave = edge == Edge::rise ? lower : upper;
+    double arrive = edge == Edge::rise ? upper : lower;
+    result.mid_start = require_crossing(wave, names.middle, leave, edge, settled, label).first;
+    result.far_settled = require_crossing(wave, names.far, arrive, edge, settled, label).last;
+
+    double final_level = wave.at(names.far).back();
+    bool final_ok = edge == Edge::rise ? final_level > upper : final_level < lower;
+    if (!final_ok)
+        throw Error(label + ": receiver at " + std::to_string(final_level) + " V at the end of the run, not settled");
+    return result;
+}
+
+double skew_error(const Measured& run) {
+    if (run.item.kind == CaseKind::glitch) return std::fabs(run.aggressor_b - run.aggressor_a - run.item.skew);
+    return std::max(std::fabs(run.aggressor_a - run.victim_input - run.item.skew),
+                    std::fabs(run.aggressor_b - run.victim_input - run.item.skew));
+}
+
+}  // namespace kaptra::bench

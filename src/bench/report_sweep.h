@@ -1,0 +1,28 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "bench/arc.h"
+
+namespace kaptra::bench {
+
+// Every edge and glitch arc of the configured nets at the report's slew and ratio, at one corner
+struct CornerRecords {
+    std::string corner;
+    double slew = 0, ratio = 0;
+    std::vector<EdgeRecord> edges;
+    std::vector<GlitchRecord> glitches;
+    std::vector<Failure> failures;
+    std::vector<std::string> out_of_reach;  // grounded points whose node capacitance is not positive
+    int runs = 0;
+};
+
+// References with grounded runs at k = 0, 1 and 2 and the glitch sweeps, then the searched extremes
+// of each arc, then grounded runs at the searched factors where the node capacitance stays positive
+CornerRecords run_report(Bench& bench);
+
+// Runs a step of the report expects, before any grounded run at a factor is dropped as out of reach
+int report_run_count(const config::Config& config);
+
+}  // namespace kaptra::bench

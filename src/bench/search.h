@@ -1,0 +1,24 @@
+#pragma once
+
+#include <functional>
+#include <utility>
+#include <vector>
+
+#include "bench/figures.h"
+
+namespace kaptra::bench {
+
+// Delay at each asked skew; false where the point has no delay (a double edge)
+using SkewEvaluator = std::function<std::vector<std::pair<bool, double>>(const std::vector<double>&)>;
+
+struct SearchResult {
+    Point extreme;
+    int evaluations = 0;
+};
+
+// Direct extreme over skew: coarse points across the window, then bisection steps of two runs each
+// around the best point so far. Error when no coarse point has a delay.
+SearchResult search_extreme(const Window& window, int coarse, int steps, bool greatest_wanted,
+                            const SkewEvaluator& evaluate);
+
+}  // namespace kaptra::bench

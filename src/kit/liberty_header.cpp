@@ -1,0 +1,242 @@
+#include "kit/liberty_header.h"
+
+#include <fstream>
+#include <map>
+
+#include "error.h"
+#include "kit/paths.h"
+#include "text.h"
+
+namespace kaptra::kit {
+
+using text::is_space;
+using text::join;
+using text::lower;
+using text::parse_number;
+using text::trim;
+
+namespace {
+
+struct LibertyToken {
+    enum Kind { Word, String, Punct } kind;
+    std::string text;
+};
+
+// Words, quoted strings and the punctuation ( ) { } : ; , with comments and \ line joins removed.
+// Stops after the first "cell (" so the cell groups are never tokenized.
+std::vector<LibertyToken> tokenize_liberty_header(std::string_view text) {
+    std::vector<LibertyToken> tokens;
+    size_t i = 0;
+    while (i < text.size()) {
+        char c = text[i];
+        if (is_space(c) || c == '\\') {
+            ++i;
+        } else if (c == '/' && i + 1 < text.size() && text[i + 1] == '*') {
+            size_t end = text.find("*/", i + 2);
+            i = end == std::string_view::npos ? text.size() : end + 2;
+        } else if (c == '/' && i + 1 < text.size() && text[i + 1] == '/') {
+            size_t end = text.find('\n', i);
+            i = end == std::string_view::npos ? text.size() : end;
+        } else if (c == '"') {
+            size_t end = text.find('"', i + 1);
+            if (end == std::string_view::npos) end = text.size();
+            tokens.push_back({LibertyToken::String, std::string(text.substr(i + 1, end - i - 1))});
+            i = end + 1;
+        } else if (std::string_view("(){}:;,").find(c) != std::string_view::npos) {
+            tokens.push_back({LibertyToken::Punct, std::string(1, c)});
+            ++i;
+            if (c == '(' && tokens.size() >= 2 && tokens[tokens.size() - 2].kind == LibertyToken::Word &&
+                tokens[tokens.size() - 2].text == "cell")
+                break;
+        } else {
+            size_t start = i;
+            while (i < text.size() && !is_space(text[i]) && text[i] != '"' && text[i] != '\\' &&
+                   std::string_view("(){}:;,").find(text[i]) == std::string_view::npos)
+                ++i;
+            tokens.push_back({LibertyToken::Word, std::string(text.substr(start, i - start))});
+        }
+    }
+    return tokens;
+}
+
+// Library-level simple attributes (name : value) and complex ones (name (a, b)) ahead of the first cell
+std::map<std::string, std::vector<std::string>> library_attributes(const std::vector<LibertyToken>& tokens) {
+    std::map<std::string, std::vector<std::string>> attributes;
+    int depth = 0;
+    size_t i = 0;
+    auto is = [&](size_t at, const char* punct) {
+        return at < tokens.size() && tokens[at].kind == LibertyToken::Punct && tokens[at].text == punct;
+    };
+
+    while (i < tokens.size()) {
+        if (is(i, "{")) {
+            ++depth;
+            ++i;
+            continue;
+        }
+        if (is(i, "}")) {
+            --depth;
+            ++i;
+            continue;
+        }
+        if (tokens[i].kind != LibertyToken::Word) {
+            ++i;
+            continue;
+        }
+
+        const std::string& name = tokens[i].text;
+        if (name == "cell" && is(i + 1, "(")) break;
+
+        if (is(i + 1, ":")) {
+            size_t at = i + 2;
+            std::vector<std::string> values;
+            while (at < tokens.size() && !is(at, ";") && !is(at, "}") && !is(at, "{")) {
+                if (tokens[at].kind != LibertyToken::Punct) values.push_back(tokens[at].text);
+                ++at;
+            }
+            if (depth == 1 && !attributes.count(name)) attributes[name] = values;
+            i = at;
+            continue;
+        }
+
+        if (is(i + 1, "(")) {
+            size_t at = i + 2;
+            std::vector<std::string> values;
+            while (at < tokens.size() && !is(at, ")")) {
+                if (tokens[at].kind != LibertyToken::Punct) values.push_back(tokens[at].text);
+                ++at;
+            }
+            ++at;
+            if (is(at, "{")) {
+                i = at;  // group, counted by the brace
+                continue;
+            }
+            if (depth == 1 && !attributes.count(name)) attributes[name] = values;
+            i = at;
+            continue;
+        }
+        ++i;
+    }
+    return attributes;
+}
+
+// Splits "1ps", "1 ps" or "10mV" into the leading number and the unit
+bool split_quantity(const std::string& text, double& number, std::string& unit) {
+    std::string value(trim(text));
+    size_t end = 0;
+    try {
+        number = std::stod(value, &end);
+    } catch (const std::exception&) {
+        return false;
+    }
+    unit = lower(trim(std::string_view(value).substr(end)));
+    return true;
+}
+
+}  // namespace
+
+double LibertyHeader::input_threshold(spice::Edge edge) const {
+    return edge == spice::Edge::rise ? input_threshold_rise : input_threshold_fall;
+}
+
+double LibertyHeader::slew_lower(spice::Edge edge) const {
+    return edge == spice::Edge::rise ? slew_lower_rise : slew_lower_fall;
+}
+
+double LibertyHeader::slew_upper(spice::Edge edge) const {
+    return edge == spice::Edge::rise ? slew_upper_rise : slew_upper_fall;
+}
+
+LibertyHeader parse_liberty_header(const std::string& text, const std::string& source_name) {
+    auto attributes = library_attributes(tokenize_liberty_header(text));
+
+    std::vector<std::string> missing;
+    std::vector<std::string> garbled;
+    auto value_of = [&](const std::string& name) -> const std::vector<std::string>* {
+        auto found = attributes.find(name);
+        if (found == attributes.end() || found->second.empty()) {
+            missing.push_back(name);
+            return nullptr;
+        }
+        return &found->second;
+    };
+
+    auto number = [&](const std::string& name, double scale) {
+        const auto* values = value_of(name);
+        double value = 0;
+        if (values && !parse_number(values->front(), value)) garbled.push_back(name + " \"" + values->front() + "\"");
+        return value * scale;
+    };
+
+    // Time, voltage and capacitance units carry their scale in the text
+    auto unit = [&](const std::string& name, const std::vector<std::string>& values,
+                    const std::map<std::string, double>& scales) {
+        double amount = 0;
+        std::string suffix;
+        std::string shown = join(values, ",");
+        if (values.size() == 2) {
+            if (!parse_number(values[0], amount)) {
+                garbled.push_back(name + " (" + shown + ")");
+                return 0.0;
+            }
+            suffix = lower(values[1]);
+        } else if (!split_quantity(values.front(), amount, suffix)) {
+            garbled.push_back(name + " \"" + shown + "\"");
+            return 0.0;
+        }
+        auto scale = scales.find(suffix);
+        if (scale == scales.end()) {
+            garbled.push_back(name + " \"" + shown + "\"");
+            return 0.0;
+        }
+        return amount * scale->second;
+    };
+
+    LibertyHeader header;
+    header.input_threshold_rise = number("input_threshold_pct_rise", 0.01);
+    header.input_threshold_fall = number("input_threshold_pct_fall", 0.01);
+    header.output_threshold_rise = number("output_threshold_pct_rise", 0.01);
+    header.output_threshold_fall = number("output_threshold_pct_fall", 0.01);
+    header.slew_lower_rise = number("slew_lower_threshold_pct_rise", 0.01);
+    header.slew_upper_rise = number("slew_upper_threshold_pct_rise", 0.01);
+    header.slew_lower_fall = number("slew_lower_threshold_pct_fall", 0.01);
+    header.slew_upper_fall = number("slew_upper_threshold_pct_fall", 0.01);
+    header.slew_derate = number("slew_derate_from_library", 1);
+
+    if (const auto* values = value_of("time_unit"))
+        header.time_unit_s = unit("time_unit", *values, {{"ps", 1e-12}, {"ns", 1e-9}, {"s", 1}});
+    if (const auto* values = value_of("capacitive_load_unit"))
+        header.capacitance_unit_f = unit("capacitive_load_unit", *values, {{"ff", 1e-15}, {"pf", 1e-12}});
+    if (const auto* values = value_of("voltage_unit"))
+        header.voltage_unit_v = unit("voltage_unit", *values, {{"v", 1}, {"mv", 1e-3}});
+
+    header.nom_voltage = number("nom_voltage", 1);
+    header.nom_temperature = number("nom_temperature", 1);
+
+    if (!missing.empty())
+        throw Error(source_name + ": Liberty library attribute" + (missing.size() > 1 ? "s" : "") +
+                    " missing ahead of the first cell: " + join(missing, ", "));
+    if (!garbled.empty())
+        throw Error(source_name + ": Liberty library attribute" + (garbled.size() > 1 ? "s" : "") +
+                    " not understood: " + join(garbled, ", "));
+    return header;
+}
+
+LibertyHeader read_liberty_header(const fs::path& liberty) {
+    require_file(liberty, "Liberty file");
+    std::ifstream stream(liberty);
+    if (!stream) throw Error("Liberty file: cannot open " + liberty.string());
+
+    // Only the library group ahead of the first cell is needed, and the file runs to megabytes
+    std::string text;
+    std::string line;
+    while (std::getline(stream, line)) {
+        text += line;
+        text += '\n';
+        std::string_view content = trim(line);
+        if (content.rfind("cell", 0) == 0 && trim(content.substr(4)).rfind('(', 0) == 0) break;
+    }
+    return parse_liberty_header(text, liberty.string());
+}
+
+}  // namespace kaptra::kit

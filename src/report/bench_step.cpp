@@ -1,0 +1,45 @@
+#include "report/bench_step.h"
+
+#include <chrono>
+#include <iostream>
+
+#include "bench/bench.h"
+#include "bench/report_sweep.h"
+#include "kit/context.h"
+#include "report/markdown.h"
+#include "report/provenance.h"
+#include "report/results.h"
+#include "text.h"
+
+namespace kaptra::report {
+
+void bench_corner(const config::Config& config, const std::string& corner, const BenchOptions& options) {
+    auto start = std::chrono::steady_clock::now();
+    kit::Context kit = kit::own_context(config, corner, options.build_dir / "kit");
+    std::string wire = kit.wire.statement;
+    spice::RunnerOptions runner_options =
+        bench::runner_options(config, options.build_dir / "runs", options.build_dir / "cache");
+    if (options.workers > 0) runner_options.workers = options.workers;
+    spice::Runner runner(runner_options);
+    bench::Bench bench(config, bench::coupled_net_context(config, std::move(kit)), runner, true);
+
+    bench::CornerRecords records = bench::run_report(bench);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    Source source;
+    source.command = options.command_line;
+    source.commit = commit_of(config.root);
+    source.ngspice = ngspice_release(runner.ngspice_version());
+    source.wire = wire;
+    source.workers = runner_options.workers;
+    source.simulated = runner.stats().runs;
+    source.cached = runner.stats().cached;
+    source.seconds = seconds;
+    std::string markdown = corner_markdown(records, source);
+    write_corner_results(options.build_dir, corner, markdown, corner_csv(records));
+    if (!options.committed_dir.empty()) write_committed_report(options.committed_dir, corner, markdown);
+    std::cerr << "bench " << corner << ": " << source.simulated << " ngspice runs, " << source.cached
+              << " from the cache, " << text::fixed(seconds, 0) << " s\n";
+}
+
+}  // namespace kaptra::report
