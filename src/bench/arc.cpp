@@ -62,6 +62,11 @@ Point GlitchRecord::largest(bool far_end) const {
     return peak;
 }
 
+double GlitchRecord::peak() const {
+    double near = largest(false).value, far = largest(true).value;
+    return std::fabs(far) >= std::fabs(near) ? far : near;
+}
+
 std::vector<Failure> failures(const EdgeRecord& edge, const std::string& corner) {
     std::vector<Failure> found;
     for (Phase phase : phases)

@@ -51,6 +51,7 @@ struct GlitchRecord {
     std::vector<Measured> sweep;
 
     Point largest(bool far_end) const;   // largest signed peak over the sweep, with its skew
+    double peak() const;                 // larger of the near and far peaks, the far end winning a tie
 };
 
 // A point written as a functional failure instead of a delay

@@ -15,12 +15,6 @@ namespace {
 
 std::string ps_text(double seconds) { return text::fixed(seconds * 1e12, 2); }
 
-// Near or far peak, whichever is larger, the far end winning a tie
-double larger_end(const GlitchRecord& glitch) {
-    double near = glitch.largest(false).value, far = glitch.largest(true).value;
-    return std::fabs(far) >= std::fabs(near) ? far : near;
-}
-
 }  // namespace
 
 CheckResult run_check(Bench& bench) {
@@ -79,7 +73,7 @@ CheckResult run_check(Bench& bench) {
         }
         for (const auto& glitch : result.glitches) {
             if (glitch.net != &net) continue;
-            int violation = glitch_sense_violation(larger_end(glitch), !glitch.held_high);
+            int violation = glitch_sense_violation(glitch.peak(), !glitch.held_high);
             result.sense_violations += violation;
             std::ostringstream line;
             line << net.name << " glitch held " << (glitch.held_high ? "high" : "low") << " at " << corner
