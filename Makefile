@@ -1,7 +1,7 @@
 BUILD := build/cmake
 JOBS ?= 2
 
-.PHONY: deps build bench test signoff
+.PHONY: deps build bench reports segments test signoff
 
 deps:
 	scripts/install-deps.sh
@@ -10,10 +10,18 @@ build: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j$(JOBS)
 
-# main job: benches of every configured net at tt, ss and ff, with the short reports
+# main job: benches of every configured net at tt, ss and ff, results under build/results
 bench: build
 	$(BUILD)/kaptra kit
+	$(BUILD)/kaptra bench
+
+# the committed reports of doc/results, rewritten only on purpose
+reports: build
 	$(BUILD)/kaptra bench --report doc/results
+
+# the committed record of the segment counts in config/nets.toml
+segments: build
+	scripts/segments-record.sh $(BUILD)/kaptra doc/results/segments.md
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j$(JOBS)

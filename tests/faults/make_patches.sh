@@ -26,7 +26,7 @@ PY
     rm -rf "$work/a" "$work/b"
 }
 
-make_patch phase_labels_exchanged src/bench/deck.cpp \
+make_patch phase_labels_exchanged src/bench/case.cpp \
     'return item.phase == Phase::in_phase ? victim_rises : !victim_rises;' \
     'return item.phase == Phase::anti_phase ? victim_rises : !victim_rises;' \
     "It exchanges the in-phase and anti-phase labels where the aggressor direction is chosen."

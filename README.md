@@ -11,7 +11,11 @@ On a fresh Debian machine with the kit (`$PDK_ROOT/asap7`), the flow platforms (
     make bench     # installs the packages, builds, and runs the benches of every net at tt, ss and ff
     make test      # installs the packages, builds, runs ctest and then signoff run signoff/kaptra.toml
 
-`make bench` writes the results under `build/results/CORNER/` and the short reports to `doc/results/CORNER.md`. `make test` is what CI runs.
+`make test` is what CI runs. `make build` only installs the packages and builds `build/cmake/kaptra`.
+
+`make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made earlier. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
+
+The pool has two workers, as set in `config/bench.toml`. `--workers N` changes that for one command, and the report states the count it ran with. `--root DIR` takes `config/` and `decks/` from DIR and puts `build/` below it. While a step runs, one line on the terminal shows the runs done, cached and failed out of the step's total, the time left and the case being run. On SIGINT or SIGTERM `kaptra` stops its ngspice children before it exits, and the cache keeps only whole entries.
 
 ## Sign-off
 
@@ -24,8 +28,10 @@ The project needs the `signoff` command. It is the project's sign-off, and only 
 | command | does |
 |---|---|
 | `kaptra kit` | prepares the cells under `build/kit/`, prints the Liberty header facts and the wire values with their source |
-| `kaptra bench [--corner C] [--report DIR]` | runs the benches and writes the short report of each corner |
-| `kaptra check` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
-| `kaptra segments --net NAME` | segment count of a net by the 0.5% convergence rule |
+| `kaptra bench [--corner C] [--workers N] [--report DIR]` | runs the benches and writes the short report of each corner under `build/results/`, and into DIR when asked |
+| `kaptra check [--workers N]` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
+| `kaptra segments --net NAME [--corner C]` | segment count of a net by the 0.5% convergence rule |
+
+Every command takes `--root DIR`. A bad argument, an unknown net or corner, or a configuration error stops the command with a message that names the cause and a non-zero exit.
 
 The method is described in `doc/method.rst`, and the findings of the design reviews in `doc/design_review.rst`.
