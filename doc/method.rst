@@ -16,14 +16,18 @@ ground, so its total capacitance stays ``Cint L`` at every ratio. An aggressor l
 ``Cint L - Cc/2`` to ground besides its coupling to the victim.
 
 The technology LEF on this machine has no ``RESISTANCE`` or ``CAPACITANCE`` on any routing layer, and
-its reader stops with an error that names every layer. ``config/kit.toml`` therefore names the
-platform's ``setRC.tcl`` as the wire source (M2: 46.23 ohm/um and 0.1845 fF/um), every report says
-so, and ``kit:tech_lef_rc`` stays on ``signoff/pending``.
+its reader stops with an error that names every such layer. ``config/kit.toml`` therefore names the
+platform's ``setRC.tcl`` as the wire source. ``kaptra kit`` prints the values it read (M2 has
+46.2311 ohm/um and 0.184542 fF/um) and the LEF reader's message, every report repeats that statement,
+and ``kit:tech_lef_rc`` stays on ``signoff/pending``.
 
 N comes from ``kaptra segments``, which doubles N from 2 and keeps the first N whose doubling moves
-the quiet delay by less than 0.5%. At tt, 20 ps and ratio 0.7 the run gave N = 2 for both nets of
-40 um. The coupled delays of the tt report at N = 2 lay within 1 ps of those at N = 16 in a run of
-the same command with N set to 16.
+the quiet delay by less than 0.5%. The record of that run is ``doc/results/segments.md``, made by
+``make segments``. It gave N = 2 for both nets of 40 um at tt, 20 ps and ratio 0.7.
+
+The kit is selected by name in ``config/kit.toml``. Every path there is written with ``{kit}``, and
+the netlist with ``{flavour}`` as well, so a name that is not on the machine stops ``kaptra`` with
+an error naming it, and the flavour must match the suffix of every configured cell.
 
 Stimulus and settling
 ---------------------
@@ -48,10 +52,8 @@ be held to that, and ``kaptra check`` counts such runs in its log.
    * - flop (DFFHQNx1 CLK to QN)
      - the clock rises at 300 ps and the data set before it gives the edge
 
-The deck sets ``abstol=1e-10``. With the default of 1 pA the held flip-flop collapsed the time step
-after the settling pulse, and a grounded q_dffh run did not finish in minutes. On a quiet q_dffh deck
-the two settings gave the same receiver crossing within 2 fs, and the raised value ran eight times
-faster. The maximum step is 1 ps.
+The deck raises ``abstol`` from 1 pA to 0.1 nA. With the default the held flip-flop collapsed the time
+step after the settling pulse, and a grounded q_dffh run did not finish. The maximum step is 1 ps.
 
 The aggressors' input slew is the victim's input slew in every delay case. In a glitch case the slew
 axis is the aggressors' own slew.
@@ -59,18 +61,21 @@ axis is the aggressors' own slew.
 Cases and measurements
 ----------------------
 
-The cases are those of the architecture: quiet (aggressors held at the level they start from in the
-matching switching case), in-phase, anti-phase, grounded with factor k, and glitch with the victim
-held high or low. Skew is the aggressor input crossing minus the victim driver input crossing, both
-at the Liberty input threshold, and in a glitch case the crossing of aggressor b minus that of a.
+Four kinds of case are run. A quiet case holds the aggressors at the level they start from in the
+coupled case of the same phase. In-phase and anti-phase cases switch both aggressors with or against
+the victim at a given skew. A grounded case moves every coupling capacitor of the victim to ground
+and scales it by a factor ``k``. A glitch case holds the victim high or low and switches the
+aggressors against it. Skew is the aggressor input crossing minus the victim driver input crossing,
+both at the Liberty input threshold, and in a glitch case the crossing of aggressor b minus that of
+a. Each kind has its own factory in ``src/bench/case.h``.
 
 Thresholds, slew points and the derate are read from the SEQ RVT Liberty header of the corner. At
 the receiver the bench records the first and the last crossing of the input threshold in the
 direction of the edge, and their count. Anti-phase cases and their quiet reference take the last
-crossing, in-phase cases and theirs the first. On a clock or reset pin a second crossing is a double
-edge: the point is written as a functional failure with its arc, slew, ratio and skew, and gets no
-delay. A signal that never crosses, an input that does not cross exactly once, or a receiver that has
-not settled at the end of the run stops the step with an error naming the case.
+crossing, and in-phase cases and theirs the first. On a clock or reset pin a second crossing is a
+double edge. Such a point is written as a functional failure with its arc, slew, ratio and skew, and
+gets no delay. A signal that never crosses, an input that does not cross exactly once, or a receiver
+that has not settled at the end of the run stops the step with an error naming the case.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +106,19 @@ aggressor line's midpoint transition relative to its own input crossing. The win
 aggressor transition ends before the victim's starts, and ends where it starts after the victim has
 settled.
 
-The extremes are searched over the window: six coarse skews, then five bisection steps of two runs
-each, about 1 ps at the end. A double-edge point is never a candidate.
+The extremes are searched over the window with six coarse skews, then five bisection steps of two
+runs each, about 1 ps at the end. A double-edge point is never a candidate.
+
+Records
+-------
+
+The steps hand each other records with named fields. An arc record (``ArcRecord``) holds one phase
+of a victim edge: its quiet reference, its timing run, its window, every coupled run of its sweep or
+search, its extreme and the grounded run at its factor. An edge record holds both arcs of an edge
+with the grounded references that they share, and gives the sensitivity, the factors and ``dCc/Cc``.
+A glitch record holds one held level's sweep. Jobs from many records go to the pool together, and
+each result lands in the field that asked for it. The report, the signoff sweep and the surrogate
+read the same records.
 
 Signoff bench
 -------------
@@ -119,12 +135,12 @@ phase's window, and for each glitch level a sweep over the configured aggressor 
    * - figure
      - rule
    * - ``sense_violations``
-     - delay edges whose anti-phase maximum is not above the in-phase maximum or whose in-phase
-       minimum is not below the anti-phase minimum, plus glitch arcs whose largest peak does not
-       point toward the aggressors' final level
+     - Delay edges whose anti-phase maximum is not above the in-phase maximum or whose in-phase
+       minimum is not below the anti-phase minimum, and glitch arcs whose larger peak does not
+       point toward the aggressors' final level.
    * - ``skew_err_ps``
-     - largest difference between the skew measured at the input crossings and the requested skew,
-       over every run whose aggressors switch
+     - The largest difference between the skew measured at the input crossings and the requested
+       skew, over every run whose aggressors switch.
 
 Job control
 -----------
@@ -132,28 +148,51 @@ Job control
 Jobs run on a pool of two workers, each with its own folder ``build/runs/wN`` and a ``.spiceinit``
 with ``num_threads=1`` and the OSDI load. The cache key is the SHA-256 of the deck with every include
 expanded, the OSDI library's hash, the ``.spiceinit`` text and the ngspice version. An entry holds the
-raw waveform text, is written under a temporary name and renamed, and a garbled entry is an error.
-A failed run is never cached. The runner also fails a run whose log has an ``Error`` line,
-``Timestep too small`` or ``can't find model``, because ngspice runs on after the last with a
-default element.
+raw waveform text with a SHA-256 of that text in its header, which is checked on every read, so an
+entry changed in place is an error that names it. Entries are written under a temporary name and
+renamed. A failed run is never cached. The runner also fails a run whose log has an ``Error`` line,
+``Timestep too small`` or ``can't find model``, because ngspice runs on after those with a default
+element. When two jobs of a batch fail, the error of the one that comes first in the batch is
+reported. On SIGINT or SIGTERM the runner stops its ngspice children before ``kaptra`` exits.
+
+Reports
+-------
+
+``kaptra bench`` writes each corner's report and CSV under ``build/results/CORNER/``. The committed
+copies in ``doc/results/`` are written only by ``make reports``. The first line of a report names
+the command, the commit, the ngspice release and the worker count, and says how many ngspice runs
+were simulated for it and how many results came from cache entries made earlier.
+
+Netlist preparation
+-------------------
+
+The kit's netlist is written for HSPICE, so each device instance is renamed to start with ``N`` and
+loses its ``W=`` for BSIM-CMG under OSDI. Only the cells that a deck uses are copied, with their
+``PM_`` parasitic subcircuits, because ngspice's parse of the whole file takes longer than a
+simulation. ``scripts/netlist_benchmark.sh`` measures that ratio.
 
 Rules for the parts still to be built
 -------------------------------------
 
-The surrogate, the SPEF writer and the path comparison are not built yet. The second review of the
-plan gave these rules for them, and each stands on ``signoff/pending`` until its part exists.
+The surrogate, the ring oscillator, the Liberty, the SPEF and SDF writers and the path comparison
+are not built yet. These rules for them came out of the design readings, and each stands on
+``signoff/pending`` until its part exists.
 
 * The model holds the double-edge region of every clock and reset arc and returns a failure inside
   it. Signoff checks the region's boundary against ngspice, and the SPEF writer stops on a net that
   can enter it. The clk_icg rise anti-phase arc has such a region at every corner (``doc/results``).
 * ``sf_equivalence`` runs the grounded deck with the factor that the model file returns for every
   written arc, and compares it with the searched extreme. Only an arc that is not written uses the
-  factor from its direct runs.
-* Max paths take the worst SPEF for late edges and the best for early edges in one on-chip-variation
-  analysis, with no common-path credit for crosstalk between different clock edges, and one setup
-  and one hold slack are compared with ngspice.
+  factor from its direct runs. Where a factor cannot be grounded, the model's extreme delay is
+  compared with the searched one directly, and every delay arc is also judged at ratio 0.3.
+* Setup is reported without clock reconvergence pessimism removal, with the worst SPEF for late and
+  the best for early edges in one on-chip-variation analysis. Hold is reported with the removal on,
+  and its ngspice reference uses one clock alignment for launch and capture.
 * Each arc's test points spread over at least eight slew and ratio pairs, with the extremes and both
   sides of the edge, and each pair has its own simulated quiet reference, counted in the budget.
-* A net whose best factor makes the grounded capacitance negative still gets min-path analysis.
-  The q_dffh in-phase arcs are such nets at every corner (``k`` between -0.71 and -0.94 at ratio 0.7),
-  and the paths bench includes one with its min paths.
+* A net whose best factor makes the grounded capacitance negative is written at ``k = 0`` in the best
+  SPEF and gets its min delays from the SDF, which is built with the SPEF. The q_dffh in-phase arcs
+  are such nets at every corner (``k`` between -0.71 and -0.94 at ratio 0.7).
+* The SPEF carries the larger worst and the smaller best factor over a net's edges, and each edge's
+  delays go through SDF as min and max triples.
+* The design that CI times uses only the sampled nets, configured as in the sample.
