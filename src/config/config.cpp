@@ -1,10 +1,16 @@
 #include "config/config.h"
 
 #include <algorithm>
+#include <cctype>
+#include <climits>
 #include <cmath>
+#include <iterator>
+#include <set>
+#include <sstream>
 #include <toml++/toml.hpp>
 
 #include "error.h"
+#include "files.h"
 
 namespace kaptra::config {
 
@@ -12,105 +18,395 @@ namespace {
 
 constexpr double ps = 1e-12;
 
-struct Table {
-    const toml::table* table;
-    std::string file;
-    std::string where;
+std::string number_text(double value) {
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
 
-    std::string key_name(const std::string& key) const { return where.empty() ? key : where + "." + key; }
+// file:line:column, or the file alone where toml++ gives no position
+std::string place(const std::string& file, const toml::node& node) {
+    const toml::source_position& at = node.source().begin;
+    if (at.line == 0) return file;
+    return file + ":" + std::to_string(at.line) + ":" + std::to_string(at.column);
+}
 
-    const toml::node& node(const std::string& key) const {
-        const toml::node* found = table->get(key);
-        if (!found) throw Error(file + ": missing key " + key_name(key));
-        return *found;
+// One table of a file. Every key read is noted, so finish() can name a key that nothing reads.
+class Table {
+public:
+    Table(const toml::table& table, std::string file, std::string path)
+        : table_(&table), file_(std::move(file)), path_(std::move(path)) {}
+
+    std::string key(const std::string& name) const { return path_.empty() ? name : path_ + "." + name; }
+
+    [[noreturn]] void fail_at(const toml::node& node, const std::string& message) const {
+        throw Error(place(file_, node) + ": " + message);
     }
-    std::string string(const std::string& key) const {
-        auto value = node(key).value<std::string>();
-        if (!value) throw Error(file + ": " + key_name(key) + " must be a string");
+    [[noreturn]] void fail(const std::string& name, const std::string& problem) const {
+        fail_at(node(name), key(name) + " " + problem);
+    }
+
+    const toml::node& node(const std::string& name) const {
+        used_.insert(name);
+        const toml::node* found = table_->get(name);
+        if (found) return *found;
+        // the top of a file starts at 1:1, which would point at nothing useful
+        if (path_.empty()) throw Error(file_ + ": missing key " + name);
+        fail_at(*table_, "missing key " + key(name));
+    }
+    [[noreturn]] void fail_item(const std::string& name, size_t index, const std::string& problem) const {
+        fail_at(*node(name).as_array()->get(index), key(name) + "[" + std::to_string(index) + "] " + problem);
+    }
+    void ignore(const std::string& name) const { used_.insert(name); }
+
+    std::string string(const std::string& name) const {
+        auto value = node(name).value_exact<std::string>();
+        if (!value) fail(name, "must be a string");
+        if (value->empty()) fail(name, "must not be empty");
         return *value;
     }
-    double number(const std::string& key) const {
-        auto value = node(key).value<double>();
-        if (!value) throw Error(file + ": " + key_name(key) + " must be a number");
+    double number(const std::string& name) const { return number_at(node(name), key(name)); }
+    double positive(const std::string& name) const {
+        double value = number(name);
+        if (!(value > 0)) fail(name, "must be positive");
+        return value;
+    }
+    double fraction(const std::string& name) const {
+        double value = number(name);
+        if (!(value > 0 && value < 1)) fail(name, "must lie strictly between 0 and 1");
+        return value;
+    }
+    int integer(const std::string& name, int minimum) const {
+        int value = integer_at(node(name), key(name));
+        if (value < minimum) fail(name, "must be at least " + std::to_string(minimum));
+        return value;
+    }
+    bool boolean(const std::string& name) const {
+        auto value = node(name).value_exact<bool>();
+        if (!value) fail(name, "must be true or false");
         return *value;
     }
-    int integer(const std::string& key) const {
-        auto value = node(key).value_exact<int64_t>();
-        if (!value) throw Error(file + ": " + key_name(key) + " must be an integer");
-        return static_cast<int>(*value);
+
+    Table table(const std::string& name) const {
+        const toml::table* inner = node(name).as_table();
+        if (!inner) fail(name, "must be a table");
+        return Table(*inner, file_, key(name));
     }
-    bool boolean(const std::string& key) const {
-        auto value = node(key).value_exact<bool>();
-        if (!value) throw Error(file + ": " + key_name(key) + " must be true or false");
-        return *value;
-    }
-    Table table_at(const std::string& key) const {
-        const toml::table* inner = node(key).as_table();
-        if (!inner) throw Error(file + ": " + key_name(key) + " must be a table");
-        return Table{inner, file, key_name(key)};
-    }
-    std::vector<Table> tables(const std::string& key) const {
-        const toml::array* array = node(key).as_array();
-        if (!array || array->empty()) throw Error(file + ": " + key_name(key) + " must be a non-empty array of tables");
+    std::vector<Table> tables(const std::string& name) const {
+        const toml::array* array = node(name).as_array();
+        if (!array || array->empty()) fail(name, "must be a non-empty array of tables");
         std::vector<Table> result;
         for (size_t i = 0; i < array->size(); ++i) {
+            std::string item = key(name) + "[" + std::to_string(i) + "]";
             const toml::table* inner = array->get(i)->as_table();
-            if (!inner) throw Error(file + ": " + key_name(key) + " must hold tables");
-            result.push_back(Table{inner, file, key_name(key) + "[" + std::to_string(i) + "]"});
+            if (!inner) fail_at(*array->get(i), item + " must be a table");
+            result.emplace_back(*inner, file_, item);
         }
         return result;
     }
-    std::vector<double> numbers(const std::string& key) const {
-        const toml::array* array = node(key).as_array();
-        if (!array || array->empty()) throw Error(file + ": " + key_name(key) + " must be a non-empty array of numbers");
+    std::vector<double> numbers(const std::string& name) const {
         std::vector<double> result;
-        for (const auto& item : *array) {
-            auto value = item.value<double>();
-            if (!value) throw Error(file + ": " + key_name(key) + " must hold numbers");
-            result.push_back(*value);
-        }
+        for_items(name, "numbers", [&](const toml::node& item, const std::string& item_key) {
+            result.push_back(number_at(item, item_key));
+        });
         return result;
     }
-    std::map<std::string, int> levels(const std::string& key) const {
+    std::vector<int> integers(const std::string& name) const {
+        std::vector<int> result;
+        for_items(name, "integers", [&](const toml::node& item, const std::string& item_key) {
+            result.push_back(integer_at(item, item_key));
+        });
+        return result;
+    }
+    std::map<std::string, int> levels(const std::string& name) const {
         std::map<std::string, int> result;
-        Table inner = table_at(key);
-        for (const auto& [name, value] : *inner.table) {
+        Table inner = table(name);
+        for (const auto& [pin, value] : *inner.table_) {
             auto level = value.value_exact<int64_t>();
             if (!level || (*level != 0 && *level != 1))
-                throw Error(file + ": " + inner.key_name(std::string(name.str())) + " must be 0 or 1");
-            result[std::string(name.str())] = static_cast<int>(*level);
+                inner.fail_at(value, inner.key(std::string(pin.str())) + " must be 0 or 1");
+            result[std::string(pin.str())] = static_cast<int>(*level);
         }
         return result;
     }
+
+    void finish() const {
+        for (const auto& [name, value] : *table_)
+            if (!used_.count(std::string(name.str()))) fail_at(value, "unknown key " + key(std::string(name.str())));
+    }
+
+private:
+    double number_at(const toml::node& value_node, const std::string& name) const {
+        auto value = value_node.value<double>();
+        if (!value || value_node.is_boolean()) fail_at(value_node, name + " must be a number");
+        if (!std::isfinite(*value)) fail_at(value_node, name + " must be a finite number");
+        return *value;
+    }
+    int integer_at(const toml::node& value_node, const std::string& name) const {
+        auto value = value_node.value_exact<int64_t>();
+        if (!value) fail_at(value_node, name + " must be an integer");
+        if (*value < INT_MIN || *value > INT_MAX) fail_at(value_node, name + " is out of range");
+        return static_cast<int>(*value);
+    }
+    template <typename Read>
+    void for_items(const std::string& name, const std::string& kind, Read read) const {
+        const toml::array* array = node(name).as_array();
+        if (!array || array->empty()) fail(name, "must be a non-empty array of " + kind);
+        for (size_t i = 0; i < array->size(); ++i) read(*array->get(i), key(name) + "[" + std::to_string(i) + "]");
+    }
+
+    const toml::table* table_;
+    std::string file_;
+    std::string path_;
+    mutable std::set<std::string> used_;
 };
 
 struct Document {
     toml::table root;
     std::string file;
-    Table top() const { return Table{&root, file, ""}; }
+    Table top() const { return Table(root, file, ""); }
 };
 
 Document parse(const fs::path& path) {
-    if (!fs::is_regular_file(path)) throw Error("configuration file " + path.string() + " does not exist");
+    std::string text = files::read(path, "configuration");
     try {
-        return Document{toml::parse_file(path.string()), path.string()};
+        return Document{toml::parse(text, path.string()), path.string()};
     } catch (const toml::parse_error& error) {
-        throw Error(path.string() + ": " + std::string(error.description()));
+        const toml::source_position& at = error.source().begin;
+        throw Error(path.string() + ":" + std::to_string(at.line) + ":" + std::to_string(at.column) + ": " +
+                    std::string(error.description()));
     }
 }
 
-Driver read_driver(const Table& table) {
+// Kit
+
+void replace_all(std::string& text, const std::string& from, const std::string& to) {
+    for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+        text.replace(at, from.size(), to);
+}
+
+bool folder_name(const std::string& name) {
+    if (name == "." || name == "..") return false;
+    for (char c : name)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.') return false;
+    return true;
+}
+
+// A pattern that lacks {kit} would let kit.name go unused, and the netlist likewise for {flavour}
+std::string path_pattern(const Table& table, const std::string& name, const Kit& kit, bool flavoured) {
+    std::string pattern = table.string(name);
+    if (pattern.find("{kit}") == std::string::npos)
+        table.fail(name, "must reach the kit folder through {kit}, so that kit.name selects it");
+    if (flavoured && pattern.find("{flavour}") == std::string::npos)
+        table.fail(name, "must name the cell flavour through {flavour}, so that kit.flavour selects it");
+    replace_all(pattern, "{kit}", kit.name);
+    replace_all(pattern, "{flavour}", kit.flavour);
+    return pattern;
+}
+
+void read_kit(const Document& file, Kit& kit) {
+    Table top = file.top();
+
+    Table table = top.table("kit");
+    kit.name = table.string("name");
+    if (!folder_name(kit.name))
+        table.fail("name", kit.name + " must be a folder name of letters, digits, _, - and .");
+    kit.flavour = table.string("flavour");
+    if (kit.flavour != "R" && kit.flavour != "L" && kit.flavour != "SL")
+        table.fail("flavour", kit.flavour + " is not one of the kit's flavours R, L and SL");
+    kit.root = path_pattern(table, "root", kit, false);
+    kit.netlist = path_pattern(table, "netlist", kit, true);
+    kit.osdi = path_pattern(table, "osdi", kit, false);
+    kit.models = path_pattern(table, "models", kit, false);
+    kit.liberty = path_pattern(table, "liberty", kit, false);
+    kit.tech_lef = path_pattern(table, "tech_lef", kit, false);
+    table.finish();
+
+    Table wire = top.table("wire");
+    kit.wire_source = wire.string("source");
+    if (kit.wire_source == "set_layer_rc")
+        kit.set_layer_rc = path_pattern(wire, "set_layer_rc", kit, false);
+    else if (kit.wire_source == "tech_lef")
+        wire.ignore("set_layer_rc");
+    else
+        wire.fail("source", kit.wire_source + " must be tech_lef or set_layer_rc");
+    wire.finish();
+
+    for (const Table& entry : top.tables("corner")) {
+        Corner corner;
+        corner.name = entry.string("name");
+        corner.process = entry.string("process");
+        corner.vdd = entry.positive("vdd");
+        corner.temp = entry.number("temp");
+        for (const Corner& other : kit.corners)
+            if (other.name == corner.name) entry.fail("name", corner.name + " is the name of an earlier corner");
+        entry.finish();
+        kit.corners.push_back(corner);
+    }
+    top.finish();
+}
+
+// Nets
+
+std::string cell_of(const Table& table, const std::string& flavour) {
+    std::string cell = table.string("cell");
+    std::string suffix = "_" + flavour;
+    if (cell.size() <= suffix.size() || cell.compare(cell.size() - suffix.size(), suffix.size(), suffix) != 0)
+        table.fail("cell", cell + " does not end in " + suffix + ", as cells of flavour " + flavour +
+                               " in config/kit.toml must");
+    return cell;
+}
+
+Driver read_driver(const Table& table, const std::string& flavour) {
     Driver driver;
-    driver.cell = table.string("cell");
+    driver.cell = cell_of(table, flavour);
     driver.kind = table.string("kind");
-    if (driver.kind != "gate" && driver.kind != "flop")
-        throw Error(table.file + ": " + table.key_name("kind") + " must be gate or flop");
+    if (driver.kind != "gate" && driver.kind != "flop") table.fail("kind", driver.kind + " must be gate or flop");
     driver.input = table.string("input");
     if (driver.kind == "flop") driver.data = table.string("data");
     driver.output = table.string("output");
     driver.inverting = table.boolean("inverting");
     driver.ties = table.levels("ties");
+    table.finish();
     return driver;
+}
+
+Net read_net(const Table& table, const std::string& flavour) {
+    Net net;
+    net.name = table.string("name");
+    net.net_class = table.string("class");
+    if (net.net_class != "clock" && net.net_class != "data" && net.net_class != "reset")
+        table.fail("class", net.net_class + " must be clock, data or reset");
+    net.layer = table.string("layer");
+    net.length_um = table.positive("length_um");
+
+    // the deck probes the middle node, so the count is even
+    net.segments = table.integer("segments", 2);
+    if (net.segments % 2) table.fail("segments", "must be even, not " + std::to_string(net.segments));
+
+    net.driver = read_driver(table.table("driver"), flavour);
+    for (const Table& inner : table.tables("receiver")) {
+        Receiver receiver;
+        receiver.cell = cell_of(inner, flavour);
+        receiver.pin = inner.string("pin");
+        receiver.count = inner.integer("count", 1);
+        receiver.ties = inner.levels("ties");
+        inner.finish();
+        net.receivers.push_back(receiver);
+    }
+    table.finish();
+    return net;
+}
+
+void read_nets(const Document& file, const std::string& flavour, Config& config) {
+    Table top = file.top();
+
+    Table aggressor = top.table("aggressor");
+    config.aggressor.cell = cell_of(aggressor, flavour);
+    config.aggressor.input = aggressor.string("input");
+    config.aggressor.output = aggressor.string("output");
+    aggressor.finish();
+
+    for (const Table& table : top.tables("net")) {
+        Net net = read_net(table, flavour);
+        for (const Net& other : config.nets)
+            if (other.name == net.name) table.fail("name", net.name + " is the name of an earlier net");
+        config.nets.push_back(net);
+    }
+    top.finish();
+}
+
+// Bench settings
+
+void read_timing(const Table& table, Timing& timing) {
+    double ramp = table.positive("settle_ramp_ps");
+
+    // each event starts after the ramp of the one before has ended; compared in ps as written, because
+    // 130e-12 + 10e-12 falls just short of 140e-12
+    const char* events[] = {"settle_rise_ps", "settle_fall_ps", "data_change_ps", "edge_start_ps"};
+    double times[std::size(events)];
+    times[0] = table.positive(events[0]);
+    for (size_t i = 1; i < std::size(events); ++i) {
+        times[i] = table.number(events[i]);
+        double earliest = times[i - 1] + ramp;
+        if (!(times[i] > earliest))
+            table.fail(events[i], "(" + number_text(times[i]) + " ps) must come after " + table.key(events[i - 1]) +
+                                      " plus timing.settle_ramp_ps (" + number_text(earliest) + " ps)");
+    }
+    timing.settle_ramp = ramp * ps;
+    timing.settle_rise = times[0] * ps;
+    timing.settle_fall = times[1] * ps;
+    timing.data_change = times[2] * ps;
+    timing.edge_start = times[3] * ps;
+
+    timing.quiet_after = table.positive("quiet_after_ps") * ps;
+    timing.settle_after_factor = table.positive("settle_after_factor");
+    double margin = table.number("margin_ps");
+    if (margin < 0) table.fail("margin_ps", "must not be negative");
+    timing.margin = margin * ps;
+    timing.step = table.positive("step_ps") * ps;
+    timing.max_step = table.positive("max_step_ps") * ps;
+    table.finish();
+}
+
+void read_bench(const Document& file, Bench& bench) {
+    Table top = file.top();
+
+    Table axes = top.table("axes");
+    std::vector<double> slews = axes.numbers("slews_ps");
+    for (size_t i = 0; i < slews.size(); ++i) {
+        if (!(slews[i] > 0)) axes.fail_item("slews_ps", i, "must be positive, not " + number_text(slews[i]));
+        bench.slews.push_back(slews[i] * ps);
+    }
+    bench.ratios = axes.numbers("ratios");
+    for (size_t i = 0; i < bench.ratios.size(); ++i)
+        if (!(bench.ratios[i] > 0 && bench.ratios[i] < 1))
+            axes.fail_item("ratios", i, "must lie strictly between 0 and 1, not " + number_text(bench.ratios[i]));
+    bench.skews = axes.integer("skews", 2);
+    axes.finish();
+
+    Table report = top.table("report");
+    bench.report_slew = report.positive("slew_ps") * ps;
+    bench.report_ratio = report.fraction("ratio");
+    report.finish();
+
+    Table check = top.table("check");
+    bench.check_slew = check.positive("slew_ps") * ps;
+    bench.check_ratio = check.fraction("ratio");
+    bench.check_skews = check.integer("skews", 2);
+    check.finish();
+
+    Table glitch = top.table("glitch");
+    for (double skew : glitch.numbers("skews_ps")) bench.glitch_skews.push_back(skew * ps);
+    glitch.finish();
+
+    // the coarse pass needs a point on each side of its best one
+    Table search = top.table("search");
+    bench.search_coarse = search.integer("coarse", 3);
+    bench.search_bisection = search.integer("bisection", 0);
+    search.finish();
+
+    read_timing(top.table("timing"), bench.timing);
+
+    Table pool = top.table("pool");
+    bench.workers = pool.integer("workers", 1);
+    pool.finish();
+
+    // kaptra segments doubles the count at each step and probes the middle node
+    Table segments = top.table("segments");
+    bench.segments_limit = segments.fraction("limit");
+    bench.segments_counts = segments.integers("counts");
+    for (size_t i = 0; i < bench.segments_counts.size(); ++i) {
+        int count = bench.segments_counts[i];
+        if (count < 2 || count % 2)
+            segments.fail_item("counts", i, "must be an even count of at least 2, not " + std::to_string(count));
+        if (i > 0 && count != 2 * bench.segments_counts[i - 1])
+            segments.fail_item("counts", i, "must be twice the count before it (" +
+                                                std::to_string(bench.segments_counts[i - 1]) + "), not " +
+                                                std::to_string(count));
+    }
+    segments.finish();
+    top.finish();
 }
 
 }  // namespace
@@ -143,103 +439,9 @@ std::vector<std::string> Config::cells() const {
 Config load(const fs::path& root) {
     Config config;
     config.root = root;
-
-    // kit and corners
-    Document kit_file = parse(root / "config/kit.toml");
-    Table kit = kit_file.top().table_at("kit");
-    config.kit.name = kit.string("name");
-    config.kit.flavour = kit.string("flavour");
-    config.kit.netlist = kit.string("netlist");
-    config.kit.osdi = kit.string("osdi");
-    config.kit.models = kit.string("models");
-    config.kit.liberty = kit.string("liberty");
-    config.kit.tech_lef = kit.string("tech_lef");
-    Table wire = kit_file.top().table_at("wire");
-    config.kit.wire_source = wire.string("source");
-    if (config.kit.wire_source == "set_layer_rc")
-        config.kit.set_layer_rc = wire.string("set_layer_rc");
-    else if (config.kit.wire_source != "tech_lef")
-        throw Error(kit_file.file + ": wire.source must be tech_lef or set_layer_rc");
-    for (const auto& table : kit_file.top().tables("corner")) {
-        Corner corner{table.string("name"), table.string("process"), table.number("vdd"), table.number("temp")};
-        if (!(corner.vdd > 0)) throw Error(kit_file.file + ": " + table.key_name("vdd") + " must be positive");
-        config.kit.corners.push_back(corner);
-    }
-
-    // nets
-    Document nets_file = parse(root / "config/nets.toml");
-    Table aggressor = nets_file.top().table_at("aggressor");
-    config.aggressor = Aggressor{aggressor.string("cell"), aggressor.string("input"), aggressor.string("output")};
-    for (const auto& table : nets_file.top().tables("net")) {
-        Net net;
-        net.name = table.string("name");
-        net.net_class = table.string("class");
-        if (net.net_class != "clock" && net.net_class != "data" && net.net_class != "reset")
-            throw Error(nets_file.file + ": " + table.key_name("class") + " must be clock, data or reset");
-        net.layer = table.string("layer");
-        net.length_um = table.number("length_um");
-        net.segments = table.integer("segments");
-        if (!(net.length_um > 0) || net.segments < 2 || net.segments % 2)
-            throw Error(nets_file.file + ": net " + net.name + " needs a positive length and an even segment count");
-        net.driver = read_driver(table.table_at("driver"));
-        for (const auto& receiver_table : table.tables("receiver")) {
-            Receiver receiver{receiver_table.string("cell"), receiver_table.string("pin"),
-                              receiver_table.integer("count"), receiver_table.levels("ties")};
-            if (receiver.count < 1) throw Error(nets_file.file + ": " + receiver_table.key_name("count") + " must be at least 1");
-            net.receivers.push_back(receiver);
-        }
-        config.nets.push_back(net);
-    }
-
-    // bench settings
-    Document bench_file = parse(root / "config/bench.toml");
-    Table axes = bench_file.top().table_at("axes");
-    for (double slew : axes.numbers("slews_ps")) config.bench.slews.push_back(slew * ps);
-    config.bench.ratios = axes.numbers("ratios");
-    for (double ratio : config.bench.ratios)
-        if (!(ratio > 0 && ratio < 1)) throw Error(bench_file.file + ": axes.ratios must lie between 0 and 1");
-    config.bench.skews = axes.integer("skews");
-    Table report = bench_file.top().table_at("report");
-    config.bench.report_slew = report.number("slew_ps") * ps;
-    config.bench.report_ratio = report.number("ratio");
-    if (!(config.bench.report_ratio > 0 && config.bench.report_ratio < 1))
-        throw Error(bench_file.file + ": report.ratio must lie between 0 and 1");
-    Table check = bench_file.top().table_at("check");
-    config.bench.check_slew = check.number("slew_ps") * ps;
-    config.bench.check_ratio = check.number("ratio");
-    if (!(config.bench.check_ratio > 0 && config.bench.check_ratio < 1))
-        throw Error(bench_file.file + ": check.ratio must lie between 0 and 1");
-    config.bench.check_skews = check.integer("skews");
-    for (double skew : bench_file.top().table_at("glitch").numbers("skews_ps"))
-        config.bench.glitch_skews.push_back(skew * ps);
-    Table search = bench_file.top().table_at("search");
-    config.bench.search_coarse = search.integer("coarse");
-    config.bench.search_bisection = search.integer("bisection");
-    if (config.bench.search_coarse < 3) throw Error(bench_file.file + ": search.coarse must be at least 3");
-    Table timing = bench_file.top().table_at("timing");
-    Timing& t = config.bench.timing;
-    t.settle_ramp = timing.number("settle_ramp_ps") * ps;
-    t.settle_rise = timing.number("settle_rise_ps") * ps;
-    t.settle_fall = timing.number("settle_fall_ps") * ps;
-    t.data_change = timing.number("data_change_ps") * ps;
-    t.edge_start = timing.number("edge_start_ps") * ps;
-    t.quiet_after = timing.number("quiet_after_ps") * ps;
-    t.settle_after_factor = timing.number("settle_after_factor");
-    t.margin = timing.number("margin_ps") * ps;
-    t.step = timing.number("step_ps") * ps;
-    t.max_step = timing.number("max_step_ps") * ps;
-    if (!(t.settle_rise + t.settle_ramp < t.settle_fall && t.settle_fall + t.settle_ramp < t.data_change &&
-          t.data_change + t.settle_ramp < t.edge_start))
-        throw Error(bench_file.file + ": timing must run settle rise, settle fall, data change, edge start in order");
-    config.bench.workers = bench_file.top().table_at("pool").integer("workers");
-    if (config.bench.workers < 1) throw Error(bench_file.file + ": pool.workers must be at least 1");
-    Table segments = bench_file.top().table_at("segments");
-    config.bench.segments_limit = segments.number("limit");
-    for (double count : segments.numbers("counts")) {
-        if (count != std::floor(count) || count < 2)
-            throw Error(bench_file.file + ": segments.counts must hold whole numbers of at least 2");
-        config.bench.segments_counts.push_back(static_cast<int>(count));
-    }
+    read_kit(parse(root / "config/kit.toml"), config.kit);
+    read_nets(parse(root / "config/nets.toml"), config.kit.flavour, config);
+    read_bench(parse(root / "config/bench.toml"), config.bench);
     return config;
 }
 

@@ -17,7 +17,9 @@ struct Corner {
 };
 
 struct Kit {
-    std::string name, flavour;
+    std::string name;     // folder of the kit, substituted for {kit}
+    std::string flavour;  // R, L or SL, substituted for {flavour}; every cell name ends in _ and the flavour
+    std::string root;     // the kit's own folder
     std::string netlist, osdi, models, liberty, tech_lef;  // patterns with $PDK_ROOT, $FLOW_HOME, {PROCESS}
     std::string wire_source;                               // set_layer_rc or tech_lef
     std::string set_layer_rc;
@@ -86,8 +88,10 @@ struct Config {
     std::vector<std::string> cells() const;  // every cell the nets use, once, in order of first use
 };
 
-// Reads config/kit.toml, config/nets.toml and config/bench.toml under root. A missing file, key or a
-// value of the wrong type is an Error naming the file and key. Times in the files are in ps.
+// Reads config/kit.toml, config/nets.toml and config/bench.toml under root. {kit} and {flavour} are
+// substituted in the kit's path patterns; $PDK_ROOT, $FLOW_HOME and {PROCESS} are left for the kit reader.
+// A missing file, a missing, unknown or out-of-range key and a value of the wrong type are Errors naming
+// the file, line and column where toml++ knows them, and the key. Times in the files are in ps.
 Config load(const fs::path& root);
 
 }  // namespace kaptra::config

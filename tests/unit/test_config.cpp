@@ -1,410 +1,859 @@
 #include "support.h"
 #include "config/config.h"
 
-#include "error.h"
-
 #include <gtest/gtest.h>
 
-#include <fstream>
-#include <sstream>
+#include <algorithm>
+#include <map>
 #include <stdexcept>
 #include <unistd.h>
 
-namespace {
+#include "error.h"
+#include "files.h"
 
-using namespace kaptra::testing;
+namespace {
 
 using namespace kaptra;
 using namespace kaptra::config;
+using namespace kaptra::testing;
 
 constexpr double ps = 1e-12;
 
+// Minimal valid set
 
+const char* base_kit = R"([kit]
+name = "asap7"
+flavour = "R"
+root = "$PDK_ROOT/{kit}"
+netlist = "$PDK_ROOT/{kit}/cells_{flavour}.sp"
+osdi = "$PDK_ROOT/{kit}/bsimcmg.osdi"
+models = "$PDK_ROOT/{kit}/models_{PROCESS}.pm"
+liberty = "$FLOW_HOME/{kit}/seq_{PROCESS}.lib"
+tech_lef = "$FLOW_HOME/{kit}/tech.lef"
 
+[wire]
+source = "set_layer_rc"
+set_layer_rc = "$FLOW_HOME/{kit}/setRC.tcl"
 
+[[corner]]
+name = "tt"
+process = "TT"
+vdd = 0.7
+temp = 25
 
-// Copy of the real config folder in a temp root, removed when the test ends
-struct Scratch {
-    fs::path root;
+[[corner]]
+name = "ss"
+process = "SS"
+vdd = 0.63
+temp = 100
+)";
 
-    explicit Scratch(const std::string& name) {
-        root = fs::temp_directory_path() / ("kaptra_config_" + name + "_" + std::to_string(getpid()));
-        fs::remove_all(root);
-        fs::create_directories(root / "config");
-        for (const char* file : {"kit.toml", "nets.toml", "bench.toml"})
-            fs::copy_file(source_dir() / "config" / file, root / "config" / file);
+const char* base_nets = R"([aggressor]
+cell = "BUFx4f_ASAP7_75t_R"
+input = "A"
+output = "Y"
+
+[[net]]
+name = "clk_a"
+class = "clock"
+layer = "M2"
+length_um = 40
+segments = 4
+[net.driver]
+cell = "ICGx2_ASAP7_75t_R"
+kind = "gate"
+input = "CLK"
+output = "GCLK"
+inverting = false
+ties = { ENA = 1, SE = 0 }
+[[net.receiver]]
+cell = "DFFHQNx1_ASAP7_75t_R"
+pin = "CLK"
+count = 3
+ties = { D = 0 }
+)";
+
+const char* base_bench = R"([axes]
+slews_ps = [10, 30]
+ratios = [0.4, 0.6]
+skews = 5
+
+[report]
+slew_ps = 30
+ratio = 0.6
+
+[check]
+slew_ps = 10
+ratio = 0.4
+skews = 7
+
+[glitch]
+skews_ps = [-20, 0, 20]
+
+[search]
+coarse = 4
+bisection = 3
+
+[timing]
+settle_ramp_ps = 10
+settle_rise_ps = 10
+settle_fall_ps = 100
+data_change_ps = 130
+edge_start_ps = 200
+quiet_after_ps = 400
+settle_after_factor = 1.5
+margin_ps = 50
+step_ps = 0.5
+max_step_ps = 2
+
+[pool]
+workers = 3
+
+[segments]
+limit = 0.01
+counts = [2, 4, 8]
+)";
+
+// The three files in a temporary root, written from the base with replacements
+class Files {
+public:
+    Files() {
+        static int serial = 0;
+        std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+        root_ = fs::temp_directory_path() /
+                ("kaptra_config_" + test + "_" + std::to_string(getpid()) + "_" + std::to_string(serial++));
+        fs::remove_all(root_);
+        texts_ = {{"kit.toml", base_kit}, {"nets.toml", base_nets}, {"bench.toml", base_bench}};
     }
-    ~Scratch() { fs::remove_all(root); }
+    ~Files() {
+        std::error_code ignored;
+        fs::remove_all(root_, ignored);
+    }
 
-    // Replaces the first occurrence; a missing original throws so the test cannot pass by accident
-    void replace(const std::string& file, const std::string& from, const std::string& to) {
-        fs::path path = root / "config" / file;
-        std::string text = read_all(path);
+    // The original must occur exactly once, so a test cannot pass by changing nothing
+    Files& replace(const std::string& file, const std::string& from, const std::string& to) {
+        std::string& text = texts_.at(file);
         size_t at = text.find(from);
         if (at == std::string::npos) throw std::logic_error("config/" + file + " has no \"" + from + "\"");
+        if (text.find(from, at + 1) != std::string::npos)
+            throw std::logic_error("config/" + file + " has \"" + from + "\" more than once");
         text.replace(at, from.size(), to);
-        std::ofstream(path) << text;
+        return *this;
+    }
+    Files& append(const std::string& file, const std::string& text) {
+        texts_.at(file) += text;
+        return *this;
+    }
+    Files& remove(const std::string& file) {
+        texts_.erase(file);
+        return *this;
     }
 
-    std::string load_error() const {
-        return error_of([&] { load(root); });
+    const fs::path& root() {
+        fs::remove_all(root_);
+        fs::create_directories(root_ / "config");
+        for (const auto& [file, text] : texts_) files::write(root_ / "config" / file, text);
+        return root_;
     }
+    Config load() { return config::load(root()); }
+    std::string error() {
+        const fs::path& folder = root();
+        return error_of([&] { config::load(folder); });
+    }
+
+    // config/<file>:line of the first line that contains text
+    std::string place_line(const std::string& file, const std::string& text) const {
+        std::string at = place(file, "", text);
+        return at.substr(0, at.rfind(':'));
+    }
+
+    // config/<file>:line:column of value, the first occurrence of before + value
+    std::string place(const std::string& file, const std::string& before, const std::string& value) const {
+        const std::string& text = texts_.at(file);
+        size_t at = text.find(before + value);
+        if (at == std::string::npos) throw std::logic_error("config/" + file + " has no \"" + before + value + "\"");
+        at += before.size();
+        size_t line = std::count(text.begin(), text.begin() + at, '\n') + 1;
+        size_t line_start = text.rfind('\n', at == 0 ? 0 : at - 1);
+        size_t column = line_start == std::string::npos || at == 0 ? at + 1 : at - line_start;
+        return "config/" + file + ":" + std::to_string(line) + ":" + std::to_string(column);
+    }
+
+private:
+    fs::path root_;
+    std::map<std::string, std::string> texts_;
 };
 
-// Broken copy with one replacement; returns the load error
-std::string error_with(const std::string& name, const std::string& file, const std::string& from,
-                       const std::string& to) {
-    Scratch scratch(name);
-    scratch.replace(file, from, to);
-    return scratch.load_error();
+// Message names the file with line and column, and the key
+void expect_named(const std::string& message, const std::string& place, const std::string& key) {
+    EXPECT_TRUE(contains(message, place + ": ")) << "wanted " << place << " in: " << message;
+    EXPECT_TRUE(contains(message, key)) << "wanted " << key << " in: " << message;
 }
 
-// Real files
+// Loading
 
-TEST(Config, LoadsRepositoryFiles) {
-    Config config = load(source_dir());
-    EXPECT_EQ(config.root, source_dir());
+TEST(Config, ReadsKit) {
+    Files files;
+    fs::path root = files.root();
+    Config config = load(root);
+    EXPECT_EQ(config.root, root);
+    const Kit& kit = config.kit;
+    EXPECT_EQ(kit.name, "asap7");
+    EXPECT_EQ(kit.flavour, "R");
+    EXPECT_EQ(kit.root, "$PDK_ROOT/asap7");
+    EXPECT_EQ(kit.netlist, "$PDK_ROOT/asap7/cells_R.sp");
+    EXPECT_EQ(kit.osdi, "$PDK_ROOT/asap7/bsimcmg.osdi");
+    EXPECT_EQ(kit.models, "$PDK_ROOT/asap7/models_{PROCESS}.pm");
+    EXPECT_EQ(kit.liberty, "$FLOW_HOME/asap7/seq_{PROCESS}.lib");
+    EXPECT_EQ(kit.tech_lef, "$FLOW_HOME/asap7/tech.lef");
+    EXPECT_EQ(kit.wire_source, "set_layer_rc");
+    EXPECT_EQ(kit.set_layer_rc, "$FLOW_HOME/asap7/setRC.tcl");
 
-    EXPECT_EQ(config.kit.name, "asap7");
-    EXPECT_EQ(config.kit.flavour, "R");
-    EXPECT_EQ(config.kit.wire_source, "set_layer_rc");
-    EXPECT_EQ(config.kit.set_layer_rc, "$FLOW_HOME/platforms/asap7/setRC.tcl");
-    EXPECT_EQ(config.kit.models, "$PDK_ROOT/asap7/models/ngspice/7nm_{PROCESS}.pm");
-    ASSERT_EQ(config.kit.corners.size(), 3u);
-    EXPECT_EQ(config.kit.corner("tt").process, "TT");
-    EXPECT_DOUBLE_EQ(config.kit.corner("ss").vdd, 0.63);
-    EXPECT_DOUBLE_EQ(config.kit.corner("ss").temp, 100);
-    EXPECT_DOUBLE_EQ(config.kit.corner("ff").vdd, 0.77);
+    ASSERT_EQ(kit.corners.size(), 2u);
+    EXPECT_EQ(kit.corners[0].name, "tt");
+    EXPECT_EQ(kit.corner("tt").process, "TT");
+    EXPECT_DOUBLE_EQ(kit.corner("tt").vdd, 0.7);
+    EXPECT_DOUBLE_EQ(kit.corner("tt").temp, 25);
+    EXPECT_EQ(kit.corner("ss").process, "SS");
+    EXPECT_DOUBLE_EQ(kit.corner("ss").vdd, 0.63);
+    EXPECT_DOUBLE_EQ(kit.corner("ss").temp, 100);
+}
 
-    EXPECT_EQ(config.aggressor.cell, "BUFx4f_ASAP7_75t_R");
-    EXPECT_EQ(config.aggressor.input, "A");
-    EXPECT_EQ(config.aggressor.output, "Y");
+TEST(Config, NokitIsSubstitutedIntoEveryPath) {
+    // nokit has no folder; the loader takes it, and the kit reader stops on the missing folder
+    Files files;
+    files.replace("kit.toml", "name = \"asap7\"", "name = \"nokit\"");
+    const Kit kit = files.load().kit;
+    EXPECT_EQ(kit.name, "nokit");
+    EXPECT_EQ(kit.root, "$PDK_ROOT/nokit");
+    EXPECT_EQ(kit.netlist, "$PDK_ROOT/nokit/cells_R.sp");
+    EXPECT_EQ(kit.osdi, "$PDK_ROOT/nokit/bsimcmg.osdi");
+    EXPECT_EQ(kit.models, "$PDK_ROOT/nokit/models_{PROCESS}.pm");
+    EXPECT_EQ(kit.liberty, "$FLOW_HOME/nokit/seq_{PROCESS}.lib");
+    EXPECT_EQ(kit.tech_lef, "$FLOW_HOME/nokit/tech.lef");
+    EXPECT_EQ(kit.set_layer_rc, "$FLOW_HOME/nokit/setRC.tcl");
+}
+
+TEST(Config, EveryPlaceholderInAPatternIsSubstituted) {
+    Files files;
+    files.replace("kit.toml", "tech_lef = \"$FLOW_HOME/{kit}/tech.lef\"",
+                  "tech_lef = \"$FLOW_HOME/{kit}/{kit}_{flavour}_{flavour}.lef\"");
+    EXPECT_EQ(files.load().kit.tech_lef, "$FLOW_HOME/asap7/asap7_R_R.lef");
+}
+
+TEST(Config, FlavourL) {
+    Files files;
+    files.replace("kit.toml", "flavour = \"R\"", "flavour = \"L\"")
+        .replace("nets.toml", "BUFx4f_ASAP7_75t_R", "BUFx4f_ASAP7_75t_L")
+        .replace("nets.toml", "ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_L")
+        .replace("nets.toml", "DFFHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_L");
+    Config config = files.load();
+    EXPECT_EQ(config.kit.flavour, "L");
+    EXPECT_EQ(config.kit.netlist, "$PDK_ROOT/asap7/cells_L.sp");
+    EXPECT_EQ(config.cells(),
+              (std::vector<std::string>{"ICGx2_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L", "BUFx4f_ASAP7_75t_L"}));
+}
+
+TEST(Config, FlavourSL) {
+    Files files;
+    files.replace("kit.toml", "flavour = \"R\"", "flavour = \"SL\"")
+        .replace("nets.toml", "BUFx4f_ASAP7_75t_R", "BUFx4f_ASAP7_75t_SL")
+        .replace("nets.toml", "ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_SL")
+        .replace("nets.toml", "DFFHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_SL");
+    Config config = files.load();
+    EXPECT_EQ(config.kit.netlist, "$PDK_ROOT/asap7/cells_SL.sp");
+    EXPECT_EQ(config.net("clk_a").driver.cell, "ICGx2_ASAP7_75t_SL");
 }
 
 TEST(Config, ReadsNets) {
-    Config config = load(source_dir());
-    ASSERT_EQ(config.nets.size(), 2u);
+    Files files;
+    Config config = files.load();
+    EXPECT_EQ(config.aggressor.cell, "BUFx4f_ASAP7_75t_R");
+    EXPECT_EQ(config.aggressor.input, "A");
+    EXPECT_EQ(config.aggressor.output, "Y");
 
-    const Net& clock = config.net("clk_icg");
-    EXPECT_EQ(clock.net_class, "clock");
-    EXPECT_TRUE(clock.edge_sensitive());
-    EXPECT_EQ(clock.layer, "M2");
-    EXPECT_DOUBLE_EQ(clock.length_um, 40);
-    EXPECT_EQ(clock.segments, 2);
-    EXPECT_EQ(clock.driver.cell, "ICGx2_ASAP7_75t_R");
-    EXPECT_EQ(clock.driver.kind, "gate");
-    EXPECT_EQ(clock.driver.input, "CLK");
-    EXPECT_EQ(clock.driver.output, "GCLK");
-    EXPECT_FALSE(clock.driver.inverting);
-    EXPECT_EQ(clock.driver.ties, (std::map<std::string, int>{{"ENA", 1}, {"SE", 0}}));
-    ASSERT_EQ(clock.receivers.size(), 1u);
-    EXPECT_EQ(clock.receivers[0].cell, "DFFHQNx1_ASAP7_75t_R");
-    EXPECT_EQ(clock.receivers[0].pin, "CLK");
-    EXPECT_EQ(clock.receivers[0].count, 4);
-    EXPECT_EQ(clock.receivers[0].ties, (std::map<std::string, int>{{"D", 0}}));
-
-    const Net& data = config.net("q_dffh");
-    EXPECT_EQ(data.net_class, "data");
-    EXPECT_FALSE(data.edge_sensitive());
-    EXPECT_EQ(data.driver.kind, "flop");
-    EXPECT_EQ(data.driver.data, "D");
-    EXPECT_EQ(data.driver.output, "QN");
-    EXPECT_TRUE(data.driver.inverting);
-    EXPECT_TRUE(data.driver.ties.empty());
-    EXPECT_EQ(data.receivers[0].count, 1);
-
+    ASSERT_EQ(config.nets.size(), 1u);
+    const Net& net = config.net("clk_a");
+    EXPECT_EQ(net.net_class, "clock");
+    EXPECT_TRUE(net.edge_sensitive());
+    EXPECT_EQ(net.layer, "M2");
+    EXPECT_DOUBLE_EQ(net.length_um, 40);
+    EXPECT_EQ(net.segments, 4);
+    EXPECT_EQ(net.driver.cell, "ICGx2_ASAP7_75t_R");
+    EXPECT_EQ(net.driver.kind, "gate");
+    EXPECT_EQ(net.driver.input, "CLK");
+    EXPECT_TRUE(net.driver.data.empty());
+    EXPECT_EQ(net.driver.output, "GCLK");
+    EXPECT_FALSE(net.driver.inverting);
+    EXPECT_EQ(net.driver.ties, (std::map<std::string, int>{{"ENA", 1}, {"SE", 0}}));
+    ASSERT_EQ(net.receivers.size(), 1u);
+    EXPECT_EQ(net.receivers[0].cell, "DFFHQNx1_ASAP7_75t_R");
+    EXPECT_EQ(net.receivers[0].pin, "CLK");
+    EXPECT_EQ(net.receivers[0].count, 3);
+    EXPECT_EQ(net.receivers[0].ties, (std::map<std::string, int>{{"D", 0}}));
     EXPECT_EQ(config.cells(),
               (std::vector<std::string>{"ICGx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R"}));
 }
 
+TEST(Config, ReadsFlopDriverAndEmptyTies) {
+    Files files;
+    files.replace("nets.toml", "class = \"clock\"", "class = \"data\"")
+        .replace("nets.toml", "kind = \"gate\"", "kind = \"flop\"\ndata = \"D\"")
+        .replace("nets.toml", "inverting = false", "inverting = true")
+        .replace("nets.toml", "ties = { ENA = 1, SE = 0 }", "ties = {}");
+    const Net& net = files.load().nets.at(0);
+    EXPECT_FALSE(net.edge_sensitive());
+    EXPECT_EQ(net.driver.kind, "flop");
+    EXPECT_EQ(net.driver.data, "D");
+    EXPECT_TRUE(net.driver.inverting);
+    EXPECT_TRUE(net.driver.ties.empty());
+}
+
+TEST(Config, ResetNetIsEdgeSensitive) {
+    Files files;
+    files.replace("nets.toml", "class = \"clock\"", "class = \"reset\"");
+    EXPECT_TRUE(files.load().net("clk_a").edge_sensitive());
+}
+
 TEST(Config, ReadsBenchInSeconds) {
-    Config config = load(source_dir());
-    const Bench& bench = config.bench;
-    ASSERT_EQ(bench.slews.size(), 4u);
-    EXPECT_DOUBLE_EQ(bench.slews[0], 10 * ps);
-    EXPECT_DOUBLE_EQ(bench.slews[3], 80 * ps);
-    EXPECT_EQ(bench.ratios, (std::vector<double>{0.3, 0.5, 0.7, 0.85}));
-    EXPECT_EQ(bench.skews, 9);
-    EXPECT_DOUBLE_EQ(bench.report_slew, 20 * ps);
-    EXPECT_DOUBLE_EQ(bench.report_ratio, 0.7);
-    EXPECT_DOUBLE_EQ(bench.check_slew, 20 * ps);
-    EXPECT_EQ(bench.check_skews, 9);
-    ASSERT_EQ(bench.glitch_skews.size(), 5u);
-    EXPECT_DOUBLE_EQ(bench.glitch_skews.front(), -40 * ps);
-    EXPECT_DOUBLE_EQ(bench.glitch_skews.back(), 40 * ps);
-    EXPECT_EQ(bench.search_coarse, 6);
-    EXPECT_EQ(bench.search_bisection, 5);
-    EXPECT_DOUBLE_EQ(bench.timing.settle_fall, 110 * ps);
-    EXPECT_DOUBLE_EQ(bench.timing.data_change, 140 * ps);
-    EXPECT_DOUBLE_EQ(bench.timing.edge_start, 300 * ps);
-    EXPECT_DOUBLE_EQ(bench.timing.quiet_after, 500 * ps);
-    EXPECT_DOUBLE_EQ(bench.timing.settle_after_factor, 2.0);
-    EXPECT_DOUBLE_EQ(bench.timing.max_step, 1 * ps);
-    EXPECT_EQ(bench.workers, 2);
-    EXPECT_DOUBLE_EQ(bench.segments_limit, 0.005);
-    EXPECT_EQ(bench.segments_counts, (std::vector<int>{2, 4, 8, 16, 32, 64}));
+    Files files;
+    const Bench bench = files.load().bench;
+    EXPECT_EQ(bench.slews, (std::vector<double>{10 * ps, 30 * ps}));
+    EXPECT_EQ(bench.ratios, (std::vector<double>{0.4, 0.6}));
+    EXPECT_EQ(bench.skews, 5);
+    EXPECT_DOUBLE_EQ(bench.report_slew, 30 * ps);
+    EXPECT_DOUBLE_EQ(bench.report_ratio, 0.6);
+    EXPECT_DOUBLE_EQ(bench.check_slew, 10 * ps);
+    EXPECT_DOUBLE_EQ(bench.check_ratio, 0.4);
+    EXPECT_EQ(bench.check_skews, 7);
+    EXPECT_EQ(bench.glitch_skews, (std::vector<double>{-20 * ps, 0, 20 * ps}));
+    EXPECT_EQ(bench.search_coarse, 4);
+    EXPECT_EQ(bench.search_bisection, 3);
+
+    const Timing& timing = bench.timing;
+    EXPECT_DOUBLE_EQ(timing.settle_ramp, 10 * ps);
+    EXPECT_DOUBLE_EQ(timing.settle_rise, 10 * ps);
+    EXPECT_DOUBLE_EQ(timing.settle_fall, 100 * ps);
+    EXPECT_DOUBLE_EQ(timing.data_change, 130 * ps);
+    EXPECT_DOUBLE_EQ(timing.edge_start, 200 * ps);
+    EXPECT_DOUBLE_EQ(timing.quiet_after, 400 * ps);
+    EXPECT_DOUBLE_EQ(timing.settle_after_factor, 1.5);
+    EXPECT_DOUBLE_EQ(timing.margin, 50 * ps);
+    EXPECT_DOUBLE_EQ(timing.step, 0.5 * ps);
+    EXPECT_DOUBLE_EQ(timing.max_step, 2 * ps);
+
+    EXPECT_EQ(bench.workers, 3);
+    EXPECT_DOUBLE_EQ(bench.segments_limit, 0.01);
+    EXPECT_EQ(bench.segments_counts, (std::vector<int>{2, 4, 8}));
+}
+
+TEST(Config, WireFromTechLefIgnoresSetLayerRC) {
+    Files files;
+    files.replace("kit.toml", "source = \"set_layer_rc\"", "source = \"tech_lef\"");
+    Config config = files.load();
+    EXPECT_EQ(config.kit.wire_source, "tech_lef");
+    EXPECT_TRUE(config.kit.set_layer_rc.empty());
+
+    Files without;
+    without.replace("kit.toml", "source = \"set_layer_rc\"", "source = \"tech_lef\"")
+        .replace("kit.toml", "set_layer_rc = \"$FLOW_HOME/{kit}/setRC.tcl\"\n", "");
+    EXPECT_EQ(without.load().kit.wire_source, "tech_lef");
 }
 
 TEST(Config, UnknownNetAndCornerAreNamed) {
-    Config config = load(source_dir());
+    Files files;
+    Config config = files.load();
     std::string message = error_of([&] { config.net("nonet"); });
     EXPECT_TRUE(contains(message, "nonet")) << message;
-    message = error_of([&] { config.kit.corner("sf"); });
-    EXPECT_TRUE(contains(message, "sf")) << message;
+    EXPECT_TRUE(contains(message, "config/nets.toml")) << message;
+    message = error_of([&] { config.kit.corner("ff"); });
+    EXPECT_TRUE(contains(message, "corner named ff")) << message;
+    EXPECT_TRUE(contains(message, "config/kit.toml")) << message;
 }
 
-// Missing or garbled files
+// Repository files, only for the parts other code names
+
+TEST(Config, RepositoryFilesHoldNamedParts) {
+    Config config = load(source_dir());
+    EXPECT_EQ(config.root, source_dir());
+    for (const char* net : {"clk_icg", "q_dffh"}) EXPECT_NO_THROW(config.net(net)) << net;
+    for (const char* corner : {"tt", "ss", "ff"}) EXPECT_NO_THROW(config.kit.corner(corner)) << corner;
+    std::vector<std::string> cells = config.cells();
+    for (const char* cell : {"ICGx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R"})
+        EXPECT_NE(std::find(cells.begin(), cells.end(), cell), cells.end()) << cell;
+    for (const std::string& path : {config.kit.root, config.kit.netlist, config.kit.osdi, config.kit.models,
+                                    config.kit.liberty, config.kit.tech_lef, config.kit.set_layer_rc})
+        EXPECT_TRUE(contains(path, config.kit.name) && !contains(path, "{kit}") && !contains(path, "{flavour}"))
+            << path;
+}
+
+// Missing and garbled files
 
 TEST(Config, MissingFileIsNamed) {
     for (const char* file : {"kit.toml", "nets.toml", "bench.toml"}) {
-        Scratch scratch(std::string("missing_") + file);
-        fs::remove(scratch.root / "config" / file);
-        std::string message = scratch.load_error();
-        EXPECT_TRUE(contains(message, std::string("config/") + file)) << message;
-        EXPECT_TRUE(contains(message, "does not exist")) << message;
+        Files files;
+        files.remove(file);
+        std::string message = files.error();
+        EXPECT_TRUE(contains(message, std::string("config/") + file + " does not exist")) << message;
     }
-    std::string message = error_of([] { load(source_dir() / "nokit"); });
-    EXPECT_TRUE(contains(message, "kit.toml")) << message;
 }
 
-TEST(Config, GarbledTomlNamesFile) {
-    std::string message = error_with("garbled", "nets.toml", "length_um = 40", "length_um = = 40");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
+TEST(Config, FolderInPlaceOfFileIsNamed) {
+    Files files;
+    files.remove("nets.toml");
+    fs::path root = files.root();
+    fs::create_directories(root / "config/nets.toml");
+    std::string message = error_of([&] { load(root); });
+    EXPECT_TRUE(contains(message, "config/nets.toml is not a regular file")) << message;
 }
 
-// Missing keys
+TEST(Config, GarbledTomlGivesLineAndColumn) {
+    Files nets;
+    nets.replace("nets.toml", "length_um = 40", "length_um = = 40");
+    std::string message = nets.error();
+    EXPECT_TRUE(contains(message, nets.place("nets.toml", "length_um = ", "= 40") + ": ")) << message;
+    EXPECT_TRUE(contains(message, "could not determine value type")) << message;
 
-TEST(Config, MissingNetSegments) {
-    std::string message = error_with("net_segments", "nets.toml", "segments = 2\n", "");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "net[0].segments")) << message;
-    EXPECT_TRUE(contains(message, "missing key")) << message;
+    Files kit;
+    kit.replace("kit.toml", "[wire]", "[wire");
+    message = kit.error();
+    EXPECT_TRUE(contains(message, kit.place_line("kit.toml", "[wire") + ":")) << message;
+
+    Files bench;
+    bench.replace("bench.toml", "coarse = 4", "coarse = 4\ncoarse = 5");
+    message = bench.error();
+    EXPECT_TRUE(contains(message, bench.place("bench.toml", "coarse = ", "5") + ": ")) << message;
+    EXPECT_TRUE(contains(message, "cannot redefine existing integer 'coarse'")) << message;
 }
 
-TEST(Config, MissingBenchSegmentsTable) {
-    std::string message =
-        error_with("bench_segments", "bench.toml", "[segments]\nlimit = 0.005\ncounts = [2, 4, 8, 16, 32, 64]", "");
-    EXPECT_TRUE(contains(message, "bench.toml")) << message;
-    EXPECT_TRUE(contains(message, "missing key segments")) << message;
+// Missing keys: the message gives the place of the table that lacks the key
+
+TEST(Config, MissingKeysNameTheirTable) {
+    struct Case {
+        const char* file;
+        const char* line;
+        const char* table;
+        const char* key;
+    };
+    const Case cases[] = {
+        {"kit.toml", "root = \"$PDK_ROOT/{kit}\"\n", "[kit]", "missing key kit.root"},
+        {"kit.toml", "flavour = \"R\"\n", "[kit]", "missing key kit.flavour"},
+        {"kit.toml", "set_layer_rc = \"$FLOW_HOME/{kit}/setRC.tcl\"\n", "[wire]", "missing key wire.set_layer_rc"},
+        {"kit.toml", "temp = 25\n", "[[corner]]", "missing key corner[0].temp"},
+        {"nets.toml", "output = \"Y\"\n", "[aggressor]", "missing key aggressor.output"},
+        {"nets.toml", "segments = 4\n", "[[net]]", "missing key net[0].segments"},
+        {"nets.toml", "output = \"GCLK\"\n", "[net.driver]", "missing key net[0].driver.output"},
+        {"nets.toml", "pin = \"CLK\"\n", "[[net.receiver]]", "missing key net[0].receiver[0].pin"},
+        {"bench.toml", "edge_start_ps = 200\n", "[timing]", "missing key timing.edge_start_ps"},
+        {"bench.toml", "limit = 0.01\n", "[segments]", "missing key segments.limit"},
+    };
+    for (const Case& item : cases) {
+        Files files;
+        files.replace(item.file, item.line, "");
+        expect_named(files.error(), files.place(item.file, "", item.table), item.key);
+    }
 }
 
-TEST(Config, MissingNestedKeys) {
-    std::string message = error_with("segments_limit", "bench.toml", "limit = 0.005\n", "");
-    EXPECT_TRUE(contains(message, "bench.toml")) << message;
-    EXPECT_TRUE(contains(message, "segments.limit")) << message;
-
-    message = error_with("flop_data", "nets.toml", "data = \"D\"\n", "");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "net[1].driver.data")) << message;
-
-    message = error_with("corner_vdd", "kit.toml", "vdd = 0.63\n", "");
-    EXPECT_TRUE(contains(message, "kit.toml")) << message;
-    EXPECT_TRUE(contains(message, "corner[1].vdd")) << message;
-
-    message = error_with("receiver_pin", "nets.toml", "pin = \"D\"\n", "");
-    EXPECT_TRUE(contains(message, "net[1].receiver[0].pin")) << message;
-
-    message = error_with("edge_start", "bench.toml", "edge_start_ps = 300\n", "");
-    EXPECT_TRUE(contains(message, "timing.edge_start_ps")) << message;
-
-    message = error_with("set_layer_rc", "kit.toml", "set_layer_rc = \"$FLOW_HOME/platforms/asap7/setRC.tcl\"\n", "");
-    EXPECT_TRUE(contains(message, "wire.set_layer_rc")) << message;
+TEST(Config, FlopDriverNeedsData) {
+    Files files;
+    files.replace("nets.toml", "kind = \"gate\"", "kind = \"flop\"");
+    expect_named(files.error(), files.place("nets.toml", "", "[net.driver]"), "missing key net[0].driver.data");
 }
 
-// Wrong types
+TEST(Config, MissingTopTableNamesFile) {
+    Files files;
+    files.replace("bench.toml", "[segments]\nlimit = 0.01\ncounts = [2, 4, 8]\n", "");
+    std::string message = files.error();
+    EXPECT_TRUE(contains(message, "config/bench.toml: missing key segments")) << message;
 
-TEST(Config, WrongTypes) {
-    std::string message = error_with("kit_name", "kit.toml", "name = \"asap7\"", "name = 7");
-    EXPECT_TRUE(contains(message, "kit.toml")) << message;
-    EXPECT_TRUE(contains(message, "kit.name must be a string")) << message;
-
-    message = error_with("length", "nets.toml", "length_um = 40", "length_um = \"40\"");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "net[0].length_um must be a number")) << message;
-
-    message = error_with("segments_float", "nets.toml", "segments = 2", "segments = 2.5");
-    EXPECT_TRUE(contains(message, "net[0].segments must be an integer")) << message;
-
-    message = error_with("inverting", "nets.toml", "inverting = false", "inverting = \"no\"");
-    EXPECT_TRUE(contains(message, "net[0].driver.inverting must be true or false")) << message;
-
-    message = error_with("slews", "bench.toml", "slews_ps = [10, 20, 40, 80]", "slews_ps = [10, \"20\"]");
-    EXPECT_TRUE(contains(message, "bench.toml")) << message;
-    EXPECT_TRUE(contains(message, "axes.slews_ps")) << message;
-
-    message = error_with("driver_table", "nets.toml", "[net.driver]\ncell = \"ICGx2_ASAP7_75t_R\"",
-                         "driver = 3\n[net.unused]\ncell = \"ICGx2_ASAP7_75t_R\"");
-    EXPECT_TRUE(contains(message, "net[0].driver must be a table")) << message;
-
-    message = error_with("empty_glitch", "bench.toml", "skews_ps = [-40, -20, 0, 20, 40]", "skews_ps = []");
-    EXPECT_TRUE(contains(message, "glitch.skews_ps")) << message;
+    Files nets;
+    nets.replace("nets.toml", "[aggressor]\ncell = \"BUFx4f_ASAP7_75t_R\"\ninput = \"A\"\noutput = \"Y\"\n", "");
+    message = nets.error();
+    EXPECT_TRUE(contains(message, "config/nets.toml: missing key aggressor")) << message;
 }
 
-// Load error of a copy with one replacement, or empty when it loads
-std::string load_result(const std::string& name, const std::string& file, const std::string& from,
-                        const std::string& to) {
-    Scratch scratch(name);
-    scratch.replace(file, from, to);
+// Unknown keys: one stray key in each table
+
+TEST(Config, UnknownKeyInEveryTableIsNamed) {
+    struct Case {
+        const char* file;
+        const char* after;
+        const char* key;
+    };
+    const Case cases[] = {
+        {"kit.toml", "flavour = \"R\"\n", "kit.stray"},
+        {"kit.toml", "source = \"set_layer_rc\"\n", "wire.stray"},
+        {"kit.toml", "temp = 100\n", "corner[1].stray"},
+        {"nets.toml", "input = \"A\"\n", "aggressor.stray"},
+        {"nets.toml", "layer = \"M2\"\n", "net[0].stray"},
+        {"nets.toml", "kind = \"gate\"\n", "net[0].driver.stray"},
+        {"nets.toml", "pin = \"CLK\"\n", "net[0].receiver[0].stray"},
+        {"bench.toml", "skews = 5\n", "axes.stray"},
+        {"bench.toml", "slew_ps = 30\n", "report.stray"},
+        {"bench.toml", "skews = 7\n", "check.stray"},
+        {"bench.toml", "skews_ps = [-20, 0, 20]\n", "glitch.stray"},
+        {"bench.toml", "coarse = 4\n", "search.stray"},
+        {"bench.toml", "step_ps = 0.5\n", "timing.stray"},
+        {"bench.toml", "workers = 3\n", "pool.stray"},
+        {"bench.toml", "limit = 0.01\n", "segments.stray"},
+    };
+    for (const Case& item : cases) {
+        Files files;
+        files.replace(item.file, item.after, std::string(item.after) + "stray = 12345\n");
+        expect_named(files.error(), files.place(item.file, "stray = ", "12345"), std::string("unknown key ") + item.key);
+    }
+
+    for (const char* file : {"kit.toml", "nets.toml", "bench.toml"}) {
+        Files files;
+        files.append(file, "\n[stray]\nvalue = 1\n");
+        expect_named(files.error(), files.place(file, "", "[stray]"), "unknown key stray");
+    }
+}
+
+TEST(Config, MisspelledKeyIsUnknownNotIgnored) {
+    Files files;
+    files.replace("kit.toml", "flavour = \"R\"\n", "flavour = \"R\"\nflavor = \"L\"\n");
+    expect_named(files.error(), files.place("kit.toml", "flavor = ", "\"L\""), "unknown key kit.flavor");
+}
+
+// Wrong types, one for each kind of value
+
+struct Wrong {
+    const char* file;
+    const char* from;
+    const char* to;
+    const char* before;  // text ahead of the value that the message points at
+    const char* value;
+    const char* message;
+};
+
+void expect_wrong(const Wrong& item) {
+    Files files;
+    files.replace(item.file, item.from, item.to);
+    std::string message = files.error();
+    expect_named(message, files.place(item.file, item.before, item.value), item.message);
+}
+
+TEST(Config, WrongTypesAreNamed) {
+    const Wrong cases[] = {
+        {"kit.toml", "name = \"asap7\"", "name = 7", "name = ", "7", "kit.name must be a string"},
+        {"nets.toml", "layer = \"M2\"", "layer = \"\"", "layer = ", "\"\"", "net[0].layer must not be empty"},
+        {"nets.toml", "length_um = 40", "length_um = \"40\"", "length_um = ", "\"40\"",
+         "net[0].length_um must be a number"},
+        {"kit.toml", "vdd = 0.7", "vdd = true", "vdd = ", "true", "corner[0].vdd must be a number"},
+        {"kit.toml", "temp = 25", "temp = nan", "temp = ", "nan", "corner[0].temp must be a finite number"},
+        {"bench.toml", "quiet_after_ps = 400", "quiet_after_ps = inf", "quiet_after_ps = ", "inf",
+         "timing.quiet_after_ps must be a finite number"},
+        {"nets.toml", "segments = 4", "segments = 4.0", "segments = ", "4.0", "net[0].segments must be an integer"},
+        {"nets.toml", "count = 3", "count = \"3\"", "count = ", "\"3\"", "net[0].receiver[0].count must be an integer"},
+        {"bench.toml", "workers = 3", "workers = 3000000000", "workers = ", "3000000000",
+         "pool.workers is out of range"},
+        {"nets.toml", "inverting = false", "inverting = 0", "inverting = ", "0",
+         "net[0].driver.inverting must be true or false"},
+        {"nets.toml", "inverting = false", "inverting = \"no\"", "inverting = ", "\"no\"",
+         "net[0].driver.inverting must be true or false"},
+        {"kit.toml", "[kit]", "kit = 3", "kit = ", "3", "kit must be a table"},
+        {"nets.toml", "ties = { ENA = 1, SE = 0 }", "ties = 1", "ties = ", "1", "net[0].driver.ties must be a table"},
+        {"nets.toml", "ENA = 1", "ENA = true", "ENA = ", "true", "net[0].driver.ties.ENA must be 0 or 1"},
+        {"nets.toml", "SE = 0", "SE = \"low\"", "SE = ", "\"low\"", "net[0].driver.ties.SE must be 0 or 1"},
+        {"bench.toml", "slews_ps = [10, 30]", "slews_ps = [10, \"30\"]", "slews_ps = [10, ", "\"30\"",
+         "axes.slews_ps[1] must be a number"},
+        {"bench.toml", "slews_ps = [10, 30]", "slews_ps = 10", "slews_ps = ", "10",
+         "axes.slews_ps must be a non-empty array of numbers"},
+        {"bench.toml", "skews_ps = [-20, 0, 20]", "skews_ps = []", "skews_ps = ", "[]",
+         "glitch.skews_ps must be a non-empty array of numbers"},
+        {"bench.toml", "counts = [2, 4, 8]", "counts = [2, 4, 8.0]", "counts = [2, 4, ", "8.0",
+         "segments.counts[2] must be an integer"},
+    };
+    for (const Wrong& item : cases) expect_wrong(item);
+}
+
+TEST(Config, WrongTypeOfArrayOfTables) {
+    const std::string receiver = "[[net.receiver]]\ncell = \"DFFHQNx1_ASAP7_75t_R\"\npin = \"CLK\"\ncount = 3\nties = { D = 0 }\n";
+
+    Files empty;
+    empty.replace("nets.toml", receiver, "").replace("nets.toml", "segments = 4\n", "segments = 4\nreceiver = []\n");
+    expect_named(empty.error(), empty.place("nets.toml", "receiver = ", "[]"),
+                 "net[0].receiver must be a non-empty array of tables");
+
+    Files numbers;
+    numbers.replace("nets.toml", receiver, "").replace("nets.toml", "segments = 4\n", "segments = 4\nreceiver = [1]\n");
+    expect_named(numbers.error(), numbers.place("nets.toml", "receiver = [", "1"), "net[0].receiver[0] must be a table");
+
+    Files single;
+    single.replace("kit.toml", "[[corner]]\nname = \"ss\"\nprocess = \"SS\"\nvdd = 0.63\ntemp = 100\n", "")
+        .replace("kit.toml", "[[corner]]", "[corner]");
+    expect_named(single.error(), single.place("kit.toml", "", "[corner]"), "corner must be a non-empty array of tables");
+}
+
+// Values outside their sets
+
+TEST(Config, ValuesOutsideTheirSets) {
+    const Wrong cases[] = {
+        {"nets.toml", "class = \"clock\"", "class = \"bus\"", "class = ", "\"bus\"",
+         "net[0].class bus must be clock, data or reset"},
+        {"nets.toml", "kind = \"gate\"", "kind = \"latch\"", "kind = ", "\"latch\"",
+         "net[0].driver.kind latch must be gate or flop"},
+        {"kit.toml", "source = \"set_layer_rc\"", "source = \"def\"", "source = ", "\"def\"",
+         "wire.source def must be tech_lef or set_layer_rc"},
+    };
+    for (const Wrong& item : cases) expect_wrong(item);
+}
+
+TEST(Config, DuplicateNamesAreNamed) {
+    Files corners;
+    corners.replace("kit.toml", "name = \"ss\"", "name = \"tt\"");
+    std::string message = corners.error();
+    EXPECT_TRUE(contains(message, "config/kit.toml:")) << message;
+    EXPECT_TRUE(contains(message, "corner[1].name tt is the name of an earlier corner")) << message;
+
+    Files nets;
+    std::string text = base_nets;
+    nets.append("nets.toml", "\n" + text.substr(text.find("[[net]]")));
+    message = nets.error();
+    EXPECT_TRUE(contains(message, "config/nets.toml:")) << message;
+    EXPECT_TRUE(contains(message, "net[1].name clk_a is the name of an earlier net")) << message;
+}
+
+// Kit name, flavour and path patterns
+
+TEST(Config, KitNameMustBeAFolderName) {
+    expect_wrong({"kit.toml", "name = \"asap7\"", "name = \"../nokit\"", "name = ", "\"../nokit\"",
+                  "kit.name ../nokit must be a folder name"});
+    expect_wrong({"kit.toml", "name = \"asap7\"", "name = \"$HOME\"", "name = ", "\"$HOME\"",
+                  "kit.name $HOME must be a folder name"});
+    expect_wrong({"kit.toml", "name = \"asap7\"", "name = \"..\"", "name = ", "\"..\"", "kit.name .. must be a folder name"});
+    expect_wrong({"kit.toml", "name = \"asap7\"", "name = \"\"", "name = ", "\"\"", "kit.name must not be empty"});
+}
+
+TEST(Config, FlavourOutsideRLAndSL) {
+    for (const char* flavour : {"M", "r", "SLVT", "RVT"}) {
+        std::string value = std::string("\"") + flavour + "\"";
+        expect_wrong({"kit.toml", "flavour = \"R\"", ("flavour = " + value).c_str(), "flavour = ", value.c_str(),
+                      ("kit.flavour " + std::string(flavour) + " is not one of the kit's flavours R, L and SL").c_str()});
+    }
+}
+
+TEST(Config, PatternWithoutKitIsNamed) {
+    struct Case {
+        const char* from;
+        const char* to;
+        const char* key;
+    };
+    const Case cases[] = {
+        {"root = \"$PDK_ROOT/{kit}\"", "root = \"$PDK_ROOT/asap7\"", "kit.root"},
+        {"netlist = \"$PDK_ROOT/{kit}/", "netlist = \"$PDK_ROOT/asap7/", "kit.netlist"},
+        {"osdi = \"$PDK_ROOT/{kit}/", "osdi = \"$PDK_ROOT/asap7/", "kit.osdi"},
+        {"models = \"$PDK_ROOT/{kit}/", "models = \"$PDK_ROOT/asap7/", "kit.models"},
+        {"liberty = \"$FLOW_HOME/{kit}/", "liberty = \"$FLOW_HOME/asap7/", "kit.liberty"},
+        {"tech_lef = \"$FLOW_HOME/{kit}/", "tech_lef = \"$FLOW_HOME/asap7/", "kit.tech_lef"},
+        {"set_layer_rc = \"$FLOW_HOME/{kit}/", "set_layer_rc = \"$FLOW_HOME/asap7/", "wire.set_layer_rc"},
+    };
+    for (const Case& item : cases) {
+        Files files;
+        files.replace("kit.toml", item.from, item.to);
+        std::string key = std::string(item.key);
+        std::string name = key.substr(key.find('.') + 1);
+        expect_named(files.error(), files.place("kit.toml", name + " = ", "\"$"), key + " must reach the kit folder through {kit}");
+    }
+
+    // the same pattern with {Kit} is not the placeholder
+    Files files;
+    files.replace("kit.toml", "osdi = \"$PDK_ROOT/{kit}/", "osdi = \"$PDK_ROOT/{Kit}/");
+    expect_named(files.error(), files.place("kit.toml", "osdi = ", "\"$"), "kit.osdi must reach the kit folder through {kit}");
+}
+
+TEST(Config, NetlistWithoutFlavourIsNamed) {
+    Files files;
+    files.replace("kit.toml", "cells_{flavour}.sp", "cells_R.sp");
+    expect_named(files.error(), files.place("kit.toml", "netlist = ", "\"$"),
+                 "kit.netlist must name the cell flavour through {flavour}");
+}
+
+TEST(Config, CellOfAnotherFlavourIsNamed) {
+    struct Case {
+        const char* from;
+        const char* to;
+        const char* key;
+    };
+    const Case cases[] = {
+        {"cell = \"BUFx4f_ASAP7_75t_R\"", "cell = \"BUFx4f_ASAP7_75t_L\"", "aggressor.cell BUFx4f_ASAP7_75t_L"},
+        {"cell = \"ICGx2_ASAP7_75t_R\"", "cell = \"ICGx2_ASAP7_75t_SL\"", "net[0].driver.cell ICGx2_ASAP7_75t_SL"},
+        {"cell = \"DFFHQNx1_ASAP7_75t_R\"", "cell = \"DFFHQNx1_ASAP7_75t_L\"",
+         "net[0].receiver[0].cell DFFHQNx1_ASAP7_75t_L"},
+        {"cell = \"DFFHQNx1_ASAP7_75t_R\"", "cell = \"DFFHQNx1_ASAP7_75tR\"", "net[0].receiver[0].cell DFFHQNx1_ASAP7_75tR"},
+        {"cell = \"DFFHQNx1_ASAP7_75t_R\"", "cell = \"_R\"", "net[0].receiver[0].cell _R"},
+    };
+    for (const Case& item : cases) {
+        Files files;
+        files.replace("nets.toml", item.from, item.to);
+        std::string to = item.to;
+        std::string message = files.error();
+        expect_named(message, files.place("nets.toml", "cell = ", to.substr(to.find('"'))), item.key);
+        EXPECT_TRUE(contains(message, "does not end in _R, as cells of flavour R")) << message;
+    }
+}
+
+TEST(Config, FlavourLRejectsSLCells) {
+    // _SL ends in L, so the underscore must be part of the match
+    Files files;
+    files.replace("kit.toml", "flavour = \"R\"", "flavour = \"L\"")
+        .replace("nets.toml", "BUFx4f_ASAP7_75t_R", "BUFx4f_ASAP7_75t_SL")
+        .replace("nets.toml", "ICGx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_L")
+        .replace("nets.toml", "DFFHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_L");
+    std::string message = files.error();
+    expect_named(message, files.place("nets.toml", "cell = ", "\"BUFx4f"), "aggressor.cell BUFx4f_ASAP7_75t_SL");
+    EXPECT_TRUE(contains(message, "does not end in _L, as cells of flavour L")) << message;
+}
+
+TEST(Config, FlavourThatTheCellsDoNotCarry) {
+    Files files;
+    files.replace("kit.toml", "flavour = \"R\"", "flavour = \"SL\"");
+    std::string message = files.error();
+    expect_named(message, files.place("nets.toml", "cell = ", "\"BUFx4f"), "aggressor.cell BUFx4f_ASAP7_75t_R");
+    EXPECT_TRUE(contains(message, "flavour SL")) << message;
+}
+
+// Limits: the value just past each one fails, the value at or just inside it loads
+
+struct Limit {
+    const char* file;
+    const char* from;
+    const char* inside;  // replacement that loads
+    const char* past;    // replacement that fails
+    const char* before;  // text ahead of the failing value
+    const char* value;
+    const char* message;
+};
+
+void expect_limit(const Limit& item) {
+    SCOPED_TRACE(item.past);
+    Files inside;
+    inside.replace(item.file, item.from, item.inside);
     try {
-        load(scratch.root);
+        inside.load();
     } catch (const Error& error) {
-        return error.what();
+        ADD_FAILURE() << item.inside << " does not load: " << error.what();
     }
-    return "";
+
+    Files past;
+    past.replace(item.file, item.from, item.past);
+    expect_named(past.error(), past.place(item.file, item.before, item.value), item.message);
 }
 
-TEST(Config, InvertingMustBeBoolean) {
-    std::string message = load_result("inverting_integer", "nets.toml", "inverting = false", "inverting = 0");
-    if (message.empty())
-        FAIL() << "inverting = 0 loads as false, because toml++ value<bool>() converts integers";
-    EXPECT_TRUE(contains(message, "net[0].driver.inverting must be true or false")) << message;
+TEST(Config, RatioLimits) {
+    const Limit cases[] = {
+        {"bench.toml", "ratios = [0.4, 0.6]", "ratios = [0.001, 0.6]", "ratios = [0, 0.6]", "ratios = [", "0",
+         "axes.ratios[0] must lie strictly between 0 and 1, not 0"},
+        {"bench.toml", "ratios = [0.4, 0.6]", "ratios = [0.4, 0.999]", "ratios = [0.4, 1]", "ratios = [0.4, ", "1",
+         "axes.ratios[1] must lie strictly between 0 and 1, not 1"},
+        {"bench.toml", "ratios = [0.4, 0.6]", "ratios = [0.4, 0.9999]", "ratios = [0.4, 0.9999, -0.3]",
+         "ratios = [0.4, 0.9999, ", "-0.3", "axes.ratios[2] must lie strictly between 0 and 1, not -0.3"},
+        {"bench.toml", "ratio = 0.6", "ratio = 0.999", "ratio = 1.0", "ratio = ", "1.0",
+         "report.ratio must lie strictly between 0 and 1"},
+        {"bench.toml", "ratio = 0.4", "ratio = 0.001", "ratio = 0.0", "ratio = ", "0.0",
+         "check.ratio must lie strictly between 0 and 1"},
+        {"bench.toml", "limit = 0.01", "limit = 0.999", "limit = 1", "limit = ", "1",
+         "segments.limit must lie strictly between 0 and 1"},
+        {"bench.toml", "limit = 0.01", "limit = 0.001", "limit = 0", "limit = ", "0",
+         "segments.limit must lie strictly between 0 and 1"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
 }
 
-TEST(Config, TieLevelMustBeInteger) {
-    std::string message = load_result("tie_boolean", "nets.toml", "ENA = 1", "ENA = true");
-    if (message.empty())
-        FAIL() << "ties = { ENA = true } loads as level 1, because toml++ value<int64_t>() "
-                        "converts booleans";
-    EXPECT_TRUE(contains(message, "net[0].driver.ties.ENA must be 0 or 1")) << message;
+TEST(Config, SegmentCountLimits) {
+    const Limit cases[] = {
+        {"nets.toml", "segments = 4", "segments = 2", "segments = 1", "segments = ", "1",
+         "net[0].segments must be at least 2"},
+        {"nets.toml", "segments = 4", "segments = 2", "segments = 0", "segments = ", "0",
+         "net[0].segments must be at least 2"},
+        {"nets.toml", "segments = 4", "segments = 6", "segments = 5", "segments = ", "5",
+         "net[0].segments must be even, not 5"},
+        {"bench.toml", "counts = [2, 4, 8]", "counts = [2, 4]", "counts = [1, 2]", "counts = [", "1",
+         "segments.counts[0] must be an even count of at least 2, not 1"},
+        {"bench.toml", "counts = [2, 4, 8]", "counts = [6, 12]", "counts = [3, 6]", "counts = [", "3",
+         "segments.counts[0] must be an even count of at least 2, not 3"},
+        {"bench.toml", "counts = [2, 4, 8]", "counts = [4, 8, 16]", "counts = [4, 8, 12]", "counts = [4, 8, ", "12",
+         "segments.counts[2] must be twice the count before it (8), not 12"},
+        {"bench.toml", "counts = [2, 4, 8]", "counts = [4, 8, 16]", "counts = [4, 8, 32]", "counts = [4, 8, ", "32",
+         "segments.counts[2] must be twice the count before it (8), not 32"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
 }
 
-TEST(Config, SegmentCountsMustBeIntegers) {
-    Scratch scratch("counts_float");
-    scratch.replace("bench.toml", "counts = [2, 4, 8, 16, 32, 64]", "counts = [2, 4, 8.5]");
-    std::vector<int> counts;
-    std::string message;
-    try {
-        counts = load(scratch.root).bench.segments_counts;
-    } catch (const Error& error) {
-        message = error.what();
-    }
-    if (message.empty())
-        FAIL() << "segments.counts = [2, 4, 8.5] loads without an Error (counts become 2 4 "
-                     << (counts.size() > 2 ? counts[2] : -1) << ")";
-    EXPECT_TRUE(contains(message, "segments.counts")) << message;
+TEST(Config, CountLimits) {
+    const Limit cases[] = {
+        {"bench.toml", "workers = 3", "workers = 1", "workers = 0", "workers = ", "0", "pool.workers must be at least 1"},
+        {"bench.toml", "coarse = 4", "coarse = 3", "coarse = 2", "coarse = ", "2", "search.coarse must be at least 3"},
+        {"bench.toml", "bisection = 3", "bisection = 0", "bisection = -1", "bisection = ", "-1",
+         "search.bisection must be at least 0"},
+        {"bench.toml", "skews = 5", "skews = 2", "skews = 1", "skews = ", "1", "axes.skews must be at least 2"},
+        {"bench.toml", "skews = 7", "skews = 2", "skews = 1", "skews = ", "1", "check.skews must be at least 2"},
+        {"nets.toml", "count = 3", "count = 1", "count = 0", "count = ", "0", "net[0].receiver[0].count must be at least 1"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
 }
 
-// Values out of their sets
-
-TEST(Config, ClassMustBeClockDataOrReset) {
-    std::string message = error_with("class", "nets.toml", "class = \"clock\"", "class = \"bus\"");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "net[0].class")) << message;
-
-    Scratch reset("class_reset");
-    reset.replace("nets.toml", "class = \"data\"", "class = \"reset\"");
-    EXPECT_TRUE(load(reset.root).net("q_dffh").edge_sensitive());
+TEST(Config, TieLevelLimits) {
+    const Limit cases[] = {
+        {"nets.toml", "ENA = 1", "ENA = 1", "ENA = 2", "ENA = ", "2", "net[0].driver.ties.ENA must be 0 or 1"},
+        {"nets.toml", "SE = 0", "SE = 0", "SE = -1", "SE = ", "-1", "net[0].driver.ties.SE must be 0 or 1"},
+        {"nets.toml", "D = 0", "D = 1", "D = 2", "D = ", "2", "net[0].receiver[0].ties.D must be 0 or 1"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
 }
 
-TEST(Config, DriverKindMustBeGateOrFlop) {
-    std::string message = error_with("kind", "nets.toml", "kind = \"gate\"", "kind = \"latch\"");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "net[0].driver.kind")) << message;
+TEST(Config, PositiveValueLimits) {
+    const Limit cases[] = {
+        {"kit.toml", "vdd = 0.7", "vdd = 0.001", "vdd = 0", "vdd = ", "0", "corner[0].vdd must be positive"},
+        {"nets.toml", "length_um = 40", "length_um = 0.001", "length_um = 0", "length_um = ", "0",
+         "net[0].length_um must be positive"},
+        {"bench.toml", "slews_ps = [10, 30]", "slews_ps = [0.001, 30]", "slews_ps = [0, 30]", "slews_ps = [", "0",
+         "axes.slews_ps[0] must be positive, not 0"},
+        {"bench.toml", "slew_ps = 30", "slew_ps = 0.001", "slew_ps = 0", "slew_ps = ", "0",
+         "report.slew_ps must be positive"},
+        {"bench.toml", "slew_ps = 10", "slew_ps = 0.001", "slew_ps = -10", "slew_ps = ", "-10",
+         "check.slew_ps must be positive"},
+        {"bench.toml", "quiet_after_ps = 400", "quiet_after_ps = 0.001", "quiet_after_ps = 0", "quiet_after_ps = ",
+         "0", "timing.quiet_after_ps must be positive"},
+        {"bench.toml", "settle_after_factor = 1.5", "settle_after_factor = 0.001", "settle_after_factor = 0",
+         "settle_after_factor = ", "0", "timing.settle_after_factor must be positive"},
+        {"bench.toml", "step_ps = 0.5", "step_ps = 0.001", "step_ps = 0", "step_ps = ", "0",
+         "timing.step_ps must be positive"},
+        {"bench.toml", "max_step_ps = 2", "max_step_ps = 0.001", "max_step_ps = 0", "max_step_ps = ", "0",
+         "timing.max_step_ps must be positive"},
+        {"bench.toml", "margin_ps = 50", "margin_ps = 0", "margin_ps = -0.001", "margin_ps = ", "-0.001",
+         "timing.margin_ps must not be negative"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
 }
 
-TEST(Config, TieLevelOfTwo) {
-    std::string message = error_with("driver_tie", "nets.toml", "ENA = 1", "ENA = 2");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "net[0].driver.ties.ENA must be 0 or 1")) << message;
-
-    message = error_with("receiver_tie", "nets.toml", "ties = { D = 0 }", "ties = { D = 2 }");
-    EXPECT_TRUE(contains(message, "net[0].receiver[0].ties.D")) << message;
-
-    message = error_with("tie_text", "nets.toml", "SE = 0", "SE = \"low\"");
-    EXPECT_TRUE(contains(message, "net[0].driver.ties.SE")) << message;
+TEST(Config, TimingOrderLimits) {
+    // rise 10, ramp 10, fall 100, data 130, edge 200
+    const Limit cases[] = {
+        {"bench.toml", "settle_fall_ps = 100", "settle_fall_ps = 20.001", "settle_fall_ps = 20", "settle_fall_ps = ",
+         "20", "timing.settle_fall_ps (20 ps) must come after timing.settle_rise_ps plus timing.settle_ramp_ps (20 ps)"},
+        {"bench.toml", "data_change_ps = 130", "data_change_ps = 110.001", "data_change_ps = 110",
+         "data_change_ps = ", "110", "timing.data_change_ps (110 ps) must come after timing.settle_fall_ps plus timing.settle_ramp_ps (110 ps)"},
+        {"bench.toml", "edge_start_ps = 200", "edge_start_ps = 140.001", "edge_start_ps = 140", "edge_start_ps = ",
+         "140", "timing.edge_start_ps (140 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (140 ps)"},
+        {"bench.toml", "edge_start_ps = 200", "edge_start_ps = 140.001", "edge_start_ps = 90", "edge_start_ps = ",
+         "90", "timing.edge_start_ps (90 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (140 ps)"},
+        {"bench.toml", "settle_rise_ps = 10", "settle_rise_ps = 0.001", "settle_rise_ps = 0", "settle_rise_ps = ",
+         "0", "timing.settle_rise_ps must be positive"},
+        {"bench.toml", "settle_ramp_ps = 10", "settle_ramp_ps = 0.001", "settle_ramp_ps = 0", "settle_ramp_ps = ",
+         "0", "timing.settle_ramp_ps must be positive"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
 }
 
-TEST(Config, NetShape) {
-    std::string message = error_with("odd_segments", "nets.toml", "segments = 2", "segments = 3");
-    EXPECT_TRUE(contains(message, "nets.toml")) << message;
-    EXPECT_TRUE(contains(message, "clk_icg")) << message;
-    EXPECT_TRUE(contains(message, "segment")) << message;
-
-    message = error_with("zero_length", "nets.toml", "length_um = 40", "length_um = 0");
-    EXPECT_TRUE(contains(message, "clk_icg")) << message;
-
-    message = error_with("receiver_count", "nets.toml", "count = 4", "count = 0");
-    EXPECT_TRUE(contains(message, "net[0].receiver[0].count")) << message;
-}
-
-TEST(Config, KitValues) {
-    std::string message = error_with("wire_source", "kit.toml", "source = \"set_layer_rc\"", "source = \"def\"");
-    EXPECT_TRUE(contains(message, "kit.toml")) << message;
-    EXPECT_TRUE(contains(message, "wire.source")) << message;
-
-    message = error_with("vdd_zero", "kit.toml", "vdd = 0.70", "vdd = 0");
-    EXPECT_TRUE(contains(message, "corner[0].vdd")) << message;
-
-    Scratch lef("wire_lef");
-    lef.replace("kit.toml", "source = \"set_layer_rc\"", "source = \"tech_lef\"");
-    Config config = load(lef.root);
-    EXPECT_EQ(config.kit.wire_source, "tech_lef");
-    EXPECT_TRUE(config.kit.set_layer_rc.empty());
-}
-
-// Ratios
-
-TEST(Config, RatioAtOneOrZero) {
-    std::string message =
-        error_with("ratio_one", "bench.toml", "ratios = [0.3, 0.5, 0.7, 0.85]", "ratios = [0.3, 0.5, 0.7, 1.0]");
-    EXPECT_TRUE(contains(message, "bench.toml")) << message;
-    EXPECT_TRUE(contains(message, "axes.ratios")) << message;
-
-    message = error_with("ratio_zero", "bench.toml", "ratios = [0.3, 0.5, 0.7, 0.85]", "ratios = [0, 0.5]");
-    EXPECT_TRUE(contains(message, "axes.ratios")) << message;
-
-    message = error_with("ratio_negative", "bench.toml", "ratios = [0.3, 0.5, 0.7, 0.85]", "ratios = [-0.3]");
-    EXPECT_TRUE(contains(message, "axes.ratios")) << message;
-
-    message = error_with("report_ratio", "bench.toml", "[report]\nslew_ps = 20\nratio = 0.7",
-                         "[report]\nslew_ps = 20\nratio = 1.0");
-    EXPECT_TRUE(contains(message, "report.ratio")) << message;
-
-    message = error_with("check_ratio", "bench.toml", "[check]\nslew_ps = 20\nratio = 0.7",
-                         "[check]\nslew_ps = 20\nratio = 0.0");
-    EXPECT_TRUE(contains(message, "check.ratio")) << message;
-}
-
-TEST(Config, RatioJustInsideLimits) {
-    Scratch scratch("ratio_inside");
-    scratch.replace("bench.toml", "ratios = [0.3, 0.5, 0.7, 0.85]", "ratios = [0.001, 0.999]");
-    EXPECT_EQ(load(scratch.root).bench.ratios, (std::vector<double>{0.001, 0.999}));
-}
-
-// Timing and sweep settings
-
-TEST(Config, TimingOutOfOrder) {
-    std::string message = error_with("edge_early", "bench.toml", "edge_start_ps = 300", "edge_start_ps = 145");
-    EXPECT_TRUE(contains(message, "bench.toml")) << message;
-    EXPECT_TRUE(contains(message, "timing")) << message;
-
-    message = error_with("fall_early", "bench.toml", "settle_fall_ps = 110", "settle_fall_ps = 15");
-    EXPECT_TRUE(contains(message, "timing")) << message;
-
-    message = error_with("data_early", "bench.toml", "data_change_ps = 140", "data_change_ps = 115");
-    EXPECT_TRUE(contains(message, "timing")) << message;
-}
-
-TEST(Config, TimingJustInOrder) {
-    // edge start 1 ps beyond the end of the data ramp at 150 ps
-    Scratch scratch("edge_just");
-    scratch.replace("bench.toml", "edge_start_ps = 300", "edge_start_ps = 151");
-    EXPECT_DOUBLE_EQ(load(scratch.root).bench.timing.edge_start, 151 * ps);
-
-    std::string message = error_with("edge_touch", "bench.toml", "edge_start_ps = 300", "edge_start_ps = 150");
-    EXPECT_TRUE(contains(message, "timing")) << message;
-}
-
-TEST(Config, SweepSettingLimits) {
-    std::string message = error_with("coarse", "bench.toml", "coarse = 6", "coarse = 2");
-    EXPECT_TRUE(contains(message, "search.coarse")) << message;
-
-    Scratch three("coarse_three");
-    three.replace("bench.toml", "coarse = 6", "coarse = 3");
-    EXPECT_EQ(load(three.root).bench.search_coarse, 3);
-
-    message = error_with("workers", "bench.toml", "workers = 2", "workers = 0");
-    EXPECT_TRUE(contains(message, "pool.workers")) << message;
+TEST(Config, LongerRampPushesTheOrder) {
+    // a 20 ps ramp ends the data change at 150 ps, so the edge at 150 ps is out of order
+    Files files;
+    files.replace("bench.toml", "settle_ramp_ps = 10", "settle_ramp_ps = 20").replace("bench.toml", "edge_start_ps = 200",
+                                                                                       "edge_start_ps = 150");
+    expect_named(files.error(), files.place("bench.toml", "edge_start_ps = ", "150"),
+                 "timing.edge_start_ps (150 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (150 ps)");
 }
 
 }  // namespace
