@@ -19,6 +19,7 @@ std::string number(double value) {
 }
 
 Context base_context(const config::Config& config, const config::Corner& corner) {
+    require_kit(config.kit);
     Context context;
     context.corner = corner;
     context.thresholds = read_liberty_header(expand_path(config.kit.liberty, corner.process));
@@ -27,6 +28,14 @@ Context base_context(const config::Config& config, const config::Corner& corner)
 }
 
 }  // namespace
+
+void require_kit(const config::Kit& kit) {
+    fs::path root = expand_path(kit.root);
+    std::error_code code;
+    if (!fs::is_directory(root, code))
+        throw Error("kit " + kit.name + " (kit.name in config/kit.toml) is not on this machine: " +
+                    portable(root.string()) + " is not a folder");
+}
 
 const LayerRC& Context::layer(const config::Net& net) const {
     auto found = wire.layers.find(net.layer);

@@ -23,6 +23,9 @@ struct Context {
     const LayerRC& layer(const config::Net& net) const;
 };
 
+// Error naming the kit when its folder (kit.root) is not on this machine
+void require_kit(const config::Kit& kit);
+
 // Our own runs: the kit's models and a prepared copy of the cells under kit_dir
 Context own_context(const config::Config& config, const std::string& corner, const fs::path& kit_dir);
 
