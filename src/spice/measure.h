@@ -30,7 +30,8 @@ double slew(const std::vector<double>& time, const std::vector<double>& v, doubl
             Edge edge, Pick pick, double derate, double t_from, const std::string& signal);
 
 // Signed largest excursion from held_level at or after t_from: the sample farthest from held_level,
-// returned as (v - held_level). Throws Error when no sample lies at or after t_from.
+// returned as (v - held_level). Of two equally far samples the earlier one is taken. Throws Error
+// when no sample lies at or after t_from.
 double peak_excursion(const std::vector<double>& time, const std::vector<double>& v, double held_level,
                       double t_from);
 

@@ -20,7 +20,8 @@ struct Waveform {
 };
 
 // Throws Error on an empty text, a bad header, a row with the wrong column count, a value that is not
-// a number or a time that does not increase
+// a number or a time that goes back. Equal consecutive times are kept, because ngspice prints them
+// around a sharp breakpoint when the time steps are below its 9 printed digits.
 Waveform parse_wrdata(const std::string& text, const std::string& source_name);
 
 // Deck text with every .include / .inc / .lib FILE line replaced by that file's text, recursively.

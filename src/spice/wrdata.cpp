@@ -1,53 +1,20 @@
-#include <cctype>
-#include <cerrno>
-#include <cmath>
-#include <cstdlib>
 #include <sstream>
 
 #include "error.h"
 #include "spice/spice.h"
+#include "text.h"
 
 namespace kaptra::spice {
-
-namespace {
-
-std::vector<std::string> split_words(const std::string& line) {
-    std::vector<std::string> words;
-    std::istringstream stream(line);
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
-bool parse_number(const std::string& word, double& value) {
-    const char* begin = word.c_str();
-    char* end = nullptr;
-    errno = 0;
-    value = std::strtod(begin, &end);
-    return end != begin && *end == '\0' && errno != ERANGE && std::isfinite(value);
-}
-
-std::string lowercase(std::string text) {
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-}  // namespace
 
 const std::vector<double>& Waveform::at(const std::string& name) const {
     for (size_t i = 0; i < names.size(); ++i)
         if (names[i] == name)
             return columns[i];
 
-    std::string known;
-    for (const auto& present : names)
-        known += (known.empty() ? "" : " ") + present;
-    throw Error("waveform has no column " + name + " (columns: " + known + ")");
+    throw Error("waveform has no column " + name + " (columns: " + text::join(names, " ") + ")");
 }
 
-Waveform parse_wrdata(const std::string& text, const std::string& source_name) {
+Waveform parse_wrdata(const std::string& contents, const std::string& source_name) {
     auto fail = [&](size_t line_number, const std::string& what) -> Error {
         std::ostringstream message;
         message << source_name;
@@ -61,31 +28,29 @@ Waveform parse_wrdata(const std::string& text, const std::string& source_name) {
     bool have_header = false;
     size_t rows = 0;
     size_t line_number = 0;
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line)) {
+    for (const auto line : text::split_lines(contents)) {
         ++line_number;
-        const auto words = split_words(line);
+        const auto words = text::split_words(line);
         if (words.empty())
             continue;
 
         // header
         if (!have_header) {
-            if (lowercase(words[0]) != "time")
+            if (text::lower(words[0]) != "time")
                 throw fail(line_number, "expected a header starting with \"time\" (set wr_vecnames), got \"" +
-                                            words[0] + "\"");
+                                            std::string(words[0]) + "\"");
             if (words.size() < 2)
                 throw fail(line_number, "header names no signal after time");
             for (size_t i = 1; i < words.size(); ++i) {
                 double ignored;
-                if (lowercase(words[i]) == "time")
+                if (text::lower(words[i]) == "time")
                     throw fail(line_number, "header repeats the time column (set wr_singlescale)");
-                if (parse_number(words[i], ignored))
-                    throw fail(line_number, "header holds a number \"" + words[i] + "\"");
+                if (text::parse_number(words[i], ignored))
+                    throw fail(line_number, "header holds a number \"" + std::string(words[i]) + "\"");
                 for (size_t j = 1; j < i; ++j)
                     if (words[j] == words[i])
-                        throw fail(line_number, "header names " + words[i] + " twice");
-                wave.names.push_back(words[i]);
+                        throw fail(line_number, "header names " + std::string(words[i]) + " twice");
+                wave.names.emplace_back(words[i]);
             }
             wave.columns.resize(wave.names.size());
             have_header = true;
@@ -100,15 +65,16 @@ Waveform parse_wrdata(const std::string& text, const std::string& source_name) {
         }
         for (size_t i = 0; i < words.size(); ++i) {
             double value;
-            if (!parse_number(words[i], value))
-                throw fail(line_number, "\"" + words[i] + "\" is not a number");
+            if (!text::parse_number(words[i], value))
+                throw fail(line_number, "\"" + std::string(words[i]) + "\" is not a number");
             if (i == 0)
                 wave.time.push_back(value);
             else
                 wave.columns[i - 1].push_back(value);
         }
 
-        // ngspice prints equal consecutive times at sharp breakpoints (9 digits), and only a decrease fails.
+        // ngspice prints equal consecutive times around a sharp breakpoint (9 digits), so only a
+        // decrease fails.
         if (rows > 0 && wave.time[rows] < wave.time[rows - 1]) {
             std::ostringstream what;
             what.precision(9);
