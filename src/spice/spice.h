@@ -25,7 +25,8 @@ struct Waveform {
 Waveform parse_wrdata(const std::string& text, const std::string& source_name);
 
 // Deck text with every .include / .inc / .lib FILE line replaced by that file's text, recursively.
-// Relative paths are taken from base_dir. A missing file is an Error naming it.
+// Relative paths are taken from base_dir. A missing file, an unclosed quote, a missing library
+// section or .endl and an include cycle are Errors naming the file and line.
 std::string expand_includes(const std::string& deck, const fs::path& base_dir);
 
 struct Job {
@@ -58,8 +59,9 @@ struct RunnerStats {
 
 // Pool of ngspice workers, one process per worker at a time, num_threads=1. Each result is cached
 // under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version.
-// A failed run is never cached: run() throws Error naming the job, the deck file and the log tail
-// after the jobs under way have finished. A garbled cache entry is an Error, not a miss.
+// A failed run is never cached. run() lets the jobs under way finish, starts no other, and throws
+// Error naming the first failed job in list order, its deck file and its log tail. A cache entry
+// whose header, length or SHA-256 does not match is an Error, not a miss.
 class Runner {
 public:
     explicit Runner(RunnerOptions options);

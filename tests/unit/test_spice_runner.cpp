@@ -6,73 +6,46 @@
 #include <sstream>
 
 #include "error.h"
+#include "files.h"
 #include "spice/measure.h"
 #include "spice/spice.h"
+#include "support.h"
+#include "text.h"
 
 using namespace kaptra;
 using namespace kaptra::spice;
+using kaptra::testing::contains;
+using kaptra::testing::error_of;
 
 namespace {
 
-std::string read_file(const fs::path& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file)
-        throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
+std::string transient_deck(const std::string& title, const std::string& netlist, const std::string& tran) {
+    return "* " + title + "\n" + netlist + tran +
+           "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata wave.txt v(out)\n.endc\n.end\n";
 }
-
-void write_file(const fs::path& path, const std::string& text) {
-    std::ofstream file(path, std::ios::binary | std::ios::trunc);
-    file << text;
-    if (!file)
-        throw std::runtime_error("cannot write " + path.string());
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // RC step whose load capacitor comes from an included file
 std::string rc_deck(const fs::path& load, double level = 0.7) {
-    std::ostringstream deck;
-    deck << "* rc step\n"
-         << "V1 in 0 PWL(0 0 10p 0 20p " << level << ")\n"
-         << "R1 in out 1k\n"
-         << ".include \"" << load.string() << "\"\n"
-         << ".tran 1p 100p\n"
-         << ".control\n"
-         << "run\n"
-         << "set wr_singlescale\n"
-         << "set wr_vecnames\n"
-         << "wrdata wave.txt v(out)\n"
-         << ".endc\n"
-         << ".end\n";
-    return deck.str();
+    std::ostringstream netlist;
+    netlist << "V1 in 0 PWL(0 0 10p 0 20p " << level << ")\n"
+            << "R1 in out 1k\n"
+            << ".include \"" << load.string() << "\"\n";
+    return transient_deck("rc step", netlist.str(), ".tran 1p 100p");
 }
 
-const char* broken_deck =
-    "* broken\n"
-    "V1 in 0 PWL(0 0 10p 0.7)\n"
-    "R1 in out 1k\n"
-    "C1 out 0 10f\n"
-    "X1 out in nosuchcell\n"
-    ".tran 1p 100p\n"
-    ".control\n"
-    "run\n"
-    "set wr_singlescale\n"
-    "set wr_vecnames\n"
-    "wrdata wave.txt v(out)\n"
-    ".endc\n"
-    ".end\n";
+// A resistor value written without braces reads as a model name; ngspice only warns and runs on.
+// 10^5 steps make it slower than the syntax error of broken_deck.
+std::string missing_model_deck(const fs::path& load) {
+    return transient_deck("missing model",
+                          "V1 in 0 PWL(0 0 10p 0 20p 0.7)\n.param rvalue=1k\nR1 in out rvalue\n.include \"" +
+                              load.string() + "\"\n",
+                          ".tran 1f 100p 99p 1f");
+}
+
+const std::string broken_deck = transient_deck("broken",
+                                               "V1 in 0 PWL(0 0 10p 0.7)\nR1 in out 1k\nC1 out 0 10f\n"
+                                               "X1 out in nosuchcell\n",
+                                               ".tran 1p 100p");
 
 // Every test gets its own folder under /tmp, removed when the test passes
 class SpiceFolder : public ::testing::Test {
@@ -88,8 +61,7 @@ protected:
         ASSERT_TRUE(fs::is_regular_file(osdi)) << osdi;
 
         load = folder / "parts" / "load.inc";
-        fs::create_directories(load.parent_path());
-        write_file(load, "C1 out 0 10f\n");
+        files::write(load, "C1 out 0 10f\n");
     }
 
     void TearDown() override {
@@ -114,6 +86,15 @@ protected:
         return folder / "cache" / key.substr(0, 2) / (key + ".txt");
     }
 
+    std::vector<fs::path> files_under(const fs::path& root) const {
+        std::vector<fs::path> found;
+        if (fs::exists(root))
+            for (const auto& item : fs::recursive_directory_iterator(root))
+                if (item.is_regular_file())
+                    found.push_back(item.path());
+        return found;
+    }
+
     fs::path folder;
     fs::path osdi;
     fs::path load;
@@ -122,6 +103,12 @@ protected:
 class SpiceRunner : public SpiceFolder {};
 class SpiceCache : public SpiceFolder {};
 class SpiceMeasureDeck : public SpiceFolder {};
+
+// Cache entry text as the runner writes it
+std::string entry_of(const std::string& key, const std::string& raw) {
+    return "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw) + "\n" +
+           raw;
+}
 
 }  // namespace
 
@@ -134,16 +121,38 @@ TEST_F(SpiceRunner, WorkerSetup) {
                                  "set norefvalue\n"
                                  "osdi " + fs::absolute(osdi).lexically_normal().string() + "\n";
     EXPECT_EQ(runner.spiceinit_text(), expected);
-    EXPECT_EQ(read_file(folder / "runs/w0/.spiceinit"), expected);
-    EXPECT_EQ(read_file(folder / "runs/w1/.spiceinit"), expected);
+    EXPECT_EQ(files::read(folder / "runs/w0/.spiceinit", "spiceinit"), expected);
+    EXPECT_EQ(files::read(folder / "runs/w1/.spiceinit", "spiceinit"), expected);
     EXPECT_TRUE(contains(runner.ngspice_version(), "ngspice")) << runner.ngspice_version();
+}
+
+TEST_F(SpiceRunner, WorkerCount) {
+    const std::string message = error_of([&] { Runner runner(options(0)); });
+    EXPECT_TRUE(contains(message, "needs at least one worker, got 0")) << message;
 }
 
 TEST_F(SpiceRunner, MissingNgspice) {
     RunnerOptions settings = options();
     settings.ngspice = "kaptra-no-such-ngspice";
     const std::string message = error_of([&] { Runner runner(settings); });
-    EXPECT_TRUE(contains(message, "kaptra-no-such-ngspice")) << message;
+    EXPECT_TRUE(contains(message, "cannot start ngspice with \"kaptra-no-such-ngspice -v\"")) << message;
+}
+
+TEST_F(SpiceRunner, MissingOsdi) {
+    RunnerOptions settings = options();
+    settings.osdi = folder / "nokit.osdi";
+    const std::string message = error_of([&] { Runner runner(settings); });
+    EXPECT_TRUE(contains(message, "OSDI file")) << message;
+    EXPECT_TRUE(contains(message, "nokit.osdi")) << message;
+}
+
+TEST_F(SpiceRunner, OutputFileMustBePlainName) {
+    Runner runner(options());
+    const Job job{"rc/nested", rc_deck(load), "sub/wave.txt"};
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "job rc/nested: output file must be a plain file name, got \"sub/wave.txt\""))
+        << message;
+    EXPECT_EQ(runner.stats().runs, 0);
 }
 
 TEST_F(SpiceRunner, SecondRunIsCached) {
@@ -155,7 +164,7 @@ TEST_F(SpiceRunner, SecondRunIsCached) {
     EXPECT_FALSE(first[0].cached);
     const Waveform wave = parse_wrdata(first[0].raw, "first run");
     EXPECT_NEAR(wave.at("v(out)").back(), 0.7, 1e-3);
-    EXPECT_TRUE(fs::is_regular_file(entry(runner, job)));
+    EXPECT_EQ(files::read(entry(runner, job), "entry"), entry_of(runner.cache_key(job), first[0].raw));
 
     const auto second = runner.run({job});
     ASSERT_EQ(second.size(), 1u);
@@ -174,7 +183,7 @@ TEST_F(SpiceRunner, IncludedFileChangesKey) {
     const std::string before = runner.cache_key(job);
     const auto first = runner.run({job});
 
-    write_file(load, "C1 out 0 20f\n");
+    files::write(load, "C1 out 0 20f\n");
     const std::string after = runner.cache_key(job);
     EXPECT_NE(before, after);
 
@@ -189,14 +198,14 @@ TEST_F(SpiceRunner, SyntaxErrorFails) {
     const Job job{"net7/arc0/case1/p3", broken_deck};
     const std::string message = error_of([&] { runner.run({job}); });
 
-    EXPECT_TRUE(contains(message, "net7/arc0/case1/p3")) << message;
+    EXPECT_TRUE(contains(message, "ngspice run of job net7/arc0/case1/p3 failed")) << message;
     EXPECT_TRUE(contains(message, (folder / "runs/w0/deck.sp").string())) << message;
     EXPECT_TRUE(contains(message, "unknown subckt")) << message;
     EXPECT_EQ(runner.stats().failed, 1);
 
     EXPECT_FALSE(fs::exists(entry(runner, job)));
-    EXPECT_EQ(read_file(folder / "runs/w0/deck.sp"), broken_deck);
-    EXPECT_TRUE(contains(read_file(folder / "runs/w0/run.log"), "unknown subckt"));
+    EXPECT_EQ(files::read(folder / "runs/w0/deck.sp", "deck"), broken_deck);
+    EXPECT_TRUE(contains(files::read(folder / "runs/w0/run.log", "log"), "unknown subckt"));
 }
 
 TEST_F(SpiceRunner, ErrorInLogFails) {
@@ -206,36 +215,83 @@ TEST_F(SpiceRunner, ErrorInLogFails) {
     Runner runner(options());
     const Job job{"rc/meas", deck};
     const std::string message = error_of([&] { runner.run({job}); });
-    EXPECT_TRUE(contains(message, "rc/meas")) << message;
+    EXPECT_TRUE(contains(message, "ngspice run of job rc/meas failed: log reports")) << message;
     EXPECT_TRUE(contains(message, "out of interval")) << message;
     EXPECT_TRUE(fs::exists(folder / "runs/w0/wave.txt"));
     EXPECT_FALSE(fs::exists(entry(runner, job)));
 }
 
 TEST_F(SpiceRunner, UnknownModelFails) {
-    // A resistor value written without braces reads as a model name; ngspice only warns and runs on
-    std::string deck = rc_deck(load);
-    deck.replace(deck.find("R1 in out 1k"), 12, ".param rvalue=1k\nR1 in out rvalue");
     Runner runner(options());
-    const Job job{"rc/model", deck};
+    const Job job{"rc/model", missing_model_deck(load)};
     const std::string message = error_of([&] { runner.run({job}); });
-    EXPECT_TRUE(contains(message, "can't find model")) << message;
+    EXPECT_TRUE(contains(message, "ngspice run of job rc/model failed")) << message;
+    EXPECT_TRUE(contains(message, "can't find model 'rvalue'")) << message;
+    EXPECT_FALSE(fs::exists(entry(runner, job)));
+}
+
+TEST_F(SpiceRunner, MissingOutputFails) {
+    Runner runner(options());
+    const Job job{"rc/other name", rc_deck(load), "other.txt"};
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "no output file " + (folder / "runs/w0/other.txt").string())) << message;
     EXPECT_FALSE(fs::exists(entry(runner, job)));
 }
 
 TEST_F(SpiceRunner, FailureStopsUnstartedJobs) {
     Runner runner(options(1));
     const std::vector<Job> jobs{{"bad", broken_deck}, {"good/a", rc_deck(load, 0.5)}, {"good/b", rc_deck(load, 0.6)}};
-    EXPECT_THROW(runner.run(jobs), Error);
+    const std::string message = error_of([&] { runner.run(jobs); });
+    EXPECT_TRUE(contains(message, "ngspice run of job bad failed")) << message;
+    EXPECT_TRUE(contains(message, "unknown subckt")) << message;
+    EXPECT_FALSE(contains(message, "more job(s) failed")) << message;
     EXPECT_EQ(runner.stats().runs, 1);
     EXPECT_EQ(runner.stats().failed, 1);
     EXPECT_FALSE(fs::exists(entry(runner, jobs[1])));
 }
 
+TEST_F(SpiceRunner, FirstFailureInListIsReported) {
+    const Job syntax{"syntax", broken_deck};
+    const Job model{"model", missing_model_deck(load)};
+
+    // The slow missing model goes first, so the syntax error behind it fails earlier.
+    Runner runner(options(2));
+    std::string message = error_of([&] { runner.run({model, syntax}); });
+    EXPECT_EQ(message.rfind("ngspice run of job model failed", 0), 0u) << message;
+    EXPECT_TRUE(contains(message, "can't find model 'rvalue'")) << message;
+    EXPECT_FALSE(contains(message, "unknown subckt")) << message;
+    EXPECT_TRUE(contains(message, "(1 more job(s) failed as well)")) << message;
+    EXPECT_EQ(runner.stats().failed, 2);
+
+    message = error_of([&] { runner.run({syntax, model}); });
+    EXPECT_EQ(message.rfind("ngspice run of job syntax failed", 0), 0u) << message;
+    EXPECT_TRUE(contains(message, "unknown subckt")) << message;
+    EXPECT_FALSE(contains(message, "can't find model")) << message;
+}
+
+TEST_F(SpiceRunner, OneWorkerKeepsOrder) {
+    Runner runner(options(1));
+    std::vector<Job> jobs;
+    const std::vector<double> levels{0.3, 0.1, 0.2};
+    for (double level : levels)
+        jobs.push_back({"rc/" + std::to_string(level), rc_deck(load, level), "wave.txt", false});
+
+    const auto results = runner.run(jobs);
+    ASSERT_EQ(results.size(), levels.size());
+    for (size_t i = 0; i < levels.size(); ++i) {
+        EXPECT_FALSE(results[i].cached);
+        const Waveform wave = parse_wrdata(results[i].raw, jobs[i].name);
+        EXPECT_NEAR(wave.at("v(out)").back(), levels[i], 1e-3) << jobs[i].name;
+    }
+    EXPECT_EQ(runner.stats().runs, 3);
+    EXPECT_TRUE(fs::exists(folder / "runs/w0/deck.sp"));
+    EXPECT_FALSE(fs::exists(folder / "runs/w1"));
+}
+
 TEST_F(SpiceRunner, TwoWorkersKeepOrder) {
     Runner runner(options(2));
     std::vector<Job> jobs;
-    const std::vector<double> levels{0.1, 0.2, 0.3, 0.4};
+    const std::vector<double> levels{0.1, 0.4, 0.2, 0.3};
     for (double level : levels)
         jobs.push_back({"rc/" + std::to_string(level), rc_deck(load, level), "wave.txt", false});
 
@@ -258,14 +314,14 @@ TEST_F(SpiceRunner, ProgressLine) {
     Runner runner(settings);
     const std::vector<Job> jobs{{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}};
 
-    testing::internal::CaptureStderr();
+    ::testing::internal::CaptureStderr();
     runner.run(jobs);
-    const std::string first = testing::internal::GetCapturedStderr();
+    const std::string first = ::testing::internal::GetCapturedStderr();
     EXPECT_TRUE(contains(first, "runs 2/2 (cached 0, failed 0)")) << first;
 
-    testing::internal::CaptureStderr();
+    ::testing::internal::CaptureStderr();
     runner.run(jobs);
-    const std::string second = testing::internal::GetCapturedStderr();
+    const std::string second = ::testing::internal::GetCapturedStderr();
     EXPECT_TRUE(contains(second, "runs 2/2 (cached 2, failed 0)")) << second;
 }
 
@@ -276,21 +332,38 @@ TEST_F(SpiceCache, GarbledEntryIsAnError) {
     const Job job{"rc/cache", rc_deck(load)};
     const auto first = runner.run({job});
     const fs::path path = entry(runner, job);
-    const std::string good = read_file(path);
-    ASSERT_EQ(good.rfind("* kaptra cache " + runner.cache_key(job), 0), 0u) << good.substr(0, 100);
+    const std::string key = runner.cache_key(job);
+    const std::string good = files::read(path, "entry");
+    ASSERT_EQ(good, entry_of(key, first[0].raw));
+    const std::string header = good.substr(0, good.find('\n') + 1);
+    const std::string raw = first[0].raw;
 
     const std::string other_key(64, 'a');
-    const std::vector<std::pair<std::string, std::string>> damage{
-        {"junk", "this is not a cache entry\n"},
-        {"empty", ""},
-        {"truncated", good.substr(0, good.size() - 40)},
-        {"other key", "* kaptra cache " + other_key + good.substr(good.find(" bytes"))},
-        {"bad body", good.substr(0, good.find('\n') + 1) + std::string(good.size() - good.find('\n') - 1, 'x')},
+    const std::string not_wave = std::string(raw.size(), 'x');
+    struct Damage {
+        std::string label;
+        std::string text;
+        std::string cause;
     };
-    for (const auto& [label, text] : damage) {
-        write_file(path, text);
+    const std::vector<Damage> damage{
+        {"junk", "this is not a cache entry\n", "bad header line"},
+        {"empty", "", "empty file"},
+        {"no newline", "* kaptra cache " + key, "no header line"},
+        {"truncated", good.substr(0, good.size() - 40),
+         "holds " + std::to_string(raw.size() - 40) + " bytes, header says " + std::to_string(raw.size())},
+        {"other key", entry_of(other_key, raw), "header names key " + other_key},
+        {"bad count", "* kaptra cache " + key + " bytes 12x sha256 " + sha256_hex(raw) + "\n" + raw,
+         "bad header line"},
+        {"extra word", header.substr(0, header.size() - 1) + " more\n" + raw, "bad header line"},
+        {"body of x", header + not_wave, "content has sha256 " + sha256_hex(not_wave)},
+        {"not a waveform", entry_of(key, not_wave), path.string() + ":1: expected a header starting with \"time\""},
+    };
+    for (const auto& item : damage) {
+        files::write(path, item.text);
         const std::string message = error_of([&] { runner.run({job}); });
-        EXPECT_TRUE(contains(message, path.string())) << label << ": " << message;
+        EXPECT_TRUE(contains(message, "job rc/cache: garbled cache entry " + path.string() + ": " + item.cause))
+            << item.label << ": " << message;
+        EXPECT_TRUE(contains(message, "(delete it to rerun the job)")) << item.label << ": " << message;
     }
     EXPECT_EQ(runner.stats().runs, 1);
 
@@ -299,30 +372,99 @@ TEST_F(SpiceCache, GarbledEntryIsAnError) {
     fresh.use_cache = false;
     const auto rerun = runner.run({fresh});
     EXPECT_EQ(rerun[0].raw, first[0].raw);
-    EXPECT_EQ(read_file(path), damage.back().second);
+    EXPECT_EQ(files::read(path, "entry"), damage.back().text);
+}
+
+TEST_F(SpiceCache, EditedDigitFailsItsHash) {
+    Runner runner(options());
+    const Job job{"rc/edited", rc_deck(load)};
+    const std::string raw = runner.run({job})[0].raw;
+    const fs::path path = entry(runner, job);
+
+    // one digit of the last row changed, the length kept
+    std::string edited = raw;
+    const size_t digit = edited.find_last_of("123456789");
+    ASSERT_NE(digit, std::string::npos);
+    edited[digit] = edited[digit] == '9' ? '8' : static_cast<char>(edited[digit] + 1);
+    const std::string header = files::read(path, "entry").substr(0, files::read(path, "entry").find('\n') + 1);
+    files::write(path, header + edited);
+
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "garbled cache entry " + path.string() + ": content has sha256 " +
+                                      sha256_hex(edited) + ", header says " + sha256_hex(raw)))
+        << message;
+    EXPECT_EQ(runner.stats().runs, 1);
+
+    // The same text under a header with its own hash is read back as it stands.
+    files::write(path, entry_of(runner.cache_key(job), edited));
+    const auto results = runner.run({job});
+    EXPECT_TRUE(results[0].cached);
+    EXPECT_EQ(results[0].raw, edited);
+    EXPECT_EQ(runner.stats().runs, 1);
+}
+
+TEST_F(SpiceCache, EntryWithoutHashIsAnError) {
+    Runner runner(options());
+    const Job job{"rc/old", rc_deck(load)};
+    const std::string raw = runner.run({job})[0].raw;
+    const fs::path path = entry(runner, job);
+    files::write(path, "* kaptra cache " + runner.cache_key(job) + " bytes " + std::to_string(raw.size()) + "\n" + raw);
+
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "cache entry " + path.string() + " has no sha256 in its header")) << message;
+    EXPECT_TRUE(contains(message, "delete the cache folder " + (folder / "cache").string())) << message;
 }
 
 TEST_F(SpiceCache, ExpandIncludes) {
     const fs::path library = folder / "lib";
-    fs::create_directories(library / "deep");
-    write_file(library / "top.inc", "* top\n.INC deep/leaf.inc\nR9 a b 1\n");
-    write_file(library / "deep" / "leaf.inc", "C9 a 0 1f\n");
-    write_file(library / "models.lib", ".lib tt\nR7 x y 7\n.inc 'deep/leaf.inc'\n.endl tt\n.lib ff\nR8 x y 8\n.endl ff\n");
+    files::write(library / "top.inc", "* top\n.INC deep/leaf.inc\nR9 a b 1\n");
+    files::write(library / "deep" / "leaf.inc", "C9 a 0 1f\n");
+    files::write(library / "models.lib",
+                 ".lib tt\nR7 x y 7\n.inc 'deep/leaf.inc'\n.endl tt\n.lib ff\nR8 x y 8\n.endl ff\n");
 
     const std::string deck = "* deck\n.include 'lib/top.inc'\n.lib \"lib/models.lib\" TT\nV1 a 0 1\n.end\n";
     const std::string expanded = expand_includes(deck, folder);
     EXPECT_EQ(expanded, "* deck\n* top\nC9 a 0 1f\nR9 a b 1\nR7 x y 7\nC9 a 0 1f\nV1 a 0 1\n.end\n");
 
-    const std::string missing = error_of([&] { expand_includes("* deck\n.inc nowhere.inc\n", folder); });
-    EXPECT_TRUE(contains(missing, "nowhere.inc")) << missing;
+    // quotes on other dot lines are not ours to check
+    const std::string quoted = "* deck\n.param gain='2*x\n.meas tran t1 find v(a) at='1n\n";
+    EXPECT_EQ(expand_includes(quoted, folder), quoted);
+}
 
-    const std::string no_section = error_of([&] { expand_includes("* deck\n.lib lib/models.lib ss\n", folder); });
-    EXPECT_TRUE(contains(no_section, "ss")) << no_section;
+TEST_F(SpiceCache, BadIncludesFail) {
+    const fs::path library = folder / "lib";
+    files::write(library / "models.lib", ".lib tt\nR7 x y 7\n.endl tt\n.lib ss\nR8 x y 8\n");
+    files::write(library / "quote.inc", "R1 a b 1\n.include \"leaf.inc\n");
+    files::write(library / "loop_a.inc", ".include loop_b.inc\n");
+    files::write(library / "loop_b.inc", "* b\n.include 'loop_a.inc'\n");
+    auto failure = [&](const std::string& deck) { return error_of([&] { expand_includes(deck, folder); }); };
 
-    write_file(library / "loop_a.inc", ".include loop_b.inc\n");
-    write_file(library / "loop_b.inc", ".include loop_a.inc\n");
-    const std::string cycle = error_of([&] { expand_includes("* deck\n.include lib/loop_a.inc\n", folder); });
-    EXPECT_TRUE(contains(cycle, "cycle")) << cycle;
+    std::string message = failure("* deck\n.inc nowhere.inc\n");
+    EXPECT_TRUE(contains(message, "included file " + (folder / "nowhere.inc").string() +
+                                      " not found, named at deck:2 (\".inc nowhere.inc\")"))
+        << message;
+
+    message = failure("* deck\n\n.include 'lib/models.lib\n");
+    EXPECT_TRUE(contains(message, "deck:3 (\".include 'lib/models.lib\"): unclosed quote")) << message;
+
+    message = failure("* deck\n.include lib/quote.inc\n");
+    EXPECT_TRUE(contains(message, (library / "quote.inc").string() + ":2 (\".include \"leaf.inc\"): unclosed quote"))
+        << message;
+
+    message = failure("* deck\n.include\n");
+    EXPECT_TRUE(contains(message, "deck:2 (\".include\"): .include names no file")) << message;
+
+    message = failure("* deck\n.lib lib/models.lib ff\n");
+    EXPECT_TRUE(contains(message, "library " + (library / "models.lib").string() + " has no section ff")) << message;
+
+    message = failure("* deck\n.lib lib/models.lib ss\n");
+    EXPECT_TRUE(contains(message, "library section ss in " + (library / "models.lib").string() + " has no .endl"))
+        << message;
+
+    message = failure("* deck\n.include lib/loop_a.inc\n");
+    const std::string a = fs::weakly_canonical(library / "loop_a.inc").string();
+    const std::string b = fs::weakly_canonical(library / "loop_b.inc").string();
+    EXPECT_TRUE(contains(message, "include cycle: " + a + " -> " + b + " -> " + a)) << message;
 }
 
 // Crossings against ngspice's own .meas on a ringing RLC
@@ -349,7 +491,7 @@ TEST_F(SpiceMeasureDeck, CrossingsMatchNgspiceMeas) {
     const auto results = runner.run({{"rlc", deck, "wave.txt", false}});
     const Waveform wave = parse_wrdata(results[0].raw, "rlc");
 
-    const std::string log = read_file(folder / "runs/w0/run.log");
+    const std::string log = files::read(folder / "runs/w0/run.log", "log");
     auto measured = [&](const std::string& name) {
         std::smatch match;
         const std::regex pattern(name + R"(\s*=\s*([-+0-9.eE]+))");

@@ -1,0 +1,110 @@
+#include "spice/cache.h"
+
+#include <openssl/evp.h>
+
+#include <iomanip>
+#include <sstream>
+
+#include "error.h"
+#include "files.h"
+#include "spice/spice.h"
+#include "text.h"
+
+namespace kaptra::spice {
+
+std::string sha256_hex(const std::string& data) {
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int length = 0;
+    EVP_MD_CTX* context = EVP_MD_CTX_new();
+    const bool ok = context && EVP_DigestInit_ex(context, EVP_sha256(), nullptr) == 1 &&
+                    EVP_DigestUpdate(context, data.data(), data.size()) == 1 &&
+                    EVP_DigestFinal_ex(context, digest, &length) == 1;
+    EVP_MD_CTX_free(context);
+    if (!ok)
+        throw Error("OpenSSL SHA-256 failed");
+
+    std::ostringstream hex;
+    hex << std::hex << std::setfill('0');
+    for (unsigned int i = 0; i < length; ++i)
+        hex << std::setw(2) << static_cast<int>(digest[i]);
+    return hex.str();
+}
+
+namespace cache {
+
+namespace {
+
+bool parse_count(std::string_view word, size_t& count) {
+    if (word.empty() || word.size() > 18)
+        return false;
+    count = 0;
+    for (char c : word) {
+        if (c < '0' || c > '9')
+            return false;
+        count = count * 10 + static_cast<size_t>(c - '0');
+    }
+    return true;
+}
+
+}  // namespace
+
+fs::path entry_path(const fs::path& folder, const std::string& key) {
+    return folder / key.substr(0, 2) / (key + ".txt");
+}
+
+std::string entry_text(const std::string& key, const std::string& raw) {
+    return "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw) + "\n" +
+           raw;
+}
+
+std::string read_entry(const fs::path& path, const std::string& key) {
+    const std::string contents = files::read(path, "cache entry");
+    const auto garbled = [&](const std::string& why) {
+        return Error("garbled cache entry " + path.string() + ": " + why + " (delete it to rerun the job)");
+    };
+    if (contents.empty())
+        throw garbled("empty file");
+
+    // header
+    const auto newline = contents.find('\n');
+    if (newline == std::string::npos)
+        throw garbled("no header line");
+    const auto words = text::split_words(std::string_view(contents).substr(0, newline));
+    const bool tagged = words.size() >= 6 && words[0] == "*" && words[1] == "kaptra" && words[2] == "cache" &&
+                        words[4] == "bytes";
+    if (tagged && words.size() == 6)
+        throw Error("cache entry " + path.string() + " has no sha256 in its header, so it was written by an older "
+                    "kaptra (delete the cache folder " + path.parent_path().parent_path().string() +
+                    " to rerun its jobs)");
+    size_t bytes = 0;
+    if (!tagged || words.size() != 8 || words[6] != "sha256" || !parse_count(words[5], bytes))
+        throw garbled("bad header line");
+    if (words[3] != key)
+        throw garbled("header names key " + std::string(words[3]));
+
+    // body
+    const std::string raw = contents.substr(newline + 1);
+    if (raw.size() != bytes)
+        throw garbled("holds " + std::to_string(raw.size()) + " bytes, header says " + std::to_string(bytes));
+    const std::string hash = sha256_hex(raw);
+    if (hash != words[7])
+        throw garbled("content has sha256 " + hash + ", header says " + std::string(words[7]));
+    try {
+        parse_wrdata(raw, path.string());
+    } catch (const Error& error) {
+        throw garbled(error.what());
+    }
+    return raw;
+}
+
+void write_entry(const fs::path& path, const std::string& key, const std::string& raw) {
+    try {
+        files::write(path, entry_text(key, raw));
+    } catch (const Error& error) {
+        throw Error(std::string("cannot store cache entry: ") + error.what());
+    }
+}
+
+}  // namespace cache
+
+}  // namespace kaptra::spice
