@@ -96,8 +96,9 @@ std::string run_job(const fs::path& folder, const std::string& program, const Jo
 }  // namespace
 
 Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
-    if (options_.workers < 1)
-        throw Error("the ngspice runner needs at least one worker, got " + std::to_string(options_.workers));
+    if (options_.workers < 1 || options_.workers > process::max_children)
+        throw Error("the ngspice runner takes 1 to " + std::to_string(process::max_children) + " workers, got " +
+                    std::to_string(options_.workers));
     if (options_.osdi.empty())
         throw Error("no OSDI file given for the ngspice workers");
     options_.run_root = fs::absolute(options_.run_root).lexically_normal();
@@ -175,6 +176,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
         return results;
 
     prepare_workers(options_, spiceinit_);
+    process::StopChildrenOnSignal stop_children;
 
     // worker pool
     std::mutex mutex;
@@ -222,8 +224,11 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
 
     const int thread_count = std::min<int>(options_.workers, static_cast<int>(pending.size()));
     std::vector<std::thread> threads;
-    for (int worker = 0; worker < thread_count; ++worker)
-        threads.emplace_back(work, worker);
+    {
+        process::BlockStopSignals blocked;
+        for (int worker = 0; worker < thread_count; ++worker)
+            threads.emplace_back(work, worker);
+    }
     for (auto& thread : threads)
         thread.join();
 

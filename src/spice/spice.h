@@ -42,7 +42,7 @@ struct JobResult {
 };
 
 struct RunnerOptions {
-    int workers = 2;
+    int workers = 2;                     // 1 to process::max_children (64)
     fs::path run_root = "build/runs";    // workers use run_root/w0, w1, ...
     fs::path cache_dir = "build/cache";
     fs::path osdi;                       // bsimcmg.osdi, loaded in each worker's .spiceinit
@@ -61,7 +61,8 @@ struct RunnerStats {
 // under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version.
 // A failed run is never cached. run() lets the jobs under way finish, starts no other, and throws
 // Error naming the first failed job in list order, its deck file and its log tail. A cache entry
-// whose header, length or SHA-256 does not match is an Error, not a miss.
+// whose header, length or SHA-256 does not match is an Error, not a miss. While run() has ngspice
+// processes, SIGINT and SIGTERM stop them before kaptra ends.
 class Runner {
 public:
     explicit Runner(RunnerOptions options);

@@ -1,5 +1,10 @@
 #include <gtest/gtest.h>
 
+#include <signal.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
@@ -31,6 +36,14 @@ std::string rc_deck(const fs::path& load, double level = 0.7) {
             << "R1 in out 1k\n"
             << ".include \"" << load.string() << "\"\n";
     return transient_deck("rc step", netlist.str(), ".tran 1p 100p");
+}
+
+// About 10^9 steps of 1 fs with nothing stored before the last 10 ps, so it runs for minutes in little memory
+std::string long_deck(const fs::path& load, int millivolts) {
+    return transient_deck("long rc run",
+                          "V1 in 0 PWL(0 0 10p 0 20p " + std::to_string(millivolts) + "m)\nR1 in out 1k\n.include \"" +
+                              load.string() + "\"\n",
+                          ".tran 1f 1u 0.99999u 1f");
 }
 
 // A resistor value written without braces reads as a model name; ngspice only warns and runs on.
@@ -102,6 +115,7 @@ protected:
 
 class SpiceRunner : public SpiceFolder {};
 class SpiceCache : public SpiceFolder {};
+class SpiceSignal : public SpiceFolder {};
 class SpiceMeasureDeck : public SpiceFolder {};
 
 // Cache entry text as the runner writes it
@@ -109,6 +123,48 @@ std::string entry_of(const std::string& key, const std::string& raw) {
     return "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw) + "\n" +
            raw;
 }
+
+// Processes
+
+std::string proc_text(const std::string& path) {
+    std::ifstream stream(path);
+    std::ostringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+// The ngspice process whose working folder is folder, or 0
+pid_t ngspice_in(const fs::path& folder) {
+    for (const auto& item : fs::directory_iterator("/proc")) {
+        const std::string name = item.path().filename().string();
+        if (name.find_first_not_of("0123456789") != std::string::npos)
+            continue;
+        if (text::trim(proc_text("/proc/" + name + "/comm")) != "ngspice")
+            continue;
+        std::error_code code;
+        if (fs::read_symlink(item.path() / "cwd", code) == folder && !code)
+            return static_cast<pid_t>(std::stol(name));
+    }
+    return 0;
+}
+
+// Gone or a zombie waiting for its new parent to reap it
+bool ended(pid_t pid) {
+    const std::string stat = proc_text("/proc/" + std::to_string(pid) + "/stat");
+    const auto close = stat.rfind(')');
+    return close == std::string::npos || stat.substr(close + 2, 1) == "Z";
+}
+
+bool wait_with_polls(pid_t child, int& status, int polls) {
+    for (int poll = 0; poll < polls; ++poll) {
+        if (waitpid(child, &status, WNOHANG) == child)
+            return true;
+        usleep(10000);
+    }
+    return false;
+}
+
+void record_signal(int) {}
 
 }  // namespace
 
@@ -127,8 +183,13 @@ TEST_F(SpiceRunner, WorkerSetup) {
 }
 
 TEST_F(SpiceRunner, WorkerCount) {
-    const std::string message = error_of([&] { Runner runner(options(0)); });
-    EXPECT_TRUE(contains(message, "needs at least one worker, got 0")) << message;
+    for (int workers : {0, 65}) {
+        const std::string message = error_of([&] { Runner runner(options(workers)); });
+        EXPECT_TRUE(contains(message, "takes 1 to 64 workers, got " + std::to_string(workers))) << message;
+    }
+    Runner runner(options(64));
+    EXPECT_TRUE(fs::is_regular_file(folder / "runs/w63/.spiceinit"));
+    EXPECT_FALSE(fs::exists(folder / "runs/w64"));
 }
 
 TEST_F(SpiceRunner, MissingNgspice) {
@@ -465,6 +526,116 @@ TEST_F(SpiceCache, BadIncludesFail) {
     const std::string a = fs::weakly_canonical(library / "loop_a.inc").string();
     const std::string b = fs::weakly_canonical(library / "loop_b.inc").string();
     EXPECT_TRUE(contains(message, "include cycle: " + a + " -> " + b + " -> " + a)) << message;
+}
+
+// Signals
+
+namespace {
+
+// Runs a long job on each worker in a forked kaptra, sends it the signal once every ngspice runs,
+// and checks that each ngspice ends with it and that no cache entry is written.
+void signal_stops_ngspice(const fs::path& folder, const RunnerOptions& options, const fs::path& load,
+                          int signal_number) {
+    Runner runner(options);
+    std::vector<Job> jobs;
+    std::vector<fs::path> workers;
+    for (int worker = 0; worker < options.workers; ++worker) {
+        jobs.push_back({"rc/long " + std::to_string(worker), long_deck(load, 100 * (worker + 1))});
+        workers.push_back(fs::canonical(folder / "runs" / ("w" + std::to_string(worker))));
+    }
+
+    const pid_t child = fork();
+    ASSERT_GE(child, 0);
+    if (child == 0) {
+        // ctest may start us with SIGINT ignored, and an ignored signal keeps its action.
+        signal(SIGINT, SIG_DFL);
+        signal(SIGTERM, SIG_DFL);
+        try {
+            runner.run(jobs);
+        } catch (...) {
+            _exit(3);
+        }
+        _exit(0);
+    }
+
+    std::vector<pid_t> ngspice(workers.size(), 0);
+    for (int poll = 0; poll < 3000 && std::count(ngspice.begin(), ngspice.end(), 0) > 0; ++poll) {
+        for (size_t i = 0; i < workers.size(); ++i)
+            if (ngspice[i] == 0)
+                ngspice[i] = ngspice_in(workers[i]);
+        usleep(10000);
+    }
+    int status = 0;
+    if (std::count(ngspice.begin(), ngspice.end(), 0) > 0) {
+        kill(child, SIGKILL);
+        waitpid(child, &status, 0);
+        for (pid_t pid : ngspice)
+            if (pid > 0)
+                kill(pid, SIGKILL);
+        FAIL() << "no ngspice process found in every worker folder under " << folder / "runs";
+    }
+
+    kill(child, signal_number);
+    const bool child_ended = wait_with_polls(child, status, 3000);
+    if (!child_ended) {
+        kill(child, SIGKILL);
+        waitpid(child, &status, 0);
+    }
+    EXPECT_TRUE(child_ended) << "kaptra went on after signal " << signal_number;
+    EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == signal_number) << "status " << status;
+
+    for (pid_t pid : ngspice) {
+        bool stopped = false;
+        for (int poll = 0; poll < 500 && !stopped; ++poll) {
+            stopped = ended(pid);
+            if (!stopped)
+                usleep(10000);
+        }
+        if (!stopped)
+            kill(pid, SIGKILL);
+        EXPECT_TRUE(stopped) << "ngspice " << pid << " still runs after signal " << signal_number;
+    }
+
+    for (const auto& job : jobs) {
+        const std::string key = runner.cache_key(job);
+        EXPECT_FALSE(fs::exists(folder / "cache" / key.substr(0, 2) / (key + ".txt"))) << job.name;
+    }
+    for (const auto& worker : workers)
+        EXPECT_FALSE(fs::exists(worker / "wave.txt")) << worker;
+}
+
+}  // namespace
+
+TEST_F(SpiceSignal, TermStopsNgspice) {
+    signal_stops_ngspice(folder, options(2), load, SIGTERM);
+    EXPECT_TRUE(files_under(folder / "cache").empty());
+}
+
+TEST_F(SpiceSignal, InterruptStopsNgspice) {
+    signal_stops_ngspice(folder, options(1), load, SIGINT);
+    EXPECT_TRUE(files_under(folder / "cache").empty());
+}
+
+TEST_F(SpiceSignal, HandlersRestoredAfterRun) {
+    struct sigaction mine = {};
+    mine.sa_handler = record_signal;
+    sigemptyset(&mine.sa_mask);
+    struct sigaction ignore = {};
+    ignore.sa_handler = SIG_IGN;
+    sigemptyset(&ignore.sa_mask);
+    struct sigaction old_interrupt, old_terminate;
+    sigaction(SIGINT, &ignore, &old_interrupt);
+    sigaction(SIGTERM, &mine, &old_terminate);
+
+    Runner runner(options(1));
+    runner.run({{"rc/a", rc_deck(load), "wave.txt", false}});
+    error_of([&] { runner.run({{"bad", broken_deck}}); });
+
+    struct sigaction interrupt, terminate;
+    sigaction(SIGINT, &old_interrupt, &interrupt);
+    sigaction(SIGTERM, &old_terminate, &terminate);
+    EXPECT_TRUE(interrupt.sa_handler == SIG_IGN);
+    EXPECT_TRUE(terminate.sa_handler == record_signal);
 }
 
 // Crossings against ngspice's own .meas on a ringing RLC
