@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <atomic>
 #include <chrono>
-#include <iostream>
 #include <mutex>
 #include <thread>
 
@@ -124,6 +123,17 @@ std::string Runner::cache_key(const Job& job) const {
     return sha256_hex(material);
 }
 
+void Runner::start_step(const std::string& label, int total_jobs) {
+    if (progress_.active())
+        progress_.end();
+    progress_.begin(label, total_jobs, options_.progress);
+}
+
+void Runner::finish_step() {
+    if (progress_.active())
+        progress_.end();
+}
+
 std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
     struct Timer {
         std::chrono::steady_clock::time_point start;
@@ -131,10 +141,22 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
         ~Timer() { seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(); }
     } timer{std::chrono::steady_clock::now(), stats_.seconds};
 
+    const bool own_step = !progress_.active();
+    if (own_step)
+        progress_.begin("ngspice", static_cast<int>(jobs.size()), options_.progress);
+    struct StepEnd {
+        Progress& progress;
+        bool own;
+        ~StepEnd() {
+            if (own)
+                progress.end();
+        }
+    } step_end{progress_, own_step};
+    progress_.expect(static_cast<int>(jobs.size()));
+
     std::vector<JobResult> results(jobs.size());
     std::vector<std::string> keys(jobs.size());
     std::vector<size_t> pending;
-    int cached = 0;
 
     // cache lookup
     for (size_t i = 0; i < jobs.size(); ++i) {
@@ -148,7 +170,8 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
                 if (fs::exists(path)) {
                     results[i].raw = cache::read_entry(path, keys[i]);
                     results[i].cached = true;
-                    ++cached;
+                    ++stats_.cached;
+                    progress_.found_cached();
                     continue;
                 }
             } catch (const Error& error) {
@@ -157,21 +180,6 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
         }
         pending.push_back(i);
     }
-    stats_.cached += cached;
-
-    // progress
-    int finished = 0;
-    int failed = 0;
-    const int total = static_cast<int>(jobs.size());
-    const int progress_step = std::max(1, total / 50);
-    auto report = [&]() {
-        const int done = cached + finished + failed;
-        if (options_.progress && (done % progress_step == 0 || done == total))
-            std::cerr << "runs " << done << "/" << total << " (cached " << cached << ", failed " << failed << ")"
-                      << std::endl;
-    };
-    if (cached > 0)
-        report();
     if (pending.empty())
         return results;
 
@@ -194,6 +202,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
             {
                 std::lock_guard<std::mutex> lock(mutex);
                 ++stats_.runs;
+                progress_.started(jobs[index].name);
             }
 
             std::string failure;
@@ -207,23 +216,20 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
             }
 
             std::lock_guard<std::mutex> lock(mutex);
-            if (failure.empty()) {
-                ++finished;
-            } else {
+            progress_.ended(!failure.empty());
+            if (!failure.empty()) {
                 // The failed worker takes no further job, which keeps its deck.sp and run.log for inspection.
-                ++failed;
                 ++stats_.failed;
                 failures.emplace_back(index, failure);
                 stop = true;
-            }
-            report();
-            if (!failure.empty())
                 return;
+            }
         }
     };
 
     const int thread_count = std::min<int>(options_.workers, static_cast<int>(pending.size()));
     std::vector<std::thread> threads;
+    progress_.pool_started();
     {
         process::BlockStopSignals blocked;
         for (int worker = 0; worker < thread_count; ++worker)
@@ -231,6 +237,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
     }
     for (auto& thread : threads)
         thread.join();
+    progress_.pool_stopped();
 
     // Jobs are taken in list order, so every job before a failed one has been run, and the first
     // failure in the list is the one we report.

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/progress.h"
+
 namespace kaptra::spice {
 
 namespace fs = std::filesystem;
@@ -30,7 +32,7 @@ Waveform parse_wrdata(const std::string& text, const std::string& source_name);
 std::string expand_includes(const std::string& deck, const fs::path& base_dir);
 
 struct Job {
-    std::string name;      // label for progress and errors: net/arc/case/point
+    std::string name;      // label for progress and errors: "net case at corner"
     std::string deck;      // whole deck text; it writes its waveforms with wrdata to output_file
     std::string output_file = "wave.txt";
     bool use_cache = true; // false for benches run by signoff
@@ -47,7 +49,7 @@ struct RunnerOptions {
     fs::path cache_dir = "build/cache";
     fs::path osdi;                       // bsimcmg.osdi, loaded in each worker's .spiceinit
     std::string ngspice = "ngspice";
-    bool progress = true;                // prints "runs done/total, cached, failed" to stderr
+    bool progress = true;                // progress line of each step on stderr
 };
 
 struct RunnerStats {
@@ -67,6 +69,12 @@ class Runner {
 public:
     explicit Runner(RunnerOptions options);
     std::vector<JobResult> run(const std::vector<Job>& jobs);
+
+    // Progress over a step made of several batches; total_jobs may grow when a batch exceeds it.
+    // Without a step, each run() is a step of its own.
+    void start_step(const std::string& label, int total_jobs);
+    void finish_step();
+
     const RunnerStats& stats() const { return stats_; }
     std::string cache_key(const Job& job) const;
     const std::string& spiceinit_text() const { return spiceinit_; }
@@ -78,6 +86,7 @@ private:
     std::string version_;
     std::string osdi_bytes_hash_;
     RunnerStats stats_;
+    Progress progress_;
 };
 
 // Lowercase hex SHA-256

@@ -369,21 +369,104 @@ TEST_F(SpiceRunner, TwoWorkersKeepOrder) {
     EXPECT_FALSE(fs::exists(folder / "cache"));
 }
 
-TEST_F(SpiceRunner, ProgressLine) {
+// Progress
+
+TEST(SpiceProgress, LineShowsEveryCount) {
+    ProgressCounts counts;
+    counts.label = "bench tt";
+    counts.total = 172;
+    counts.done = 35;
+    counts.cached = 10;
+    counts.failed = 1;
+    counts.runs = 25;
+    counts.run_seconds = 17.5;
+    counts.job = "q_dffh coupled rise anti_phase slew=20ps ratio=0.7 skew=12.5ps at tt";
+    // 0.7 s a run for the 137 jobs left
+    EXPECT_EQ(progress_line(counts), "bench tt: 35/172 runs, 10 cached, 1 failed, about 2 min left; q_dffh "
+                                     "coupled rise anti_phase slew=20ps ratio=0.7 skew=12.5ps at tt");
+
+    counts.runs = 0;
+    EXPECT_EQ(progress_line(counts), "bench tt: 35/172 runs, 10 cached, 1 failed; q_dffh coupled rise "
+                                     "anti_phase slew=20ps ratio=0.7 skew=12.5ps at tt");
+
+    counts.runs = 161;
+    counts.done = 172;
+    counts.job.clear();
+    EXPECT_EQ(progress_line(counts), "bench tt: 172/172 runs, 10 cached, 1 failed");
+
+    counts.done = 171;
+    counts.run_seconds = 322;
+    EXPECT_EQ(progress_line(counts), "bench tt: 171/172 runs, 10 cached, 1 failed, about 2 s left");
+}
+
+TEST(SpiceProgress, DurationLimits) {
+    EXPECT_EQ(duration_text(0.2), "1 s");
+    EXPECT_EQ(duration_text(89.4), "89 s");
+    EXPECT_EQ(duration_text(89.5), "2 min");
+    EXPECT_EQ(duration_text(149), "2 min");
+    EXPECT_EQ(duration_text(150), "3 min");
+    EXPECT_EQ(duration_text(5369), "89 min");
+    EXPECT_EQ(duration_text(5370), "1 h 30 min");
+    EXPECT_EQ(duration_text(7200), "2 h 0 min");
+}
+
+TEST_F(SpiceRunner, ProgressOfAStep) {
+    RunnerOptions settings = options(1);
+    settings.progress = true;
+    Runner runner(settings);
+
+    // The step grows from 3 to 4 jobs in its second batch, and stderr is a file, so each tenth
+    // of the total gets its own line.
+    runner.start_step("bench tt", 3);
+    ::testing::internal::CaptureStderr();
+    runner.run({{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}});
+    runner.run({{"rc/c", rc_deck(load, 0.4)}, {"rc/d", rc_deck(load, 0.3)}});
+    runner.finish_step();
+    const std::string step = ::testing::internal::GetCapturedStderr();
+    const auto lines = text::split_lines(step);
+    ASSERT_EQ(lines.size(), 4u) << step;
+    EXPECT_EQ(lines[0].rfind("bench tt: 1/3 runs, 0 cached, 0 failed, about ", 0), 0u) << step;
+    EXPECT_TRUE(contains(std::string(lines[0]), " left; rc/a")) << step;
+    EXPECT_EQ(lines[2].rfind("bench tt: 3/4 runs, 0 cached, 0 failed, about ", 0), 0u) << step;
+    EXPECT_EQ(lines[3], "bench tt: 4/4 runs, 0 cached, 0 failed; rc/d") << step;
+
+    // without a step, each run is its own step
+    ::testing::internal::CaptureStderr();
+    runner.run({{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}});
+    const std::string cached = ::testing::internal::GetCapturedStderr();
+    EXPECT_EQ(cached, "ngspice: 1/2 runs, 1 cached, 0 failed\nngspice: 2/2 runs, 2 cached, 0 failed\n");
+
+    ::testing::internal::CaptureStderr();
+    error_of([&] { runner.run({{"bad", broken_deck}, {"rc/e", rc_deck(load, 0.2)}}); });
+    const std::string failed = ::testing::internal::GetCapturedStderr();
+    EXPECT_EQ(failed, "ngspice: 1/2 runs, 0 cached, 1 failed, about 1 s left; bad\n");
+}
+
+TEST_F(SpiceRunner, ProgressLinesAreTenths) {
+    std::vector<Job> jobs;
+    for (int i = 1; i <= 30; ++i)
+        jobs.push_back({"rc/" + std::to_string(i), rc_deck(load, 0.01 * i)});
+    Runner(options(2)).run(jobs);
+
     RunnerOptions settings = options(2);
     settings.progress = true;
     Runner runner(settings);
-    const std::vector<Job> jobs{{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}};
-
     ::testing::internal::CaptureStderr();
     runner.run(jobs);
-    const std::string first = ::testing::internal::GetCapturedStderr();
-    EXPECT_TRUE(contains(first, "runs 2/2 (cached 0, failed 0)")) << first;
+    const std::string printed = ::testing::internal::GetCapturedStderr();
+    const auto lines = text::split_lines(printed);
+    ASSERT_EQ(lines.size(), 10u) << printed;
+    EXPECT_EQ(lines[0], "ngspice: 3/30 runs, 3 cached, 0 failed");
+    EXPECT_EQ(lines[9], "ngspice: 30/30 runs, 30 cached, 0 failed");
+}
 
+TEST_F(SpiceRunner, NoProgressWhenOff) {
+    Runner runner(options(1));
+    runner.start_step("bench tt", 1);
     ::testing::internal::CaptureStderr();
-    runner.run(jobs);
-    const std::string second = ::testing::internal::GetCapturedStderr();
-    EXPECT_TRUE(contains(second, "runs 2/2 (cached 2, failed 0)")) << second;
+    runner.run({{"rc/a", rc_deck(load, 0.5)}});
+    runner.finish_step();
+    EXPECT_EQ(::testing::internal::GetCapturedStderr(), "");
 }
 
 // Cache entries
