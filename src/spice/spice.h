@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/progress.h"
+
 namespace kaptra::spice {
 
 namespace fs = std::filesystem;
@@ -20,15 +22,17 @@ struct Waveform {
 };
 
 // Throws Error on an empty text, a bad header, a row with the wrong column count, a value that is not
-// a number or a time that does not increase
+// a number or a time that goes back. Equal consecutive times are kept, because ngspice prints them
+// around a sharp breakpoint when the time steps are below its 9 printed digits.
 Waveform parse_wrdata(const std::string& text, const std::string& source_name);
 
 // Deck text with every .include / .inc / .lib FILE line replaced by that file's text, recursively.
-// Relative paths are taken from base_dir. A missing file is an Error naming it.
+// Relative paths are taken from base_dir. A missing file, an unclosed quote, a missing library
+// section or .endl and an include cycle are Errors naming the file and line.
 std::string expand_includes(const std::string& deck, const fs::path& base_dir);
 
 struct Job {
-    std::string name;      // label for progress and errors: net/arc/case/point
+    std::string name;      // label for progress and errors: "net case at corner"
     std::string deck;      // whole deck text; it writes its waveforms with wrdata to output_file
     std::string output_file = "wave.txt";
     bool use_cache = true; // false for benches run by signoff
@@ -40,12 +44,12 @@ struct JobResult {
 };
 
 struct RunnerOptions {
-    int workers = 2;
+    int workers = 2;                     // 1 to process::max_children (64)
     fs::path run_root = "build/runs";    // workers use run_root/w0, w1, ...
     fs::path cache_dir = "build/cache";
     fs::path osdi;                       // bsimcmg.osdi, loaded in each worker's .spiceinit
     std::string ngspice = "ngspice";
-    bool progress = true;                // prints "runs done/total, cached, failed" to stderr
+    bool progress = true;                // progress line of each step on stderr
 };
 
 struct RunnerStats {
@@ -57,12 +61,20 @@ struct RunnerStats {
 
 // Pool of ngspice workers, one process per worker at a time, num_threads=1. Each result is cached
 // under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version.
-// A failed run is never cached: run() throws Error naming the job, the deck file and the log tail
-// after the jobs under way have finished. A garbled cache entry is an Error, not a miss.
+// A failed run is never cached. run() lets the jobs under way finish, starts no other, and throws
+// Error naming the first failed job in list order, its deck file and its log tail. A cache entry
+// whose header, length or SHA-256 does not match is an Error, not a miss. While run() has ngspice
+// processes, SIGINT and SIGTERM stop them before kaptra ends.
 class Runner {
 public:
     explicit Runner(RunnerOptions options);
     std::vector<JobResult> run(const std::vector<Job>& jobs);
+
+    // Progress over a step made of several batches; total_jobs may grow when a batch exceeds it.
+    // Without a step, each run() is a step of its own.
+    void start_step(const std::string& label, int total_jobs);
+    void finish_step();
+
     const RunnerStats& stats() const { return stats_; }
     std::string cache_key(const Job& job) const;
     const std::string& spiceinit_text() const { return spiceinit_; }
@@ -74,6 +86,7 @@ private:
     std::string version_;
     std::string osdi_bytes_hash_;
     RunnerStats stats_;
+    Progress progress_;
 };
 
 // Lowercase hex SHA-256

@@ -1,78 +1,64 @@
 #include <gtest/gtest.h>
 
+#include <signal.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
 #include <sstream>
 
 #include "error.h"
+#include "files.h"
 #include "spice/measure.h"
 #include "spice/spice.h"
+#include "support.h"
+#include "text.h"
 
 using namespace kaptra;
 using namespace kaptra::spice;
+using kaptra::testing::contains;
+using kaptra::testing::error_of;
 
 namespace {
 
-std::string read_file(const fs::path& path) {
-    std::ifstream file(path, std::ios::binary);
-    if (!file)
-        throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
+std::string transient_deck(const std::string& title, const std::string& netlist, const std::string& tran) {
+    return "* " + title + "\n" + netlist + tran +
+           "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata wave.txt v(out)\n.endc\n.end\n";
 }
-
-void write_file(const fs::path& path, const std::string& text) {
-    std::ofstream file(path, std::ios::binary | std::ios::trunc);
-    file << text;
-    if (!file)
-        throw std::runtime_error("cannot write " + path.string());
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // RC step whose load capacitor comes from an included file
 std::string rc_deck(const fs::path& load, double level = 0.7) {
-    std::ostringstream deck;
-    deck << "* rc step\n"
-         << "V1 in 0 PWL(0 0 10p 0 20p " << level << ")\n"
-         << "R1 in out 1k\n"
-         << ".include \"" << load.string() << "\"\n"
-         << ".tran 1p 100p\n"
-         << ".control\n"
-         << "run\n"
-         << "set wr_singlescale\n"
-         << "set wr_vecnames\n"
-         << "wrdata wave.txt v(out)\n"
-         << ".endc\n"
-         << ".end\n";
-    return deck.str();
+    std::ostringstream netlist;
+    netlist << "V1 in 0 PWL(0 0 10p 0 20p " << level << ")\n"
+            << "R1 in out 1k\n"
+            << ".include \"" << load.string() << "\"\n";
+    return transient_deck("rc step", netlist.str(), ".tran 1p 100p");
 }
 
-const char* broken_deck =
-    "* broken\n"
-    "V1 in 0 PWL(0 0 10p 0.7)\n"
-    "R1 in out 1k\n"
-    "C1 out 0 10f\n"
-    "X1 out in nosuchcell\n"
-    ".tran 1p 100p\n"
-    ".control\n"
-    "run\n"
-    "set wr_singlescale\n"
-    "set wr_vecnames\n"
-    "wrdata wave.txt v(out)\n"
-    ".endc\n"
-    ".end\n";
+// About 10^9 steps of 1 fs with nothing stored before the last 10 ps, so it runs for minutes in little memory
+std::string long_deck(const fs::path& load, int millivolts) {
+    return transient_deck("long rc run",
+                          "V1 in 0 PWL(0 0 10p 0 20p " + std::to_string(millivolts) + "m)\nR1 in out 1k\n.include \"" +
+                              load.string() + "\"\n",
+                          ".tran 1f 1u 0.99999u 1f");
+}
+
+// A resistor value written without braces reads as a model name; ngspice only warns and runs on.
+// 10^5 steps make it slower than the syntax error of broken_deck.
+std::string missing_model_deck(const fs::path& load) {
+    return transient_deck("missing model",
+                          "V1 in 0 PWL(0 0 10p 0 20p 0.7)\n.param rvalue=1k\nR1 in out rvalue\n.include \"" +
+                              load.string() + "\"\n",
+                          ".tran 1f 100p 99p 1f");
+}
+
+const std::string broken_deck = transient_deck("broken",
+                                               "V1 in 0 PWL(0 0 10p 0.7)\nR1 in out 1k\nC1 out 0 10f\n"
+                                               "X1 out in nosuchcell\n",
+                                               ".tran 1p 100p");
 
 // Every test gets its own folder under /tmp, removed when the test passes
 class SpiceFolder : public ::testing::Test {
@@ -88,8 +74,7 @@ protected:
         ASSERT_TRUE(fs::is_regular_file(osdi)) << osdi;
 
         load = folder / "parts" / "load.inc";
-        fs::create_directories(load.parent_path());
-        write_file(load, "C1 out 0 10f\n");
+        files::write(load, "C1 out 0 10f\n");
     }
 
     void TearDown() override {
@@ -114,6 +99,15 @@ protected:
         return folder / "cache" / key.substr(0, 2) / (key + ".txt");
     }
 
+    std::vector<fs::path> files_under(const fs::path& root) const {
+        std::vector<fs::path> found;
+        if (fs::exists(root))
+            for (const auto& item : fs::recursive_directory_iterator(root))
+                if (item.is_regular_file())
+                    found.push_back(item.path());
+        return found;
+    }
+
     fs::path folder;
     fs::path osdi;
     fs::path load;
@@ -121,7 +115,56 @@ protected:
 
 class SpiceRunner : public SpiceFolder {};
 class SpiceCache : public SpiceFolder {};
+class SpiceSignal : public SpiceFolder {};
 class SpiceMeasureDeck : public SpiceFolder {};
+
+// Cache entry text as the runner writes it
+std::string entry_of(const std::string& key, const std::string& raw) {
+    return "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw) + "\n" +
+           raw;
+}
+
+// Processes
+
+std::string proc_text(const std::string& path) {
+    std::ifstream stream(path);
+    std::ostringstream buffer;
+    buffer << stream.rdbuf();
+    return buffer.str();
+}
+
+// The ngspice process whose working folder is folder, or 0
+pid_t ngspice_in(const fs::path& folder) {
+    for (const auto& item : fs::directory_iterator("/proc")) {
+        const std::string name = item.path().filename().string();
+        if (name.find_first_not_of("0123456789") != std::string::npos)
+            continue;
+        if (text::trim(proc_text("/proc/" + name + "/comm")) != "ngspice")
+            continue;
+        std::error_code code;
+        if (fs::read_symlink(item.path() / "cwd", code) == folder && !code)
+            return static_cast<pid_t>(std::stol(name));
+    }
+    return 0;
+}
+
+// Gone or a zombie waiting for its new parent to reap it
+bool ended(pid_t pid) {
+    const std::string stat = proc_text("/proc/" + std::to_string(pid) + "/stat");
+    const auto close = stat.rfind(')');
+    return close == std::string::npos || stat.substr(close + 2, 1) == "Z";
+}
+
+bool wait_with_polls(pid_t child, int& status, int polls) {
+    for (int poll = 0; poll < polls; ++poll) {
+        if (waitpid(child, &status, WNOHANG) == child)
+            return true;
+        usleep(10000);
+    }
+    return false;
+}
+
+void record_signal(int) {}
 
 }  // namespace
 
@@ -134,16 +177,43 @@ TEST_F(SpiceRunner, WorkerSetup) {
                                  "set norefvalue\n"
                                  "osdi " + fs::absolute(osdi).lexically_normal().string() + "\n";
     EXPECT_EQ(runner.spiceinit_text(), expected);
-    EXPECT_EQ(read_file(folder / "runs/w0/.spiceinit"), expected);
-    EXPECT_EQ(read_file(folder / "runs/w1/.spiceinit"), expected);
+    EXPECT_EQ(files::read(folder / "runs/w0/.spiceinit", "spiceinit"), expected);
+    EXPECT_EQ(files::read(folder / "runs/w1/.spiceinit", "spiceinit"), expected);
     EXPECT_TRUE(contains(runner.ngspice_version(), "ngspice")) << runner.ngspice_version();
+}
+
+TEST_F(SpiceRunner, WorkerCount) {
+    for (int workers : {0, 65}) {
+        const std::string message = error_of([&] { Runner runner(options(workers)); });
+        EXPECT_TRUE(contains(message, "takes 1 to 64 workers, got " + std::to_string(workers))) << message;
+    }
+    Runner runner(options(64));
+    EXPECT_TRUE(fs::is_regular_file(folder / "runs/w63/.spiceinit"));
+    EXPECT_FALSE(fs::exists(folder / "runs/w64"));
 }
 
 TEST_F(SpiceRunner, MissingNgspice) {
     RunnerOptions settings = options();
     settings.ngspice = "kaptra-no-such-ngspice";
     const std::string message = error_of([&] { Runner runner(settings); });
-    EXPECT_TRUE(contains(message, "kaptra-no-such-ngspice")) << message;
+    EXPECT_TRUE(contains(message, "cannot start ngspice with \"kaptra-no-such-ngspice -v\"")) << message;
+}
+
+TEST_F(SpiceRunner, MissingOsdi) {
+    RunnerOptions settings = options();
+    settings.osdi = folder / "nokit.osdi";
+    const std::string message = error_of([&] { Runner runner(settings); });
+    EXPECT_TRUE(contains(message, "OSDI file")) << message;
+    EXPECT_TRUE(contains(message, "nokit.osdi")) << message;
+}
+
+TEST_F(SpiceRunner, OutputFileMustBePlainName) {
+    Runner runner(options());
+    const Job job{"rc/nested", rc_deck(load), "sub/wave.txt"};
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "job rc/nested: output file must be a plain file name, got \"sub/wave.txt\""))
+        << message;
+    EXPECT_EQ(runner.stats().runs, 0);
 }
 
 TEST_F(SpiceRunner, SecondRunIsCached) {
@@ -155,7 +225,7 @@ TEST_F(SpiceRunner, SecondRunIsCached) {
     EXPECT_FALSE(first[0].cached);
     const Waveform wave = parse_wrdata(first[0].raw, "first run");
     EXPECT_NEAR(wave.at("v(out)").back(), 0.7, 1e-3);
-    EXPECT_TRUE(fs::is_regular_file(entry(runner, job)));
+    EXPECT_EQ(files::read(entry(runner, job), "entry"), entry_of(runner.cache_key(job), first[0].raw));
 
     const auto second = runner.run({job});
     ASSERT_EQ(second.size(), 1u);
@@ -174,7 +244,7 @@ TEST_F(SpiceRunner, IncludedFileChangesKey) {
     const std::string before = runner.cache_key(job);
     const auto first = runner.run({job});
 
-    write_file(load, "C1 out 0 20f\n");
+    files::write(load, "C1 out 0 20f\n");
     const std::string after = runner.cache_key(job);
     EXPECT_NE(before, after);
 
@@ -189,14 +259,14 @@ TEST_F(SpiceRunner, SyntaxErrorFails) {
     const Job job{"net7/arc0/case1/p3", broken_deck};
     const std::string message = error_of([&] { runner.run({job}); });
 
-    EXPECT_TRUE(contains(message, "net7/arc0/case1/p3")) << message;
+    EXPECT_TRUE(contains(message, "ngspice run of job net7/arc0/case1/p3 failed")) << message;
     EXPECT_TRUE(contains(message, (folder / "runs/w0/deck.sp").string())) << message;
     EXPECT_TRUE(contains(message, "unknown subckt")) << message;
     EXPECT_EQ(runner.stats().failed, 1);
 
     EXPECT_FALSE(fs::exists(entry(runner, job)));
-    EXPECT_EQ(read_file(folder / "runs/w0/deck.sp"), broken_deck);
-    EXPECT_TRUE(contains(read_file(folder / "runs/w0/run.log"), "unknown subckt"));
+    EXPECT_EQ(files::read(folder / "runs/w0/deck.sp", "deck"), broken_deck);
+    EXPECT_TRUE(contains(files::read(folder / "runs/w0/run.log", "log"), "unknown subckt"));
 }
 
 TEST_F(SpiceRunner, ErrorInLogFails) {
@@ -206,36 +276,83 @@ TEST_F(SpiceRunner, ErrorInLogFails) {
     Runner runner(options());
     const Job job{"rc/meas", deck};
     const std::string message = error_of([&] { runner.run({job}); });
-    EXPECT_TRUE(contains(message, "rc/meas")) << message;
+    EXPECT_TRUE(contains(message, "ngspice run of job rc/meas failed: log reports")) << message;
     EXPECT_TRUE(contains(message, "out of interval")) << message;
     EXPECT_TRUE(fs::exists(folder / "runs/w0/wave.txt"));
     EXPECT_FALSE(fs::exists(entry(runner, job)));
 }
 
 TEST_F(SpiceRunner, UnknownModelFails) {
-    // A resistor value written without braces reads as a model name; ngspice only warns and runs on
-    std::string deck = rc_deck(load);
-    deck.replace(deck.find("R1 in out 1k"), 12, ".param rvalue=1k\nR1 in out rvalue");
     Runner runner(options());
-    const Job job{"rc/model", deck};
+    const Job job{"rc/model", missing_model_deck(load)};
     const std::string message = error_of([&] { runner.run({job}); });
-    EXPECT_TRUE(contains(message, "can't find model")) << message;
+    EXPECT_TRUE(contains(message, "ngspice run of job rc/model failed")) << message;
+    EXPECT_TRUE(contains(message, "can't find model 'rvalue'")) << message;
+    EXPECT_FALSE(fs::exists(entry(runner, job)));
+}
+
+TEST_F(SpiceRunner, MissingOutputFails) {
+    Runner runner(options());
+    const Job job{"rc/other name", rc_deck(load), "other.txt"};
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "no output file " + (folder / "runs/w0/other.txt").string())) << message;
     EXPECT_FALSE(fs::exists(entry(runner, job)));
 }
 
 TEST_F(SpiceRunner, FailureStopsUnstartedJobs) {
     Runner runner(options(1));
     const std::vector<Job> jobs{{"bad", broken_deck}, {"good/a", rc_deck(load, 0.5)}, {"good/b", rc_deck(load, 0.6)}};
-    EXPECT_THROW(runner.run(jobs), Error);
+    const std::string message = error_of([&] { runner.run(jobs); });
+    EXPECT_TRUE(contains(message, "ngspice run of job bad failed")) << message;
+    EXPECT_TRUE(contains(message, "unknown subckt")) << message;
+    EXPECT_FALSE(contains(message, "more job(s) failed")) << message;
     EXPECT_EQ(runner.stats().runs, 1);
     EXPECT_EQ(runner.stats().failed, 1);
     EXPECT_FALSE(fs::exists(entry(runner, jobs[1])));
 }
 
+TEST_F(SpiceRunner, FirstFailureInListIsReported) {
+    const Job syntax{"syntax", broken_deck};
+    const Job model{"model", missing_model_deck(load)};
+
+    // The slow missing model goes first, so the syntax error behind it fails earlier.
+    Runner runner(options(2));
+    std::string message = error_of([&] { runner.run({model, syntax}); });
+    EXPECT_EQ(message.rfind("ngspice run of job model failed", 0), 0u) << message;
+    EXPECT_TRUE(contains(message, "can't find model 'rvalue'")) << message;
+    EXPECT_FALSE(contains(message, "unknown subckt")) << message;
+    EXPECT_TRUE(contains(message, "(1 more job(s) failed as well)")) << message;
+    EXPECT_EQ(runner.stats().failed, 2);
+
+    message = error_of([&] { runner.run({syntax, model}); });
+    EXPECT_EQ(message.rfind("ngspice run of job syntax failed", 0), 0u) << message;
+    EXPECT_TRUE(contains(message, "unknown subckt")) << message;
+    EXPECT_FALSE(contains(message, "can't find model")) << message;
+}
+
+TEST_F(SpiceRunner, OneWorkerKeepsOrder) {
+    Runner runner(options(1));
+    std::vector<Job> jobs;
+    const std::vector<double> levels{0.3, 0.1, 0.2};
+    for (double level : levels)
+        jobs.push_back({"rc/" + std::to_string(level), rc_deck(load, level), "wave.txt", false});
+
+    const auto results = runner.run(jobs);
+    ASSERT_EQ(results.size(), levels.size());
+    for (size_t i = 0; i < levels.size(); ++i) {
+        EXPECT_FALSE(results[i].cached);
+        const Waveform wave = parse_wrdata(results[i].raw, jobs[i].name);
+        EXPECT_NEAR(wave.at("v(out)").back(), levels[i], 1e-3) << jobs[i].name;
+    }
+    EXPECT_EQ(runner.stats().runs, 3);
+    EXPECT_TRUE(fs::exists(folder / "runs/w0/deck.sp"));
+    EXPECT_FALSE(fs::exists(folder / "runs/w1"));
+}
+
 TEST_F(SpiceRunner, TwoWorkersKeepOrder) {
     Runner runner(options(2));
     std::vector<Job> jobs;
-    const std::vector<double> levels{0.1, 0.2, 0.3, 0.4};
+    const std::vector<double> levels{0.1, 0.4, 0.2, 0.3};
     for (double level : levels)
         jobs.push_back({"rc/" + std::to_string(level), rc_deck(load, level), "wave.txt", false});
 
@@ -252,21 +369,104 @@ TEST_F(SpiceRunner, TwoWorkersKeepOrder) {
     EXPECT_FALSE(fs::exists(folder / "cache"));
 }
 
-TEST_F(SpiceRunner, ProgressLine) {
+// Progress
+
+TEST(SpiceProgress, LineShowsEveryCount) {
+    ProgressCounts counts;
+    counts.label = "bench tt";
+    counts.total = 172;
+    counts.done = 35;
+    counts.cached = 10;
+    counts.failed = 1;
+    counts.runs = 25;
+    counts.run_seconds = 17.5;
+    counts.job = "q_dffh coupled rise anti_phase slew=20ps ratio=0.7 skew=12.5ps at tt";
+    // 0.7 s a run for the 137 jobs left
+    EXPECT_EQ(progress_line(counts), "bench tt: 35/172 runs, 10 cached, 1 failed, about 2 min left; q_dffh "
+                                     "coupled rise anti_phase slew=20ps ratio=0.7 skew=12.5ps at tt");
+
+    counts.runs = 0;
+    EXPECT_EQ(progress_line(counts), "bench tt: 35/172 runs, 10 cached, 1 failed; q_dffh coupled rise "
+                                     "anti_phase slew=20ps ratio=0.7 skew=12.5ps at tt");
+
+    counts.runs = 161;
+    counts.done = 172;
+    counts.job.clear();
+    EXPECT_EQ(progress_line(counts), "bench tt: 172/172 runs, 10 cached, 1 failed");
+
+    counts.done = 171;
+    counts.run_seconds = 322;
+    EXPECT_EQ(progress_line(counts), "bench tt: 171/172 runs, 10 cached, 1 failed, about 2 s left");
+}
+
+TEST(SpiceProgress, DurationLimits) {
+    EXPECT_EQ(duration_text(0.2), "1 s");
+    EXPECT_EQ(duration_text(89.4), "89 s");
+    EXPECT_EQ(duration_text(89.5), "2 min");
+    EXPECT_EQ(duration_text(149), "2 min");
+    EXPECT_EQ(duration_text(150), "3 min");
+    EXPECT_EQ(duration_text(5369), "89 min");
+    EXPECT_EQ(duration_text(5370), "1 h 30 min");
+    EXPECT_EQ(duration_text(7200), "2 h 0 min");
+}
+
+TEST_F(SpiceRunner, ProgressOfAStep) {
+    RunnerOptions settings = options(1);
+    settings.progress = true;
+    Runner runner(settings);
+
+    // The step grows from 3 to 4 jobs in its second batch, and stderr is a file, so each tenth
+    // of the total gets its own line.
+    runner.start_step("bench tt", 3);
+    ::testing::internal::CaptureStderr();
+    runner.run({{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}});
+    runner.run({{"rc/c", rc_deck(load, 0.4)}, {"rc/d", rc_deck(load, 0.3)}});
+    runner.finish_step();
+    const std::string step = ::testing::internal::GetCapturedStderr();
+    const auto lines = text::split_lines(step);
+    ASSERT_EQ(lines.size(), 4u) << step;
+    EXPECT_EQ(lines[0].rfind("bench tt: 1/3 runs, 0 cached, 0 failed, about ", 0), 0u) << step;
+    EXPECT_TRUE(contains(std::string(lines[0]), " left; rc/a")) << step;
+    EXPECT_EQ(lines[2].rfind("bench tt: 3/4 runs, 0 cached, 0 failed, about ", 0), 0u) << step;
+    EXPECT_EQ(lines[3], "bench tt: 4/4 runs, 0 cached, 0 failed; rc/d") << step;
+
+    // without a step, each run is its own step
+    ::testing::internal::CaptureStderr();
+    runner.run({{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}});
+    const std::string cached = ::testing::internal::GetCapturedStderr();
+    EXPECT_EQ(cached, "ngspice: 1/2 runs, 1 cached, 0 failed\nngspice: 2/2 runs, 2 cached, 0 failed\n");
+
+    ::testing::internal::CaptureStderr();
+    error_of([&] { runner.run({{"bad", broken_deck}, {"rc/e", rc_deck(load, 0.2)}}); });
+    const std::string failed = ::testing::internal::GetCapturedStderr();
+    EXPECT_EQ(failed, "ngspice: 1/2 runs, 0 cached, 1 failed, about 1 s left; bad\n");
+}
+
+TEST_F(SpiceRunner, ProgressLinesAreTenths) {
+    std::vector<Job> jobs;
+    for (int i = 1; i <= 30; ++i)
+        jobs.push_back({"rc/" + std::to_string(i), rc_deck(load, 0.01 * i)});
+    Runner(options(2)).run(jobs);
+
     RunnerOptions settings = options(2);
     settings.progress = true;
     Runner runner(settings);
-    const std::vector<Job> jobs{{"rc/a", rc_deck(load, 0.5)}, {"rc/b", rc_deck(load, 0.6)}};
-
-    testing::internal::CaptureStderr();
+    ::testing::internal::CaptureStderr();
     runner.run(jobs);
-    const std::string first = testing::internal::GetCapturedStderr();
-    EXPECT_TRUE(contains(first, "runs 2/2 (cached 0, failed 0)")) << first;
+    const std::string printed = ::testing::internal::GetCapturedStderr();
+    const auto lines = text::split_lines(printed);
+    ASSERT_EQ(lines.size(), 10u) << printed;
+    EXPECT_EQ(lines[0], "ngspice: 3/30 runs, 3 cached, 0 failed");
+    EXPECT_EQ(lines[9], "ngspice: 30/30 runs, 30 cached, 0 failed");
+}
 
-    testing::internal::CaptureStderr();
-    runner.run(jobs);
-    const std::string second = testing::internal::GetCapturedStderr();
-    EXPECT_TRUE(contains(second, "runs 2/2 (cached 2, failed 0)")) << second;
+TEST_F(SpiceRunner, NoProgressWhenOff) {
+    Runner runner(options(1));
+    runner.start_step("bench tt", 1);
+    ::testing::internal::CaptureStderr();
+    runner.run({{"rc/a", rc_deck(load, 0.5)}});
+    runner.finish_step();
+    EXPECT_EQ(::testing::internal::GetCapturedStderr(), "");
 }
 
 // Cache entries
@@ -276,21 +476,38 @@ TEST_F(SpiceCache, GarbledEntryIsAnError) {
     const Job job{"rc/cache", rc_deck(load)};
     const auto first = runner.run({job});
     const fs::path path = entry(runner, job);
-    const std::string good = read_file(path);
-    ASSERT_EQ(good.rfind("* kaptra cache " + runner.cache_key(job), 0), 0u) << good.substr(0, 100);
+    const std::string key = runner.cache_key(job);
+    const std::string good = files::read(path, "entry");
+    ASSERT_EQ(good, entry_of(key, first[0].raw));
+    const std::string header = good.substr(0, good.find('\n') + 1);
+    const std::string raw = first[0].raw;
 
     const std::string other_key(64, 'a');
-    const std::vector<std::pair<std::string, std::string>> damage{
-        {"junk", "this is not a cache entry\n"},
-        {"empty", ""},
-        {"truncated", good.substr(0, good.size() - 40)},
-        {"other key", "* kaptra cache " + other_key + good.substr(good.find(" bytes"))},
-        {"bad body", good.substr(0, good.find('\n') + 1) + std::string(good.size() - good.find('\n') - 1, 'x')},
+    const std::string not_wave = std::string(raw.size(), 'x');
+    struct Damage {
+        std::string label;
+        std::string text;
+        std::string cause;
     };
-    for (const auto& [label, text] : damage) {
-        write_file(path, text);
+    const std::vector<Damage> damage{
+        {"junk", "this is not a cache entry\n", "bad header line"},
+        {"empty", "", "empty file"},
+        {"no newline", "* kaptra cache " + key, "no header line"},
+        {"truncated", good.substr(0, good.size() - 40),
+         "holds " + std::to_string(raw.size() - 40) + " bytes, header says " + std::to_string(raw.size())},
+        {"other key", entry_of(other_key, raw), "header names key " + other_key},
+        {"bad count", "* kaptra cache " + key + " bytes 12x sha256 " + sha256_hex(raw) + "\n" + raw,
+         "bad header line"},
+        {"extra word", header.substr(0, header.size() - 1) + " more\n" + raw, "bad header line"},
+        {"body of x", header + not_wave, "content has sha256 " + sha256_hex(not_wave)},
+        {"not a waveform", entry_of(key, not_wave), path.string() + ":1: expected a header starting with \"time\""},
+    };
+    for (const auto& item : damage) {
+        files::write(path, item.text);
         const std::string message = error_of([&] { runner.run({job}); });
-        EXPECT_TRUE(contains(message, path.string())) << label << ": " << message;
+        EXPECT_TRUE(contains(message, "job rc/cache: garbled cache entry " + path.string() + ": " + item.cause))
+            << item.label << ": " << message;
+        EXPECT_TRUE(contains(message, "(delete it to rerun the job)")) << item.label << ": " << message;
     }
     EXPECT_EQ(runner.stats().runs, 1);
 
@@ -299,30 +516,209 @@ TEST_F(SpiceCache, GarbledEntryIsAnError) {
     fresh.use_cache = false;
     const auto rerun = runner.run({fresh});
     EXPECT_EQ(rerun[0].raw, first[0].raw);
-    EXPECT_EQ(read_file(path), damage.back().second);
+    EXPECT_EQ(files::read(path, "entry"), damage.back().text);
+}
+
+TEST_F(SpiceCache, EditedDigitFailsItsHash) {
+    Runner runner(options());
+    const Job job{"rc/edited", rc_deck(load)};
+    const std::string raw = runner.run({job})[0].raw;
+    const fs::path path = entry(runner, job);
+
+    // one digit of the last row changed, the length kept
+    std::string edited = raw;
+    const size_t digit = edited.find_last_of("123456789");
+    ASSERT_NE(digit, std::string::npos);
+    edited[digit] = edited[digit] == '9' ? '8' : static_cast<char>(edited[digit] + 1);
+    const std::string header = files::read(path, "entry").substr(0, files::read(path, "entry").find('\n') + 1);
+    files::write(path, header + edited);
+
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "garbled cache entry " + path.string() + ": content has sha256 " +
+                                      sha256_hex(edited) + ", header says " + sha256_hex(raw)))
+        << message;
+    EXPECT_EQ(runner.stats().runs, 1);
+
+    // The same text under a header with its own hash is read back as it stands.
+    files::write(path, entry_of(runner.cache_key(job), edited));
+    const auto results = runner.run({job});
+    EXPECT_TRUE(results[0].cached);
+    EXPECT_EQ(results[0].raw, edited);
+    EXPECT_EQ(runner.stats().runs, 1);
+}
+
+TEST_F(SpiceCache, EntryWithoutHashIsAnError) {
+    Runner runner(options());
+    const Job job{"rc/old", rc_deck(load)};
+    const std::string raw = runner.run({job})[0].raw;
+    const fs::path path = entry(runner, job);
+    files::write(path, "* kaptra cache " + runner.cache_key(job) + " bytes " + std::to_string(raw.size()) + "\n" + raw);
+
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "cache entry " + path.string() + " has no sha256 in its header")) << message;
+    EXPECT_TRUE(contains(message, "delete the cache folder " + (folder / "cache").string())) << message;
 }
 
 TEST_F(SpiceCache, ExpandIncludes) {
     const fs::path library = folder / "lib";
-    fs::create_directories(library / "deep");
-    write_file(library / "top.inc", "* top\n.INC deep/leaf.inc\nR9 a b 1\n");
-    write_file(library / "deep" / "leaf.inc", "C9 a 0 1f\n");
-    write_file(library / "models.lib", ".lib tt\nR7 x y 7\n.inc 'deep/leaf.inc'\n.endl tt\n.lib ff\nR8 x y 8\n.endl ff\n");
+    files::write(library / "top.inc", "* top\n.INC deep/leaf.inc\nR9 a b 1\n");
+    files::write(library / "deep" / "leaf.inc", "C9 a 0 1f\n");
+    files::write(library / "models.lib",
+                 ".lib tt\nR7 x y 7\n.inc 'deep/leaf.inc'\n.endl tt\n.lib ff\nR8 x y 8\n.endl ff\n");
 
     const std::string deck = "* deck\n.include 'lib/top.inc'\n.lib \"lib/models.lib\" TT\nV1 a 0 1\n.end\n";
     const std::string expanded = expand_includes(deck, folder);
     EXPECT_EQ(expanded, "* deck\n* top\nC9 a 0 1f\nR9 a b 1\nR7 x y 7\nC9 a 0 1f\nV1 a 0 1\n.end\n");
 
-    const std::string missing = error_of([&] { expand_includes("* deck\n.inc nowhere.inc\n", folder); });
-    EXPECT_TRUE(contains(missing, "nowhere.inc")) << missing;
+    // quotes on other dot lines are not ours to check
+    const std::string quoted = "* deck\n.param gain='2*x\n.meas tran t1 find v(a) at='1n\n";
+    EXPECT_EQ(expand_includes(quoted, folder), quoted);
+}
 
-    const std::string no_section = error_of([&] { expand_includes("* deck\n.lib lib/models.lib ss\n", folder); });
-    EXPECT_TRUE(contains(no_section, "ss")) << no_section;
+TEST_F(SpiceCache, BadIncludesFail) {
+    const fs::path library = folder / "lib";
+    files::write(library / "models.lib", ".lib tt\nR7 x y 7\n.endl tt\n.lib ss\nR8 x y 8\n");
+    files::write(library / "quote.inc", "R1 a b 1\n.include \"leaf.inc\n");
+    files::write(library / "loop_a.inc", ".include loop_b.inc\n");
+    files::write(library / "loop_b.inc", "* b\n.include 'loop_a.inc'\n");
+    auto failure = [&](const std::string& deck) { return error_of([&] { expand_includes(deck, folder); }); };
 
-    write_file(library / "loop_a.inc", ".include loop_b.inc\n");
-    write_file(library / "loop_b.inc", ".include loop_a.inc\n");
-    const std::string cycle = error_of([&] { expand_includes("* deck\n.include lib/loop_a.inc\n", folder); });
-    EXPECT_TRUE(contains(cycle, "cycle")) << cycle;
+    std::string message = failure("* deck\n.inc nowhere.inc\n");
+    EXPECT_TRUE(contains(message, "included file " + (folder / "nowhere.inc").string() +
+                                      " not found, named at deck:2 (\".inc nowhere.inc\")"))
+        << message;
+
+    message = failure("* deck\n\n.include 'lib/models.lib\n");
+    EXPECT_TRUE(contains(message, "deck:3 (\".include 'lib/models.lib\"): unclosed quote")) << message;
+
+    message = failure("* deck\n.include lib/quote.inc\n");
+    EXPECT_TRUE(contains(message, (library / "quote.inc").string() + ":2 (\".include \"leaf.inc\"): unclosed quote"))
+        << message;
+
+    message = failure("* deck\n.include\n");
+    EXPECT_TRUE(contains(message, "deck:2 (\".include\"): .include names no file")) << message;
+
+    message = failure("* deck\n.lib lib/models.lib ff\n");
+    EXPECT_TRUE(contains(message, "library " + (library / "models.lib").string() + " has no section ff")) << message;
+
+    message = failure("* deck\n.lib lib/models.lib ss\n");
+    EXPECT_TRUE(contains(message, "library section ss in " + (library / "models.lib").string() + " has no .endl"))
+        << message;
+
+    message = failure("* deck\n.include lib/loop_a.inc\n");
+    const std::string a = fs::weakly_canonical(library / "loop_a.inc").string();
+    const std::string b = fs::weakly_canonical(library / "loop_b.inc").string();
+    EXPECT_TRUE(contains(message, "include cycle: " + a + " -> " + b + " -> " + a)) << message;
+}
+
+// Signals
+
+namespace {
+
+// Runs a long job on each worker in a forked kaptra, sends it the signal once every ngspice runs,
+// and checks that each ngspice ends with it and that no cache entry is written.
+void signal_stops_ngspice(const fs::path& folder, const RunnerOptions& options, const fs::path& load,
+                          int signal_number) {
+    Runner runner(options);
+    std::vector<Job> jobs;
+    std::vector<fs::path> workers;
+    for (int worker = 0; worker < options.workers; ++worker) {
+        jobs.push_back({"rc/long " + std::to_string(worker), long_deck(load, 100 * (worker + 1))});
+        workers.push_back(fs::canonical(folder / "runs" / ("w" + std::to_string(worker))));
+    }
+
+    const pid_t child = fork();
+    ASSERT_GE(child, 0);
+    if (child == 0) {
+        // ctest may start us with SIGINT ignored, and an ignored signal keeps its action.
+        signal(SIGINT, SIG_DFL);
+        signal(SIGTERM, SIG_DFL);
+        try {
+            runner.run(jobs);
+        } catch (...) {
+            _exit(3);
+        }
+        _exit(0);
+    }
+
+    std::vector<pid_t> ngspice(workers.size(), 0);
+    for (int poll = 0; poll < 3000 && std::count(ngspice.begin(), ngspice.end(), 0) > 0; ++poll) {
+        for (size_t i = 0; i < workers.size(); ++i)
+            if (ngspice[i] == 0)
+                ngspice[i] = ngspice_in(workers[i]);
+        usleep(10000);
+    }
+    int status = 0;
+    if (std::count(ngspice.begin(), ngspice.end(), 0) > 0) {
+        kill(child, SIGKILL);
+        waitpid(child, &status, 0);
+        for (pid_t pid : ngspice)
+            if (pid > 0)
+                kill(pid, SIGKILL);
+        FAIL() << "no ngspice process found in every worker folder under " << folder / "runs";
+    }
+
+    kill(child, signal_number);
+    const bool child_ended = wait_with_polls(child, status, 3000);
+    if (!child_ended) {
+        kill(child, SIGKILL);
+        waitpid(child, &status, 0);
+    }
+    EXPECT_TRUE(child_ended) << "kaptra went on after signal " << signal_number;
+    EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == signal_number) << "status " << status;
+
+    for (pid_t pid : ngspice) {
+        bool stopped = false;
+        for (int poll = 0; poll < 500 && !stopped; ++poll) {
+            stopped = ended(pid);
+            if (!stopped)
+                usleep(10000);
+        }
+        if (!stopped)
+            kill(pid, SIGKILL);
+        EXPECT_TRUE(stopped) << "ngspice " << pid << " still runs after signal " << signal_number;
+    }
+
+    for (const auto& job : jobs) {
+        const std::string key = runner.cache_key(job);
+        EXPECT_FALSE(fs::exists(folder / "cache" / key.substr(0, 2) / (key + ".txt"))) << job.name;
+    }
+    for (const auto& worker : workers)
+        EXPECT_FALSE(fs::exists(worker / "wave.txt")) << worker;
+}
+
+}  // namespace
+
+TEST_F(SpiceSignal, TermStopsNgspice) {
+    signal_stops_ngspice(folder, options(2), load, SIGTERM);
+    EXPECT_TRUE(files_under(folder / "cache").empty());
+}
+
+TEST_F(SpiceSignal, InterruptStopsNgspice) {
+    signal_stops_ngspice(folder, options(1), load, SIGINT);
+    EXPECT_TRUE(files_under(folder / "cache").empty());
+}
+
+TEST_F(SpiceSignal, HandlersRestoredAfterRun) {
+    struct sigaction mine = {};
+    mine.sa_handler = record_signal;
+    sigemptyset(&mine.sa_mask);
+    struct sigaction ignore = {};
+    ignore.sa_handler = SIG_IGN;
+    sigemptyset(&ignore.sa_mask);
+    struct sigaction old_interrupt, old_terminate;
+    sigaction(SIGINT, &ignore, &old_interrupt);
+    sigaction(SIGTERM, &mine, &old_terminate);
+
+    Runner runner(options(1));
+    runner.run({{"rc/a", rc_deck(load), "wave.txt", false}});
+    error_of([&] { runner.run({{"bad", broken_deck}}); });
+
+    struct sigaction interrupt, terminate;
+    sigaction(SIGINT, &old_interrupt, &interrupt);
+    sigaction(SIGTERM, &old_terminate, &terminate);
+    EXPECT_TRUE(interrupt.sa_handler == SIG_IGN);
+    EXPECT_TRUE(terminate.sa_handler == record_signal);
 }
 
 // Crossings against ngspice's own .meas on a ringing RLC
@@ -349,7 +745,7 @@ TEST_F(SpiceMeasureDeck, CrossingsMatchNgspiceMeas) {
     const auto results = runner.run({{"rlc", deck, "wave.txt", false}});
     const Waveform wave = parse_wrdata(results[0].raw, "rlc");
 
-    const std::string log = read_file(folder / "runs/w0/run.log");
+    const std::string log = files::read(folder / "runs/w0/run.log", "log");
     auto measured = [&](const std::string& name) {
         std::smatch match;
         const std::regex pattern(name + R"(\s*=\s*([-+0-9.eE]+))");
