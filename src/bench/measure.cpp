@@ -12,10 +12,17 @@ namespace {
 using spice::Crossings;
 using spice::crossings;
 
+// Waveform::at names only the column, so a missing probe is reported here with the case
+const std::vector<double>& column(const spice::Waveform& wave, const std::string& signal, const std::string& label) {
+    for (size_t i = 0; i < wave.names.size(); ++i)
+        if (wave.names[i] == signal) return wave.columns[i];
+    throw Error(label + ": waveform has no column " + signal);
+}
+
 // Exactly one crossing of an input source, or an Error
 double single_crossing(const spice::Waveform& wave, const std::string& signal, double level, Edge edge,
                        double t_from, const std::string& label) {
-    Crossings found = crossings(wave.time, wave.at(signal), level, edge, t_from);
+    Crossings found = crossings(wave.time, column(wave, signal, label), level, edge, t_from);
     if (found.count != 1)
         throw Error(label + ": " + signal + " crosses " + std::to_string(level) + " V " + std::to_string(found.count) +
                     " times in the " + spice::edge_name(edge) + " direction, expected once");
@@ -24,7 +31,7 @@ double single_crossing(const spice::Waveform& wave, const std::string& signal, d
 
 Crossings require_crossing(const spice::Waveform& wave, const std::string& signal, double level, Edge edge,
                            double t_from, const std::string& label) {
-    Crossings found = crossings(wave.time, wave.at(signal), level, edge, t_from);
+    Crossings found = crossings(wave.time, column(wave, signal, label), level, edge, t_from);
     if (found.count == 0)
         throw Error(label + ": " + signal + " never crosses " + std::to_string(level) + " V in the " +
                     spice::edge_name(edge) + " direction");
@@ -75,7 +82,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     if (item.kind == CaseKind::glitch) {
         double held = item.held_high ? vdd : 0.0;
         double from = aggressor_ramp_start;
-        const auto& far = wave.at(names.far);
+        const auto& far = column(wave, names.far, label);
         auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);
         if (before == wave.time.end()) throw Error(label + ": the run ends before the aggressors switch");
         double level = far[before - wave.time.begin()];
@@ -83,7 +90,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
             throw Error(label + ": victim is at " + std::to_string(level) + " V, not at its held level, when the aggressors start");
         result.victim_input = result.aggressor_a;
         result.skew = result.aggressor_b - result.aggressor_a;
-        result.peak_near = spice::peak_excursion(wave.time, wave.at(names.near), held, from);
+        result.peak_near = spice::peak_excursion(wave.time, column(wave, names.near, label), held, from);
         result.peak_far = spice::peak_excursion(wave.time, far, held, from);
         return result;
     }
@@ -98,7 +105,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
         double start_level = edge == Edge::rise ? 0.0 : vdd;
         auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
         if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
-        double level = wave.at(names.far)[at - wave.time.begin()];
+        double level = column(wave, names.far, label)[at - wave.time.begin()];
         if (std::fabs(level - start_level) > level_tolerance * vdd)
             throw Error(label + ": receiver at " + std::to_string(level) + " V before the edge, not at its start level");
     }
@@ -117,7 +124,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     } else {
         result.delay = (first ? result.far.first : result.far.last) - result.victim_input;
         double lower = header.slew_lower(edge) * vdd, upper = header.slew_upper(edge) * vdd;
-        result.slew = spice::slew(wave.time, wave.at(names.far), lower, upper, edge,
+        result.slew = spice::slew(wave.time, column(wave, names.far, label), lower, upper, edge,
                                   first ? spice::Pick::first : spice::Pick::last, header.slew_derate, settled,
                                   label + " " + names.far);
     }
@@ -129,7 +136,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     result.mid_start = require_crossing(wave, names.middle, leave, edge, settled, label).first;
     result.far_settled = require_crossing(wave, names.far, arrive, edge, settled, label).last;
 
-    double final_level = wave.at(names.far).back();
+    double final_level = column(wave, names.far, label).back();
     bool final_ok = edge == Edge::rise ? final_level > upper : final_level < lower;
     if (!final_ok)
         throw Error(label + ": receiver at " + std::to_string(final_level) + " V at the end of the run, not settled");

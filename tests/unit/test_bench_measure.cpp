@@ -1,5 +1,8 @@
+#include "support.h"
+
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 
@@ -8,10 +11,14 @@
 
 using namespace kaptra;
 using namespace kaptra::bench;
+using namespace kaptra::testing;
 
 namespace {
 
 constexpr double ps = 1e-12;
+constexpr double vdd = 0.7;
+
+using Signal = std::function<double(double)>;
 
 config::Net clock_net() {
     config::Net net;
@@ -29,7 +36,7 @@ config::Net clock_net() {
 
 DeckContext context() {
     DeckContext context;
-    context.kit.corner = config::Corner{"tt", "TT", 0.7, 25};
+    context.kit.corner = config::Corner{"tt", "TT", vdd, 25};
     kit::LibertyHeader& header = context.kit.thresholds;
     header.input_threshold_rise = header.input_threshold_fall = 0.5;
     header.output_threshold_rise = header.output_threshold_fall = 0.5;
@@ -42,31 +49,46 @@ DeckContext context() {
     return context;
 }
 
-// Piecewise-linear signals on a 0.5 ps grid; the receiver follows far(t)
-spice::Waveform wave(const std::function<double(double)>& far) {
+double ramp(double t, double start, double length) { return std::clamp((t - start) / length, 0.0, 1.0) * vdd; }
+Signal flat(double level) {
+    return [level](double) { return level; };
+}
+Signal rising(double start, double length) {
+    return [=](double t) { return ramp(t, start, length); };
+}
+Signal falling(double start, double length) {
+    return [=](double t) { return vdd - ramp(t, start, length); };
+}
+
+// Columns of the probes on a 0.5 ps grid; near, middle and far all follow the receiver
+struct Signals {
+    Signal input = rising(300 * ps, 25 * ps);
+    Signal aggressor_a = flat(0), aggressor_b = flat(0), aggressor_middle = flat(0);
+    Signal far;
+};
+
+spice::Waveform wave(const Signals& signals) {
     spice::Waveform wave;
     wave.names = {"v(vin)", "v(vdata)", "v(ina)", "v(inb)", "v(v0)", "v(v1)", "v(v2)", "v(a1)"};
     wave.columns.resize(wave.names.size());
-    for (double t = 0; t <= 600 * ps; t += 0.5 * ps) {
+    for (int step = 0; step <= 1200; ++step) {
+        double t = step * 0.5 * ps;
         wave.time.push_back(t);
-        double input = std::clamp((t - 300 * ps) / (25 * ps), 0.0, 1.0) * 0.7;
-        double values[] = {input, 0, 0, 0, far(t), far(t), far(t), 0};
+        double values[] = {signals.input(t),       0,         signals.aggressor_a(t),
+                           signals.aggressor_b(t), signals.far(t), signals.far(t),
+                           signals.far(t),         signals.aggressor_middle(t)};
         for (size_t i = 0; i < wave.names.size(); ++i) wave.columns[i].push_back(values[i]);
     }
     return wave;
 }
 
-double ramp(double t, double start, double length) { return std::clamp((t - start) / length, 0.0, 1.0) * 0.7; }
-
-Case quiet_rise(Phase phase) {
-    Case item;
-    item.kind = CaseKind::quiet;
-    item.edge = Edge::rise;
-    item.phase = phase;
-    item.slew = 20 * ps;
-    item.ratio = 0.7;
-    return item;
+spice::Waveform wave(const Signal& far) {
+    Signals signals;
+    signals.far = far;
+    return wave(signals);
 }
+
+Case quiet_rise(Phase phase) { return Case::quiet(Edge::rise, phase, 20 * ps, 0.7, 600 * ps); }
 
 // rises to 0.7 V at 340 ps, falls back below the threshold, and rises again at 400 ps
 double double_edge(double t) {
@@ -74,6 +96,56 @@ double double_edge(double t) {
     if (t < 390 * ps) return 0.7 - 0.5 * (t - 380 * ps) / (10 * ps);
     return std::min(0.2 + 0.5 * (t - 390 * ps) / (20 * ps), 0.7);
 }
+
+// Both aggressors cross half supply at 312.5 ps, so their ramps start at 300 ps
+Signals glitch_signals(bool held_high, double offset) {
+    Signals signals;
+    signals.input = flat(held_high ? vdd : 0);
+    bool rise = !held_high;
+    signals.aggressor_a = signals.aggressor_b = rise ? rising(300 * ps, 25 * ps) : falling(300 * ps, 25 * ps);
+    signals.aggressor_middle = rise ? rising(305 * ps, 30 * ps) : falling(305 * ps, 30 * ps);
+    double held = held_high ? vdd : 0.0, away = held_high ? -offset : offset;
+    double push = held_high ? -0.2 : 0.2;
+    signals.far = [=](double t) {
+        if (t < 310 * ps) return held + away;
+        return held + away + push * std::clamp((t - 310 * ps) / (20 * ps), 0.0, 1.0);
+    };
+    return signals;
+}
+
+Case glitch(bool held_high) { return Case::glitch(held_high, !held_high, 20 * ps, 0.7, 0, 600 * ps); }
+
+// Quiet run of either edge with the receiver away from its start level by offset until its ramp
+spice::Waveform quiet_with_start_offset(Edge edge, double offset) {
+    Signals signals;
+    if (edge == Edge::rise) {
+        signals.far = [=](double t) { return std::max(offset, ramp(t, 330 * ps, 20 * ps)); };
+    } else {
+        signals.input = falling(300 * ps, 25 * ps);
+        signals.far = [=](double t) { return std::min(vdd - offset, vdd - ramp(t, 330 * ps, 20 * ps)); };
+    }
+    return wave(signals);
+}
+
+// Quiet run of either edge that ends at final_level after a sag from 500 ps
+spice::Waveform quiet_ending_at(Edge edge, double final_level) {
+    Signals signals;
+    if (edge == Edge::rise) {
+        signals.far = [=](double t) {
+            if (t < 500 * ps) return ramp(t, 330 * ps, 20 * ps);
+            return vdd + (final_level - vdd) * std::min((t - 500 * ps) / (20 * ps), 1.0);
+        };
+    } else {
+        signals.input = falling(300 * ps, 25 * ps);
+        signals.far = [=](double t) {
+            if (t < 500 * ps) return vdd - ramp(t, 330 * ps, 20 * ps);
+            return final_level * std::min((t - 500 * ps) / (20 * ps), 1.0);
+        };
+    }
+    return wave(signals);
+}
+
+Case quiet(Edge edge) { return Case::quiet(edge, Phase::anti_phase, 20 * ps, 0.7, 600 * ps); }
 
 }  // namespace
 
@@ -107,24 +179,166 @@ TEST(BenchMeasure, SecondCrossingOnDataNetPicksByArc) {
 
 TEST(BenchMeasure, NoCrossingIsNamedError) {
     config::Net net = clock_net();
-    try {
-        measure(wave([](double) { return 0.05; }), context(), net, quiet_rise(Phase::anti_phase));
-        FAIL() << "a receiver that never switches must be an error";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("never crosses"), std::string::npos) << error.what();
-        EXPECT_NE(std::string(error.what()).find("clk_test"), std::string::npos) << error.what();
-    }
+    std::string message =
+        error_of([&] { measure(wave([](double) { return 0.05; }), context(), net, quiet_rise(Phase::anti_phase)); });
+    EXPECT_TRUE(contains(message, "never crosses")) << message;
+    EXPECT_TRUE(contains(message, "clk_test")) << message;
+    EXPECT_TRUE(contains(message, "v(v2)")) << message;
 }
 
 TEST(BenchMeasure, UnsettledReceiverIsError) {
     config::Net net = clock_net();
     auto sagging = [](double t) { return t < 500 * ps ? ramp(t, 330 * ps, 20 * ps) : 0.6; };
-    EXPECT_THROW(measure(wave(sagging), context(), net, quiet_rise(Phase::anti_phase)), Error);
+    std::string message = error_of([&] { measure(wave(sagging), context(), net, quiet_rise(Phase::anti_phase)); });
+    EXPECT_TRUE(contains(message, "clk_test quiet rise anti_phase")) << message;
+    EXPECT_TRUE(contains(message, "not settled")) << message;
+    EXPECT_TRUE(contains(message, "0.6")) << message;
 }
 
 TEST(BenchMeasure, MissingProbeIsError) {
     config::Net net = clock_net();
     spice::Waveform broken = wave([](double t) { return ramp(t, 330 * ps, 20 * ps); });
     broken.names[6] = "v(elsewhere)";
-    EXPECT_THROW(measure(broken, context(), net, quiet_rise(Phase::anti_phase)), Error);
+    std::string message = error_of([&] { measure(broken, context(), net, quiet_rise(Phase::anti_phase)); });
+    EXPECT_TRUE(contains(message, "clk_test quiet rise anti_phase")) << message;
+    EXPECT_TRUE(contains(message, "v(v2)")) << message;
+
+    spice::Waveform glitch_wave = wave(glitch_signals(false, 0));
+    glitch_wave.names[6] = "v(elsewhere)";
+    message = error_of([&] { measure(glitch_wave, context(), net, glitch(false)); });
+    EXPECT_TRUE(contains(message, "clk_test glitch held_low")) << message;
+    EXPECT_TRUE(contains(message, "v(v2)")) << message;
+}
+
+// Start level before the edge
+
+TEST(BenchMeasure, StartLevelJustInsideToleranceAccepted) {
+    config::Net net = clock_net();
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        Measured run = measure(quiet_with_start_offset(edge, 0.099 * vdd), context(), net, quiet(edge));
+        EXPECT_EQ(run.far.count, 1) << spice::edge_name(edge);
+        EXPECT_NEAR(run.delay, 340 * ps - 312.5 * ps, 1e-3 * ps) << spice::edge_name(edge);
+    }
+}
+
+TEST(BenchMeasure, StartLevelJustPastToleranceIsError) {
+    config::Net net = clock_net();
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        std::string message =
+            error_of([&] { measure(quiet_with_start_offset(edge, 0.101 * vdd), context(), net, quiet(edge)); });
+        EXPECT_TRUE(contains(message, std::string("clk_test quiet ") + spice::edge_name(edge))) << message;
+        EXPECT_TRUE(contains(message, "before the edge, not at its start level")) << message;
+    }
+}
+
+// Held level of a glitch case
+
+TEST(BenchMeasure, HeldLevelJustInsideToleranceAccepted) {
+    config::Net net = clock_net();
+    for (bool held_high : {false, true}) {
+        Measured run = measure(wave(glitch_signals(held_high, 0.099 * vdd)), context(), net, glitch(held_high));
+        double expected = (held_high ? -1 : 1) * (0.099 * vdd + 0.2);
+        EXPECT_NEAR(run.peak_far, expected, 1e-9) << "held high " << held_high;
+        EXPECT_NEAR(run.peak_near, expected, 1e-9) << "held high " << held_high;
+    }
+}
+
+TEST(BenchMeasure, HeldLevelJustPastToleranceIsError) {
+    config::Net net = clock_net();
+    for (bool held_high : {false, true}) {
+        std::string message =
+            error_of([&] { measure(wave(glitch_signals(held_high, 0.101 * vdd)), context(), net, glitch(held_high)); });
+        EXPECT_TRUE(contains(message, std::string("clk_test glitch held_") + (held_high ? "high" : "low")))
+            << message;
+        EXPECT_TRUE(contains(message, "not at its held level")) << message;
+    }
+}
+
+// Settled level at the end of the run
+
+TEST(BenchMeasure, SettledJustPastSlewLevelAccepted) {
+    config::Net net = clock_net();
+    Measured rise = measure(quiet_ending_at(Edge::rise, 0.9 * vdd + 0.001 * vdd), context(), net, quiet(Edge::rise));
+    Measured fall = measure(quiet_ending_at(Edge::fall, 0.1 * vdd - 0.001 * vdd), context(), net, quiet(Edge::fall));
+    EXPECT_NEAR(rise.delay, 340 * ps - 312.5 * ps, 1e-3 * ps);
+    EXPECT_NEAR(fall.delay, 340 * ps - 312.5 * ps, 1e-3 * ps);
+}
+
+TEST(BenchMeasure, SettledJustShortOfSlewLevelIsError) {
+    config::Net net = clock_net();
+    std::string message = error_of(
+        [&] { measure(quiet_ending_at(Edge::rise, 0.9 * vdd - 0.001 * vdd), context(), net, quiet(Edge::rise)); });
+    EXPECT_TRUE(contains(message, "clk_test quiet rise")) << message;
+    EXPECT_TRUE(contains(message, "not settled")) << message;
+
+    message = error_of(
+        [&] { measure(quiet_ending_at(Edge::fall, 0.1 * vdd + 0.001 * vdd), context(), net, quiet(Edge::fall)); });
+    EXPECT_TRUE(contains(message, "clk_test quiet fall")) << message;
+    EXPECT_TRUE(contains(message, "not settled")) << message;
+}
+
+// Driver and aggressor inputs
+
+TEST(BenchMeasure, DriverInputCrossingTwiceIsError) {
+    config::Net net = clock_net();
+    Signals signals;
+    signals.input = [](double t) {
+        if (t < 340 * ps) return ramp(t, 300 * ps, 25 * ps);
+        if (t < 360 * ps) return vdd - ramp(t, 340 * ps, 10 * ps);
+        return ramp(t, 360 * ps, 10 * ps);
+    };
+    signals.far = [](double t) { return ramp(t, 330 * ps, 20 * ps); };
+    std::string message = error_of([&] { measure(wave(signals), context(), net, quiet_rise(Phase::anti_phase)); });
+    EXPECT_TRUE(contains(message, "clk_test quiet rise anti_phase")) << message;
+    EXPECT_TRUE(contains(message, "v(vin)")) << message;
+    EXPECT_TRUE(contains(message, "2 times")) << message;
+}
+
+TEST(BenchMeasure, AggressorInputNeverCrossingIsError) {
+    config::Net net = clock_net();
+    Case item = Case::coupled(Edge::rise, Phase::anti_phase, 20 * ps, 0.7, 0, 600 * ps);
+    for (const char* silent : {"v(ina)", "v(inb)"}) {
+        Signals signals;
+        signals.aggressor_a = std::string(silent) == "v(ina)" ? flat(vdd) : falling(300 * ps, 25 * ps);
+        signals.aggressor_b = std::string(silent) == "v(inb)" ? flat(vdd) : falling(300 * ps, 25 * ps);
+        signals.aggressor_middle = falling(305 * ps, 30 * ps);
+        signals.far = [](double t) { return ramp(t, 330 * ps, 20 * ps); };
+        std::string message = error_of([&] { measure(wave(signals), context(), net, item); });
+        EXPECT_TRUE(contains(message, "clk_test coupled rise anti_phase")) << message;
+        EXPECT_TRUE(contains(message, silent)) << message;
+        EXPECT_TRUE(contains(message, "0 times")) << message;
+    }
+}
+
+// Skew error
+
+TEST(BenchMeasure, SkewErrorTakesLargerAggressorInBothOrders) {
+    Measured run;
+    run.item = Case::coupled(Edge::rise, Phase::anti_phase, 20 * ps, 0.7, 10 * ps, 600 * ps);
+    run.victim_input = 300 * ps;
+
+    run.aggressor_a = 310.7 * ps;
+    run.aggressor_b = 310.3 * ps;
+    EXPECT_NEAR(skew_error(run), 0.7 * ps, 1e-6 * ps);
+
+    run.aggressor_a = 310.3 * ps;
+    run.aggressor_b = 310.7 * ps;
+    EXPECT_NEAR(skew_error(run), 0.7 * ps, 1e-6 * ps);
+
+    // early by more than the other is late
+    run.aggressor_a = 309.1 * ps;
+    EXPECT_NEAR(skew_error(run), 0.9 * ps, 1e-6 * ps);
+    run.aggressor_a = 310.7 * ps;
+    run.aggressor_b = 309.1 * ps;
+    EXPECT_NEAR(skew_error(run), 0.9 * ps, 1e-6 * ps);
+}
+
+TEST(BenchMeasure, GlitchSkewErrorIsBMinusA) {
+    Measured run;
+    run.item = Case::glitch(false, true, 20 * ps, 0.7, -20 * ps, 600 * ps);
+    run.aggressor_a = 312.5 * ps;
+    run.aggressor_b = 292.9 * ps;
+    EXPECT_NEAR(skew_error(run), 0.4 * ps, 1e-6 * ps);
+    run.aggressor_b = 292.1 * ps;
+    EXPECT_NEAR(skew_error(run), 0.4 * ps, 1e-6 * ps);
 }
