@@ -86,7 +86,8 @@ Point least(const std::vector<Point>& points) {
 }
 
 int delay_sense_violations(const std::vector<Point>& in_phase, const std::vector<Point>& anti_phase) {
-    if (in_phase.empty() || anti_phase.empty()) throw Error("sense check: a phase has no valid point");
+    if (in_phase.empty()) throw Error("sense check: the in-phase sweep has no valid point");
+    if (anti_phase.empty()) throw Error("sense check: the anti-phase sweep has no valid point");
     bool maximum_holds = greatest(anti_phase).value > greatest(in_phase).value;
     bool minimum_holds = least(in_phase).value < least(anti_phase).value;
     return maximum_holds && minimum_holds ? 0 : 1;

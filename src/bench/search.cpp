@@ -9,8 +9,15 @@ namespace kaptra::bench {
 SearchResult search_extreme(const Window& window, int coarse, int steps, bool greatest_wanted,
                             const SkewEvaluator& evaluate) {
     auto better = [&](double a, double b) { return greatest_wanted ? a > b : a < b; };
+    auto checked = [&](const std::vector<double>& skews) {
+        auto values = evaluate(skews);
+        if (values.size() != skews.size())
+            throw Error("extreme search: the runs gave " + std::to_string(values.size()) + " values for " +
+                        std::to_string(skews.size()) + " skews");
+        return values;
+    };
     std::vector<double> skews = spread(window.start, window.end, coarse);
-    auto values = evaluate(skews);
+    auto values = checked(skews);
     SearchResult result;
     result.evaluations = static_cast<int>(skews.size());
     int best = -1;
@@ -22,7 +29,7 @@ SearchResult search_extreme(const Window& window, int coarse, int steps, bool gr
     Point current{skews[best], values[best].second};
     for (int step = 0; step < steps; ++step) {
         double left = 0.5 * (low + current.skew), right = 0.5 * (current.skew + high);
-        auto pair = evaluate({left, right});
+        auto pair = checked({left, right});
         result.evaluations += 2;
         bool left_better = pair[0].first && better(pair[0].second, current.value);
         bool right_better = pair[1].first && better(pair[1].second, current.value);

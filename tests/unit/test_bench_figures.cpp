@@ -47,8 +47,10 @@ TEST(BenchFiguresHand, Sensitivity) {
     // (30 ps - 20 ps) / (2 * 5 fF) = 1000 s/F
     EXPECT_NEAR(sensitivity(20 * ps, 30 * ps, 5 * fF), 1000.0, 1e-9);
     EXPECT_NEAR(sensitivity(20 * ps, 44 * ps, 3 * fF), 4000.0, 1e-9);
-    EXPECT_FALSE(error_of([] { sensitivity(20 * ps, 30 * ps, 0); }).empty());
-    EXPECT_FALSE(error_of([] { sensitivity(20 * ps, 30 * ps, -1 * fF); }).empty());
+    for (double cap : {0.0, -1 * fF}) {
+        std::string message = error_of([&] { sensitivity(20 * ps, 30 * ps, cap); });
+        EXPECT_TRUE(contains(message, "sensitivity: coupling capacitance")) << message;
+    }
 }
 
 TEST(BenchFiguresHand, SwitchFactorOfCoupledDelay) {
@@ -57,9 +59,10 @@ TEST(BenchFiguresHand, SwitchFactorOfCoupledDelay) {
     EXPECT_NEAR(switch_factor(20 * ps, 20 * ps, 1000.0, 5 * fF), 0.0, 1e-12);
     EXPECT_NEAR(switch_factor(30 * ps, 20 * ps, 1000.0, 5 * fF), 2.0, 1e-12);
     EXPECT_NEAR(switch_factor(18 * ps, 20 * ps, 1000.0, 5 * fF), -0.4, 1e-12);
-    EXPECT_FALSE(error_of([] { switch_factor(27 * ps, 20 * ps, 0.0, 5 * fF); }).empty());
-    EXPECT_FALSE(error_of([] { switch_factor(27 * ps, 20 * ps, -1000.0, 5 * fF); }).empty());
-    EXPECT_FALSE(error_of([] { switch_factor(27 * ps, 20 * ps, 1000.0, 0.0); }).empty());
+    for (auto [s, cap] : {std::pair{0.0, 5 * fF}, std::pair{-1000.0, 5 * fF}, std::pair{1000.0, 0.0}}) {
+        std::string message = error_of([&] { switch_factor(27 * ps, 20 * ps, s, cap); });
+        EXPECT_TRUE(contains(message, "switch factor: sensitivity and coupling capacitance")) << message;
+    }
 }
 
 TEST(BenchFiguresHand, DccSignFollowsPhase) {
@@ -72,8 +75,10 @@ TEST(BenchFiguresHand, DccSignFollowsPhase) {
     EXPECT_GT(anti_figure, 0);
     EXPECT_NEAR(in_figure, -0.6, 1e-12);
     EXPECT_NEAR(anti_figure, 0.8, 1e-12);
-    EXPECT_FALSE(error_of([] { dcc_over_cc(1 * ps, 0.0, 5 * fF); }).empty());
-    EXPECT_FALSE(error_of([] { dcc_over_cc(1 * ps, 1000.0, -5 * fF); }).empty());
+    for (auto [s, cap] : {std::pair{0.0, 5 * fF}, std::pair{1000.0, -5 * fF}}) {
+        std::string message = error_of([&] { dcc_over_cc(1 * ps, s, cap); });
+        EXPECT_TRUE(contains(message, "dCc/Cc: sensitivity and coupling capacitance")) << message;
+    }
 }
 
 TEST(BenchFiguresHand, GroundedLineOffset) {
@@ -107,21 +112,27 @@ TEST(BenchFiguresSegments, NeverConvergesIsError) {
 
     // the last pair is just over the limit
     message = error_of([] { converged_segments({2, 4}, {100 * ps, 100.501 * ps}, 0.005); });
-    EXPECT_FALSE(message.empty());
+    EXPECT_TRUE(contains(message, "no count up to N = 4")) << message;
+    EXPECT_TRUE(contains(message, "0.5%")) << message;
 }
 
 TEST(BenchFiguresSegments, CountsMustDouble) {
     std::string message =
         error_of([] { converged_segments({2, 4, 6}, {100 * ps, 100.1 * ps, 100.1 * ps}, 0.005); });
     EXPECT_TRUE(contains(message, "double")) << message;
-    EXPECT_FALSE(error_of([] { converged_segments({4, 2}, {100 * ps, 100 * ps}, 0.005); }).empty());
-    EXPECT_FALSE(error_of([] { converged_segments({2, 2}, {100 * ps, 100 * ps}, 0.005); }).empty());
+    message = error_of([] { converged_segments({4, 2}, {100 * ps, 100 * ps}, 0.005); });
+    EXPECT_TRUE(contains(message, "got 4 then 2")) << message;
+    message = error_of([] { converged_segments({2, 2}, {100 * ps, 100 * ps}, 0.005); });
+    EXPECT_TRUE(contains(message, "got 2 then 2")) << message;
 }
 
 TEST(BenchFiguresSegments, ShortOrMismatchedInputIsError) {
-    EXPECT_FALSE(error_of([] { converged_segments({2}, {100 * ps}, 0.005); }).empty());
-    EXPECT_FALSE(error_of([] { converged_segments({2, 4, 8}, {100 * ps, 100 * ps}, 0.005); }).empty());
-    EXPECT_FALSE(error_of([] { converged_segments({2, 4}, {0.0, 100 * ps}, 0.005); }).empty());
+    std::string message = error_of([] { converged_segments({2}, {100 * ps}, 0.005); });
+    EXPECT_TRUE(contains(message, "at least two counts")) << message;
+    message = error_of([] { converged_segments({2, 4, 8}, {100 * ps, 100 * ps}, 0.005); });
+    EXPECT_TRUE(contains(message, "each with its delay")) << message;
+    message = error_of([] { converged_segments({2, 4}, {0.0, 100 * ps}, 0.005); });
+    EXPECT_TRUE(contains(message, "delay at N = 2 is not positive")) << message;
 }
 
 // Skew window
@@ -141,7 +152,8 @@ TEST(BenchFiguresWindow, EndJustAboveStartAccepted) {
 TEST(BenchFiguresWindow, EndEqualToStartIsError) {
     std::string message = error_of([] { skew_window(0.0, -20 * ps, 0.0, 20 * ps); });
     EXPECT_TRUE(contains(message, "skew window")) << message;
-    EXPECT_FALSE(error_of([] { skew_window(0.0, -30 * ps, 0.0, 20 * ps); }).empty());
+    message = error_of([] { skew_window(0.0, -30 * ps, 0.0, 20 * ps); });
+    EXPECT_TRUE(contains(message, "start -20 ps, end -30 ps")) << message;
 }
 
 // Spread
@@ -155,7 +167,8 @@ TEST(BenchFiguresSpread, EvenPointsWithBothEnds) {
 
     std::vector<double> two = spread(1.0, 3.0, 2);
     EXPECT_EQ(two, (std::vector<double>{1.0, 3.0}));
-    EXPECT_FALSE(error_of([] { spread(0, 1, 1); }).empty());
+    std::string message = error_of([] { spread(0, 1, 1); });
+    EXPECT_TRUE(contains(message, "at least two points")) << message;
 }
 
 // Greatest and least
@@ -197,8 +210,10 @@ TEST(BenchFiguresPick, TieGoesToEarliestSkewInAnyListOrder) {
 }
 
 TEST(BenchFiguresPick, EmptyIsError) {
-    EXPECT_FALSE(error_of([] { greatest({}); }).empty());
-    EXPECT_FALSE(error_of([] { least({}); }).empty());
+    std::string message = error_of([] { greatest({}); });
+    EXPECT_TRUE(contains(message, "maximum")) << message;
+    message = error_of([] { least({}); });
+    EXPECT_TRUE(contains(message, "minimum")) << message;
 }
 
 // Delay sense check
@@ -236,10 +251,28 @@ TEST(BenchFiguresSense, InMinimumNotBelowAntiMinimum) {
     EXPECT_EQ(delay_sense_violations(in_phase, anti_first), 1);
 }
 
+TEST(BenchFiguresSense, EqualMinimaBreakTheRule) {
+    std::vector<Point> anti_phase{{-10 * ps, 30 * ps}, {0, 21 * ps}, {10 * ps, 26 * ps}};
+    std::vector<Point> in_phase{{-10 * ps, 23 * ps}, {0, 24 * ps}, {10 * ps, 21 * ps}};
+    EXPECT_EQ(delay_sense_violations(in_phase, anti_phase), 1);
+    in_phase[2].value = 20.999 * ps;
+    EXPECT_EQ(delay_sense_violations(in_phase, anti_phase), 0);
+}
+
+TEST(BenchFiguresSense, EqualMaximaBreakTheRule) {
+    std::vector<Point> in_phase{{-10 * ps, 20 * ps}, {0, 18 * ps}, {10 * ps, 27 * ps}};
+    std::vector<Point> anti_phase{{-10 * ps, 22 * ps}, {0, 27 * ps}, {10 * ps, 25 * ps}};
+    EXPECT_EQ(delay_sense_violations(in_phase, anti_phase), 1);
+    anti_phase[1].value = 27.001 * ps;
+    EXPECT_EQ(delay_sense_violations(in_phase, anti_phase), 0);
+}
+
 TEST(BenchFiguresSense, EmptyPhaseIsError) {
     std::vector<Point> some{{0, 20 * ps}};
-    EXPECT_FALSE(error_of([&] { delay_sense_violations({}, some); }).empty());
-    EXPECT_FALSE(error_of([&] { delay_sense_violations(some, {}); }).empty());
+    std::string message = error_of([&] { delay_sense_violations({}, some); });
+    EXPECT_TRUE(contains(message, "in-phase")) << message;
+    message = error_of([&] { delay_sense_violations(some, {}); });
+    EXPECT_TRUE(contains(message, "anti-phase")) << message;
 }
 
 // Glitch sense
@@ -357,15 +390,106 @@ TEST(BenchSearch, DoubleEdgeBisectionPointsSkipped) {
     EXPECT_NEAR(found.extreme.value, 30 * ps, 1e-18);
 }
 
+TEST(BenchSearch, CoarseCountAtLimit) {
+    SearchResult found = search_extreme(window, 2, 3, true, from([](double s) { return 30 * ps + 0.1 * s; }));
+    EXPECT_EQ(found.extreme.skew, window.end);
+    EXPECT_NEAR(found.extreme.value, 35 * ps, 1e-18);
+    EXPECT_EQ(found.evaluations, 2 + 2 * 3);
+
+    found = search_extreme(window, 2, 3, false, from([](double s) { return 30 * ps + 0.1 * s; }));
+    EXPECT_EQ(found.extreme.skew, window.start);
+
+    for (int coarse : {1, 0}) {
+        std::string message =
+            error_of([&] { search_extreme(window, coarse, 3, true, from([](double) { return 30 * ps; })); });
+        EXPECT_TRUE(contains(message, "at least two points")) << "coarse " << coarse << ": " << message;
+    }
+}
+
+// Coarse values first, then one pair per bisection step, in the order the search asks; every
+// asked list of skews is kept
+Evaluate scripted(const std::vector<double>& coarse, const std::vector<std::pair<double, double>>& pairs,
+                  std::vector<std::vector<double>>& asked) {
+    return [coarse, pairs, &asked](const std::vector<double>& skews) {
+        std::vector<std::pair<bool, double>> values;
+        if (asked.empty())
+            for (double value : coarse) values.emplace_back(true, value);
+        else
+            values = {{true, pairs.at(asked.size() - 1).first}, {true, pairs.at(asked.size() - 1).second}};
+        asked.push_back(skews);
+        return values;
+    };
+}
+
+// Coarse points at -50, -30, -10, 10, 30 and 50 ps with the best at 10 ps, so the first step asks for
+// 0 and 20 ps. Both are better than 10 ps; the second step finds nothing better.
+struct BothBetter {
+    bool greatest_wanted;
+    double left, right;
+};
+
+SearchResult search_both_better(const BothBetter& setup, std::vector<std::vector<double>>& asked) {
+    double sign = setup.greatest_wanted ? 1 : -1;
+    std::vector<double> coarse;
+    for (double value : {1.0, 2.0, 3.0, 4.0, 3.0, 2.0}) coarse.push_back(sign * value * ps);
+    std::vector<std::pair<double, double>> pairs{{sign * setup.left * ps, sign * setup.right * ps},
+                                                 {sign * 1.0 * ps, sign * 1.0 * ps}};
+    return search_extreme(window, 6, 2, setup.greatest_wanted, scripted(coarse, pairs, asked));
+}
+
+TEST(BenchSearch, BothSidesBetterLeftBetterWins) {
+    for (bool greatest_wanted : {true, false}) {
+        std::vector<std::vector<double>> asked;
+        SearchResult found = search_both_better({greatest_wanted, 6.0, 5.0}, asked);
+        ASSERT_EQ(asked.size(), 3u);
+        EXPECT_NEAR(asked[1][0], 0, 1e-18);
+        EXPECT_NEAR(asked[1][1], 20 * ps, 1e-18);
+        EXPECT_EQ(found.extreme.skew, asked[1][0]) << "greatest " << greatest_wanted;
+        EXPECT_EQ(found.extreme.value, (greatest_wanted ? 6.0 : -6.0) * ps);
+
+        // the bracket closes on the left half
+        EXPECT_NEAR(asked[2][0], -5 * ps, 1e-18);
+        EXPECT_NEAR(asked[2][1], 5 * ps, 1e-18);
+    }
+}
+
+TEST(BenchSearch, BothSidesBetterRightBetterWins) {
+    for (bool greatest_wanted : {true, false}) {
+        std::vector<std::vector<double>> asked;
+        SearchResult found = search_both_better({greatest_wanted, 5.0, 6.0}, asked);
+        ASSERT_EQ(asked.size(), 3u);
+        EXPECT_EQ(found.extreme.skew, asked[1][1]) << "greatest " << greatest_wanted;
+        EXPECT_EQ(found.extreme.value, (greatest_wanted ? 6.0 : -6.0) * ps);
+        EXPECT_NEAR(asked[2][0], 15 * ps, 1e-18);
+        EXPECT_NEAR(asked[2][1], 25 * ps, 1e-18);
+    }
+}
+
+TEST(BenchSearch, WrongValueCountIsError) {
+    Evaluate short_coarse = [](const std::vector<double>&) {
+        return std::vector<std::pair<bool, double>>{{true, 30 * ps}};
+    };
+    std::string message = error_of([&] { search_extreme(window, 6, 5, true, short_coarse); });
+    EXPECT_TRUE(contains(message, "extreme search")) << message;
+    EXPECT_TRUE(contains(message, "1 values for 6 skews")) << message;
+
+    Evaluate short_pair = [](const std::vector<double>& skews) {
+        std::vector<std::pair<bool, double>> values(skews.size() == 2 ? 1 : skews.size(), {true, 30 * ps});
+        return values;
+    };
+    message = error_of([&] { search_extreme(window, 6, 5, true, short_pair); });
+    EXPECT_TRUE(contains(message, "1 values for 2 skews")) << message;
+}
+
 TEST(BenchSearch, NoValidCoarsePointIsError) {
     std::string message = error_of([] {
         search_extreme(window, 6, 5, true, from([](double) { return 30 * ps; }, [](double) { return false; }));
     });
     EXPECT_TRUE(contains(message, "no skew")) << message;
-    EXPECT_FALSE(error_of([] {
-                     search_extreme(window, 6, 5, false,
-                                    from([](double) { return 30 * ps; }, [](double) { return false; }));
-                 }).empty());
+    message = error_of([] {
+        search_extreme(window, 6, 5, false, from([](double) { return 30 * ps; }, [](double) { return false; }));
+    });
+    EXPECT_TRUE(contains(message, "no skew")) << message;
 }
 
 }  // namespace
