@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 
 #include "error.h"
 
@@ -18,18 +19,26 @@ std::vector<Point> ArcRecord::delays() const {
 }
 
 double ArcRecord::extreme_slew() const {
-    if (!extreme) throw Error("arc has no searched extreme");
-    double slew = 0;
+    if (!extreme) throw Error(std::string(phase_name(phase)) + " arc has no searched extreme");
+    const Measured* found = nullptr;
     for (const auto& run : sweep)
-        if (!run.double_edge && run.item.skew == extreme->skew) slew = run.slew;
-    return slew;
+        if (!run.double_edge && run.item.skew == extreme->skew) found = &run;
+    if (!found) {
+        std::ostringstream message;
+        message << phase_name(phase) << " arc: no swept run with a delay at the extreme skew " << extreme->skew * 1e12
+                << " ps";
+        throw Error(message.str());
+    }
+    return found->slew;
 }
 
 const Measured& EdgeRecord::grounded_at(double k) const {
     auto found = grounded.find(k);
     if (found == grounded.end())
         throw Error(net->name + " " + spice::edge_name(edge) + ": no grounded reference at k = " + std::to_string(k));
-    if (found->second.double_edge) throw Error(net->name + ": grounded reference has a double edge");
+    if (found->second.double_edge)
+        throw Error(net->name + " " + spice::edge_name(edge) + ": grounded reference at k = " + std::to_string(k) +
+                    " has a double edge");
     return found->second;
 }
 
@@ -54,11 +63,11 @@ std::string EdgeRecord::name(Phase phase) const {
 }
 
 Point GlitchRecord::largest(bool far_end) const {
-    Point peak;
-    for (const auto& run : sweep) {
-        double value = far_end ? run.peak_far : run.peak_near;
-        if (std::fabs(value) > std::fabs(peak.value)) peak = Point{run.item.skew, value};
-    }
+    if (sweep.empty()) throw Error(net->name + " glitch held " + (held_high ? "high" : "low") + ": no swept run");
+    auto value_of = [&](const Measured& run) { return far_end ? run.peak_far : run.peak_near; };
+    Point peak{sweep.front().item.skew, value_of(sweep.front())};
+    for (const auto& run : sweep)
+        if (std::fabs(value_of(run)) > std::fabs(peak.value)) peak = Point{run.item.skew, value_of(run)};
     return peak;
 }
 
