@@ -177,8 +177,8 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
     double cc = item.ratio * cint;
     int n = net.segments;
     if (item.kind == CaseKind::grounded && !(grounded_node_capacitance(cint, item.ratio, item.k) > 0))
-        throw Error("grounded node capacitance is not positive at ratio " + number(item.ratio) + " and k " +
-                    number(item.k));
+        throw Error(net.name + " " + item.label() + ": grounded node capacitance is not positive at ratio " +
+                    number(item.ratio) + " and k " + number(item.k));
     std::ostringstream wire;
     for (int i = 0; i < n; ++i)
         for (const char* line : {"v", "a", "b"})

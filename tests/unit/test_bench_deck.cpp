@@ -304,6 +304,35 @@ TEST(BenchDeck, GlitchSkewIsBMinusA) {
     EXPECT_NEAR(last_crossing(b, 0.35) - last_crossing(a, 0.35), -20 * ps, 1e-16);
 }
 
+TEST(BenchDeck, AggressorsOnlyHoldsVictimAtStartLevel) {
+    DeckContext context = make_context();
+    std::vector<config::Net> nets{clock_net(), inverter_net(), flop_net()};
+    for (const config::Net& net : nets)
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
+                Case item = Case::aggressors_only(edge, phase, 20 * ps, 0.7, 1e-9);
+                std::string deck = write_deck(context, net, item);
+                std::string where = net.name + " " + spice::edge_name(edge) + " " + phase_name(phase);
+                double start = edge == Edge::rise ? 0.0 : 0.7;
+
+                // victim input and data still after the settling, lines starting at the victim's start level
+                for (const char* source : {"vvictim_in", "vvictim_data"})
+                    EXPECT_LT(pwl_of(deck, source).back().first, context.timing.edge_start) << where << " " << source;
+                std::string initial = std::string(" v(v0)=") + (start > 0 ? "0.7" : "0") + " ";
+                EXPECT_TRUE(contains(deck, initial)) << where;
+
+                // aggressors make the move of the phase, crossing where the victim input would
+                Case coupled_case = Case::coupled(edge, phase, 20 * ps, 0.7, 0, 1e-9);
+                bool rise = aggressors_rise(coupled_case);
+                for (const char* source : {"vaggressor_a", "vaggressor_b"}) {
+                    auto points = pwl_of(deck, source);
+                    EXPECT_EQ(points.back().second > points.front().second, rise) << where << " " << source;
+                    EXPECT_NEAR(last_crossing(points, 0.35), victim_input_crossing(context, net, coupled_case), 1e-16)
+                        << where << " " << source;
+                }
+            }
+}
+
 // Line capacitance and resistance
 
 TEST(BenchDeck, CoupledVictimCapacitanceIsCintTimesLength) {
@@ -359,8 +388,16 @@ TEST(BenchDeck, GroundedDeckHasNoCouplingAndScalesByK) {
 TEST(BenchDeck, GroundedAtZeroNodeCapacitanceRefused) {
     DeckContext context = make_context();
     std::string message = error_of([&] { write_deck(context, clock_net(), grounded(Edge::rise, 0.8, -0.25)); });
+    EXPECT_TRUE(contains(message, "clk_icg grounded rise")) << message;
+    EXPECT_TRUE(contains(message, "grounded node capacitance is not positive")) << message;
     EXPECT_TRUE(contains(message, "0.8")) << message;
     EXPECT_TRUE(contains(message, "-0.25")) << message;
+
+    // 1 - 0.8 (1 + 0.5) leaves -0.2 Cint
+    message = error_of([&] { write_deck(context, clock_net(), grounded(Edge::fall, 0.8, -0.5)); });
+    EXPECT_TRUE(contains(message, "clk_icg grounded fall")) << message;
+    EXPECT_TRUE(contains(message, "grounded node capacitance is not positive")) << message;
+    EXPECT_TRUE(contains(message, "-0.5")) << message;
 
     std::string deck = write_deck(context, clock_net(), grounded(Edge::rise, 0.8, -0.24));
     EXPECT_GT(line_capacitance(deck, 'v'), 0);
@@ -501,7 +538,9 @@ TEST(BenchDeck, UnknownLayerIsNamed) {
 TEST(BenchDeck, StopBeforeEdgeIsError) {
     Case item = coupled(Edge::rise, Phase::anti_phase, 0.0);
     item.tstop = 300 * ps;
-    EXPECT_FALSE(error_of([&] { write_deck(make_context(), clock_net(), item); }).empty());
+    std::string message = error_of([&] { write_deck(make_context(), clock_net(), item); });
+    EXPECT_TRUE(contains(message, item.label())) << message;
+    EXPECT_TRUE(contains(message, "stop time is before the edge")) << message;
     item.tstop = 301 * ps;
     EXPECT_FALSE(write_deck(make_context(), clock_net(), item).empty());
 }
