@@ -84,6 +84,14 @@ double meas_value(const std::string& log, const std::string& name) {
     return std::stod(match[1]);
 }
 
+// Value or time as a .meas line takes it
+std::string spice_number(double value) {
+    std::ostringstream out;
+    out.precision(12);
+    out << value;
+    return out.str();
+}
+
 std::string insert_before(const std::string& deck, const std::string& marker, const std::string& lines) {
     size_t at = deck.find(marker);
     if (at == std::string::npos) throw Error("deck has no " + marker);
@@ -147,14 +155,32 @@ TEST(BenchChecks, CrossingsAndDelayMatchNgspiceMeas) {
     // anti-phase clk_icg near its edge crosses the receiver threshold twice
     const config::Net& net = shared().config.net("clk_icg");
     const DeckContext& context = shared().bench->context();
+    const kit::LibertyHeader& header = context.kit.thresholds;
+    double vdd = context.kit.corner.vdd;
     Case item = coupled(Edge::rise, Phase::anti_phase, 22 * ps);
+
+    // levels and search starts as measure() takes them
+    std::string input_from = spice_number(context.timing.edge_start - context.timing.settle_ramp);
+    std::string far_from = spice_number(context.timing.data_change + context.timing.settle_ramp);
+    auto trig = [&](const config::Net& driven, Edge edge) {
+        Edge input_edge = driver_input_edge(driven, edge);
+        return std::string("trig v(vin) val=") + spice_number(header.input_threshold(input_edge) * vdd) + " " +
+               spice::edge_name(input_edge) + "=1 td=" + input_from;
+    };
+    auto at_far = [&](const std::string& far, double level, Edge edge, const std::string& pick) {
+        return far + " val=" + spice_number(level) + " " + spice::edge_name(edge) + "=" + pick + " td=" + far_from;
+    };
+
     std::string deck = write_deck(context, net, item);
     std::string far = probes(net).far;
-    std::string meas =
-        ".meas tran cross_first when " + far + "=0.35 rise=1 td=150p\n"
-        ".meas tran cross_last when " + far + "=0.35 rise=last td=150p\n"
-        ".meas tran delay_first trig v(vin) val=0.35 rise=1 td=250p targ " + far + " val=0.35 rise=1 td=150p\n"
-        ".meas tran delay_last trig v(vin) val=0.35 rise=1 td=250p targ " + far + " val=0.35 rise=last td=150p\n";
+    double far_level = header.input_threshold(item.edge) * vdd;
+    std::string when = far + "=" + spice_number(far_level) + " " + spice::edge_name(item.edge);
+    std::string meas = ".meas tran cross_first when " + when + "=1 td=" + far_from + "\n" +
+                       ".meas tran cross_last when " + when + "=last td=" + far_from + "\n" +
+                       ".meas tran delay_first " + trig(net, item.edge) + " targ " +
+                       at_far(far, far_level, item.edge, "1") + "\n" +
+                       ".meas tran delay_last " + trig(net, item.edge) + " targ " +
+                       at_far(far, far_level, item.edge, "last") + "\n";
     std::string log = run_ngspice("meas_crossings", insert_before(deck, ".control", meas));
 
     Measured measured = measure_deck(net, item, deck);
@@ -170,18 +196,23 @@ TEST(BenchChecks, CrossingsAndDelayMatchNgspiceMeas) {
     for (Phase phase : {Phase::anti_phase, Phase::in_phase}) {
         Case data_item = coupled(Edge::rise, phase, 40 * ps);
         data_item.tstop = shared().bench->quiet_stop() + 200 * ps;
+        Edge edge = data_item.edge;
         std::string data_deck = write_deck(context, data, data_item);
         std::string pick = phase == Phase::anti_phase ? "last" : "1";
         std::string data_far = probes(data).far;
-        std::string data_meas = ".meas tran delay trig v(vin) val=0.35 rise=1 td=250p targ " + data_far +
-                                " val=0.35 rise=" + pick + " td=150p\n.meas tran slew trig " + data_far +
-                                " val=0.07 rise=" + pick + " td=150p targ " + data_far + " val=0.63 rise=" + pick +
-                                " td=150p\n";
+        double leave = (edge == Edge::rise ? header.slew_lower(edge) : header.slew_upper(edge)) * vdd;
+        double arrive = (edge == Edge::rise ? header.slew_upper(edge) : header.slew_lower(edge)) * vdd;
+        std::string data_meas =
+            ".meas tran delay " + trig(data, edge) + " targ " +
+            at_far(data_far, header.input_threshold(edge) * vdd, edge, pick) + "\n" +
+            ".meas tran slew trig " + at_far(data_far, leave, edge, pick) + " targ " +
+            at_far(data_far, arrive, edge, pick) + "\n";
         std::string data_log = run_ngspice(std::string("meas_delay_") + phase_name(phase),
                                            insert_before(data_deck, ".control", data_meas));
         Measured data_measured = measure_deck(data, data_item, data_deck);
         EXPECT_NEAR(data_measured.delay, meas_value(data_log, "delay"), 0.05 * ps) << phase_name(phase);
-        EXPECT_NEAR(data_measured.slew, meas_value(data_log, "slew"), 0.05 * ps) << phase_name(phase);
+        EXPECT_NEAR(data_measured.slew * header.slew_derate, meas_value(data_log, "slew"), 0.05 * ps)
+            << phase_name(phase);
     }
 }
 
@@ -285,4 +316,43 @@ TEST(BenchChecks, GroundedRunAtMeasuredFactorGivesCoupledDelay) {
     std::cout << "k = " << k << ": coupled " << coupled_run.delay / ps << " ps, grounded " << grounded.delay / ps
               << " ps\n";
     EXPECT_NEAR(grounded.delay, coupled_run.delay, std::max(0.05 * coupled_run.delay, 2 * ps));
+}
+
+TEST(BenchChecks, BatchStoresEachResultInItsField) {
+    const config::Net& clock = shared().config.net("clk_icg");
+    const config::Net& data = shared().config.net("q_dffh");
+    Bench& bench = *shared().bench;
+    double stop = bench.quiet_stop();
+
+    // each case has its own slew, so each field's measured input crossing tells whose waveform it holds
+    Measured first, second, third;
+    Batch batch;
+    batch.add(data, Case::quiet(Edge::fall, Phase::in_phase, 40 * ps, 0.7, stop), third);
+    batch.add(clock, Case::quiet(Edge::rise, Phase::anti_phase, 10 * ps, 0.7, stop), first);
+    batch.add(clock, Case::grounded(Edge::fall, 20 * ps, 0.7, 1, stop), second);
+    EXPECT_EQ(batch.size(), 3u);
+    int before = bench.runs();
+    batch.run(bench);
+    EXPECT_EQ(bench.runs(), before + 3);
+    EXPECT_EQ(batch.size(), 0u);
+
+    const DeckContext& context = bench.context();
+    struct Expected {
+        const Measured& field;
+        const config::Net& net;
+        std::string label;
+    };
+    for (const Expected& expected : {Expected{first, clock, "quiet rise anti_phase slew=10ps ratio=0.7"},
+                                     Expected{second, clock, "grounded fall k=1 slew=20ps ratio=0.7"},
+                                     Expected{third, data, "quiet fall in_phase slew=40ps ratio=0.7"}}) {
+        EXPECT_EQ(expected.field.item.label(), expected.label);
+        EXPECT_NEAR(expected.field.victim_input, victim_input_crossing(context, expected.net, expected.field.item),
+                    0.05 * ps)
+            << expected.label;
+        EXPECT_GT(expected.field.delay, 0) << expected.label;
+    }
+
+    // an empty batch runs nothing
+    batch.run(bench);
+    EXPECT_EQ(bench.runs(), before + 3);
 }
