@@ -35,16 +35,25 @@ CheckResult run_check(Bench& bench) {
     Batch sweeps;
     for (auto& edge : result.edges) {
         set_windows(edge);
+        for (Phase phase : phases) add_sweep(sweeps, bench, edge, edge.arc(phase), config.bench.check_skews);
+    }
+    sweeps.run(bench);
+
+    summarize_check(result, config.nets, corner);
+    result.runs = bench.runs();
+    return result;
+}
+
+void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, const std::string& corner) {
+    // windows
+    for (const auto& edge : result.edges)
         for (Phase phase : phases) {
-            ArcRecord& arc = edge.arc(phase);
+            const ArcRecord& arc = edge.arc(phase);
             std::ostringstream line;
             line << edge.name(phase) << " at " << corner << ": quiet " << ps_text(arc.quiet.delay) << " ps, window "
                  << ps_text(arc.window.start) << " to " << ps_text(arc.window.end) << " ps";
             result.lines.push_back(line.str());
-            add_sweep(sweeps, bench, edge, arc, config.bench.check_skews);
         }
-    }
-    sweeps.run(bench);
 
     // skew error over every run whose aggressors switch
     for (const auto& edge : result.edges)
@@ -57,7 +66,7 @@ CheckResult run_check(Bench& bench) {
         for (const auto& run : glitch.sweep) result.skew_err = std::max(result.skew_err, skew_error(run));
 
     // sense of each delay edge and glitch arc, net by net
-    for (const auto& net : config.nets) {
+    for (const auto& net : nets) {
         for (const auto& edge : result.edges) {
             if (edge.net != &net) continue;
             for (const auto& failure : failures(edge, corner)) result.failures.push_back(failure);
@@ -98,8 +107,6 @@ CheckResult run_check(Bench& bench) {
              << " ps: " << failure.crossings << " crossings at the clock pin";
         result.lines.push_back(line.str());
     }
-    result.runs = bench.runs();
-    return result;
 }
 
 std::string check_figures(const CheckResult& result) {

@@ -23,6 +23,9 @@ struct CheckResult {
 // sweep of the configured count of skews across each arc's window in a second
 CheckResult run_check(Bench& bench);
 
+// Skew error, failures, sense violations and the per-arc lines, once every run is in and the windows are set
+void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, const std::string& corner);
+
 // The figures that signoff reads, as "name = value" lines
 std::string check_figures(const CheckResult& result);
 
