@@ -12,6 +12,7 @@
 namespace kaptra::testing {
 
 inline std::filesystem::path source_dir() { return std::filesystem::path(KAPTRA_SOURCE_DIR); }
+inline std::filesystem::path kaptra_binary() { return std::filesystem::path(KAPTRA_BINARY); }
 
 inline std::string read_all(const std::filesystem::path& path) {
     std::ifstream stream(path);
