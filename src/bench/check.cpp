@@ -5,6 +5,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "error.h"
 #include "kit/context.h"
 #include "kit/paths.h"
 #include "text.h"
@@ -66,11 +67,17 @@ void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, 
         for (const auto& run : glitch.sweep) result.skew_err = std::max(result.skew_err, skew_error(run));
 
     // sense of each delay edge and glitch arc, net by net
+    size_t checked = 0;
     for (const auto& net : nets) {
         for (const auto& edge : result.edges) {
             if (edge.net != &net) continue;
+            ++checked;
             for (const auto& failure : failures(edge, corner)) result.failures.push_back(failure);
             std::vector<Point> in_phase = edge.in_phase.delays(), anti_phase = edge.anti_phase.delays();
+            for (Phase phase : phases)
+                if (edge.arc(phase).delays().empty())
+                    throw Error(edge.name(phase) + " at " + corner + ": no swept point has a delay, so the sense "
+                                "check cannot run");
             int violation = delay_sense_violations(in_phase, anti_phase);
             result.sense_violations += violation;
             std::ostringstream line;
@@ -82,6 +89,7 @@ void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, 
         }
         for (const auto& glitch : result.glitches) {
             if (glitch.net != &net) continue;
+            ++checked;
             int violation = glitch_sense_violation(glitch.peak(), !glitch.held_high);
             result.sense_violations += violation;
             std::ostringstream line;
@@ -91,6 +99,13 @@ void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, 
             result.lines.push_back(line.str());
         }
     }
+
+    // Records are matched to nets by address, so a record made from a copy of the net list would
+    // otherwise go unchecked.
+    size_t records = result.edges.size() + result.glitches.size();
+    if (checked != records)
+        throw Error("check at " + corner + ": " + std::to_string(records - checked) +
+                    " edge or glitch records belong to no net of the list");
 
     int early = 0;
     for (const auto& edge : result.edges)

@@ -43,14 +43,16 @@ Row row_of(const bench::EdgeRecord& edge) {
     row.delay_k2 = edge.grounded_at(2).delay;
     row.line_offset = bench::grounded_line_offset(row.delay_k0, row.delay_k1, row.delay_k2);
     row.sensitivity = edge.sensitivity();
-    row.best = in.extreme.value().value;
-    row.best_skew = in.extreme.value().skew;
-    row.worst = anti.extreme.value().value;
-    row.worst_skew = anti.extreme.value().skew;
+
+    // factors first, since they name the arc when its extreme is missing
     row.k_best = edge.factor(Phase::in_phase);
     row.k_worst = edge.factor(Phase::anti_phase);
     row.dcc_best = edge.dcc(Phase::in_phase);
     row.dcc_worst = edge.dcc(Phase::anti_phase);
+    row.best = in.extreme->value;
+    row.best_skew = in.extreme->skew;
+    row.worst = anti.extreme->value;
+    row.worst_skew = anti.extreme->skew;
     row.slew_change_best = in.extreme_slew() - in.quiet.slew;
     row.slew_change_worst = anti.extreme_slew() - anti.quiet.slew;
     if (in.grounded_at_factor) row.grounded_best = in.grounded_at_factor->delay;

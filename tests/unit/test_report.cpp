@@ -94,7 +94,7 @@ Measured glitch_run(bool held_high, double skew, double near, double far, double
 }
 
 // Both edges of clk_test at ratio 0.5 with Cint L = 8 fF, so Cc = 4 fF
-std::vector<EdgeRecord> edges() {
+std::vector<EdgeRecord> made_up_edges() {
     const config::Net& net = nets().front();
     std::vector<EdgeRecord> records(2);
     for (size_t i = 0; i < 2; ++i) {
@@ -162,7 +162,7 @@ std::vector<EdgeRecord> edges() {
     return records;
 }
 
-std::vector<GlitchRecord> glitches() {
+std::vector<GlitchRecord> made_up_glitches() {
     const config::Net* net = &nets().front();
     GlitchRecord low{net, false,
                      {glitch_run(false, -40 * ps, 0.041, 0.055), glitch_run(false, 0, 0.062, 0.083, 0.2 * ps),
@@ -178,8 +178,8 @@ CornerRecords corner_records() {
     records.corner = "tt";
     records.slew = 20 * ps;
     records.ratio = 0.5;
-    records.edges = edges();
-    records.glitches = glitches();
+    records.edges = made_up_edges();
+    records.glitches = made_up_glitches();
     for (const auto& edge : records.edges)
         for (const auto& failure : failures(edge, records.corner)) records.failures.push_back(failure);
     const EdgeRecord& fall = records.edges[1];
@@ -206,8 +206,8 @@ report::Source source() {
 
 CheckResult check_result() {
     CheckResult result;
-    result.edges = edges();
-    result.glitches = glitches();
+    result.edges = made_up_edges();
+    result.glitches = made_up_glitches();
     summarize_check(result, nets(), "tt");
     result.runs = 36;
     return result;
@@ -329,4 +329,46 @@ TEST(ReportGolden, MarkdownAndCheckFiguresMatchHandArithmetic) {
     EXPECT_TRUE(contains(check, "clk_test fall at tt: in-phase 12.00 to 29.50 ps, anti-phase 23.50 to 29.00 ps, "
                                 "SENSE VIOLATION\n"))
         << check;
+}
+
+// Incomplete records
+
+TEST(ReportRecords, MissingExtremeIsNamed) {
+    CornerRecords records = corner_records();
+    records.edges[0].anti_phase.extreme.reset();
+    std::string message = error_of([&] { report::corner_markdown(records, source()); });
+    EXPECT_TRUE(contains(message, "clk_test rise/anti_phase: no searched extreme")) << message;
+    message = error_of([&] { report::corner_csv(records); });
+    EXPECT_TRUE(contains(message, "clk_test rise/anti_phase: no searched extreme")) << message;
+}
+
+TEST(ReportRecords, MissingGroundedReferenceIsNamed) {
+    CornerRecords records = corner_records();
+    records.edges[1].grounded.erase(1);
+    std::string message = error_of([&] { report::corner_markdown(records, source()); });
+    EXPECT_TRUE(contains(message, "clk_test fall: no grounded reference at k = 1")) << message;
+}
+
+TEST(ReportRecords, MissingSweptRunAtExtremeIsNamed) {
+    CornerRecords records = corner_records();
+    records.edges[0].in_phase.sweep.erase(records.edges[0].in_phase.sweep.begin() + 1);
+    std::string message = error_of([&] { report::corner_csv(records); });
+    EXPECT_TRUE(contains(message, "in_phase arc: no swept run with a delay at the extreme skew -5 ps")) << message;
+}
+
+TEST(BenchCheckSummary, SweepWithoutDelayIsNamed) {
+    CheckResult result;
+    result.edges = made_up_edges();
+    for (auto& run : result.edges[1].anti_phase.sweep) run = double_edge(Edge::fall, Phase::anti_phase, 0, 2);
+    std::string message = error_of([&] { summarize_check(result, nets(), "tt"); });
+    EXPECT_TRUE(contains(message, "clk_test fall/anti_phase at tt: no swept point has a delay")) << message;
+}
+
+TEST(BenchCheckSummary, RecordOfAnotherNetListIsError) {
+    CheckResult result;
+    result.edges = made_up_edges();
+    result.glitches = made_up_glitches();
+    std::vector<config::Net> copy = nets();
+    std::string message = error_of([&] { summarize_check(result, copy, "tt"); });
+    EXPECT_TRUE(contains(message, "check at tt: 4 edge or glitch records belong to no net")) << message;
 }
