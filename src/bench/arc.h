@@ -22,7 +22,7 @@ struct ArcRecord {
 
     bool worst() const { return phase == Phase::anti_phase; }
     std::vector<Point> delays() const;   // swept points that have a delay
-    double extreme_slew() const;         // receiver slew of the swept run at the extreme
+    double extreme_slew() const;         // receiver slew of the swept run at the extreme; Error when none
 };
 
 // Both arcs of one victim edge, which share the grounded references
@@ -50,7 +50,7 @@ struct GlitchRecord {
     bool held_high = false;
     std::vector<Measured> sweep;
 
-    Point largest(bool far_end) const;   // largest signed peak over the sweep, with its skew
+    Point largest(bool far_end) const;   // largest signed peak over the sweep, with its skew; Error when empty
     double peak() const;                 // larger of the near and far peaks, the far end winning a tie
 };
 

@@ -17,7 +17,8 @@ struct SearchResult {
 };
 
 // Direct extreme over skew: coarse points across the window, then bisection steps of two runs each
-// around the best point so far. Error when no coarse point has a delay.
+// around the best point so far. Error when no coarse point has a delay or the evaluator does not give
+// one value per skew.
 SearchResult search_extreme(const Window& window, int coarse, int steps, bool greatest_wanted,
                             const SkewEvaluator& evaluate);
 
