@@ -5,6 +5,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "error.h"
 #include "kit/context.h"
 #include "kit/paths.h"
 #include "text.h"
@@ -35,16 +36,25 @@ CheckResult run_check(Bench& bench) {
     Batch sweeps;
     for (auto& edge : result.edges) {
         set_windows(edge);
+        for (Phase phase : phases) add_sweep(sweeps, bench, edge, edge.arc(phase), config.bench.check_skews);
+    }
+    sweeps.run(bench);
+
+    summarize_check(result, config.nets, corner);
+    result.runs = bench.runs();
+    return result;
+}
+
+void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, const std::string& corner) {
+    // windows
+    for (const auto& edge : result.edges)
         for (Phase phase : phases) {
-            ArcRecord& arc = edge.arc(phase);
+            const ArcRecord& arc = edge.arc(phase);
             std::ostringstream line;
             line << edge.name(phase) << " at " << corner << ": quiet " << ps_text(arc.quiet.delay) << " ps, window "
                  << ps_text(arc.window.start) << " to " << ps_text(arc.window.end) << " ps";
             result.lines.push_back(line.str());
-            add_sweep(sweeps, bench, edge, arc, config.bench.check_skews);
         }
-    }
-    sweeps.run(bench);
 
     // skew error over every run whose aggressors switch
     for (const auto& edge : result.edges)
@@ -57,11 +67,17 @@ CheckResult run_check(Bench& bench) {
         for (const auto& run : glitch.sweep) result.skew_err = std::max(result.skew_err, skew_error(run));
 
     // sense of each delay edge and glitch arc, net by net
-    for (const auto& net : config.nets) {
+    size_t checked = 0;
+    for (const auto& net : nets) {
         for (const auto& edge : result.edges) {
             if (edge.net != &net) continue;
+            ++checked;
             for (const auto& failure : failures(edge, corner)) result.failures.push_back(failure);
             std::vector<Point> in_phase = edge.in_phase.delays(), anti_phase = edge.anti_phase.delays();
+            for (Phase phase : phases)
+                if (edge.arc(phase).delays().empty())
+                    throw Error(edge.name(phase) + " at " + corner + ": no swept point has a delay, so the sense "
+                                "check cannot run");
             int violation = delay_sense_violations(in_phase, anti_phase);
             result.sense_violations += violation;
             std::ostringstream line;
@@ -73,6 +89,7 @@ CheckResult run_check(Bench& bench) {
         }
         for (const auto& glitch : result.glitches) {
             if (glitch.net != &net) continue;
+            ++checked;
             int violation = glitch_sense_violation(glitch.peak(), !glitch.held_high);
             result.sense_violations += violation;
             std::ostringstream line;
@@ -82,6 +99,13 @@ CheckResult run_check(Bench& bench) {
             result.lines.push_back(line.str());
         }
     }
+
+    // Records are matched to nets by address, so a record made from a copy of the net list would
+    // otherwise go unchecked.
+    size_t records = result.edges.size() + result.glitches.size();
+    if (checked != records)
+        throw Error("check at " + corner + ": " + std::to_string(records - checked) +
+                    " edge or glitch records belong to no net of the list");
 
     int early = 0;
     for (const auto& edge : result.edges)
@@ -98,8 +122,6 @@ CheckResult run_check(Bench& bench) {
              << " ps: " << failure.crossings << " crossings at the clock pin";
         result.lines.push_back(line.str());
     }
-    result.runs = bench.runs();
-    return result;
 }
 
 std::string check_figures(const CheckResult& result) {
