@@ -18,6 +18,12 @@ std::string ps_text(double seconds) { return text::fixed(seconds * 1e12, 2); }
 
 }  // namespace
 
+int check_run_count(const config::Config& config) {
+    const config::Bench& settings = config.bench;
+    int per_net = 2 * 2 * (2 + settings.check_skews) + 2 * static_cast<int>(settings.glitch_skews.size());
+    return per_net * static_cast<int>(config.nets.size());
+}
+
 CheckResult run_check(Bench& bench) {
     const config::Config& config = bench.config();
     const std::string& corner = bench.context().kit.corner.name;
@@ -142,7 +148,9 @@ void check_step(const config::Config& config, int workers, std::ostream& out, st
     if (workers > 0) options.workers = workers;
     spice::Runner runner(options);
     Bench bench(config, coupled_net_context(config, std::move(kit)), runner, false);
+    runner.start_step("check " + corner, check_run_count(config));
     CheckResult result = run_check(bench);
+    runner.finish_step();
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     log << wire << "\n";

@@ -26,6 +26,9 @@ CheckResult run_check(Bench& bench);
 // Skew error, failures, sense violations and the per-arc lines, once every run is in and the windows are set
 void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, const std::string& corner);
 
+// Runs of run_check
+int check_run_count(const config::Config& config);
+
 // The figures that signoff reads, as "name = value" lines
 std::string check_figures(const CheckResult& result);
 

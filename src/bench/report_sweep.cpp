@@ -72,6 +72,7 @@ CornerRecords run_report(Bench& bench) {
                 std::ostringstream line;
                 line << edge.name(phase) << " at " << report.corner << ": ratio " << edge.ratio << ", k " << factor;
                 report.out_of_reach.push_back(line.str());
+                bench.runner().skip_jobs(1);
                 continue;
             }
             ArcRecord& arc = edge.arc(phase);

@@ -34,7 +34,9 @@ void segments_step(const config::Config& config, const std::string& net, const s
     if (workers > 0) options.workers = workers;
     spice::Runner runner(options);
     Bench bench(config, coupled_net_context(config, std::move(kit)), runner, true);
+    runner.start_step("segments " + net + " " + corner, static_cast<int>(config.bench.segments_counts.size()));
     sweep_segments(bench, base, log);
+    runner.finish_step();
 }
 
 }  // namespace kaptra::bench

@@ -28,7 +28,6 @@ std::vector<std::string> corners_of(const config::Config& config, const std::vec
 
 int main(int argc, char** argv) {
     CLI::App app{"kaptra: crosstalk models of the nets that drive ASAP7 flip-flops"};
-    app.require_subcommand(1);
     std::string root = ".";
     app.add_option("--root", root, "repository root holding config/ and decks/; build/ is made below it");
     std::vector<std::string> corners;
@@ -39,20 +38,34 @@ int main(int argc, char** argv) {
 
     auto* bench = app.add_subcommand("bench", "run the coupled-net benches and write the short reports under build/");
     bench->add_option("--corner", corners, "corners (default: all)");
-    bench->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::PositiveNumber);
+    bench->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
     std::string report_dir;
     bench->add_option("--report", report_dir, "also write the committed report CORNER.md into this folder");
 
     auto* check = app.add_subcommand("check", "signoff bench: sweeps under $SIGNOFF_HEADER and $SIGNOFF_NETLIST");
-    check->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::PositiveNumber);
+    check->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
     auto* segments = app.add_subcommand("segments", "segment count of a net by the convergence rule");
     std::string net_name, corner = "tt";
     segments->add_option("--net", net_name, "net of config/nets.toml")->required();
     segments->add_option("--corner", corner, "corner (default: tt)");
-    segments->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::PositiveNumber);
+    segments->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
+    // Left-over words are taken here so that an unknown command is named, not only reported missing
+    app.allow_extras();
     CLI11_PARSE(app, argc, argv);
+    if (app.get_subcommands().empty()) {
+        std::vector<std::string> words = app.remaining();
+        if (words.empty())
+            std::cerr << "kaptra: a command is required (kit, bench, check or segments)\n";
+        else
+            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, check or segments)\n";
+        return 2;
+    }
+    if (!app.remaining().empty()) {
+        std::cerr << "kaptra: unexpected argument " << app.remaining().front() << "\n";
+        return 2;
+    }
 
     std::string command_line = "kaptra";
     for (int i = 1; i < argc; ++i) command_line += std::string(" ") + argv[i];

@@ -23,7 +23,9 @@ void bench_corner(const config::Config& config, const std::string& corner, const
     spice::Runner runner(runner_options);
     bench::Bench bench(config, bench::coupled_net_context(config, std::move(kit)), runner, true);
 
+    runner.start_step("bench " + corner, bench::report_run_count(config));
     bench::CornerRecords records = bench::run_report(bench);
+    runner.finish_step();
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     Source source;

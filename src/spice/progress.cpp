@@ -52,6 +52,10 @@ void Progress::expect(int jobs) {
     counts_.total = std::max(counts_.total, counts_.done + jobs);
 }
 
+void Progress::drop(int jobs) {
+    counts_.total = std::max(counts_.done, counts_.total - jobs);
+}
+
 void Progress::found_cached() {
     ++counts_.cached;
     ++counts_.done;

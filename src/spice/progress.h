@@ -32,6 +32,7 @@ public:
     bool active() const { return active_; }
 
     void expect(int jobs);    // a batch arrives and the total grows when it must
+    void drop(int jobs);      // planned jobs that will not run after all
     void found_cached();
     void started(const std::string& job);
     void ended(bool failed);

@@ -129,6 +129,11 @@ void Runner::start_step(const std::string& label, int total_jobs) {
     progress_.begin(label, total_jobs, options_.progress);
 }
 
+void Runner::skip_jobs(int count) {
+    if (progress_.active())
+        progress_.drop(count);
+}
+
 void Runner::finish_step() {
     if (progress_.active())
         progress_.end();

@@ -74,6 +74,7 @@ public:
     // Without a step, each run() is a step of its own.
     void start_step(const std::string& label, int total_jobs);
     void finish_step();
+    void skip_jobs(int count);   // planned jobs of the step that will not run
 
     const RunnerStats& stats() const { return stats_; }
     std::string cache_key(const Job& job) const;

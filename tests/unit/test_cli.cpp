@@ -78,13 +78,15 @@ TEST_F(Cli, NoSubcommand) {
     EXPECT_TRUE(written().empty());
 }
 
-TEST_F(Cli, UnknownSubcommandFails) {
-    expect_failure(run("frob"), {"subcommand"});
+TEST_F(Cli, UnknownSubcommandIsNamed) {
+    expect_failure(run("frob"), {"unknown command frob"});
     EXPECT_TRUE(written().empty());
 }
 
-// Shows that CLI11 answers an unknown subcommand with "A subcommand is required" and never names it
-TEST_F(Cli, DISABLED_UnknownSubcommandIsNamed) { expect_failure(run("frob"), {"frob"}); }
+TEST_F(Cli, ExtraArgumentIsNamed) {
+    expect_failure(run(root() + " kit extra"), {"extra"});
+    expect_failure(run("--frob kit"), {"--frob"});
+}
 
 TEST_F(Cli, SegmentsWithoutNet) {
     expect_failure(run("segments"), {"--net is required"});
@@ -94,7 +96,7 @@ TEST_F(Cli, SegmentsWithoutNet) {
 
 TEST_F(Cli, ZeroWorkers) {
     for (const char* arguments : {"bench --workers 0", "check --workers 0", "segments --net clk_icg --workers 0"})
-        expect_failure(run(root() + " " + arguments), {"--workers", "Value 0"});
+        expect_failure(run(root() + " " + arguments), {"--workers", "Value 0 not in range [1 - 64]"});
     expect_failure(run(root() + " bench --workers -1"), {"--workers", "Value -1"});
     EXPECT_TRUE(written().empty());
 }
