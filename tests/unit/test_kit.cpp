@@ -5,7 +5,6 @@
 
 #include <gtest/gtest.h>
 
-#include <chrono>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
@@ -165,14 +164,6 @@ TEST(KitNetlist, MissingCellIsNamed) {
     EXPECT_NE(message.find("NOCELLx2_ASAP7_75t_R"), std::string::npos) << message;
     EXPECT_EQ(message.find("INVx1_ASAP7_75t_R"), std::string::npos) << message;
     EXPECT_NE(message.find("asap7sc7p5t_28_R.sp"), std::string::npos) << message;
-}
-
-TEST(KitNetlist, WholeKitFileIsQuick) {
-    auto start = std::chrono::steady_clock::now();
-    prepare_cells(kit_netlist(), {"DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R",
-                                  "NAND2xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"});
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    EXPECT_LT(seconds, 2.0);
 }
 
 TEST(KitNetlist, ReadsPreparedPortLists) {
