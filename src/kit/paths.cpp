@@ -86,14 +86,23 @@ void require_file(const fs::path& path, const std::string& what) {
 }
 
 std::string portable(const std::string& path) {
-    std::string result = path;
+    // The deeper root wins when one lies inside the other
+    std::string best_name, best_root;
     for (const char* name : {"PDK_ROOT", "FLOW_HOME"}) {
         const char* value = std::getenv(name);
         if (!value || !*value) continue;
-        std::string prefix = value;
-        if (result.compare(0, prefix.size(), prefix) == 0) result = std::string("$") + name + result.substr(prefix.size());
+        std::string root = value;
+        while (root.size() > 1 && root.back() == '/') root.pop_back();
+
+        bool inside = path.compare(0, root.size(), root) == 0 &&
+                      (path.size() == root.size() || path[root.size()] == '/');
+        if (inside && root.size() > best_root.size()) {
+            best_name = name;
+            best_root = root;
+        }
     }
-    return result;
+    if (best_name.empty()) return path;
+    return "$" + best_name + path.substr(best_root.size());
 }
 
 }  // namespace kaptra::kit

@@ -20,7 +20,8 @@ std::string expand_path(const std::string& pattern, const std::string& process =
 // Error "<what>: <path> does not exist" unless it is a regular file
 void require_file(const fs::path& path, const std::string& what);
 
-// Path with a leading $PDK_ROOT or $FLOW_HOME folder written as the variable, for reports
+// Path with a leading $PDK_ROOT or $FLOW_HOME folder written as the variable (the deeper one when both
+// match), for reports
 std::string portable(const std::string& path);
 
 }  // namespace kaptra::kit
