@@ -112,6 +112,7 @@ struct PreparedBlock {
 
 PreparedBlock prepare_block(const NetlistIndex& index, const Block& block) {
     PreparedBlock prepared;
+    std::set<std::string> nested;
     for (const std::string& raw : logical_lines(index, block)) {
         std::string line = strip_annotations(raw);
         auto words = split_words(line);
@@ -137,11 +138,18 @@ PreparedBlock prepare_block(const NetlistIndex& index, const Block& block) {
         } else if (is_subckt_line(line) && prepared.header.name.empty()) {
             prepared.header.name = std::string(words.size() > 1 ? words[1] : std::string_view());
             prepared.header.ports = subckt_ports(words);
+        } else if (is_subckt_line(line) && words.size() > 1) {
+            nested.emplace(words[1]);
         }
 
         prepared.text += line;
         prepared.text += '\n';
     }
+
+    // A subcircuit defined inside this one travels with it
+    auto& used = prepared.instantiates;
+    used.erase(std::remove_if(used.begin(), used.end(), [&](const std::string& name) { return nested.count(name); }),
+               used.end());
     return prepared;
 }
 
@@ -203,15 +211,8 @@ std::map<std::string, Subcircuit> read_subcircuits(const fs::path& netlist) {
 
     std::map<std::string, Subcircuit> result;
     for (const auto& [name, block] : index.blocks) {
-        // The header can run over + lines, so join them before reading ports
-        std::string header(trim(index.lines[block.first_line]));
-        for (size_t n = block.first_line + 1; n <= block.last_line; ++n) {
-            std::string_view line = trim(index.lines[n]);
-            if (line.empty() || line[0] != '+') break;
-            header += ' ';
-            header += trim(line.substr(1));
-        }
-        header = strip_annotations(header);
+        // The header can run over + lines, and ngspice joins them across comment and blank lines too
+        std::string header = strip_annotations(logical_lines(index, block).front());
         result[name] = Subcircuit{name, subckt_ports(split_words(header))};
     }
     return result;
