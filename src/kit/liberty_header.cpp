@@ -59,9 +59,12 @@ std::vector<LibertyToken> tokenize_liberty_header(std::string_view text) {
     return tokens;
 }
 
-// Library-level simple attributes (name : value) and complex ones (name (a, b)) ahead of the first cell
-std::map<std::string, std::vector<std::string>> library_attributes(const std::vector<LibertyToken>& tokens) {
-    std::map<std::string, std::vector<std::string>> attributes;
+// Library-level simple attributes (name : value) and complex ones (name (a, b)) ahead of the first cell,
+// with the values of each time an attribute is given
+using Attributes = std::map<std::string, std::vector<std::vector<std::string>>>;
+
+Attributes library_attributes(const std::vector<LibertyToken>& tokens) {
+    Attributes attributes;
     int depth = 0;
     size_t i = 0;
     auto is = [&](size_t at, const char* punct) {
@@ -94,7 +97,7 @@ std::map<std::string, std::vector<std::string>> library_attributes(const std::ve
                 if (tokens[at].kind != LibertyToken::Punct) values.push_back(tokens[at].text);
                 ++at;
             }
-            if (depth == 1 && !attributes.count(name)) attributes[name] = values;
+            if (depth == 1) attributes[name].push_back(values);
             i = at;
             continue;
         }
@@ -111,7 +114,7 @@ std::map<std::string, std::vector<std::string>> library_attributes(const std::ve
                 i = at;  // group, counted by the brace
                 continue;
             }
-            if (depth == 1 && !attributes.count(name)) attributes[name] = values;
+            if (depth == 1) attributes[name].push_back(values);
             i = at;
             continue;
         }
@@ -154,18 +157,50 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& s
     std::vector<std::string> garbled;
     auto value_of = [&](const std::string& name) -> const std::vector<std::string>* {
         auto found = attributes.find(name);
-        if (found == attributes.end() || found->second.empty()) {
+        if (found == attributes.end()) {
             missing.push_back(name);
             return nullptr;
         }
-        return &found->second;
+
+        // Given again with another value, we cannot tell which one the library means
+        const auto& given = found->second;
+        std::vector<std::string> shown;
+        for (const auto& values : given) shown.push_back("\"" + join(values, ",") + "\"");
+        for (const auto& values : given)
+            if (values != given.front()) {
+                garbled.push_back(name + " given as " + join(shown, " and "));
+                return nullptr;
+            }
+
+        if (given.front().empty()) {
+            missing.push_back(name);
+            return nullptr;
+        }
+        return &given.front();
     };
 
     auto number = [&](const std::string& name, double scale) {
         const auto* values = value_of(name);
         double value = 0;
-        if (values && !parse_number(values->front(), value)) garbled.push_back(name + " \"" + values->front() + "\"");
+        if (values && (values->size() != 1 || !parse_number(values->front(), value)))
+            garbled.push_back(name + " \"" + join(*values, " ") + "\"");
         return value * scale;
+    };
+
+    auto percent = [&](const std::string& name) {
+        double value = number(name, 1);
+        if (value < 0 || value > 100)
+            garbled.push_back(name + " \"" + attributes.at(name).front().front() + "\" outside 0 to 100");
+        return value * 0.01;
+    };
+
+    // Slew thresholds of one edge, the lower one strictly below the upper one
+    auto slew_pair = [&](const std::string& edge, double& low, double& high) {
+        size_t faults = missing.size() + garbled.size();
+        low = percent("slew_lower_threshold_pct_" + edge);
+        high = percent("slew_upper_threshold_pct_" + edge);
+        if (missing.size() + garbled.size() == faults && low >= high)
+            garbled.push_back("slew_lower_threshold_pct_" + edge + " not below slew_upper_threshold_pct_" + edge);
     };
 
     // Time, voltage and capacitance units carry their scale in the text
@@ -193,14 +228,12 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& s
     };
 
     LibertyHeader header;
-    header.input_threshold_rise = number("input_threshold_pct_rise", 0.01);
-    header.input_threshold_fall = number("input_threshold_pct_fall", 0.01);
-    header.output_threshold_rise = number("output_threshold_pct_rise", 0.01);
-    header.output_threshold_fall = number("output_threshold_pct_fall", 0.01);
-    header.slew_lower_rise = number("slew_lower_threshold_pct_rise", 0.01);
-    header.slew_upper_rise = number("slew_upper_threshold_pct_rise", 0.01);
-    header.slew_lower_fall = number("slew_lower_threshold_pct_fall", 0.01);
-    header.slew_upper_fall = number("slew_upper_threshold_pct_fall", 0.01);
+    header.input_threshold_rise = percent("input_threshold_pct_rise");
+    header.input_threshold_fall = percent("input_threshold_pct_fall");
+    header.output_threshold_rise = percent("output_threshold_pct_rise");
+    header.output_threshold_fall = percent("output_threshold_pct_fall");
+    slew_pair("rise", header.slew_lower_rise, header.slew_upper_rise);
+    slew_pair("fall", header.slew_lower_fall, header.slew_upper_fall);
     header.slew_derate = number("slew_derate_from_library", 1);
 
     if (const auto* values = value_of("time_unit"))
@@ -213,12 +246,15 @@ LibertyHeader parse_liberty_header(const std::string& text, const std::string& s
     header.nom_voltage = number("nom_voltage", 1);
     header.nom_temperature = number("nom_temperature", 1);
 
+    // Both lists go in one message, so a fix of one does not just uncover the other
+    std::vector<std::string> faults;
     if (!missing.empty())
-        throw Error(source_name + ": Liberty library attribute" + (missing.size() > 1 ? "s" : "") +
-                    " missing ahead of the first cell: " + join(missing, ", "));
+        faults.push_back(std::string("attribute") + (missing.size() > 1 ? "s" : "") +
+                         " missing ahead of the first cell: " + join(missing, ", "));
     if (!garbled.empty())
-        throw Error(source_name + ": Liberty library attribute" + (garbled.size() > 1 ? "s" : "") +
-                    " not understood: " + join(garbled, ", "));
+        faults.push_back(std::string("attribute") + (garbled.size() > 1 ? "s" : "") +
+                         " not understood: " + join(garbled, ", "));
+    if (!faults.empty()) throw Error(source_name + ": Liberty library " + join(faults, "; "));
     return header;
 }
 

@@ -28,7 +28,8 @@ struct LibertyHeader {
 };
 
 // Library-level attributes ahead of the first cell group of a plain (not gzipped) Liberty file.
-// Error naming the file and each missing or garbled attribute.
+// Error naming the file and each missing or garbled attribute; a threshold outside 0 to 100%, a lower slew
+// threshold not below the upper one and an attribute given twice with other values count as garbled.
 LibertyHeader read_liberty_header(const fs::path& liberty);
 LibertyHeader parse_liberty_header(const std::string& text, const std::string& source_name);
 
