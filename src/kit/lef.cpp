@@ -46,6 +46,7 @@ struct LefLayer {
     std::string name;
     std::string type;
     bool has_width = false, has_resistance = false, has_capacitance = false;
+    bool closed = false;
     double width = 0, resistance = 0, capacitance = 0, edge_capacitance = 0;
     std::string garbled;
 };
@@ -101,6 +102,7 @@ std::vector<LefLayer> lef_layers(const std::vector<std::string>& tokens) {
                 }
                 ++i;
             }
+            layer.closed = i < tokens.size();
             i = std::min(i + 2, tokens.size());
             layers.push_back(layer);
         } else if (keyword == "END" && i + 1 < tokens.size() && tokens[i + 1] == "LIBRARY") {
@@ -140,7 +142,12 @@ std::map<std::string, LayerRC> parse_lef_rc(const std::string& text, const std::
     };
     int routing = 0;
 
-    for (const LefLayer& layer : lef_layers(tokenize_lef(text))) {
+    // A layer without its END takes in every layer after it
+    std::vector<LefLayer> layers = lef_layers(tokenize_lef(text));
+    for (const LefLayer& layer : layers)
+        if (!layer.closed) throw Error(source_name + ": LAYER " + layer.name + " has no END " + layer.name);
+
+    for (const LefLayer& layer : layers) {
         if (layer.type != "ROUTING") continue;
         ++routing;
 
@@ -154,6 +161,14 @@ std::map<std::string, LayerRC> parse_lef_rc(const std::string& text, const std::
         if (!layer.has_width || layer.width <= 0) absent.push_back("WIDTH");
         if (!absent.empty()) {
             lack(layer.name, "no " + join(absent, ", no "));
+            continue;
+        }
+        std::vector<std::string> negative;
+        if (layer.resistance < 0) negative.push_back("RESISTANCE RPERSQ");
+        if (layer.capacitance < 0) negative.push_back("CAPACITANCE CPERSQDIST");
+        if (layer.edge_capacitance < 0) negative.push_back("EDGECAPACITANCE");
+        if (!negative.empty()) {
+            lack(layer.name, "negative " + join(negative, ", negative "));
             continue;
         }
 
