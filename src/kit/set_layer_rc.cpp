@@ -55,6 +55,8 @@ std::map<std::string, LayerRC> parse_set_layer_rc(const std::string& text, const
         }
         if (layer.empty()) throw fail("set_layer_rc without -layer or -via");
         if (!has_resistance || !has_capacitance) throw fail("set_layer_rc needs both -resistance and -capacitance");
+        if (resistance < 0) throw fail("resistance is negative");
+        if (capacitance < 0) throw fail("capacitance is negative");
 
         // kOhm/um and fF/um in the file
         result[layer] = LayerRC{layer, resistance * 1e3, capacitance * 1e-15};
