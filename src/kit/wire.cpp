@@ -8,6 +8,9 @@
 namespace kaptra::kit {
 
 WireSource read_wire(const config::Kit& kit) {
+    if (kit.wire_source != "tech_lef" && kit.wire_source != "set_layer_rc")
+        throw Error("wire source \"" + kit.wire_source + "\" is neither tech_lef nor set_layer_rc");
+
     WireSource source;
     fs::path lef = expand_path(kit.tech_lef);
     if (kit.wire_source == "tech_lef") {
