@@ -13,6 +13,12 @@ namespace kaptra::testing {
 
 inline std::filesystem::path source_dir() { return std::filesystem::path(KAPTRA_SOURCE_DIR); }
 
+// Inputs we wrote under tests/cases and copies taken from elsewhere under tests/fixtures
+inline std::filesystem::path case_path(const std::string& relative) { return source_dir() / "tests/cases" / relative; }
+inline std::filesystem::path fixture_path(const std::string& relative) {
+    return source_dir() / "tests/fixtures" / relative;
+}
+
 inline std::string read_all(const std::filesystem::path& path) {
     std::ifstream stream(path);
     std::ostringstream buffer;

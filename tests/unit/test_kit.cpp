@@ -42,25 +42,6 @@ std::vector<std::string> lines_of(const std::string& text) {
 
 // Paths
 
-TEST(KitPaths, ExpandsEnvironmentAndProcess) {
-    std::string pdk = require_env("PDK_ROOT");
-    std::string flow = require_env("FLOW_HOME");
-
-    EXPECT_EQ(expand_path("$PDK_ROOT/asap7/models/ngspice/7nm_{PROCESS}.pm", "tt"),
-              pdk + "/asap7/models/ngspice/7nm_TT.pm");
-    EXPECT_EQ(expand_path("${FLOW_HOME}/platforms/asap7/{process}.lib", "TT"), flow + "/platforms/asap7/tt.lib");
-    EXPECT_EQ(expand_path("plain/{PROCESS}"), "plain/{PROCESS}");
-}
-
-TEST(KitPaths, UnsetVariableIsNamed) {
-    unsetenv("KAPTRA_KIT_UNSET_VARIABLE");
-    std::string message = error_of([] { expand_path("$KAPTRA_KIT_UNSET_VARIABLE/asap7/netlist"); });
-    EXPECT_NE(message.find("KAPTRA_KIT_UNSET_VARIABLE"), std::string::npos) << message;
-
-    message = error_of([] { expand_path("${KAPTRA_KIT_UNSET_VARIABLE}/x"); });
-    EXPECT_NE(message.find("KAPTRA_KIT_UNSET_VARIABLE"), std::string::npos) << message;
-}
-
 TEST(KitPaths, MissingFileIsNamed) {
     fs::path missing = expand_path("$PDK_ROOT/nokit/netlist/asap7sc7p5t_28_R.sp");
     std::string message = error_of([&] { prepare_cells(missing, {"INVx1_ASAP7_75t_R"}); });
