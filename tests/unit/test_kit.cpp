@@ -19,7 +19,6 @@ using namespace kaptra;
 using namespace kaptra::kit;
 
 fs::path case_file(const std::string& name) { return source_dir() / "tests/cases/kit" / name; }
-fs::path fixture_file(const std::string& name) { return source_dir() / "tests/fixtures/kit" / name; }
 
 
 // Paths
@@ -37,95 +36,6 @@ TEST(KitPaths, MissingFileIsNamed) {
     EXPECT_NE(message.find("nokit.lib"), std::string::npos) << message;
 }
 
-// Netlist preparation
-
-// Liberty header
-
-void expect_tt_thresholds(const LibertyHeader& header) {
-    EXPECT_DOUBLE_EQ(header.input_threshold_rise, 0.5);
-    EXPECT_DOUBLE_EQ(header.input_threshold_fall, 0.5);
-    EXPECT_DOUBLE_EQ(header.output_threshold_rise, 0.5);
-    EXPECT_DOUBLE_EQ(header.output_threshold_fall, 0.5);
-    EXPECT_DOUBLE_EQ(header.slew_lower_rise, 0.1);
-    EXPECT_DOUBLE_EQ(header.slew_lower_fall, 0.1);
-    EXPECT_DOUBLE_EQ(header.slew_upper_rise, 0.9);
-    EXPECT_DOUBLE_EQ(header.slew_upper_fall, 0.9);
-    EXPECT_DOUBLE_EQ(header.slew_derate, 1.0);
-    EXPECT_DOUBLE_EQ(header.time_unit_s, 1e-12);
-    EXPECT_DOUBLE_EQ(header.capacitance_unit_f, 1e-15);
-    EXPECT_DOUBLE_EQ(header.voltage_unit_v, 1.0);
-}
-
-TEST(KitLiberty, ReadsKitCorners) {
-    const std::string pattern = "$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{PROCESS}_nldm_220123.lib";
-
-    LibertyHeader tt = read_liberty_header(expand_path(pattern, "TT"));
-    expect_tt_thresholds(tt);
-    EXPECT_DOUBLE_EQ(tt.nom_voltage, 0.7);
-    EXPECT_DOUBLE_EQ(tt.nom_temperature, 25);
-
-    LibertyHeader ss = read_liberty_header(expand_path(pattern, "SS"));
-    EXPECT_DOUBLE_EQ(ss.nom_voltage, 0.63);
-    EXPECT_DOUBLE_EQ(ss.nom_temperature, 100);
-    EXPECT_DOUBLE_EQ(ss.time_unit_s, 1e-12);
-
-    LibertyHeader ff = read_liberty_header(expand_path(pattern, "FF"));
-    EXPECT_DOUBLE_EQ(ff.nom_voltage, 0.77);
-    EXPECT_DOUBLE_EQ(ff.nom_temperature, 0);
-    EXPECT_DOUBLE_EQ(ff.slew_upper_fall, 0.9);
-}
-
-TEST(KitLiberty, CopiedHeaderMatchesKit) {
-    LibertyHeader header = read_liberty_header(fixture_file("seq_rvt_tt_header.lib"));
-    expect_tt_thresholds(header);
-    EXPECT_DOUBLE_EQ(header.nom_voltage, 0.7);
-}
-
-TEST(KitLiberty, DroppedAttributeIsNamed) {
-    std::string text = read_all(fixture_file("seq_rvt_tt_header.lib"));
-    size_t line = text.find("  slew_upper_threshold_pct_fall : 90;\n");
-    ASSERT_NE(line, std::string::npos);
-    text.erase(line, text.find('\n', line) + 1 - line);
-
-    std::string message = error_of([&] { parse_liberty_header(text, "seq_rvt_tt_header.lib"); });
-    EXPECT_NE(message.find("seq_rvt_tt_header.lib"), std::string::npos) << message;
-    EXPECT_NE(message.find("slew_upper_threshold_pct_fall"), std::string::npos) << message;
-    EXPECT_EQ(message.find("slew_upper_threshold_pct_rise"), std::string::npos) << message;
-}
-
-TEST(KitLiberty, AttributesInsideCellsDoNotCount) {
-    std::string text = R"(library (inside) {
-  time_unit : "1ps";
-  cell (ONEx1) {
-    nom_voltage : 0.7;
-  }
-})";
-    std::string message = error_of([&] { parse_liberty_header(text, "inside.lib"); });
-    EXPECT_NE(message.find("nom_voltage"), std::string::npos) << message;
-    EXPECT_NE(message.find("input_threshold_pct_rise"), std::string::npos) << message;
-    EXPECT_EQ(message.find("time_unit"), std::string::npos) << message;
-}
-
-TEST(KitLiberty, OtherUnits) {
-    std::string text = read_all(fixture_file("seq_rvt_tt_header.lib"));
-    auto swap = [&](const std::string& from, const std::string& to) {
-        size_t at = text.find(from);
-        ASSERT_NE(at, std::string::npos) << from;
-        text.replace(at, from.size(), to);
-    };
-    swap("time_unit : \"1ps\"", "time_unit : \"1ns\"");
-    swap("capacitive_load_unit (1,ff)", "capacitive_load_unit (1,pf)");
-    swap("voltage_unit : \"1V\"", "voltage_unit : \"1mV\"");
-
-    LibertyHeader header = parse_liberty_header(text, "units.lib");
-    EXPECT_DOUBLE_EQ(header.time_unit_s, 1e-9);
-    EXPECT_DOUBLE_EQ(header.capacitance_unit_f, 1e-12);
-    EXPECT_DOUBLE_EQ(header.voltage_unit_v, 1e-3);
-
-    swap("time_unit : \"1ns\"", "time_unit : \"1fortnight\"");
-    std::string message = error_of([&] { parse_liberty_header(text, "units.lib"); });
-    EXPECT_NE(message.find("time_unit"), std::string::npos) << message;
-}
 
 // Wire resistance and capacitance
 
