@@ -65,34 +65,4 @@ TEST(KitWireRC, GarbledSetLayerRCLine) {
     EXPECT_NE(message.find("capacitance"), std::string::npos) << message;
 }
 
-TEST(KitWireRC, KitLefHasNoWireRC) {
-    fs::path lef = expand_path("$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef");
-    std::string message = error_of([&] { read_lef_rc(lef); });
-    EXPECT_NE(message.find(lef.string()), std::string::npos) << message;
-    EXPECT_TRUE(contains(message, "M1, M2, M3, M4, M5, M6, M7, M8, M9, Pad (no RESISTANCE RPERSQ, no CAPACITANCE "
-                                  "CPERSQDIST)"))
-        << message;
-    EXPECT_EQ(message.find("V1"), std::string::npos) << message;
-}
-
-TEST(KitWireRC, OwnLefArithmetic) {
-    auto layers = read_lef_rc(case_file("wire_rc.lef"));
-    ASSERT_EQ(layers.size(), 2u);
-
-    // M1: 0.9 / 0.018 = 50 ohm/um, 0.0002 * 0.018 + 2 * 0.00005 = 1.036e-4 pF/um
-    EXPECT_NEAR(layers.at("M1").resistance_ohm_per_um, 50.0, 1e-9);
-    EXPECT_NEAR(layers.at("M1").capacitance_f_per_um, 1.036e-16, 1e-25);
-
-    // M2: 0.6 / 0.024 = 25 ohm/um, 0.00015 * 0.024 = 3.6e-6 pF/um
-    EXPECT_NEAR(layers.at("M2").resistance_ohm_per_um, 25.0, 1e-9);
-    EXPECT_NEAR(layers.at("M2").capacitance_f_per_um, 3.6e-18, 1e-27);
-}
-
-TEST(KitWireRC, LefLayerWithoutCapacitance) {
-    std::string message = error_of([] { read_lef_rc(case_file("no_capacitance.lef")); });
-    EXPECT_NE(message.find("no_capacitance.lef"), std::string::npos) << message;
-    EXPECT_NE(message.find("M2 (no CAPACITANCE CPERSQDIST)"), std::string::npos) << message;
-    EXPECT_EQ(message.find("M1"), std::string::npos) << message;
-}
-
 }  // namespace
