@@ -50,10 +50,10 @@ NetlistIndex index_netlist(std::string_view text, const std::string& source_name
         if (line.empty() || line[0] != '.') continue;
 
         if (is_subckt_line(line)) {
+            auto words = split_words(line);
+            if (words.size() < 2)
+                throw Error(source_name + ":" + std::to_string(n + 1) + ": .subckt without a name");
             if (depth == 0) {
-                auto words = split_words(line);
-                if (words.size() < 2)
-                    throw Error(source_name + ":" + std::to_string(n + 1) + ": .subckt without a name");
                 open_name = std::string(words[1]);
                 open_line = n;
             }
@@ -61,7 +61,13 @@ NetlistIndex index_netlist(std::string_view text, const std::string& source_name
         } else if (is_ends_line(line)) {
             if (depth == 0)
                 throw Error(source_name + ":" + std::to_string(n + 1) + ": .ends without .subckt");
-            if (--depth == 0) index.blocks.emplace(open_name, Block{open_line, n});
+            if (--depth == 0) {
+                auto [known, added] = index.blocks.emplace(open_name, Block{open_line, n});
+                if (!added)
+                    throw Error(source_name + ":" + std::to_string(open_line + 1) + ": .subckt " + open_name +
+                                " defined again (first on line " + std::to_string(known->second.first_line + 1) +
+                                ")");
+            }
         }
     }
     if (depth != 0) throw Error(source_name + ": .subckt " + open_name + " has no .ends");

@@ -174,6 +174,22 @@ TEST(KitNetlist, SubcktWithoutNameIsNamed) {
     EXPECT_TRUE(contains(message, netlist.string() + ":6: .subckt without a name")) << message;
 }
 
+TEST(KitNetlist, NestedSubcktWithoutNameIsNamed) {
+    fs::path netlist = case_path("kit/nested_without_name.sp");
+    std::string message = error_of([&] { prepare_cells(netlist, {"OUTERx1"}); });
+    EXPECT_TRUE(contains(message, netlist.string() + ":3: .subckt without a name")) << message;
+}
+
+TEST(KitNetlist, SubcktDefinedTwiceIsNamed) {
+    fs::path netlist = case_path("kit/defined_twice.sp");
+    std::string message = error_of([&] { prepare_cells(netlist, {"TWICEx1"}); });
+    EXPECT_TRUE(contains(message, netlist.string() + ":6: .subckt TWICEx1 defined again (first on line 2)"))
+        << message;
+
+    message = error_of([&] { read_subcircuits(netlist); });
+    EXPECT_TRUE(contains(message, ".subckt TWICEx1 defined again")) << message;
+}
+
 TEST(KitNetlist, EndsWithoutSubcktIsNamed) {
     fs::path netlist = case_path("kit/ends_without_subckt.sp");
     std::string message = error_of([&] { prepare_cells(netlist, {"GOODx1"}); });
