@@ -10,7 +10,7 @@ namespace fs = std::filesystem;
 // Value of an environment variable; Error naming the variable when unset or empty
 std::string require_env(const std::string& name);
 
-// Environment variable read as a whole number with nothing after it; Error naming the variable and text
+// Environment variable read as one finite number with nothing after it; Error naming the variable and text
 double require_env_number(const std::string& name);
 
 // Expands $PDK_ROOT, $FLOW_HOME and ${NAME} from the environment (each must be set),
