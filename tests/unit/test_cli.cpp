@@ -74,7 +74,7 @@ void expect_failure(const Outcome& outcome, const std::vector<std::string>& caus
 }  // namespace
 
 TEST_F(Cli, NoSubcommand) {
-    expect_failure(run(""), {"A subcommand is required"});
+    expect_failure(run(""), {"a command is required"});
     EXPECT_TRUE(written().empty());
 }
 
