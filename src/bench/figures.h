@@ -6,8 +6,8 @@
 
 namespace kaptra::bench {
 
-// Grounded node capacitance per unit length, Cint (1 - ratio (1 - k)); a grounded deck or SPEF entry
-// is written only where it is positive
+// Grounded capacitance of the victim, cint (1 - ratio (1 - k)), in the unit of cint. The callers pass
+// the whole line's Cint L. A grounded deck or SPEF entry is written only where it is positive.
 double grounded_node_capacitance(double cint, double ratio, double k);
 
 // Sensitivity S = (d_g(2) - d_g(0)) / (2 Cc), in s/F
