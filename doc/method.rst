@@ -168,8 +168,11 @@ Netlist preparation
 
 The kit's netlist is written for HSPICE, so each device instance is renamed to start with ``N`` and
 loses its ``W=`` for BSIM-CMG under OSDI. Only the cells that a deck uses are copied, with their
-``PM_`` parasitic subcircuits, because ngspice's parse of the whole file takes longer than a
-simulation. ``scripts/netlist_benchmark.sh`` measures that ratio.
+``PM_`` parasitic subcircuits, because ngspice reads a whole library far slower than the few cells
+that a deck needs. ``scripts/netlist_benchmark.sh`` runs the same INVx1 deck five times with every
+cell of the kit prepared and five times with INVx1 alone, and prints the medians. On commit d97d7b4
+it printed ``whole kit 0.183 s, prepared cells 0.020 s, ratio 9.3``. The ratio moves with the load
+of the machine (7.7 to 10.2 in other runs of the same script), so it is a benchmark and not a test.
 
 Rules for the parts still to be built
 -------------------------------------
