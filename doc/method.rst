@@ -172,7 +172,7 @@ loses its ``W=`` for BSIM-CMG under OSDI. Only the cells that a deck uses are co
 that a deck needs. ``scripts/netlist_benchmark.sh`` runs the same INVx1 deck five times with every
 cell of the kit prepared and five times with INVx1 alone, and prints the medians. On commit d97d7b4
 it printed ``whole kit 0.183 s, prepared cells 0.020 s, ratio 9.3``. The ratio moves with the load
-of the machine (7.7 to 10.2 in other runs of the same script), so it is a benchmark and not a test.
+of the machine, so it is a benchmark and not a test.
 
 Rules for the parts still to be built
 -------------------------------------
