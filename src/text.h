@@ -25,4 +25,7 @@ bool parse_number(std::string_view text, double& value);
 // Number with a fixed count of decimals, as the reports print it
 std::string fixed(double value, int digits);
 
+// Nine significant digits, as decks and messages carry values
+std::string number(double value);
+
 }  // namespace kaptra::text

@@ -7,16 +7,13 @@
 #include "bench/figures.h"
 #include "error.h"
 #include "files.h"
+#include "text.h"
 
 namespace kaptra::bench {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
+using text::number;
 
 struct Pwl {
     std::vector<std::pair<double, double>> points;

@@ -6,17 +6,14 @@
 
 #include "error.h"
 #include "files.h"
+#include "text.h"
 #include "kit/paths.h"
 
 namespace kaptra::kit {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
+using text::number;
 
 Context base_context(const config::Config& config, const config::Corner& corner) {
     require_kit(config.kit);
