@@ -50,7 +50,8 @@ struct GlitchRecord {
     bool held_high = false;
     std::vector<Measured> sweep;
 
-    Point largest(bool far_end) const;   // largest signed peak over the sweep, with its skew; Error when empty
+    // largest signed peak over the sweep with its skew, the first of two equally large; Error when empty
+    Point largest(bool far_end) const;
     double peak() const;                 // larger of the near and far peaks, the far end winning a tie
 };
 

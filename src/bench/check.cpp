@@ -118,9 +118,8 @@ void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, 
         for (Phase phase : phases)
             for (const auto& run : edge.arc(phase).sweep) early += run.aggressors_in_settling ? 1 : 0;
     if (early)
-        result.lines.push_back(std::to_string(early) +
-                               " swept runs place the aggressor ramps inside the settling interval, so their start "
-                               "level was not checked");
+        result.lines.push_back(std::to_string(early) + (early == 1 ? " swept run places" : " swept runs place") +
+                               " the aggressor ramps inside the settling interval, so the start level was not checked");
     for (const auto& failure : result.failures) {
         std::ostringstream line;
         line << "functional failure: " << failure.net << " " << failure.arc << " at " << failure.corner << ", slew "

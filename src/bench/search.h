@@ -17,8 +17,9 @@ struct SearchResult {
 };
 
 // Direct extreme over skew: coarse points across the window, then bisection steps of two runs each
-// around the best point so far. Error when no coarse point has a delay or the evaluator does not give
-// one value per skew.
+// around the best point so far. A tie among coarse points goes to the earliest skew, and a tie between
+// the two sides of a step to the later one. Error when no coarse point has a delay or the evaluator does
+// not give one value per skew.
 SearchResult search_extreme(const Window& window, int coarse, int steps, bool greatest_wanted,
                             const SkewEvaluator& evaluate);
 

@@ -11,6 +11,7 @@
 
 #include "error.h"
 #include "files.h"
+#include "text.h"
 
 namespace kaptra::config {
 
@@ -414,13 +415,18 @@ void read_bench(const Document& file, Bench& bench) {
 const Corner& Kit::corner(const std::string& name) const {
     for (const auto& corner : corners)
         if (corner.name == name) return corner;
-    throw Error("no corner named " + name + " in config/kit.toml");
+    std::vector<std::string> known;
+    for (const auto& corner : corners) known.push_back(corner.name);
+    throw Error("no corner named " + name + " in config/kit.toml (corners: " + text::join(known, ", ") + ")");
 }
 
 const Net& Config::net(const std::string& name) const {
     for (const auto& net : nets)
         if (net.name == name) return net;
-    throw Error("no net named " + name + " in config/nets.toml");
+    std::vector<std::string> known;
+    for (const auto& net : nets) known.push_back(net.name);
+    throw Error("no net named " + name + " in " + (root / "config/nets.toml").string() + " (nets: " +
+                text::join(known, ", ") + ")");
 }
 
 std::vector<std::string> Config::cells() const {

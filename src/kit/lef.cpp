@@ -158,7 +158,7 @@ std::map<std::string, LayerRC> parse_lef_rc(const std::string& text, const std::
         std::vector<std::string> absent;
         if (!layer.has_resistance) absent.push_back("RESISTANCE RPERSQ");
         if (!layer.has_capacitance) absent.push_back("CAPACITANCE CPERSQDIST");
-        if (!layer.has_width || layer.width <= 0) absent.push_back("WIDTH");
+        if (!layer.has_width) absent.push_back("WIDTH");
         if (!absent.empty()) {
             lack(layer.name, "no " + join(absent, ", no "));
             continue;
@@ -169,6 +169,10 @@ std::map<std::string, LayerRC> parse_lef_rc(const std::string& text, const std::
         if (layer.edge_capacitance < 0) negative.push_back("EDGECAPACITANCE");
         if (!negative.empty()) {
             lack(layer.name, "negative " + join(negative, ", negative "));
+            continue;
+        }
+        if (!(layer.width > 0)) {
+            lack(layer.name, "WIDTH is not positive");
             continue;
         }
 

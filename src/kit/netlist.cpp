@@ -182,8 +182,13 @@ PreparedCells prepare_cells_text(const std::string& netlist_text, const std::vec
         auto found = index.blocks.find(name);
         if (found == index.blocks.end())
             throw Error(source_name + ": subcircuit " + name + " used by " + trail.back() + " is not defined");
-        if (std::find(trail.begin(), trail.end(), name) != trail.end())
-            throw Error(source_name + ": subcircuit " + name + " instantiates itself");
+        auto open = std::find(trail.begin(), trail.end(), name);
+        if (open != trail.end()) {
+            if (open + 1 == trail.end()) throw Error(source_name + ": subcircuit " + name + " instantiates itself");
+            std::vector<std::string> loop(open, trail.end());
+            loop.push_back(name);
+            throw Error(source_name + ": subcircuits instantiate each other in a loop: " + join(loop, " -> "));
+        }
 
         PreparedBlock block = prepare_block(index, found->second);
         if (emitted.count(name)) return block.header;

@@ -29,6 +29,7 @@ double require_env_number(const std::string& name) {
 namespace {
 
 std::string env_for_path(const std::string& name, const std::string& pattern) {
+    if (name.empty()) throw Error("empty variable name ${} in path " + pattern);
     const char* value = std::getenv(name.c_str());
     if (!value || !*value) throw Error("environment variable " + name + " is not set (needed by " + pattern + ")");
     return value;

@@ -18,6 +18,13 @@ using text::fixed;
 
 std::string ps(double seconds) { return fixed(seconds * 1e12, 1); }
 
+// As the stream writes the other CSV columns, six significant digits
+std::string csv_number(double value) {
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
+
 // Figures of one edge as the tables print them
 struct Row {
     std::string net, edge;
@@ -151,8 +158,8 @@ std::string corner_csv(const bench::CornerRecords& report) {
             << arc.delay_k1 * 1e12 << "," << arc.delay_k2 * 1e12 << "," << arc.sensitivity * 1e-3 << ","
             << arc.best * 1e12 << "," << arc.best_skew * 1e12 << "," << arc.worst * 1e12 << ","
             << arc.worst_skew * 1e12 << "," << arc.k_best << "," << arc.k_worst << "," << arc.dcc_best << ","
-            << arc.dcc_worst << "," << (arc.grounded_best ? std::to_string(*arc.grounded_best * 1e12) : "") << ","
-            << (arc.grounded_worst ? std::to_string(*arc.grounded_worst * 1e12) : "") << ","
+            << arc.dcc_worst << "," << (arc.grounded_best ? csv_number(*arc.grounded_best * 1e12) : "") << ","
+            << (arc.grounded_worst ? csv_number(*arc.grounded_worst * 1e12) : "") << ","
             << arc.slew_change_best * 1e12 << "," << arc.slew_change_worst * 1e12 << "\n";
     return out.str();
 }

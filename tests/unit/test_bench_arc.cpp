@@ -247,3 +247,13 @@ TEST(BenchArc, FailuresInPhaseFirstInRunOrder) {
     EXPECT_EQ(found[2].corner, "tt");
     EXPECT_EQ(found[2].ratio, 0.5);
 }
+
+TEST(BenchArc, LargestPeakTieKeepsTheFirst) {
+    config::Net net = test_net();
+    GlitchRecord glitch{&net, false, {glitch_run(-20 * ps, 0, -0.12), glitch_run(20 * ps, 0, 0.12)}};
+    EXPECT_EQ(glitch.largest(true).skew, -20 * ps);
+    EXPECT_EQ(glitch.largest(true).value, -0.12);
+
+    GlitchRecord swapped{&net, false, {glitch_run(-20 * ps, 0, 0.12), glitch_run(20 * ps, 0, -0.12)}};
+    EXPECT_EQ(swapped.largest(true).value, 0.12);
+}

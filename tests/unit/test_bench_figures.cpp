@@ -493,3 +493,12 @@ TEST(BenchSearch, NoValidCoarsePointIsError) {
 }
 
 }  // namespace
+
+TEST(BenchSearch, BothSidesEqualLaterWins) {
+    for (bool greatest_wanted : {true, false}) {
+        std::vector<std::vector<double>> asked;
+        SearchResult found = search_both_better({greatest_wanted, 6.0, 6.0}, asked);
+        ASSERT_EQ(asked.size(), 3u);
+        EXPECT_EQ(found.extreme.skew, asked[1][1]) << "greatest " << greatest_wanted;
+    }
+}

@@ -365,10 +365,11 @@ TEST(Config, UnknownNetAndCornerAreNamed) {
     Config config = files.load();
     std::string message = error_of([&] { config.net("nonet"); });
     EXPECT_TRUE(contains(message, "nonet")) << message;
-    EXPECT_TRUE(contains(message, "config/nets.toml")) << message;
+    EXPECT_TRUE(contains(message, (files.root() / "config/nets.toml").string())) << message;
+    EXPECT_TRUE(contains(message, "(nets: ")) << message;
     message = error_of([&] { config.kit.corner("ff"); });
     EXPECT_TRUE(contains(message, "corner named ff")) << message;
-    EXPECT_TRUE(contains(message, "config/kit.toml")) << message;
+    EXPECT_TRUE(contains(message, "config/kit.toml (corners: ")) << message;
 }
 
 // Repository files, only for the parts other code names

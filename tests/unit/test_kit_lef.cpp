@@ -66,7 +66,7 @@ TEST(KitLef, GarbledValuesAreNamed) {
     EXPECT_TRUE(contains(message, lef.string())) << message;
     EXPECT_TRUE(contains(message, "M1 (cannot read \"RESISTANCE RPERSQ 0.9x\")")) << message;
     EXPECT_TRUE(contains(message, "M2 (cannot read \"EDGECAPACITANCE 5e-5e\")")) << message;
-    EXPECT_TRUE(contains(message, "M3 (no WIDTH)")) << message;
+    EXPECT_TRUE(contains(message, "M3 (WIDTH is not positive)")) << message;
 }
 
 TEST(KitLef, NegativeValuesAreNamed) {

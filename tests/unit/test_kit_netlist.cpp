@@ -220,7 +220,7 @@ TEST(KitNetlist, SelfInstanceIsNamed) {
     EXPECT_TRUE(contains(message, "subcircuit LOOPx1 instantiates itself")) << message;
 
     message = error_of([&] { prepare_cells(netlist, {"RINGx1"}); });
-    EXPECT_TRUE(contains(message, "subcircuit RINGx1 instantiates itself")) << message;
+    EXPECT_TRUE(contains(message, "in a loop: RINGx1 -> RINGx2 -> RINGx1")) << message;
 }
 
 TEST(KitNetlist, MissingCellsAreEachNamed) {

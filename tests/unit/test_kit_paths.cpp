@@ -101,7 +101,7 @@ TEST(KitPaths, UnclosedBraceIsNamed) {
 
 TEST(KitPaths, EmptyBracedNameIsNamed) {
     std::string message = error_of([] { expand_path("${}/asap7"); });
-    EXPECT_TRUE(contains(message, "${}/asap7")) << message;
+    EXPECT_TRUE(contains(message, "empty variable name ${} in path ${}/asap7")) << message;
 }
 
 // Numbers from the environment
