@@ -35,13 +35,9 @@ Case Case::coupled(Edge edge, Phase phase, double slew, double ratio, double ske
 }
 
 Case Case::grounded(Edge edge, double slew, double ratio, double k, double tstop) {
-    Case item;
+    Case item = quiet(edge, Phase::anti_phase, slew, ratio, tstop);
     item.kind = CaseKind::grounded;
-    item.edge = edge;
-    item.slew = slew;
-    item.ratio = ratio;
     item.k = k;
-    item.tstop = tstop;
     return item;
 }
 

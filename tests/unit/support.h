@@ -7,7 +7,9 @@
 #include <sstream>
 #include <string>
 
+#include "config/config.h"
 #include "error.h"
+#include "kit/liberty_header.h"
 
 namespace kaptra::testing {
 
@@ -40,5 +42,31 @@ std::string error_of(Body body) {
 }
 
 inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// clk_icg's shape under a made-up name: ICGx2 driving 40 um of M2, with no receivers
+inline config::Net made_up_clock_net(int segments) {
+    config::Net net;
+    net.name = "clk_test";
+    net.net_class = "clock";
+    net.layer = "M2";
+    net.length_um = 40;
+    net.segments = segments;
+    net.driver.cell = "ICGx2_ASAP7_75t_R";
+    net.driver.kind = "gate";
+    net.driver.input = "CLK";
+    net.driver.output = "GCLK";
+    return net;
+}
+
+// The thresholds of the kit's SEQ RVT headers: 50% delay points, 10% and 90% slew points, derate 1
+inline kit::LibertyHeader seq_rvt_thresholds() {
+    kit::LibertyHeader header;
+    header.input_threshold_rise = header.input_threshold_fall = 0.5;
+    header.output_threshold_rise = header.output_threshold_fall = 0.5;
+    header.slew_lower_rise = header.slew_lower_fall = 0.1;
+    header.slew_upper_rise = header.slew_upper_fall = 0.9;
+    header.slew_derate = 1;
+    return header;
+}
 
 }  // namespace kaptra::testing

@@ -16,15 +16,7 @@ namespace {
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 
-config::Net test_net() {
-    config::Net net;
-    net.name = "clk_test";
-    net.net_class = "clock";
-    net.layer = "M2";
-    net.length_um = 40;
-    net.segments = 4;
-    return net;
-}
+config::Net test_net() { return made_up_clock_net(4); }
 
 Measured glitch_run(double skew, double near, double far) {
     Measured run;

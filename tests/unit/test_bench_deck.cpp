@@ -69,12 +69,7 @@ DeckContext make_context() {
     add("BUFx4f_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
     add("INVx2_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
 
-    kit::LibertyHeader& header = context.kit.thresholds;
-    header.input_threshold_rise = header.input_threshold_fall = 0.5;
-    header.output_threshold_rise = header.output_threshold_fall = 0.5;
-    header.slew_lower_rise = header.slew_lower_fall = 0.1;
-    header.slew_upper_rise = header.slew_upper_fall = 0.9;
-    header.slew_derate = 1.0;
+    context.kit.thresholds = seq_rvt_thresholds();
 
     context.kit.wire.layers["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
     context.timing = config.bench.timing;

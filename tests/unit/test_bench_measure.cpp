@@ -20,29 +20,12 @@ constexpr double vdd = 0.7;
 
 using Signal = std::function<double(double)>;
 
-config::Net clock_net() {
-    config::Net net;
-    net.name = "clk_test";
-    net.net_class = "clock";
-    net.layer = "M2";
-    net.length_um = 40;
-    net.segments = 2;
-    net.driver.cell = "ICGx2_ASAP7_75t_R";
-    net.driver.kind = "gate";
-    net.driver.input = "CLK";
-    net.driver.output = "GCLK";
-    return net;
-}
+config::Net clock_net() { return made_up_clock_net(2); }
 
 DeckContext context() {
     DeckContext context;
     context.kit.corner = config::Corner{"tt", "TT", vdd, 25};
-    kit::LibertyHeader& header = context.kit.thresholds;
-    header.input_threshold_rise = header.input_threshold_fall = 0.5;
-    header.output_threshold_rise = header.output_threshold_fall = 0.5;
-    header.slew_lower_rise = header.slew_lower_fall = 0.1;
-    header.slew_upper_rise = header.slew_upper_fall = 0.9;
-    header.slew_derate = 1;
+    context.kit.thresholds = seq_rvt_thresholds();
     context.timing.settle_ramp = 10 * ps;
     context.timing.data_change = 140 * ps;
     context.timing.edge_start = 300 * ps;

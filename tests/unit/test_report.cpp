@@ -28,16 +28,7 @@ constexpr double fF = 1e-15;
 
 const std::vector<config::Net>& nets() {
     static const std::vector<config::Net> made_up = [] {
-        config::Net net;
-        net.name = "clk_test";
-        net.net_class = "clock";
-        net.layer = "M2";
-        net.length_um = 40;
-        net.segments = 4;
-        net.driver.cell = "ICGx2_ASAP7_75t_R";
-        net.driver.kind = "gate";
-        net.driver.input = "CLK";
-        net.driver.output = "GCLK";
+        config::Net net = made_up_clock_net(4);
         net.driver.ties = {{"ENA", 1}, {"SE", 0}};
         net.receivers.push_back(config::Receiver{"DFFHQNx1_ASAP7_75t_R", "CLK", 4, {}});
         return std::vector<config::Net>{net};

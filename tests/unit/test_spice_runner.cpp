@@ -113,7 +113,10 @@ protected:
     fs::path load;
 };
 
-class SpiceRunner : public SpiceFolder {};
+class SpiceRunner : public SpiceFolder {
+protected:
+    void expect_order(Runner& runner, const std::vector<double>& levels);
+};
 class SpiceCache : public SpiceFolder {};
 class SpiceSignal : public SpiceFolder {};
 class SpiceMeasureDeck : public SpiceFolder {};
@@ -330,10 +333,9 @@ TEST_F(SpiceRunner, FirstFailureInListIsReported) {
     EXPECT_FALSE(contains(message, "can't find model")) << message;
 }
 
-TEST_F(SpiceRunner, OneWorkerKeepsOrder) {
-    Runner runner(options(1));
+// Runs one uncached RC deck per level and checks that each result belongs to its own job
+void SpiceRunner::expect_order(Runner& runner, const std::vector<double>& levels) {
     std::vector<Job> jobs;
-    const std::vector<double> levels{0.3, 0.1, 0.2};
     for (double level : levels)
         jobs.push_back({"rc/" + std::to_string(level), rc_deck(load, level), "wave.txt", false});
 
@@ -344,26 +346,19 @@ TEST_F(SpiceRunner, OneWorkerKeepsOrder) {
         const Waveform wave = parse_wrdata(results[i].raw, jobs[i].name);
         EXPECT_NEAR(wave.at("v(out)").back(), levels[i], 1e-3) << jobs[i].name;
     }
-    EXPECT_EQ(runner.stats().runs, 3);
+    EXPECT_EQ(runner.stats().runs, static_cast<int>(levels.size()));
+}
+
+TEST_F(SpiceRunner, OneWorkerKeepsOrder) {
+    Runner runner(options(1));
+    expect_order(runner, {0.3, 0.1, 0.2});
     EXPECT_TRUE(fs::exists(folder / "runs/w0/deck.sp"));
     EXPECT_FALSE(fs::exists(folder / "runs/w1"));
 }
 
 TEST_F(SpiceRunner, TwoWorkersKeepOrder) {
     Runner runner(options(2));
-    std::vector<Job> jobs;
-    const std::vector<double> levels{0.1, 0.4, 0.2, 0.3};
-    for (double level : levels)
-        jobs.push_back({"rc/" + std::to_string(level), rc_deck(load, level), "wave.txt", false});
-
-    const auto results = runner.run(jobs);
-    ASSERT_EQ(results.size(), levels.size());
-    for (size_t i = 0; i < levels.size(); ++i) {
-        EXPECT_FALSE(results[i].cached);
-        const Waveform wave = parse_wrdata(results[i].raw, jobs[i].name);
-        EXPECT_NEAR(wave.at("v(out)").back(), levels[i], 1e-3) << jobs[i].name;
-    }
-    EXPECT_EQ(runner.stats().runs, 4);
+    expect_order(runner, {0.1, 0.4, 0.2, 0.3});
     EXPECT_TRUE(fs::exists(folder / "runs/w0/deck.sp"));
     EXPECT_TRUE(fs::exists(folder / "runs/w1/deck.sp"));
     EXPECT_FALSE(fs::exists(folder / "cache"));
