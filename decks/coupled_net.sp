@@ -18,6 +18,7 @@ vvictim_in vin 0 pwl({{victim_input}})
 vvictim_data vdata 0 pwl({{victim_data}})
 vaggressor_a ina 0 pwl({{aggressor_a}})
 vaggressor_b inb 0 pwl({{aggressor_b}})
+{{receiver_pulses}}
 
 * victim driver
 {{driver}}

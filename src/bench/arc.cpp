@@ -1,5 +1,8 @@
 #include "bench/arc.h"
 
+#include "error.h"
+#include "text.h"
+
 #include <algorithm>
 #include <cmath>
 #include <sstream>
@@ -83,7 +86,8 @@ std::vector<Failure> failures(const EdgeRecord& edge, const std::string& corner)
             if (run.double_edge)
                 found.push_back(Failure{edge.net->name,
                                         std::string(spice::edge_name(run.item.edge)) + "/" + phase_name(run.item.phase),
-                                        corner, run.item.slew, run.item.ratio, run.item.skew, run.far.count});
+                                        corner, edge.net->net_class, run.item.slew, run.item.ratio, run.item.skew,
+                                        run.far.count});
     return found;
 }
 
@@ -117,12 +121,31 @@ void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const st
         batch.add(*edge.net, Case::grounded(edge.edge, edge.slew, edge.ratio, k, bench.quiet_stop()), edge.grounded[k]);
 }
 
-void set_windows(EdgeRecord& edge) {
+void set_windows(const Bench& bench, EdgeRecord& edge) {
+    const DeckContext& context = bench.context();
     for (Phase phase : phases) {
         ArcRecord& arc = edge.arc(phase);
         arc.window = skew_window(arc.quiet.mid_start - arc.quiet.victim_input,
                                  arc.quiet.far_settled - arc.quiet.victim_input, arc.timing.aggressor_mid_start,
                                  arc.timing.aggressor_mid_end);
+
+        // Aggressor ramps that start inside the settling interval would leave the start level unchecked,
+        // so the window starts no earlier than the first skew whose ramps start after it.
+        Case item = Case::coupled(edge.edge, phase, edge.slew, edge.ratio, 0, 0);
+        Edge aggressor_edge = aggressors_rise(item) ? Edge::rise : Edge::fall;
+        double level = context.kit.thresholds.input_threshold(aggressor_edge);
+        double to_threshold = ramp_time(context.kit.thresholds, aggressor_edge, edge.slew) *
+                              (aggressor_edge == Edge::rise ? level : 1.0 - level);
+        double earliest = context.timing.settled() + to_threshold - arc.quiet.victim_input;
+        arc.window_clamped = arc.window.start < earliest;
+        if (arc.window_clamped) {
+            arc.window_open = arc.window.start;
+            arc.window.start = earliest;
+            if (!(arc.window.end > arc.window.start))
+                throw Error(edge.name(phase) + ": the skew window ends at " + text::fixed(arc.window.end * 1e12, 2) +
+                            " ps, before the settling interval allows aggressors (" +
+                            text::fixed(earliest * 1e12, 2) + " ps); timing.edge_start_ps must move later");
+        }
     }
 }
 

@@ -16,6 +16,8 @@ struct ArcRecord {
     Measured quiet;                   // aggressors held at the level they start from
     Measured timing;                  // victim held at its start level, aggressors switching at zero skew
     Window window;
+    bool window_clamped = false;      // the start moved later to keep aggressor ramps out of the settling interval
+    double window_open = 0;           // start before that move
     std::vector<Measured> sweep;      // coupled runs in the order they ran
     std::optional<Point> extreme;     // searched worst (anti-phase) or best (in-phase) delay over skew
     std::optional<Measured> grounded_at_factor;
@@ -58,6 +60,7 @@ struct GlitchRecord {
 // A point written as a functional failure instead of a delay
 struct Failure {
     std::string net, arc, corner;
+    std::string pin;   // the net's class, clock or reset
     double slew = 0, ratio = 0, skew = 0;
     int crossings = 0;
 };
@@ -71,8 +74,9 @@ std::vector<EdgeRecord> edge_records(const Bench& bench, const std::vector<confi
                                      double ratio);
 void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const std::vector<double>& factors);
 
-// Window of each arc from its quiet and timing runs
-void set_windows(EdgeRecord& edge);
+// Window of each arc from its quiet and timing runs, starting no earlier than the first skew whose
+// aggressor ramps start after the settling interval. Error when nothing of the window is left.
+void set_windows(const Bench& bench, EdgeRecord& edge);
 
 // count coupled runs spread evenly across the arc's window
 void add_sweep(Batch& batch, const Bench& bench, const EdgeRecord& edge, ArcRecord& arc, int count);

@@ -83,6 +83,7 @@ bool aggressors_rise(const Case& item) {
 
 Edge driver_input_edge(const config::Net& net, Edge victim_edge) {
     if (net.driver.kind == "flop") return Edge::rise;
+    if (net.driver.kind == "flop_fall") return Edge::fall;
     if (!net.driver.inverting) return victim_edge;
     return victim_edge == Edge::rise ? Edge::fall : Edge::rise;
 }

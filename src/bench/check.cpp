@@ -41,7 +41,7 @@ CheckResult run_check(Bench& bench) {
     // skew sweeps
     Batch sweeps;
     for (auto& edge : result.edges) {
-        set_windows(edge);
+        set_windows(bench, edge);
         for (Phase phase : phases) add_sweep(sweeps, bench, edge, edge.arc(phase), config.bench.check_skews);
     }
     sweeps.run(bench);
@@ -113,18 +113,19 @@ void summarize_check(CheckResult& result, const std::vector<config::Net>& nets, 
         throw Error("check at " + corner + ": " + std::to_string(records - checked) +
                     " edge or glitch records belong to no net of the list");
 
-    int early = 0;
     for (const auto& edge : result.edges)
-        for (Phase phase : phases)
-            for (const auto& run : edge.arc(phase).sweep) early += run.aggressors_in_settling ? 1 : 0;
-    if (early)
-        result.lines.push_back(std::to_string(early) + (early == 1 ? " swept run places" : " swept runs place") +
-                               " the aggressor ramps inside the settling interval, so the start level was not checked");
+        for (Phase phase : phases) {
+            const ArcRecord& arc = edge.arc(phase);
+            if (arc.window_clamped)
+                result.lines.push_back(edge.name(phase) + " at " + corner + ": window start moved from " +
+                                       ps_text(arc.window_open) + " to " + ps_text(arc.window.start) +
+                                       " ps to keep the aggressor ramps out of the settling interval");
+        }
     for (const auto& failure : result.failures) {
         std::ostringstream line;
         line << "functional failure: " << failure.net << " " << failure.arc << " at " << failure.corner << ", slew "
              << ps_text(failure.slew) << " ps, ratio " << failure.ratio << ", skew " << ps_text(failure.skew)
-             << " ps: " << failure.crossings << " crossings at the clock pin";
+             << " ps: " << failure.crossings << " crossings at the " << failure.pin << " pin";
         result.lines.push_back(line.str());
     }
 }
@@ -137,8 +138,9 @@ std::string check_figures(const CheckResult& result) {
     return out.str();
 }
 
-void check_step(const config::Config& config, int workers, std::ostream& out, std::ostream& log) {
+void check_step(const config::Config& full, int workers, std::ostream& out, std::ostream& log) {
     auto start = std::chrono::steady_clock::now();
+    config::Config config = full.sample();
     kit::Context kit = kit::signoff_context(config);
     std::string wire = kit.wire.statement;
     std::string corner = kit.corner.name;

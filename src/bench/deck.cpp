@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <set>
 #include <sstream>
 
 #include "bench/figures.h"
@@ -117,37 +118,57 @@ Probes probes(const config::Net& net) {
     return names;
 }
 
-std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item) {
+DriverStimulus driver_stimulus(const DeckContext& context, const config::Net& net, const Case& item) {
     const config::Timing& timing = context.timing;
     double vdd = context.kit.corner.vdd;
     const config::Driver& driver = net.driver;
-
-    // victim driver input and data
     bool glitch = item.kind == CaseKind::glitch;
-    Pwl input, data;
-    input.add(0, 0);
     bool victim_final_high = glitch ? item.held_high : item.edge == Edge::rise;
     bool victim_start_high = glitch ? item.held_high : !victim_final_high;
-    if (driver.kind == "flop") {
+
+    // The input pulses away from the level it holds before the measured edge and comes back, so the net
+    // makes both edges while settling. A flop's clock makes its capturing edge first and data moves after.
+    bool flop = driver.kind == "flop" || driver.kind == "flop_fall";
+    Pwl input, data;
+    bool input_start_high;
+    if (flop) {
+        input_start_high = driver.kind == "flop_fall";
         bool data_start = victim_start_high != driver.inverting;
         bool data_final = victim_final_high != driver.inverting;
         data.add(0, data_start ? vdd : 0);
         data.ramp(timing.data_change, timing.settle_ramp, data_final ? vdd : 0);
-        input.ramp(timing.settle_rise, timing.settle_ramp, vdd);
-        input.ramp(timing.settle_fall, timing.settle_ramp, 0);
-        if (!glitch) input.ramp(timing.edge_start, ramp_time(context.kit.thresholds, Edge::rise, item.slew), vdd);
     } else {
+        input_start_high = victim_start_high != driver.inverting;
         data.add(0, 0);
-        bool input_start_high = victim_start_high != driver.inverting;
-        bool input_final_high = victim_final_high != driver.inverting;
-        input.ramp(timing.settle_rise, timing.settle_ramp, vdd);
-        if (!input_start_high) input.ramp(timing.settle_fall, timing.settle_ramp, 0);
-        if (!glitch && input_final_high != input_start_high) {
-            Edge input_edge = input_final_high ? Edge::rise : Edge::fall;
-            input.ramp(timing.edge_start, ramp_time(context.kit.thresholds, input_edge, item.slew),
-                       input_final_high ? vdd : 0);
-        }
     }
+    double start_level = input_start_high ? vdd : 0, other_level = input_start_high ? 0 : vdd;
+    input.add(0, start_level);
+    input.ramp(timing.pulse_start, timing.settle_ramp, other_level);
+    input.ramp(timing.pulse_end, timing.settle_ramp, start_level);
+    if (!glitch) {
+        Edge input_edge = driver_input_edge(net, item.edge);
+        if ((input_edge == Edge::rise) == input_start_high)
+            throw Error(net.name + " " + item.label() + ": the driver input would start at the level of its measured edge");
+        input.ramp(timing.edge_start, ramp_time(context.kit.thresholds, input_edge, item.slew), other_level);
+    }
+    return {input.text(), data.text()};
+}
+
+std::string driver_instance(const DeckContext& context, const config::Net& net, const std::string& output_node) {
+    const config::Driver& driver = net.driver;
+    auto nodes = tie_nodes(driver.ties);
+    nodes[driver.input] = "vin";
+    if (!driver.data.empty()) nodes[driver.data] = "vdata";
+    nodes[driver.output] = output_node;
+    return instance(context, "driver", driver.cell, nodes);
+}
+
+std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item) {
+    const config::Timing& timing = context.timing;
+    double vdd = context.kit.corner.vdd;
+    bool glitch = item.kind == CaseKind::glitch;
+    bool victim_start_high = glitch ? item.held_high : item.edge == Edge::fall;
+    DriverStimulus stimulus = driver_stimulus(context, net, item);
 
     // aggressor inputs
     bool rise = aggressors_rise(item);
@@ -198,11 +219,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
     }
 
     // instances
-    auto driver_nodes = tie_nodes(driver.ties);
-    driver_nodes[driver.input] = "vin";
-    if (driver.kind == "flop") driver_nodes[driver.data] = "vdata";
-    driver_nodes[driver.output] = "v0";
-    std::string driver_line = instance(context, "driver", driver.cell, driver_nodes);
+    std::string driver_line = driver_instance(context, net, "v0");
 
     std::string aggressor_lines =
         instance(context, "aggressor_a", context.aggressor.cell,
@@ -210,15 +227,32 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
         instance(context, "aggressor_b", context.aggressor.cell,
                  {{context.aggressor.input, "inb"}, {context.aggressor.output, "b0"}});
 
-    std::string receiver_lines;
+    // Pulsed receiver pins share one source per held level
+    std::string receiver_lines, pulse_lines;
+    std::set<int> pulse_levels;
     int index = 0;
     for (const auto& receiver : net.receivers) {
         auto nodes = tie_nodes(receiver.ties);
+        for (const auto& [pin, level] : receiver.pulses) {
+            nodes[pin] = level ? "pulse_high" : "pulse_low";
+            pulse_levels.insert(level);
+        }
         nodes[receiver.pin] = "v" + std::to_string(n);
         for (int copy = 0; copy < receiver.count; ++copy)
             receiver_lines += instance(context, "receiver" + std::to_string(index++), receiver.cell, nodes) + "\n";
     }
     if (!receiver_lines.empty()) receiver_lines.pop_back();
+    for (int level : pulse_levels) {
+        double held = level ? vdd : 0, away = level ? 0 : vdd;
+        Pwl pulse;
+        pulse.add(0, held);
+        pulse.ramp(timing.receiver_pulse_start, timing.settle_ramp, away);
+        pulse.ramp(timing.receiver_pulse_end, timing.settle_ramp, held);
+        pulse_lines += std::string("vreceiver_") + (level ? "high" : "low") + " pulse_" + (level ? "high" : "low") +
+                       " 0 pwl(" + pulse.text() + ")\n";
+    }
+    if (pulse_lines.empty()) pulse_lines = "* no receiver pin is pulsed";
+    else pulse_lines.pop_back();
 
     std::ostringstream initial;
     initial << ".ic";
@@ -247,8 +281,9 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
                  {"c_ground_aggressor", number((cint - 0.5 * cc) / n)},
                  {"c_couple", number(0.5 * cc / n)},
                  {"setup", context.kit.setup},
-                 {"victim_input", input.text()},
-                 {"victim_data", data.text()},
+                 {"victim_input", stimulus.input},
+                 {"victim_data", stimulus.data},
+                 {"receiver_pulses", pulse_lines},
                  {"aggressor_a", aggressor_a.text()},
                  {"aggressor_b", aggressor_b.text()},
                  {"driver", driver_line},

@@ -25,6 +25,16 @@ double victim_input_crossing(const DeckContext& context, const config::Net& net,
 // Full ramp time of an input of the given Liberty slew
 double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew);
 
+// PWL texts of the victim driver's input and data sources: the settling pulse, the flop data change and
+// the measured edge, or a held input for a glitch
+struct DriverStimulus {
+    std::string input, data;
+};
+DriverStimulus driver_stimulus(const DeckContext& context, const config::Net& net, const Case& item);
+
+// Instance line of the victim driver on vin and vdata with its output on output_node and its ties held
+std::string driver_instance(const DeckContext& context, const config::Net& net, const std::string& output_node);
+
 // Deck text. Error for a grounded case whose node capacitance is not positive (callers check first and
 // list such points) and for a cell or pin that the netlist does not have.
 std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item);

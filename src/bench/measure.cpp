@@ -4,6 +4,7 @@
 #include <cmath>
 
 #include "error.h"
+#include "text.h"
 
 namespace kaptra::bench {
 
@@ -46,7 +47,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     double vdd = context.kit.corner.vdd;
     Probes names = probes(net);
     std::string label = net.name + " " + item.label() + " at " + context.kit.corner.name;
-    double settled = timing.data_change + timing.settle_ramp;
+    double settled = timing.settled();
 
     Measured result;
     result.item = item;
@@ -99,16 +100,16 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     Edge edge = item.edge;
     double check_time = timing.edge_start;
     if (aggressors_switch) check_time = std::min(check_time, aggressor_ramp_start);
-    if (check_time < settled) {
-        result.aggressors_in_settling = true;
-    } else {
-        double start_level = edge == Edge::rise ? 0.0 : vdd;
-        auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
-        if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
-        double level = column(wave, names.far, label)[at - wave.time.begin()];
-        if (std::fabs(level - start_level) > level_tolerance * vdd)
-            throw Error(label + ": receiver at " + std::to_string(level) + " V before the edge, not at its start level");
-    }
+    if (check_time < settled)
+        throw Error(label + ": the aggressor ramps start at " + text::fixed(check_time * 1e12, 2) +
+                    " ps, inside the settling interval that ends at " + text::fixed(settled * 1e12, 2) +
+                    " ps, so the start level cannot be checked");
+    double start_level = edge == Edge::rise ? 0.0 : vdd;
+    auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
+    if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
+    double level = column(wave, names.far, label)[at - wave.time.begin()];
+    if (std::fabs(level - start_level) > level_tolerance * vdd)
+        throw Error(label + ": receiver at " + std::to_string(level) + " V before the edge, not at its start level");
 
     // victim driver input
     Edge input_edge = driver_input_edge(net, item.edge);

@@ -18,7 +18,6 @@ struct Measured {
     double skew = 0;               // measured, same sense as Case::skew
     spice::Crossings far;          // receiver crossings of the input threshold
     bool double_edge = false;      // more than one crossing on a clock or reset pin
-    bool aggressors_in_settling = false;  // aggressor ramps start before the settling ends
     double delay = 0;              // from victim_input to the picked receiver crossing; unset on a double edge
     double slew = 0;               // at the receiver
     double mid_start = 0;          // victim leaves its start level at the wire midpoint
@@ -28,7 +27,8 @@ struct Measured {
 };
 
 // Figures of one run. A missing crossing, a driver input that does not cross exactly once, a receiver
-// away from its start or held level, or one that has not settled is an Error naming the case and signal.
+// away from its start or held level, aggressor ramps inside the settling interval, or a receiver that has
+// not settled is an Error naming the case and signal.
 Measured measure(const spice::Waveform& wave, const DeckContext& context, const config::Net& net, const Case& item);
 
 // Larger of the two aggressors' differences between measured and requested skew

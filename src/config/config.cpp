@@ -119,6 +119,16 @@ public:
         });
         return result;
     }
+    bool has(const std::string& name) const { return table_->get(name) != nullptr; }
+    std::vector<std::string> strings(const std::string& name) const {
+        std::vector<std::string> result;
+        for_items(name, "strings", [&](const toml::node& item, const std::string& item_key) {
+            auto value = item.value_exact<std::string>();
+            if (!value || value->empty()) fail_at(item, item_key + " must be a non-empty string");
+            result.push_back(*value);
+        });
+        return result;
+    }
     std::map<std::string, int> levels(const std::string& name) const {
         std::map<std::string, int> result;
         Table inner = table(name);
@@ -221,6 +231,14 @@ void read_kit(const Document& file, Kit& kit) {
     kit.models = path_pattern(table, "models", kit, false);
     kit.liberty = path_pattern(table, "liberty", kit, false);
     kit.tech_lef = path_pattern(table, "tech_lef", kit, false);
+    std::vector<std::string> tables = table.strings("liberty_tables");
+    for (size_t i = 0; i < tables.size(); ++i) {
+        if (tables[i].find("{kit}") == std::string::npos)
+            table.fail_item("liberty_tables", i, "must reach the kit folder through {kit}, so that kit.name selects it");
+        replace_all(tables[i], "{kit}", kit.name);
+        replace_all(tables[i], "{flavour}", kit.flavour);
+        kit.liberty_tables.push_back(tables[i]);
+    }
     table.finish();
 
     Table wire = top.table("wire");
@@ -258,16 +276,32 @@ std::string cell_of(const Table& table, const std::string& flavour) {
     return cell;
 }
 
+// A pin named twice (tied and driven, or tied and pulsed) would leave the deck with two sources on one node
+void require_distinct(const Table& table, const std::string& key, const std::vector<std::string>& pins) {
+    std::set<std::string> seen;
+    for (const auto& pin : pins)
+        if (!seen.insert(pin).second) table.fail(key, "names pin " + pin + " that the entry already drives or holds");
+}
+
 Driver read_driver(const Table& table, const std::string& flavour) {
     Driver driver;
     driver.cell = cell_of(table, flavour);
     driver.kind = table.string("kind");
-    if (driver.kind != "gate" && driver.kind != "flop") table.fail("kind", driver.kind + " must be gate or flop");
+    bool flop = driver.kind == "flop" || driver.kind == "flop_fall";
+    if (!flop && driver.kind != "gate" && driver.kind != "latch")
+        table.fail("kind", driver.kind + " must be gate, flop, flop_fall or latch");
     driver.input = table.string("input");
-    if (driver.kind == "flop") driver.data = table.string("data");
+    if (flop) driver.data = table.string("data");
+    if (driver.kind == "latch") driver.enable = table.string("enable");
     driver.output = table.string("output");
     driver.inverting = table.boolean("inverting");
     driver.ties = table.levels("ties");
+    if (driver.kind == "latch" && !driver.ties.count(driver.enable))
+        table.fail("enable", driver.enable + " must be held in ties at the level that makes the latch transparent");
+    std::vector<std::string> pins = {driver.input, driver.output};
+    if (flop) pins.push_back(driver.data);
+    for (const auto& [pin, level] : driver.ties) pins.push_back(pin);
+    require_distinct(table, "ties", pins);
     table.finish();
     return driver;
 }
@@ -290,8 +324,13 @@ Net read_net(const Table& table, const std::string& flavour) {
         Receiver receiver;
         receiver.cell = cell_of(inner, flavour);
         receiver.pin = inner.string("pin");
-        receiver.count = inner.integer("count", 1);
+        if (inner.has("count")) receiver.count = inner.integer("count", 1);
         receiver.ties = inner.levels("ties");
+        if (inner.has("pulse")) receiver.pulses = inner.levels("pulse");
+        std::vector<std::string> pins = {receiver.pin};
+        for (const auto& [pin, level] : receiver.ties) pins.push_back(pin);
+        for (const auto& [pin, level] : receiver.pulses) pins.push_back(pin);
+        require_distinct(inner, receiver.pulses.empty() ? "ties" : "pulse", pins);
         inner.finish();
         net.receivers.push_back(receiver);
     }
@@ -324,7 +363,8 @@ void read_timing(const Table& table, Timing& timing) {
 
     // each event starts after the ramp of the one before has ended; compared in ps as written, because
     // 130e-12 + 10e-12 falls just short of 140e-12
-    const char* events[] = {"settle_rise_ps", "settle_fall_ps", "data_change_ps", "edge_start_ps"};
+    const char* events[] = {"pulse_start_ps",          "pulse_end_ps",          "data_change_ps",
+                            "receiver_pulse_start_ps", "receiver_pulse_end_ps", "edge_start_ps"};
     double times[std::size(events)];
     times[0] = table.positive(events[0]);
     for (size_t i = 1; i < std::size(events); ++i) {
@@ -335,10 +375,12 @@ void read_timing(const Table& table, Timing& timing) {
                                       " plus timing.settle_ramp_ps (" + number_text(earliest) + " ps)");
     }
     timing.settle_ramp = ramp * ps;
-    timing.settle_rise = times[0] * ps;
-    timing.settle_fall = times[1] * ps;
+    timing.pulse_start = times[0] * ps;
+    timing.pulse_end = times[1] * ps;
     timing.data_change = times[2] * ps;
-    timing.edge_start = times[3] * ps;
+    timing.receiver_pulse_start = times[3] * ps;
+    timing.receiver_pulse_end = times[4] * ps;
+    timing.edge_start = times[5] * ps;
 
     timing.quiet_after = table.positive("quiet_after_ps") * ps;
     timing.settle_after_factor = table.positive("settle_after_factor");
@@ -375,7 +417,12 @@ void read_bench(const Document& file, Bench& bench) {
     bench.check_slew = check.positive("slew_ps") * ps;
     bench.check_ratio = check.fraction("ratio");
     bench.check_skews = check.integer("skews", 2);
+    bench.check_nets = check.strings("nets");
     check.finish();
+
+    Table kit_tables = top.table("kit_tables");
+    bench.kit_tables_slew = kit_tables.positive("slew_ps") * ps;
+    kit_tables.finish();
 
     Table glitch = top.table("glitch");
     for (double skew : glitch.numbers("skews_ps")) bench.glitch_skews.push_back(skew * ps);
@@ -442,12 +489,31 @@ std::vector<std::string> Config::cells() const {
     return cells;
 }
 
+Config Config::sample() const {
+    Config sampled = *this;
+    sampled.nets.clear();
+    for (const auto& name : bench.check_nets) sampled.nets.push_back(net(name));
+    return sampled;
+}
+
 Config load(const fs::path& root) {
     Config config;
     config.root = root;
     read_kit(parse(root / "config/kit.toml"), config.kit);
     read_nets(parse(root / "config/nets.toml"), config.kit.flavour, config);
     read_bench(parse(root / "config/bench.toml"), config.bench);
+
+    // the sample names configured nets, each once
+    std::set<std::string> sampled;
+    for (const auto& name : config.bench.check_nets) {
+        bool known = false;
+        for (const auto& net : config.nets) known = known || net.name == name;
+        if (!known)
+            throw Error((root / "config/bench.toml").string() + ": check.nets names " + name +
+                        ", which config/nets.toml does not configure");
+        if (!sampled.insert(name).second)
+            throw Error((root / "config/bench.toml").string() + ": check.nets names " + name + " twice");
+    }
     return config;
 }
 

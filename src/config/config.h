@@ -21,17 +21,21 @@ struct Kit {
     std::string flavour;  // R, L or SL, substituted for {flavour}; every cell name ends in _ and the flavour
     std::string root;     // the kit's own folder
     std::string netlist, osdi, models, liberty, tech_lef;  // patterns with $PDK_ROOT, $FLOW_HOME, {PROCESS}
+    std::vector<std::string> liberty_tables;               // NLDM libraries of the driver cells, same patterns
     std::string wire_source;                               // set_layer_rc or tech_lef
     std::string set_layer_rc;
     std::vector<Corner> corners;
     const Corner& corner(const std::string& name) const;
 };
 
+// gate: output follows input. flop and flop_fall: the rising or falling clock edge launches data.
+// latch: held transparent through its enable pin, and the measured edge starts at its data input.
 struct Driver {
     std::string cell;
-    std::string kind;     // gate: output follows input; flop: clock edge launches data
+    std::string kind;
     std::string input;    // driven by the ramp
-    std::string data;     // flop only
+    std::string data;     // flop kinds only
+    std::string enable;   // latch only, held at its transparent level by ties
     std::string output;
     bool inverting = false;
     std::map<std::string, int> ties;  // 1 = VDD, 0 = VSS
@@ -42,6 +46,7 @@ struct Receiver {
     std::string pin;
     int count = 1;
     std::map<std::string, int> ties;
+    std::map<std::string, int> pulses;  // pulsed once away from this level while settling, then held at it
 };
 
 struct Net {
@@ -59,9 +64,15 @@ struct Aggressor {
     std::string cell, input, output;
 };
 
+// Settling events in the order they happen, each after the ramp of the one before
 struct Timing {
-    double settle_ramp = 0, settle_rise = 0, settle_fall = 0, data_change = 0, edge_start = 0;
+    double settle_ramp = 0;
+    double pulse_start = 0, pulse_end = 0;                    // driver input pulse away from its start level
+    double data_change = 0;                                   // flop data moves to its launched level
+    double receiver_pulse_start = 0, receiver_pulse_end = 0;  // receivers' pulsed pins
+    double edge_start = 0;
     double quiet_after = 0, settle_after_factor = 0, margin = 0, step = 0, max_step = 0;
+    double settled() const { return receiver_pulse_end + settle_ramp; }
 };
 
 struct Bench {
@@ -70,6 +81,8 @@ struct Bench {
     double report_slew = 0, report_ratio = 0;
     double check_slew = 0, check_ratio = 0;
     int check_skews = 0;
+    std::vector<std::string> check_nets;  // the fixed sample that signoff's bench sweeps
+    double kit_tables_slew = 0;
     std::vector<double> glitch_skews;
     int search_coarse = 0, search_bisection = 0;
     Timing timing;
@@ -86,6 +99,7 @@ struct Config {
     Bench bench;
     const Net& net(const std::string& name) const;
     std::vector<std::string> cells() const;  // every cell the nets use, once, in order of first use
+    Config sample() const;                   // the same configuration with only the check's nets
 };
 
 // Reads config/kit.toml, config/nets.toml and config/bench.toml under root. {kit} and {flavour} are

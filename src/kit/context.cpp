@@ -1,5 +1,6 @@
 #include "kit/context.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -41,6 +42,33 @@ const LayerRC& Context::layer(const config::Net& net) const {
     return found->second;
 }
 
+void check_pins(const config::Config& config, const std::map<std::string, Subcircuit>& cells) {
+    auto require = [&](const std::string& where, const std::string& cell, const std::vector<std::string>& pins) {
+        auto found = cells.find(cell);
+        if (found == cells.end()) throw Error(where + ": cell " + cell + " is not in the cell netlist");
+        const std::vector<std::string>& ports = found->second.ports;
+        for (const auto& pin : pins)
+            if (std::find(ports.begin(), ports.end(), pin) == ports.end())
+                throw Error(where + ": cell " + cell + " has no pin " + pin + " (its pins: " + text::join(ports, " ") +
+                            ")");
+    };
+    auto pins_of = [](std::vector<std::string> pins, const std::map<std::string, int>& levels) {
+        for (const auto& [pin, level] : levels) pins.push_back(pin);
+        return pins;
+    };
+
+    for (const auto& net : config.nets) {
+        const config::Driver& driver = net.driver;
+        std::vector<std::string> pins = {driver.input, driver.output};
+        if (!driver.data.empty()) pins.push_back(driver.data);
+        require("net " + net.name + " driver", driver.cell, pins_of(pins, driver.ties));
+        for (const auto& receiver : net.receivers)
+            require("net " + net.name + " receiver", receiver.cell,
+                    pins_of(pins_of({receiver.pin}, receiver.ties), receiver.pulses));
+    }
+    require("aggressor", config.aggressor.cell, {config.aggressor.input, config.aggressor.output});
+}
+
 std::string own_setup(const std::string& models, double temp, const std::string& cells) {
     return ".include " + models + "\n.temp " + number(temp) + "\n.include " + cells;
 }
@@ -59,6 +87,7 @@ Context own_context(const config::Config& config, const std::string& corner_name
     fs::path cells = fs::absolute(kit_dir / "cells.sp");
     files::write_if_changed(cells, "* cells prepared by kaptra from " + netlist.string() + "\n" + prepared.text);
     context.cells = prepared.cells;
+    check_pins(config, context.cells);
 
     fs::path models = expand_path(config.kit.models, corner.process);
     require_file(models, "device models");
@@ -83,6 +112,7 @@ Context signoff_context(const config::Config& config) {
     context.cells = read_subcircuits(netlist);
     for (const auto& cell : config.cells())
         if (!context.cells.count(cell)) throw Error("signoff netlist " + netlist.string() + " has no cell " + cell);
+    check_pins(config, context.cells);
     context.setup = signoff_setup(header.string(), netlist.string());
     return context;
 }

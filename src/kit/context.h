@@ -36,6 +36,9 @@ Context signoff_context(const config::Config& config);
 // Lines that kaptra kit prints: thresholds, prepared cells, wire source and each net's layer values
 std::string describe(const Context& context, const config::Config& config);
 
+// Error naming the net, the cell and the pin for every driver, receiver or aggressor pin that the cell lacks
+void check_pins(const config::Config& config, const std::map<std::string, Subcircuit>& cells);
+
 std::string own_setup(const std::string& models, double temp, const std::string& cells);
 std::string signoff_setup(const std::string& header, const std::string& netlist);
 

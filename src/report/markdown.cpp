@@ -129,13 +129,29 @@ std::string corner_markdown(const bench::CornerRecords& report, const Source& so
     if (report.failures.empty())
         out << "No searched point had a double edge on a clock or reset pin.\n";
     else {
-        out << "These points crossed the receiver threshold more than once on a clock pin. They are failures and "
-               "have no delay.\n\n| net | arc | slew (ps) | ratio | skew (ps) | crossings |\n|---|---|---|---|---|---|\n";
+        out << "These points crossed the receiver threshold more than once on a clock or reset pin. They are "
+               "failures and have no delay.\n\n| net | pin | arc | slew (ps) | ratio | skew (ps) | crossings |\n"
+               "|---|---|---|---|---|---|---|\n";
         for (const auto& failure : report.failures)
-            out << "| " << failure.net << " | " << failure.arc << " | " << ps(failure.slew) << " | " << failure.ratio
-                << " | " << ps(failure.skew) << " | " << failure.crossings << " |\n";
+            out << "| " << failure.net << " | " << failure.pin << " | " << failure.arc << " | " << ps(failure.slew)
+                << " | " << failure.ratio << " | " << ps(failure.skew) << " | " << failure.crossings << " |\n";
     }
     out << "\n";
+    std::vector<std::string> moved;
+    for (const auto& edge : report.edges)
+        for (bench::Phase phase : bench::phases) {
+            const bench::ArcRecord& arc = edge.arc(phase);
+            if (arc.window_clamped)
+                moved.push_back(edge.name(phase) + ": from " + ps(arc.window_open) + " to " + ps(arc.window.start) + " ps");
+        }
+    if (moved.empty())
+        out << "No skew window reached back into the settling interval.\n\n";
+    else {
+        out << "These skew windows would have placed aggressor ramps inside the settling interval, so their start "
+               "was moved later:\n\n";
+        for (const auto& line : moved) out << "- " << line << "\n";
+        out << "\n";
+    }
     if (report.out_of_reach.empty())
         out << "Every grounded run had a positive node capacitance.\n";
     else {

@@ -222,9 +222,9 @@ TEST(BenchDeck, AntiPhaseRiseAggressorCrossingFollowsSkew) {
         Case item = coupled(Edge::rise, Phase::anti_phase, skew);
         std::string deck = write_deck(context, clock_net(), item);
 
-        // 20 ps slew over 10-90% is a 25 ps ramp from 300 ps, crossing half supply at 312.5 ps
+        // 20 ps slew over 10-90% is a 25 ps ramp from the edge start, crossing half supply 12.5 ps later
         double victim = last_crossing(pwl_of(deck, "vvictim_in"), 0.35);
-        EXPECT_NEAR(victim, 312.5 * ps, 1e-16);
+        EXPECT_NEAR(victim, context.timing.edge_start + 12.5 * ps, 1e-16);
         EXPECT_NEAR(victim_input_crossing(context, clock_net(), item), victim, 1e-16);
 
         double aggressor_a = last_crossing(pwl_of(deck, "vaggressor_a"), 0.35);
@@ -245,7 +245,7 @@ TEST(BenchDeck, AggressorCrossingFollowsSkewOnEveryArc) {
                     std::string deck = write_deck(context, net, item);
                     double victim = last_crossing(pwl_of(deck, "vvictim_in"), 0.35);
                     double aggressor = last_crossing(pwl_of(deck, "vaggressor_a"), 0.35);
-                    EXPECT_NEAR(victim, 312.5 * ps, 1e-16) << net.name << " " << item.label();
+                    EXPECT_NEAR(victim, context.timing.edge_start + 12.5 * ps, 1e-16) << net.name << " " << item.label();
                     EXPECT_NEAR(aggressor - victim, skew, 1e-16) << net.name << " " << item.label();
                 }
 }
@@ -431,7 +431,7 @@ TEST(BenchDeck, ReceiverCountGivesInstanceLines) {
     deck = write_deck(context, flop_net(), coupled(Edge::rise, Phase::anti_phase, 0.0));
     receivers = instance_lines(deck, "xreceiver");
     ASSERT_EQ(receivers.size(), 1u);
-    EXPECT_EQ(receivers[0], "xreceiver0 0 vdd 0 v16 receiver0_QN DFFHQNx1_ASAP7_75t_R");
+    EXPECT_EQ(receivers[0], "xreceiver0 0 vdd pulse_low v16 receiver0_QN DFFHQNx1_ASAP7_75t_R");
 }
 
 TEST(BenchDeck, DriverAndAggressorLines) {
@@ -532,11 +532,12 @@ TEST(BenchDeck, UnknownLayerIsNamed) {
 
 TEST(BenchDeck, StopBeforeEdgeIsError) {
     Case item = coupled(Edge::rise, Phase::anti_phase, 0.0);
-    item.tstop = 300 * ps;
-    std::string message = error_of([&] { write_deck(make_context(), clock_net(), item); });
+    DeckContext context = make_context();
+    item.tstop = context.timing.edge_start;
+    std::string message = error_of([&] { write_deck(context, clock_net(), item); });
     EXPECT_TRUE(contains(message, item.label())) << message;
     EXPECT_TRUE(contains(message, "stop time is before the edge")) << message;
-    item.tstop = 301 * ps;
+    item.tstop = context.timing.edge_start + 1 * ps;
     EXPECT_FALSE(write_deck(make_context(), clock_net(), item).empty());
 }
 

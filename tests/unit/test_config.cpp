@@ -30,6 +30,7 @@ osdi = "$PDK_ROOT/{kit}/bsimcmg.osdi"
 models = "$PDK_ROOT/{kit}/models_{PROCESS}.pm"
 liberty = "$FLOW_HOME/{kit}/seq_{PROCESS}.lib"
 tech_lef = "$FLOW_HOME/{kit}/tech.lef"
+liberty_tables = ["$FLOW_HOME/{kit}/seq_{flavour}_{PROCESS}.lib", "$FLOW_HOME/{kit}/invbuf_{PROCESS}.lib.gz"]
 
 [wire]
 source = "set_layer_rc"
@@ -86,6 +87,10 @@ ratio = 0.6
 slew_ps = 10
 ratio = 0.4
 skews = 7
+nets = ["clk_a"]
+
+[kit_tables]
+slew_ps = 15
 
 [glitch]
 skews_ps = [-20, 0, 20]
@@ -96,9 +101,11 @@ bisection = 3
 
 [timing]
 settle_ramp_ps = 10
-settle_rise_ps = 10
-settle_fall_ps = 100
+pulse_start_ps = 10
+pulse_end_ps = 100
 data_change_ps = 130
+receiver_pulse_start_ps = 150
+receiver_pulse_end_ps = 170
 edge_start_ps = 200
 quiet_after_ps = 400
 settle_after_factor = 1.5
@@ -332,9 +339,12 @@ TEST(Config, ReadsBenchInSeconds) {
 
     const Timing& timing = bench.timing;
     EXPECT_DOUBLE_EQ(timing.settle_ramp, 10 * ps);
-    EXPECT_DOUBLE_EQ(timing.settle_rise, 10 * ps);
-    EXPECT_DOUBLE_EQ(timing.settle_fall, 100 * ps);
+    EXPECT_DOUBLE_EQ(timing.pulse_start, 10 * ps);
+    EXPECT_DOUBLE_EQ(timing.pulse_end, 100 * ps);
     EXPECT_DOUBLE_EQ(timing.data_change, 130 * ps);
+    EXPECT_DOUBLE_EQ(timing.receiver_pulse_start, 150 * ps);
+    EXPECT_DOUBLE_EQ(timing.receiver_pulse_end, 170 * ps);
+    EXPECT_DOUBLE_EQ(timing.settled(), 180 * ps);
     EXPECT_DOUBLE_EQ(timing.edge_start, 200 * ps);
     EXPECT_DOUBLE_EQ(timing.quiet_after, 400 * ps);
     EXPECT_DOUBLE_EQ(timing.settle_after_factor, 1.5);
@@ -593,8 +603,8 @@ TEST(Config, ValuesOutsideTheirSets) {
     const Wrong cases[] = {
         {"nets.toml", "class = \"clock\"", "class = \"bus\"", "class = ", "\"bus\"",
          "net[0].class bus must be clock, data or reset"},
-        {"nets.toml", "kind = \"gate\"", "kind = \"latch\"", "kind = ", "\"latch\"",
-         "net[0].driver.kind latch must be gate or flop"},
+        {"nets.toml", "kind = \"gate\"", "kind = \"mux\"", "kind = ", "\"mux\"",
+         "net[0].driver.kind mux must be gate, flop, flop_fall or latch"},
         {"kit.toml", "source = \"set_layer_rc\"", "source = \"def\"", "source = ", "\"def\"",
          "wire.source def must be tech_lef or set_layer_rc"},
     };
@@ -830,18 +840,24 @@ TEST(Config, PositiveValueLimits) {
 }
 
 TEST(Config, TimingOrderLimits) {
-    // rise 10, ramp 10, fall 100, data 130, edge 200
+    // pulse 10 to 100, data 130, receiver pulse 150 to 170, edge 200, ramps of 10
     const Limit cases[] = {
-        {"bench.toml", "settle_fall_ps = 100", "settle_fall_ps = 20.001", "settle_fall_ps = 20", "settle_fall_ps = ",
-         "20", "timing.settle_fall_ps (20 ps) must come after timing.settle_rise_ps plus timing.settle_ramp_ps (20 ps)"},
+        {"bench.toml", "pulse_end_ps = 100", "pulse_end_ps = 20.001", "pulse_end_ps = 20", "pulse_end_ps = ", "20",
+         "timing.pulse_end_ps (20 ps) must come after timing.pulse_start_ps plus timing.settle_ramp_ps (20 ps)"},
         {"bench.toml", "data_change_ps = 130", "data_change_ps = 110.001", "data_change_ps = 110",
-         "data_change_ps = ", "110", "timing.data_change_ps (110 ps) must come after timing.settle_fall_ps plus timing.settle_ramp_ps (110 ps)"},
-        {"bench.toml", "edge_start_ps = 200", "edge_start_ps = 140.001", "edge_start_ps = 140", "edge_start_ps = ",
-         "140", "timing.edge_start_ps (140 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (140 ps)"},
-        {"bench.toml", "edge_start_ps = 200", "edge_start_ps = 140.001", "edge_start_ps = 90", "edge_start_ps = ",
-         "90", "timing.edge_start_ps (90 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (140 ps)"},
-        {"bench.toml", "settle_rise_ps = 10", "settle_rise_ps = 0.001", "settle_rise_ps = 0", "settle_rise_ps = ",
-         "0", "timing.settle_rise_ps must be positive"},
+         "data_change_ps = ", "110", "timing.data_change_ps (110 ps) must come after timing.pulse_end_ps plus timing.settle_ramp_ps (110 ps)"},
+        {"bench.toml", "receiver_pulse_start_ps = 150", "receiver_pulse_start_ps = 140.001",
+         "receiver_pulse_start_ps = 140", "receiver_pulse_start_ps = ", "140",
+         "timing.receiver_pulse_start_ps (140 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (140 ps)"},
+        {"bench.toml", "receiver_pulse_end_ps = 170", "receiver_pulse_end_ps = 160.001", "receiver_pulse_end_ps = 160",
+         "receiver_pulse_end_ps = ", "160",
+         "timing.receiver_pulse_end_ps (160 ps) must come after timing.receiver_pulse_start_ps plus timing.settle_ramp_ps (160 ps)"},
+        {"bench.toml", "edge_start_ps = 200", "edge_start_ps = 180.001", "edge_start_ps = 180", "edge_start_ps = ",
+         "180", "timing.edge_start_ps (180 ps) must come after timing.receiver_pulse_end_ps plus timing.settle_ramp_ps (180 ps)"},
+        {"bench.toml", "edge_start_ps = 200", "edge_start_ps = 180.001", "edge_start_ps = 90", "edge_start_ps = ",
+         "90", "timing.edge_start_ps (90 ps) must come after timing.receiver_pulse_end_ps plus timing.settle_ramp_ps (180 ps)"},
+        {"bench.toml", "pulse_start_ps = 10", "pulse_start_ps = 0.001", "pulse_start_ps = 0", "pulse_start_ps = ",
+         "0", "timing.pulse_start_ps must be positive"},
         {"bench.toml", "settle_ramp_ps = 10", "settle_ramp_ps = 0.001", "settle_ramp_ps = 0", "settle_ramp_ps = ",
          "0", "timing.settle_ramp_ps must be positive"},
     };
@@ -849,12 +865,12 @@ TEST(Config, TimingOrderLimits) {
 }
 
 TEST(Config, LongerRampPushesTheOrder) {
-    // a 20 ps ramp ends the data change at 150 ps, so the edge at 150 ps is out of order
+    // a 20 ps ramp ends the data change at 150 ps, so the receiver pulse at 150 ps is out of order
     Files files;
-    files.replace("bench.toml", "settle_ramp_ps = 10", "settle_ramp_ps = 20").replace("bench.toml", "edge_start_ps = 200",
-                                                                                       "edge_start_ps = 150");
-    expect_named(files.error(), files.place("bench.toml", "edge_start_ps = ", "150"),
-                 "timing.edge_start_ps (150 ps) must come after timing.data_change_ps plus timing.settle_ramp_ps (150 ps)");
+    files.replace("bench.toml", "settle_ramp_ps = 10", "settle_ramp_ps = 20");
+    expect_named(files.error(), files.place("bench.toml", "receiver_pulse_start_ps = ", "150"),
+                 "timing.receiver_pulse_start_ps (150 ps) must come after timing.data_change_ps plus "
+                 "timing.settle_ramp_ps (150 ps)");
 }
 
 }  // namespace

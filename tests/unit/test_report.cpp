@@ -30,7 +30,7 @@ const std::vector<config::Net>& nets() {
     static const std::vector<config::Net> made_up = [] {
         config::Net net = made_up_clock_net(4);
         net.driver.ties = {{"ENA", 1}, {"SE", 0}};
-        net.receivers.push_back(config::Receiver{"DFFHQNx1_ASAP7_75t_R", "CLK", 4, {}});
+        net.receivers.push_back(config::Receiver{"DFFHQNx1_ASAP7_75t_R", "CLK", 4, {}, {}});
         return std::vector<config::Net>{net};
     }();
     return made_up;
@@ -147,7 +147,8 @@ std::vector<EdgeRecord> made_up_edges() {
                              swept(Edge::fall, Phase::anti_phase, 10 * ps, 29 * ps, 13.2 * ps),
                              double_edge(Edge::fall, Phase::anti_phase, 30 * ps, 3),
                              swept(Edge::fall, Phase::anti_phase, 50 * ps, 23.5 * ps, 11 * ps)};
-    fall.anti_phase.sweep[0].aggressors_in_settling = true;
+    fall.anti_phase.window_clamped = true;
+    fall.anti_phase.window_open = -35 * ps;
     fall.anti_phase.extreme = Point{10 * ps, 29 * ps};
     fall.anti_phase.grounded_at_factor = grounded(Edge::fall, 2.75, 28.7 * ps);
     return records;
