@@ -2,7 +2,7 @@
 # Debian packages that the build, the tests and the plots use
 set -euo pipefail
 packages=(cmake g++ make patch libtomlplusplus-dev libcli11-dev nlohmann-json3-dev libgtest-dev libeigen3-dev
-          libssl-dev gnuplot-nox)
+          libssl-dev zlib1g-dev gnuplot-nox)
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" > /dev/null 2>&1 || missing+=("$package")

@@ -4,60 +4,18 @@
 #include <map>
 
 #include "error.h"
+#include "kit/liberty_tokens.h"
 #include "kit/paths.h"
 #include "text.h"
 
 namespace kaptra::kit {
 
-using text::is_space;
 using text::join;
 using text::lower;
 using text::parse_number;
 using text::trim;
 
 namespace {
-
-struct LibertyToken {
-    enum Kind { Word, String, Punct } kind;
-    std::string text;
-};
-
-// Words, quoted strings and the punctuation ( ) { } : ; , with comments and \ line joins removed.
-// Stops after the first "cell (" so the cell groups are never tokenized.
-std::vector<LibertyToken> tokenize_liberty_header(std::string_view text) {
-    std::vector<LibertyToken> tokens;
-    size_t i = 0;
-    while (i < text.size()) {
-        char c = text[i];
-        if (is_space(c) || c == '\\') {
-            ++i;
-        } else if (c == '/' && i + 1 < text.size() && text[i + 1] == '*') {
-            size_t end = text.find("*/", i + 2);
-            i = end == std::string_view::npos ? text.size() : end + 2;
-        } else if (c == '/' && i + 1 < text.size() && text[i + 1] == '/') {
-            size_t end = text.find('\n', i);
-            i = end == std::string_view::npos ? text.size() : end;
-        } else if (c == '"') {
-            size_t end = text.find('"', i + 1);
-            if (end == std::string_view::npos) end = text.size();
-            tokens.push_back({LibertyToken::String, std::string(text.substr(i + 1, end - i - 1))});
-            i = end + 1;
-        } else if (std::string_view("(){}:;,").find(c) != std::string_view::npos) {
-            tokens.push_back({LibertyToken::Punct, std::string(1, c)});
-            ++i;
-            if (c == '(' && tokens.size() >= 2 && tokens[tokens.size() - 2].kind == LibertyToken::Word &&
-                tokens[tokens.size() - 2].text == "cell")
-                break;
-        } else {
-            size_t start = i;
-            while (i < text.size() && !is_space(text[i]) && text[i] != '"' && text[i] != '\\' &&
-                   std::string_view("(){}:;,").find(text[i]) == std::string_view::npos)
-                ++i;
-            tokens.push_back({LibertyToken::Word, std::string(text.substr(start, i - start))});
-        }
-    }
-    return tokens;
-}
 
 // Library-level simple attributes (name : value) and complex ones (name (a, b)) ahead of the first cell,
 // with the values of each time an attribute is given
@@ -123,19 +81,6 @@ Attributes library_attributes(const std::vector<LibertyToken>& tokens) {
     return attributes;
 }
 
-// Splits "1ps", "1 ps" or "10mV" into the leading number and the unit
-bool split_quantity(const std::string& text, double& number, std::string& unit) {
-    std::string value(trim(text));
-    size_t end = 0;
-    try {
-        number = std::stod(value, &end);
-    } catch (const std::exception&) {
-        return false;
-    }
-    unit = lower(trim(std::string_view(value).substr(end)));
-    return true;
-}
-
 }  // namespace
 
 double LibertyHeader::input_threshold(spice::Edge edge) const {
@@ -151,7 +96,7 @@ double LibertyHeader::slew_upper(spice::Edge edge) const {
 }
 
 LibertyHeader parse_liberty_header(const std::string& text, const std::string& source_name) {
-    auto attributes = library_attributes(tokenize_liberty_header(text));
+    auto attributes = library_attributes(tokenize_liberty(text, true));
 
     std::vector<std::string> missing;
     std::vector<std::string> garbled;
