@@ -94,6 +94,12 @@ DeckContext coupled_net_context(const config::Config& config, kit::Context kit) 
     return context;
 }
 
+DeckContext lumped_load_context(const config::Config& config, kit::Context kit) {
+    DeckContext context = coupled_net_context(config, std::move(kit));
+    context.deck_template = files::read(config.root / "decks/lumped_load.sp", "deck template");
+    return context;
+}
+
 double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew) {
     double lower = thresholds.slew_lower(edge);
     double upper = thresholds.slew_upper(edge);
@@ -295,6 +301,30 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
                  {"tstop", number(item.tstop)},
                  {"max_step", number(timing.max_step)},
                  {"probes", probe_list}});
+}
+
+std::string write_lumped_deck(const DeckContext& context, const config::Net& net, const Case& item, double load) {
+    if (item.kind != CaseKind::quiet) throw Error(net.name + " " + item.label() + ": a lumped-load deck takes a quiet case");
+    if (!(load > 0)) throw Error(net.name + " " + item.label() + ": lumped load " + number(load) + " F is not positive");
+    if (!(item.tstop > context.timing.edge_start))
+        throw Error("deck " + item.label() + ": stop time is before the edge");
+    DriverStimulus stimulus = driver_stimulus(context, net, item);
+    double vdd = context.kit.corner.vdd;
+    return fill(context.deck_template,
+                {{"net", net.name},
+                 {"case", "lumped " + std::string(spice::edge_name(item.edge)) + " slew=" + number(item.slew * 1e12) +
+                              "ps load=" + number(load * 1e15) + "fF corner=" + context.kit.corner.name},
+                 {"edge_start_ps", number(context.timing.edge_start * 1e12)},
+                 {"setup", context.kit.setup},
+                 {"vdd", number(vdd)},
+                 {"victim_input", stimulus.input},
+                 {"victim_data", stimulus.data},
+                 {"driver", driver_instance(context, net, "out")},
+                 {"c_load", number(load)},
+                 {"out_start", number(item.edge == Edge::rise ? 0.0 : vdd)},
+                 {"step", number(context.timing.step)},
+                 {"tstop", number(item.tstop)},
+                 {"max_step", number(context.timing.max_step)}});
 }
 
 }  // namespace kaptra::bench

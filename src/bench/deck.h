@@ -39,6 +39,12 @@ std::string driver_instance(const DeckContext& context, const config::Net& net, 
 // list such points) and for a cell or pin that the netlist does not have.
 std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item);
 
+// Reads decks/lumped_load.sp: the victim driver alone with one capacitor on its output
+DeckContext lumped_load_context(const config::Config& config, kit::Context kit);
+
+// Lumped-load deck of a quiet case's driver stimulus with load farads on the driver output (node out)
+std::string write_lumped_deck(const DeckContext& context, const config::Net& net, const Case& item, double load);
+
 // Node names of the probes
 struct Probes {
     std::string victim_input = "v(vin)", victim_data = "v(vdata)";

@@ -144,6 +144,42 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     return result;
 }
 
+DriverTiming measure_driver(const spice::Waveform& wave, const DeckContext& context, const config::Net& net,
+                            const Case& item) {
+    const kit::LibertyHeader& header = context.kit.thresholds;
+    double vdd = context.kit.corner.vdd;
+    double settled = context.timing.settled();
+    std::string label = net.name + " lumped " + spice::edge_name(item.edge) + " slew=" + text::number(item.slew * 1e12) +
+                        "ps at " + context.kit.corner.name;
+    const std::string output = "v(out)";
+    const auto& out = column(wave, output, label);
+
+    // output at its start level when the edge starts
+    Edge edge = item.edge;
+    auto at = std::lower_bound(wave.time.begin(), wave.time.end(), context.timing.edge_start);
+    if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
+    double start = out[at - wave.time.begin()];
+    double start_level = edge == Edge::rise ? 0.0 : vdd;
+    if (std::fabs(start - start_level) > level_tolerance * vdd)
+        throw Error(label + ": driver output at " + std::to_string(start) + " V before the edge, not at its start level");
+
+    // input and output crossings
+    Edge input_edge = driver_input_edge(net, edge);
+    double input = single_crossing(wave, "v(vin)", header.input_threshold(input_edge) * vdd, input_edge,
+                                   context.timing.edge_start - context.timing.settle_ramp, label);
+    double output_crossing = single_crossing(wave, output, header.output_threshold(edge) * vdd, edge, settled, label);
+
+    DriverTiming timing;
+    timing.delay = output_crossing - input;
+    double lower = header.slew_lower(edge) * vdd, upper = header.slew_upper(edge) * vdd;
+    timing.transition = spice::slew(wave.time, out, lower, upper, edge, spice::Pick::last, header.slew_derate, settled,
+                                    label + " " + output);
+    double final_level = out.back();
+    if (!(edge == Edge::rise ? final_level > upper : final_level < lower))
+        throw Error(label + ": driver output at " + std::to_string(final_level) + " V at the end of the run, not settled");
+    return timing;
+}
+
 double skew_error(const Measured& run) {
     if (run.item.kind == CaseKind::glitch) return std::fabs(run.aggressor_b - run.aggressor_a - run.item.skew);
     return std::max(std::fabs(run.aggressor_a - run.victim_input - run.item.skew),

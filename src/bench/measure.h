@@ -31,6 +31,16 @@ struct Measured {
 // not settled is an Error naming the case and signal.
 Measured measure(const spice::Waveform& wave, const DeckContext& context, const config::Net& net, const Case& item);
 
+// Driver input to driver output of a lumped-load run, both at the Liberty thresholds, and the output slew
+struct DriverTiming {
+    double delay = 0, transition = 0;
+};
+
+// Error when the output is away from its start level at the edge, crosses its threshold other than
+// exactly once after the settling interval, or has not settled by the end of the run
+DriverTiming measure_driver(const spice::Waveform& wave, const DeckContext& context, const config::Net& net,
+                            const Case& item);
+
 // Larger of the two aggressors' differences between measured and requested skew
 double skew_error(const Measured& run);
 

@@ -3,11 +3,13 @@
 
 #include "bench/bench.h"
 #include "bench/check.h"
+#include "bench/kit_tables.h"
 #include "bench/segments.h"
 #include "config/config.h"
 #include "error.h"
 #include "kit/context.h"
 #include "report/bench_step.h"
+#include "text.h"
 
 namespace fs = std::filesystem;
 using namespace kaptra;
@@ -45,6 +47,10 @@ int main(int argc, char** argv) {
     auto* check = app.add_subcommand("check", "signoff bench: sweeps under $SIGNOFF_HEADER and $SIGNOFF_NETLIST");
     check->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
+    auto* kit_tables = app.add_subcommand("kit-tables", "each driver arc with a lumped load against the kit's NLDM table");
+    kit_tables->add_option("--corner", corners, "corners (default: all)");
+    kit_tables->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
+
     auto* segments = app.add_subcommand("segments", "segment count of a net by the convergence rule");
     std::string net_name, corner = "tt";
     segments->add_option("--net", net_name, "net of config/nets.toml")->required();
@@ -57,9 +63,9 @@ int main(int argc, char** argv) {
     if (app.get_subcommands().empty()) {
         std::vector<std::string> words = app.remaining();
         if (words.empty())
-            std::cerr << "kaptra: a command is required (kit, bench, check or segments)\n";
+            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check or segments)\n";
         else
-            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, check or segments)\n";
+            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check or segments)\n";
         return 2;
     }
     if (!app.remaining().empty()) {
@@ -79,6 +85,18 @@ int main(int argc, char** argv) {
         } else if (*bench) {
             report::BenchOptions options{build_dir, workers, report_dir, command_line};
             for (const auto& name : corners_of(config, corners)) report::bench_corner(config, name, options);
+        } else if (*kit_tables) {
+            std::vector<std::string> missed;
+            for (const auto& name : corners_of(config, corners)) {
+                bench::KitTableResult result = bench::compare_kit_tables(config, name, build_dir, workers);
+                std::cout << bench::kit_table_lines(result) << std::flush;
+                if (!result.passed()) missed.push_back(name + " (" + text::fixed(result.median * 100, 1) + "%)");
+            }
+            if (!missed.empty()) {
+                std::cerr << "kaptra: the median error of the driver arcs against the kit's tables is over "
+                          << text::fixed(bench::kit_median_limit * 100, 0) << "% at " << text::join(missed, ", ") << "\n";
+                return 1;
+            }
         } else if (*check) {
             bench::check_step(config, workers, std::cout, std::cerr);
         } else if (*segments) {

@@ -87,6 +87,10 @@ double LibertyHeader::input_threshold(spice::Edge edge) const {
     return edge == spice::Edge::rise ? input_threshold_rise : input_threshold_fall;
 }
 
+double LibertyHeader::output_threshold(spice::Edge edge) const {
+    return edge == spice::Edge::rise ? output_threshold_rise : output_threshold_fall;
+}
+
 double LibertyHeader::slew_lower(spice::Edge edge) const {
     return edge == spice::Edge::rise ? slew_lower_rise : slew_lower_fall;
 }

@@ -23,6 +23,7 @@ struct LibertyHeader {
     double nom_temperature = 0;
 
     double input_threshold(spice::Edge edge) const;
+    double output_threshold(spice::Edge edge) const;
     double slew_lower(spice::Edge edge) const;
     double slew_upper(spice::Edge edge) const;
 };

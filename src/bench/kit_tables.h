@@ -1,0 +1,70 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "bench/deck.h"
+#include "bench/measure.h"
+#include "config/config.h"
+#include "kit/context.h"
+#include "kit/liberty_tables.h"
+#include "spice/spice.h"
+
+namespace kaptra::bench {
+
+namespace fs = std::filesystem;
+
+// One driver arc with a lumped load, beside the kit's NLDM table of the same arc
+struct DriverArc {
+    const config::Net* net = nullptr;
+    Edge edge = Edge::rise;          // driver output edge
+    Edge input_edge = Edge::rise;
+    double slew = 0;                 // input slew
+    double line_cap = 0;             // whole-line Cint L
+    double pin_cap = 0;              // the receivers' Liberty pin capacitance, every copy counted
+    DriverTiming simulated;
+    kit::Lookup table_delay, table_transition;
+    std::string table_source;        // file and line of the timing group
+
+    double load() const { return line_cap + pin_cap; }
+    double delay_error() const;      // (simulated - table) / table
+    double transition_error() const;
+    std::string name() const;        // q_dffl DFFLQNx2_ASAP7_75t_R CLK fall to QN rise
+};
+
+// Median of the absolute delay and transition errors, each arc giving two; Error when there is no arc
+double median_error(const std::vector<DriverArc>& arcs);
+
+// Largest median error of a corner's driver arcs that passes
+constexpr double kit_median_limit = 0.25;
+
+// The corner's Liberty files of config/kit.toml (liberty_tables)
+std::vector<kit::LibertyTables> read_kit_tables(const config::Config& config, const config::Corner& corner);
+
+// Both edges of every net's driver with the load and the kit's tables looked up, not yet simulated.
+// Error naming the cell when no file has it, and the arc when its file has no such arc.
+std::vector<DriverArc> driver_arcs(const std::vector<config::Net>& nets, const std::vector<kit::LibertyTables>& tables,
+                                   const kit::Context& kit, double slew);
+
+// Simulates every arc's lumped-load deck and stores its delay and transition
+void run_driver_arcs(std::vector<DriverArc>& arcs, const DeckContext& context, spice::Runner& runner, bool use_cache);
+
+struct KitTableResult {
+    std::string corner;
+    std::vector<DriverArc> arcs;
+    double median = 0;
+    int runs = 0;     // ngspice runs started
+    int cached = 0;   // results taken from the cache
+    double seconds = 0;
+    bool passed() const { return median <= kit_median_limit; }
+};
+
+// Lumped-load runs of every net's driver at one corner, with our own cells and models
+KitTableResult compare_kit_tables(const config::Config& config, const std::string& corner, const fs::path& build_dir,
+                                  int workers);
+
+// One line per arc, then the median against its limit and the run count
+std::string kit_table_lines(const KitTableResult& result);
+
+}  // namespace kaptra::bench
