@@ -121,8 +121,7 @@ void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const st
         batch.add(*edge.net, Case::grounded(edge.edge, edge.slew, edge.ratio, k, bench.quiet_stop()), edge.grounded[k]);
 }
 
-void set_windows(const Bench& bench, EdgeRecord& edge) {
-    const DeckContext& context = bench.context();
+void set_windows(const DeckContext& context, EdgeRecord& edge) {
     for (Phase phase : phases) {
         ArcRecord& arc = edge.arc(phase);
         arc.window = skew_window(arc.quiet.mid_start - arc.quiet.victim_input,

@@ -76,7 +76,7 @@ void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const st
 
 // Window of each arc from its quiet and timing runs, starting no earlier than the first skew whose
 // aggressor ramps start after the settling interval. Error when nothing of the window is left.
-void set_windows(const Bench& bench, EdgeRecord& edge);
+void set_windows(const DeckContext& context, EdgeRecord& edge);
 
 // count coupled runs spread evenly across the arc's window
 void add_sweep(Batch& batch, const Bench& bench, const EdgeRecord& edge, ArcRecord& arc, int count);

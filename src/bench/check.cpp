@@ -41,7 +41,7 @@ CheckResult run_check(Bench& bench) {
     // skew sweeps
     Batch sweeps;
     for (auto& edge : result.edges) {
-        set_windows(bench, edge);
+        set_windows(bench.context(), edge);
         for (Phase phase : phases) add_sweep(sweeps, bench, edge, edge.arc(phase), config.bench.check_skews);
     }
     sweeps.run(bench);

@@ -58,7 +58,7 @@ CornerRecords run_report(Bench& bench) {
 
     // direct extremes over skew
     for (auto& edge : report.edges) {
-        set_windows(bench, edge);
+        set_windows(bench.context(), edge);
         for (Phase phase : phases) search_arc(bench, edge, edge.arc(phase));
         for (const auto& failure : failures(edge, report.corner)) report.failures.push_back(failure);
     }
