@@ -83,6 +83,10 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     if (item.kind == CaseKind::glitch) {
         double held = item.held_high ? vdd : 0.0;
         double from = aggressor_ramp_start;
+        if (from < settled)
+            throw Error(label + ": the aggressor ramps start at " + text::fixed(from * 1e12, 2) +
+                        " ps, inside the settling interval that ends at " + text::fixed(settled * 1e12, 2) +
+                        " ps, so the held level cannot be checked");
         const auto& far = column(wave, names.far, label);
         auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);
         if (before == wave.time.end()) throw Error(label + ": the run ends before the aggressors switch");

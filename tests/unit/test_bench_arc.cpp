@@ -6,6 +6,7 @@
 
 #include "bench/arc.h"
 #include "error.h"
+#include "text.h"
 
 using namespace kaptra;
 using namespace kaptra::bench;
@@ -248,4 +249,137 @@ TEST(BenchArc, LargestPeakTieKeepsTheFirst) {
 
     GlitchRecord swapped{&net, false, {glitch_run(-20 * ps, 0, 0.12), glitch_run(20 * ps, 0, -0.12)}};
     EXPECT_EQ(swapped.largest(true).value, 0.12);
+}
+
+// Window start against the settling interval
+
+namespace {
+
+// Rising and falling aggressors reach their input threshold at different shares of the 25 ps ramp (0.4
+// and 0.55), so the earliest skew differs by aggressor direction
+DeckContext window_context() {
+    DeckContext context;
+    context.kit.corner = config::Corner{"tt", "TT", 0.7, 25};
+    context.kit.thresholds = seq_rvt_thresholds();
+    context.kit.thresholds.input_threshold_rise = 0.4;
+    context.kit.thresholds.input_threshold_fall = 0.45;
+    context.timing.settle_ramp = 10 * ps;
+    context.timing.receiver_pulse_start = 200 * ps;
+    context.timing.receiver_pulse_end = 250 * ps;
+    context.timing.edge_start = 350 * ps;
+    return context;
+}
+
+constexpr double victim_input = 362.5 * ps;
+
+// First skew whose aggressor ramps start when the settling interval ends
+double earliest_skew(const DeckContext& context, Edge edge, Phase phase) {
+    const kit::LibertyHeader& header = context.kit.thresholds;
+    bool aggressors_rise = (phase == Phase::in_phase) == (edge == Edge::rise);
+    double ramp = 20 * ps * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise);
+    double share = aggressors_rise ? header.input_threshold_rise : 1.0 - header.input_threshold_fall;
+    double settled = context.timing.receiver_pulse_end + context.timing.settle_ramp;
+    return settled + ramp * share - victim_input;
+}
+
+// Quiet and timing records that give the window from start to end
+void set_records(ArcRecord& arc, double start, double end) {
+    arc.quiet.victim_input = victim_input;
+    arc.quiet.mid_start = victim_input + 5 * ps;
+    arc.quiet.far_settled = victim_input + 40 * ps;
+    arc.timing.aggressor_mid_end = 5 * ps - start;
+    arc.timing.aggressor_mid_start = 40 * ps - end;
+}
+
+EdgeRecord window_record(const config::Net& net, Edge edge, double start, double end) {
+    EdgeRecord record;
+    record.net = &net;
+    record.edge = edge;
+    record.slew = 20 * ps;
+    record.ratio = 0.5;
+    record.in_phase.phase = Phase::in_phase;
+    record.anti_phase.phase = Phase::anti_phase;
+    set_records(record.in_phase, start, end);
+    set_records(record.anti_phase, start, end);
+    return record;
+}
+
+}  // namespace
+
+TEST(BenchArc, EarliestSkewFollowsTheAggressorDirection) {
+    DeckContext context = window_context();
+    EXPECT_NEAR(earliest_skew(context, Edge::rise, Phase::in_phase), -92.5 * ps, 1e-6 * ps);
+    EXPECT_NEAR(earliest_skew(context, Edge::rise, Phase::anti_phase), -88.75 * ps, 1e-6 * ps);
+    EXPECT_NEAR(earliest_skew(context, Edge::fall, Phase::in_phase), -88.75 * ps, 1e-6 * ps);
+    EXPECT_NEAR(earliest_skew(context, Edge::fall, Phase::anti_phase), -92.5 * ps, 1e-6 * ps);
+}
+
+TEST(BenchArc, WindowAfterTheEarliestSkewIsUntouched) {
+    config::Net net = test_net();
+    DeckContext context = window_context();
+    for (Edge edge : edges)
+        for (Phase phase : phases) {
+            double earliest = earliest_skew(context, edge, phase);
+            for (double start : {-60 * ps, earliest + 0.01 * ps}) {
+                EdgeRecord record = window_record(net, edge, start, 30 * ps);
+                set_windows(context, record);
+                const ArcRecord& arc = record.arc(phase);
+                EXPECT_FALSE(arc.window_clamped) << record.name(phase) << " start " << start / ps;
+                EXPECT_NEAR(arc.window.start, start, 1e-6 * ps) << record.name(phase);
+                EXPECT_NEAR(arc.window.end, 30 * ps, 1e-6 * ps) << record.name(phase);
+            }
+        }
+}
+
+TEST(BenchArc, WindowJustBeforeTheEarliestSkewIsClamped) {
+    config::Net net = test_net();
+    DeckContext context = window_context();
+    for (Edge edge : edges)
+        for (Phase phase : phases) {
+            double earliest = earliest_skew(context, edge, phase);
+            EdgeRecord record = window_record(net, edge, earliest - 0.01 * ps, 30 * ps);
+            set_windows(context, record);
+            const ArcRecord& arc = record.arc(phase);
+            EXPECT_TRUE(arc.window_clamped) << record.name(phase);
+            EXPECT_DOUBLE_EQ(arc.window.start, earliest) << record.name(phase);
+            EXPECT_NEAR(arc.window_open, earliest - 0.01 * ps, 1e-6 * ps) << record.name(phase);
+            EXPECT_NEAR(arc.window.end, 30 * ps, 1e-6 * ps) << record.name(phase);
+        }
+
+    // -90 ps lies after the in-phase rise limit (-92.5 ps) and before the anti-phase one (-88.75 ps)
+    EdgeRecord record = window_record(net, Edge::rise, -90 * ps, 30 * ps);
+    set_windows(context, record);
+    EXPECT_FALSE(record.in_phase.window_clamped);
+    EXPECT_NEAR(record.in_phase.window.start, -90 * ps, 1e-6 * ps);
+    EXPECT_TRUE(record.anti_phase.window_clamped);
+    EXPECT_DOUBLE_EQ(record.anti_phase.window.start, earliest_skew(context, Edge::rise, Phase::anti_phase));
+}
+
+TEST(BenchArc, WindowEndingBeforeTheEarliestSkewIsError) {
+    config::Net net = test_net();
+    DeckContext context = window_context();
+    for (Edge edge : edges)
+        for (Phase phase : phases) {
+            double earliest = earliest_skew(context, edge, phase);
+            Phase other = phase == Phase::in_phase ? Phase::anti_phase : Phase::in_phase;
+
+            // the other arc's window is left open, so only this one can fail
+            EdgeRecord record = window_record(net, edge, -150 * ps, earliest - 0.01 * ps);
+            set_records(record.arc(other), -60 * ps, 30 * ps);
+            std::string message = error_of([&] { set_windows(context, record); });
+            EXPECT_TRUE(contains(message, record.name(phase) + ": the skew window ends at " +
+                                              text::fixed((earliest - 0.01 * ps) * 1e12, 2) + " ps"))
+                << message;
+            EXPECT_TRUE(contains(message, "before the settling interval allows aggressors (" +
+                                              text::fixed(earliest * 1e12, 2) + " ps)"))
+                << message;
+            EXPECT_TRUE(contains(message, "timing.edge_start_ps must move later")) << message;
+
+            // just past the earliest skew, a sliver of window is left
+            record = window_record(net, edge, -150 * ps, earliest + 0.01 * ps);
+            set_records(record.arc(other), -60 * ps, 30 * ps);
+            set_windows(context, record);
+            EXPECT_DOUBLE_EQ(record.arc(phase).window.start, earliest) << record.name(phase);
+            EXPECT_GT(record.arc(phase).window.end, record.arc(phase).window.start) << record.name(phase);
+        }
 }

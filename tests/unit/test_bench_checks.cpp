@@ -161,7 +161,7 @@ TEST(BenchChecks, CrossingsAndDelayMatchNgspiceMeas) {
 
     // levels and search starts as measure() takes them
     std::string input_from = spice_number(context.timing.edge_start - context.timing.settle_ramp);
-    std::string far_from = spice_number(context.timing.data_change + context.timing.settle_ramp);
+    std::string far_from = spice_number(context.timing.settled());
     auto trig = [&](const config::Net& driven, Edge edge) {
         Edge input_edge = driver_input_edge(driven, edge);
         return std::string("trig v(vin) val=") + spice_number(header.input_threshold(input_edge) * vdd) + " " +

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <functional>
 
+#include "bench/arc.h"
 #include "bench/bench.h"
 #include "error.h"
 
@@ -129,6 +130,31 @@ spice::Waveform quiet_ending_at(Edge edge, double final_level) {
 }
 
 Case quiet(Edge edge) { return Case::quiet(edge, Phase::anti_phase, 20 * ps, 0.7, 600 * ps); }
+
+// Receiver pulse ends at 250 ps, so the settling interval ends at 260 ps
+DeckContext settling_context() {
+    DeckContext settling = context();
+    settling.timing.receiver_pulse_start = 200 * ps;
+    settling.timing.receiver_pulse_end = 250 * ps;
+    return settling;
+}
+
+// Coupled rise run whose aggressor ramps of 25 ps start at ramp_a and ramp_b, falling for anti-phase
+spice::Waveform coupled_ramps(Phase phase, double ramp_a, double ramp_b) {
+    bool rise = phase == Phase::in_phase;
+    auto move = [rise](double start, double length) { return rise ? rising(start, length) : falling(start, length); };
+    Signals signals;
+    signals.aggressor_a = move(ramp_a, 25 * ps);
+    signals.aggressor_b = move(ramp_b, 25 * ps);
+    signals.aggressor_middle = move(std::min(ramp_a, ramp_b) + 5 * ps, 30 * ps);
+    signals.far = rising(330 * ps, 20 * ps);
+    return wave(signals);
+}
+
+// Skew of aggressor a's crossing from the victim input's at 312.5 ps
+Case coupled_rise(Phase phase, double ramp_a) {
+    return Case::coupled(Edge::rise, phase, 20 * ps, 0.7, ramp_a + 12.5 * ps - 312.5 * ps, 600 * ps);
+}
 
 }  // namespace
 
@@ -324,4 +350,139 @@ TEST(BenchMeasure, GlitchSkewErrorIsBMinusA) {
     EXPECT_NEAR(skew_error(run), 0.4 * ps, 1e-6 * ps);
     run.aggressor_b = 292.1 * ps;
     EXPECT_NEAR(skew_error(run), 0.4 * ps, 1e-6 * ps);
+}
+
+// Double edge on a reset pin
+
+TEST(BenchMeasure, SecondCrossingOnResetPinIsFailure) {
+    config::Net net = clock_net();
+    net.net_class = "reset";
+    Measured run = measure(wave(double_edge), context(), net, quiet_rise(Phase::anti_phase));
+    EXPECT_EQ(run.far.count, 2);
+    EXPECT_TRUE(run.double_edge);
+    EXPECT_EQ(run.delay, 0);
+    EXPECT_EQ(run.slew, 0);
+
+    // written as a failure of the reset pin, with no delay point
+    EdgeRecord edge;
+    edge.net = &net;
+    edge.anti_phase.phase = Phase::anti_phase;
+    edge.anti_phase.sweep = {run};
+    std::vector<Failure> found = failures(edge, "tt");
+    ASSERT_EQ(found.size(), 1u);
+    EXPECT_EQ(found[0].pin, "reset");
+    EXPECT_EQ(found[0].net, "clk_test");
+    EXPECT_EQ(found[0].arc, "rise/anti_phase");
+    EXPECT_EQ(found[0].crossings, 2);
+    EXPECT_TRUE(edge.anti_phase.delays().empty());
+
+    // the same waveform on a data net is a delay, the last crossing for anti-phase
+    net.net_class = "data";
+    Measured data = measure(wave(double_edge), context(), net, quiet_rise(Phase::anti_phase));
+    EXPECT_FALSE(data.double_edge);
+    EXPECT_EQ(data.far.count, 2);
+    EXPECT_NEAR(data.delay, 396 * ps - 312.5 * ps, 1e-3 * ps);
+    edge.anti_phase.sweep = {data};
+    EXPECT_TRUE(failures(edge, "tt").empty());
+    EXPECT_EQ(edge.anti_phase.delays().size(), 1u);
+}
+
+// Aggressor ramps against the settling interval
+
+TEST(BenchMeasure, AggressorRampsJustAfterSettlingAccepted) {
+    config::Net net = clock_net();
+    for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
+        Measured run = measure(coupled_ramps(phase, 260.01 * ps, 260.01 * ps), settling_context(), net,
+                               coupled_rise(phase, 260.01 * ps));
+        EXPECT_NEAR(run.skew, 260.01 * ps + 12.5 * ps - 312.5 * ps, 1e-3 * ps) << phase_name(phase);
+        EXPECT_NEAR(run.delay, 340 * ps - 312.5 * ps, 1e-3 * ps) << phase_name(phase);
+    }
+}
+
+TEST(BenchMeasure, AggressorRampsJustInsideSettlingAreError) {
+    config::Net net = clock_net();
+    for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
+        std::string message = error_of([&] {
+            measure(coupled_ramps(phase, 259.99 * ps, 259.99 * ps), settling_context(), net,
+                    coupled_rise(phase, 259.99 * ps));
+        });
+        EXPECT_TRUE(contains(message, std::string("clk_test coupled rise ") + phase_name(phase))) << message;
+        EXPECT_TRUE(contains(message, "the aggressor ramps start at 259.99 ps")) << message;
+        EXPECT_TRUE(contains(message, "inside the settling interval that ends at 260.00 ps")) << message;
+    }
+}
+
+TEST(BenchMeasure, EarlierAggressorDecidesInEitherOrder) {
+    config::Net net = clock_net();
+    Case item = coupled_rise(Phase::anti_phase, 259.99 * ps);
+    std::string message = error_of(
+        [&] { measure(coupled_ramps(Phase::anti_phase, 259.99 * ps, 280 * ps), settling_context(), net, item); });
+    EXPECT_TRUE(contains(message, "start at 259.99 ps")) << message;
+
+    item = coupled_rise(Phase::anti_phase, 280 * ps);
+    message = error_of(
+        [&] { measure(coupled_ramps(Phase::anti_phase, 280 * ps, 259.99 * ps), settling_context(), net, item); });
+    EXPECT_TRUE(contains(message, "start at 259.99 ps")) << message;
+}
+
+TEST(BenchMeasure, GlitchAggressorRampInsideSettlingIsError) {
+    config::Net net = clock_net();
+    for (double ramp_b : {259.99 * ps, 260.01 * ps}) {
+        Signals signals;
+        signals.input = flat(0);
+        signals.aggressor_a = rising(300 * ps, 25 * ps);
+        signals.aggressor_b = rising(ramp_b, 25 * ps);
+        signals.aggressor_middle = rising(ramp_b + 5 * ps, 30 * ps);
+        signals.far = [](double t) { return 0.2 * std::clamp((t - 310 * ps) / (20 * ps), 0.0, 1.0); };
+        Case item = Case::glitch(false, true, 20 * ps, 0.7, ramp_b - 300 * ps, 600 * ps);
+        if (ramp_b > 260 * ps) {
+            Measured run = measure(wave(signals), settling_context(), net, item);
+            EXPECT_NEAR(run.skew, ramp_b - 300 * ps, 1e-3 * ps);
+            EXPECT_NEAR(run.peak_far, 0.2, 1e-9);
+            continue;
+        }
+        std::string message = error_of([&] { measure(wave(signals), settling_context(), net, item); });
+        EXPECT_TRUE(contains(message, "clk_test glitch held_low")) << message;
+        EXPECT_TRUE(contains(message, "inside the settling interval that ends at 260.00 ps")) << message;
+    }
+}
+
+// Driver input edge against the victim edge at the receiver
+
+TEST(BenchMeasure, InvertingAndFallingClockDriversMeasureTheVictimEdge) {
+    config::Net inverter = clock_net();
+    inverter.driver.inverting = true;
+    config::Net falling_clock = clock_net();
+    falling_clock.net_class = "data";
+    falling_clock.driver.kind = "flop_fall";
+    falling_clock.driver.data = "D";
+    falling_clock.driver.inverting = true;
+
+    struct Expected {
+        const config::Net& net;
+        Edge victim, input;
+    };
+    const Expected cases[] = {{inverter, Edge::rise, Edge::fall},
+                              {inverter, Edge::fall, Edge::rise},
+                              {falling_clock, Edge::rise, Edge::fall},
+                              {falling_clock, Edge::fall, Edge::fall}};
+    for (const Expected& expected : cases) {
+        Signals signals;
+        signals.input = expected.input == Edge::rise ? rising(300 * ps, 25 * ps) : falling(300 * ps, 25 * ps);
+        signals.far = expected.victim == Edge::rise ? rising(330 * ps, 20 * ps) : falling(330 * ps, 20 * ps);
+        std::string where = expected.net.driver.kind + " " + spice::edge_name(expected.victim);
+        Measured run = measure(wave(signals), context(), expected.net, quiet(expected.victim));
+        EXPECT_NEAR(run.victim_input, 312.5 * ps, 1e-3 * ps) << where;
+        EXPECT_NEAR(run.delay, 340 * ps - 312.5 * ps, 1e-3 * ps) << where;
+        EXPECT_NEAR(run.slew, 16 * ps, 1e-3 * ps) << where;
+
+        // the input making the victim's own edge never crosses in the asked direction
+        if (expected.input != expected.victim) {
+            signals.input = expected.victim == Edge::rise ? rising(300 * ps, 25 * ps) : falling(300 * ps, 25 * ps);
+            std::string message =
+                error_of([&] { measure(wave(signals), context(), expected.net, quiet(expected.victim)); });
+            EXPECT_TRUE(contains(message, "v(vin)")) << where << ": " << message;
+            EXPECT_TRUE(contains(message, "0 times")) << where << ": " << message;
+        }
+    }
 }

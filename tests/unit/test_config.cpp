@@ -873,4 +873,237 @@ TEST(Config, LongerRampPushesTheOrder) {
                  "timing.settle_ramp_ps (150 ps)");
 }
 
+// Driver kinds
+
+TEST(Config, ReadsFallingFlopDriver) {
+    Files files;
+    files.replace("nets.toml", "class = \"clock\"", "class = \"data\"")
+        .replace("nets.toml", "kind = \"gate\"", "kind = \"flop_fall\"\ndata = \"D\"")
+        .replace("nets.toml", "ties = { ENA = 1, SE = 0 }", "ties = {}");
+    const Driver& driver = files.load().nets.at(0).driver;
+    EXPECT_EQ(driver.kind, "flop_fall");
+    EXPECT_EQ(driver.data, "D");
+    EXPECT_TRUE(driver.enable.empty());
+}
+
+TEST(Config, FallingFlopNeedsData) {
+    Files files;
+    files.replace("nets.toml", "kind = \"gate\"", "kind = \"flop_fall\"");
+    expect_named(files.error(), files.place("nets.toml", "", "[net.driver]"), "missing key net[0].driver.data");
+}
+
+TEST(Config, ReadsLatchDriver) {
+    Files files;
+    files.replace("nets.toml", "kind = \"gate\"", "kind = \"latch\"\nenable = \"ENA\"");
+    const Driver& driver = files.load().nets.at(0).driver;
+    EXPECT_EQ(driver.kind, "latch");
+    EXPECT_EQ(driver.enable, "ENA");
+    EXPECT_TRUE(driver.data.empty());
+    EXPECT_EQ(driver.ties.at("ENA"), 1);
+}
+
+TEST(Config, LatchNeedsEnable) {
+    Files files;
+    files.replace("nets.toml", "kind = \"gate\"", "kind = \"latch\"");
+    expect_named(files.error(), files.place("nets.toml", "", "[net.driver]"), "missing key net[0].driver.enable");
+}
+
+TEST(Config, LatchEnableMustBeTied) {
+    Files files;
+    files.replace("nets.toml", "kind = \"gate\"", "kind = \"latch\"\nenable = \"TE\"");
+    expect_named(files.error(), files.place("nets.toml", "enable = ", "\"TE\""),
+                 "net[0].driver.enable TE must be held in ties at the level that makes the latch transparent");
+}
+
+TEST(Config, EnableAndDataBelongToTheirKinds) {
+    // a gate has no enable and a latch no data, so either key is unknown there
+    Files gate;
+    gate.replace("nets.toml", "kind = \"gate\"", "kind = \"gate\"\nenable = \"ENA\"");
+    expect_named(gate.error(), gate.place("nets.toml", "enable = ", "\"ENA\""), "unknown key net[0].driver.enable");
+
+    Files latch;
+    latch.replace("nets.toml", "kind = \"gate\"", "kind = \"latch\"\nenable = \"ENA\"\ndata = \"D\"");
+    expect_named(latch.error(), latch.place("nets.toml", "data = ", "\"D\""), "unknown key net[0].driver.data");
+}
+
+// A pin named twice in one entry
+
+TEST(Config, PinNamedTwiceIsNamed) {
+    struct Case {
+        const char* from;
+        const char* to;
+        const char* before;
+        const char* value;
+        const char* message;
+    };
+    const Case cases[] = {
+        {"ties = { ENA = 1, SE = 0 }", "ties = { ENA = 1, SE = 0, CLK = 0 }", "ties = ", "{ ENA = 1, SE = 0, CLK",
+         "net[0].driver.ties names pin CLK that the entry already drives or holds"},
+        {"ties = { ENA = 1, SE = 0 }", "ties = { ENA = 1, SE = 0, GCLK = 1 }", "ties = ", "{ ENA = 1, SE = 0, GCLK",
+         "net[0].driver.ties names pin GCLK that the entry already drives or holds"},
+        {"ties = { D = 0 }", "ties = { D = 0, CLK = 1 }", "ties = ", "{ D = 0, CLK",
+         "net[0].receiver[0].ties names pin CLK that the entry already drives or holds"},
+        {"ties = { D = 0 }", "ties = { D = 0 }\npulse = { D = 0 }", "pulse = ", "{ D = 0 }",
+         "net[0].receiver[0].pulse names pin D that the entry already drives or holds"},
+        {"ties = { D = 0 }", "ties = { D = 0 }\npulse = { CLK = 0 }", "pulse = ", "{ CLK = 0 }",
+         "net[0].receiver[0].pulse names pin CLK that the entry already drives or holds"},
+    };
+    for (const Case& item : cases) {
+        Files files;
+        files.replace("nets.toml", item.from, item.to);
+        expect_named(files.error(), files.place("nets.toml", item.before, item.value), item.message);
+    }
+
+    // a flop's data pin on its clock or tied
+    Files data;
+    data.replace("nets.toml", "kind = \"gate\"", "kind = \"flop\"\ndata = \"CLK\"");
+    expect_named(data.error(), data.place("nets.toml", "ties = ", "{ ENA"),
+                 "net[0].driver.ties names pin CLK that the entry already drives or holds");
+    Files tied;
+    tied.replace("nets.toml", "kind = \"gate\"", "kind = \"flop_fall\"\ndata = \"SE\"");
+    expect_named(tied.error(), tied.place("nets.toml", "ties = ", "{ ENA"),
+                 "net[0].driver.ties names pin SE that the entry already drives or holds");
+}
+
+// Receivers
+
+TEST(Config, ReadsReceiverPulse) {
+    Files files;
+    files.replace("nets.toml", "pin = \"CLK\"", "pin = \"D\"")
+        .replace("nets.toml", "ties = { D = 0 }", "ties = {}\npulse = { CLK = 0, SETN = 1 }");
+    const Receiver& receiver = files.load().nets.at(0).receivers.at(0);
+    EXPECT_EQ(receiver.pin, "D");
+    EXPECT_TRUE(receiver.ties.empty());
+    EXPECT_EQ(receiver.pulses, (std::map<std::string, int>{{"CLK", 0}, {"SETN", 1}}));
+}
+
+TEST(Config, ReceiverPulseAndCountAreOptional) {
+    Files files;
+    files.replace("nets.toml", "count = 3\n", "");
+    const Receiver& receiver = files.load().nets.at(0).receivers.at(0);
+    EXPECT_EQ(receiver.count, 1);
+    EXPECT_TRUE(receiver.pulses.empty());
+    EXPECT_EQ(receiver.ties, (std::map<std::string, int>{{"D", 0}}));
+}
+
+TEST(Config, ReceiverPulseLevelLimits) {
+    const Limit cases[] = {
+        {"nets.toml", "ties = { D = 0 }", "ties = { D = 0 }\npulse = { SETN = 1 }",
+         "ties = { D = 0 }\npulse = { SETN = 2 }", "pulse = { SETN = ", "2",
+         "net[0].receiver[0].pulse.SETN must be 0 or 1"},
+        {"nets.toml", "ties = { D = 0 }", "ties = { D = 0 }\npulse = { SETN = 0 }",
+         "ties = { D = 0 }\npulse = { SETN = -1 }", "pulse = { SETN = ", "-1",
+         "net[0].receiver[0].pulse.SETN must be 0 or 1"},
+    };
+    for (const Limit& item : cases) expect_limit(item);
+    expect_wrong({"nets.toml", "ties = { D = 0 }", "ties = { D = 0 }\npulse = 0", "pulse = ", "0",
+                  "net[0].receiver[0].pulse must be a table"});
+}
+
+// The check's sample of nets
+
+const char* second_net = R"(
+[[net]]
+name = "rst_b"
+class = "reset"
+layer = "M2"
+length_um = 30
+segments = 2
+[net.driver]
+cell = "INVx2_ASAP7_75t_R"
+kind = "gate"
+input = "A"
+output = "Y"
+inverting = true
+ties = {}
+[[net.receiver]]
+cell = "DFFASRHQNx1_ASAP7_75t_R"
+pin = "RESETN"
+ties = { D = 1, SETN = 1 }
+pulse = { CLK = 0 }
+)";
+
+TEST(Config, SampleKeepsTheCheckNetsInTheirOrder) {
+    Files files;
+    files.append("nets.toml", second_net).replace("bench.toml", "nets = [\"clk_a\"]", "nets = [\"rst_b\", \"clk_a\"]");
+    Config config = files.load();
+    EXPECT_EQ(config.bench.check_nets, (std::vector<std::string>{"rst_b", "clk_a"}));
+    Config sample = config.sample();
+    ASSERT_EQ(sample.nets.size(), 2u);
+    EXPECT_EQ(sample.nets[0].name, "rst_b");
+    EXPECT_EQ(sample.nets[1].name, "clk_a");
+
+    Files one;
+    one.append("nets.toml", second_net);
+    Config single = one.load().sample();
+    ASSERT_EQ(single.nets.size(), 1u);
+    EXPECT_EQ(single.nets[0].name, "clk_a");
+    EXPECT_EQ(single.cells(),
+              (std::vector<std::string>{"ICGx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R"}));
+    EXPECT_EQ(one.load().nets.size(), 2u);
+}
+
+TEST(Config, CheckNetsUnknownOrRepeatedAreNamed) {
+    Files unknown;
+    unknown.replace("bench.toml", "nets = [\"clk_a\"]", "nets = [\"clk_a\", \"nonet\"]");
+    std::string message = unknown.error();
+    std::string file = (unknown.root() / "config/bench.toml").string();
+    EXPECT_TRUE(contains(message, file + ": check.nets names nonet")) << message;
+    EXPECT_TRUE(contains(message, "which config/nets.toml does not configure")) << message;
+
+    Files repeated;
+    repeated.append("nets.toml", second_net)
+        .replace("bench.toml", "nets = [\"clk_a\"]", "nets = [\"clk_a\", \"rst_b\", \"clk_a\"]");
+    message = repeated.error();
+    EXPECT_TRUE(contains(message, (repeated.root() / "config/bench.toml").string() + ": check.nets names clk_a twice"))
+        << message;
+
+    expect_wrong({"bench.toml", "nets = [\"clk_a\"]", "nets = []", "nets = ", "[]",
+                  "check.nets must be a non-empty array of strings"});
+    expect_wrong({"bench.toml", "nets = [\"clk_a\"]", "nets = [\"clk_a\", \"\"]", "nets = [\"clk_a\", ", "\"\"",
+                  "check.nets[1] must be a non-empty string"});
+}
+
+TEST(Config, RepositorySampleHoldsOneNetPerClass) {
+    Config sample = load(source_dir()).sample();
+    std::vector<std::string> classes;
+    for (const auto& net : sample.nets) classes.push_back(net.net_class);
+    std::sort(classes.begin(), classes.end());
+    EXPECT_EQ(classes, (std::vector<std::string>{"clock", "data", "reset"}));
+}
+
+// Kit-table comparison settings
+
+TEST(Config, ReadsKitTables) {
+    Files files;
+    Config config = files.load();
+    EXPECT_DOUBLE_EQ(config.bench.kit_tables_slew, 15 * ps);
+    EXPECT_EQ(config.kit.liberty_tables, (std::vector<std::string>{"$FLOW_HOME/asap7/seq_R_{PROCESS}.lib",
+                                                                   "$FLOW_HOME/asap7/invbuf_{PROCESS}.lib.gz"}));
+}
+
+TEST(Config, KitTablesSlewLimits) {
+    expect_limit({"bench.toml", "slew_ps = 15", "slew_ps = 0.001", "slew_ps = 0", "slew_ps = ", "0",
+                  "kit_tables.slew_ps must be positive"});
+    expect_limit({"bench.toml", "slew_ps = 15", "slew_ps = 0.001", "slew_ps = -15", "slew_ps = ", "-15",
+                  "kit_tables.slew_ps must be positive"});
+}
+
+TEST(Config, LibertyTablesItemWithoutKitIsNamed) {
+    Files second;
+    second.replace("kit.toml", "\"$FLOW_HOME/{kit}/invbuf_{PROCESS}.lib.gz\"",
+                   "\"$FLOW_HOME/asap7/invbuf_{PROCESS}.lib.gz\"");
+    expect_named(second.error(), second.place("kit.toml", "", "\"$FLOW_HOME/asap7/invbuf"),
+                 "kit.liberty_tables[1] must reach the kit folder through {kit}");
+
+    Files first;
+    first.replace("kit.toml", "\"$FLOW_HOME/{kit}/seq_{flavour}_{PROCESS}.lib\"",
+                  "\"$FLOW_HOME/asap7/seq_{flavour}_{PROCESS}.lib\"");
+    expect_named(first.error(), first.place("kit.toml", "", "\"$FLOW_HOME/asap7/seq"),
+                 "kit.liberty_tables[0] must reach the kit folder through {kit}");
+
+    expect_wrong({"kit.toml", "\"$FLOW_HOME/{kit}/invbuf_{PROCESS}.lib.gz\"", "3", "seq_{flavour}_{PROCESS}.lib\", ", "3",
+                  "kit.liberty_tables[1] must be a non-empty string"});
+}
+
 }  // namespace

@@ -1,0 +1,1 @@
+* Signoff header stand-in: signoff_context only requires that the file exists
