@@ -23,8 +23,10 @@ reports: build
 segments: build
 	scripts/segments-record.sh $(BUILD)/kaptra doc/results/segments.md
 
+# ctest, the driver arcs against the kit's tables at every corner (median gate), then signoff
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
+	$(BUILD)/kaptra kit-tables
 	$(MAKE) signoff
 
 signoff:

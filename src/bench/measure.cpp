@@ -100,10 +100,13 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     Edge edge = item.edge;
     double check_time = timing.edge_start;
     if (aggressors_switch) check_time = std::min(check_time, aggressor_ramp_start);
-    if (check_time < settled)
+    // Swept windows keep the aggressors out of the whole settling interval. A run may still start them
+    // during the receivers' pulse, where the victim's start level can be checked, but not earlier.
+    if (check_time < timing.driver_settled())
         throw Error(label + ": the aggressor ramps start at " + text::fixed(check_time * 1e12, 2) +
-                    " ps, inside the settling interval that ends at " + text::fixed(settled * 1e12, 2) +
+                    " ps, before the driver has settled at " + text::fixed(timing.driver_settled() * 1e12, 2) +
                     " ps, so the start level cannot be checked");
+    settled = std::min(settled, check_time);
     double start_level = edge == Edge::rise ? 0.0 : vdd;
     auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
     if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");

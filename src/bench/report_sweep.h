@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "bench/arc.h"
+#include "bench/kit_tables.h"
 
 namespace kaptra::bench {
 
@@ -15,6 +16,7 @@ struct CornerRecords {
     std::vector<GlitchRecord> glitches;
     std::vector<Failure> failures;
     std::vector<std::string> out_of_reach;  // grounded points whose node capacitance is not positive
+    std::vector<DriverArc> driver_arcs;     // each driver with a lumped load beside the kit's table
     int runs = 0;
 };
 

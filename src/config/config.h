@@ -72,7 +72,8 @@ struct Timing {
     double receiver_pulse_start = 0, receiver_pulse_end = 0;  // receivers' pulsed pins
     double edge_start = 0;
     double quiet_after = 0, settle_after_factor = 0, margin = 0, step = 0, max_step = 0;
-    double settled() const { return receiver_pulse_end + settle_ramp; }
+    double driver_settled() const { return data_change + settle_ramp; }  // the victim net at its start level
+    double settled() const { return receiver_pulse_end + settle_ramp; }     // every storage cell set
 };
 
 struct Bench {

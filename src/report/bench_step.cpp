@@ -4,6 +4,8 @@
 #include <iostream>
 
 #include "bench/bench.h"
+#include "bench/kit_tables.h"
+#include "error.h"
 #include "bench/report_sweep.h"
 #include "kit/context.h"
 #include "report/markdown.h"
@@ -21,10 +23,17 @@ void bench_corner(const config::Config& config, const std::string& corner, const
         bench::runner_options(config, options.build_dir / "runs", options.build_dir / "cache");
     if (options.workers > 0) runner_options.workers = options.workers;
     spice::Runner runner(runner_options);
+    std::vector<kit::LibertyTables> tables = bench::read_kit_tables(config, kit.corner);
+    bench::DeckContext lumped = bench::lumped_load_context(config, kit);
     bench::Bench bench(config, bench::coupled_net_context(config, std::move(kit)), runner, true);
 
     runner.start_step("bench " + corner, bench::report_run_count(config));
     bench::CornerRecords records = bench::run_report(bench);
+    runner.finish_step();
+
+    records.driver_arcs = bench::driver_arcs(config.nets, tables, lumped.kit, config.bench.kit_tables_slew);
+    runner.start_step("kit tables " + corner, static_cast<int>(records.driver_arcs.size()));
+    bench::run_driver_arcs(records.driver_arcs, lumped, runner, true);
     runner.finish_step();
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
@@ -42,6 +51,11 @@ void bench_corner(const config::Config& config, const std::string& corner, const
     if (!options.committed_dir.empty()) write_committed_report(options.committed_dir, corner, markdown);
     std::cerr << "bench " << corner << ": " << source.simulated << " ngspice runs, " << source.cached
               << " from the cache, " << text::fixed(seconds, 0) << " s\n";
+    double median = bench::median_error(records.driver_arcs);
+    if (median > bench::kit_median_limit)
+        throw Error("bench " + corner + ": the median error of the driver arcs against the kit's tables is " +
+                    text::fixed(median * 100, 1) + "%, over the " + text::fixed(bench::kit_median_limit * 100, 0) +
+                    "% limit; the report was written");
 }
 
 }  // namespace kaptra::report

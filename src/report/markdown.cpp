@@ -125,6 +125,34 @@ std::string corner_markdown(const bench::CornerRecords& report, const Source& so
             << ps(far.skew) << " |\n";
     }
 
+    if (!report.driver_arcs.empty()) {
+        out << "\n## Driver arcs beside the kit's tables\n\n";
+        out << "Each driver is simulated alone with one capacitor on its output, the line's Cint L plus the Liberty "
+               "pin capacitance of every receiver, at an input slew of "
+            << ps(report.driver_arcs.front().slew)
+            << " ps. Delay and transition are compared with the kit's NLDM table of the same arc at that slew and "
+               "load. Times are in ps, and errors are (ngspice - table) / table.\n\n";
+        out << "| net | driver arc | load (fF) | delay | table | error | transition | table | error |\n"
+               "|---|---|---|---|---|---|---|---|---|\n";
+        bool extrapolated = false;
+        for (const auto& arc : report.driver_arcs) {
+            const config::Driver& driver = arc.net->driver;
+            bool outside = arc.table_delay.extrapolated || arc.table_transition.extrapolated;
+            extrapolated = extrapolated || outside;
+            out << "| " << arc.net->name << " | " << driver.cell << " " << driver.input << " "
+                << spice::edge_name(arc.input_edge) << " to " << driver.output << " " << spice::edge_name(arc.edge)
+                << (outside ? " (extrapolated)" : "") << " | " << fixed(arc.load() * 1e15, 2) << " | "
+                << ps(arc.simulated.delay) << " | " << ps(arc.table_delay.value) << " | "
+                << fixed(arc.delay_error() * 100, 1) << "% | " << ps(arc.simulated.transition) << " | "
+                << ps(arc.table_transition.value) << " | " << fixed(arc.transition_error() * 100, 1) << "% |\n";
+        }
+        double median = bench::median_error(report.driver_arcs);
+        out << "\nThe median of the " << 2 * report.driver_arcs.size() << " delay and transition errors is "
+            << fixed(median * 100, 1) << "%, against a limit of " << fixed(bench::kit_median_limit * 100, 0) << "%"
+            << (median <= bench::kit_median_limit ? "." : ", so this corner misses it.") << "\n";
+        if (extrapolated) out << "Arcs marked extrapolated have a load or slew outside the table's index.\n";
+    }
+
     out << "\n## Functional failures and points out of reach\n\n";
     if (report.failures.empty())
         out << "No searched point had a double edge on a clock or reset pin.\n";

@@ -179,7 +179,25 @@ CornerRecords corner_records() {
     line << fall.name(Phase::in_phase) << " at " << records.corner << ": ratio " << fall.ratio << ", k "
          << fall.factor(Phase::in_phase);
     records.out_of_reach.push_back(line.str());
-    records.runs = 44;
+
+    // driver arcs: errors of +5% and -10% on delay, +2% and 30% on transition, median (5 + 10) / 2 = 7.5%
+    const config::Net* net = &nets().front();
+    DriverArc rise;
+    rise.net = net;
+    rise.edge = rise.input_edge = Edge::rise;
+    rise.slew = 20 * ps;
+    rise.line_cap = 7 * 1e-15;
+    rise.pin_cap = 2 * 1e-15;
+    rise.simulated = DriverTiming{42 * ps, 51 * ps};
+    rise.table_delay = kit::Lookup{40 * ps, false};
+    rise.table_transition = kit::Lookup{50 * ps, false};
+    DriverArc fall_arc = rise;
+    fall_arc.edge = fall_arc.input_edge = Edge::fall;
+    fall_arc.simulated = DriverTiming{36 * ps, 52 * ps};
+    fall_arc.table_delay = kit::Lookup{40 * ps, false};
+    fall_arc.table_transition = kit::Lookup{40 * ps, true};
+    records.driver_arcs = {rise, fall_arc};
+    records.runs = 46;
     return records;
 }
 
