@@ -83,9 +83,9 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
     if (item.kind == CaseKind::glitch) {
         double held = item.held_high ? vdd : 0.0;
         double from = aggressor_ramp_start;
-        if (from < settled)
+        if (from < timing.driver_settled())
             throw Error(label + ": the aggressor ramps start at " + text::fixed(from * 1e12, 2) +
-                        " ps, inside the settling interval that ends at " + text::fixed(settled * 1e12, 2) +
+                        " ps, before the driver has settled at " + text::fixed(timing.driver_settled() * 1e12, 2) +
                         " ps, so the held level cannot be checked");
         const auto& far = column(wave, names.far, label);
         auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);

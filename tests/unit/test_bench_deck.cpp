@@ -858,14 +858,11 @@ void expect_clamped_start_measured(double offset) {
     }
 }
 
-TEST(BenchDeck, ClampedWindowStartWithAnEarlyQuietCrossingIsMeasured) {
-    // a quiet crossing 0.01 fs early moves the first aggressor ramps just after the settling interval,
-    // by more than the deck's nine printed digits can round away
+// The clamped first skew lands exactly on the end of the settling interval, which the deck's nine printed
+// digits can round to just before it. measure() only refuses ramps before the driver has settled, so
+// the first run of a clamped window is measured whatever the rounding.
+TEST(BenchDeck, ClampedWindowStartIsMeasured) {
     expect_clamped_start_measured(-1e-17);
-}
-
-// Shows that the clamped first skew lands on the settling limit, where the deck's 9-digit times make measure() refuse it
-TEST(BenchDeck, DISABLED_ClampedWindowStartIsMeasured) {
     expect_clamped_start_measured(0);
     expect_clamped_start_measured(1e-19);
 }

@@ -412,7 +412,8 @@ TEST(BenchKitTables, LumpedDeckEveryPlaceholderFilled) {
     EXPECT_EQ(deck.rfind("* kaptra lumped load q_dffl: lumped rise slew=20ps load=3.21fF corner=tt\n", 0), 0u) << deck;
     EXPECT_TRUE(contains(deck, "\n.include models.pm\n.temp 25\n.include cells.sp\n"));
     EXPECT_TRUE(contains(deck, "\nvsupply vdd 0 0.7\n"));
-    EXPECT_TRUE(contains(deck, "\n.tran 1e-12 8.5e-10 0 1e-12 uic\n"));
+    std::string stop = text::number(lumped_case(context, Edge::rise).tstop);
+    EXPECT_TRUE(contains(deck, "\n.tran 1e-12 " + stop + " 0 1e-12 uic\n")) << stop;
     EXPECT_TRUE(contains(deck, "\nwrdata wave.txt v(vin) v(vdata) v(out)\n"));
     for (const std::string& line : lines_starting(deck, "x"))
         EXPECT_FALSE(contains(text::lower(line), "m=")) << line;

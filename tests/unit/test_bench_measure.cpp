@@ -131,7 +131,8 @@ spice::Waveform quiet_ending_at(Edge edge, double final_level) {
 
 Case quiet(Edge edge) { return Case::quiet(edge, Phase::anti_phase, 20 * ps, 0.7, 600 * ps); }
 
-// Receiver pulse ends at 250 ps, so the settling interval ends at 260 ps
+// The driver has settled at 150 ps (data change at 140 ps and its 10 ps ramp), and the receivers' pulse
+// runs on to 260 ps, where a run may still start its aggressors
 DeckContext settling_context() {
     DeckContext settling = context();
     settling.timing.receiver_pulse_start = 200 * ps;
@@ -389,45 +390,46 @@ TEST(BenchMeasure, SecondCrossingOnResetPinIsFailure) {
 
 // Aggressor ramps against the settling interval
 
-TEST(BenchMeasure, AggressorRampsJustAfterSettlingAccepted) {
+TEST(BenchMeasure, AggressorRampsJustAfterDriverSettlesAccepted) {
     config::Net net = clock_net();
-    for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
-        Measured run = measure(coupled_ramps(phase, 260.01 * ps, 260.01 * ps), settling_context(), net,
-                               coupled_rise(phase, 260.01 * ps));
-        EXPECT_NEAR(run.skew, 260.01 * ps + 12.5 * ps - 312.5 * ps, 1e-3 * ps) << phase_name(phase);
-        EXPECT_NEAR(run.delay, 340 * ps - 312.5 * ps, 1e-3 * ps) << phase_name(phase);
-    }
+    for (double ramp_start : {150.01 * ps, 200 * ps})
+        for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
+            Measured run = measure(coupled_ramps(phase, ramp_start, ramp_start), settling_context(), net,
+                                   coupled_rise(phase, ramp_start));
+            EXPECT_NEAR(run.skew, ramp_start + 12.5 * ps - 312.5 * ps, 1e-3 * ps) << phase_name(phase);
+            EXPECT_NEAR(run.delay, 340 * ps - 312.5 * ps, 1e-3 * ps) << phase_name(phase);
+        }
 }
 
-TEST(BenchMeasure, AggressorRampsJustInsideSettlingAreError) {
+TEST(BenchMeasure, AggressorRampsJustBeforeDriverSettlesAreError) {
     config::Net net = clock_net();
     for (Phase phase : {Phase::in_phase, Phase::anti_phase}) {
         std::string message = error_of([&] {
-            measure(coupled_ramps(phase, 259.99 * ps, 259.99 * ps), settling_context(), net,
-                    coupled_rise(phase, 259.99 * ps));
+            measure(coupled_ramps(phase, 149.99 * ps, 149.99 * ps), settling_context(), net,
+                    coupled_rise(phase, 149.99 * ps));
         });
         EXPECT_TRUE(contains(message, std::string("clk_test coupled rise ") + phase_name(phase))) << message;
-        EXPECT_TRUE(contains(message, "the aggressor ramps start at 259.99 ps")) << message;
-        EXPECT_TRUE(contains(message, "inside the settling interval that ends at 260.00 ps")) << message;
+        EXPECT_TRUE(contains(message, "the aggressor ramps start at 149.99 ps")) << message;
+        EXPECT_TRUE(contains(message, "before the driver has settled at 150.00 ps")) << message;
     }
 }
 
 TEST(BenchMeasure, EarlierAggressorDecidesInEitherOrder) {
     config::Net net = clock_net();
-    Case item = coupled_rise(Phase::anti_phase, 259.99 * ps);
+    Case item = coupled_rise(Phase::anti_phase, 149.99 * ps);
     std::string message = error_of(
-        [&] { measure(coupled_ramps(Phase::anti_phase, 259.99 * ps, 280 * ps), settling_context(), net, item); });
-    EXPECT_TRUE(contains(message, "start at 259.99 ps")) << message;
+        [&] { measure(coupled_ramps(Phase::anti_phase, 149.99 * ps, 280 * ps), settling_context(), net, item); });
+    EXPECT_TRUE(contains(message, "start at 149.99 ps")) << message;
 
     item = coupled_rise(Phase::anti_phase, 280 * ps);
     message = error_of(
-        [&] { measure(coupled_ramps(Phase::anti_phase, 280 * ps, 259.99 * ps), settling_context(), net, item); });
-    EXPECT_TRUE(contains(message, "start at 259.99 ps")) << message;
+        [&] { measure(coupled_ramps(Phase::anti_phase, 280 * ps, 149.99 * ps), settling_context(), net, item); });
+    EXPECT_TRUE(contains(message, "start at 149.99 ps")) << message;
 }
 
-TEST(BenchMeasure, GlitchAggressorRampInsideSettlingIsError) {
+TEST(BenchMeasure, GlitchAggressorRampBeforeDriverSettlesIsError) {
     config::Net net = clock_net();
-    for (double ramp_b : {259.99 * ps, 260.01 * ps}) {
+    for (double ramp_b : {149.99 * ps, 150.01 * ps}) {
         Signals signals;
         signals.input = flat(0);
         signals.aggressor_a = rising(300 * ps, 25 * ps);
@@ -435,7 +437,7 @@ TEST(BenchMeasure, GlitchAggressorRampInsideSettlingIsError) {
         signals.aggressor_middle = rising(ramp_b + 5 * ps, 30 * ps);
         signals.far = [](double t) { return 0.2 * std::clamp((t - 310 * ps) / (20 * ps), 0.0, 1.0); };
         Case item = Case::glitch(false, true, 20 * ps, 0.7, ramp_b - 300 * ps, 600 * ps);
-        if (ramp_b > 260 * ps) {
+        if (ramp_b > 150 * ps) {
             Measured run = measure(wave(signals), settling_context(), net, item);
             EXPECT_NEAR(run.skew, ramp_b - 300 * ps, 1e-3 * ps);
             EXPECT_NEAR(run.peak_far, 0.2, 1e-9);
@@ -443,7 +445,7 @@ TEST(BenchMeasure, GlitchAggressorRampInsideSettlingIsError) {
         }
         std::string message = error_of([&] { measure(wave(signals), settling_context(), net, item); });
         EXPECT_TRUE(contains(message, "clk_test glitch held_low")) << message;
-        EXPECT_TRUE(contains(message, "inside the settling interval that ends at 260.00 ps")) << message;
+        EXPECT_TRUE(contains(message, "before the driver has settled at 150.00 ps")) << message;
     }
 }
 
