@@ -6,6 +6,58 @@ routing layer. The victim is driven by a real kit cell whose input sees a straig
 loaded at its far end by real flip-flop pins. Every aggressor line has its own BUFx4f driver and its
 own input ramp. The deck template is ``decks/coupled_net.sp``, and ``src/bench/deck.cpp`` fills it in.
 
+Nets
+----
+
+Eight nets cover every listed cell as a driver or a receiver. Every line is 40 um of M2, and the
+aggressors are BUFx4f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - class
+     - driver kind and measured arc
+     - receivers, with their other pins
+   * - ``clk_icg``
+     - clock
+     - gate: ICGx2 CLK to GCLK (ENA = 1, SE = 0)
+     - 4 x DFFHQNx1 CLK (D = 0)
+   * - ``q_dffh``
+     - data
+     - flop: DFFHQNx1 CLK rise to QN
+     - DFFHQNx1 D (CLK pulsed, then low)
+   * - ``clk_icg_mixed``
+     - clock
+     - gate: ICGx2 CLK to GCLK (ENA = 1, SE = 0)
+     - CLK of DFFLQNx2, DHLx1, SDFHx1 (SE = 0) and DFFASRHQNx1 (SETN = RESETN = 1), D = 0
+   * - ``q_dffl``
+     - data
+     - flop_fall: DFFLQNx2 CLK fall to QN
+     - SDFHx1 D (SE = SI = 0, CLK pulsed)
+   * - ``q_dhl``
+     - data
+     - latch: DHLx1 D to Q, CLK held high
+     - DFFHQNx1 D (CLK pulsed)
+   * - ``q_sdfh``
+     - data
+     - flop: SDFHx1 CLK rise to QN (SE = 0)
+     - SDFHx1 SI (SE = 1, CLK pulsed) and ICGx2 ENA (SE = 0, CLK = 0)
+   * - ``q_asr``
+     - data
+     - flop: DFFASRHQNx1 CLK rise to QN (SETN = RESETN = 1)
+     - DFFASRHQNx1 D (CLK pulsed)
+   * - ``rst_asr``
+     - reset
+     - gate: INVx2 A to Y
+     - DFFASRHQNx1 RESETN (D = SETN = 1, CLK pulsed)
+
+``ASYNC_DFFHx1_ASAP7_75t_R`` is in neither the netlist nor the Liberty of the kit on this machine, so
+DFFASRHQNx1 stands in for the asynchronous flop, and ``cell:ASYNC_DFFHx1_ASAP7_75t_R`` stays on
+``signoff/pending``. Every configured pin is checked against the cell's ports before anything runs,
+so a pin the cell lacks stops ``kaptra`` with an error naming the net, the cell and the pin, and a
+cell the kit lacks stops it with an error naming the cell and the netlist.
+
 Lines and wire values
 ---------------------
 
@@ -23,7 +75,8 @@ and ``kit:tech_lef_rc`` stays on ``signoff/pending``.
 
 N comes from ``kaptra segments``, which doubles N from 2 and keeps the first N whose doubling moves
 the quiet delay by less than 0.5%. The record of that run is ``doc/results/segments.md``, made by
-``make segments``. It gave N = 2 for both nets of 40 um at tt, 20 ps and ratio 0.7.
+``make segments``. On commit 3395380 it gave N = 2 for every net of 40 um at tt, 20 ps and ratio 0.7,
+except rst_asr, whose quiet delay moved by 0.63% from 2 to 4 segments and which takes N = 4.
 
 The kit is selected by name in ``config/kit.toml``. Every path there is written with ``{kit}``, and
 the netlist with ``{flavour}`` as well, so a name that is not on the machine stops ``kaptra`` with
@@ -33,24 +86,54 @@ Stimulus and settling
 ---------------------
 
 Transients start with ``uic`` because a flip-flop load makes the operating point fail. Every deck
-therefore applies a settling pulse first (the driver input rises at 10 ps and falls at 110 ps, and a
-flop driver's data changes at 140 ps), so each storage cell holds a known state before the measured
-ramp starts at 300 ps. Nothing is measured before the settling ends. The three lines start at the
-levels that the settling leaves them at (``.ic``), because at ss the x1 flop could not charge a line
-grounded at ``k`` near 3 from zero within the interval. The receiver must sit within 10% of the
-supply of its start level when the edge starts, or when the aggressors start if that is earlier,
-or the run stops with an error. A run whose aggressor ramps fall inside the settling interval cannot
-be held to that, and ``kaptra check`` counts such runs in its log.
+therefore settles the net first, so each storage cell on it, in the driver and in the receivers,
+holds a known state before the measured ramp starts at 400 ps. The events follow each other with
+10 ps ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time (ps)
+     - event
+   * - 10
+     - the driver input leaves the level it holds before the measured edge
+   * - 110
+     - the driver input comes back, so the net has made both edges
+   * - 140
+     - a flop driver's data moves to the level that the measured edge launches
+   * - 200 to 250
+     - each receiver pin marked ``pulse`` (a data receiver's CLK) is pulsed and captures the net
+   * - 400
+     - the measured ramp starts
+
+The driver input pulse gives every receiver on a clock net a rising and a falling edge, so a flop of
+either edge captures its tied data and a latch passes it. A flop driver's clock makes its capturing
+edge first (a rising flop starts low, a falling one starts high). On a data net the receivers are
+clocked by their own pulsed CLK, which captures the net's start level. The reset receiver of
+``rst_asr`` is reset by the settling pulse and then captures D = 1, so a falling RESETN at the
+measured edge really resets it.
 
 .. list-table::
    :header-rows: 1
 
    * - driver kind
      - measured edge
-   * - gate (ICGx2 CLK to GCLK, ENA = 1, SE = 0)
+   * - gate (ICGx2, INVx2)
      - the input makes the victim's edge, through the inversion if any
-   * - flop (DFFHQNx1 CLK to QN)
-     - the clock rises at 300 ps and the data set before it gives the edge
+   * - flop (DFFHQNx1, SDFHx1, DFFASRHQNx1)
+     - the clock rises at 400 ps and launches the data set at 140 ps
+   * - flop_fall (DFFLQNx2)
+     - the clock falls at 400 ps and launches the data set at 140 ps
+   * - latch (DHLx1)
+     - the enable pin is held at its transparent level, and the edge starts at D
+
+The three lines start at the levels that the settling leaves them at (``.ic``), because at ss the x1
+flop could not charge a line grounded at ``k`` near 3 from zero within the interval. The receiver
+must sit within 10% of the supply of its start level when the edge starts, or when the aggressors
+start if that is earlier, or the run stops with an error. That check holds for every run. A skew
+window whose start would place the aggressor ramps before the receivers' pulse has ended is moved
+later, and the report lists it. A run that starts the aggressors before the driver's data has
+settled (150 ps) stops with an error.
 
 The deck raises ``abstol`` from 1 pA to 0.1 nA. With the default the held flip-flop collapsed the time
 step after the settling pulse, and a grounded q_dffh run did not finish. The maximum step is 1 ps.
@@ -125,8 +208,10 @@ Signoff bench
 
 ``kaptra check`` is the ``benches`` bench of ``signoff/kaptra.toml``. At the corner that signoff
 gives, it reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in its own decks, checks the corner's
-supply and temperature against ``config/kit.toml``, and runs with no cache. For every net and delay
-edge it runs the quiet and timing references of both phases and a sweep of nine skews across each
+supply and temperature against ``config/kit.toml``, and runs with no cache. It samples a fixed list
+of nets, one of each class (``[check] nets`` in ``config/bench.toml``: clk_icg, q_dffh and rst_asr),
+so the reset class and its double-edge rule are signed off at every corner. For every sampled net and
+delay edge it runs the quiet and timing references of both phases and a sweep of nine skews across each
 phase's window, and for each glitch level a sweep over the configured aggressor skews.
 
 .. list-table::
@@ -154,6 +239,27 @@ renamed. A failed run is never cached. The runner also fails a run whose log has
 ``Timestep too small`` or ``can't find model``, because ngspice runs on after those with a default
 element. When two jobs of a batch fail, the error of the one that comes first in the batch is
 reported. On SIGINT or SIGTERM the runner stops its ngspice children before ``kaptra`` exits.
+
+Driver arcs beside the kit's tables
+-----------------------------------
+
+A wrong pin, edge or sense in a driver kind would still give a plausible delay, so every driver arc
+is also compared with the kit's own tables. ``decks/lumped_load.sp`` drives the driver cell with the
+same stimulus as the coupled deck and loads its output with one capacitor, the line's ``Cint L`` plus
+the Liberty pin capacitance of every receiver copy (rise or fall capacitance by the edge). Delay from
+the input threshold to the output threshold and the output transition are measured at the configured
+slew (20 ps), and compared with the NLDM table of the same arc in the corner's SEQ or INVBUF RVT
+Liberty (``liberty_tables`` in ``config/kit.toml``), interpolated bilinearly at that slew and load.
+The arc is found by its related pin, its input edge, its output edge and sense, and the ``when``
+condition that the driver's ties make true. An arc that the Liberty does not have at that edge stops
+the step with an error naming it, which is what catches a flop configured on the wrong clock edge.
+A load or slew outside the table's index is extrapolated from the last interval and marked so.
+
+The figure is the median of the absolute delay and transition errors over the 16 driver arcs of a
+corner, and it must be at most 25%. ``kaptra kit-tables`` prints every arc with its errors and the
+median, and exits with an error when a corner misses. ``make test`` runs it at the three corners,
+so CI fails on a miss, and ``kaptra bench`` adds the same table to each corner's report. Nothing from
+the kit's tables is written into any model.
 
 Reports
 -------

@@ -9,9 +9,9 @@ The tool is one C++17 command, `kaptra`, with TOML configuration under `config/`
 On a fresh Debian machine with the kit (`$PDK_ROOT/asap7`), the flow platforms (`$FLOW_HOME/platforms/asap7`), ngspice and `signoff` on the PATH, two commands do everything:
 
     make bench     # installs the packages, builds, and runs the benches of every net at tt, ss and ff
-    make test      # installs the packages, builds, runs ctest and then signoff run signoff/kaptra.toml
+    make test      # installs the packages, builds, runs ctest, kaptra kit-tables and signoff run signoff/kaptra.toml
 
-`make test` is what CI runs. `make build` only installs the packages and builds `build/cmake/kaptra`.
+`make test` is what CI runs. Its `kaptra kit-tables` step fails when the median error of a corner's driver arcs against the kit's NLDM tables is over 25%. `make build` only installs the packages and builds `build/cmake/kaptra`.
 
 `make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made earlier. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
 
@@ -21,7 +21,7 @@ The pool has two workers, as set in `config/bench.toml`. `--workers N` changes t
 
 The project needs the `signoff` command. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every unmet figure and every part, net, cell and fault of the specification that is not built yet. The locked limits in `signoff/*.limits.toml` are copies of the specification's files and must not be edited.
 
-`signoff/kaptra.toml` runs `kaptra check` as its `benches` bench at each corner. That command sweeps the aggressor skew of every delay edge of `clk_icg` and `q_dffh` at one slew and ratio, and the skew between the aggressors of each glitch arc, under signoff's own header and cell netlist, with no cache. It prints `sense_violations` and `skew_err_ps`.
+`signoff/kaptra.toml` runs `kaptra check` as its `benches` bench at each corner. That command takes the fixed sample of `config/bench.toml`, one net of each class (`clk_icg`, `q_dffh` and `rst_asr`), and sweeps the aggressor skew of every delay edge at one slew and ratio, and the skew between the aggressors of each glitch arc, under signoff's own header and cell netlist, with no cache. It prints `sense_violations` and `skew_err_ps`.
 
 ## Commands
 
@@ -29,6 +29,7 @@ The project needs the `signoff` command. It is the project's sign-off, and only 
 |---|---|
 | `kaptra kit` | prepares the cells under `build/kit/`, prints the Liberty header facts and the wire values with their source |
 | `kaptra bench [--corner C] [--workers N] [--report DIR]` | runs the benches and writes the short report of each corner under `build/results/`, and into DIR when asked |
+| `kaptra kit-tables [--corner C] [--workers N]` | simulates each net's driver with one lumped load and compares delay and transition with the kit's NLDM table of the arc; exits 1 when a corner's median error is over 25% |
 | `kaptra check [--workers N]` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
 | `kaptra segments --net NAME [--corner C]` | segment count of a net by the 0.5% convergence rule |
 
