@@ -87,7 +87,7 @@ Stimulus and settling
 
 Transients start with ``uic`` because a flip-flop load makes the operating point fail. Every deck
 therefore settles the net first, so each storage cell on it, in the driver and in the receivers,
-holds a known state before the measured ramp starts at 400 ps. The events follow each other with
+holds a known state before the measured ramp starts at 450 ps. The events follow each other with
 10 ps ramps.
 
 .. list-table::
@@ -101,9 +101,9 @@ holds a known state before the measured ramp starts at 400 ps. The events follow
      - the driver input comes back, so the net has made both edges
    * - 140
      - a flop driver's data moves to the level that the measured edge launches
-   * - 200 to 250
+   * - 250 to 350
      - each receiver pin marked ``pulse`` (a data receiver's CLK) is pulsed and captures the net
-   * - 400
+   * - 450
      - the measured ramp starts
 
 The driver input pulse gives every receiver on a clock net a rising and a falling edge, so a flop of
@@ -113,6 +113,12 @@ clocked by their own pulsed CLK, which captures the net's start level. The reset
 ``rst_asr`` is reset by the settling pulse and then captures D = 1, so a falling RESETN at the
 measured edge really resets it.
 
+The receivers' pulse is as wide as the driver's, 100 ps, because a 50 ps pulse at ss is shorter than
+DFFASRHQNx1's minimum pulse width (60 ps in the kit's ss table) and left it reset. It starts at
+250 ps because at ss the DHLx1 latch brings the q_dhl net to its start level only after about
+220 ps, and a receiver clocked at 200 ps captured the old level. Both were seen in ngspice runs of
+the quiet decks at ss with the receivers' outputs probed. ``BenchSettling`` in the unit tests runs
+those decks at the three corners and checks every receiver's output before the edge.
 .. list-table::
    :header-rows: 1
 
@@ -121,9 +127,9 @@ measured edge really resets it.
    * - gate (ICGx2, INVx2)
      - the input makes the victim's edge, through the inversion if any
    * - flop (DFFHQNx1, SDFHx1, DFFASRHQNx1)
-     - the clock rises at 400 ps and launches the data set at 140 ps
+     - the clock rises at 450 ps and launches the data set at 140 ps
    * - flop_fall (DFFLQNx2)
-     - the clock falls at 400 ps and launches the data set at 140 ps
+     - the clock falls at 450 ps and launches the data set at 140 ps
    * - latch (DHLx1)
      - the enable pin is held at its transparent level, and the edge starts at D
 
