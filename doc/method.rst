@@ -75,7 +75,7 @@ and ``kit:tech_lef_rc`` stays on ``signoff/pending``.
 
 N comes from ``kaptra segments``, which doubles N from 2 and keeps the first N whose doubling moves
 the quiet delay by less than 0.5%. The record of that run is ``doc/results/segments.md``, made by
-``make segments``. On commit 3395380 it gave N = 2 for every net of 40 um at tt, 20 ps and ratio 0.7,
+``make segments``. On commit c903680 it gave N = 2 for every net of 40 um at tt, 20 ps and ratio 0.7,
 except rst_asr, whose quiet delay moved by 0.63% from 2 to 4 segments and which takes N = 4.
 
 The kit is selected by name in ``config/kit.toml``. Every path there is written with ``{kit}``, and
