@@ -115,10 +115,11 @@ measured edge really resets it.
 
 The receivers' pulse is as wide as the driver's, 100 ps, because a 50 ps pulse at ss is shorter than
 DFFASRHQNx1's minimum pulse width (60 ps in the kit's ss table) and left it reset. It starts at
-250 ps because at ss the DHLx1 latch brings the q_dhl net to its start level only after about
-220 ps, and a receiver clocked at 200 ps captured the old level. Both were seen in ngspice runs of
-the quiet decks at ss with the receivers' outputs probed. ``BenchSettling`` in the unit tests runs
-those decks at the three corners and checks every receiver's output before the edge.
+250 ps because at ss the q_dhl net, driven through the DHLx1 latch, had not reached its start level
+when a receiver clocked at 200 ps captured it. Both were seen in ngspice runs of the quiet decks at
+ss with the receivers' outputs probed. ``BenchSettling`` in the unit tests runs those decks at the
+three corners and checks every receiver's output before the edge.
+
 .. list-table::
    :header-rows: 1
 
@@ -295,7 +296,8 @@ are not built yet. These rules for them came out of the design readings, and eac
 
 * The model holds the double-edge region of every clock and reset arc and returns a failure inside
   it. Signoff checks the region's boundary against ngspice, and the SPEF writer stops on a net that
-  can enter it. The clk_icg rise anti-phase arc has such a region at every corner (``doc/results``).
+  can enter it. The rise anti-phase arcs of clk_icg, clk_icg_mixed and rst_asr have such a region at
+  every corner (``doc/results``).
 * ``sf_equivalence`` runs the grounded deck with the factor that the model file returns for every
   written arc, and compares it with the searched extreme. Only an arc that is not written uses the
   factor from its direct runs. Where a factor cannot be grounded, the model's extreme delay is
