@@ -75,6 +75,10 @@ std::string Case::label() const {
     return out.str();
 }
 
+bool victim_starts_high(const Case& item) {
+    return item.kind == CaseKind::glitch ? item.held_high : item.edge == Edge::fall;
+}
+
 bool aggressors_rise(const Case& item) {
     if (item.kind == CaseKind::glitch) return item.aggressors_rise;
     bool victim_rises = item.edge == Edge::rise;

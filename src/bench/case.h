@@ -39,6 +39,9 @@ struct Case {
     std::string label() const;
 };
 
+// Victim level before the measured edge, or its held level in a glitch case
+bool victim_starts_high(const Case& item);
+
 // Direction of the aggressors in a coupled or quiet case, and the set one of a glitch
 bool aggressors_rise(const Case& item);
 

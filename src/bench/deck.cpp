@@ -129,15 +129,14 @@ DriverStimulus driver_stimulus(const DeckContext& context, const config::Net& ne
     double vdd = context.kit.corner.vdd;
     const config::Driver& driver = net.driver;
     bool glitch = item.kind == CaseKind::glitch;
-    bool victim_final_high = glitch ? item.held_high : item.edge == Edge::rise;
-    bool victim_start_high = glitch ? item.held_high : !victim_final_high;
+    bool victim_start_high = victim_starts_high(item);
+    bool victim_final_high = glitch ? victim_start_high : !victim_start_high;
 
     // The input pulses away from the level it holds before the measured edge and comes back, so the net
     // makes both edges while settling. A flop's clock makes its capturing edge first and data moves after.
-    bool flop = driver.kind == "flop" || driver.kind == "flop_fall";
     Pwl input, data;
     bool input_start_high;
-    if (flop) {
+    if (driver.flop()) {
         input_start_high = driver.kind == "flop_fall";
         bool data_start = victim_start_high != driver.inverting;
         bool data_final = victim_final_high != driver.inverting;
@@ -173,7 +172,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
     const config::Timing& timing = context.timing;
     double vdd = context.kit.corner.vdd;
     bool glitch = item.kind == CaseKind::glitch;
-    bool victim_start_high = glitch ? item.held_high : item.edge == Edge::fall;
+    bool victim_start_high = victim_starts_high(item);
     DriverStimulus stimulus = driver_stimulus(context, net, item);
 
     // aggressor inputs
@@ -321,7 +320,7 @@ std::string write_lumped_deck(const DeckContext& context, const config::Net& net
                  {"victim_data", stimulus.data},
                  {"driver", driver_instance(context, net, "out")},
                  {"c_load", number(load)},
-                 {"out_start", number(item.edge == Edge::rise ? 0.0 : vdd)},
+                 {"out_start", number(victim_starts_high(item) ? vdd : 0.0)},
                  {"step", number(context.timing.step)},
                  {"tstop", number(item.tstop)},
                  {"max_step", number(context.timing.max_step)}});

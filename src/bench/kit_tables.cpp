@@ -112,23 +112,28 @@ void run_driver_arcs(std::vector<DriverArc>& arcs, const DeckContext& context, s
     }
 }
 
+std::vector<DriverArc> kit_table_step(const config::Config& config, const std::vector<kit::LibertyTables>& tables,
+                                      const DeckContext& lumped, spice::Runner& runner) {
+    std::vector<DriverArc> arcs = driver_arcs(config.nets, tables, lumped.kit, config.bench.kit_tables_slew);
+    runner.start_step("kit tables " + lumped.kit.corner.name, static_cast<int>(arcs.size()));
+    run_driver_arcs(arcs, lumped, runner, true);
+    runner.finish_step();
+    return arcs;
+}
+
 KitTableResult compare_kit_tables(const config::Config& config, const std::string& corner, const fs::path& build_dir,
                                   int workers) {
     auto start = std::chrono::steady_clock::now();
     kit::Context kit = kit::own_context(config, corner, build_dir / "kit");
     std::vector<kit::LibertyTables> tables = read_kit_tables(config, kit.corner);
 
-    KitTableResult result;
-    result.corner = corner;
-    result.arcs = driver_arcs(config.nets, tables, kit, config.bench.kit_tables_slew);
-
     spice::RunnerOptions options = runner_options(config, build_dir / "runs", build_dir / "cache");
     if (workers > 0) options.workers = workers;
     spice::Runner runner(options);
-    DeckContext context = lumped_load_context(config, std::move(kit));
-    runner.start_step("kit tables " + corner, static_cast<int>(result.arcs.size()));
-    run_driver_arcs(result.arcs, context, runner, true);
-    runner.finish_step();
+
+    KitTableResult result;
+    result.corner = corner;
+    result.arcs = kit_table_step(config, tables, lumped_load_context(config, std::move(kit)), runner);
 
     result.median = median_error(result.arcs);
     result.runs = runner.stats().runs;

@@ -50,6 +50,10 @@ std::vector<DriverArc> driver_arcs(const std::vector<config::Net>& nets, const s
 // Simulates every arc's lumped-load deck and stores its delay and transition
 void run_driver_arcs(std::vector<DriverArc>& arcs, const DeckContext& context, spice::Runner& runner, bool use_cache);
 
+// Arcs of every net at the configured slew, simulated in one step of the runner with the cache
+std::vector<DriverArc> kit_table_step(const config::Config& config, const std::vector<kit::LibertyTables>& tables,
+                                      const DeckContext& lumped, spice::Runner& runner);
+
 struct KitTableResult {
     std::string corner;
     std::vector<DriverArc> arcs;

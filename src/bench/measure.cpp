@@ -30,6 +30,14 @@ double single_crossing(const spice::Waveform& wave, const std::string& signal, d
     return found.first;
 }
 
+// Sample at the first time point at or after time
+double sample_at(const spice::Waveform& wave, const std::vector<double>& values, double time, const std::string& label,
+                 const std::string& moment) {
+    auto at = std::lower_bound(wave.time.begin(), wave.time.end(), time);
+    if (at == wave.time.end()) throw Error(label + ": the run ends before " + moment);
+    return values[at - wave.time.begin()];
+}
+
 Crossings require_crossing(const spice::Waveform& wave, const std::string& signal, double level, Edge edge,
                            double t_from, const std::string& label) {
     Crossings found = crossings(wave.time, column(wave, signal, label), level, edge, t_from);
@@ -88,9 +96,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
                         " ps, before the driver has settled at " + text::fixed(timing.driver_settled() * 1e12, 2) +
                         " ps, so the held level cannot be checked");
         const auto& far = column(wave, names.far, label);
-        auto before = std::lower_bound(wave.time.begin(), wave.time.end(), from);
-        if (before == wave.time.end()) throw Error(label + ": the run ends before the aggressors switch");
-        double level = far[before - wave.time.begin()];
+        double level = sample_at(wave, far, from, label, "the aggressors switch");
         if (std::fabs(level - held) > level_tolerance * vdd)
             throw Error(label + ": victim is at " + std::to_string(level) + " V, not at its held level, when the aggressors start");
         result.victim_input = result.aggressor_a;
@@ -112,9 +118,7 @@ Measured measure(const spice::Waveform& wave, const DeckContext& context, const 
                     " ps, so the start level cannot be checked");
     settled = std::min(settled, check_time);
     double start_level = edge == Edge::rise ? 0.0 : vdd;
-    auto at = std::lower_bound(wave.time.begin(), wave.time.end(), check_time);
-    if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
-    double level = column(wave, names.far, label)[at - wave.time.begin()];
+    double level = sample_at(wave, column(wave, names.far, label), check_time, label, "the edge");
     if (std::fabs(level - start_level) > level_tolerance * vdd)
         throw Error(label + ": receiver at " + std::to_string(level) + " V before the edge, not at its start level");
 
@@ -163,9 +167,7 @@ DriverTiming measure_driver(const spice::Waveform& wave, const DeckContext& cont
 
     // output at its start level when the edge starts
     Edge edge = item.edge;
-    auto at = std::lower_bound(wave.time.begin(), wave.time.end(), context.timing.edge_start);
-    if (at == wave.time.end()) throw Error(label + ": the run ends before the edge");
-    double start = out[at - wave.time.begin()];
+    double start = sample_at(wave, out, context.timing.edge_start, label, "the edge");
     double start_level = edge == Edge::rise ? 0.0 : vdd;
     if (std::fabs(start - start_level) > level_tolerance * vdd)
         throw Error(label + ": driver output at " + std::to_string(start) + " V before the edge, not at its start level");

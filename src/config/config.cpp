@@ -287,11 +287,10 @@ Driver read_driver(const Table& table, const std::string& flavour) {
     Driver driver;
     driver.cell = cell_of(table, flavour);
     driver.kind = table.string("kind");
-    bool flop = driver.kind == "flop" || driver.kind == "flop_fall";
-    if (!flop && driver.kind != "gate" && driver.kind != "latch")
+    if (!driver.flop() && driver.kind != "gate" && driver.kind != "latch")
         table.fail("kind", driver.kind + " must be gate, flop, flop_fall or latch");
     driver.input = table.string("input");
-    if (flop) driver.data = table.string("data");
+    if (driver.flop()) driver.data = table.string("data");
     if (driver.kind == "latch") driver.enable = table.string("enable");
     driver.output = table.string("output");
     driver.inverting = table.boolean("inverting");
@@ -299,7 +298,7 @@ Driver read_driver(const Table& table, const std::string& flavour) {
     if (driver.kind == "latch" && !driver.ties.count(driver.enable))
         table.fail("enable", driver.enable + " must be held in ties at the level that makes the latch transparent");
     std::vector<std::string> pins = {driver.input, driver.output};
-    if (flop) pins.push_back(driver.data);
+    if (driver.flop()) pins.push_back(driver.data);
     for (const auto& [pin, level] : driver.ties) pins.push_back(pin);
     require_distinct(table, "ties", pins);
     table.finish();

@@ -39,6 +39,7 @@ struct Driver {
     std::string output;
     bool inverting = false;
     std::map<std::string, int> ties;  // 1 = VDD, 0 = VSS
+    bool flop() const { return kind == "flop" || kind == "flop_fall"; }
 };
 
 struct Receiver {

@@ -42,10 +42,11 @@ const LayerRC& Context::layer(const config::Net& net) const {
     return found->second;
 }
 
-void check_pins(const config::Config& config, const std::map<std::string, Subcircuit>& cells) {
+void check_pins(const config::Config& config, const std::map<std::string, Subcircuit>& cells,
+                const std::string& netlist) {
     auto require = [&](const std::string& where, const std::string& cell, const std::vector<std::string>& pins) {
         auto found = cells.find(cell);
-        if (found == cells.end()) throw Error(where + ": cell " + cell + " is not in the cell netlist");
+        if (found == cells.end()) throw Error(where + ": cell " + cell + " is not in " + netlist);
         const std::vector<std::string>& ports = found->second.ports;
         for (const auto& pin : pins)
             if (std::find(ports.begin(), ports.end(), pin) == ports.end())
@@ -110,9 +111,7 @@ Context signoff_context(const config::Config& config) {
     require_file(header, "signoff header");
     require_file(netlist, "signoff netlist");
     context.cells = read_subcircuits(netlist);
-    for (const auto& cell : config.cells())
-        if (!context.cells.count(cell)) throw Error("signoff netlist " + netlist.string() + " has no cell " + cell);
-    check_pins(config, context.cells);
+    check_pins(config, context.cells, "signoff netlist " + netlist.string());
     context.setup = signoff_setup(header.string(), netlist.string());
     return context;
 }

@@ -36,8 +36,10 @@ Context signoff_context(const config::Config& config);
 // Lines that kaptra kit prints: thresholds, prepared cells, wire source and each net's layer values
 std::string describe(const Context& context, const config::Config& config);
 
-// Error naming the net, the cell and the pin for every driver, receiver or aggressor pin that the cell lacks
-void check_pins(const config::Config& config, const std::map<std::string, Subcircuit>& cells);
+// Error naming the net, the cell and the pin for every driver, receiver or aggressor pin that the cell lacks,
+// and naming the net, the cell and the netlist for a cell that is not in cells
+void check_pins(const config::Config& config, const std::map<std::string, Subcircuit>& cells,
+                const std::string& netlist = "the cell netlist");
 
 std::string own_setup(const std::string& models, double temp, const std::string& cells);
 std::string signoff_setup(const std::string& header, const std::string& netlist);

@@ -31,10 +31,7 @@ void bench_corner(const config::Config& config, const std::string& corner, const
     bench::CornerRecords records = bench::run_report(bench);
     runner.finish_step();
 
-    records.driver_arcs = bench::driver_arcs(config.nets, tables, lumped.kit, config.bench.kit_tables_slew);
-    runner.start_step("kit tables " + corner, static_cast<int>(records.driver_arcs.size()));
-    bench::run_driver_arcs(records.driver_arcs, lumped, runner, true);
-    runner.finish_step();
+    records.driver_arcs = bench::kit_table_step(config, tables, lumped, runner);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     Source source;

@@ -11,6 +11,7 @@
 #include <regex>
 #include <sstream>
 
+#include "ngspice_support.h"
 #include "bench/bench.h"
 #include "bench/figures.h"
 #include "kit/context.h"
@@ -21,6 +22,8 @@
 
 using namespace kaptra;
 using namespace kaptra::bench;
+using kaptra::testing::meas_value;
+using kaptra::testing::spice_number;
 
 namespace {
 
@@ -55,16 +58,7 @@ Shared& shared() {
 
 // Runs a deck in its own folder and returns ngspice's log
 std::string run_ngspice(const std::string& name, const std::string& deck) {
-    fs::path folder = shared().folder / name;
-    fs::create_directories(folder);
-    std::ofstream(folder / ".spiceinit") << shared().runner->spiceinit_text();
-    std::ofstream(folder / "deck.sp") << deck;
-    std::string command = "cd '" + folder.string() + "' && ngspice -b deck.sp > run.log 2>&1";
-    if (std::system(command.c_str()) != 0) throw Error("ngspice failed in " + folder.string());
-    std::ifstream log(folder / "run.log");
-    std::ostringstream text;
-    text << log.rdbuf();
-    return text.str();
+    return kaptra::testing::run_ngspice_in(shared().folder / name, shared().runner->spiceinit_text(), deck);
 }
 
 // A small deck of kit cells under the bench's models and supply, with one .meas
@@ -77,20 +71,7 @@ std::string run_cell_deck(const std::string& name, const std::string& body, cons
     return run_ngspice(name, deck.str());
 }
 
-double meas_value(const std::string& log, const std::string& name) {
-    std::regex pattern("^" + name + "\\s*=\\s*([-+0-9.eE]+)", std::regex::multiline | std::regex::icase);
-    std::smatch match;
-    if (!std::regex_search(log, match, pattern)) throw Error("no .meas result " + name + " in the log");
-    return std::stod(match[1]);
-}
 
-// Value or time as a .meas line takes it
-std::string spice_number(double value) {
-    std::ostringstream out;
-    out.precision(12);
-    out << value;
-    return out.str();
-}
 
 std::string insert_before(const std::string& deck, const std::string& marker, const std::string& lines) {
     size_t at = deck.find(marker);

@@ -11,6 +11,7 @@
 #include <regex>
 #include <sstream>
 
+#include "ngspice_support.h"
 #include "bench/bench.h"
 #include "bench/kit_tables.h"
 #include "error.h"
@@ -195,28 +196,10 @@ Simulation& simulation() {
 }
 
 std::string run_ngspice(const std::string& name, const std::string& deck) {
-    fs::path folder = simulation().folder / name;
-    fs::create_directories(folder);
-    files::write(folder / ".spiceinit", simulation().runner->spiceinit_text());
-    files::write(folder / "deck.sp", deck);
-    std::string command = "cd '" + folder.string() + "' && ngspice -b deck.sp > run.log 2>&1";
-    if (std::system(command.c_str()) != 0) throw Error("ngspice failed in " + folder.string());
-    return files::read(folder / "run.log", "ngspice log");
+    return kaptra::testing::run_ngspice_in(simulation().folder / name, simulation().runner->spiceinit_text(), deck);
 }
 
-double meas_value(const std::string& log, const std::string& name) {
-    std::regex pattern("^" + name + "\\s*=\\s*([-+0-9.eE]+)", std::regex::multiline | std::regex::icase);
-    std::smatch match;
-    if (!std::regex_search(log, match, pattern)) throw Error("no .meas result " + name + " in the log");
-    return std::stod(match[1]);
-}
 
-std::string spice_number(double value) {
-    std::ostringstream out;
-    out.precision(12);
-    out << value;
-    return out.str();
-}
 
 }  // namespace
 

@@ -220,8 +220,8 @@ TEST(KitContext, SignoffSampleDoesNotAskForCellsOutsideIt) {
 
     // the whole configuration does need DFFLQNx2, the first cell of config/nets.toml that the sample lacks
     std::string message = error_of([&] { kit::signoff_context(config); });
-    EXPECT_TRUE(contains(message, "signoff netlist " + case_path("kit/signoff_sample_cells.sp").string() +
-                                      " has no cell DFFLQNx2_ASAP7_75t_R"))
+    EXPECT_TRUE(contains(message, "net clk_icg_mixed receiver: cell DFFLQNx2_ASAP7_75t_R is not in signoff netlist " +
+                                      case_path("kit/signoff_sample_cells.sp").string()))
         << message;
     clear_signoff();
 }
