@@ -1,7 +1,7 @@
 BUILD := build/cmake
 JOBS ?= 2
 
-.PHONY: deps build bench reports segments test signoff
+.PHONY: deps build bench reports segments sweep test signoff
 
 deps:
 	scripts/install-deps.sh
@@ -22,6 +22,12 @@ reports: build
 # the committed record of the segment counts in config/nets.toml
 segments: build
 	scripts/segments-record.sh $(BUILD)/kaptra doc/results/segments.md
+
+# the surrogate study's direct sweep (outside CI), results under build/sweep
+SWEEP_WORKERS ?= 6
+sweep: build
+	$(BUILD)/kaptra kit
+	$(BUILD)/kaptra sweep --workers $(SWEEP_WORKERS)
 
 # ctest, the driver arcs against the kit's tables at every corner (median gate), then signoff
 test: build

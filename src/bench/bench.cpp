@@ -25,6 +25,12 @@ std::vector<Measured> Bench::run(const config::Net& net, const std::vector<Case>
 }
 
 std::vector<Measured> Bench::run(const std::vector<std::pair<const config::Net*, Case>>& batch) {
+    std::vector<Measured> measured;
+    for (auto& output : run_waves(batch)) measured.push_back(std::move(output.measured));
+    return measured;
+}
+
+std::vector<Bench::Output> Bench::run_waves(const std::vector<std::pair<const config::Net*, Case>>& batch) {
     std::vector<spice::Job> jobs;
     for (const auto& [net, item] : batch) {
         spice::Job job;
@@ -36,12 +42,14 @@ std::vector<Measured> Bench::run(const std::vector<std::pair<const config::Net*,
     std::vector<spice::JobResult> results = runner_.run(jobs);
     runs_ += static_cast<int>(jobs.size());
 
-    std::vector<Measured> measured;
+    std::vector<Output> outputs;
     for (size_t i = 0; i < batch.size(); ++i) {
-        spice::Waveform wave = spice::parse_wrdata(results[i].raw, jobs[i].name);
-        measured.push_back(measure(wave, context_, *batch[i].first, batch[i].second));
+        Output output;
+        output.wave = spice::parse_wrdata(results[i].raw, jobs[i].name);
+        output.measured = measure(output.wave, context_, *batch[i].first, batch[i].second);
+        outputs.push_back(std::move(output));
     }
-    return measured;
+    return outputs;
 }
 
 void Batch::add(const config::Net& net, const Case& item, Measured& into) {

@@ -23,6 +23,13 @@ public:
     std::vector<Measured> run(const config::Net& net, const std::vector<Case>& cases);
     std::vector<Measured> run(const std::vector<std::pair<const config::Net*, Case>>& batch);
 
+    // The same, keeping each run's waveforms
+    struct Output {
+        Measured measured;
+        spice::Waveform wave;
+    };
+    std::vector<Output> run_waves(const std::vector<std::pair<const config::Net*, Case>>& batch);
+
     const DeckContext& context() const { return context_; }
     const config::Config& config() const { return config_; }
     spice::Runner& runner() { return runner_; }

@@ -5,6 +5,7 @@
 #include "bench/check.h"
 #include "bench/kit_tables.h"
 #include "bench/segments.h"
+#include "bench/study_sweep.h"
 #include "config/config.h"
 #include "error.h"
 #include "kit/context.h"
@@ -57,15 +58,21 @@ int main(int argc, char** argv) {
     segments->add_option("--corner", corner, "corner (default: tt)");
     segments->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
+    auto* sweep = app.add_subcommand("sweep", "direct sweep of the surrogate study, written under build/sweep");
+    std::vector<std::string> sweep_nets;
+    sweep->add_option("--net", sweep_nets, "nets (default: config/bench.toml sweep.nets)");
+    sweep->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
+    sweep->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
+
     // Left-over words are taken here so that an unknown command is named, not only reported missing
     app.allow_extras();
     CLI11_PARSE(app, argc, argv);
     if (app.get_subcommands().empty()) {
         std::vector<std::string> words = app.remaining();
         if (words.empty())
-            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check or segments)\n";
+            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check, segments or sweep)\n";
         else
-            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check or segments)\n";
+            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check, segments or sweep)\n";
         return 2;
     }
     if (!app.remaining().empty()) {
@@ -99,6 +106,12 @@ int main(int argc, char** argv) {
             }
         } else if (*check) {
             bench::check_step(config, workers, std::cout, std::cerr);
+        } else if (*sweep) {
+            if (sweep_nets.empty()) sweep_nets = config.bench.sweep.nets;
+            for (const auto& name : sweep_nets) config.net(name);
+            std::vector<std::string> sweep_corners = corners.empty() ? config.bench.sweep.corners : corners;
+            for (const auto& name : sweep_corners) config.kit.corner(name);
+            bench::sweep_step(config, sweep_nets, sweep_corners, build_dir, workers, std::cout);
         } else if (*segments) {
             bench::segments_step(config, net_name, corner, build_dir, workers, std::cout);
         }

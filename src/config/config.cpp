@@ -435,6 +435,19 @@ void read_bench(const Document& file, Bench& bench) {
 
     read_timing(top.table("timing"), bench.timing);
 
+    // kaptra sweep checks that each pair lies on the axes before it runs
+    Table sweep = top.table("sweep");
+    bench.sweep.nets = sweep.strings("nets");
+    bench.sweep.corners = sweep.strings("corners");
+    std::vector<double> pair_slews = sweep.numbers("pair_slews_ps");
+    bench.sweep.pair_ratios = sweep.numbers("pair_ratios");
+    if (pair_slews.size() != bench.sweep.pair_ratios.size())
+        sweep.fail("pair_ratios", "must have one ratio for each of the " + std::to_string(pair_slews.size()) +
+                                      " entries of pair_slews_ps");
+    for (double slew : pair_slews) bench.sweep.pair_slews.push_back(slew * ps);
+    bench.sweep.edge_step = sweep.positive("edge_step_ps") * ps;
+    sweep.finish();
+
     Table pool = top.table("pool");
     bench.workers = pool.integer("workers", 1);
     pool.finish();
@@ -513,6 +526,16 @@ Config load(const fs::path& root) {
         if (!sampled.insert(name).second)
             throw Error((root / "config/bench.toml").string() + ": check.nets names " + name + " twice");
     }
+
+    // the sweep names configured nets and corners
+    for (const auto& name : config.bench.sweep.nets) {
+        bool known = false;
+        for (const auto& net : config.nets) known = known || net.name == name;
+        if (!known)
+            throw Error((root / "config/bench.toml").string() + ": sweep.nets names " + name +
+                        ", which config/nets.toml does not configure");
+    }
+    for (const auto& name : config.bench.sweep.corners) config.kit.corner(name);
     return config;
 }
 

@@ -77,6 +77,14 @@ struct Timing {
     double settled() const { return receiver_pulse_end + settle_ramp; }     // every storage cell set
 };
 
+// The direct sweep of the surrogate study: every arc over the whole axes grid, and at the listed slew and
+// ratio pairs a searched extreme and a finer skew step across each edge
+struct Sweep {
+    std::vector<std::string> nets, corners;
+    std::vector<double> pair_slews, pair_ratios;
+    double edge_step = 0;
+};
+
 struct Bench {
     std::vector<double> slews, ratios;
     int skews = 0;
@@ -91,6 +99,7 @@ struct Bench {
     int workers = 2;
     double segments_limit = 0;
     std::vector<int> segments_counts;
+    Sweep sweep;
 };
 
 struct Config {

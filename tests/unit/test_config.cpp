@@ -99,6 +99,13 @@ skews_ps = [-20, 0, 20]
 coarse = 4
 bisection = 3
 
+[sweep]
+nets = ['clk_a']
+corners = ["tt"]
+pair_slews_ps = [30, 10]
+pair_ratios = [0.6, 0.4]
+edge_step_ps = 2
+
 [timing]
 settle_ramp_ps = 10
 pulse_start_ps = 10
@@ -1107,3 +1114,40 @@ TEST(Config, LibertyTablesItemWithoutKitIsNamed) {
 }
 
 }  // namespace
+
+TEST(Config, ReadsSweep) {
+    Files files;
+    Config config = files.load();
+    const config::Sweep& sweep = config.bench.sweep;
+    EXPECT_EQ(sweep.nets, std::vector<std::string>{"clk_a"});
+    EXPECT_EQ(sweep.corners, std::vector<std::string>{"tt"});
+    ASSERT_EQ(sweep.pair_slews.size(), 2u);
+    EXPECT_NEAR(sweep.pair_slews[0], 30e-12, 1e-24);
+    EXPECT_NEAR(sweep.pair_slews[1], 10e-12, 1e-24);
+    EXPECT_EQ(sweep.pair_ratios, (std::vector<double>{0.6, 0.4}));
+    EXPECT_NEAR(sweep.edge_step, 2e-12, 1e-24);
+}
+
+TEST(Config, SweepPairListsMatch) {
+    Files count;
+    count.replace("bench.toml", "pair_ratios = [0.6, 0.4]", "pair_ratios = [0.6]");
+    std::string message = count.error();
+    EXPECT_TRUE(contains(message, "sweep.pair_ratios must have one ratio for each of the 2 entries")) << message;
+}
+
+TEST(Config, SweepNetAndCornerAreConfigured) {
+    Files net;
+    net.replace("bench.toml", "nets = ['clk_a']", "nets = ['clk_a', 'nonet']");
+    std::string message = net.error();
+    EXPECT_TRUE(contains(message, "sweep.nets names nonet, which config/nets.toml does not configure")) << message;
+
+    Files corner;
+    corner.replace("bench.toml", "corners = [\"tt\"]", "corners = [\"tt\", \"nocorner\"]");
+    message = corner.error();
+    EXPECT_TRUE(contains(message, "no corner named nocorner")) << message;
+
+    Files step;
+    step.replace("bench.toml", "edge_step_ps = 2", "edge_step_ps = 0");
+    message = step.error();
+    EXPECT_TRUE(contains(message, "sweep.edge_step_ps")) << message;
+}

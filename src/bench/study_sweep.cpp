@@ -1,0 +1,217 @@
+#include "bench/study_sweep.h"
+
+#include <chrono>
+#include <cmath>
+#include <deque>
+
+#include "bench/arc.h"
+#include "bench/search.h"
+#include "error.h"
+#include "files.h"
+#include "kit/context.h"
+#include "text.h"
+
+namespace kaptra::bench {
+
+namespace {
+
+bool at_pair(const config::Sweep& sweep, double slew, double ratio) {
+    for (size_t i = 0; i < sweep.pair_slews.size(); ++i)
+        if (std::fabs(sweep.pair_slews[i] - slew) < 1e-15 && sweep.pair_ratios[i] == ratio) return true;
+    return false;
+}
+
+// One searched extreme, its bisection runs kept in order
+struct Searched {
+    const EdgeRecord* edge = nullptr;
+    Phase phase = Phase::anti_phase;
+    ExtremeSearch search;
+    std::deque<Measured> runs;
+};
+
+}  // namespace
+
+std::vector<std::pair<size_t, size_t>> edge_intervals(const std::vector<Measured>& grid) {
+    std::vector<std::pair<size_t, size_t>> found;
+    for (size_t i = 0; i + 1 < grid.size(); ++i)
+        if (grid[i].far.count != grid[i + 1].far.count || grid[i].double_edge != grid[i + 1].double_edge)
+            found.emplace_back(i, i + 1);
+    if (!found.empty()) return found;
+
+    double largest = -1;
+    for (size_t i = 0; i + 1 < grid.size(); ++i) {
+        if (grid[i].double_edge || grid[i + 1].double_edge) continue;
+        double jump = std::fabs(grid[i + 1].delay - grid[i].delay);
+        if (jump > largest) {
+            largest = jump;
+            found = {{i, i + 1}};
+        }
+    }
+    return found;
+}
+
+std::vector<double> inner_steps(double start, double end, double step) {
+    if (!(step > 0)) throw Error("edge step must be positive");
+    std::vector<double> skews;
+    for (int i = 1;; ++i) {
+        double skew = start + i * step;
+        if (skew > end - 0.25 * step) break;
+        skews.push_back(skew);
+    }
+    return skews;
+}
+
+void check_sweep_pairs(const config::Bench& settings) {
+    const config::Sweep& sweep = settings.sweep;
+    for (size_t i = 0; i < sweep.pair_slews.size(); ++i) {
+        bool slew_on_axis = false;
+        for (double slew : settings.slews) slew_on_axis = slew_on_axis || std::fabs(slew - sweep.pair_slews[i]) < 1e-15;
+        bool ratio_on_axis = false;
+        for (double ratio : settings.ratios) ratio_on_axis = ratio_on_axis || ratio == sweep.pair_ratios[i];
+        if (!slew_on_axis || !ratio_on_axis)
+            throw Error("config/bench.toml: sweep pair " + std::to_string(i) + " (slew " +
+                        text::number(sweep.pair_slews[i] * 1e12) + " ps, ratio " + text::number(sweep.pair_ratios[i]) +
+                        ") is not on axes.slews_ps and axes.ratios");
+    }
+}
+
+int study_sweep_run_count(const config::Config& config) {
+    const config::Bench& settings = config.bench;
+    int pairs = static_cast<int>(settings.slews.size() * settings.ratios.size());
+    int references = 2 * 6, glitch = 2 * static_cast<int>(settings.glitch_skews.size());
+    int grid = 4 * settings.skews;
+    int searched = static_cast<int>(settings.sweep.pair_slews.size()) * 4 * 2 * settings.search_bisection;
+    return pairs * (references + glitch + grid) + searched;
+}
+
+SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
+    const config::Bench& settings = bench.config().bench;
+    std::vector<config::Net> nets{net};
+    SweepFile sweep;
+    sweep.net = net.name;
+    sweep.corner = bench.context().kit.corner.name;
+
+    // references, grounded runs and glitch grid of every slew and ratio
+    std::vector<EdgeRecord> edges;
+    std::deque<GlitchRecord> glitches;
+    for (double slew : settings.slews)
+        for (double ratio : settings.ratios)
+            for (auto& edge : edge_records(bench, nets, slew, ratio)) edges.push_back(edge);
+    Batch references;
+    for (auto& edge : edges) add_references(references, bench, edge, {0.0, 2.0});
+    for (double slew : settings.slews)
+        for (double ratio : settings.ratios)
+            for (bool held_high : {false, true}) {
+                glitches.push_back(GlitchRecord{&nets[0], held_high, {}});
+                add_glitch_sweep(references, bench, glitches.back(), slew, ratio);
+            }
+    references.run(bench);
+
+    // skew grid of every delay arc
+    Batch grid;
+    for (auto& edge : edges) {
+        set_windows(bench.context(), edge);
+        for (Phase phase : phases) add_sweep(grid, bench, edge, edge.arc(phase), settings.skews);
+    }
+    grid.run(bench);
+
+    // searched extremes from the grid, and the steps across each edge, at the listed pairs
+    std::deque<Searched> searches;
+    std::deque<Measured> steps;
+    Batch round;
+    for (const auto& edge : edges) {
+        if (!at_pair(settings.sweep, edge.slew, edge.ratio)) continue;
+        for (Phase phase : phases) {
+            const ArcRecord& arc = edge.arc(phase);
+            searches.push_back(Searched{&edge, phase,
+                                        ExtremeSearch(arc.window, settings.skews, settings.search_bisection, arc.worst()),
+                                        {}});
+            SkewValues values;
+            for (const auto& run : arc.sweep) values.emplace_back(!run.double_edge, run.delay);
+            searches.back().search.feed(values);
+
+            for (const auto& [low, high] : edge_intervals(arc.sweep))
+                for (double skew : inner_steps(arc.sweep[low].item.skew, arc.sweep[high].item.skew,
+                                               settings.sweep.edge_step)) {
+                    Case item = Case::coupled(edge.edge, phase, edge.slew, edge.ratio, skew, 0);
+                    item.tstop = bench.coupled_stop(arc.quiet, item);
+                    steps.emplace_back();
+                    round.add(*edge.net, item, steps.back());
+                }
+        }
+    }
+    while (true) {
+        std::vector<std::pair<Searched*, size_t>> asked;
+        for (auto& searched : searches) {
+            if (searched.search.done()) continue;
+            const ArcRecord& arc = searched.edge->arc(searched.phase);
+            size_t first = searched.runs.size();
+            for (double skew : searched.search.next()) {
+                Case item = Case::coupled(searched.edge->edge, searched.phase, searched.edge->slew,
+                                          searched.edge->ratio, skew, 0);
+                item.tstop = bench.coupled_stop(arc.quiet, item);
+                searched.runs.emplace_back();
+                round.add(*searched.edge->net, item, searched.runs.back());
+            }
+            asked.emplace_back(&searched, first);
+        }
+        if (round.size() == 0) break;
+        round.run(bench);
+        for (auto& [searched, first] : asked) {
+            SkewValues values;
+            for (size_t i = first; i < searched->runs.size(); ++i)
+                values.emplace_back(!searched->runs[i].double_edge, searched->runs[i].delay);
+            searched->search.feed(values);
+        }
+    }
+
+    // rows
+    for (const auto& edge : edges) {
+        for (Phase phase : phases) {
+            sweep.rows.push_back(sweep_row("quiet", edge.arc(phase).quiet));
+            sweep.rows.push_back(sweep_row("timing", edge.arc(phase).timing));
+        }
+        for (const auto& [k, run] : edge.grounded) sweep.rows.push_back(sweep_row("grounded", run));
+        for (Phase phase : phases)
+            for (const auto& run : edge.arc(phase).sweep) sweep.rows.push_back(sweep_row("grid", run));
+    }
+    for (const auto& run : steps) sweep.rows.push_back(sweep_row("step", run));
+    for (const auto& searched : searches)
+        for (const auto& run : searched.runs) sweep.rows.push_back(sweep_row("search", run));
+    for (const auto& glitch : glitches)
+        for (const auto& run : glitch.sweep) sweep.rows.push_back(sweep_row("glitch", run));
+    return sweep;
+}
+
+void sweep_step(const config::Config& config, const std::vector<std::string>& nets,
+                const std::vector<std::string>& corners, const fs::path& build_dir, int workers, std::ostream& log) {
+    check_sweep_pairs(config.bench);
+    for (const auto& corner : corners) {
+        kit::Context kit = kit::own_context(config, corner, build_dir / "kit");
+        spice::RunnerOptions options = runner_options(config, build_dir / "runs", build_dir / "cache");
+        if (workers > 0) options.workers = workers;
+        spice::Runner runner(options);
+        Bench bench(config, coupled_net_context(config, std::move(kit)), runner, true);
+        for (const auto& name : nets) {
+            const config::Net& net = config.net(name);
+            auto start = std::chrono::steady_clock::now();
+            spice::RunnerStats before = runner.stats();
+            runner.start_step("sweep " + name + " " + corner, study_sweep_run_count(config));
+            SweepFile sweep = run_study_sweep(bench, net);
+            runner.finish_step();
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+            fs::path file = build_dir / "sweep" / corner / (name + ".csv");
+            files::write(file, sweep_csv(sweep));
+            int double_edges = 0;
+            for (const auto& row : sweep.rows) double_edges += row.double_edge ? 1 : 0;
+            log << "sweep " << name << " " << corner << ": " << sweep.rows.size() << " rows, "
+                << runner.stats().runs - before.runs << " ngspice runs, " << runner.stats().cached - before.cached
+                << " from the cache, " << double_edges << " double edges, " << text::fixed(seconds, 0) << " s, "
+                << file.string() << "\n"
+                << std::flush;
+        }
+    }
+}
+
+}  // namespace kaptra::bench
