@@ -121,6 +121,14 @@ void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const st
         batch.add(*edge.net, Case::grounded(edge.edge, edge.slew, edge.ratio, k, bench.quiet_stop()), edge.grounded[k]);
 }
 
+double earliest_skew(const DeckContext& context, const Case& item, double victim_input) {
+    Edge aggressor_edge = aggressors_rise(item) ? Edge::rise : Edge::fall;
+    double level = context.kit.thresholds.input_threshold(aggressor_edge);
+    double to_threshold = ramp_time(context.kit.thresholds, aggressor_edge, item.slew) *
+                          (aggressor_edge == Edge::rise ? level : 1.0 - level);
+    return context.timing.settled() + to_threshold - victim_input;
+}
+
 void set_windows(const DeckContext& context, EdgeRecord& edge) {
     for (Phase phase : phases) {
         ArcRecord& arc = edge.arc(phase);
@@ -131,11 +139,7 @@ void set_windows(const DeckContext& context, EdgeRecord& edge) {
         // Aggressor ramps that start inside the settling interval would leave the start level unchecked,
         // so the window starts no earlier than the first skew whose ramps start after it.
         Case item = Case::coupled(edge.edge, phase, edge.slew, edge.ratio, 0, 0);
-        Edge aggressor_edge = aggressors_rise(item) ? Edge::rise : Edge::fall;
-        double level = context.kit.thresholds.input_threshold(aggressor_edge);
-        double to_threshold = ramp_time(context.kit.thresholds, aggressor_edge, edge.slew) *
-                              (aggressor_edge == Edge::rise ? level : 1.0 - level);
-        double earliest = context.timing.settled() + to_threshold - arc.quiet.victim_input;
+        double earliest = earliest_skew(context, item, arc.quiet.victim_input);
         arc.window_clamped = arc.window.start < earliest;
         if (arc.window_clamped) {
             arc.window_open = arc.window.start;

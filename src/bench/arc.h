@@ -74,6 +74,10 @@ std::vector<EdgeRecord> edge_records(const Bench& bench, const std::vector<confi
                                      double ratio);
 void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const std::vector<double>& factors);
 
+// First skew of a coupled case whose aggressor ramps start after the settling interval, the victim input
+// crossing at victim_input
+double earliest_skew(const DeckContext& context, const Case& item, double victim_input);
+
 // Window of each arc from its quiet and timing runs, starting no earlier than the first skew whose
 // aggressor ramps start after the settling interval. Error when nothing of the window is left.
 void set_windows(const DeckContext& context, EdgeRecord& edge);

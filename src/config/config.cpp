@@ -469,7 +469,99 @@ void read_bench(const Document& file, Bench& bench) {
     top.finish();
 }
 
+// Surrogate allocations
+
+std::vector<double> slews_of(const Table& table, const std::string& name) {
+    std::vector<double> slews;
+    std::vector<double> values = table.numbers(name);
+    for (size_t i = 0; i < values.size(); ++i) {
+        if (!(values[i] > 0)) table.fail_item(name, i, "must be positive, not " + number_text(values[i]));
+        slews.push_back(values[i] * ps);
+    }
+    return slews;
+}
+
+std::vector<double> ratios_of(const Table& table, const std::string& name) {
+    std::vector<double> ratios = table.numbers(name);
+    for (size_t i = 0; i < ratios.size(); ++i)
+        if (!(ratios[i] > 0 && ratios[i] < 1))
+            table.fail_item(name, i, "must lie strictly between 0 and 1, not " + number_text(ratios[i]));
+    return ratios;
+}
+
+// training slews of an interpolation rise, so that every slew between them has an interval
+std::vector<double> rising_slews(const Table& table, const std::string& name) {
+    std::vector<double> slews = slews_of(table, name);
+    if (slews.size() < 2) table.fail(name, "must hold two or more slews");
+    for (size_t i = 1; i < slews.size(); ++i)
+        if (!(slews[i] > slews[i - 1])) table.fail_item(name, i, "must be larger than the slew before it");
+    return slews;
+}
+
+void same_length(const Table& table, const std::string& first, size_t count, const std::string& name, size_t size) {
+    if (size != count)
+        table.fail(name, "must have one entry for each of the " + std::to_string(count) + " entries of " + first);
+}
+
 }  // namespace
+
+Surrogate load_surrogate(const fs::path& root) {
+    Document document = parse(root / "config/surrogate.toml");
+    Table top = document.top();
+    Surrogate surrogate;
+    surrogate.runs_per_arc = top.integer("runs_per_arc", 1);
+    surrogate.time_step = top.positive("time_step_ps") * ps;
+    surrogate.skew_step = top.positive("skew_step_ps") * ps;
+
+    Table waveform = top.table("waveform");
+    surrogate.waveform.reference_ratio = waveform.fraction("reference_ratio");
+    surrogate.waveform.quiet_slews = rising_slews(waveform, "quiet_slews_ps");
+    surrogate.waveform.noise_slews = rising_slews(waveform, "noise_slews_ps");
+    surrogate.waveform.grounded_slews = rising_slews(waveform, "grounded_slews_ps");
+    surrogate.waveform.correction_slews = slews_of(waveform, "correction_slews_ps");
+    surrogate.waveform.correction_ratios = ratios_of(waveform, "correction_ratios");
+    same_length(waveform, "correction_slews_ps", surrogate.waveform.correction_slews.size(), "correction_ratios",
+                surrogate.waveform.correction_ratios.size());
+    waveform.finish();
+
+    Table glitch = top.table("waveform_glitch");
+    surrogate.waveform_glitch.noise_ratio = glitch.fraction("noise_ratio");
+    surrogate.waveform_glitch.noise_slews = rising_slews(glitch, "noise_slews_ps");
+    surrogate.waveform_glitch.correction_slews = slews_of(glitch, "correction_slews_ps");
+    surrogate.waveform_glitch.correction_ratios = ratios_of(glitch, "correction_ratios");
+    for (double skew : glitch.numbers("correction_skews_ps")) surrogate.waveform_glitch.correction_skews.push_back(skew * ps);
+    size_t corrections = surrogate.waveform_glitch.correction_slews.size();
+    same_length(glitch, "correction_slews_ps", corrections, "correction_ratios",
+                surrogate.waveform_glitch.correction_ratios.size());
+    same_length(glitch, "correction_slews_ps", corrections, "correction_skews_ps",
+                surrogate.waveform_glitch.correction_skews.size());
+    glitch.finish();
+
+    Table scalar = top.table("scalar");
+    surrogate.scalar.reference_ratio = scalar.fraction("reference_ratio");
+    surrogate.scalar.quiet_slews = rising_slews(scalar, "quiet_slews_ps");
+    surrogate.scalar.grounded_slews = rising_slews(scalar, "grounded_slews_ps");
+    surrogate.scalar.centre_slew = scalar.positive("centre_slew_ps") * ps;
+    surrogate.scalar.centre_ratio = scalar.fraction("centre_ratio");
+    surrogate.scalar.corner_slews = slews_of(scalar, "corner_slews_ps");
+    surrogate.scalar.corner_ratios = ratios_of(scalar, "corner_ratios");
+    same_length(scalar, "corner_slews_ps", surrogate.scalar.corner_slews.size(), "corner_ratios",
+                surrogate.scalar.corner_ratios.size());
+    surrogate.scalar.edge_offset = scalar.positive("edge_offset_ps") * ps;
+    scalar.finish();
+
+    Table scalar_glitch = top.table("scalar_glitch");
+    surrogate.scalar_glitch.slews = slews_of(scalar_glitch, "slews_ps");
+    surrogate.scalar_glitch.ratios = ratios_of(scalar_glitch, "ratios");
+    for (double skew : scalar_glitch.numbers("skews_ps")) surrogate.scalar_glitch.skews.push_back(skew * ps);
+    same_length(scalar_glitch, "slews_ps", surrogate.scalar_glitch.slews.size(), "ratios",
+                surrogate.scalar_glitch.ratios.size());
+    same_length(scalar_glitch, "slews_ps", surrogate.scalar_glitch.slews.size(), "skews_ps",
+                surrogate.scalar_glitch.skews.size());
+    scalar_glitch.finish();
+    top.finish();
+    return surrogate;
+}
 
 const Corner& Kit::corner(const std::string& name) const {
     for (const auto& corner : corners)

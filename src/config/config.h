@@ -113,6 +113,40 @@ struct Config {
     Config sample() const;                   // the same configuration with only the check's nets
 };
 
+// Runs of the surrogate's candidate bases, per arc, from config/surrogate.toml. Slews in seconds.
+struct WaveformBasis {
+    double reference_ratio = 0;                    // quiet, noise and grounded runs
+    std::vector<double> quiet_slews, noise_slews, grounded_slews;
+    std::vector<double> correction_slews, correction_ratios;   // coupled, at the uncorrected extreme
+};
+struct WaveformGlitch {
+    double noise_ratio = 0;
+    std::vector<double> noise_slews;
+    std::vector<double> correction_slews, correction_ratios, correction_skews;
+};
+struct ScalarBasis {
+    double reference_ratio = 0;                    // quiet and grounded runs
+    std::vector<double> quiet_slews, grounded_slews;
+    double centre_slew = 0, centre_ratio = 0;      // aggressors-only run and three coupled skews
+    std::vector<double> corner_slews, corner_ratios;   // one coupled run each, just before the edge
+    double edge_offset = 0;                        // coupled skews this far either side of the edge
+};
+struct ScalarGlitch {
+    std::vector<double> slews, ratios, skews;
+};
+struct Surrogate {
+    int runs_per_arc = 0;
+    double time_step = 0;      // sample step of a modelled waveform
+    double skew_step = 0;      // step of the modelled extreme and edge over skew
+    WaveformBasis waveform;
+    WaveformGlitch waveform_glitch;
+    ScalarBasis scalar;
+    ScalarGlitch scalar_glitch;
+};
+
+// Reads config/surrogate.toml under root, with the same errors as load()
+Surrogate load_surrogate(const fs::path& root);
+
 // Reads config/kit.toml, config/nets.toml and config/bench.toml under root. {kit} and {flavour} are
 // substituted in the kit's path patterns; $PDK_ROOT, $FLOW_HOME and {PROCESS} are left for the kit reader.
 // A missing file, a missing, unknown or out-of-range key and a value of the wrong type are Errors naming

@@ -1,0 +1,104 @@
+#include "surrogate/model.h"
+
+#include <cmath>
+
+#include "error.h"
+#include "text.h"
+
+namespace kaptra::surrogate {
+
+std::string ArcKey::name() const {
+    if (glitch) return net->name + " glitch/held_" + (held_high ? "high" : "low");
+    return net->name + " " + spice::edge_name(edge) + "/" + bench::phase_name(phase);
+}
+
+Prediction read_receiver(const std::vector<double>& time, const std::vector<double>& value,
+                         const bench::DeckContext& context, const config::Net& net, Edge edge, bool first,
+                         double t_from, const std::string& label) {
+    const kit::LibertyHeader& header = context.kit.thresholds;
+    double vdd = context.kit.corner.vdd;
+    spice::Crossings found = spice::crossings(time, value, header.input_threshold(edge) * vdd, edge, t_from);
+    if (found.count == 0) throw Error(label + ": the modelled receiver never crosses its threshold");
+
+    Prediction result;
+    result.crossings = found.count;
+    if (found.count > 1 && net.edge_sensitive()) {
+        result.double_edge = true;
+        return result;
+    }
+    result.delay = first ? found.first : found.last;
+    result.slew = spice::slew(time, value, header.slew_lower(edge) * vdd, header.slew_upper(edge) * vdd, edge,
+                              first ? spice::Pick::first : spice::Pick::last, header.slew_derate, t_from,
+                              label + " modelled receiver");
+    return result;
+}
+
+GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label)
+    : cint_(cint), label_(label) {
+    std::vector<std::pair<double, std::pair<double, double>>> rows;
+    for (const TrainingRun* run : runs) {
+        if (run->item.kind != bench::CaseKind::grounded) continue;
+        if (run->measured.double_edge)
+            throw Error(label + ": grounded run " + run->item.label() + " has a double edge");
+        if (ratio_ == 0) ratio_ = run->item.ratio;
+        if (run->item.ratio != ratio_) throw Error(label + ": grounded runs at two ratios");
+        double slew = run->item.slew;
+        auto found = std::find_if(rows.begin(), rows.end(), [&](const auto& row) { return row.first == slew; });
+        if (found == rows.end()) {
+            rows.push_back({slew, {NAN, NAN}});
+            found = rows.end() - 1;
+        }
+        if (run->item.k == 0) found->second.first = run->measured.delay;
+        else if (run->item.k == 2) found->second.second = run->measured.delay;
+    }
+    std::sort(rows.begin(), rows.end());
+    if (rows.size() < 2) throw Error(label + ": grounded runs at " + std::to_string(rows.size()) + " slews, need two");
+    for (const auto& [slew, delays] : rows) {
+        if (std::isnan(delays.first) || std::isnan(delays.second))
+            throw Error(label + ": no grounded k = " + (std::isnan(delays.first) ? "0" : "2") + " run at slew " +
+                        text::number(slew * 1e12) + " ps");
+        slews_.push_back(slew);
+        k0_.push_back(delays.first);
+        k2_.push_back(delays.second);
+    }
+}
+
+double GroundedLine::linear(const std::vector<double>& values, double slew) const {
+    size_t i = 0;
+    while (i + 2 < slews_.size() && slew > slews_[i + 1]) ++i;
+    double w = weight_between(slew, slews_[i], slews_[i + 1], label_ + " grounded slew");
+    return values[i] + w * (values[i + 1] - values[i]);
+}
+
+double GroundedLine::sensitivity(double slew) const {
+    return bench::sensitivity(linear(k0_, slew), linear(k2_, slew), ratio_ * cint_);
+}
+
+double GroundedLine::delay_k1(double slew) const { return 0.5 * (linear(k0_, slew) + linear(k2_, slew)); }
+
+double GroundedLine::delay_k0(double slew, double ratio) const {
+    return delay_k1(slew) - sensitivity(slew) * ratio * cint_;
+}
+
+Factor DelayModel::extreme(double slew, double ratio, double cint, bool worst, double step) const {
+    Window range = window(slew, ratio);
+    bool found = false;
+    Factor best;
+    for (double skew = range.start; skew <= range.end + 1e-3 * step; skew += step) {
+        Prediction point = coupled(slew, ratio, skew);
+        if (point.double_edge) continue;
+        if (!found || (worst ? point.delay > best.delay : point.delay < best.delay)) {
+            found = true;
+            best.skew = skew;
+            best.delay = point.delay;
+        }
+    }
+    if (!found) throw Error("no modelled skew in the window has a delay");
+    double cc = ratio * cint;
+    double s = grounded().sensitivity(slew);
+    best.k = bench::switch_factor(best.delay, grounded().delay_k0(slew, ratio), s, cc);
+    best.dcc = bench::dcc_over_cc(best.delay - quiet(slew, ratio).delay, s, cc);
+    return best;
+}
+
+}  // namespace kaptra::surrogate

@@ -1,0 +1,91 @@
+#include "surrogate/trace.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "error.h"
+#include "text.h"
+
+namespace kaptra::surrogate {
+
+double Trace::at(double t) const {
+    if (time.empty()) throw Error("empty trace");
+    if (t <= time.front()) return value.front();
+    if (t >= time.back()) return value.back();
+    if (step > 0) {
+        double position = (t - time.front()) / step;
+        size_t lower = std::min(static_cast<size_t>(position), time.size() - 2);
+        double w = position - static_cast<double>(lower);
+        return value[lower] + w * (value[lower + 1] - value[lower]);
+    }
+    size_t upper = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+    size_t lower = upper - 1;
+    double span = time[upper] - time[lower];
+    if (!(span > 0)) return value[upper];
+    double w = (t - time[lower]) / span;
+    return value[lower] + w * (value[upper] - value[lower]);
+}
+
+double Trace::reach(double level, bool rising, double t_from, const std::string& signal) const {
+    for (size_t i = 1; i < time.size(); ++i) {
+        if (time[i] < t_from) continue;
+        double a = value[i - 1], b = value[i];
+        bool crossed = rising ? (a < level && b >= level) : (a > level && b <= level);
+        if (!crossed) continue;
+        double t = time[i - 1] + (level - a) / (b - a) * (time[i] - time[i - 1]);
+        return std::max(t, t_from);
+    }
+    throw Error(signal + " never " + (rising ? "rises" : "falls") + " through " + text::number(level) + " V");
+}
+
+double Trace::peak_time(double level) const {
+    if (time.empty()) throw Error("empty trace");
+    size_t best = 0;
+    for (size_t i = 1; i < value.size(); ++i)
+        if (std::fabs(value[i] - level) > std::fabs(value[best] - level)) best = i;
+    return time[best];
+}
+
+Trace make_trace(std::vector<double> time, std::vector<double> value, double origin, const std::string& signal) {
+    if (time.size() != value.size() || time.size() < 2)
+        throw Error(signal + ": " + std::to_string(time.size()) + " times and " + std::to_string(value.size()) +
+                    " values, need two or more of each, one per time");
+    for (size_t i = 1; i < time.size(); ++i)
+        if (time[i] < time[i - 1]) throw Error(signal + ": time goes back at sample " + std::to_string(i));
+    for (double& t : time) t -= origin;
+    return Trace{std::move(time), std::move(value)};
+}
+
+Trace resample(const Trace& trace, double start, double step, int count) {
+    if (!(step > 0) || count < 2) throw Error("resample needs a positive step and two or more points");
+    Trace result;
+    result.step = step;
+    for (int i = 0; i < count; ++i) {
+        double t = start + i * step;
+        result.time.push_back(t);
+        result.value.push_back(trace.at(t));
+    }
+    return result;
+}
+
+Blend blend(const Trace& low, double low_anchor, const Trace& high, double high_anchor, double w) {
+    if (!(w >= 0 && w <= 1)) throw Error("blend weight " + text::number(w) + " outside 0 to 1");
+    Blend result;
+    result.low = &low;
+    result.high = &high;
+    result.w = w;
+    result.anchor = low_anchor + w * (high_anchor - low_anchor);
+    result.low_shift = result.anchor - low_anchor;
+    result.high_shift = result.anchor - high_anchor;
+    return result;
+}
+
+double weight_between(double x, double a, double b, const std::string& what) {
+    if (!(b > a)) throw Error(what + ": training values " + text::number(a) + " and " + text::number(b) + " do not rise");
+    if (x < a - 1e-9 * (b - a) || x > b + 1e-9 * (b - a))
+        throw Error(what + " " + text::number(x) + " outside the trained range " + text::number(a) + " to " +
+                    text::number(b));
+    return std::clamp((x - a) / (b - a), 0.0, 1.0);
+}
+
+}  // namespace kaptra::surrogate

@@ -1,0 +1,357 @@
+#include "surrogate/waveform_basis.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "bench/arc.h"
+#include "error.h"
+#include "surrogate/fit.h"
+#include "text.h"
+
+namespace kaptra::surrogate {
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+const std::vector<double>& column(const spice::Waveform& wave, const std::string& name) { return wave.at(name); }
+
+// Column of a run as a trace from after the settling interval, resampled at step for constant-time lookup
+Trace run_trace(const TrainingRun& run, const std::string& name, double origin, double from, double step,
+                double offset, double scale) {
+    std::vector<double> value = column(run.wave, name);
+    for (double& v : value) v = (v - offset) * scale;
+    Trace raw = make_trace(run.wave.time, value, origin, run.item.label() + " " + name);
+    double start = std::max(from - origin, raw.time.front());
+    int count = static_cast<int>((raw.time.back() - start) / step);
+    return resample(raw, start, step, count);
+}
+
+double linear_in(const std::vector<double>& slews, const std::vector<double>& values, double slew, const std::string& what) {
+    double w = 0;
+    size_t low = slew_interval(slews, slew, w, what);
+    return values[low] + w * (values[low + 1] - values[low]);
+}
+
+}  // namespace
+
+size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what) {
+    if (slews.size() < 2) throw Error(what + ": " + std::to_string(slews.size()) + " training slews, need two");
+    size_t low = 0;
+    while (low + 2 < slews.size() && slew > slews[low + 1]) ++low;
+    w = weight_between(slew * 1e12, slews[low] * 1e12, slews[low + 1] * 1e12, what + " slew (ps)");
+    return low;
+}
+
+Case noise_case(Edge edge, Phase phase, double slew, double ratio, double tstop) {
+    bool rise = bench::aggressors_rise(Case::coupled(edge, phase, slew, ratio, 0, tstop));
+    return Case::glitch(edge == Edge::rise, rise, slew, ratio, 0, tstop);
+}
+
+double glitch_stop(const bench::DeckContext& context, const config::Bench& settings) {
+    double latest = 0;
+    for (double skew : settings.glitch_skews) latest = std::max(latest, skew);
+    return context.timing.edge_start + context.timing.quiet_after + latest;
+}
+
+// Delay arc
+
+WaveformDelayArc::WaveformDelayArc(const ArcKey& key, const bench::DeckContext& context,
+                                   const config::Bench& bench_settings, const config::Surrogate& settings)
+    : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
+    cint_ = context.kit.layer(*key.net).capacitance_f_per_um * key.net->length_um;
+}
+
+void WaveformDelayArc::want_references(TrainingPool& pool) {
+    const config::WaveformBasis& plan = settings_.waveform;
+    std::string arc = key_.name();
+    double quiet_stop = pool.bench().quiet_stop();
+    for (double slew : plan.quiet_slews)
+        quiet_runs_.push_back(pool.want(arc, Case::quiet(key_.edge, key_.phase, slew, plan.reference_ratio, quiet_stop)));
+    for (double slew : plan.noise_slews)
+        noise_runs_.push_back(pool.want(
+            arc, noise_case(key_.edge, key_.phase, slew, plan.reference_ratio, glitch_stop(context_, bench_settings_))));
+    for (double slew : plan.grounded_slews)
+        for (double k : {0.0, 2.0})
+            grounded_runs_.push_back(
+                pool.want(arc, Case::grounded(key_.edge, slew, plan.reference_ratio, k, quiet_stop)));
+}
+
+void WaveformDelayArc::build_references(const TrainingPool& pool) {
+    double vdd = context_.kit.corner.vdd;
+    double step = settings_.time_step;
+    bench::Probes names = bench::probes(*key_.net);
+    double settled = context_.timing.settled();
+    bool rise = key_.edge == Edge::rise;
+    double threshold = context_.kit.thresholds.input_threshold(key_.edge) * vdd;
+
+    quiet_.clear();
+    for (size_t index : quiet_runs_) {
+        const TrainingRun& run = pool.at(index);
+        Reference reference;
+        reference.slew = run.item.slew;
+        reference.measured = run.measured;
+        double origin = run.measured.victim_input;
+        reference.far = run_trace(run, names.far, origin, settled, step, 0, 1);
+        reference.near = run_trace(run, names.near, origin, settled, step, 0, 1);
+        reference.anchor = reference.far.reach(threshold, rise, settled - origin, key_.name() + " quiet receiver");
+        quiet_.push_back(std::move(reference));
+    }
+
+    noise_.clear();
+    double held = rise ? vdd : 0.0;
+    for (size_t index : noise_runs_) {
+        const TrainingRun& run = pool.at(index);
+        Reference reference;
+        reference.slew = run.item.slew;
+        reference.measured = run.measured;
+        double cc = run.item.ratio * cint_;
+        reference.far = run_trace(run, names.far, run.measured.aggressor_a, settled, step, held, 1 / cc);
+        reference.anchor = reference.far.peak_time(0);
+        noise_.push_back(std::move(reference));
+    }
+
+    std::vector<const TrainingRun*> grounded;
+    for (size_t index : grounded_runs_) grounded.push_back(&pool.at(index));
+    grounded_ = GroundedLine(grounded, cint_, key_.name());
+    runs_ = pool.count(key_.name());
+}
+
+void WaveformDelayArc::want_corrections(TrainingPool& pool) {
+    const config::WaveformBasis& plan = settings_.waveform;
+    std::string arc = key_.name();
+    for (size_t i = 0; i < plan.correction_slews.size(); ++i) {
+        double slew = plan.correction_slews[i], ratio = plan.correction_ratios[i];
+        Factor found = extreme(slew, ratio, cint_, key_.phase == Phase::anti_phase, settings_.skew_step);
+        Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, found.skew, 0);
+
+        // stop as the bench sets it, from the quiet timing at this slew
+        Measured quiet_like;
+        quiet_like.victim_input = bench::victim_input_crossing(context_, *key_.net, item);
+        std::vector<double> slews, settle;
+        for (const auto& reference : quiet_) {
+            slews.push_back(reference.slew);
+            settle.push_back(reference.measured.far_settled - reference.measured.victim_input);
+        }
+        quiet_like.far_settled = quiet_like.victim_input + linear_in(slews, settle, slew, key_.name() + " quiet settling");
+        item.tstop = pool.bench().coupled_stop(quiet_like, item);
+        correction_runs_.push_back(pool.want(arc, item));
+    }
+}
+
+void WaveformDelayArc::fit_corrections(const TrainingPool& pool) {
+    double vdd = context_.kit.corner.vdd;
+    double threshold = context_.kit.thresholds.input_threshold(key_.edge) * vdd;
+    bench::Probes names = bench::probes(*key_.net);
+
+    std::vector<double> rows_y, rows_a0, rows_a1, rows_w;
+    for (size_t index : correction_runs_) {
+        const TrainingRun& run = pool.at(index);
+        Sampled sampled = sample(run.item.slew, run.item.ratio, run.item.skew);
+        Trace direct = make_trace(run.wave.time, column(run.wave, names.far), run.measured.victim_input,
+                                  run.item.label() + " " + names.far);
+        for (size_t i = 0; i < sampled.time.size(); ++i) {
+            double t = sampled.time[i];
+            if (t > direct.time.back()) break;
+            double v = direct.at(t);
+            double residual = v - sampled.quiet[i] - sampled.noise[i];
+            double distance = (v - threshold) / (0.15 * vdd);
+            rows_y.push_back(residual);
+            rows_a0.push_back(sampled.noise[i]);
+            rows_a1.push_back(sampled.noise[i] * sampled.transition[i]);
+            rows_w.push_back(std::exp(-distance * distance));
+        }
+    }
+    Eigen::MatrixXd a(rows_y.size(), 2);
+    Eigen::VectorXd y(rows_y.size()), w(rows_y.size());
+    for (size_t i = 0; i < rows_y.size(); ++i) {
+        a(i, 0) = rows_a0[i];
+        a(i, 1) = rows_a1[i];
+        y(i) = rows_y[i];
+        w(i) = rows_w[i];
+    }
+    correction_ = least_squares(a, y, w, key_.name() + " waveform correction");
+    runs_ = pool.count(key_.name());
+}
+
+const WaveformDelayArc::Reference& WaveformDelayArc::pick(const std::vector<Reference>& list, double slew, double& w,
+                                                          size_t& low) const {
+    std::vector<double> slews;
+    for (const auto& reference : list) slews.push_back(reference.slew);
+    low = slew_interval(slews, slew, w, key_.name());
+    return list[low];
+}
+
+double WaveformDelayArc::from(double slew) const {
+    Case item = Case::quiet(key_.edge, key_.phase, slew, 0.5, 0);
+    return context_.timing.settled() - bench::victim_input_crossing(context_, *key_.net, item);
+}
+
+WaveformDelayArc::Sampled WaveformDelayArc::sample(double slew, double ratio, double skew) const {
+    if (quiet_.empty() || noise_.empty()) throw Error(key_.name() + ": the waveform basis has no references yet");
+    double w_quiet = 0, w_noise = 0;
+    size_t quiet_low = 0, noise_low = 0;
+    pick(quiet_, slew, w_quiet, quiet_low);
+    pick(noise_, slew, w_noise, noise_low);
+    const Reference& q0 = quiet_[quiet_low];
+    const Reference& q1 = quiet_[quiet_low + 1];
+    const Reference& n0 = noise_[noise_low];
+    const Reference& n1 = noise_[noise_low + 1];
+    Blend far = blend(q0.far, q0.anchor, q1.far, q1.anchor, w_quiet);
+    Blend near = blend(q0.near, q0.anchor, q1.near, q1.anchor, w_quiet);
+    Blend noise = blend(n0.far, n0.anchor, n1.far, n1.anchor, w_noise);
+
+    double vdd = context_.kit.corner.vdd;
+    bool rise = key_.edge == Edge::rise;
+    double cc = ratio * cint_;
+    double start = from(slew);
+    double end = std::min(q0.far.time.back() + far.low_shift, q1.far.time.back() + far.high_shift);
+    double step = settings_.time_step;
+
+    Sampled sampled;
+    for (double t = start; t <= end; t += step) {
+        double u = (near.at(t) - (rise ? 0.0 : vdd)) / (rise ? vdd : -vdd);
+        u = std::clamp(u, 0.0, 1.0);
+        sampled.time.push_back(t);
+        sampled.quiet.push_back(far.at(t));
+        sampled.noise.push_back(cc * noise.at(t - skew));
+        sampled.transition.push_back(4 * u * (1 - u));
+    }
+    return sampled;
+}
+
+Prediction WaveformDelayArc::read(const Sampled& sampled, double ratio, bool with_noise) const {
+    std::vector<double> value(sampled.time.size());
+    for (size_t i = 0; i < value.size(); ++i) {
+        value[i] = sampled.quiet[i];
+        if (with_noise)
+            value[i] += sampled.noise[i] * (1 + correction_(0) + correction_(1) * sampled.transition[i]);
+    }
+    (void)ratio;
+    return read_receiver(sampled.time, value, context_, *key_.net, key_.edge, key_.phase == Phase::in_phase,
+                         sampled.time.front(), key_.name());
+}
+
+Prediction WaveformDelayArc::quiet(double slew, double ratio) const { return read(sample(slew, ratio, 0), ratio, false); }
+
+Prediction WaveformDelayArc::coupled(double slew, double ratio, double skew) const {
+    return read(sample(slew, ratio, skew), ratio, true);
+}
+
+Window WaveformDelayArc::window(double slew, double ratio) const {
+    std::vector<double> quiet_slews, mid_start, far_settled, noise_slews, aggressor_start, aggressor_end;
+    for (const auto& reference : quiet_) {
+        quiet_slews.push_back(reference.slew);
+        mid_start.push_back(reference.measured.mid_start - reference.measured.victim_input);
+        far_settled.push_back(reference.measured.far_settled - reference.measured.victim_input);
+    }
+    for (const auto& reference : noise_) {
+        noise_slews.push_back(reference.slew);
+        aggressor_start.push_back(reference.measured.aggressor_mid_start);
+        aggressor_end.push_back(reference.measured.aggressor_mid_end);
+    }
+    std::string what = key_.name() + " window";
+    Window result = bench::skew_window(linear_in(quiet_slews, mid_start, slew, what),
+                                       linear_in(quiet_slews, far_settled, slew, what),
+                                       linear_in(noise_slews, aggressor_start, slew, what),
+                                       linear_in(noise_slews, aggressor_end, slew, what));
+    Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, 0, 0);
+    double earliest = bench::earliest_skew(context_, item, bench::victim_input_crossing(context_, *key_.net, item));
+    result.start = std::max(result.start, earliest);
+    if (!(result.end > result.start)) throw Error(what + " is empty after the settling interval");
+    return result;
+}
+
+std::string WaveformDelayArc::notes() const {
+    return "b0 " + text::fixed(correction_(0), 3) + ", b1 " + text::fixed(correction_(1), 3);
+}
+
+// Glitch arc
+
+WaveformGlitchArc::WaveformGlitchArc(const ArcKey& key, const bench::DeckContext& context,
+                                     const config::Bench& bench_settings, const config::Surrogate& settings)
+    : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
+    cint_ = context.kit.layer(*key.net).capacitance_f_per_um * key.net->length_um;
+}
+
+void WaveformGlitchArc::want_runs(TrainingPool& pool) {
+    const config::WaveformGlitch& plan = settings_.waveform_glitch;
+    std::string arc = key_.name();
+    double stop = glitch_stop(context_, bench_settings_);
+    for (double slew : plan.noise_slews)
+        noise_runs_.push_back(pool.want(arc, Case::glitch(key_.held_high, !key_.held_high, slew, plan.noise_ratio, 0, stop)));
+    for (size_t i = 0; i < plan.correction_slews.size(); ++i)
+        correction_runs_.push_back(pool.want(arc, Case::glitch(key_.held_high, !key_.held_high, plan.correction_slews[i],
+                                                               plan.correction_ratios[i], plan.correction_skews[i], stop)));
+}
+
+void WaveformGlitchArc::fit(const TrainingPool& pool) {
+    double vdd = context_.kit.corner.vdd;
+    double held = key_.held_high ? vdd : 0.0;
+    bench::Probes names = bench::probes(*key_.net);
+    double settled = context_.timing.settled();
+
+    noise_.clear();
+    for (size_t index : noise_runs_) {
+        const TrainingRun& run = pool.at(index);
+        double cc = run.item.ratio * cint_;
+        Noise noise;
+        noise.slew = run.item.slew;
+        noise.near = run_trace(run, names.near, run.measured.aggressor_a, settled, settings_.time_step, held, 1 / cc);
+        noise.far = run_trace(run, names.far, run.measured.aggressor_a, settled, settings_.time_step, held, 1 / cc);
+        noise.near_anchor = noise.near.peak_time(0);
+        noise.far_anchor = noise.far.peak_time(0);
+        noise_.push_back(std::move(noise));
+    }
+
+    for (bool far_end : {false, true}) {
+        size_t count = correction_runs_.size();
+        Eigen::MatrixXd a(count, 2);
+        Eigen::VectorXd y(count);
+        for (size_t i = 0; i < count; ++i) {
+            const TrainingRun& run = pool.at(correction_runs_[i]);
+            double model = uncorrected_peak(far_end, run.item.slew, run.item.ratio, run.item.skew);
+            a(i, 0) = model;
+            a(i, 1) = model * run.item.slew / (80 * ps);
+            y(i) = (far_end ? run.measured.peak_far : run.measured.peak_near) - model;
+        }
+        Eigen::VectorXd gain = least_squares(a, y, Eigen::VectorXd::Ones(count),
+                                             key_.name() + (far_end ? " far" : " near") + " glitch gain");
+        (far_end ? far_gain_ : near_gain_) = gain;
+    }
+    runs_ = pool.count(key_.name());
+}
+
+double WaveformGlitchArc::uncorrected_peak(bool far_end, double slew, double ratio, double skew) const {
+    if (noise_.empty()) throw Error(key_.name() + ": the waveform basis has no noise runs yet");
+    std::vector<double> slews;
+    for (const auto& noise : noise_) slews.push_back(noise.slew);
+    double w = 0;
+    size_t low = slew_interval(slews, slew, w, key_.name());
+    const Noise& n0 = noise_[low];
+    const Noise& n1 = noise_[low + 1];
+    Blend g = far_end ? blend(n0.far, n0.far_anchor, n1.far, n1.far_anchor, w)
+                      : blend(n0.near, n0.near_anchor, n1.near, n1.near_anchor, w);
+    const Trace& base = far_end ? n0.far : n0.near;
+    double cc = ratio * cint_;
+    double start = base.time.front() + std::min(0.0, skew);
+    double end = base.time.back() + std::max(0.0, skew);
+    double peak = 0;
+    for (double t = start; t <= end; t += settings_.time_step) {
+        double v = 0.5 * cc * (g.at(t) + g.at(t - skew));
+        if (std::fabs(v) > std::fabs(peak)) peak = v;
+    }
+    return peak;
+}
+
+double WaveformGlitchArc::peak(bool far_end, double slew, double ratio, double skew) const {
+    const Eigen::Vector2d& gain = far_end ? far_gain_ : near_gain_;
+    return uncorrected_peak(far_end, slew, ratio, skew) * (1 + gain(0) + gain(1) * slew / (80 * ps));
+}
+
+std::string WaveformGlitchArc::notes() const {
+    return "near c0 " + text::fixed(near_gain_(0), 3) + " c1 " + text::fixed(near_gain_(1), 3) + ", far c0 " +
+           text::fixed(far_gain_(0), 3) + " c1 " + text::fixed(far_gain_(1), 3);
+}
+
+}  // namespace kaptra::surrogate

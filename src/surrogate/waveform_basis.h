@@ -1,0 +1,109 @@
+#pragma once
+
+#include <Eigen/Dense>
+
+#include "config/config.h"
+#include "surrogate/training.h"
+
+namespace kaptra::surrogate {
+
+// Receiver waveform of a delay arc as the quiet waveform plus the noise per unit Cc shifted by the skew,
+// with a correction per unit Cc:
+//
+//     v(t) = v_q(t; s) + Cc (1 + b0 + b1 phi(t)) g(t - tau; s)
+//
+// phi = 4 u (1 - u), with u the quiet driver output's share of its swing, is zero at either held level and
+// one halfway, where the switching driver sinks least of the injected charge. b0 and b1 are fitted by
+// least squares on the coupled runs' receiver waveforms, weighted toward the threshold. Delay and slew
+// come from the modelled waveform by the bench's crossing rules.
+class WaveformDelayArc : public DelayModel {
+public:
+    WaveformDelayArc(const ArcKey& key, const bench::DeckContext& context, const config::Bench& bench_settings,
+                     const config::Surrogate& settings);
+
+    // Training in two rounds: references first, then coupled runs at the uncorrected extreme
+    void want_references(TrainingPool& pool);
+    void build_references(const TrainingPool& pool);
+    void want_corrections(TrainingPool& pool);
+    void fit_corrections(const TrainingPool& pool);
+
+    Prediction quiet(double slew, double ratio) const override;
+    Prediction coupled(double slew, double ratio, double skew) const override;
+    Window window(double slew, double ratio) const override;
+    const GroundedLine& grounded() const override { return grounded_; }
+    int runs() const override { return runs_; }
+    std::string notes() const override;
+    const Eigen::VectorXd& correction() const { return correction_; }
+
+    // The uncorrected model's waveform and the correction's own term at one point, on the model's grid
+    struct Sampled {
+        std::vector<double> time, quiet, noise, transition;   // noise: Cc g(t - tau); transition: phi(t)
+    };
+    Sampled sample(double slew, double ratio, double skew) const;
+
+private:
+    struct Reference {
+        double slew = 0;
+        Trace far, near;
+        double anchor = 0;    // receiver threshold crossing (quiet) or noise peak (noise)
+        Measured measured;
+    };
+    const Reference& pick(const std::vector<Reference>& list, double slew, double& w, size_t& low) const;
+    Prediction read(const Sampled& sampled, double ratio, bool with_noise) const;
+    double from(double slew) const;   // start of the modelled waveform, after the settling interval
+
+    ArcKey key_;
+    const bench::DeckContext& context_;
+    const config::Bench& bench_settings_;
+    const config::Surrogate& settings_;
+    double cint_ = 0;
+    std::vector<Reference> quiet_, noise_;
+    GroundedLine grounded_;
+    Eigen::VectorXd correction_ = Eigen::VectorXd::Zero(2);
+    std::vector<size_t> quiet_runs_, noise_runs_, grounded_runs_, correction_runs_;
+    int runs_ = 0;
+};
+
+// Glitch peak as the superposed noise of the two aggressors, each carrying half of Cc:
+//
+//     v(t) = Cc (1 + c0 + c1 s) (g(t; s) + g(t - tau; s)) / 2
+//
+// with g the zero-skew noise per unit Cc, and c0, c1 fitted at each end on the coupled glitch runs' peaks
+class WaveformGlitchArc : public GlitchModel {
+public:
+    WaveformGlitchArc(const ArcKey& key, const bench::DeckContext& context, const config::Bench& bench_settings,
+                      const config::Surrogate& settings);
+    void want_runs(TrainingPool& pool);
+    void fit(const TrainingPool& pool);
+    double peak(bool far_end, double slew, double ratio, double skew) const override;
+    double uncorrected_peak(bool far_end, double slew, double ratio, double skew) const;
+    int runs() const override { return runs_; }
+    std::string notes() const override;
+
+private:
+    struct Noise {
+        double slew = 0;
+        Trace near, far;
+        double near_anchor = 0, far_anchor = 0;
+    };
+    ArcKey key_;
+    const bench::DeckContext& context_;
+    const config::Bench& bench_settings_;
+    const config::Surrogate& settings_;
+    double cint_ = 0;
+    std::vector<Noise> noise_;
+    Eigen::Vector2d near_gain_ = Eigen::Vector2d::Zero(), far_gain_ = Eigen::Vector2d::Zero();
+    std::vector<size_t> noise_runs_, correction_runs_;
+    int runs_ = 0;
+};
+
+// Case of the noise run of a delay arc: victim held at its final level, aggressors moving as in the phase
+Case noise_case(Edge edge, Phase phase, double slew, double ratio, double tstop);
+
+// Stop time of a glitch run, as the sweep's glitch grid sets it
+double glitch_stop(const bench::DeckContext& context, const config::Bench& settings);
+
+// Index of the interval of rising training slews that holds slew and its weight; Error outside them
+size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what);
+
+}  // namespace kaptra::surrogate
