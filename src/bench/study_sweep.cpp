@@ -51,7 +51,12 @@ std::vector<std::pair<size_t, size_t>> edge_intervals(const std::vector<Measured
 }
 
 std::vector<double> inner_steps(double start, double end, double step) {
-    if (!(step > 0)) throw Error("edge step must be positive");
+    if (!(step > 0)) throw Error("edge step " + text::number(step * 1e12) + " ps must be positive");
+
+    // A NaN end would never stop the loop below
+    if (!std::isfinite(start) || !std::isfinite(end))
+        throw Error("edge interval from " + text::number(start * 1e12) + " ps to " + text::number(end * 1e12) +
+                    " ps is not finite");
     std::vector<double> skews;
     for (int i = 1;; ++i) {
         double skew = start + i * step;

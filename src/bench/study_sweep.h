@@ -14,7 +14,8 @@ namespace kaptra::bench {
 // most. Each interval is returned as the pair's indices.
 std::vector<std::pair<size_t, size_t>> edge_intervals(const std::vector<Measured>& grid);
 
-// Skews strictly inside (start, end) at step from start, none closer than a quarter step to end
+// Skews strictly inside (start, end) at step from start, none closer than a quarter step to end. Error when
+// the step is not positive or an end is not finite.
 std::vector<double> inner_steps(double start, double end, double step);
 
 // Error naming a sweep pair whose slew or ratio is not on the axes, so that its grid points would not exist

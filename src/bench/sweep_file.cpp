@@ -1,6 +1,8 @@
 #include "bench/sweep_file.h"
 
 #include <algorithm>
+#include <cmath>
+#include <limits>
 #include <sstream>
 
 #include "error.h"
@@ -130,7 +132,7 @@ SweepFile parse_sweep(const std::string& text, const std::string& source) {
         row.delay = value(12, "delay_ps") * ps;
         row.slew = value(13, "slew_out_ps") * ps;
         double crossings = value(14, "crossings");
-        if (crossings < 0 || crossings != static_cast<int>(crossings))
+        if (!(crossings >= 0 && crossings <= std::numeric_limits<int>::max()) || crossings != std::floor(crossings))
             throw Error(place + "crossings \"" + fields[14] + "\" is not a count");
         row.crossings = static_cast<int>(crossings);
         row.double_edge = choice(15, "double_edge", {"0", "1"}) == "1";

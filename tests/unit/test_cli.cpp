@@ -119,3 +119,25 @@ TEST_F(Cli, RootWithoutConfig) {
     expect_failure(outcome, {(folder_ / "empty/config/kit.toml").string(), "does not exist"});
     EXPECT_EQ(written(), std::set<std::string>{"empty"});
 }
+
+TEST_F(Cli, UnknownCommandListsSweep) {
+    expect_failure(run("frob"), {"unknown command frob", "segments or sweep"});
+    expect_failure(run(""), {"segments or sweep"});
+}
+
+// Each of these fails before the pool starts, so nothing is written under build/
+TEST_F(Cli, SweepUnknownNet) {
+    expect_failure(run(root() + " sweep --net nonet"), {"no net named nonet", "config/nets.toml"});
+    EXPECT_TRUE(written().empty());
+}
+
+TEST_F(Cli, SweepUnknownCorner) {
+    expect_failure(run(root() + " sweep --corner nocorner"), {"no corner named nocorner", "config/kit.toml"});
+    EXPECT_TRUE(written().empty());
+}
+
+TEST_F(Cli, SweepZeroWorkers) {
+    expect_failure(run(root() + " sweep --workers 0"), {"--workers", "Value 0 not in range [1 - 64]"});
+    expect_failure(run(root() + " sweep --net clk_icg --corner tt --workers 65"), {"--workers", "Value 65"});
+    EXPECT_TRUE(written().empty());
+}
