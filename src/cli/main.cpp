@@ -6,6 +6,8 @@
 #include "bench/kit_tables.h"
 #include "bench/segments.h"
 #include "bench/study_sweep.h"
+#include "report/study_report.h"
+#include "surrogate/study.h"
 #include "config/config.h"
 #include "error.h"
 #include "kit/context.h"
@@ -64,15 +66,20 @@ int main(int argc, char** argv) {
     sweep->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     sweep->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
+    auto* study = app.add_subcommand("study", "fit both surrogate bases and score them against the sweep under build/sweep");
+    study->add_option("--net", sweep_nets, "nets (default: config/bench.toml sweep.nets)");
+    study->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
+    study->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
+
     // Left-over words are taken here so that an unknown command is named, not only reported missing
     app.allow_extras();
     CLI11_PARSE(app, argc, argv);
     if (app.get_subcommands().empty()) {
         std::vector<std::string> words = app.remaining();
         if (words.empty())
-            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check, segments or sweep)\n";
+            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check, segments, sweep or study)\n";
         else
-            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check, segments or sweep)\n";
+            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check, segments, sweep or study)\n";
         return 2;
     }
     if (!app.remaining().empty()) {
@@ -112,6 +119,24 @@ int main(int argc, char** argv) {
             std::vector<std::string> sweep_corners = corners.empty() ? config.bench.sweep.corners : corners;
             for (const auto& name : sweep_corners) config.kit.corner(name);
             bench::sweep_step(config, sweep_nets, sweep_corners, build_dir, workers, std::cout);
+        } else if (*study) {
+            if (sweep_nets.empty()) sweep_nets = config.bench.sweep.nets;
+            for (const auto& name : sweep_nets) config.net(name);
+            std::vector<std::string> study_corners = corners.empty() ? config.bench.sweep.corners : corners;
+            for (const auto& name : study_corners) config.kit.corner(name);
+            config::Surrogate settings = config::load_surrogate(root);
+            for (const auto& corner : study_corners) {
+                kit::Context kit_context = kit::own_context(config, corner, build_dir / "kit");
+                spice::RunnerOptions options = bench::runner_options(config, build_dir / "runs", build_dir / "cache");
+                if (workers > 0) options.workers = workers;
+                spice::Runner runner(options);
+                bench::Bench bench_runs(config, bench::coupled_net_context(config, std::move(kit_context)), runner, true);
+                for (const auto& name : sweep_nets) {
+                    bench::SweepFile sweep = bench::read_sweep(build_dir / "sweep" / corner / (name + ".csv"));
+                    surrogate::NetStudy result = surrogate::study_net(bench_runs, config.net(name), sweep, settings);
+                    std::cout << report::study_lines(result) << std::flush;
+                }
+            }
         } else if (*segments) {
             bench::segments_step(config, net_name, corner, build_dir, workers, std::cout);
         }

@@ -1,0 +1,281 @@
+#include "surrogate/study.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include "bench/arc.h"
+#include "error.h"
+#include "surrogate/scalar_basis.h"
+#include "surrogate/training.h"
+#include "surrogate/waveform_basis.h"
+#include "text.h"
+
+namespace kaptra::surrogate {
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+using bench::SweepRow;
+
+bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b)) + 1e-18; }
+
+const SweepRow& reference_row(const bench::SweepFile& sweep, const std::string& set, const Case& like, double k = 1) {
+    for (const auto& row : sweep.rows) {
+        if (row.set != set || row.item.edge != like.edge || !same(row.item.slew, like.slew) ||
+            !same(row.item.ratio, like.ratio))
+            continue;
+        if (set == "quiet" && row.item.phase != like.phase) continue;
+        if (set == "grounded" && row.item.k != k) continue;
+        return row;
+    }
+    throw Error("sweep of " + sweep.net + " at " + sweep.corner + " has no " + set + " row for " +
+                spice::edge_name(like.edge) + " " + bench::phase_name(like.phase) + " at slew " +
+                text::number(like.slew / ps) + " ps, ratio " + text::number(like.ratio) +
+                (set == "grounded" ? ", k " + text::number(k) : ""));
+}
+
+void keep_worst(Worst& worst, double value, double error, const Case& item) {
+    if (value > worst.value) worst = Worst{value, error, item.slew, item.ratio, item.skew};
+}
+
+std::vector<double> changes(const std::vector<std::pair<double, int>>& points) {
+    std::vector<double> edges;
+    for (size_t i = 0; i + 1 < points.size(); ++i)
+        if (points[i].second != points[i + 1].second) edges.push_back(0.5 * (points[i].first + points[i + 1].first));
+    return edges;
+}
+
+// State of a point for edge finding: its crossing count, or -1 for a double edge
+int state_of(bool double_edge, int crossings) { return double_edge ? -1 : crossings; }
+
+DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::SweepFile& sweep,
+                       const config::Bench& bench_settings, const config::Surrogate& settings, double cint,
+                       const std::string& basis) {
+    DelayScore score;
+    score.basis = basis;
+    score.corner = sweep.corner;
+    score.arc = key.name();
+    score.arc_class = key.net->net_class + " " + spice::edge_name(key.edge) + " " + bench::phase_name(key.phase);
+    score.runs = model.runs();
+    score.notes = model.notes();
+    bool sensitive = key.net->edge_sensitive();
+
+    std::map<std::pair<double, double>, Prediction> quiet_model;
+    for (const auto& row : sweep.rows) {
+        if (row.item.kind != bench::CaseKind::coupled || row.item.edge != key.edge || row.item.phase != key.phase)
+            continue;
+        const SweepRow& quiet = reference_row(sweep, "quiet", row.item);
+        ++score.points;
+        Prediction point, reference;
+        try {
+            auto pair = std::make_pair(row.item.slew, row.item.ratio);
+            if (!quiet_model.count(pair)) quiet_model[pair] = model.quiet(row.item.slew, row.item.ratio);
+            reference = quiet_model[pair];
+            point = model.coupled(row.item.slew, row.item.ratio, row.item.skew);
+        } catch (const Error&) {
+            ++score.no_reading;
+            ++score.misses;
+            continue;
+        }
+        if (sensitive && point.double_edge != row.double_edge) {
+            ++score.state_mismatches;
+            ++score.misses;
+            continue;
+        }
+        if (row.double_edge) continue;
+
+        double direct = row.delay - quiet.delay, modelled = point.delay - reference.delay;
+        double delay_ratio = std::fabs(modelled - direct) / change_bound(direct);
+        double direct_slew = row.slew - quiet.slew, modelled_slew = point.slew - reference.slew;
+        double slew_ratio = std::fabs(modelled_slew - direct_slew) / change_bound(direct_slew);
+        score.delay_ratios.push_back(delay_ratio);
+        score.slew_ratios.push_back(slew_ratio);
+        score.delay_errors.push_back(modelled - direct);
+        keep_worst(score.worst_delay, delay_ratio, modelled - direct, row.item);
+        keep_worst(score.worst_slew, slew_ratio, modelled_slew - direct_slew, row.item);
+        if (delay_ratio > 1 || slew_ratio > 1) ++score.misses;
+    }
+
+    // edges and extremes at the sweep's pairs
+    const config::Sweep& pairs = bench_settings.sweep;
+    for (size_t p = 0; p < pairs.pair_slews.size(); ++p) {
+        double slew = pairs.pair_slews[p], ratio = pairs.pair_ratios[p];
+        std::vector<std::pair<double, int>> direct_states;
+        std::vector<bench::Point> delays;
+        for (const auto& row : sweep.rows) {
+            if (row.item.kind != bench::CaseKind::coupled || row.item.edge != key.edge ||
+                row.item.phase != key.phase || !same(row.item.slew, slew) || !same(row.item.ratio, ratio))
+                continue;
+            if (row.set == "grid" || row.set == "step")
+                direct_states.emplace_back(row.item.skew, state_of(row.double_edge, row.crossings));
+            if (!row.double_edge) delays.push_back(bench::Point{row.item.skew, row.delay});
+        }
+        if (direct_states.size() < 2) continue;
+        std::sort(direct_states.begin(), direct_states.end());
+
+        std::vector<std::pair<double, int>> model_states;
+        double first = direct_states.front().first, last = direct_states.back().first;
+        try {
+            for (double skew = first; skew <= last + 1e-3 * settings.skew_step; skew += settings.skew_step) {
+                Prediction point = model.coupled(slew, ratio, skew);
+                model_states.emplace_back(skew, state_of(point.double_edge, point.crossings));
+            }
+        } catch (const Error&) {
+            model_states.clear();
+        }
+        std::vector<double> model_edges = changes(model_states);
+        for (size_t i = 0; i + 1 < direct_states.size(); ++i) {
+            if (direct_states[i].second == direct_states[i + 1].second) continue;
+            EdgeScore edge;
+            edge.slew = slew;
+            edge.ratio = ratio;
+            edge.direct = 0.5 * (direct_states[i].first + direct_states[i + 1].first);
+            edge.resolution = 0.5 * (direct_states[i + 1].first - direct_states[i].first);
+            edge.double_edge = direct_states[i].second == -1 || direct_states[i + 1].second == -1;
+            for (double at : model_edges)
+                if (!edge.found || std::fabs(at - edge.direct) < std::fabs(edge.model - edge.direct)) {
+                    edge.found = true;
+                    edge.model = at;
+                }
+            score.edges.push_back(edge);
+        }
+
+        // extremes
+        if (delays.empty()) continue;
+        bool worst = key.phase == Phase::anti_phase;
+        bench::Point extreme = worst ? bench::greatest(delays) : bench::least(delays);
+        Case like = Case::coupled(key.edge, key.phase, slew, ratio, 0, 0);
+        const SweepRow& quiet = reference_row(sweep, "quiet", like);
+        double k0 = reference_row(sweep, "grounded", like, 0).delay, k2 = reference_row(sweep, "grounded", like, 2).delay;
+        double cc = ratio * cint;
+        double sensitivity = bench::sensitivity(k0, k2, cc);
+        FactorScore factor;
+        factor.slew = slew;
+        factor.ratio = ratio;
+        factor.direct.skew = extreme.skew;
+        factor.direct.delay = extreme.value;
+        factor.direct.k = bench::switch_factor(extreme.value, k0, sensitivity, cc);
+        factor.direct.dcc = bench::dcc_over_cc(extreme.value - quiet.delay, sensitivity, cc);
+        try {
+            factor.model = model.extreme(slew, ratio, cint, worst, settings.skew_step);
+            double change = factor.direct.delay - quiet.delay;
+            factor.delay_ratio = std::fabs(factor.model.delay - factor.direct.delay) / change_bound(change);
+        } catch (const Error&) {
+            factor.delay_ratio = INFINITY;
+        }
+        score.factors.push_back(factor);
+    }
+    return score;
+}
+
+GlitchScore score_glitch(const GlitchModel& model, const ArcKey& key, const bench::SweepFile& sweep,
+                         const std::string& basis) {
+    GlitchScore score;
+    score.basis = basis;
+    score.corner = sweep.corner;
+    score.arc = key.name();
+    score.runs = model.runs();
+    score.notes = model.notes();
+    for (const auto& row : sweep.rows) {
+        if (row.set != "glitch" || row.item.held_high != key.held_high) continue;
+        double near = std::fabs(model.peak(false, row.item.slew, row.item.ratio, row.item.skew) - row.peak_near);
+        double far = std::fabs(model.peak(true, row.item.slew, row.item.ratio, row.item.skew) - row.peak_far);
+        score.near_errors.push_back(near);
+        score.far_errors.push_back(far);
+        keep_worst(score.worst_near, near * 1e3, near, row.item);
+        keep_worst(score.worst_far, far * 1e3, far, row.item);
+    }
+    if (score.near_errors.empty()) throw Error("sweep of " + sweep.net + " at " + sweep.corner + " has no glitch rows for " + key.name());
+    return score;
+}
+
+}  // namespace
+
+double change_bound(double direct_change) { return std::max(0.05 * std::fabs(direct_change), 2 * ps); }
+
+double median(std::vector<double> values) {
+    if (values.empty()) throw Error("median of an empty list");
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+NetStudy study_net(bench::Bench& bench, const config::Net& net, const bench::SweepFile& sweep,
+                   const config::Surrogate& settings) {
+    const bench::DeckContext& context = bench.context();
+    const config::Bench& bench_settings = bench.config().bench;
+    if (sweep.net != net.name || sweep.corner != context.kit.corner.name)
+        throw Error("sweep of " + sweep.net + " at " + sweep.corner + " given for " + net.name + " at " +
+                    context.kit.corner.name);
+    double cint = context.kit.layer(net).capacitance_f_per_um * net.length_um;
+
+    std::vector<ArcKey> delay_keys, glitch_keys;
+    for (Edge edge : bench::edges)
+        for (Phase phase : bench::phases) delay_keys.push_back(ArcKey{&net, false, edge, phase, false});
+    for (bool held_high : {false, true}) glitch_keys.push_back(ArcKey{&net, true, Edge::rise, Phase::anti_phase, held_high});
+
+    NetStudy study;
+
+    // waveform basis
+    TrainingPool waveform_pool(bench, net);
+    std::vector<std::unique_ptr<WaveformDelayArc>> waveform_delays;
+    std::vector<std::unique_ptr<WaveformGlitchArc>> waveform_glitches;
+    for (const auto& key : delay_keys) {
+        waveform_delays.push_back(std::make_unique<WaveformDelayArc>(key, context, bench_settings, settings));
+        waveform_delays.back()->want_references(waveform_pool);
+    }
+    for (const auto& key : glitch_keys) {
+        waveform_glitches.push_back(std::make_unique<WaveformGlitchArc>(key, context, bench_settings, settings));
+        waveform_glitches.back()->want_runs(waveform_pool);
+    }
+    waveform_pool.run();
+    for (auto& arc : waveform_delays) {
+        arc->build_references(waveform_pool);
+        arc->want_corrections(waveform_pool);
+    }
+    waveform_pool.run();
+    for (auto& arc : waveform_delays) arc->fit_corrections(waveform_pool);
+    for (auto& arc : waveform_glitches) arc->fit(waveform_pool);
+
+    // scalar basis
+    TrainingPool scalar_pool(bench, net);
+    std::vector<std::unique_ptr<ScalarDelayArc>> scalar_delays;
+    std::vector<std::unique_ptr<ScalarGlitchArc>> scalar_glitches;
+    for (const auto& key : delay_keys) {
+        scalar_delays.push_back(std::make_unique<ScalarDelayArc>(key, context, settings));
+        scalar_delays.back()->want_references(scalar_pool);
+    }
+    for (const auto& key : glitch_keys) {
+        scalar_glitches.push_back(std::make_unique<ScalarGlitchArc>(key, context, bench_settings, settings));
+        scalar_glitches.back()->want_runs(scalar_pool);
+    }
+    scalar_pool.run();
+    for (auto& arc : scalar_delays) {
+        arc->build_references(scalar_pool);
+        arc->want_coupled(scalar_pool);
+    }
+    scalar_pool.run();
+    for (auto& arc : scalar_delays) arc->fit(scalar_pool);
+    for (auto& arc : scalar_glitches) arc->fit(scalar_pool);
+
+    // budgets, then scores
+    for (size_t i = 0; i < delay_keys.size(); ++i) {
+        check_budget(waveform_delays[i]->runs(), settings.runs_per_arc, "waveform basis " + delay_keys[i].name());
+        check_budget(scalar_delays[i]->runs(), settings.runs_per_arc, "scalar basis " + delay_keys[i].name());
+        study.delays.push_back(
+            score_delay(*waveform_delays[i], delay_keys[i], sweep, bench_settings, settings, cint, "waveform"));
+        study.delays.push_back(
+            score_delay(*scalar_delays[i], delay_keys[i], sweep, bench_settings, settings, cint, "scalar"));
+    }
+    for (size_t i = 0; i < glitch_keys.size(); ++i) {
+        check_budget(waveform_glitches[i]->runs(), settings.runs_per_arc, "waveform basis " + glitch_keys[i].name());
+        check_budget(scalar_glitches[i]->runs(), settings.runs_per_arc, "scalar basis " + glitch_keys[i].name());
+        study.glitches.push_back(score_glitch(*waveform_glitches[i], glitch_keys[i], sweep, "waveform"));
+        study.glitches.push_back(score_glitch(*scalar_glitches[i], glitch_keys[i], sweep, "scalar"));
+    }
+    return study;
+}
+
+}  // namespace kaptra::surrogate
