@@ -10,6 +10,7 @@
 #include "surrogate/study.h"
 #include "config/config.h"
 #include "error.h"
+#include "files.h"
 #include "kit/context.h"
 #include "report/bench_step.h"
 #include "text.h"
@@ -135,6 +136,7 @@ int main(int argc, char** argv) {
                     bench::SweepFile sweep = bench::read_sweep(build_dir / "sweep" / corner / (name + ".csv"));
                     surrogate::NetStudy result = surrogate::study_net(bench_runs, config.net(name), sweep, settings);
                     std::cout << report::study_lines(result) << std::flush;
+                    files::write(build_dir / "study" / corner / (name + "-points.csv"), report::study_points_csv(result));
                 }
             }
         } else if (*segments) {

@@ -490,9 +490,9 @@ std::vector<double> ratios_of(const Table& table, const std::string& name) {
 }
 
 // training slews of an interpolation rise, so that every slew between them has an interval
-std::vector<double> rising_slews(const Table& table, const std::string& name) {
+std::vector<double> rising_slews(const Table& table, const std::string& name, size_t minimum = 2) {
     std::vector<double> slews = slews_of(table, name);
-    if (slews.size() < 2) table.fail(name, "must hold two or more slews");
+    if (slews.size() < minimum) table.fail(name, "must hold " + std::to_string(minimum) + " or more slews");
     for (size_t i = 1; i < slews.size(); ++i)
         if (!(slews[i] > slews[i - 1])) table.fail_item(name, i, "must be larger than the slew before it");
     return slews;
@@ -517,11 +517,19 @@ Surrogate load_surrogate(const fs::path& root) {
     surrogate.waveform.reference_ratio = waveform.fraction("reference_ratio");
     surrogate.waveform.quiet_slews = rising_slews(waveform, "quiet_slews_ps");
     surrogate.waveform.noise_slews = rising_slews(waveform, "noise_slews_ps");
-    surrogate.waveform.grounded_slews = rising_slews(waveform, "grounded_slews_ps");
+    surrogate.waveform.grounded_slews = rising_slews(waveform, "grounded_slews_ps", 1);
     surrogate.waveform.correction_slews = slews_of(waveform, "correction_slews_ps");
     surrogate.waveform.correction_ratios = ratios_of(waveform, "correction_ratios");
     same_length(waveform, "correction_slews_ps", surrogate.waveform.correction_slews.size(), "correction_ratios",
                 surrogate.waveform.correction_ratios.size());
+    surrogate.waveform.correction_skews = waveform.strings("correction_skews");
+    same_length(waveform, "correction_slews_ps", surrogate.waveform.correction_slews.size(), "correction_skews",
+                surrogate.waveform.correction_skews.size());
+    for (size_t i = 0; i < surrogate.waveform.correction_skews.size(); ++i) {
+        const std::string& place = surrogate.waveform.correction_skews[i];
+        if (place != "extreme" && place != "start" && place != "middle" && place != "end")
+            waveform.fail_item("correction_skews", i, "must be extreme, start, middle or end, not " + place);
+    }
     waveform.finish();
 
     Table glitch = top.table("waveform_glitch");

@@ -117,7 +117,8 @@ struct Config {
 struct WaveformBasis {
     double reference_ratio = 0;                    // quiet, noise and grounded runs
     std::vector<double> quiet_slews, noise_slews, grounded_slews;
-    std::vector<double> correction_slews, correction_ratios;   // coupled, at the uncorrected extreme
+    std::vector<double> correction_slews, correction_ratios;
+    std::vector<std::string> correction_skews;   // extreme (of the uncorrected model), start, middle or end of its window
 };
 struct WaveformGlitch {
     double noise_ratio = 0;

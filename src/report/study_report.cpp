@@ -40,4 +40,19 @@ std::string study_lines(const surrogate::NetStudy& study) {
     return out.str();
 }
 
+std::string study_points_csv(const surrogate::NetStudy& study) {
+    std::ostringstream out;
+    out << "basis,corner,arc,set,slew_ps,ratio,skew_ps,direct_double,model_double,no_reading,direct_crossings,"
+           "model_crossings,direct_delay_change_ps,model_delay_change_ps,direct_slew_change_ps,model_slew_change_ps\n";
+    for (const auto& score : study.delays)
+        for (const auto& point : score.records)
+            out << score.basis << "," << score.corner << "," << score.arc << "," << point.set << ","
+                << text::number(point.slew * 1e12) << "," << point.ratio << "," << text::fixed(point.skew * 1e12, 3) << ","
+                << point.direct_double << "," << point.model_double << "," << point.no_reading << ","
+                << point.direct_crossings << "," << point.model_crossings << "," << text::fixed(point.direct_delay * 1e12, 3)
+                << "," << text::fixed(point.model_delay * 1e12, 3) << "," << text::fixed(point.direct_slew * 1e12, 3) << ","
+                << text::fixed(point.model_slew * 1e12, 3) << "\n";
+    return out.str();
+}
+
 }  // namespace kaptra::report

@@ -1,5 +1,6 @@
 #include "surrogate/model.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "error.h"
@@ -33,8 +34,9 @@ Prediction read_receiver(const std::vector<double>& time, const std::vector<doub
     return result;
 }
 
-GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label)
-    : cint_(cint), label_(label) {
+GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label,
+                           SlewShift slew_shift)
+    : cint_(cint), label_(label), slew_shift_(std::move(slew_shift)) {
     std::vector<std::pair<double, std::pair<double, double>>> rows;
     for (const TrainingRun* run : runs) {
         if (run->item.kind != bench::CaseKind::grounded) continue;
@@ -52,7 +54,9 @@ GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double c
         else if (run->item.k == 2) found->second.second = run->measured.delay;
     }
     std::sort(rows.begin(), rows.end());
-    if (rows.size() < 2) throw Error(label + ": grounded runs at " + std::to_string(rows.size()) + " slews, need two");
+    if (rows.empty()) throw Error(label + ": no grounded runs");
+    if (rows.size() < 2 && !slew_shift_)
+        throw Error(label + ": grounded runs at one slew, and no slew shift to carry them to other slews");
     for (const auto& [slew, delays] : rows) {
         if (std::isnan(delays.first) || std::isnan(delays.second))
             throw Error(label + ": no grounded k = " + (std::isnan(delays.first) ? "0" : "2") + " run at slew " +
@@ -64,6 +68,7 @@ GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double c
 }
 
 double GroundedLine::linear(const std::vector<double>& values, double slew) const {
+    if (slews_.size() == 1) return values[0] + slew_shift_(slew);
     size_t i = 0;
     while (i + 2 < slews_.size() && slew > slews_[i + 1]) ++i;
     double w = weight_between(slew, slews_[i], slews_[i + 1], label_ + " grounded slew");
@@ -71,6 +76,7 @@ double GroundedLine::linear(const std::vector<double>& values, double slew) cons
 }
 
 double GroundedLine::sensitivity(double slew) const {
+    if (slews_.size() == 1) return bench::sensitivity(k0_[0], k2_[0], ratio_ * cint_);
     return bench::sensitivity(linear(k0_, slew), linear(k2_, slew), ratio_ * cint_);
 }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -49,14 +50,18 @@ struct TrainingRun {
     spice::Waveform wave;
 };
 
-// Grounded k = 0 and k = 2 delays at two or more training slews of one ratio. The grounded delay is a
+// Grounded k = 0 and k = 2 delays at one or more training slews of one ratio. The grounded delay is a
 // straight line in (k - 1) ratio, so S and d_g(0) follow at every ratio. Between training slews the
-// delays are linear in slew.
+// delays are linear in slew. From a single slew they move with slew as slew_shift says (the quiet
+// delay's own change from that slew), and S is taken as the same at every slew.
 class GroundedLine {
 public:
+    using SlewShift = std::function<double(double)>;
     GroundedLine() = default;
-    // runs hold k = 0 and k = 2 at every slew; Error naming the missing one or a double edge
-    GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label);
+    // runs hold k = 0 and k = 2 at every slew; Error naming the missing one, a double edge, or a single
+    // slew without slew_shift
+    GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label,
+                 SlewShift slew_shift = nullptr);
     double sensitivity(double slew) const;                  // s/F
     double delay_k0(double slew, double ratio) const;
     double delay_k1(double slew) const;
@@ -65,6 +70,7 @@ private:
     std::vector<double> slews_, k0_, k2_;
     double ratio_ = 0, cint_ = 0;
     std::string label_;
+    SlewShift slew_shift_;
     double linear(const std::vector<double>& values, double slew) const;
 };
 

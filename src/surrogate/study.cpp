@@ -68,6 +68,15 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
             continue;
         const SweepRow& quiet = reference_row(sweep, "quiet", row.item);
         ++score.points;
+        PointRecord record;
+        record.slew = row.item.slew;
+        record.ratio = row.item.ratio;
+        record.skew = row.item.skew;
+        record.set = row.set;
+        record.direct_double = row.double_edge;
+        record.direct_crossings = row.crossings;
+        record.direct_delay = row.delay - quiet.delay;
+        record.direct_slew = row.slew - quiet.slew;
         Prediction point, reference;
         try {
             auto pair = std::make_pair(row.item.slew, row.item.ratio);
@@ -75,10 +84,17 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
             reference = quiet_model[pair];
             point = model.coupled(row.item.slew, row.item.ratio, row.item.skew);
         } catch (const Error&) {
+            record.no_reading = true;
+            score.records.push_back(record);
             ++score.no_reading;
             ++score.misses;
             continue;
         }
+        record.model_double = point.double_edge;
+        record.model_crossings = point.crossings;
+        record.model_delay = point.delay - reference.delay;
+        record.model_slew = point.slew - reference.slew;
+        score.records.push_back(record);
         if (sensitive && point.double_edge != row.double_edge) {
             ++score.state_mismatches;
             ++score.misses;
@@ -202,6 +218,70 @@ double median(std::vector<double> values) {
     return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
 }
 
+FittedNet::FittedNet() = default;
+FittedNet::~FittedNet() = default;
+FittedNet::FittedNet(FittedNet&&) noexcept = default;
+
+FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Surrogate& settings) {
+    const bench::DeckContext& context = bench.context();
+    const config::Bench& bench_settings = bench.config().bench;
+    FittedNet fitted;
+    for (Edge edge : bench::edges)
+        for (Phase phase : bench::phases) fitted.delay_keys.push_back(ArcKey{&net, false, edge, phase, false});
+    for (bool held_high : {false, true})
+        fitted.glitch_keys.push_back(ArcKey{&net, true, Edge::rise, Phase::anti_phase, held_high});
+
+    // waveform basis
+    TrainingPool waveform_pool(bench, net);
+    for (const auto& key : fitted.delay_keys) {
+        fitted.waveform_delays.push_back(std::make_unique<WaveformDelayArc>(key, context, bench_settings, settings));
+        fitted.waveform_delays.back()->want_references(waveform_pool);
+    }
+    for (const auto& key : fitted.glitch_keys) {
+        fitted.waveform_glitches.push_back(std::make_unique<WaveformGlitchArc>(key, context, bench_settings, settings));
+        fitted.waveform_glitches.back()->want_runs(waveform_pool);
+    }
+    waveform_pool.run();
+    for (auto& arc : fitted.waveform_delays) {
+        arc->build_references(waveform_pool);
+        arc->want_corrections(waveform_pool);
+    }
+    waveform_pool.run();
+    for (auto& arc : fitted.waveform_delays) arc->fit_corrections(waveform_pool);
+    for (auto& arc : fitted.waveform_glitches) arc->fit(waveform_pool);
+
+    // scalar basis
+    TrainingPool scalar_pool(bench, net);
+    for (const auto& key : fitted.delay_keys) {
+        fitted.scalar_delays.push_back(std::make_unique<ScalarDelayArc>(key, context, settings));
+        fitted.scalar_delays.back()->want_references(scalar_pool);
+    }
+    for (const auto& key : fitted.glitch_keys) {
+        fitted.scalar_glitches.push_back(std::make_unique<ScalarGlitchArc>(key, context, bench_settings, settings));
+        fitted.scalar_glitches.back()->want_runs(scalar_pool);
+    }
+    scalar_pool.run();
+    for (auto& arc : fitted.scalar_delays) {
+        arc->build_references(scalar_pool);
+        arc->want_coupled(scalar_pool);
+    }
+    scalar_pool.run();
+    for (auto& arc : fitted.scalar_delays) arc->fit(scalar_pool);
+    for (auto& arc : fitted.scalar_glitches) arc->fit(scalar_pool);
+
+    // budgets
+    for (size_t i = 0; i < fitted.delay_keys.size(); ++i) {
+        check_budget(fitted.waveform_delays[i]->runs(), settings.runs_per_arc, "waveform basis " + fitted.delay_keys[i].name());
+        check_budget(fitted.scalar_delays[i]->runs(), settings.runs_per_arc, "scalar basis " + fitted.delay_keys[i].name());
+    }
+    for (size_t i = 0; i < fitted.glitch_keys.size(); ++i) {
+        check_budget(fitted.waveform_glitches[i]->runs(), settings.runs_per_arc,
+                     "waveform basis " + fitted.glitch_keys[i].name());
+        check_budget(fitted.scalar_glitches[i]->runs(), settings.runs_per_arc, "scalar basis " + fitted.glitch_keys[i].name());
+    }
+    return fitted;
+}
+
 NetStudy study_net(bench::Bench& bench, const config::Net& net, const bench::SweepFile& sweep,
                    const config::Surrogate& settings) {
     const bench::DeckContext& context = bench.context();
@@ -210,70 +290,18 @@ NetStudy study_net(bench::Bench& bench, const config::Net& net, const bench::Swe
         throw Error("sweep of " + sweep.net + " at " + sweep.corner + " given for " + net.name + " at " +
                     context.kit.corner.name);
     double cint = context.kit.layer(net).capacitance_f_per_um * net.length_um;
-
-    std::vector<ArcKey> delay_keys, glitch_keys;
-    for (Edge edge : bench::edges)
-        for (Phase phase : bench::phases) delay_keys.push_back(ArcKey{&net, false, edge, phase, false});
-    for (bool held_high : {false, true}) glitch_keys.push_back(ArcKey{&net, true, Edge::rise, Phase::anti_phase, held_high});
+    FittedNet fitted = fit_net(bench, net, settings);
 
     NetStudy study;
-
-    // waveform basis
-    TrainingPool waveform_pool(bench, net);
-    std::vector<std::unique_ptr<WaveformDelayArc>> waveform_delays;
-    std::vector<std::unique_ptr<WaveformGlitchArc>> waveform_glitches;
-    for (const auto& key : delay_keys) {
-        waveform_delays.push_back(std::make_unique<WaveformDelayArc>(key, context, bench_settings, settings));
-        waveform_delays.back()->want_references(waveform_pool);
+    for (size_t i = 0; i < fitted.delay_keys.size(); ++i) {
+        const ArcKey& key = fitted.delay_keys[i];
+        study.delays.push_back(score_delay(*fitted.waveform_delays[i], key, sweep, bench_settings, settings, cint, "waveform"));
+        study.delays.push_back(score_delay(*fitted.scalar_delays[i], key, sweep, bench_settings, settings, cint, "scalar"));
     }
-    for (const auto& key : glitch_keys) {
-        waveform_glitches.push_back(std::make_unique<WaveformGlitchArc>(key, context, bench_settings, settings));
-        waveform_glitches.back()->want_runs(waveform_pool);
-    }
-    waveform_pool.run();
-    for (auto& arc : waveform_delays) {
-        arc->build_references(waveform_pool);
-        arc->want_corrections(waveform_pool);
-    }
-    waveform_pool.run();
-    for (auto& arc : waveform_delays) arc->fit_corrections(waveform_pool);
-    for (auto& arc : waveform_glitches) arc->fit(waveform_pool);
-
-    // scalar basis
-    TrainingPool scalar_pool(bench, net);
-    std::vector<std::unique_ptr<ScalarDelayArc>> scalar_delays;
-    std::vector<std::unique_ptr<ScalarGlitchArc>> scalar_glitches;
-    for (const auto& key : delay_keys) {
-        scalar_delays.push_back(std::make_unique<ScalarDelayArc>(key, context, settings));
-        scalar_delays.back()->want_references(scalar_pool);
-    }
-    for (const auto& key : glitch_keys) {
-        scalar_glitches.push_back(std::make_unique<ScalarGlitchArc>(key, context, bench_settings, settings));
-        scalar_glitches.back()->want_runs(scalar_pool);
-    }
-    scalar_pool.run();
-    for (auto& arc : scalar_delays) {
-        arc->build_references(scalar_pool);
-        arc->want_coupled(scalar_pool);
-    }
-    scalar_pool.run();
-    for (auto& arc : scalar_delays) arc->fit(scalar_pool);
-    for (auto& arc : scalar_glitches) arc->fit(scalar_pool);
-
-    // budgets, then scores
-    for (size_t i = 0; i < delay_keys.size(); ++i) {
-        check_budget(waveform_delays[i]->runs(), settings.runs_per_arc, "waveform basis " + delay_keys[i].name());
-        check_budget(scalar_delays[i]->runs(), settings.runs_per_arc, "scalar basis " + delay_keys[i].name());
-        study.delays.push_back(
-            score_delay(*waveform_delays[i], delay_keys[i], sweep, bench_settings, settings, cint, "waveform"));
-        study.delays.push_back(
-            score_delay(*scalar_delays[i], delay_keys[i], sweep, bench_settings, settings, cint, "scalar"));
-    }
-    for (size_t i = 0; i < glitch_keys.size(); ++i) {
-        check_budget(waveform_glitches[i]->runs(), settings.runs_per_arc, "waveform basis " + glitch_keys[i].name());
-        check_budget(scalar_glitches[i]->runs(), settings.runs_per_arc, "scalar basis " + glitch_keys[i].name());
-        study.glitches.push_back(score_glitch(*waveform_glitches[i], glitch_keys[i], sweep, "waveform"));
-        study.glitches.push_back(score_glitch(*scalar_glitches[i], glitch_keys[i], sweep, "scalar"));
+    for (size_t i = 0; i < fitted.glitch_keys.size(); ++i) {
+        const ArcKey& key = fitted.glitch_keys[i];
+        study.glitches.push_back(score_glitch(*fitted.waveform_glitches[i], key, sweep, "waveform"));
+        study.glitches.push_back(score_glitch(*fitted.scalar_glitches[i], key, sweep, "scalar"));
     }
     return study;
 }

@@ -35,6 +35,15 @@ struct Worst {
     double slew = 0, ratio = 0, skew = 0;
 };
 
+// One compared point of a delay arc, changes in seconds
+struct PointRecord {
+    double slew = 0, ratio = 0, skew = 0;
+    std::string set;
+    bool direct_double = false, model_double = false, no_reading = false;
+    int direct_crossings = 0, model_crossings = 0;
+    double direct_delay = 0, model_delay = 0, direct_slew = 0, model_slew = 0;
+};
+
 struct DelayScore {
     std::string basis, corner, arc, arc_class;   // arc_class: clock rise anti_phase
     int runs = 0;
@@ -47,6 +56,7 @@ struct DelayScore {
     Worst worst_delay, worst_slew;
     std::vector<EdgeScore> edges;
     std::vector<FactorScore> factors;
+    std::vector<PointRecord> records;
     std::string notes;
 };
 
@@ -69,6 +79,26 @@ double change_bound(double direct_change);
 
 // Median of a list; Error on an empty one
 double median(std::vector<double> values);
+
+class WaveformDelayArc;
+class WaveformGlitchArc;
+class ScalarDelayArc;
+class ScalarGlitchArc;
+
+// Both bases of every arc of one net, fitted within the run budget
+struct FittedNet {
+    std::vector<ArcKey> delay_keys, glitch_keys;
+    std::vector<std::unique_ptr<WaveformDelayArc>> waveform_delays;
+    std::vector<std::unique_ptr<WaveformGlitchArc>> waveform_glitches;
+    std::vector<std::unique_ptr<ScalarDelayArc>> scalar_delays;
+    std::vector<std::unique_ptr<ScalarGlitchArc>> scalar_glitches;
+    FittedNet();
+    ~FittedNet();
+    FittedNet(FittedNet&&) noexcept;
+};
+
+// Error when an arc of either basis is over the budget
+FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Surrogate& settings);
 
 // Both bases of every arc of the net, each fitted within the run budget from the bench's runs and scored
 // against every coupled, glitch, grounded and quiet row of the sweep. Error when the sweep is of another

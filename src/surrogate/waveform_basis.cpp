@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 
 #include "bench/arc.h"
 #include "error.h"
@@ -68,9 +69,12 @@ void WaveformDelayArc::want_references(TrainingPool& pool) {
     double quiet_stop = pool.bench().quiet_stop();
     for (double slew : plan.quiet_slews)
         quiet_runs_.push_back(pool.want(arc, Case::quiet(key_.edge, key_.phase, slew, plan.reference_ratio, quiet_stop)));
-    for (double slew : plan.noise_slews)
+    for (double slew : plan.noise_slews) {
         noise_runs_.push_back(pool.want(
             arc, noise_case(key_.edge, key_.phase, slew, plan.reference_ratio, glitch_stop(context_, bench_settings_))));
+        start_noise_runs_.push_back(
+            pool.want(arc, Case::aggressors_only(key_.edge, key_.phase, slew, plan.reference_ratio, quiet_stop)));
+    }
     for (double slew : plan.grounded_slews)
         for (double k : {0.0, 2.0})
             grounded_runs_.push_back(
@@ -111,9 +115,26 @@ void WaveformDelayArc::build_references(const TrainingPool& pool) {
         noise_.push_back(std::move(reference));
     }
 
+    start_noise_.clear();
+    for (size_t index : start_noise_runs_) {
+        const TrainingRun& run = pool.at(index);
+        Reference reference;
+        reference.slew = run.item.slew;
+        reference.measured = run.measured;
+        double cc = run.item.ratio * cint_;
+        reference.far = run_trace(run, names.far, run.measured.aggressor_a, settled, step, rise ? 0.0 : vdd, 1 / cc);
+        reference.anchor = reference.far.peak_time(0);
+        reference.aggressor = run_trace(run, names.aggressor_middle, run.measured.aggressor_a, settled, step, 0, 1);
+        reference.aggressor_anchor = reference.anchor;
+        start_noise_.push_back(std::move(reference));
+    }
+
     std::vector<const TrainingRun*> grounded;
     for (size_t index : grounded_runs_) grounded.push_back(&pool.at(index));
-    grounded_ = GroundedLine(grounded, cint_, key_.name());
+    auto slew_shift = [this](double slew) {
+        return quiet(slew, 0.5).delay - quiet(settings_.waveform.grounded_slews.front(), 0.5).delay;
+    };
+    grounded_ = GroundedLine(grounded, cint_, key_.name(), slew_shift);
     runs_ = pool.count(key_.name());
 }
 
@@ -122,8 +143,13 @@ void WaveformDelayArc::want_corrections(TrainingPool& pool) {
     std::string arc = key_.name();
     for (size_t i = 0; i < plan.correction_slews.size(); ++i) {
         double slew = plan.correction_slews[i], ratio = plan.correction_ratios[i];
-        Factor found = extreme(slew, ratio, cint_, key_.phase == Phase::anti_phase, settings_.skew_step);
-        Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, found.skew, 0);
+        const std::string& place = plan.correction_skews[i];
+        Window range = window(slew, ratio);
+        double skew = place == "start"    ? range.start
+                      : place == "middle" ? 0.5 * (range.start + range.end)
+                      : place == "end"    ? range.end
+                                          : extreme(slew, ratio, cint_, key_.phase == Phase::anti_phase, settings_.skew_step).skew;
+        Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, skew, 0);
 
         // stop as the bench sets it, from the quiet timing at this slew
         Measured quiet_like;
@@ -141,10 +167,15 @@ void WaveformDelayArc::want_corrections(TrainingPool& pool) {
 
 void WaveformDelayArc::fit_corrections(const TrainingPool& pool) {
     double vdd = context_.kit.corner.vdd;
-    double threshold = context_.kit.thresholds.input_threshold(key_.edge) * vdd;
+    const kit::LibertyHeader& header = context_.kit.thresholds;
+    // the threshold and both slew levels, where the read delay and slew are taken
+    double levels[3] = {header.input_threshold(key_.edge) * vdd, header.slew_lower(key_.edge) * vdd,
+                        header.slew_upper(key_.edge) * vdd};
     bench::Probes names = bench::probes(*key_.net);
 
-    std::vector<double> rows_y, rows_a0, rows_a1, rows_w;
+    std::vector<double> rows_y, rows_a0, rows_a1, rows_a2, rows_w;
+    // fitted on the uncorrected model
+    correction_.setZero();
     for (size_t index : correction_runs_) {
         const TrainingRun& run = pool.at(index);
         Sampled sampled = sample(run.item.slew, run.item.ratio, run.item.skew);
@@ -155,22 +186,29 @@ void WaveformDelayArc::fit_corrections(const TrainingPool& pool) {
             if (t > direct.time.back()) break;
             double v = direct.at(t);
             double residual = v - sampled.quiet[i] - sampled.noise[i];
-            double distance = (v - threshold) / (0.15 * vdd);
+            double weight = 0;
+            for (double level : levels) {
+                double distance = (v - level) / (0.1 * vdd);
+                weight += std::exp(-distance * distance);
+            }
             rows_y.push_back(residual);
-            rows_a0.push_back(sampled.noise[i]);
+            rows_a0.push_back(sampled.leaving[i]);
             rows_a1.push_back(sampled.noise[i] * sampled.transition[i]);
-            rows_w.push_back(std::exp(-distance * distance));
+            rows_a2.push_back(sampled.moving[i]);
+            rows_w.push_back(weight);
         }
     }
-    Eigen::MatrixXd a(rows_y.size(), 2);
+    Eigen::MatrixXd a(rows_y.size(), 3);
     Eigen::VectorXd y(rows_y.size()), w(rows_y.size());
     for (size_t i = 0; i < rows_y.size(); ++i) {
         a(i, 0) = rows_a0[i];
         a(i, 1) = rows_a1[i];
+        a(i, 2) = rows_a2[i];
         y(i) = rows_y[i];
         w(i) = rows_w[i];
     }
     correction_ = least_squares(a, y, w, key_.name() + " waveform correction");
+    if (std::getenv("KAPTRA_PROBE_NO_CORRECTION")) correction_.setZero();
     runs_ = pool.count(key_.name());
 }
 
@@ -188,7 +226,7 @@ double WaveformDelayArc::from(double slew) const {
 }
 
 WaveformDelayArc::Sampled WaveformDelayArc::sample(double slew, double ratio, double skew) const {
-    if (quiet_.empty() || noise_.empty()) throw Error(key_.name() + ": the waveform basis has no references yet");
+    if (quiet_.empty() || noise_.empty() || start_noise_.size() != noise_.size()) throw Error(key_.name() + ": the waveform basis has no references yet");
     double w_quiet = 0, w_noise = 0;
     size_t quiet_low = 0, noise_low = 0;
     pick(quiet_, slew, w_quiet, quiet_low);
@@ -197,9 +235,13 @@ WaveformDelayArc::Sampled WaveformDelayArc::sample(double slew, double ratio, do
     const Reference& q1 = quiet_[quiet_low + 1];
     const Reference& n0 = noise_[noise_low];
     const Reference& n1 = noise_[noise_low + 1];
+    const Reference& m0 = start_noise_[noise_low];
+    const Reference& m1 = start_noise_[noise_low + 1];
     Blend far = blend(q0.far, q0.anchor, q1.far, q1.anchor, w_quiet);
     Blend near = blend(q0.near, q0.anchor, q1.near, q1.anchor, w_quiet);
     Blend noise = blend(n0.far, n0.anchor, n1.far, n1.anchor, w_noise);
+    Blend start_noise = blend(m0.far, m0.anchor, m1.far, m1.anchor, w_noise);
+    Blend aggressor = blend(m0.aggressor, m0.aggressor_anchor, m1.aggressor, m1.aggressor_anchor, w_noise);
 
     double vdd = context_.kit.corner.vdd;
     bool rise = key_.edge == Edge::rise;
@@ -208,13 +250,24 @@ WaveformDelayArc::Sampled WaveformDelayArc::sample(double slew, double ratio, do
     double end = std::min(q0.far.time.back() + far.low_shift, q1.far.time.back() + far.high_shift);
     double step = settings_.time_step;
 
+    // The driver has left its start level once its output has moved 2% of the swing.
     Sampled sampled;
+    bool left = false;
+    double aggressor_on = 0, noise_on = 0;
     for (double t = start; t <= end; t += step) {
         double u = (near.at(t) - (rise ? 0.0 : vdd)) / (rise ? vdd : -vdd);
         u = std::clamp(u, 0.0, 1.0);
+        if (!left && u > 0.02) {
+            aggressor_on = aggressor.at(t - skew);
+            noise_on = start_noise.at(t - skew);
+        }
+        left = left || u > 0.02;
+        double leaving = left ? 1 - u : 0.0;
         sampled.time.push_back(t);
         sampled.quiet.push_back(far.at(t));
-        sampled.noise.push_back(cc * noise.at(t - skew));
+        sampled.noise.push_back(cc * ((1 - u) * start_noise.at(t - skew) + u * noise.at(t - skew)));
+        sampled.leaving.push_back(cc * leaving * (noise_on - start_noise.at(t - skew)));
+        sampled.moving.push_back(cc * leaving * (aggressor.at(t - skew) - aggressor_on));
         sampled.transition.push_back(4 * u * (1 - u));
     }
     return sampled;
@@ -225,7 +278,8 @@ Prediction WaveformDelayArc::read(const Sampled& sampled, double ratio, bool wit
     for (size_t i = 0; i < value.size(); ++i) {
         value[i] = sampled.quiet[i];
         if (with_noise)
-            value[i] += sampled.noise[i] * (1 + correction_(0) + correction_(1) * sampled.transition[i]);
+            value[i] += sampled.noise[i] * (1 + correction_(1) * sampled.transition[i]) +
+                        correction_(0) * sampled.leaving[i] + correction_(2) * sampled.moving[i];
     }
     (void)ratio;
     return read_receiver(sampled.time, value, context_, *key_.net, key_.edge, key_.phase == Phase::in_phase,
@@ -263,7 +317,8 @@ Window WaveformDelayArc::window(double slew, double ratio) const {
 }
 
 std::string WaveformDelayArc::notes() const {
-    return "b0 " + text::fixed(correction_(0), 3) + ", b1 " + text::fixed(correction_(1), 3);
+    return "b0 " + text::fixed(correction_(0), 3) + ", b1 " + text::fixed(correction_(1), 3) + ", b2 " +
+           text::number(correction_(2));
 }
 
 // Glitch arc

@@ -10,12 +10,16 @@ namespace kaptra::surrogate {
 // Receiver waveform of a delay arc as the quiet waveform plus the noise per unit Cc shifted by the skew,
 // with a correction per unit Cc:
 //
-//     v(t) = v_q(t; s) + Cc (1 + b0 + b1 phi(t)) g(t - tau; s)
+//     n(t) = (1 - u(t)) g_start(t - tau; s) + u(t) g_final(t - tau; s)
+//     v(t) = v_q(t; s) + Cc (1 + b0 sigma(t) + b1 phi(t)) n(t)
 //
-// phi = 4 u (1 - u), with u the quiet driver output's share of its swing, is zero at either held level and
-// one halfway, where the switching driver sinks least of the injected charge. b0 and b1 are fitted by
-// least squares on the coupled runs' receiver waveforms, weighted toward the threshold. Delay and slew
-// come from the modelled waveform by the bench's crossing rules.
+// u is the quiet driver output's share of its swing. g_start and g_final are the noise with the victim
+// held at its start and its final level, so noise that lands before the edge sees the start level's
+// holding. sigma = 1 - u once the driver output has left its start level (else 0), and phi = 4 u (1 - u);
+// both vanish at a held level, where the noise runs already hold the truth, and are large while the
+// switching driver sinks little of the injected charge. b0 and b1 are fitted by least squares on the
+// coupled runs' receiver waveforms, weighted toward the threshold. Delay and slew come from the modelled
+// waveform by the bench's crossing rules.
 class WaveformDelayArc : public DelayModel {
 public:
     WaveformDelayArc(const ArcKey& key, const bench::DeckContext& context, const config::Bench& bench_settings,
@@ -37,15 +41,17 @@ public:
 
     // The uncorrected model's waveform and the correction's own term at one point, on the model's grid
     struct Sampled {
-        std::vector<double> time, quiet, noise, transition;   // noise: Cc g(t - tau); transition: phi(t)
+        std::vector<double> time, quiet, noise, leaving, transition;   // noise: Cc n(t); leaving: sigma; transition: phi
+        std::vector<double> moving;   // Cc sigma(t) (a(t - tau) - a(t_on - tau)), a the aggressor midpoint in volts
     };
     Sampled sample(double slew, double ratio, double skew) const;
 
 private:
     struct Reference {
         double slew = 0;
-        Trace far, near;
+        Trace far, near, aggressor;
         double anchor = 0;    // receiver threshold crossing (quiet) or noise peak (noise)
+        double aggressor_anchor = 0;
         Measured measured;
     };
     const Reference& pick(const std::vector<Reference>& list, double slew, double& w, size_t& low) const;
@@ -57,10 +63,10 @@ private:
     const config::Bench& bench_settings_;
     const config::Surrogate& settings_;
     double cint_ = 0;
-    std::vector<Reference> quiet_, noise_;
+    std::vector<Reference> quiet_, noise_, start_noise_;
     GroundedLine grounded_;
-    Eigen::VectorXd correction_ = Eigen::VectorXd::Zero(2);
-    std::vector<size_t> quiet_runs_, noise_runs_, grounded_runs_, correction_runs_;
+    Eigen::VectorXd correction_ = Eigen::VectorXd::Zero(3);
+    std::vector<size_t> quiet_runs_, noise_runs_, start_noise_runs_, grounded_runs_, correction_runs_;
     int runs_ = 0;
 };
 
