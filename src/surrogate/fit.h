@@ -6,7 +6,7 @@
 namespace kaptra::surrogate {
 
 // Coefficients x that minimise sum_i w_i (a_i x - y_i)^2. Error naming what when there are fewer rows
-// than columns, a weight is negative or the sizes differ, or the columns are dependent.
+// than columns, the sizes differ, an entry is not finite, a weight is negative, or the columns are dependent.
 Eigen::VectorXd least_squares(const Eigen::MatrixXd& a, const Eigen::VectorXd& y, const Eigen::VectorXd& weights,
                               const std::string& what);
 

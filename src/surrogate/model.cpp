@@ -3,6 +3,7 @@
 #include <cmath>
 
 #include "error.h"
+#include "surrogate/waveform_basis.h"
 #include "text.h"
 
 namespace kaptra::surrogate {
@@ -64,9 +65,8 @@ GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double c
 }
 
 double GroundedLine::linear(const std::vector<double>& values, double slew) const {
-    size_t i = 0;
-    while (i + 2 < slews_.size() && slew > slews_[i + 1]) ++i;
-    double w = weight_between(slew, slews_[i], slews_[i + 1], label_ + " grounded slew");
+    double w = 0;
+    size_t i = slew_interval(slews_, slew, w, label_ + " grounded");
     return values[i] + w * (values[i + 1] - values[i]);
 }
 
@@ -93,7 +93,9 @@ Factor DelayModel::extreme(double slew, double ratio, double cint, bool worst, d
             best.delay = point.delay;
         }
     }
-    if (!found) throw Error("no modelled skew in the window has a delay");
+    if (!found)
+        throw Error("no modelled skew in the window at slew " + text::number(slew * 1e12) + " ps, ratio " +
+                    text::number(ratio) + " has a delay");
     double cc = ratio * cint;
     double s = grounded().sensitivity(slew);
     best.k = bench::switch_factor(best.delay, grounded().delay_k0(slew, ratio), s, cc);

@@ -10,6 +10,7 @@ namespace kaptra::surrogate {
 
 double Trace::at(double t) const {
     if (time.empty()) throw Error("empty trace");
+    if (std::isnan(t)) throw Error("trace read at a time that is not a number");
     if (t <= time.front()) return value.front();
     if (t >= time.back()) return value.back();
     if (step > 0) {
@@ -33,7 +34,8 @@ double Trace::reach(double level, bool rising, double t_from, const std::string&
         bool crossed = rising ? (a < level && b >= level) : (a > level && b <= level);
         if (!crossed) continue;
         double t = time[i - 1] + (level - a) / (b - a) * (time[i] - time[i - 1]);
-        return std::max(t, t_from);
+        if (t < t_from) continue;
+        return t;
     }
     throw Error(signal + " never " + (rising ? "rises" : "falls") + " through " + text::number(level) + " V");
 }
@@ -82,7 +84,7 @@ Blend blend(const Trace& low, double low_anchor, const Trace& high, double high_
 
 double weight_between(double x, double a, double b, const std::string& what) {
     if (!(b > a)) throw Error(what + ": training values " + text::number(a) + " and " + text::number(b) + " do not rise");
-    if (x < a - 1e-9 * (b - a) || x > b + 1e-9 * (b - a))
+    if (!(x >= a - 1e-9 * (b - a) && x <= b + 1e-9 * (b - a)))
         throw Error(what + " " + text::number(x) + " outside the trained range " + text::number(a) + " to " +
                     text::number(b));
     return std::clamp((x - a) / (b - a), 0.0, 1.0);

@@ -10,7 +10,8 @@ struct Trace {
     std::vector<double> time, value;
     double step = 0;   // set by resample: samples lie step apart from time.front(), so at() needs no search
 
-    // Linear between samples, held at the first and last value outside them. Error on an empty trace.
+    // Linear between samples, held at the first and last value outside them. Error on an empty trace or
+    // a time that is not a number.
     double at(double t) const;
 
     // First time at or after t_from where the trace reaches level going in the given direction; Error

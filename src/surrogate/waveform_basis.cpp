@@ -37,6 +37,13 @@ double linear_in(const std::vector<double>& slews, const std::vector<double>& va
 
 size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what) {
     if (slews.size() < 2) throw Error(what + ": " + std::to_string(slews.size()) + " training slews, need two");
+    for (size_t i = 1; i < slews.size(); ++i)
+        if (!(slews[i] > slews[i - 1]))
+            throw Error(what + ": training slews " + text::number(slews[i - 1] * 1e12) + " and " +
+                        text::number(slews[i] * 1e12) + " ps do not rise");
+
+    // whole range first, so the message names it rather than the nearest interval
+    weight_between(slew * 1e12, slews.front() * 1e12, slews.back() * 1e12, what + " slew (ps)");
     size_t low = 0;
     while (low + 2 < slews.size() && slew > slews[low + 1]) ++low;
     w = weight_between(slew * 1e12, slews[low] * 1e12, slews[low + 1] * 1e12, what + " slew (ps)");

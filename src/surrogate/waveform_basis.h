@@ -103,7 +103,8 @@ Case noise_case(Edge edge, Phase phase, double slew, double ratio, double tstop)
 // Stop time of a glitch run, as the sweep's glitch grid sets it
 double glitch_stop(const bench::DeckContext& context, const config::Bench& settings);
 
-// Index of the interval of rising training slews that holds slew and its weight; Error outside them
+// Index of the interval of rising training slews that holds slew and its weight; Error outside them or
+// when they do not rise
 size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what);
 
 }  // namespace kaptra::surrogate
