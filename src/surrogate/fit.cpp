@@ -11,18 +11,20 @@ Eigen::VectorXd least_squares(const Eigen::MatrixXd& a, const Eigen::VectorXd& y
                     std::to_string(weights.size()) + " weights");
     if (a.rows() < a.cols())
         throw Error(what + ": " + std::to_string(a.rows()) + " points for " + std::to_string(a.cols()) + " coefficients");
+    if (!a.allFinite() || !y.allFinite() || !weights.allFinite())
+        throw Error(what + ": a term, value or weight that is not a finite number");
     if ((weights.array() < 0).any()) throw Error(what + ": negative weight");
 
-    // Columns are scaled to unit length first, because terms in farads sit next to a constant and the
-    // rank test compares pivots with the largest one.
     Eigen::VectorXd root = weights.array().sqrt();
     Eigen::MatrixXd weighted = root.asDiagonal() * a;
+
+    // Columns are scaled to unit length first. The QR rank threshold is relative to the largest column,
+    // and a constant term next to terms in farads would otherwise be taken for a dependent set.
     Eigen::VectorXd scale = weighted.colwise().norm().transpose();
-    for (Eigen::Index j = 0; j < a.cols(); ++j) {
-        if (!(scale(j) > 0))
-            throw Error(what + ": term " + std::to_string(j) + " is zero at every weighted point");
-        weighted.col(j) /= scale(j);
-    }
+    for (Eigen::Index j = 0; j < scale.size(); ++j)
+        if (!(scale(j) > 0)) scale(j) = 1;
+    weighted = weighted * scale.cwiseInverse().asDiagonal();
+
     Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(weighted);
     if (qr.rank() < a.cols())
         throw Error(what + ": the " + std::to_string(a.cols()) + " terms are dependent on these points (rank " +
