@@ -203,7 +203,8 @@ void ScalarDelayArc::fit(const TrainingPool& pool) {
         int count = static_cast<int>(rows[side].size());
         sides[side]->points = count;
         if (count == 0) continue;
-        int used = std::min(count, 4);
+        // Half as many terms as points: an exactly determined side extrapolated to thousands of ps.
+        int used = std::clamp(count / 2, 1, 4);
         // terms in the order b1, b3, b2, b4
         const int order[4] = {0, 1, 2, 3};
         Eigen::MatrixXd a(count, used);

@@ -18,8 +18,8 @@ double overlap(const Trace& first, const Trace& second, double shift, double ste
 //
 // A is the overlap of the victim's quiet transition and the aggressors' transition at the wire midpoint.
 // The edge lies where the aggressors' noise peak at the receiver meets the victim's quiet crossing. A side
-// with fewer points than terms keeps the first terms in the order b1, b3, b2, b4, and a side with none
-// takes the other side's. The slew change is fitted on the same terms. The model has no double edge.
+// keeps half as many terms as it has points (at least one), in the order b1, b3, b2, b4, and a side with
+// no point takes the other side's. The slew change is fitted on the same terms. The model has no double edge.
 class ScalarDelayArc : public DelayModel {
 public:
     ScalarDelayArc(const ArcKey& key, const bench::DeckContext& context, const config::Surrogate& settings);
