@@ -1,4 +1,5 @@
 #include <CLI/CLI.hpp>
+#include <chrono>
 #include <iostream>
 
 #include "bench/bench.h"
@@ -6,6 +7,7 @@
 #include "bench/kit_tables.h"
 #include "bench/segments.h"
 #include "bench/study_sweep.h"
+#include "report/provenance.h"
 #include "report/study_report.h"
 #include "surrogate/study.h"
 #include "config/config.h"
@@ -71,6 +73,9 @@ int main(int argc, char** argv) {
     study->add_option("--net", sweep_nets, "nets (default: config/bench.toml sweep.nets)");
     study->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     study->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
+    std::string study_report, sweep_commit = "unknown";
+    study->add_option("--report", study_report, "folder of the score tables and histograms (default: build/study)");
+    study->add_option("--sweep-commit", sweep_commit, "commit that made the sweep under build/sweep, for the report");
 
     // Left-over words are taken here so that an unknown command is named, not only reported missing
     app.allow_extras();
@@ -121,11 +126,17 @@ int main(int argc, char** argv) {
             for (const auto& name : sweep_corners) config.kit.corner(name);
             bench::sweep_step(config, sweep_nets, sweep_corners, build_dir, workers, std::cout);
         } else if (*study) {
+            auto start = std::chrono::steady_clock::now();
             if (sweep_nets.empty()) sweep_nets = config.bench.sweep.nets;
             for (const auto& name : sweep_nets) config.net(name);
             std::vector<std::string> study_corners = corners.empty() ? config.bench.sweep.corners : corners;
             for (const auto& name : study_corners) config.kit.corner(name);
             config::Surrogate settings = config::load_surrogate(root);
+            std::vector<surrogate::NetStudy> studies;
+            report::StudySource source;
+            source.command = command_line;
+            source.commit = report::commit_of(config.root);
+            source.sweep_commit = sweep_commit;
             for (const auto& corner : study_corners) {
                 kit::Context kit_context = kit::own_context(config, corner, build_dir / "kit");
                 spice::RunnerOptions options = bench::runner_options(config, build_dir / "runs", build_dir / "cache");
@@ -134,11 +145,16 @@ int main(int argc, char** argv) {
                 bench::Bench bench_runs(config, bench::coupled_net_context(config, std::move(kit_context)), runner, true);
                 for (const auto& name : sweep_nets) {
                     bench::SweepFile sweep = bench::read_sweep(build_dir / "sweep" / corner / (name + ".csv"));
-                    surrogate::NetStudy result = surrogate::study_net(bench_runs, config.net(name), sweep, settings);
-                    std::cout << report::study_lines(result) << std::flush;
-                    files::write(build_dir / "study" / corner / (name + "-points.csv"), report::study_points_csv(result));
+                    studies.push_back(surrogate::study_net(bench_runs, config.net(name), sweep, settings));
+                    std::cout << report::study_lines(studies.back()) << std::flush;
+                    files::write(build_dir / "study" / corner / (name + "-points.csv"),
+                                 report::study_points_csv(studies.back()));
                 }
+                source.training_runs += runner.stats().runs + runner.stats().cached;
+                source.cached += runner.stats().cached;
             }
+            source.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            report::write_study_report(studies, source, study_report.empty() ? build_dir / "study" : fs::path(study_report));
         } else if (*segments) {
             bench::segments_step(config, net_name, corner, build_dir, workers, std::cout);
         }

@@ -1,7 +1,13 @@
 #include "report/study_report.h"
 
+#include <algorithm>
 #include <cmath>
+#include <map>
 #include <sstream>
+
+#include "error.h"
+#include "files.h"
+#include "report/histogram.h"
 
 #include "text.h"
 
@@ -53,6 +59,225 @@ std::string study_points_csv(const surrogate::NetStudy& study) {
                 << "," << text::fixed(point.model_delay * 1e12, 3) << "," << text::fixed(point.direct_slew * 1e12, 3) << ","
                 << text::fixed(point.model_slew * 1e12, 3) << "\n";
     return out.str();
+}
+
+namespace {
+
+using surrogate::DelayScore;
+using surrogate::GlitchScore;
+
+std::string ratio_text(double value) { return std::isfinite(value) ? text::fixed(value, 2) : std::string("none"); }
+std::string ps(double seconds) { return text::fixed(seconds * 1e12, 1); }
+std::string at_text(const surrogate::Worst& worst) {
+    return text::fixed(worst.slew * 1e12, 0) + " ps, " + text::number(worst.ratio) + ", " + ps(worst.skew) + " ps";
+}
+
+// Simple reStructuredText table, every cell on one line
+std::string rst_table(const std::vector<std::string>& header, const std::vector<std::vector<std::string>>& rows) {
+    std::vector<size_t> width(header.size());
+    for (size_t c = 0; c < header.size(); ++c) width[c] = header[c].size();
+    for (const auto& row : rows)
+        for (size_t c = 0; c < row.size(); ++c) width[c] = std::max(width[c], row[c].size());
+    auto rule = [&] {
+        std::string line;
+        for (size_t c = 0; c < width.size(); ++c) line += std::string(width[c], '=') + (c + 1 < width.size() ? "  " : "");
+        return line + "\n";
+    };
+    auto line = [&](const std::vector<std::string>& cells) {
+        std::string out;
+        for (size_t c = 0; c < width.size(); ++c) {
+            std::string cell = c < cells.size() ? cells[c] : "";
+            out += cell + (c + 1 < width.size() ? std::string(width[c] - cell.size() + 2, ' ') : "");
+        }
+        while (!out.empty() && out.back() == ' ') out.pop_back();
+        return out + "\n";
+    };
+    std::string out = rule() + line(header) + rule();
+    for (const auto& row : rows) out += line(row);
+    return out + rule();
+}
+
+std::string csv_cell(const std::string& cell) {
+    if (cell.find_first_of(",\"") == std::string::npos) return cell;
+    std::string quoted = "\"";
+    for (char c : cell) quoted += c == '"' ? std::string("\"\"") : std::string(1, c);
+    return quoted + "\"";
+}
+
+std::string file_name(std::string label) {
+    std::replace(label.begin(), label.end(), ' ', '_');
+    return label;
+}
+
+}  // namespace
+
+void write_study_report(const std::vector<surrogate::NetStudy>& studies, const StudySource& source, const fs::path& dir) {
+    std::vector<const DelayScore*> delays;
+    std::vector<const GlitchScore*> glitches;
+    for (const auto& study : studies) {
+        for (const auto& score : study.delays) delays.push_back(&score);
+        for (const auto& score : study.glitches) glitches.push_back(&score);
+    }
+    if (delays.empty()) throw Error("study report: no delay arc was scored");
+    std::stable_sort(delays.begin(), delays.end(), [](const DelayScore* a, const DelayScore* b) {
+        return std::tie(a->arc_class, a->corner, a->basis) < std::tie(b->arc_class, b->corner, b->basis);
+    });
+
+    // delay and slew scores
+    std::vector<std::vector<std::string>> rows;
+    std::ostringstream csv;
+    csv << "basis,corner,arc_class,arc,runs,points,misses,state_mismatches,no_reading,delay_worst_ratio,delay_worst_ps,"
+           "delay_median_ratio,slew_worst_ratio,slew_median_ratio\n";
+    for (const DelayScore* score : delays) {
+        bool any = !score->delay_ratios.empty();
+        double delay_median = any ? surrogate::median(score->delay_ratios) : NAN;
+        double slew_median = any ? surrogate::median(score->slew_ratios) : NAN;
+        rows.push_back({score->arc_class, score->corner, score->basis, std::to_string(score->runs),
+                        std::to_string(score->points), std::to_string(score->misses), std::to_string(score->state_mismatches),
+                        ratio_text(score->worst_delay.value) + " (" + ps(score->worst_delay.error) + " ps at " +
+                            at_text(score->worst_delay) + ")",
+                        ratio_text(delay_median), ratio_text(score->worst_slew.value), ratio_text(slew_median)});
+        csv << score->basis << "," << score->corner << "," << csv_cell(score->arc_class) << "," << csv_cell(score->arc) << ","
+            << score->runs << "," << score->points << "," << score->misses << "," << score->state_mismatches << ","
+            << score->no_reading << "," << text::fixed(score->worst_delay.value, 3) << ","
+            << text::fixed(score->worst_delay.error * 1e12, 2) << "," << text::fixed(delay_median, 3) << ","
+            << text::fixed(score->worst_slew.value, 3) << "," << text::fixed(slew_median, 3) << "\n";
+    }
+    std::ostringstream rst;
+    rst << ".. Generated by " << source.command << " at commit " << source.commit << " from the sweep of commit "
+        << source.sweep_commit << "; " << source.training_runs << " training runs, " << source.cached
+        << " of them from the cache, " << text::fixed(source.seconds, 0) << " s.\n\n";
+    rst << "Delay and slew change\n~~~~~~~~~~~~~~~~~~~~~\n\n";
+    rst << rst_table({"arc class", "corner", "basis", "runs", "points", "misses", "state", "delay worst (at slew, ratio, skew)",
+                      "delay median", "slew worst", "slew median"},
+                     rows)
+        << "\n";
+
+    // glitch
+    rows.clear();
+    for (const GlitchScore* score : glitches)
+        rows.push_back({score->arc, score->corner, score->basis, std::to_string(score->runs),
+                        std::to_string(score->near_errors.size()),
+                        text::fixed(score->worst_near.value, 1) + " (" + at_text(score->worst_near) + ")",
+                        text::fixed(surrogate::median(score->near_errors) * 1e3, 1),
+                        text::fixed(score->worst_far.value, 1) + " (" + at_text(score->worst_far) + ")",
+                        text::fixed(surrogate::median(score->far_errors) * 1e3, 1)});
+    rst << "Glitch peak\n~~~~~~~~~~~\n\n";
+    rst << rst_table({"arc", "corner", "basis", "runs", "points", "near worst mV (at slew, ratio, skew)", "near median mV",
+                      "far worst mV", "far median mV"},
+                     rows)
+        << "\n";
+
+    // edges, both bases side by side
+    rows.clear();
+    std::map<std::string, std::vector<std::string>> edge_rows;
+    for (const DelayScore* score : delays)
+        for (const auto& edge : score->edges) {
+            std::string key = score->arc_class + "|" + score->corner + "|" + text::fixed(edge.slew * 1e12, 0) + "|" +
+                              text::number(edge.ratio) + "|" + ps(edge.direct);
+            auto& row = edge_rows[key];
+            if (row.empty())
+                row = {score->arc_class, score->corner, text::fixed(edge.slew * 1e12, 0) + " ps, " + text::number(edge.ratio),
+                       ps(edge.direct) + " +- " + ps(edge.resolution) + (edge.double_edge ? " (double edge)" : ""), "", ""};
+            std::string cell = edge.found ? ps(edge.model) + " (" + ps(std::fabs(edge.model - edge.direct)) + ")" : "none";
+            row[score->basis == "waveform" ? 4 : 5] = cell;
+        }
+    for (const auto& [key, row] : edge_rows) rows.push_back(row);
+    rst << "Edges\n~~~~~\n\n";
+    rst << rst_table({"arc class", "corner", "slew, ratio", "direct edge ps", "waveform ps (error)", "scalar ps (error)"}, rows)
+        << "\n";
+
+    // switch factors
+    rows.clear();
+    std::map<std::string, std::vector<std::string>> factor_rows;
+    for (const DelayScore* score : delays)
+        for (const auto& factor : score->factors) {
+            std::string key = score->arc_class + "|" + score->corner + "|" + text::fixed(factor.slew * 1e12, 0) + "|" +
+                              text::number(factor.ratio);
+            auto& row = factor_rows[key];
+            if (row.empty())
+                row = {score->arc_class, score->corner, text::fixed(factor.slew * 1e12, 0) + " ps, " + text::number(factor.ratio),
+                       text::fixed(factor.direct.k, 2) + ", " + text::fixed(factor.direct.dcc, 2) + " at " + ps(factor.direct.skew),
+                       "", ""};
+            std::string cell = std::isfinite(factor.delay_ratio)
+                                   ? text::fixed(factor.model.k, 2) + ", " + text::fixed(factor.model.dcc, 2) + " at " +
+                                         ps(factor.model.skew) + " (" + ratio_text(factor.delay_ratio) + ")"
+                                   : std::string("none");
+            row[score->basis == "waveform" ? 4 : 5] = cell;
+        }
+    for (const auto& [key, row] : factor_rows) rows.push_back(row);
+    rst << "Switch factors\n~~~~~~~~~~~~~~\n\n";
+    rst << rst_table({"arc class", "corner", "slew, ratio", "direct k, dCc/Cc at skew ps", "waveform (delay ratio)",
+                      "scalar (delay ratio)"},
+                     rows)
+        << "\n";
+
+    // arcs that neither basis brings within the bound
+    rows.clear();
+    std::map<std::string, std::vector<const DelayScore*>> by_arc;
+    for (const DelayScore* score : delays) by_arc[score->arc + "|" + score->corner].push_back(score);
+    for (const auto& [key, scores] : by_arc) {
+        bool any_within = false;
+        std::vector<std::string> row{scores.front()->arc, scores.front()->corner, "", ""};
+        for (const DelayScore* score : scores) {
+            bool within = score->misses == 0;
+            any_within = any_within || within;
+            row[score->basis == "waveform" ? 2 : 3] = std::to_string(score->misses) + " of " + std::to_string(score->points) +
+                                                      ", delay " + ratio_text(score->worst_delay.value) + ", slew " +
+                                                      ratio_text(score->worst_slew.value);
+        }
+        if (!any_within) rows.push_back(row);
+    }
+    rst << "Arcs that neither basis brings within the bound\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n";
+    rst << rst_table({"arc", "corner", "waveform: misses, worst delay and slew ratio", "scalar: misses, worst ratios"}, rows) << "\n";
+
+    rows.clear();
+    std::map<std::string, std::vector<const GlitchScore*>> by_glitch;
+    for (const GlitchScore* score : glitches) by_glitch[score->arc + "|" + score->corner].push_back(score);
+    for (const auto& [key, scores] : by_glitch) {
+        bool any_within = false;
+        std::vector<std::string> row{scores.front()->arc, scores.front()->corner, "", ""};
+        for (const GlitchScore* score : scores) {
+            double worst = std::max(score->worst_near.value, score->worst_far.value);
+            any_within = any_within || worst <= 10;
+            row[score->basis == "waveform" ? 2 : 3] = text::fixed(worst, 1) + " mV";
+        }
+        if (!any_within) rows.push_back(row);
+    }
+    rst << "Glitch arcs that neither basis brings within 10 mV\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n";
+    rst << (rows.empty() ? std::string("None.\n") : rst_table({"arc", "corner", "waveform worst", "scalar worst"}, rows)) << "\n";
+
+    files::write(dir / "scores.rst", rst.str());
+    files::write(dir / "scores.csv", csv.str());
+
+    // histograms of each arc class over both corners
+    std::map<std::string, std::map<std::string, std::vector<double>>> delay_values, slew_values;
+    for (const DelayScore* score : delays) {
+        auto& delay = delay_values[score->arc_class][score->basis];
+        delay.insert(delay.end(), score->delay_ratios.begin(), score->delay_ratios.end());
+        auto& slew = slew_values[score->arc_class][score->basis];
+        slew.insert(slew.end(), score->slew_ratios.begin(), score->slew_ratios.end());
+    }
+    auto series_of = [](const std::map<std::string, std::vector<double>>& by_basis) {
+        std::vector<HistogramSeries> series;
+        for (const auto& [basis, values] : by_basis) series.push_back(HistogramSeries{basis, values});
+        return series;
+    };
+    for (const auto& [arc_class, by_basis] : delay_values)
+        write_histogram(dir / (file_name(arc_class) + "_delay.png"), dir / (file_name(arc_class) + "_delay.csv"),
+                        arc_class + ": delay change error", "error / max(5%, 2 ps)", series_of(by_basis), 0.25, 5);
+    for (const auto& [arc_class, by_basis] : slew_values)
+        write_histogram(dir / (file_name(arc_class) + "_slew.png"), dir / (file_name(arc_class) + "_slew.csv"),
+                        arc_class + ": slew change error", "error / max(5%, 2 ps)", series_of(by_basis), 0.25, 5);
+    for (bool far_end : {false, true}) {
+        std::map<std::string, std::vector<double>> by_basis;
+        for (const GlitchScore* score : glitches)
+            for (double error : far_end ? score->far_errors : score->near_errors) by_basis[score->basis].push_back(error * 1e3);
+        std::string name = far_end ? "glitch_far" : "glitch_near";
+        write_histogram(dir / (name + ".png"), dir / (name + ".csv"),
+                        std::string("glitch peak error, ") + (far_end ? "far" : "near") + " end", "error (mV)",
+                        series_of(by_basis), 1, 30);
+    }
 }
 
 }  // namespace kaptra::report

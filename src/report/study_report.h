@@ -16,4 +16,16 @@ std::string study_lines(const surrogate::NetStudy& study);
 // Every compared point of every delay arc as CSV, changes in ps
 std::string study_points_csv(const surrogate::NetStudy& study);
 
+// Where a study's figures came from
+struct StudySource {
+    std::string command, commit, sweep_commit;
+    int training_runs = 0, cached = 0;
+    double seconds = 0;
+};
+
+// Score tables as reStructuredText (delay and slew per arc class, corner and basis; glitch; edges;
+// switch factors; arcs that neither basis brings within the bound), scores.csv beside them, and the
+// error histograms of each arc class over every coupled run of the sweeps as PNG with CSV, all in dir
+void write_study_report(const std::vector<surrogate::NetStudy>& studies, const StudySource& source, const fs::path& dir);
+
 }  // namespace kaptra::report

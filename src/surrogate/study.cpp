@@ -50,6 +50,8 @@ std::vector<double> changes(const std::vector<std::pair<double, int>>& points) {
 // State of a point for edge finding: its crossing count, or -1 for a double edge
 int state_of(bool double_edge, int crossings) { return double_edge ? -1 : crossings; }
 
+}  // namespace
+
 DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::SweepFile& sweep,
                        const config::Bench& bench_settings, const config::Surrogate& settings, double cint,
                        const std::string& basis) {
@@ -206,8 +208,6 @@ GlitchScore score_glitch(const GlitchModel& model, const ArcKey& key, const benc
     if (score.near_errors.empty()) throw Error("sweep of " + sweep.net + " at " + sweep.corner + " has no glitch rows for " + key.name());
     return score;
 }
-
-}  // namespace
 
 double change_bound(double direct_change) { return std::max(0.05 * std::fabs(direct_change), 2 * ps); }
 

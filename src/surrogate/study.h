@@ -74,6 +74,17 @@ struct NetStudy {
     int runs = 0;   // training runs simulated or taken from the cache for both bases
 };
 
+// One basis of one delay arc against every coupled row of the arc in the sweep, with the edges and the
+// extremes at the sweep's pairs. A model Error at a point counts as a miss with no reading. Error when a
+// scored row has no quiet reference, or a pair's extreme has no grounded reference, in the sweep.
+DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::SweepFile& sweep,
+                       const config::Bench& bench_settings, const config::Surrogate& settings, double cint,
+                       const std::string& basis);
+
+// One basis of one glitch arc against every glitch row of its held level; Error when there is none
+GlitchScore score_glitch(const GlitchModel& model, const ArcKey& key, const bench::SweepFile& sweep,
+                         const std::string& basis);
+
 // Error bound of a delay or slew change: max(5% of the direct change, 2 ps)
 double change_bound(double direct_change);
 
