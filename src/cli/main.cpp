@@ -9,6 +9,7 @@
 #include "bench/study_sweep.h"
 #include "report/provenance.h"
 #include "report/study_report.h"
+#include "surrogate/benchmark.h"
 #include "surrogate/study.h"
 #include "config/config.h"
 #include "error.h"
@@ -77,15 +78,24 @@ int main(int argc, char** argv) {
     study->add_option("--report", study_report, "folder of the score tables and histograms (default: build/study)");
     study->add_option("--sweep-commit", sweep_commit, "commit that made the sweep under build/sweep, for the report");
 
+    auto* benchmark = app.add_subcommand("benchmark", "time one evaluation of each surrogate basis against one ngspice run");
+    std::string benchmark_net = "clk_icg";
+    int evaluations = 1000;
+    benchmark->add_option("--net", benchmark_net, "net with a sweep under build/sweep (default: clk_icg)");
+    benchmark->add_option("--corner", corner, "corner (default: tt)");
+    benchmark->add_option("--count", evaluations, "evaluations timed per basis (default: 1000)")->check(CLI::Range(1, 1000000));
+    benchmark->add_option("--workers", workers, "ngspice workers for the training runs (default: config/bench.toml)")
+        ->check(CLI::Range(1, 64));
+
     // Left-over words are taken here so that an unknown command is named, not only reported missing
     app.allow_extras();
     CLI11_PARSE(app, argc, argv);
     if (app.get_subcommands().empty()) {
         std::vector<std::string> words = app.remaining();
         if (words.empty())
-            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check, segments, sweep or study)\n";
+            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check, segments, sweep, study or benchmark)\n";
         else
-            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check, segments, sweep or study)\n";
+            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check, segments, sweep, study or benchmark)\n";
         return 2;
     }
     if (!app.remaining().empty()) {
@@ -155,6 +165,8 @@ int main(int argc, char** argv) {
             }
             source.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             report::write_study_report(studies, source, study_report.empty() ? build_dir / "study" : fs::path(study_report));
+        } else if (*benchmark) {
+            surrogate::benchmark_step(config, benchmark_net, corner, build_dir, workers, evaluations, std::cout);
         } else if (*segments) {
             bench::segments_step(config, net_name, corner, build_dir, workers, std::cout);
         }
