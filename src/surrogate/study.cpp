@@ -130,7 +130,12 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
                 direct_states.emplace_back(row.item.skew, state_of(row.double_edge, row.crossings));
             if (!row.double_edge) delays.push_back(bench::Point{row.item.skew, row.delay});
         }
-        if (direct_states.size() < 2) continue;
+        // every pair is on the sweep's axes, so fewer rows means the sweep was made with other pairs
+        if (direct_states.size() < 2)
+            throw Error("sweep of " + sweep.net + " at " + sweep.corner + " has " +
+                        std::to_string(direct_states.size()) + " grid or step rows for " + spice::edge_name(key.edge) +
+                        " " + bench::phase_name(key.phase) + " at slew " + text::number(slew / ps) + " ps, ratio " +
+                        text::number(ratio) + ", need two");
         std::sort(direct_states.begin(), direct_states.end());
 
         std::vector<std::pair<double, int>> model_states;
@@ -168,14 +173,20 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
         const SweepRow& quiet = reference_row(sweep, "quiet", like);
         double k0 = reference_row(sweep, "grounded", like, 0).delay, k2 = reference_row(sweep, "grounded", like, 2).delay;
         double cc = ratio * cint;
-        double sensitivity = bench::sensitivity(k0, k2, cc);
         FactorScore factor;
         factor.slew = slew;
         factor.ratio = ratio;
         factor.direct.skew = extreme.skew;
         factor.direct.delay = extreme.value;
-        factor.direct.k = bench::switch_factor(extreme.value, k0, sensitivity, cc);
-        factor.direct.dcc = bench::dcc_over_cc(extreme.value - quiet.delay, sensitivity, cc);
+        try {
+            double sensitivity = bench::sensitivity(k0, k2, cc);
+            factor.direct.k = bench::switch_factor(extreme.value, k0, sensitivity, cc);
+            factor.direct.dcc = bench::dcc_over_cc(extreme.value - quiet.delay, sensitivity, cc);
+        } catch (const Error& error) {
+            throw Error("sweep of " + sweep.net + " at " + sweep.corner + ", " + spice::edge_name(key.edge) + " " +
+                        bench::phase_name(key.phase) + " at slew " + text::number(slew / ps) + " ps, ratio " +
+                        text::number(ratio) + ": " + error.what());
+        }
         try {
             factor.model = model.extreme(slew, ratio, cint, worst, settings.skew_step);
             double change = factor.direct.delay - quiet.delay;

@@ -76,7 +76,8 @@ struct NetStudy {
 
 // One basis of one delay arc against every coupled row of the arc in the sweep, with the edges and the
 // extremes at the sweep's pairs. A model Error at a point counts as a miss with no reading. Error when a
-// scored row has no quiet reference, or a pair's extreme has no grounded reference, in the sweep.
+// scored row has no quiet reference, a pair has fewer than two grid or step rows or no grounded
+// reference, or the grounded rows give no positive sensitivity.
 DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::SweepFile& sweep,
                        const config::Bench& bench_settings, const config::Surrogate& settings, double cint,
                        const std::string& basis);
