@@ -237,6 +237,21 @@ TEST(SurrogateScoreDelay, SmallDelayChangeUsesTheFloor) {
     EXPECT_NEAR(score.worst_delay.skew, 5 * ps, 1e-9 * ps);
 }
 
+// Times of 1 ps times a power of two subtract without rounding, so these ratios are exactly 1
+TEST(SurrogateScoreDelay, ErrorExactlyAtTheFloorIsNoMiss) {
+    config::Net net = net_of("clock");
+    Direct direct(net.name);
+    direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 2, 2);
+    direct.grid(0, 4, 4);
+    Scripted model(table({{0, settled(8, 8)}}), settled(4, 4));
+    DelayScore score = score_delay(model, delay_key(net), direct.file, without_pairs(), surrogate_settings(), cint,
+                                   "scripted");
+    EXPECT_EQ(score.misses, 0);
+    ASSERT_EQ(score.delay_ratios.size(), 1u);
+    EXPECT_EQ(score.delay_ratios[0], 1.0);
+    EXPECT_EQ(score.slew_ratios[0], 1.0);
+}
+
 // Shows an error equal to the bound rounding to 1 + 3e-15 and counting as a miss, with no slack in the scorer
 TEST(SurrogateScoreDelay, DISABLED_ErrorEqualToTheBoundRoundsOverIt) {
     config::Net net = net_of("clock");
