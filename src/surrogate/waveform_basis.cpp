@@ -368,13 +368,14 @@ void WaveformGlitchArc::fit(const TrainingPool& pool) {
 
     for (bool far_end : {false, true}) {
         size_t count = correction_runs_.size();
-        Eigen::MatrixXd a(count, 2);
+        Eigen::MatrixXd a(count, 3);
         Eigen::VectorXd y(count);
         for (size_t i = 0; i < count; ++i) {
             const TrainingRun& run = pool.at(correction_runs_[i]);
             double model = uncorrected_peak(far_end, run.item.slew, run.item.ratio, run.item.skew);
             a(i, 0) = model;
             a(i, 1) = model * run.item.slew / (80 * ps);
+            a(i, 2) = 1;
             y(i) = (far_end ? run.measured.peak_far : run.measured.peak_near) - model;
         }
         Eigen::VectorXd gain = least_squares(a, y, Eigen::VectorXd::Ones(count),
@@ -407,13 +408,14 @@ double WaveformGlitchArc::uncorrected_peak(bool far_end, double slew, double rat
 }
 
 double WaveformGlitchArc::peak(bool far_end, double slew, double ratio, double skew) const {
-    const Eigen::Vector2d& gain = far_end ? far_gain_ : near_gain_;
-    return uncorrected_peak(far_end, slew, ratio, skew) * (1 + gain(0) + gain(1) * slew / (80 * ps));
+    const Eigen::Vector3d& gain = far_end ? far_gain_ : near_gain_;
+    return uncorrected_peak(far_end, slew, ratio, skew) * (1 + gain(0) + gain(1) * slew / (80 * ps)) + gain(2);
 }
 
 std::string WaveformGlitchArc::notes() const {
-    return "near c0 " + text::fixed(near_gain_(0), 3) + " c1 " + text::fixed(near_gain_(1), 3) + ", far c0 " +
-           text::fixed(far_gain_(0), 3) + " c1 " + text::fixed(far_gain_(1), 3);
+    return "near c0 " + text::fixed(near_gain_(0), 3) + " c1 " + text::fixed(near_gain_(1), 3) + " c2 " +
+           text::fixed(near_gain_(2) * 1e3, 1) + " mV, far c0 " + text::fixed(far_gain_(0), 3) + " c1 " +
+           text::fixed(far_gain_(1), 3) + " c2 " + text::fixed(far_gain_(2) * 1e3, 1) + " mV";
 }
 
 }  // namespace kaptra::surrogate

@@ -72,9 +72,11 @@ private:
 
 // Glitch peak as the superposed noise of the two aggressors, each carrying half of Cc:
 //
-//     v(t) = Cc (1 + c0 + c1 s) (g(t; s) + g(t - tau; s)) / 2
+//     peak = (1 + c0 + c1 s) peak of Cc (g(t; s) + g(t - tau; s)) / 2 + c2
 //
-// with g the zero-skew noise per unit Cc, and c0, c1 fitted at each end on the coupled glitch runs' peaks
+// with g the zero-skew noise per unit Cc, and c0, c1, c2 fitted at each end on the coupled glitch runs'
+// peaks. The offset c2 keeps the peak linear in Cc without passing through zero, because the held
+// driver lets the peak grow a little faster than Cc.
 class WaveformGlitchArc : public GlitchModel {
 public:
     WaveformGlitchArc(const ArcKey& key, const bench::DeckContext& context, const config::Bench& bench_settings,
@@ -98,7 +100,7 @@ private:
     const config::Surrogate& settings_;
     double cint_ = 0;
     std::vector<Noise> noise_;
-    Eigen::Vector2d near_gain_ = Eigen::Vector2d::Zero(), far_gain_ = Eigen::Vector2d::Zero();
+    Eigen::Vector3d near_gain_ = Eigen::Vector3d::Zero(), far_gain_ = Eigen::Vector3d::Zero();
     std::vector<size_t> noise_runs_, correction_runs_;
     int runs_ = 0;
 };
