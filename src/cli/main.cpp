@@ -1,5 +1,6 @@
 #include <CLI/CLI.hpp>
 #include <chrono>
+#include <map>
 #include <iostream>
 
 #include "bench/bench.h"
@@ -147,6 +148,10 @@ int main(int argc, char** argv) {
             source.command = command_line;
             source.commit = report::commit_of(config.root);
             source.sweep_commit = sweep_commit;
+            std::map<std::string, bench::SweepFile> sweeps;
+            for (const auto& corner : study_corners)
+                for (const auto& name : sweep_nets)
+                    sweeps[corner + "/" + name] = bench::read_sweep(build_dir / "sweep" / corner / (name + ".csv"));
             for (const auto& corner : study_corners) {
                 kit::Context kit_context = kit::own_context(config, corner, build_dir / "kit");
                 spice::RunnerOptions options = bench::runner_options(config, build_dir / "runs", build_dir / "cache");
@@ -154,8 +159,7 @@ int main(int argc, char** argv) {
                 spice::Runner runner(options);
                 bench::Bench bench_runs(config, bench::coupled_net_context(config, std::move(kit_context)), runner, true);
                 for (const auto& name : sweep_nets) {
-                    bench::SweepFile sweep = bench::read_sweep(build_dir / "sweep" / corner / (name + ".csv"));
-                    studies.push_back(surrogate::study_net(bench_runs, config.net(name), sweep, settings));
+                    studies.push_back(surrogate::study_net(bench_runs, config.net(name), sweeps.at(corner + "/" + name), settings));
                     std::cout << report::study_lines(studies.back()) << std::flush;
                     files::write(build_dir / "study" / corner / (name + "-points.csv"),
                                  report::study_points_csv(studies.back()));

@@ -32,6 +32,7 @@ void benchmark_step(const config::Config& config, const std::string& net_name, c
                     const std::filesystem::path& build_dir, int workers, int count, std::ostream& out) {
     if (count < 1) throw Error("benchmark: the evaluation count must be at least 1");
     const config::Net& net = config.net(net_name);
+    config.kit.corner(corner);
     config::Surrogate settings = config::load_surrogate(config.root);
     bench::SweepFile sweep = bench::read_sweep(build_dir / "sweep" / corner / (net_name + ".csv"));
 

@@ -121,14 +121,24 @@ TEST_F(Cli, RootWithoutConfig) {
 }
 
 TEST_F(Cli, UnknownCommandListsSweep) {
-    expect_failure(run("frob"), {"unknown command frob", "segments or sweep"});
-    expect_failure(run(""), {"segments or sweep"});
+    expect_failure(run("frob"), {"unknown command frob", "sweep, study or benchmark"});
+    expect_failure(run(""), {"sweep, study or benchmark"});
 }
 
 // Each of these fails before the pool starts, so nothing is written under build/
 TEST_F(Cli, SweepUnknownNet) {
     expect_failure(run(root() + " sweep --net nonet"), {"no net named nonet", "config/nets.toml"});
     EXPECT_TRUE(written().empty());
+}
+
+TEST_F(Cli, StudyNeedsItsSweep) {
+    expect_failure(run(root() + " study --net clk_icg --corner tt"), {"build/sweep/tt/clk_icg.csv", "no sweep file"});
+    EXPECT_TRUE(written().empty());
+    expect_failure(run(root() + " study --net nonet"), {"no net named nonet"});
+    expect_failure(run(root() + " benchmark --net clk_icg --corner tt"), {"build/sweep/tt/clk_icg.csv", "no sweep file"});
+    EXPECT_TRUE(written().empty());
+    expect_failure(run(root() + " benchmark --net nonet"), {"no net named nonet"});
+    expect_failure(run(root() + " benchmark --count 0"), {"--count", "Value 0 not in range"});
 }
 
 TEST_F(Cli, SweepUnknownCorner) {
