@@ -86,7 +86,9 @@ TEST(SurrogateSettings, TrainedSlewsCoverTheSlewsTheyAreReadAt) {
         EXPECT_TRUE(inside(waveform.quiet_slews, slew)) << slew / ps;
         EXPECT_TRUE(inside(waveform.noise_slews, slew)) << slew / ps;
         // a single grounded slew is carried to others by the quiet delay's change
-        if (waveform.grounded_slews.size() > 1) EXPECT_TRUE(inside(waveform.grounded_slews, slew)) << slew / ps;
+        if (waveform.grounded_slews.size() > 1) {
+            EXPECT_TRUE(inside(waveform.grounded_slews, slew)) << slew / ps;
+        }
     }
     for (double slew : settings.waveform_glitch.correction_slews)
         EXPECT_TRUE(inside(settings.waveform_glitch.noise_slews, slew)) << slew / ps;
