@@ -1,7 +1,7 @@
 BUILD := build/cmake
 JOBS ?= 2
 
-.PHONY: deps build bench reports segments sweep test signoff
+.PHONY: deps build bench reports segments sweep study benchmark test signoff
 
 deps:
 	scripts/install-deps.sh
@@ -28,6 +28,14 @@ SWEEP_WORKERS ?= 6
 sweep: build
 	$(BUILD)/kaptra kit
 	$(BUILD)/kaptra sweep --workers $(SWEEP_WORKERS)
+
+# the study's committed figures from the sweep under build/sweep: doc/surrogate/ and doc/surrogate.rst
+study: build
+	scripts/study-record.sh $(BUILD)/kaptra $(SWEEP_WORKERS)
+
+# one evaluation of each basis against one ngspice run, and runs per arc against the sweep's
+benchmark: build
+	$(BUILD)/kaptra benchmark --net clk_icg --corner tt
 
 # ctest, the driver arcs against the kit's tables at every corner (median gate), then signoff
 test: build

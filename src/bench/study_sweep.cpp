@@ -3,12 +3,14 @@
 #include <chrono>
 #include <cmath>
 #include <deque>
+#include <sstream>
 
 #include "bench/arc.h"
 #include "bench/search.h"
 #include "error.h"
 #include "files.h"
 #include "kit/context.h"
+#include "report/provenance.h"
 #include "text.h"
 
 namespace kaptra::bench {
@@ -191,6 +193,7 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
 void sweep_step(const config::Config& config, const std::vector<std::string>& nets,
                 const std::vector<std::string>& corners, const fs::path& build_dir, int workers, std::ostream& log) {
     check_sweep_pairs(config.bench);
+    std::string commit = report::commit_of(config.root);
     for (const auto& corner : corners) {
         kit::Context kit = kit::own_context(config, corner, build_dir / "kit");
         spice::RunnerOptions options = runner_options(config, build_dir / "runs", build_dir / "cache");
@@ -210,11 +213,13 @@ void sweep_step(const config::Config& config, const std::vector<std::string>& ne
             files::write(file, sweep_csv(sweep));
             int double_edges = 0;
             for (const auto& row : sweep.rows) double_edges += row.double_edge ? 1 : 0;
-            log << "sweep " << name << " " << corner << ": " << sweep.rows.size() << " rows, "
-                << runner.stats().runs - before.runs << " ngspice runs, " << runner.stats().cached - before.cached
-                << " from the cache, " << double_edges << " double edges, " << text::fixed(seconds, 0) << " s, "
-                << file.string() << "\n"
-                << std::flush;
+            std::ostringstream line;
+            line << "sweep " << name << " " << corner << ": " << sweep.rows.size() << " rows, "
+                 << runner.stats().runs - before.runs << " ngspice runs, " << runner.stats().cached - before.cached
+                 << " from the cache, " << double_edges << " double edges, " << text::fixed(seconds, 0) << " s";
+            files::write(build_dir / "sweep" / corner / (name + ".source"),
+                         line.str() + ", " + std::to_string(options.workers) + " workers, commit " + commit + "\n");
+            log << line.str() << ", " << file.string() << "\n" << std::flush;
         }
     }
 }

@@ -29,7 +29,8 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net);
 // Runs that run_study_sweep expects before the edges are known (each edge interval adds a few)
 int study_sweep_run_count(const config::Config& config);
 
-// kaptra sweep: each net at each corner, written to build_dir/sweep/CORNER/NET.csv
+// kaptra sweep: each net at each corner, written to build_dir/sweep/CORNER/NET.csv with its run counts,
+// time and commit in NET.source beside it
 void sweep_step(const config::Config& config, const std::vector<std::string>& nets,
                 const std::vector<std::string>& corners, const fs::path& build_dir, int workers, std::ostream& log);
 

@@ -75,9 +75,8 @@ int main(int argc, char** argv) {
     study->add_option("--net", sweep_nets, "nets (default: config/bench.toml sweep.nets)");
     study->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     study->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
-    std::string study_report, sweep_commit = "unknown";
+    std::string study_report;
     study->add_option("--report", study_report, "folder of the score tables and histograms (default: build/study)");
-    study->add_option("--sweep-commit", sweep_commit, "commit that made the sweep under build/sweep, for the report");
 
     auto* benchmark = app.add_subcommand("benchmark", "time one evaluation of each surrogate basis against one ngspice run");
     std::string benchmark_net = "clk_icg";
@@ -147,11 +146,16 @@ int main(int argc, char** argv) {
             report::StudySource source;
             source.command = command_line;
             source.commit = report::commit_of(config.root);
-            source.sweep_commit = sweep_commit;
             std::map<std::string, bench::SweepFile> sweeps;
             for (const auto& corner : study_corners)
-                for (const auto& name : sweep_nets)
-                    sweeps[corner + "/" + name] = bench::read_sweep(build_dir / "sweep" / corner / (name + ".csv"));
+                for (const auto& name : sweep_nets) {
+                    fs::path file = build_dir / "sweep" / corner / (name + ".csv");
+                    sweeps[corner + "/" + name] = bench::read_sweep(file);
+                    fs::path record = fs::path(file).replace_extension(".source");
+                    if (!fs::is_regular_file(record))
+                        throw Error(record.string() + ": no record of the run that made the sweep (kaptra sweep writes it)");
+                    source.sweeps.push_back(std::string(text::trim(files::read(record, "sweep record"))));
+                }
             for (const auto& corner : study_corners) {
                 kit::Context kit_context = kit::own_context(config, corner, build_dir / "kit");
                 spice::RunnerOptions options = bench::runner_options(config, build_dir / "runs", build_dir / "cache");

@@ -18,7 +18,8 @@ std::string study_points_csv(const surrogate::NetStudy& study);
 
 // Where a study's figures came from
 struct StudySource {
-    std::string command, commit, sweep_commit;
+    std::string command, commit;
+    std::vector<std::string> sweeps;   // the record of each sweep file's run
     int training_runs = 0, cached = 0;
     double seconds = 0;
 };
