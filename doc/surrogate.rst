@@ -1,0 +1,5 @@
+Surrogate study
+===============
+
+.. begin generated scores
+.. end generated scores
