@@ -313,3 +313,12 @@ are not built yet. These rules for them came out of the design readings, and eac
 * The SPEF carries the larger worst and the smaller best factor over a net's edges, and each edge's
   delays go through SDF as min and max triples.
 * The design that CI times uses only the sampled nets, configured as in the sample.
+
+Surrogate study
+---------------
+
+``kaptra sweep`` runs the same benches over the whole axes grid (4 slews, 4 ratios and 9 skews per delay
+arc, each slew and ratio with its own references), searches the extremes and steps the skew at 2 ps
+across each edge at four slew and ratio pairs. ``kaptra study`` fits the two candidate surrogate bases
+from at most 12 runs per arc and scores them against that sweep. The bases, their allocation of runs,
+the scores and the chosen basis are in ``doc/surrogate.rst``.

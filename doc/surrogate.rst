@@ -1,9 +1,172 @@
 Surrogate study
 ===============
 
+Chosen basis
+------------
+
+We recommend the **waveform basis** for the model. It rebuilds the receiver waveform from a quiet
+run and two noise runs per slew, so delay, slew, the edge and the double-edge region of a clock arc all
+come from the bench's own crossing rules. On the full direct sweep of clk_icg and q_dffh at tt and ss
+it beats the scalar basis on every arc class: its median delay change error is 0.09 to 1.35 of the
+bound (scalar 0.85 to 4.96), its worst glitch error is 10.9 mV (scalar 99.7 mV), its edges lie within
+0.0 to 11.3 ps of skew of the direct ones (the scalar basis has no edge at all), and it disagrees with
+ngspice on a double edge at 4 to 6 points per anti-phase clock arc and corner (scalar 8 to 37).
+
+Neither basis is good enough yet. Every delay arc of both nets misses the bound
+``max(5% of the change, 2 ps)`` at some points of the sweep, on the delay or the slew change, and the
+q_dffh anti-phase arcs miss by up to 20 times the bound at their edge, where the delay falls from the
+cliff to the quiet value within 2 ps of skew. The misses are listed below with their figures. The
+study fixes the basis and its allocation of runs. The model built from it in the next issue inherits
+these misses until its correction improves, and the held-out gate of the issue after decides which arcs
+are written.
+
+The direct sweep
+----------------
+
+``kaptra sweep`` (``make sweep``) simulates each arc of a net over the whole axes grid: slews 10, 20,
+40 and 80 ps, ratios 0.3, 0.5, 0.7 and 0.85, and 9 skews across the window of each slew and ratio,
+144 points per delay arc. Each slew and ratio has its own quiet and aggressors-only references (which
+set its window) and grounded runs at ``k`` = 0 and 2. The glitch arcs run over the same slews and
+ratios at aggressor skews of -40 to 40 ps. At four pairs (10 ps and 0.3, 20 ps and 0.7, 40 ps and 0.5,
+80 ps and 0.85) the direct extreme of each delay arc is searched (the grid's 9 skews as the coarse
+points, then 5 bisection steps), and every grid interval in which the receiver's crossing count or
+double-edge state changes is stepped at 2 ps. Double edges are kept as failures with their points.
+The sweep writes ``build/sweep/CORNER/NET.csv`` and a record of its run beside it, and is not
+committed.
+
+The sweep was run by ``kaptra sweep --workers 6`` at commit 88cc0cf on 6 workers.
+
+========  =======  =====  ============  ==========  ============  ======
+net       corner   rows   ngspice runs  from cache  double edges  time
+========  =======  =====  ============  ==========  ============  ======
+clk_icg   tt       1176   1140          36          40            658 s
+q_dffh    tt       1215   1144          71          0             278 s
+clk_icg   ss       1213   1172          41          45            624 s
+q_dffh    ss       1281   1211          70          0             330 s
+========  =======  =====  ============  ==========  ============  ======
+
+The two bases
+-------------
+
+Both bases live in ``src/surrogate/``, and ``config/surrogate.toml`` holds their allocation of runs. An
+arc counts every run it uses, and a run shared with another arc counts for both. ``kaptra study``
+fits both bases of every arc within the budget (an arc over 12 runs is an error), scores them against
+every coupled, glitch and reference row of the sweep, and writes the tables below, ``scores.csv`` and
+the histograms into ``doc/surrogate/`` (``make study``).
+
+Waveform basis
+~~~~~~~~~~~~~~
+
+The receiver waveform is the quiet waveform plus the noise per unit ``Cc`` shifted by the skew. The
+noise comes from two runs at zero skew with the aggressors moving as in the phase, one with the victim
+held at its start level (the aggressors-only case) and one at its final level. While the victim
+switches, the two are mixed by the quiet driver output's share ``u`` of its swing::
+
+    n(t) = (1 - u) g_start(t - tau; s) + u g_final(t - tau; s)
+    v(t) = v_q(t; s) + Cc (n(t) (1 + b1 phi(t)) + b0 f(t) + b2 m(t))
+
+``f`` is the start-level noise held at its value from the moment the driver output leaves its start
+level (2% of the swing), minus the noise that the held driver would have drained since, times
+``1 - u``. ``m`` is the aggressor line's midpoint movement since that moment, also times ``1 - u``.
+``phi = 4 u (1 - u)``. All three terms vanish at a held level, where the noise runs already hold the
+truth. ``b0``, ``b1`` and ``b2`` are fitted by least squares on the four coupled runs' receiver
+waveforms, each sample weighted by its nearness to the threshold and to both slew levels. Quiet and
+noise waveforms between training slews are blended with their threshold crossing (quiet) or peak
+(noise) interpolated linearly in slew. The grounded runs at one slew give ``S`` and ``d_g(0)``, which
+follow the quiet delay's change to other slews.
+
+A glitch arc superposes the two aggressors' halves of the zero-skew noise and takes the peak, with a
+gain linear in slew and an offset fitted at each end on eight coupled glitch runs.
+
+=====  ===================================  ============================================
+runs   case                                 where
+=====  ===================================  ============================================
+2      quiet, the arc's phase               ratio 0.85, slews 10 and 80 ps
+2      noise, victim at its final level     ratio 0.85, slews 10 and 80 ps
+2      noise, victim at its start level     ratio 0.85, slews 10 and 80 ps
+2      grounded ``k`` = 0 and 2             ratio 0.85, 20 ps (shared by the edge's phases)
+4      coupled                              20 ps and 0.85 at the uncorrected extreme,
+                                            40 ps and 0.5 in the middle of the window,
+                                            80 ps and 0.7 at the window start,
+                                            10 ps and 0.3 in the middle of the window
+12     glitch arc: 4 zero-skew noise runs   ratio 0.5, every slew of the axes
+       and 8 coupled glitch runs            spread over slew, ratio and skew
+=====  ===================================  ============================================
+
+Scalar basis
+~~~~~~~~~~~~
+
+The scalar basis fits the delay and slew change directly, linear in ``Cc``, on each side of an edge::
+
+    dd(s, rho, tau) = Cc (b1 + b2 s + b3 A(tau; s) + b4 s A(tau; s))
+
+``A`` is the overlap of the victim's quiet transition at the wire midpoint (blended between the quiet
+runs at 10 and 80 ps) with the aggressors' midpoint transition of the aggressors-only run. The edge is
+placed from the reference runs where the aggressors' noise peak at the receiver meets the victim's quiet
+crossing. A side keeps half as many terms as it has points (order ``b1``, ``b3``, ``b2``, ``b4``), and
+a side with no point takes the other side's. The scalar basis has no double-edge region. A glitch arc
+fits ``b0 + Cc (b1 + b2 s + b3 A + b4 s A)`` at each end, with ``A`` the aggressor transition's overlap
+with itself shifted by the skew, on 12 coupled glitch runs.
+
+=====  ===================================  ============================================
+runs   case                                 where
+=====  ===================================  ============================================
+2      quiet, the arc's phase               ratio 0.85, slews 10 and 80 ps
+4      grounded ``k`` = 0 and 2             ratio 0.85, slews 10 and 80 ps
+1      aggressors only                      20 ps and 0.7 (alignment term, edge, window)
+3      coupled                              20 ps and 0.7: window start, 5 ps either side of
+                                            the edge
+2      coupled                              10 ps and 0.3, 80 ps and 0.85, 5 ps before the edge
+=====  ===================================  ============================================
+
+Changes and the runs behind them
+--------------------------------
+
+Each change below was made after a ``kaptra study --net NET --corner tt`` run on the sweep above. The
+runs were made from the working tree on the way to the commit named, so the commit holds the code
+after the change. Figures are worst and median delay change error as a ratio to the bound.
+
+#. **Held-final noise with a gain** (code of 56d45d7). ``v = v_q + Cc (1 + b0 + b1 phi) g_final``. On
+   clk_icg rise anti-phase it had 26 double-edge mismatches, because the constant gain inflated the
+   noise after the victim had settled and made false double edges at late skews (20 ps, 0.85,
+   51.6 ps), and a worst of 5.47 with median 0.83.
+#. **Start-level noise, no correction** (on the way to 407b7fa). The false double edges went (6
+   left), but noise that arrives before the driver switches was short by half: at 20 ps, 0.85 and
+   -27.2 ps the direct change is 13.8 ps and the model's 6.5 ps (worst 5.50, median 0.67). The held
+   driver drains that noise, while a switching one does not.
+#. **Frozen start noise, aggressor movement and phi** (407b7fa). clk_icg came within 1.44 to 1.67
+   worst, but q_dffh anti-phase medians were 1.23 (rise) and 2.24 (fall), with the coupled runs
+   placed at the extreme twice and the window start twice.
+#. **Coupled runs at the extreme, middle, start and middle** (6004acd). q_dffh anti-phase medians
+   fell to 0.56 and 0.76, clk_icg kept its worst of 1.49 to 1.88.
+#. **A first-order hold** (tried after 6004acd and not kept): the noise as ``T dn/dt + n = T j`` with
+   the injection ``j`` and hold times taken from the noise runs, the drain cut by ``kappa (1 - u)^p``
+   while switching and the injection scaled while switching. It missed more points (clk_icg 370 misses
+   against 236, q_dffh 606 against 578), with ``kappa`` at the top of its grid.
+#. **Scalar sides** (c97c99b). With as many terms as points each side was exactly determined, and
+   q_dffh rise in-phase reached 10,488 ps of error at 80 ps and 0.85. Half as many terms as points
+   brings it to 14.3 ps.
+#. **Glitch offset** (9913041). The direct far peak per unit ratio of q_dffh held low at tt grows from
+   340 mV at ratio 0.3 to 372 mV at 0.85, so a peak through zero missed by up to 15.8 mV. An offset
+   beside the gain brings q_dffh to 10.9 mV and clk_icg to 6.7 mV.
+
+Scores
+------
+
+Points are every coupled run of the sweep (grid, edge steps and search), compared by their delay and
+slew change against the quiet run of their slew and ratio. A miss is a point over the bound on delay or
+slew, a double-edge disagreement on a clock arc, or a point where the model gives no reading. Worst and
+median are ratios to the bound. Edges are where the receiver's crossing count changes between
+neighbouring skews of the grid and the 2 ps steps (the direct edge is known to half the step), and the
+model's is its nearest change over the same skews at 0.5 ps steps; on a clock arc these are the
+double-edge boundaries. Switch factors are the searched direct extreme's ``k`` and ``dCc/Cc`` against
+the model's extreme over its own window, never clamped, with the extreme delays' difference as a ratio
+to the bound.
+
 .. begin generated scores
 
-.. Generated by kaptra study --report doc/surrogate --workers 7 at commit 62adfef: 520 training runs, 520 of them from the cache, 19 s. The sweeps:
+These tables were generated by ``kaptra study --report doc/surrogate --workers 7`` at commit f871823 (520 training runs, 520 of them from the cache, 18 s), against these sweeps::
+
    sweep clk_icg tt: 1176 rows, 1140 ngspice runs, 36 from the cache, 40 double edges, 658 s, 6 workers, commit 88cc0cf
    sweep q_dffh tt: 1215 rows, 1144 ngspice runs, 71 from the cache, 0 double edges, 278 s, 6 workers, commit 88cc0cf
    sweep clk_icg ss: 1213 rows, 1172 ngspice runs, 41 from the cache, 45 double edges, 624 s, 6 workers, commit 88cc0cf
@@ -230,3 +393,65 @@ q_dffh glitch/held_low   tt      10.9 mV         83.3 mV
 =======================  ======  ==============  ============
 
 .. end generated scores
+
+Error histograms
+----------------
+
+Each arc class over both nets' corners and every coupled run of the sweep, the error as a ratio to the
+bound (the last bin holds 5 and over). The numbers are in the CSV of the same name beside each PNG.
+The glitch histograms are in mV over both held levels, nets and corners.
+
+.. image:: surrogate/clock_rise_anti_phase_delay.png
+.. image:: surrogate/clock_rise_in_phase_delay.png
+.. image:: surrogate/clock_fall_anti_phase_delay.png
+.. image:: surrogate/clock_fall_in_phase_delay.png
+.. image:: surrogate/data_rise_anti_phase_delay.png
+.. image:: surrogate/data_rise_in_phase_delay.png
+.. image:: surrogate/data_fall_anti_phase_delay.png
+.. image:: surrogate/data_fall_in_phase_delay.png
+.. image:: surrogate/glitch_near.png
+.. image:: surrogate/glitch_far.png
+
+The slew change histograms are ``surrogate/*_slew.png`` with their CSV.
+
+Performance
+-----------
+
+``kaptra benchmark --net NET --corner tt --workers 2`` (``make benchmark`` for clk_icg) at commit
+f871823 fits both bases of the net from their training runs in the cache, times 1000 evaluations of
+the rise anti-phase arc at 20 ps, 0.7 and the middle of the window, and one ngspice run of the same
+point with no cache on one worker.
+
+=======  ========  =================  ===============  ==========================  ==============================
+net      basis     evaluation         ngspice run      ngspice over evaluation     runs per arc against the sweep
+=======  ========  =================  ===============  ==========================  ==============================
+clk_icg  waveform  325 us             4.52 s           13,896                      12 against 144 (12 times fewer)
+clk_icg  scalar    114 us             4.52 s           39,599                      12 against 144
+q_dffh   waveform  331 us             2.77 s           8,380                       12 against 144
+q_dffh   scalar    144 us             2.77 s           19,299                      12 against 144
+=======  ========  =================  ===============  ==========================  ==============================
+
+At those 12 runs per arc the waveform basis reaches a median delay change error of 0.30 (clk_icg) and
+0.56 (q_dffh) of the bound at tt, with worsts of 1.88 and 20.06; the scalar basis 1.74 and 2.38, with
+worsts of 14.76 and 22.08. Loading (the fit of both bases of a net from cached runs) took 1.1 s. An
+evaluation samples the whole receiver waveform at 0.25 ps, so it costs hundreds of microseconds, not
+the few microseconds of the plan.
+
+Weaknesses
+----------
+
+- Slew change is the weakest figure: medians up to 2.15 of the bound on the q_dffh anti-phase arcs.
+  The slew levels sit where the frozen noise and the aggressor movement terms are least exact.
+- The q_dffh anti-phase edge is placed within 0.1 to 11.3 ps of skew, and a point between the direct
+  and the modelled edge misses by up to 20 times the bound.
+- A fitted arc does not read back all its own coupled training runs within the bound: clk_icg rise
+  anti-phase at tt misses by 3.0 ps (bound 2 ps) at 10 ps, 0.3 (the test
+  ``DISABLED_CoupledRunsReadBackWithinTheBound`` shows it).
+- The correction coefficients are fitted per arc and corner on four runs, and the first-order hold,
+  the physical form of the same effect, did worse; the correction is empirical.
+- The scalar basis scores show what this allocation buys, not the best a scalar fit can do with more
+  runs.
+- The study covers clk_icg and q_dffh at tt and ss. ff, the other six nets and rst_asr's reset arcs
+  were not swept.
+- An error exactly at the bound can score a hair over 1 through rounding (the test
+  ``DISABLED_ErrorEqualToTheBoundRoundsOverIt``).

@@ -13,3 +13,4 @@ awk -v tables=doc/surrogate/scores.rst '
     !skip { print }
 ' "$doc" > "$doc.new"
 mv "$doc.new" "$doc"
+rm doc/surrogate/scores.rst

@@ -15,6 +15,8 @@ On a fresh Debian machine with the kit (`$PDK_ROOT/asap7`), the flow platforms (
 
 `make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made earlier. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
 
+The surrogate study runs outside CI. `make sweep` simulates the full direct grid of the nets and corners in `config/bench.toml` (`[sweep]`, about 1,200 runs per net and corner) into `build/sweep/`, `make study` fits both candidate bases within their budget of `config/surrogate.toml` and rewrites `doc/surrogate/` and the score tables of `doc/surrogate.rst`, and `make benchmark` prints the time of one model evaluation against one ngspice run. The sweep is never committed.
+
 The pool has two workers, as set in `config/bench.toml`. `--workers N` changes that for one command, and the report states the count it ran with. `--root DIR` takes `config/` and `decks/` from DIR and puts `build/` below it. While a step runs, one line on the terminal shows the runs done, cached and failed out of the step's total, the time left and the case being run. On SIGINT or SIGTERM `kaptra` stops its ngspice children before it exits, and the cache keeps only whole entries.
 
 ## Sign-off
@@ -32,7 +34,10 @@ The project needs the `signoff` command. It is the project's sign-off, and only 
 | `kaptra kit-tables [--corner C] [--workers N]` | simulates each net's driver with one lumped load and compares delay and transition with the kit's NLDM table of the arc; exits 1 when a corner's median error is over 25% |
 | `kaptra check [--workers N]` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
 | `kaptra segments --net NAME [--corner C]` | segment count of a net by the 0.5% convergence rule |
+| `kaptra sweep [--net NAME] [--corner C] [--workers N]` | the surrogate study's direct sweep, written to `build/sweep/CORNER/NET.csv` with a record of its run beside it |
+| `kaptra study [--net NAME] [--corner C] [--workers N] [--report DIR]` | fits the scalar and the waveform basis of every arc within 12 runs and scores them against the sweep; tables, CSV and histograms into `build/study/` or DIR |
+| `kaptra benchmark [--net NAME] [--corner C] [--count N]` | one evaluation of each basis after one load against one ngspice run of the same point, and runs per arc against the sweep's 144 |
 
 Every command takes `--root DIR`. A bad argument, an unknown net or corner, or a configuration error stops the command with a message that names the cause and a non-zero exit.
 
-The method is described in `doc/method.rst`, and the findings of the design reviews in `doc/design_review.rst`.
+The method is described in `doc/method.rst`, the surrogate study and its chosen basis in `doc/surrogate.rst`, and the findings of the design reviews in `doc/design_review.rst`.
