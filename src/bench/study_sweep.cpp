@@ -75,6 +75,11 @@ void check_sweep_pairs(const config::Bench& settings) {
         for (double slew : settings.slews) slew_on_axis = slew_on_axis || std::fabs(slew - sweep.pair_slews[i]) < 1e-15;
         bool ratio_on_axis = false;
         for (double ratio : settings.ratios) ratio_on_axis = ratio_on_axis || ratio == sweep.pair_ratios[i];
+        for (size_t j = 0; j < i; ++j)
+            if (std::fabs(sweep.pair_slews[j] - sweep.pair_slews[i]) < 1e-15 && sweep.pair_ratios[j] == sweep.pair_ratios[i])
+                throw Error("config/bench.toml: sweep pair " + std::to_string(i) + " repeats pair " + std::to_string(j) +
+                            " (slew " + text::number(sweep.pair_slews[i] * 1e12) + " ps, ratio " +
+                            text::number(sweep.pair_ratios[i]) + ")");
         if (!slew_on_axis || !ratio_on_axis)
             throw Error("config/bench.toml: sweep pair " + std::to_string(i) + " (slew " +
                         text::number(sweep.pair_slews[i] * 1e12) + " ps, ratio " + text::number(sweep.pair_ratios[i]) +

@@ -141,6 +141,14 @@ SweepFile parse_sweep(const std::string& text, const std::string& source) {
         row.peak_near = value(18, "peak_near_mv") * mv;
         row.peak_far = value(19, "peak_far_mv") * mv;
         row.skew = value(20, "measured_skew_ps") * ps;
+
+        // each set holds one kind of case, and a double edge has two or more crossings
+        std::string expected = row.set == "quiet" || row.set == "grounded"   ? row.set
+                               : row.set == "timing" || row.set == "glitch" ? "glitch"
+                                                                             : "coupled";
+        if (kind != expected) throw Error(place + "a " + row.set + " row of kind " + kind + ", expected " + expected);
+        if (row.double_edge && row.crossings < 2)
+            throw Error(place + "a double edge with " + std::to_string(row.crossings) + " crossings");
         sweep.rows.push_back(row);
     }
     if (sweep.rows.empty()) throw Error(source + ": sweep file has no rows");

@@ -181,7 +181,9 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
             if (row.empty())
                 row = {score->arc_class, score->corner, text::fixed(edge.slew * 1e12, 0) + " ps, " + text::number(edge.ratio),
                        ps(edge.direct) + " +- " + ps(edge.resolution) + (edge.double_edge ? " (double edge)" : ""), "", ""};
-            std::string cell = edge.found ? ps(edge.model) + " (" + ps(std::fabs(edge.model - edge.direct)) + ")" : "none";
+            std::string cell = edge.no_reading ? std::string("no reading")
+                               : edge.found    ? ps(edge.model) + " (" + ps(std::fabs(edge.model - edge.direct)) + ")"
+                                               : std::string("none");
             row[score->basis == "waveform" ? 4 : 5] = cell;
         }
     for (const auto& [key, row] : edge_rows) rows.push_back(row);
@@ -199,7 +201,9 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
             auto& row = factor_rows[key];
             if (row.empty())
                 row = {score->arc_class, score->corner, text::fixed(factor.slew * 1e12, 0) + " ps, " + text::number(factor.ratio),
-                       text::fixed(factor.direct.k, 2) + ", " + text::fixed(factor.direct.dcc, 2) + " at " + ps(factor.direct.skew),
+                       factor.no_direct ? std::string("every run a double edge")
+                                        : text::fixed(factor.direct.k, 2) + ", " + text::fixed(factor.direct.dcc, 2) + " at " +
+                                              ps(factor.direct.skew),
                        "", ""};
             std::string cell = std::isfinite(factor.delay_ratio)
                                    ? text::fixed(factor.model.k, 2) + ", " + text::fixed(factor.model.dcc, 2) + " at " +

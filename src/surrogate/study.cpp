@@ -140,12 +140,14 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
 
         std::vector<std::pair<double, int>> model_states;
         double first = direct_states.front().first, last = direct_states.back().first;
+        bool scanned = true;
         try {
             for (double skew = first; skew <= last + 1e-3 * settings.skew_step; skew += settings.skew_step) {
                 Prediction point = model.coupled(slew, ratio, skew);
                 model_states.emplace_back(skew, state_of(point.double_edge, point.crossings));
             }
         } catch (const Error&) {
+            scanned = false;
             model_states.clear();
         }
         std::vector<double> model_edges = changes(model_states);
@@ -157,6 +159,7 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
             edge.direct = 0.5 * (direct_states[i].first + direct_states[i + 1].first);
             edge.resolution = 0.5 * (direct_states[i + 1].first - direct_states[i].first);
             edge.double_edge = direct_states[i].second == -1 || direct_states[i + 1].second == -1;
+            edge.no_reading = !scanned;
             for (double at : model_edges)
                 if (!edge.found || std::fabs(at - edge.direct) < std::fabs(edge.model - edge.direct)) {
                     edge.found = true;
@@ -166,7 +169,15 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
         }
 
         // extremes
-        if (delays.empty()) continue;
+        if (delays.empty()) {
+            FactorScore factor;
+            factor.slew = slew;
+            factor.ratio = ratio;
+            factor.no_direct = true;
+            factor.delay_ratio = INFINITY;
+            score.factors.push_back(factor);
+            continue;
+        }
         bool worst = key.phase == Phase::anti_phase;
         bench::Point extreme = worst ? bench::greatest(delays) : bench::least(delays);
         Case like = Case::coupled(key.edge, key.phase, slew, ratio, 0, 0);

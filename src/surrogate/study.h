@@ -16,6 +16,7 @@ struct FactorScore {
     double slew = 0, ratio = 0;
     Factor direct, model;
     double delay_ratio = 0;   // |model - direct| extreme delay over max(5% of the direct delay change, 2 ps)
+    bool no_direct = false;   // every direct run at the pair is a double edge, so there is no extreme
 };
 
 // An edge of the direct sweep at one pair: where the receiver's crossing count changes between neighbours
@@ -24,6 +25,7 @@ struct EdgeScore {
     double direct = 0;        // skew, halfway between the neighbours
     double resolution = 0;    // half their distance
     bool found = false;       // the model has an edge on the scanned range
+    bool no_reading = false;  // the model gave no figure somewhere on that range, so its edges are unknown
     double model = 0;         // the model's nearest edge
     bool double_edge = false; // a boundary of a double-edge region
 };

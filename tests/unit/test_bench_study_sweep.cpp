@@ -242,6 +242,20 @@ TEST(BenchStudySweep, PairsOnTheAxesPass) {
     EXPECT_NO_THROW(check_sweep_pairs(rounded));
 }
 
+// A repeated pair would be searched once but counted twice in the run estimate
+TEST(BenchStudySweep, RepeatedPairIsNamed) {
+    config::Bench settings = axes();
+    settings.sweep.pair_slews.push_back(settings.sweep.pair_slews[0]);
+    settings.sweep.pair_ratios.push_back(settings.sweep.pair_ratios[0]);
+    size_t last = settings.sweep.pair_slews.size() - 1;
+    std::string message = error_of([&] { check_sweep_pairs(settings); });
+    EXPECT_TRUE(contains(message, "sweep pair " + std::to_string(last) + " repeats pair 0")) << message;
+
+    settings.sweep.pair_ratios[last] = settings.ratios.back() == settings.sweep.pair_ratios[0] ? settings.ratios.front()
+                                                                                               : settings.ratios.back();
+    EXPECT_NO_THROW(check_sweep_pairs(settings));
+}
+
 TEST(BenchStudySweep, SlewOffTheAxesIsNamed) {
     config::Bench settings = axes();
     settings.sweep.pair_slews[1] = 30 * ps;

@@ -232,6 +232,18 @@ TEST(BenchSweepFile, GarbledFieldsAreNamed) {
     }
 }
 
+TEST(BenchSweepFile, SetAndKindMustAgree) {
+    std::string message = parse_error(with_field(3, 2, "quiet"));
+    EXPECT_TRUE(contains(message, "sample.csv:3: a quiet row of kind coupled, expected quiet")) << message;
+    message = parse_error(with_field(2, 2, "grid"));
+    EXPECT_TRUE(contains(message, "sample.csv:2: a grid row of kind quiet, expected coupled")) << message;
+}
+
+TEST(BenchSweepFile, DoubleEdgeNeedsTwoCrossings) {
+    std::string message = parse_error(with_field(3, 14, "1"));
+    EXPECT_TRUE(contains(message, "sample.csv:3: a double edge with 1 crossings")) << message;
+}
+
 TEST(BenchSweepFile, CrossingCountsAtTheirLimits) {
     EXPECT_EQ(parse_sweep(with_field(2, 14, "0"), "sample.csv").rows[0].crossings, 0);
     EXPECT_EQ(parse_sweep(with_field(2, 14, "2147483647"), "sample.csv").rows[0].crossings, 2147483647);

@@ -620,7 +620,9 @@ TEST(SurrogateScoreEdges, ModelWithoutAStateChangeFindsNone) {
         score_delay(flat, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint, "scripted"));
     EXPECT_FALSE(edge.found);
 
-    // an Error anywhere on the scan reads as no edge
+    EXPECT_FALSE(edge.no_reading);
+
+    // an Error anywhere on the scan leaves the model's edges unknown, not absent
     Scripted failing([](double, double, double skew) {
         if (skew > 30 * ps) throw Error("scripted model has no reading past 30 ps");
         return crossings_between(-6.2, 15.2)(0, 0, skew);
@@ -628,6 +630,7 @@ TEST(SurrogateScoreEdges, ModelWithoutAStateChangeFindsNone) {
     edge = only_edge(
         score_delay(failing, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint, "scripted"));
     EXPECT_FALSE(edge.found);
+    EXPECT_TRUE(edge.no_reading);
 }
 
 // Extremes at the pair
@@ -727,6 +730,21 @@ TEST(SurrogateScoreExtremes, SwitchFactorAndDelayRatioByHand) {
     EXPECT_NEAR(factor.model.skew, -10 * ps, 1e-6 * ps);
     EXPECT_NEAR(factor.model.delay, 115.45 * ps, 1e-9 * ps);
     EXPECT_NEAR(factor.delay_ratio, 1.5, 1e-9);
+}
+
+// A pair where every direct run is a double edge has no direct extreme, and says so
+TEST(SurrogateScoreExtremes, EveryRunADoubleEdgeHasNoDirectExtreme) {
+    config::Net net = net_of("clock");
+    Direct direct(net.name);
+    add_pair_references(direct);
+    for (double skew : {-10.0, 0.0, 10.0})
+        direct.coupled("grid", Edge::rise, Phase::anti_phase, 20, 0.5, skew, 0, 0, 2, true);
+    Scripted model([](double, double, double) { return settled(70, 30); }, settled(66, 20));
+    DelayScore score =
+        score_delay(model, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint, "scripted");
+    const FactorScore& factor = only_factor(score);
+    EXPECT_TRUE(factor.no_direct);
+    EXPECT_TRUE(std::isinf(factor.delay_ratio));
 }
 
 TEST(SurrogateScoreExtremes, ModelWithoutAnExtremeHasAnInfiniteRatio) {
