@@ -17,8 +17,8 @@ Neither basis is good enough yet. Every delay arc of both nets misses the bound
 q_dffh anti-phase arcs miss by up to 20 times the bound at their edge, where the delay falls from the
 cliff to the quiet value within 2 ps of skew. The misses are listed below with their figures. The
 study fixes the basis and its allocation of runs. The model built from it in the next issue inherits
-these misses until its correction improves, and the held-out gate of the issue after decides which arcs
-are written.
+these misses until its correction improves, and the surrogate gate, built after the model, decides
+which arcs are written.
 
 The direct sweep
 ----------------
