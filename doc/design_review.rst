@@ -26,8 +26,11 @@ First reading
      - high
      - A written allocation of 4 grounded, 2 quiet and 6 coupled runs per delay arc. The ``k = 1``
        line check moves to validation.
-     - Not built (``unbuilt:surrogate``). The tt report gives the ``k = 1`` offset from the line,
-       0.14 to 1.75 ps.
+     - Not built as a model (``unbuilt:surrogate``). The surrogate study's allocations in
+       ``config/surrogate.toml`` spend exactly 12 runs per arc
+       (``SurrogateSettings.EveryAllocationUsesExactlyTheBudget``), and an arc over 12 fails
+       (``SurrogateBudget.ThirteenRunsAreOverTwelve``). The tt report gives the ``k = 1`` offset from
+       the line, 0.14 to 1.75 ps.
    * - O2
      - A flipped skew sign fits the flipped data, and the sense check is symmetric in skew.
      - high
@@ -227,4 +230,7 @@ figures quoted come from the committed reports.
      - low
      - That run comes out of the six coupled runs, and the surrogate study weighs the scalar basis
        against the waveform basis.
-     - Not built (``unbuilt:surrogate``, ``case:scalar_alignment_run``).
+     - The surrogate study's scalar basis spends its aggressors-only run out of its six coupled runs
+       (1 aggressors-only, 3 centre and 2 corner runs in ``config/surrogate.toml``), and
+       ``doc/surrogate.rst`` scores it against the waveform basis on the full sweep. The waveform
+       basis was chosen.
