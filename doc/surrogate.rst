@@ -7,10 +7,14 @@ Chosen basis
 We recommend the **waveform basis** for the model. It rebuilds the receiver waveform from a quiet
 run and two noise runs per slew, so delay, slew, the edge and the double-edge region of a clock arc all
 come from the bench's own crossing rules. On the full direct sweep of clk_icg and q_dffh at tt and ss
-it beats the scalar basis on every arc class: its median delay change error is 0.09 to 1.35 of the
-bound (scalar 0.85 to 4.96), its worst glitch error is 10.9 mV (scalar 99.7 mV), its edges lie within
-0.0 to 11.3 ps of skew of the direct ones (the scalar basis has no edge at all), and it disagrees with
-ngspice on a double edge at 4 to 6 points per anti-phase clock arc and corner (scalar 8 to 37).
+its median delay change error is 0.09 to 1.35 of the bound (scalar 0.85 to 4.96), its worst glitch
+error is 10.9 mV (scalar 99.7 mV), its edges lie within 0.0 to 11.3 ps of skew of the direct ones (the
+scalar basis has no edge at all), and it disagrees with ngspice on a double edge at 4 to 6 points per
+anti-phase clock arc and corner (scalar 8 to 37). It misses fewer points than the scalar basis on
+every arc class and corner. The scalar basis scores better only on some figures of the q_dffh
+anti-phase arcs: the worst slew change error at both edges and corners (21.96 against 41.06 on rise at
+ss, for example), the median delay change error of fall at ss (0.85 against 1.35) and its worst at tt
+(18.75 against 20.06).
 
 Neither basis is good enough yet. Every delay arc of both nets misses the bound
 ``max(5% of the change, 2 ps)`` at some points of the sweep, on the delay or the slew change, and the
