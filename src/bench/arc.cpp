@@ -101,7 +101,7 @@ std::vector<EdgeRecord> edge_records(const Bench& bench, const std::vector<confi
             record.edge = edge;
             record.slew = slew;
             record.ratio = ratio;
-            record.cint = bench.context().kit.layer(net).capacitance_f_per_um * net.length_um;
+            record.cint = bench.context().kit.line_capacitance(net);
             record.coupling_cap = ratio * record.cint;
             record.in_phase.phase = Phase::in_phase;
             record.anti_phase.phase = Phase::anti_phase;

@@ -74,7 +74,7 @@ std::vector<DriverArc> driver_arcs(const std::vector<config::Net>& nets, const s
             arc.edge = edge;
             arc.input_edge = driver_input_edge(net, edge);
             arc.slew = slew;
-            arc.line_cap = kit.layer(net).capacitance_f_per_um * net.length_um;
+            arc.line_cap = kit.line_capacitance(net);
             for (const auto& receiver : net.receivers) {
                 const kit::LibertyTables& library = holding(tables, receiver.cell, "net " + net.name + " receiver");
                 arc.pin_cap += receiver.count * library.pin_capacitance(receiver.cell, receiver.pin, edge);

@@ -35,6 +35,10 @@ void require_kit(const config::Kit& kit) {
                     portable(root.string()) + " is not a folder");
 }
 
+double Context::line_capacitance(const config::Net& net) const {
+    return layer(net).capacitance_f_per_um * net.length_um;
+}
+
 const LayerRC& Context::layer(const config::Net& net) const {
     auto found = wire.layers.find(net.layer);
     if (found == wire.layers.end())

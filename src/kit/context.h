@@ -21,6 +21,7 @@ struct Context {
     LibertyHeader thresholds;
     WireSource wire;
     const LayerRC& layer(const config::Net& net) const;
+    double line_capacitance(const config::Net& net) const;   // Cint L of the net's whole line
 };
 
 // Error naming the kit when its folder (kit.root) is not on this machine

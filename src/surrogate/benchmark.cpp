@@ -8,6 +8,7 @@
 #include "kit/context.h"
 #include "surrogate/scalar_basis.h"
 #include "surrogate/study.h"
+#include "surrogate/training.h"
 #include "surrogate/waveform_basis.h"
 #include "text.h"
 
@@ -69,10 +70,7 @@ void benchmark_step(const config::Config& config, const std::string& net_name, c
     spice::Runner direct_runner(direct_options);
     bench::Bench direct(config, bench::coupled_net_context(config, kit), direct_runner, false);
     Case item = Case::coupled(Edge::rise, Phase::anti_phase, slew, ratio, skew, 0);
-    Measured quiet_like;
-    quiet_like.victim_input = bench::victim_input_crossing(direct.context(), net, item);
-    quiet_like.far_settled = quiet_like.victim_input + fitted.waveform_delays[arc]->quiet(slew, ratio).delay * 2;
-    item.tstop = direct.coupled_stop(quiet_like, item);
+    item.tstop = coupled_stop(direct, net, item, fitted.waveform_delays[arc]->quiet_settle(slew));
     start = Clock::now();
     Measured run = direct.run(net, {item}).front();
     double spice_seconds = seconds_since(start);

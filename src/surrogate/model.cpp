@@ -4,7 +4,7 @@
 #include <cmath>
 
 #include "error.h"
-#include "surrogate/waveform_basis.h"
+#include "bench/arc.h"
 #include "text.h"
 
 namespace kaptra::surrogate {
@@ -33,6 +33,25 @@ Prediction read_receiver(const std::vector<double>& time, const std::vector<doub
                               first ? spice::Pick::first : spice::Pick::last, header.slew_derate, t_from,
                               label + " modelled receiver");
     return result;
+}
+
+Trace run_trace(const TrainingRun& run, const std::string& name, double origin, double from, double step,
+                double offset, double scale) {
+    std::vector<double> value = run.wave.at(name);
+    for (double& v : value) v = (v - offset) * scale;
+    Trace raw = make_trace(run.wave.time, value, origin, run.item.label() + " " + name);
+    double start = std::max(from - origin, raw.time.front());
+    int count = static_cast<int>((raw.time.back() - start) / step);
+    return resample(raw, start, step, count);
+}
+
+Window clamped_window(const bench::DeckContext& context, const ArcKey& key, double slew, double ratio,
+                      Window window) {
+    Case item = Case::coupled(key.edge, key.phase, slew, ratio, 0, 0);
+    double earliest = bench::earliest_skew(context, item, bench::victim_input_crossing(context, *key.net, item));
+    window.start = std::max(window.start, earliest);
+    if (!(window.end > window.start)) throw Error(key.name() + " window is empty after the settling interval");
+    return window;
 }
 
 GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label,

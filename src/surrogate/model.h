@@ -50,6 +50,16 @@ struct TrainingRun {
     spice::Waveform wave;
 };
 
+// Column of a run as a trace from the time from on (both absolute), its times taken from origin and its
+// values as (v - offset) scale, resampled at step for constant-time lookup
+Trace run_trace(const TrainingRun& run, const std::string& name, double origin, double from, double step,
+                double offset = 0, double scale = 1);
+
+// A model's skew window from its quiet and aggressor timing, started no earlier than the first skew whose
+// aggressor ramps start after the settling interval; Error naming the arc when nothing is left
+Window clamped_window(const bench::DeckContext& context, const ArcKey& key, double slew, double ratio,
+                      Window window);
+
 // Grounded k = 0 and k = 2 delays at one or more training slews of one ratio. The grounded delay is a
 // straight line in (k - 1) ratio, so S and d_g(0) follow at every ratio. Between training slews the
 // delays are linear in slew. From a single slew they move with slew as slew_shift says (the quiet

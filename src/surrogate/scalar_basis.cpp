@@ -15,13 +15,6 @@ namespace {
 
 constexpr double slew_unit = 80e-12;
 
-Trace column_trace(const TrainingRun& run, const std::string& name, double origin, double from, double step) {
-    Trace raw = make_trace(run.wave.time, run.wave.at(name), origin, run.item.label() + " " + name);
-    double start = std::max(from - origin, raw.time.front());
-    int count = static_cast<int>((raw.time.back() - start) / step);
-    return resample(raw, start, step, count);
-}
-
 // Normalised slope of a trace on its own samples
 std::vector<double> slope_density(const Trace& trace, double step) {
     std::vector<double> slope(trace.time.size(), 0.0);
@@ -33,12 +26,6 @@ std::vector<double> slope_density(const Trace& trace, double step) {
     if (!(total > 0)) throw Error("overlap: a transition with no movement");
     for (double& value : slope) value /= total;
     return slope;
-}
-
-double linear_in(const std::vector<double>& slews, const std::vector<double>& values, double slew, const std::string& what) {
-    double w = 0;
-    size_t low = slew_interval(slews, slew, w, what);
-    return values[low] + w * (values[low + 1] - values[low]);
 }
 
 // The blended trace at slew, resampled at step over the span both training traces cover
@@ -81,7 +68,7 @@ double overlap(const Trace& first, const Trace& second, double shift, double ste
 
 ScalarDelayArc::ScalarDelayArc(const ArcKey& key, const bench::DeckContext& context, const config::Surrogate& settings)
     : key_(key), context_(context), settings_(settings) {
-    cint_ = context.kit.layer(*key.net).capacitance_f_per_um * key.net->length_um;
+    cint_ = context.kit.line_capacitance(*key.net);
 }
 
 void ScalarDelayArc::want_references(TrainingPool& pool) {
@@ -113,15 +100,15 @@ void ScalarDelayArc::build_references(const TrainingPool& pool) {
         quiet_slew_.push_back(m.slew);
         mid_start_.push_back(m.mid_start - m.victim_input);
         far_settled_.push_back(m.far_settled - m.victim_input);
-        quiet_middle_.push_back(column_trace(run, names.middle, m.victim_input, settled, step));
+        quiet_middle_.push_back(run_trace(run, names.middle, m.victim_input, settled, step));
         middle_anchor_.push_back(quiet_middle_.back().reach(0.5 * vdd, key_.edge == Edge::rise, quiet_middle_.back().time.front(),
                                                             key_.name() + " quiet middle"));
     }
 
     const TrainingRun& timing = pool.at(timing_run_);
     double origin = timing.measured.aggressor_a;
-    aggressor_middle_ = column_trace(timing, names.aggressor_middle, origin, settled, step);
-    Trace far = column_trace(timing, names.far, origin, settled, step);
+    aggressor_middle_ = run_trace(timing, names.aggressor_middle, origin, settled, step);
+    Trace far = run_trace(timing, names.far, origin, settled, step);
     double start_level = key_.edge == Edge::rise ? 0.0 : vdd;
     noise_peak_ = far.peak_time(start_level);
     aggressor_mid_start_ = timing.measured.aggressor_mid_start;
@@ -134,7 +121,7 @@ void ScalarDelayArc::build_references(const TrainingPool& pool) {
 }
 
 double ScalarDelayArc::quiet_value(const std::vector<double>& values, double slew) const {
-    return linear_in(quiet_slews_, values, slew, key_.name() + " quiet");
+    return linear_in_slew(quiet_slews_, values, slew, key_.name() + " quiet");
 }
 
 double ScalarDelayArc::edge_skew(double slew) const { return quiet_value(quiet_delay_, slew) - noise_peak_; }
@@ -146,13 +133,9 @@ double ScalarDelayArc::alignment(double slew, double skew) const {
 }
 
 Window ScalarDelayArc::window(double slew, double ratio) const {
-    Window result = bench::skew_window(quiet_value(mid_start_, slew), quiet_value(far_settled_, slew),
-                                       aggressor_mid_start_, aggressor_mid_end_);
-    Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, 0, 0);
-    double earliest = bench::earliest_skew(context_, item, bench::victim_input_crossing(context_, *key_.net, item));
-    result.start = std::max(result.start, earliest);
-    if (!(result.end > result.start)) throw Error(key_.name() + " window is empty after the settling interval");
-    return result;
+    return clamped_window(context_, key_, slew, ratio,
+                          bench::skew_window(quiet_value(mid_start_, slew), quiet_value(far_settled_, slew),
+                                             aggressor_mid_start_, aggressor_mid_end_));
 }
 
 void ScalarDelayArc::want_coupled(TrainingPool& pool) {
@@ -162,10 +145,7 @@ void ScalarDelayArc::want_coupled(TrainingPool& pool) {
         Window range = window(slew, ratio);
         skew = std::clamp(skew, range.start, range.end);
         Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, skew, 0);
-        Measured quiet_like;
-        quiet_like.victim_input = bench::victim_input_crossing(context_, *key_.net, item);
-        quiet_like.far_settled = quiet_like.victim_input + quiet_value(far_settled_, slew);
-        item.tstop = pool.bench().coupled_stop(quiet_like, item);
+        item.tstop = coupled_stop(pool.bench(), *key_.net, item, quiet_value(far_settled_, slew));
         coupled_runs_.push_back(pool.want(arc, item));
     };
     double centre_edge = edge_skew(plan.centre_slew);
@@ -256,7 +236,7 @@ std::string ScalarDelayArc::notes() const {
 ScalarGlitchArc::ScalarGlitchArc(const ArcKey& key, const bench::DeckContext& context,
                                  const config::Bench& bench_settings, const config::Surrogate& settings)
     : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
-    cint_ = context.kit.layer(*key.net).capacitance_f_per_um * key.net->length_um;
+    cint_ = context.kit.line_capacitance(*key.net);
 }
 
 void ScalarGlitchArc::want_runs(TrainingPool& pool) {
@@ -290,7 +270,7 @@ void ScalarGlitchArc::fit(const TrainingPool& pool) {
         if (!slews_.empty() && slews_.back() == slew) continue;
         const TrainingRun& run = pool.at(index);
         slews_.push_back(slew);
-        aggressor_middle_.push_back(column_trace(run, names.aggressor_middle, run.measured.aggressor_a,
+        aggressor_middle_.push_back(run_trace(run, names.aggressor_middle, run.measured.aggressor_a,
                                                  context_.timing.settled(), settings_.time_step));
         anchors_.push_back(aggressor_middle_.back().reach(0.5 * vdd, !key_.held_high, aggressor_middle_.back().time.front(),
                                                           key_.name() + " aggressor middle"));

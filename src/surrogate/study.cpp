@@ -311,7 +311,7 @@ NetStudy study_net(bench::Bench& bench, const config::Net& net, const bench::Swe
     if (sweep.net != net.name || sweep.corner != context.kit.corner.name)
         throw Error("sweep of " + sweep.net + " at " + sweep.corner + " given for " + net.name + " at " +
                     context.kit.corner.name);
-    double cint = context.kit.layer(net).capacitance_f_per_um * net.length_um;
+    double cint = context.kit.line_capacitance(net);
     FittedNet fitted = fit_net(bench, net, settings);
 
     NetStudy study;

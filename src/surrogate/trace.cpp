@@ -90,4 +90,26 @@ double weight_between(double x, double a, double b, const std::string& what) {
     return std::clamp((x - a) / (b - a), 0.0, 1.0);
 }
 
+double linear_in_slew(const std::vector<double>& slews, const std::vector<double>& values, double slew,
+                      const std::string& what) {
+    double w = 0;
+    size_t low = slew_interval(slews, slew, w, what);
+    return values[low] + w * (values[low + 1] - values[low]);
+}
+
+size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what) {
+    if (slews.size() < 2) throw Error(what + ": " + std::to_string(slews.size()) + " training slews, need two");
+    for (size_t i = 1; i < slews.size(); ++i)
+        if (!(slews[i] > slews[i - 1]))
+            throw Error(what + ": training slews " + text::number(slews[i - 1] * 1e12) + " and " +
+                        text::number(slews[i] * 1e12) + " ps do not rise");
+
+    // whole range first, so the message names it rather than the nearest interval
+    weight_between(slew * 1e12, slews.front() * 1e12, slews.back() * 1e12, what + " slew (ps)");
+    size_t low = 0;
+    while (low + 2 < slews.size() && slew > slews[low + 1]) ++low;
+    w = weight_between(slew * 1e12, slews[low] * 1e12, slews[low + 1] * 1e12, what + " slew (ps)");
+    return low;
+}
+
 }  // namespace kaptra::surrogate

@@ -44,4 +44,12 @@ Blend blend(const Trace& low, double low_anchor, const Trace& high, double high_
 // Weight of x between the training values a < b; Error naming what when x lies outside [a, b]
 double weight_between(double x, double a, double b, const std::string& what);
 
+// Index of the interval of rising training slews that holds slew and its weight; Error outside them or
+// when they do not rise
+size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what);
+
+// values (one per training slew) linear between the two training slews around slew
+double linear_in_slew(const std::vector<double>& slews, const std::vector<double>& values, double slew,
+                      const std::string& what);
+
 }  // namespace kaptra::surrogate

@@ -13,6 +13,13 @@ void check_budget(int runs, int limit, const std::string& arc) {
                     " per arc");
 }
 
+double coupled_stop(bench::Bench& bench, const config::Net& net, const Case& item, double settle) {
+    Measured quiet;
+    quiet.victim_input = bench::victim_input_crossing(bench.context(), net, item);
+    quiet.far_settled = quiet.victim_input + settle;
+    return bench.coupled_stop(quiet, item);
+}
+
 size_t TrainingPool::want(const std::string& arc, const Case& item) {
     std::string key = item.label() + " tstop=" + text::number(item.tstop);
     auto found = index_.find(key);

@@ -13,6 +13,10 @@ namespace kaptra::surrogate {
 // Error naming the arc when it uses more runs than the limit
 void check_budget(int runs, int limit, const std::string& arc);
 
+// Stop time of a coupled run as the bench sets it from the quiet run of its slew, with settle the quiet
+// receiver's settling time after the victim input crossing
+double coupled_stop(bench::Bench& bench, const config::Net& net, const Case& item, double settle);
+
 // Training runs of one net at one corner. A case asked for by several arcs runs once and counts for
 // each of them.
 class TrainingPool {

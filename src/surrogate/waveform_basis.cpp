@@ -15,41 +15,7 @@ namespace {
 
 constexpr double ps = 1e-12;
 
-const std::vector<double>& column(const spice::Waveform& wave, const std::string& name) { return wave.at(name); }
-
-// Column of a run as a trace from after the settling interval, resampled at step for constant-time lookup
-Trace run_trace(const TrainingRun& run, const std::string& name, double origin, double from, double step,
-                double offset, double scale) {
-    std::vector<double> value = column(run.wave, name);
-    for (double& v : value) v = (v - offset) * scale;
-    Trace raw = make_trace(run.wave.time, value, origin, run.item.label() + " " + name);
-    double start = std::max(from - origin, raw.time.front());
-    int count = static_cast<int>((raw.time.back() - start) / step);
-    return resample(raw, start, step, count);
-}
-
-double linear_in(const std::vector<double>& slews, const std::vector<double>& values, double slew, const std::string& what) {
-    double w = 0;
-    size_t low = slew_interval(slews, slew, w, what);
-    return values[low] + w * (values[low + 1] - values[low]);
-}
-
 }  // namespace
-
-size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what) {
-    if (slews.size() < 2) throw Error(what + ": " + std::to_string(slews.size()) + " training slews, need two");
-    for (size_t i = 1; i < slews.size(); ++i)
-        if (!(slews[i] > slews[i - 1]))
-            throw Error(what + ": training slews " + text::number(slews[i - 1] * 1e12) + " and " +
-                        text::number(slews[i] * 1e12) + " ps do not rise");
-
-    // whole range first, so the message names it rather than the nearest interval
-    weight_between(slew * 1e12, slews.front() * 1e12, slews.back() * 1e12, what + " slew (ps)");
-    size_t low = 0;
-    while (low + 2 < slews.size() && slew > slews[low + 1]) ++low;
-    w = weight_between(slew * 1e12, slews[low] * 1e12, slews[low + 1] * 1e12, what + " slew (ps)");
-    return low;
-}
 
 Case noise_case(Edge edge, Phase phase, double slew, double ratio, double tstop) {
     bool rise = bench::aggressors_rise(Case::coupled(edge, phase, slew, ratio, 0, tstop));
@@ -67,7 +33,7 @@ double glitch_stop(const bench::DeckContext& context, const config::Bench& setti
 WaveformDelayArc::WaveformDelayArc(const ArcKey& key, const bench::DeckContext& context,
                                    const config::Bench& bench_settings, const config::Surrogate& settings)
     : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
-    cint_ = context.kit.layer(*key.net).capacitance_f_per_um * key.net->length_um;
+    cint_ = context.kit.line_capacitance(*key.net);
 }
 
 void WaveformDelayArc::want_references(TrainingPool& pool) {
@@ -158,16 +124,7 @@ void WaveformDelayArc::want_corrections(TrainingPool& pool) {
                                           : extreme(slew, ratio, cint_, key_.phase == Phase::anti_phase, settings_.skew_step).skew;
         Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, skew, 0);
 
-        // stop as the bench sets it, from the quiet timing at this slew
-        Measured quiet_like;
-        quiet_like.victim_input = bench::victim_input_crossing(context_, *key_.net, item);
-        std::vector<double> slews, settle;
-        for (const auto& reference : quiet_) {
-            slews.push_back(reference.slew);
-            settle.push_back(reference.measured.far_settled - reference.measured.victim_input);
-        }
-        quiet_like.far_settled = quiet_like.victim_input + linear_in(slews, settle, slew, key_.name() + " quiet settling");
-        item.tstop = pool.bench().coupled_stop(quiet_like, item);
+        item.tstop = coupled_stop(pool.bench(), *key_.net, item, quiet_settle(slew));
         correction_runs_.push_back(pool.want(arc, item));
     }
 }
@@ -186,7 +143,7 @@ void WaveformDelayArc::fit_corrections(const TrainingPool& pool) {
     for (size_t index : correction_runs_) {
         const TrainingRun& run = pool.at(index);
         Sampled sampled = sample(run.item.slew, run.item.ratio, run.item.skew);
-        Trace direct = make_trace(run.wave.time, column(run.wave, names.far), run.measured.victim_input,
+        Trace direct = make_trace(run.wave.time, run.wave.at(names.far), run.measured.victim_input,
                                   run.item.label() + " " + names.far);
         for (size_t i = 0; i < sampled.time.size(); ++i) {
             double t = sampled.time[i];
@@ -299,12 +256,20 @@ Prediction WaveformDelayArc::coupled(double slew, double ratio, double skew) con
     return read(sample(slew, ratio, skew), ratio, true);
 }
 
+double WaveformDelayArc::quiet_settle(double slew) const {
+    std::vector<double> slews, settle;
+    for (const auto& reference : quiet_) {
+        slews.push_back(reference.slew);
+        settle.push_back(reference.measured.far_settled - reference.measured.victim_input);
+    }
+    return linear_in_slew(slews, settle, slew, key_.name() + " quiet settling");
+}
+
 Window WaveformDelayArc::window(double slew, double ratio) const {
-    std::vector<double> quiet_slews, mid_start, far_settled, noise_slews, aggressor_start, aggressor_end;
+    std::vector<double> quiet_slews, mid_start, noise_slews, aggressor_start, aggressor_end;
     for (const auto& reference : quiet_) {
         quiet_slews.push_back(reference.slew);
         mid_start.push_back(reference.measured.mid_start - reference.measured.victim_input);
-        far_settled.push_back(reference.measured.far_settled - reference.measured.victim_input);
     }
     for (const auto& reference : noise_) {
         noise_slews.push_back(reference.slew);
@@ -312,15 +277,11 @@ Window WaveformDelayArc::window(double slew, double ratio) const {
         aggressor_end.push_back(reference.measured.aggressor_mid_end);
     }
     std::string what = key_.name() + " window";
-    Window result = bench::skew_window(linear_in(quiet_slews, mid_start, slew, what),
-                                       linear_in(quiet_slews, far_settled, slew, what),
-                                       linear_in(noise_slews, aggressor_start, slew, what),
-                                       linear_in(noise_slews, aggressor_end, slew, what));
-    Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, 0, 0);
-    double earliest = bench::earliest_skew(context_, item, bench::victim_input_crossing(context_, *key_.net, item));
-    result.start = std::max(result.start, earliest);
-    if (!(result.end > result.start)) throw Error(what + " is empty after the settling interval");
-    return result;
+    return clamped_window(context_, key_, slew, ratio,
+                          bench::skew_window(linear_in_slew(quiet_slews, mid_start, slew, what),
+                                             quiet_settle(slew),
+                                             linear_in_slew(noise_slews, aggressor_start, slew, what),
+                                             linear_in_slew(noise_slews, aggressor_end, slew, what)));
 }
 
 std::string WaveformDelayArc::notes() const {
@@ -333,7 +294,7 @@ std::string WaveformDelayArc::notes() const {
 WaveformGlitchArc::WaveformGlitchArc(const ArcKey& key, const bench::DeckContext& context,
                                      const config::Bench& bench_settings, const config::Surrogate& settings)
     : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
-    cint_ = context.kit.layer(*key.net).capacitance_f_per_um * key.net->length_um;
+    cint_ = context.kit.line_capacitance(*key.net);
 }
 
 void WaveformGlitchArc::want_runs(TrainingPool& pool) {

@@ -38,6 +38,7 @@ public:
     int runs() const override { return runs_; }
     std::string notes() const override;
     const Eigen::VectorXd& correction() const { return correction_; }
+    double quiet_settle(double slew) const;   // quiet receiver settled, after the victim input crossing
 
     // The uncorrected model's waveform and the correction's own term at one point, on the model's grid
     struct Sampled {
@@ -111,8 +112,5 @@ Case noise_case(Edge edge, Phase phase, double slew, double ratio, double tstop)
 // Stop time of a glitch run, as the sweep's glitch grid sets it
 double glitch_stop(const bench::DeckContext& context, const config::Bench& settings);
 
-// Index of the interval of rising training slews that holds slew and its weight; Error outside them or
-// when they do not rise
-size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what);
 
 }  // namespace kaptra::surrogate
