@@ -195,8 +195,19 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
     return sweep;
 }
 
-void sweep_step(const config::Config& config, const std::vector<std::string>& nets,
-                const std::vector<std::string>& corners, const fs::path& build_dir, int workers, std::ostream& log) {
+SweepSelection sweep_selection(const config::Config& config, const std::vector<std::string>& nets,
+                               const std::vector<std::string>& corners) {
+    SweepSelection selection{nets.empty() ? config.bench.sweep.nets : nets,
+                             corners.empty() ? config.bench.sweep.corners : corners};
+    for (const auto& name : selection.nets) config.net(name);
+    for (const auto& name : selection.corners) config.kit.corner(name);
+    return selection;
+}
+
+void sweep_step(const config::Config& config, const SweepSelection& selection, const fs::path& build_dir, int workers,
+                std::ostream& log) {
+    const std::vector<std::string>& nets = selection.nets;
+    const std::vector<std::string>& corners = selection.corners;
     check_sweep_pairs(config.bench);
     std::string commit = report::commit_of(config.root);
     for (const auto& corner : corners) {

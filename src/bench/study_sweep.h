@@ -29,9 +29,17 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net);
 // Runs that run_study_sweep expects before the edges are known (each edge interval adds a few)
 int study_sweep_run_count(const config::Config& config);
 
+// Nets and corners of the sweep and the study: the asked ones, else config/bench.toml's [sweep]. Error
+// naming an unknown net or corner.
+struct SweepSelection {
+    std::vector<std::string> nets, corners;
+};
+SweepSelection sweep_selection(const config::Config& config, const std::vector<std::string>& nets,
+                               const std::vector<std::string>& corners);
+
 // kaptra sweep: each net at each corner, written to build_dir/sweep/CORNER/NET.csv with its run counts,
 // time and commit in NET.source beside it
-void sweep_step(const config::Config& config, const std::vector<std::string>& nets,
-                const std::vector<std::string>& corners, const fs::path& build_dir, int workers, std::ostream& log);
+void sweep_step(const config::Config& config, const SweepSelection& selection, const fs::path& build_dir, int workers,
+                std::ostream& log);
 
 }  // namespace kaptra::bench

@@ -1,6 +1,4 @@
 #include <CLI/CLI.hpp>
-#include <chrono>
-#include <map>
 #include <iostream>
 
 #include "bench/bench.h"
@@ -8,15 +6,12 @@
 #include "bench/kit_tables.h"
 #include "bench/segments.h"
 #include "bench/study_sweep.h"
-#include "report/provenance.h"
-#include "report/study_report.h"
 #include "surrogate/benchmark.h"
-#include "surrogate/study.h"
 #include "config/config.h"
 #include "error.h"
-#include "files.h"
 #include "kit/context.h"
 #include "report/bench_step.h"
+#include "report/study_step.h"
 #include "text.h"
 
 namespace fs = std::filesystem;
@@ -130,49 +125,11 @@ int main(int argc, char** argv) {
         } else if (*check) {
             bench::check_step(config, workers, std::cout, std::cerr);
         } else if (*sweep) {
-            if (sweep_nets.empty()) sweep_nets = config.bench.sweep.nets;
-            for (const auto& name : sweep_nets) config.net(name);
-            std::vector<std::string> sweep_corners = corners.empty() ? config.bench.sweep.corners : corners;
-            for (const auto& name : sweep_corners) config.kit.corner(name);
-            bench::sweep_step(config, sweep_nets, sweep_corners, build_dir, workers, std::cout);
+            bench::sweep_step(config, bench::sweep_selection(config, sweep_nets, corners), build_dir, workers, std::cout);
         } else if (*study) {
-            auto start = std::chrono::steady_clock::now();
-            if (sweep_nets.empty()) sweep_nets = config.bench.sweep.nets;
-            for (const auto& name : sweep_nets) config.net(name);
-            std::vector<std::string> study_corners = corners.empty() ? config.bench.sweep.corners : corners;
-            for (const auto& name : study_corners) config.kit.corner(name);
-            config::Surrogate settings = config::load_surrogate(root);
-            std::vector<surrogate::NetStudy> studies;
-            report::StudySource source;
-            source.command = command_line;
-            source.commit = report::commit_of(config.root);
-            std::map<std::string, bench::SweepFile> sweeps;
-            for (const auto& corner : study_corners)
-                for (const auto& name : sweep_nets) {
-                    fs::path file = build_dir / "sweep" / corner / (name + ".csv");
-                    sweeps[corner + "/" + name] = bench::read_sweep(file);
-                    fs::path record = fs::path(file).replace_extension(".source");
-                    if (!fs::is_regular_file(record))
-                        throw Error(record.string() + ": no record of the run that made the sweep (kaptra sweep writes it)");
-                    source.sweeps.push_back(std::string(text::trim(files::read(record, "sweep record"))));
-                }
-            for (const auto& corner : study_corners) {
-                kit::Context kit_context = kit::own_context(config, corner, build_dir / "kit");
-                spice::RunnerOptions options = bench::runner_options(config, build_dir / "runs", build_dir / "cache");
-                if (workers > 0) options.workers = workers;
-                spice::Runner runner(options);
-                bench::Bench bench_runs(config, bench::coupled_net_context(config, std::move(kit_context)), runner, true);
-                for (const auto& name : sweep_nets) {
-                    studies.push_back(surrogate::study_net(bench_runs, config.net(name), sweeps.at(corner + "/" + name), settings));
-                    std::cout << report::study_lines(studies.back()) << std::flush;
-                    files::write(build_dir / "study" / corner / (name + "-points.csv"),
-                                 report::study_points_csv(studies.back()));
-                }
-                source.training_runs += runner.stats().runs + runner.stats().cached;
-                source.cached += runner.stats().cached;
-            }
-            source.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-            report::write_study_report(studies, source, study_report.empty() ? build_dir / "study" : fs::path(study_report));
+            bench::SweepSelection selection = bench::sweep_selection(config, sweep_nets, corners);
+            fs::path report_dir = study_report.empty() ? build_dir / "study" : fs::path(study_report);
+            report::study_step(config, selection, build_dir, workers, report_dir, command_line, std::cout);
         } else if (*benchmark) {
             surrogate::benchmark_step(config, benchmark_net, corner, build_dir, workers, evaluations, std::cout);
         } else if (*segments) {

@@ -76,7 +76,9 @@ void benchmark_step(const config::Config& config, const std::string& net_name, c
     double spice_seconds = seconds_since(start);
 
     // accuracy on the sweep
-    NetStudy study = study_net(bench, net, sweep, settings);
+    if (sweep.net != net_name || sweep.corner != corner)
+        throw Error("sweep of " + sweep.net + " at " + sweep.corner + " given for " + net_name + " at " + corner);
+    NetStudy study = score_net(fitted, sweep, config.bench, settings, bench.context().kit.line_capacitance(net));
     auto summary = [&](const std::string& basis) {
         std::vector<double> ratios;
         double worst = 0;

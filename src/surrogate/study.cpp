@@ -307,13 +307,15 @@ FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Sur
 NetStudy study_net(bench::Bench& bench, const config::Net& net, const bench::SweepFile& sweep,
                    const config::Surrogate& settings) {
     const bench::DeckContext& context = bench.context();
-    const config::Bench& bench_settings = bench.config().bench;
     if (sweep.net != net.name || sweep.corner != context.kit.corner.name)
         throw Error("sweep of " + sweep.net + " at " + sweep.corner + " given for " + net.name + " at " +
                     context.kit.corner.name);
-    double cint = context.kit.line_capacitance(net);
-    FittedNet fitted = fit_net(bench, net, settings);
+    return score_net(fit_net(bench, net, settings), sweep, bench.config().bench, settings,
+                     context.kit.line_capacitance(net));
+}
 
+NetStudy score_net(const FittedNet& fitted, const bench::SweepFile& sweep, const config::Bench& bench_settings,
+                   const config::Surrogate& settings, double cint) {
     NetStudy study;
     for (size_t i = 0; i < fitted.delay_keys.size(); ++i) {
         const ArcKey& key = fitted.delay_keys[i];

@@ -120,4 +120,8 @@ FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Sur
 NetStudy study_net(bench::Bench& bench, const config::Net& net, const bench::SweepFile& sweep,
                    const config::Surrogate& settings);
 
+// The scores of a net already fitted, cint its line's Cint L
+NetStudy score_net(const FittedNet& fitted, const bench::SweepFile& sweep, const config::Bench& bench_settings,
+                   const config::Surrogate& settings, double cint);
+
 }  // namespace kaptra::surrogate
