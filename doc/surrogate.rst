@@ -422,24 +422,25 @@ Performance
 -----------
 
 ``kaptra benchmark --net NET --corner tt --workers 2`` (``make benchmark`` for clk_icg) at commit
-f871823 fits both bases of the net from their training runs in the cache, times 1000 evaluations of
+deaf0e5 fits both bases of the net from their training runs in the cache, times 1000 evaluations of
 the rise anti-phase arc at 20 ps, 0.7 and the middle of the window, and one ngspice run of the same
 point with no cache on one worker.
 
 =======  ========  =================  ===============  ==========================  ==============================
 net      basis     evaluation         ngspice run      ngspice over evaluation     runs per arc against the sweep
 =======  ========  =================  ===============  ==========================  ==============================
-clk_icg  waveform  325 us             4.52 s           13,896                      12 against 144 (12 times fewer)
-clk_icg  scalar    114 us             4.52 s           39,599                      12 against 144
-q_dffh   waveform  331 us             2.77 s           8,380                       12 against 144
-q_dffh   scalar    144 us             2.77 s           19,299                      12 against 144
+clk_icg  waveform  216 us             2.86 s           13,295                      12 against 144 (12 times fewer)
+clk_icg  scalar    78 us              2.86 s           36,545                      12 against 144
+q_dffh   waveform  185 us             1.34 s           7,248                       12 against 144
+q_dffh   scalar    83 us              1.34 s           16,182                      12 against 144
 =======  ========  =================  ===============  ==========================  ==============================
 
 At those 12 runs per arc the waveform basis reaches a median delay change error of 0.30 (clk_icg) and
 0.56 (q_dffh) of the bound at tt, with worsts of 1.88 and 20.06; the scalar basis 1.74 and 2.38, with
-worsts of 14.76 and 22.08. Loading (the fit of both bases of a net from cached runs) took 1.1 s. An
-evaluation samples the whole receiver waveform at 0.25 ps, so it costs hundreds of microseconds, not
-the few microseconds of the plan.
+worsts of 14.76 and 22.08. Loading (the fit of both bases of a net from cached runs) took 0.7 to 0.8 s.
+An evaluation samples the whole receiver waveform at 0.25 ps, so it costs hundreds of microseconds,
+not the few microseconds of the plan. An earlier run of the same benchmark at f871823, on a busier
+machine, gave 325 and 331 us for the waveform basis and 2.8 to 4.5 s for ngspice.
 
 Weaknesses
 ----------
