@@ -439,8 +439,9 @@ At those 12 runs per arc the waveform basis reaches a median delay change error 
 0.56 (q_dffh) of the bound at tt, with worsts of 1.88 and 20.06; the scalar basis 1.74 and 2.38, with
 worsts of 14.76 and 22.08. Loading (the fit of both bases of a net from cached runs) took 0.7 to 0.8 s.
 An evaluation samples the whole receiver waveform at 0.25 ps, so it costs hundreds of microseconds,
-not the few microseconds of the plan. An earlier run of the same benchmark at f871823, on a busier
-machine, gave 325 and 331 us for the waveform basis and 2.8 to 4.5 s for ngspice.
+not the few microseconds of the plan. An earlier run at f871823, whose ngspice point stopped later,
+gave 325 and 331 us for the waveform basis and 2.8 to 4.5 s for ngspice, so the times vary by about
+half from run to run on this machine.
 
 Weaknesses
 ----------
