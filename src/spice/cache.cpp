@@ -1,6 +1,9 @@
 #include "spice/cache.h"
 
 #include <openssl/evp.h>
+#include <signal.h>
+
+#include <cerrno>
 
 #include <iomanip>
 #include <sstream>
@@ -57,7 +60,7 @@ std::string entry_text(const std::string& key, const std::string& raw) {
            raw;
 }
 
-std::string read_entry(const fs::path& path, const std::string& key) {
+std::string read_entry(const fs::path& path, const std::string& key, const Transient& tran) {
     const std::string contents = files::read(path, "cache entry");
     const auto garbled = [&](const std::string& why) {
         return Error("garbled cache entry " + path.string() + ": " + why + " (delete it to rerun the job)");
@@ -89,11 +92,17 @@ std::string read_entry(const fs::path& path, const std::string& key) {
     const std::string hash = sha256_hex(raw);
     if (hash != words[7])
         throw garbled("content has sha256 " + hash + ", header says " + std::string(words[7]));
+    Waveform wave;
     try {
-        parse_wrdata(raw, path.string());
+        wave = parse_wrdata(raw, path.string());
     } catch (const Error& error) {
         throw garbled(error.what());
     }
+
+    // Entries hold raw ngspice output, and one made before this check existed can be short.
+    const std::string short_reason = short_waveform(raw, wave, tran);
+    if (!short_reason.empty())
+        throw Error("cache entry " + path.string() + " is cut short: " + short_reason + " (delete it to rerun the job)");
     return raw;
 }
 
@@ -103,6 +112,42 @@ void write_entry(const fs::path& path, const std::string& key, const std::string
     } catch (const Error& error) {
         throw Error(std::string("cannot store cache entry: ") + error.what());
     }
+}
+
+long temporary_writer(const std::string& file_name) {
+    const auto mark = file_name.rfind(".tmp.");
+    if (mark == std::string::npos)
+        return 0;
+    const std::string_view rest = std::string_view(file_name).substr(mark + 5);
+    const auto dot = rest.find('.');
+    size_t pid = 0, serial = 0;
+    if (dot == std::string_view::npos || !parse_count(rest.substr(0, dot), pid) ||
+        !parse_count(rest.substr(dot + 1), serial) || pid == 0 || pid > 0x7fffffff)
+        return 0;
+    return static_cast<long>(pid);
+}
+
+int remove_stale_temporaries(const fs::path& folder) {
+    std::error_code code;
+    if (!fs::is_directory(folder, code))
+        return 0;
+    int removed = 0;
+    fs::recursive_directory_iterator item(folder, code), end;
+    for (; !code && item != end; item.increment(code)) {
+        // A writer can rename its file away while we look, so this error only skips the file
+        std::error_code gone;
+        if (!item->is_regular_file(gone))
+            continue;
+        const long pid = temporary_writer(item->path().filename().string());
+        if (pid == 0 || kill(static_cast<pid_t>(pid), 0) == 0 || errno != ESRCH)
+            continue;
+        std::error_code ignored;
+        if (fs::remove(item->path(), ignored))
+            ++removed;
+    }
+    if (code)
+        throw Error("cannot list the cache folder " + folder.string() + ": " + code.message());
+    return removed;
 }
 
 }  // namespace cache

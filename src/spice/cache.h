@@ -3,6 +3,8 @@
 #include <filesystem>
 #include <string>
 
+#include "spice/spice.h"
+
 namespace kaptra::spice::cache {
 
 namespace fs = std::filesystem;
@@ -12,9 +14,18 @@ fs::path entry_path(const fs::path& folder, const std::string& key);
 // Header line "* kaptra cache KEY bytes N sha256 HASH", then the raw waveform text
 std::string entry_text(const std::string& key, const std::string& raw);
 
-// The raw waveform of the entry. Error naming the path on anything that does not match its header.
-std::string read_entry(const fs::path& path, const std::string& key);
+// The raw waveform of the entry. Error naming the path on anything that does not match its header, and on
+// a waveform short of tran.
+std::string read_entry(const fs::path& path, const std::string& key, const Transient& tran);
 
 void write_entry(const fs::path& path, const std::string& key, const std::string& raw);
+
+// The writer's process id in a temporary name of files::write (KEY.txt.tmp.PID.SERIAL), or 0 when the
+// name is not one
+long temporary_writer(const std::string& file_name);
+
+// Removes every temporary file under folder whose writer has ended (kill(pid, 0) gives ESRCH) and
+// returns how many. A file of a live writer, or of one we may not signal, is kept.
+int remove_stale_temporaries(const fs::path& folder);
 
 }  // namespace kaptra::spice::cache

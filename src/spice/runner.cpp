@@ -1,6 +1,8 @@
 #include <algorithm>
 #include <atomic>
 #include <chrono>
+#include <iostream>
+#include <map>
 #include <mutex>
 #include <thread>
 
@@ -51,7 +53,7 @@ std::string first_error_line(const std::string& log) {
 }
 
 // Runs one job in a worker folder and returns the output text; throws Error on any sign of failure
-std::string run_job(const fs::path& folder, const std::string& program, const Job& job) {
+std::string run_job(const fs::path& folder, const std::string& program, const Job& job, const Transient& tran) {
     const fs::path deck = folder / "deck.sp";
     const fs::path log = folder / "run.log";
     const fs::path output = folder / job.output_file;
@@ -80,7 +82,7 @@ std::string run_job(const fs::path& folder, const std::string& program, const Jo
         reason = "empty output file " + output.string();
     } else {
         try {
-            parse_wrdata(raw, output.string());
+            reason = short_waveform(raw, parse_wrdata(raw, output.string()), tran);
         } catch (const Error& error) {
             reason = error.what();
         }
@@ -111,6 +113,17 @@ Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
                  "osdi " + options_.osdi.string() + "\n";
     version_ = process::read_version(options_.ngspice);
     prepare_workers(options_, spiceinit_);
+
+    stats_.stale_removed = cache::remove_stale_temporaries(options_.cache_dir);
+    if (stats_.stale_removed > 0)
+        std::cerr << "ngspice cache: removed " << stats_.stale_removed << " temporary file"
+                  << (stats_.stale_removed == 1 ? "" : "s") << " left by ended kaptra processes in "
+                  << options_.cache_dir.string() << "\n";
+}
+
+std::string run_counts(const RunnerStats& stats) {
+    return std::to_string(stats.runs) + " ngspice runs, " + std::to_string(stats.cached) +
+           " from cache entries of earlier runs, " + std::to_string(stats.repeated) + " repeats within this run";
 }
 
 std::string Runner::cache_key(const Job& job) const {
@@ -161,32 +174,58 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
 
     std::vector<JobResult> results(jobs.size());
     std::vector<std::string> keys(jobs.size());
+    std::vector<Transient> transients(jobs.size());
     std::vector<size_t> pending;
+    std::vector<std::pair<size_t, size_t>> repeats;  // job, earlier job of this batch with its key
+    std::map<std::string, size_t> batch_keys;
 
     // cache lookup
     for (size_t i = 0; i < jobs.size(); ++i) {
         if (jobs[i].output_file.empty() || fs::path(jobs[i].output_file).has_parent_path())
             throw Error("job " + jobs[i].name + ": output file must be a plain file name, got \"" +
                         jobs[i].output_file + "\"");
-        if (jobs[i].use_cache) {
-            try {
-                keys[i] = cache_key(jobs[i]);
-                const fs::path path = cache::entry_path(options_.cache_dir, keys[i]);
-                if (fs::exists(path)) {
-                    results[i].raw = cache::read_entry(path, keys[i]);
-                    results[i].cached = true;
-                    ++stats_.cached;
-                    progress_.found_cached();
-                    continue;
-                }
-            } catch (const Error& error) {
-                throw Error("job " + jobs[i].name + ": " + error.what());
+        try {
+            transients[i] = read_transient(jobs[i].deck, "deck of job " + jobs[i].name);
+            if (!jobs[i].use_cache) {
+                pending.push_back(i);
+                continue;
             }
+            keys[i] = cache_key(jobs[i]);
+            if (const auto earlier = batch_keys.find(keys[i]); earlier != batch_keys.end()) {
+                repeats.emplace_back(i, earlier->second);
+                continue;
+            }
+            batch_keys.emplace(keys[i], i);
+            const fs::path path = cache::entry_path(options_.cache_dir, keys[i]);
+            if (fs::exists(path)) {
+                results[i].raw = cache::read_entry(path, keys[i], transients[i]);
+                const bool seen = seen_keys_.count(keys[i]) > 0;
+                results[i].cached = !seen;
+                results[i].repeated = seen;
+                ++(seen ? stats_.repeated : stats_.cached);
+                seen_keys_.insert(keys[i]);
+                progress_.found_cached();
+                continue;
+            }
+        } catch (const Error& error) {
+            throw Error("job " + jobs[i].name + ": " + error.what());
         }
         pending.push_back(i);
     }
-    if (pending.empty())
+
+    // Repeats of a batch take the result of the job they repeat, once it has one
+    const auto fill_repeats = [&] {
+        for (const auto& [repeat, earlier] : repeats) {
+            results[repeat].raw = results[earlier].raw;
+            results[repeat].repeated = true;
+            ++stats_.repeated;
+            progress_.found_cached();
+        }
+    };
+    if (pending.empty()) {
+        fill_repeats();
         return results;
+    }
 
     prepare_workers(options_, spiceinit_);
     process::StopChildrenOnSignal stop_children;
@@ -212,7 +251,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
 
             std::string failure;
             try {
-                std::string raw = run_job(folder, options_.ngspice, jobs[index]);
+                std::string raw = run_job(folder, options_.ngspice, jobs[index], transients[index]);
                 if (jobs[index].use_cache)
                     cache::write_entry(cache::entry_path(options_.cache_dir, keys[index]), keys[index], raw);
                 results[index].raw = std::move(raw);
@@ -253,6 +292,10 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
             message += "  (" + std::to_string(failures.size() - 1) + " more job(s) failed as well)\n";
         throw Error(message);
     }
+    for (size_t index : pending)
+        if (jobs[index].use_cache)
+            seen_keys_.insert(keys[index]);
+    fill_repeats();
     return results;
 }
 

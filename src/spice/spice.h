@@ -4,7 +4,9 @@
 #include <filesystem>
 #include <functional>
 #include <map>
+#include <set>
 #include <string>
+#include <string_view>
 #include <vector>
 
 #include "spice/progress.h"
@@ -31,6 +33,23 @@ Waveform parse_wrdata(const std::string& text, const std::string& source_name);
 // section or .endl and an include cycle are Errors naming the file and line.
 std::string expand_includes(const std::string& deck, const fs::path& base_dir);
 
+// Step and stop time of a deck's .tran line, in seconds
+struct Transient {
+    double step = 0;
+    double stop = 0;
+};
+
+// A SPICE number with its scale suffix (1p, 2.5meg, 1e-12, 10ns); false on anything else
+bool parse_spice_number(std::string_view word, double& value);
+
+// The deck's one .tran line, continuation lines joined. Error naming source_name and the line when there is
+// none, a second one, or a step or stop time that is not a plain positive number.
+Transient read_transient(const std::string& deck, const std::string& source_name);
+
+// Why the waveform is shorter than its run, or "" when it is whole. A whole waveform ends with a newline
+// and at no earlier than the stop time less one step, within the nine digits that wrdata prints.
+std::string short_waveform(const std::string& raw, const Waveform& wave, const Transient& tran);
+
 struct Job {
     std::string name;      // label for progress and errors: "net case at corner"
     std::string deck;      // whole deck text; it writes its waveforms with wrdata to output_file
@@ -40,7 +59,8 @@ struct Job {
 
 struct JobResult {
     std::string raw;       // the output file's text, from ngspice or from the cache
-    bool cached = false;
+    bool cached = false;   // from a cache entry that this runner did not make or read before
+    bool repeated = false; // the result of an earlier job of this runner with the same key
 };
 
 struct RunnerOptions {
@@ -53,18 +73,28 @@ struct RunnerOptions {
 };
 
 struct RunnerStats {
-    int runs = 0;     // ngspice processes started
-    int cached = 0;
+    int runs = 0;       // ngspice processes started
+    int cached = 0;     // results from cache entries made by earlier runs
+    int repeated = 0;   // results of jobs this runner had already run or read, in this batch or before
     int failed = 0;
+    int stale_removed = 0;  // temporary files of ended writers removed from the cache on start
     double seconds = 0;
 };
 
+// "12 ngspice runs, 30 from cache entries of earlier runs, 4 repeats within this run"
+std::string run_counts(const RunnerStats& stats);
+
 // Pool of ngspice workers, one process per worker at a time, num_threads=1. Each result is cached
 // under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version.
-// A failed run is never cached. run() lets the jobs under way finish, starts no other, and throws
-// Error naming the first failed job in list order, its deck file and its log tail. A cache entry
-// whose header, length or SHA-256 does not match is an Error, not a miss. While run() has ngspice
-// processes, SIGINT and SIGTERM stop them before kaptra ends.
+// A failed run is never cached, and a run whose waveform is short of its deck's .tran is a failed
+// run whatever its log says. Jobs of one batch with the same key run once. run() lets the jobs under
+// way finish, starts no other, and throws Error naming the first failed job in list order, its deck
+// file and its log tail. A cache entry whose header, length or SHA-256 does not match, or whose
+// waveform is short, is an Error, not a miss. While run() has ngspice processes, SIGINT and SIGTERM
+// stop them before kaptra ends.
+//
+// Several kaptra processes can share one cache. On start the runner removes the temporary files
+// whose writing process has ended, and says how many on stderr.
 class Runner {
 public:
     explicit Runner(RunnerOptions options);
@@ -88,6 +118,7 @@ private:
     std::string osdi_bytes_hash_;
     RunnerStats stats_;
     Progress progress_;
+    std::set<std::string> seen_keys_;
 };
 
 // Lowercase hex SHA-256

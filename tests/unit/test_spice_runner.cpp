@@ -12,6 +12,7 @@
 
 #include "error.h"
 #include "files.h"
+#include "spice/cache.h"
 #include "spice/measure.h"
 #include "spice/spice.h"
 #include "support.h"
@@ -230,15 +231,52 @@ TEST_F(SpiceRunner, SecondRunIsCached) {
     EXPECT_NEAR(wave.at("v(out)").back(), 0.7, 1e-3);
     EXPECT_EQ(files::read(entry(runner, job), "entry"), entry_of(runner.cache_key(job), first[0].raw));
 
+    // the same runner counts its own entry as a repeat, another runner as an earlier run's entry
     const auto second = runner.run({job});
     ASSERT_EQ(second.size(), 1u);
-    EXPECT_TRUE(second[0].cached);
+    EXPECT_FALSE(second[0].cached);
+    EXPECT_TRUE(second[0].repeated);
     EXPECT_EQ(second[0].raw, first[0].raw);
 
     EXPECT_EQ(runner.stats().runs, 1);
-    EXPECT_EQ(runner.stats().cached, 1);
+    EXPECT_EQ(runner.stats().cached, 0);
+    EXPECT_EQ(runner.stats().repeated, 1);
     EXPECT_EQ(runner.stats().failed, 0);
     EXPECT_GT(runner.stats().seconds, 0);
+
+    Runner later(options());
+    const auto third = later.run({job, job});
+    EXPECT_TRUE(third[0].cached);
+    EXPECT_FALSE(third[0].repeated);
+    EXPECT_TRUE(third[1].repeated);
+    EXPECT_EQ(third[1].raw, first[0].raw);
+    EXPECT_EQ(later.stats().runs, 0);
+    EXPECT_EQ(later.stats().cached, 1);
+    EXPECT_EQ(later.stats().repeated, 1);
+    EXPECT_EQ(run_counts(later.stats()), "0 ngspice runs, 1 from cache entries of earlier runs, 1 repeats within this run");
+}
+
+TEST_F(SpiceRunner, RepeatInOneBatchRunsOnce) {
+    Runner runner(options(2));
+    const Job job{"rc/twice", rc_deck(load, 0.4)};
+    const Job other{"rc/other", rc_deck(load, 0.5)};
+    const auto results = runner.run({job, other, job});
+    ASSERT_EQ(results.size(), 3u);
+    EXPECT_EQ(runner.stats().runs, 2);
+    EXPECT_EQ(runner.stats().cached, 0);
+    EXPECT_EQ(runner.stats().repeated, 1);
+    EXPECT_FALSE(results[0].repeated);
+    EXPECT_TRUE(results[2].repeated);
+    EXPECT_FALSE(results[2].cached);
+    EXPECT_EQ(results[2].raw, results[0].raw);
+    EXPECT_NEAR(parse_wrdata(results[2].raw, "repeat").at("v(out)").back(), 0.4, 1e-3);
+
+    // uncached jobs are never taken as repeats
+    Job fresh = job;
+    fresh.use_cache = false;
+    runner.run({fresh, fresh});
+    EXPECT_EQ(runner.stats().runs, 4);
+    EXPECT_EQ(runner.stats().repeated, 1);
 }
 
 TEST_F(SpiceRunner, IncludedFileChangesKey) {
@@ -331,6 +369,150 @@ TEST_F(SpiceRunner, FirstFailureInListIsReported) {
     EXPECT_EQ(message.rfind("ngspice run of job syntax failed", 0), 0u) << message;
     EXPECT_TRUE(contains(message, "unknown subckt")) << message;
     EXPECT_FALSE(contains(message, "can't find model")) << message;
+}
+
+// Short waveforms
+
+TEST_F(SpiceRunner, CutWaveformFailsWithItsDeck) {
+    RunnerOptions settings = options();
+    settings.ngspice = kaptra::testing::case_path("spice/ngspice_half_rows.sh").string();
+    Runner runner(settings);
+    const Job job{"rc/cut", rc_deck(load)};
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_EQ(message.rfind("ngspice run of job rc/cut failed: the waveform ends at ", 0), 0u) << message;
+    EXPECT_TRUE(contains(message, "before the stop time 1e-10 s less one step of 1e-12 s")) << message;
+    EXPECT_TRUE(contains(message, "deck: " + (folder / "runs/w0/deck.sp").string())) << message;
+    EXPECT_EQ(runner.stats().failed, 1);
+    EXPECT_FALSE(fs::exists(entry(runner, job)));
+
+    // the log of the cut run is clean
+    EXPECT_FALSE(contains(files::read(folder / "runs/w0/run.log", "log"), "rror")) << message;
+}
+
+TEST_F(SpiceRunner, WaveformUnderOneStepShortPasses) {
+    // The maximum step of 0.25 ps leaves the last row but one within a step of the stop time.
+    RunnerOptions settings = options();
+    settings.ngspice = kaptra::testing::case_path("spice/ngspice_no_last_row.sh").string();
+    Runner runner(settings);
+    std::string deck = rc_deck(load);
+    deck.replace(deck.find(".tran 1p 100p"), 13, ".tran 1p 100p 0 0.25p");
+    const auto results = runner.run({{"rc/no last row", deck}});
+    const Waveform wave = parse_wrdata(results[0].raw, "no last row");
+    EXPECT_LT(wave.time.back(), 100e-12);
+    EXPECT_GE(wave.time.back(), 99e-12);
+    EXPECT_EQ(runner.stats().runs, 1);
+}
+
+TEST_F(SpiceRunner, DeckWithoutTranFailsBeforeAnyRun) {
+    Runner runner(options());
+    std::string deck = rc_deck(load);
+    deck.replace(deck.find(".tran 1p 100p"), 13, "");
+    const std::string message = error_of([&] { runner.run({{"rc/a", rc_deck(load)}, {"rc/no tran", deck}}); });
+    EXPECT_TRUE(contains(message, "job rc/no tran: deck of job rc/no tran: the deck has no .tran line")) << message;
+    EXPECT_EQ(runner.stats().runs, 0);
+}
+
+TEST_F(SpiceCache, CutEntryFailsWhenReadBack) {
+    const Job job{"rc/cut entry", rc_deck(load)};
+    std::string raw;
+    fs::path path;
+    std::string key;
+    {
+        Runner runner(options());
+        raw = runner.run({job})[0].raw;
+        path = entry(runner, job);
+        key = runner.cache_key(job);
+    }
+
+    // the first half of the rows under a header that matches them
+    const auto lines = text::split_lines(raw);
+    std::string half;
+    for (size_t i = 0; i < lines.size() / 2; ++i) half.append(lines[i]).append("\n");
+    files::write(path, entry_of(key, half));
+    Runner runner(options());
+    std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "job rc/cut entry: cache entry " + path.string() + " is cut short: the waveform ends at "))
+        << message;
+    EXPECT_TRUE(contains(message, "(delete it to rerun the job)")) << message;
+    EXPECT_EQ(runner.stats().runs, 0);
+
+    // a last row without its newline
+    files::write(path, entry_of(key, raw.substr(0, raw.size() - 1)));
+    message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "is cut short: the waveform file ends inside a row")) << message;
+}
+
+TEST_F(SpiceCache, EntryEndingOneStepShortIsRead) {
+    // .tran 1p 100p: rows to 99 ps pass, rows to 98.999 ps do not
+    const Job job{"rc/made-up entry", rc_deck(load)};
+    Runner runner(options());
+    const fs::path path = entry(runner, job);
+    const std::string key = runner.cache_key(job);
+    const std::string head = " time            v(out)         \n 0.00000000e+00  0.00000000e+00 \n";
+
+    files::write(path, entry_of(key, head + " 9.90000000e-11  6.99000000e-01 \n"));
+    EXPECT_NEAR(parse_wrdata(runner.run({job})[0].raw, "entry").at("v(out)").back(), 0.699, 1e-12);
+
+    Runner other(options());
+    files::write(path, entry_of(key, head + " 9.89990000e-11  6.99000000e-01 \n"));
+    const std::string message = error_of([&] { other.run({job}); });
+    EXPECT_TRUE(contains(message, "is cut short: the waveform ends at 9.8999e-11 s, before the stop time 1e-10 s"))
+        << message;
+    EXPECT_EQ(runner.stats().runs + other.stats().runs, 0);
+}
+
+// Temporary files left in the cache
+
+TEST(SpiceCacheNames, WriterOfATemporaryName) {
+    EXPECT_EQ(cache::temporary_writer("ab12.txt.tmp.4321.0"), 4321);
+    EXPECT_EQ(cache::temporary_writer("ab12.txt.tmp.17.305"), 17);
+    for (const char* name : {"ab12.txt", "ab12.txt.tmp.", "ab12.txt.tmp.4321", "ab12.txt.tmp.x.0", "ab12.txt.tmp.12.",
+                             "ab12.txt.tmp.0.1", "ab12.txt.tmp.12.3x", "ab12.txt.tmp.99999999999.0"})
+        EXPECT_EQ(cache::temporary_writer(name), 0) << name;
+}
+
+TEST_F(SpiceCache, StaleTemporaryOfAnEndedWriterIsRemoved) {
+    // a process that has ended and been reaped
+    const pid_t ended_writer = fork();
+    ASSERT_GE(ended_writer, 0);
+    if (ended_writer == 0)
+        _exit(0);
+    int status = 0;
+    ASSERT_EQ(waitpid(ended_writer, &status, 0), ended_writer);
+
+    const std::string key(64, 'c');
+    const fs::path stale = folder / "cache/cc" / (key + ".txt.tmp." + std::to_string(ended_writer) + ".0");
+    const fs::path live = folder / "cache/cc" / (key + ".txt.tmp." + std::to_string(getpid()) + ".7");
+    const fs::path other = folder / "cache/cc" / (key + ".txt.tmp.unknown");
+    const fs::path whole = folder / "cache/cc" / (key + ".txt");
+    for (const auto& path : {stale, live, other, whole})
+        files::write(path, "partial\n");
+
+    RunnerOptions settings = options();
+    settings.progress = true;
+    ::testing::internal::CaptureStderr();
+    Runner runner(settings);
+    const std::string printed = ::testing::internal::GetCapturedStderr();
+    EXPECT_EQ(runner.stats().stale_removed, 1);
+    EXPECT_EQ(printed, "ngspice cache: removed 1 temporary file left by ended kaptra processes in " +
+                           (folder / "cache").string() + "\n");
+    EXPECT_FALSE(fs::exists(stale));
+    EXPECT_TRUE(fs::exists(live));
+    EXPECT_TRUE(fs::exists(other));
+    EXPECT_TRUE(fs::exists(whole));
+
+    // nothing left to remove, nothing said
+    ::testing::internal::CaptureStderr();
+    Runner again(settings);
+    EXPECT_EQ(::testing::internal::GetCapturedStderr(), "");
+    EXPECT_EQ(again.stats().stale_removed, 0);
+    EXPECT_TRUE(fs::exists(live));
+}
+
+TEST_F(SpiceCache, NoCacheFolderYet) {
+    Runner runner(options());
+    EXPECT_EQ(runner.stats().stale_removed, 0);
+    EXPECT_FALSE(fs::exists(folder / "cache"));
 }
 
 // Runs one uncached RC deck per level and checks that each result belongs to its own job
@@ -536,10 +718,11 @@ TEST_F(SpiceCache, EditedDigitFailsItsHash) {
 
     // The same text under a header with its own hash is read back as it stands.
     files::write(path, entry_of(runner.cache_key(job), edited));
-    const auto results = runner.run({job});
+    Runner later(options());
+    const auto results = later.run({job});
     EXPECT_TRUE(results[0].cached);
     EXPECT_EQ(results[0].raw, edited);
-    EXPECT_EQ(runner.stats().runs, 1);
+    EXPECT_EQ(later.stats().runs, 0);
 }
 
 TEST_F(SpiceCache, EntryWithoutHashIsAnError) {
