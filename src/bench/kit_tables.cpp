@@ -7,6 +7,7 @@
 
 #include "bench/bench.h"
 #include "error.h"
+#include "files.h"
 #include "kit/paths.h"
 #include "text.h"
 
@@ -136,8 +137,7 @@ KitTableResult compare_kit_tables(const config::Config& config, const std::strin
     result.arcs = kit_table_step(config, tables, lumped_load_context(config, std::move(kit)), runner);
 
     result.median = median_error(result.arcs);
-    result.runs = runner.stats().runs;
-    result.cached = runner.stats().cached;
+    result.counts = runner.stats();
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return result;
 }
@@ -158,9 +158,22 @@ std::string kit_table_lines(const KitTableResult& result) {
     out << "kit tables " << result.corner << ": median error " << text::fixed(result.median * 100, 1) << "% over "
         << result.arcs.size() << " driver arcs, limit " << text::fixed(kit_median_limit * 100, 0) << "%"
         << (result.passed() ? "" : ", MISSED") << "\n";
-    out << "kit tables " << result.corner << ": " << result.runs << " ngspice runs, " << result.cached
-        << " from the cache, " << text::fixed(result.seconds, 0) << " s\n";
     return out.str();
+}
+
+std::string kit_table_end_line(const KitTableResult& result, const fs::path& written) {
+    return "kit tables " + result.corner + ": " + spice::run_counts(result.counts) + ", " +
+           text::fixed(result.seconds, 0) + " s; wrote " + written.string() + "\n";
+}
+
+KitTableResult report_kit_tables(const config::Config& config, const std::string& corner, const fs::path& build_dir,
+                                 int workers, std::ostream& out) {
+    KitTableResult result = compare_kit_tables(config, corner, build_dir, workers);
+    const fs::path file = build_dir / "results" / corner / "kit-tables.txt";
+    const std::string lines = kit_table_lines(result) + kit_table_end_line(result, file);
+    files::write(file, lines);
+    out << lines << std::flush;
+    return result;
 }
 
 }  // namespace kaptra::bench

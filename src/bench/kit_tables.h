@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -58,8 +59,7 @@ struct KitTableResult {
     std::string corner;
     std::vector<DriverArc> arcs;
     double median = 0;
-    int runs = 0;     // ngspice runs started
-    int cached = 0;   // results taken from the cache
+    spice::RunnerStats counts;
     double seconds = 0;
     bool passed() const { return median <= kit_median_limit; }
 };
@@ -68,7 +68,15 @@ struct KitTableResult {
 KitTableResult compare_kit_tables(const config::Config& config, const std::string& corner, const fs::path& build_dir,
                                   int workers);
 
-// One line per arc, then the median against its limit and the run count
+// One line per arc, then the median against its limit
 std::string kit_table_lines(const KitTableResult& result);
+
+// The run counts and time, and the file the lines went to
+std::string kit_table_end_line(const KitTableResult& result, const fs::path& written);
+
+// kaptra kit-tables at one corner: the lines and the end line to out and into
+// build_dir/results/CORNER/kit-tables.txt
+KitTableResult report_kit_tables(const config::Config& config, const std::string& corner, const fs::path& build_dir,
+                                 int workers, std::ostream& out);
 
 }  // namespace kaptra::bench

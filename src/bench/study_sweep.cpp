@@ -226,16 +226,20 @@ void sweep_step(const config::Config& config, const SweepSelection& selection, c
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
             fs::path file = build_dir / "sweep" / corner / (name + ".csv");
+            fs::path record = build_dir / "sweep" / corner / (name + ".source");
             files::write(file, sweep_csv(sweep));
             int double_edges = 0;
             for (const auto& row : sweep.rows) double_edges += row.double_edge ? 1 : 0;
+            spice::RunnerStats counts;
+            counts.runs = runner.stats().runs - before.runs;
+            counts.cached = runner.stats().cached - before.cached;
+            counts.repeated = runner.stats().repeated - before.repeated;
             std::ostringstream line;
             line << "sweep " << name << " " << corner << ": " << sweep.rows.size() << " rows, "
-                 << runner.stats().runs - before.runs << " ngspice runs, " << runner.stats().cached - before.cached
-                 << " from the cache, " << double_edges << " double edges, " << text::fixed(seconds, 0) << " s";
-            files::write(build_dir / "sweep" / corner / (name + ".source"),
-                         line.str() + ", " + std::to_string(options.workers) + " workers, commit " + commit + "\n");
-            log << line.str() << ", " << file.string() << "\n" << std::flush;
+                 << spice::run_counts(counts) << ", " << double_edges << " double edges, " << text::fixed(seconds, 0)
+                 << " s";
+            files::write(record, line.str() + ", " + std::to_string(options.workers) + " workers, commit " + commit + "\n");
+            log << line.str() << "; wrote " << file.string() << ", " << record.string() << "\n" << std::flush;
         }
     }
 }

@@ -19,6 +19,25 @@ using namespace kaptra;
 
 namespace {
 
+const char* command_list = "kit, bench, kit-tables, check, segments, sweep, study or benchmark";
+
+// A name given twice would run its benches twice
+std::string repeated_name(const std::vector<std::string>& names) {
+    for (size_t i = 0; i < names.size(); ++i)
+        for (size_t j = 0; j < i; ++j)
+            if (names[i] == names[j]) return names[i];
+    return "";
+}
+
+// The configuration with only the asked nets, in the asked order; Error naming an unknown one
+config::Config with_nets(const config::Config& config, const std::vector<std::string>& names) {
+    if (names.empty()) return config;
+    config::Config chosen = config;
+    chosen.nets.clear();
+    for (const auto& name : names) chosen.nets.push_back(config.net(name));
+    return chosen;
+}
+
 std::vector<std::string> corners_of(const config::Config& config, const std::vector<std::string>& asked) {
     if (!asked.empty()) {
         for (const auto& name : asked) config.kit.corner(name);
@@ -34,14 +53,18 @@ std::vector<std::string> corners_of(const config::Config& config, const std::vec
 int main(int argc, char** argv) {
     CLI::App app{"kaptra: crosstalk models of the nets that drive ASAP7 flip-flops"};
     std::string root = ".";
-    app.add_option("--root", root, "repository root holding config/ and decks/; build/ is made below it");
+    app.add_option("--root", root, "repository root holding config/ and decks/; build/ is made below it")
+        ->type_name("DIR");
+    app.fallthrough();
     std::vector<std::string> corners;
     int workers = 0;
 
     auto* kit = app.add_subcommand("kit", "prepare the cells and print the header facts and wire values");
     kit->add_option("--corner", corners, "corners (default: all)");
 
+    std::vector<std::string> nets;
     auto* bench = app.add_subcommand("bench", "run the coupled-net benches and write the short reports under build/");
+    bench->add_option("--net", nets, "nets of config/nets.toml (default: all)");
     bench->add_option("--corner", corners, "corners (default: all)");
     bench->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
     std::string report_dir;
@@ -51,6 +74,7 @@ int main(int argc, char** argv) {
     check->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
     auto* kit_tables = app.add_subcommand("kit-tables", "each driver arc with a lumped load against the kit's NLDM table");
+    kit_tables->add_option("--net", nets, "nets of config/nets.toml (default: all)");
     kit_tables->add_option("--corner", corners, "corners (default: all)");
     kit_tables->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
@@ -61,13 +85,12 @@ int main(int argc, char** argv) {
     segments->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
     auto* sweep = app.add_subcommand("sweep", "direct sweep of the surrogate study, written under build/sweep");
-    std::vector<std::string> sweep_nets;
-    sweep->add_option("--net", sweep_nets, "nets (default: config/bench.toml sweep.nets)");
+    sweep->add_option("--net", nets, "nets (default: config/bench.toml sweep.nets)");
     sweep->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     sweep->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
     auto* study = app.add_subcommand("study", "fit both surrogate bases and score them against the sweep under build/sweep");
-    study->add_option("--net", sweep_nets, "nets (default: config/bench.toml sweep.nets)");
+    study->add_option("--net", nets, "nets (default: config/bench.toml sweep.nets)");
     study->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     study->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
     std::string study_report;
@@ -84,18 +107,30 @@ int main(int argc, char** argv) {
 
     // Left-over words are taken here so that an unknown command is named, not only reported missing
     app.allow_extras();
-    CLI11_PARSE(app, argc, argv);
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        return app.exit(error) == 0 ? 0 : 2;
+    }
     if (app.get_subcommands().empty()) {
         std::vector<std::string> words = app.remaining();
         if (words.empty())
-            std::cerr << "kaptra: a command is required (kit, bench, kit-tables, check, segments, sweep, study or benchmark)\n";
+            std::cerr << "kaptra: a command is required (" << command_list << ")\n";
         else
-            std::cerr << "kaptra: unknown command " << words.front() << " (kit, bench, kit-tables, check, segments, sweep, study or benchmark)\n";
+            std::cerr << "kaptra: unknown command " << words.front() << " (" << command_list << ")\n";
         return 2;
     }
     if (!app.remaining().empty()) {
-        std::cerr << "kaptra: unexpected argument " << app.remaining().front() << "\n";
+        std::cerr << "kaptra: unexpected argument " << app.remaining().front()
+                  << " (options of a command go after it, --root before or after it)\n";
         return 2;
+    }
+    for (const auto* names : {&nets, &corners}) {
+        std::string twice = repeated_name(*names);
+        if (!twice.empty()) {
+            std::cerr << "kaptra: " << (names == &nets ? "--net " : "--corner ") << twice << " is given twice\n";
+            return 2;
+        }
     }
 
     std::string command_line = "kaptra";
@@ -108,13 +143,16 @@ int main(int argc, char** argv) {
             for (const auto& name : corners_of(config, corners))
                 std::cout << kaptra::kit::describe(kaptra::kit::own_context(config, name, build_dir / "kit"), config);
         } else if (*bench) {
+            config::Config chosen = with_nets(config, nets);
+            std::vector<std::string> chosen_corners = corners_of(config, corners);
+            report::require_report_folder(report_dir);
             report::BenchOptions options{build_dir, workers, report_dir, command_line};
-            for (const auto& name : corners_of(config, corners)) report::bench_corner(config, name, options);
+            for (const auto& name : chosen_corners) report::bench_corner(chosen, name, options);
         } else if (*kit_tables) {
+            config::Config chosen = with_nets(config, nets);
             std::vector<std::string> missed;
             for (const auto& name : corners_of(config, corners)) {
-                bench::KitTableResult result = bench::compare_kit_tables(config, name, build_dir, workers);
-                std::cout << bench::kit_table_lines(result) << std::flush;
+                bench::KitTableResult result = bench::report_kit_tables(chosen, name, build_dir, workers, std::cout);
                 if (!result.passed()) missed.push_back(name + " (" + text::fixed(result.median * 100, 1) + "%)");
             }
             if (!missed.empty()) {
@@ -125,9 +163,9 @@ int main(int argc, char** argv) {
         } else if (*check) {
             bench::check_step(config, workers, std::cout, std::cerr);
         } else if (*sweep) {
-            bench::sweep_step(config, bench::sweep_selection(config, sweep_nets, corners), build_dir, workers, std::cout);
+            bench::sweep_step(config, bench::sweep_selection(config, nets, corners), build_dir, workers, std::cout);
         } else if (*study) {
-            bench::SweepSelection selection = bench::sweep_selection(config, sweep_nets, corners);
+            bench::SweepSelection selection = bench::sweep_selection(config, nets, corners);
             fs::path report_dir = study_report.empty() ? build_dir / "study" : fs::path(study_report);
             report::study_step(config, selection, build_dir, workers, report_dir, command_line, std::cout);
         } else if (*benchmark) {
@@ -138,6 +176,9 @@ int main(int argc, char** argv) {
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "kaptra: " << error.what() << "\n";
+        return 1;
+    } catch (...) {
+        std::cerr << "kaptra: stopped on an unknown exception\n";
         return 1;
     }
 }

@@ -15,8 +15,22 @@
 
 namespace kaptra::report {
 
+void require_report_folder(const fs::path& dir) {
+    if (dir.empty()) return;
+    fs::path whole = fs::absolute(dir).lexically_normal();
+    if (whole.filename().empty()) whole = whole.parent_path();
+    fs::path probe = whole;
+    std::error_code code;
+    while (!fs::exists(probe, code) && probe.has_relative_path()) probe = probe.parent_path();
+    if (fs::is_directory(probe, code)) return;
+    if (probe == whole)
+        throw Error("--report " + dir.string() + " names a file, not a folder (the reports are written into a folder)");
+    throw Error("--report " + dir.string() + " cannot be made, because " + probe.string() + " is not a folder");
+}
+
 void bench_corner(const config::Config& config, const std::string& corner, const BenchOptions& options) {
     auto start = std::chrono::steady_clock::now();
+    require_report_folder(options.committed_dir);
     kit::Context kit = kit::own_context(config, corner, options.build_dir / "kit");
     std::string wire = kit.wire.statement;
     spice::RunnerOptions runner_options =
@@ -45,9 +59,14 @@ void bench_corner(const config::Config& config, const std::string& corner, const
     source.seconds = seconds;
     std::string markdown = corner_markdown(records, source);
     write_corner_results(options.build_dir, corner, markdown, corner_csv(records));
-    if (!options.committed_dir.empty()) write_committed_report(options.committed_dir, corner, markdown);
-    std::cerr << "bench " << corner << ": " << source.simulated << " ngspice runs, " << source.cached
-              << " from the cache, " << text::fixed(seconds, 0) << " s\n";
+    std::vector<std::string> written{(options.build_dir / "results" / corner / "report.md").string(),
+                                     (options.build_dir / "results" / corner / "arcs.csv").string()};
+    if (!options.committed_dir.empty()) {
+        write_committed_report(options.committed_dir, corner, markdown);
+        written.push_back((options.committed_dir / (corner + ".md")).string());
+    }
+    std::cerr << "bench " << corner << ": " << spice::run_counts(runner.stats()) << ", " << text::fixed(seconds, 0)
+              << " s; wrote " << text::join(written, ", ") << "\n";
     double median = bench::median_error(records.driver_arcs);
     if (median > bench::kit_median_limit)
         throw Error("bench " + corner + ": the median error of the driver arcs against the kit's tables is " +

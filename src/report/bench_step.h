@@ -16,7 +16,12 @@ struct BenchOptions {
     std::string command_line;
 };
 
-// Benches of every net at one corner, with the report and CSV under the build folder
+// Error when dir, or the nearest part of it that exists, is not a folder, so that --report fails before
+// any run. An empty dir passes.
+void require_report_folder(const fs::path& dir);
+
+// Benches of every net of config at one corner, with the report and CSV under the build folder and a
+// line on stderr naming them with the run counts
 void bench_corner(const config::Config& config, const std::string& corner, const BenchOptions& options);
 
 }  // namespace kaptra::report

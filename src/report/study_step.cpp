@@ -7,6 +7,7 @@
 #include "error.h"
 #include "files.h"
 #include "kit/context.h"
+#include "report/bench_step.h"
 #include "report/provenance.h"
 #include "report/study_report.h"
 #include "surrogate/study.h"
@@ -17,6 +18,7 @@ namespace kaptra::report {
 void study_step(const config::Config& config, const bench::SweepSelection& selection, const fs::path& build_dir,
                 int workers, const fs::path& report_dir, const std::string& command_line, std::ostream& out) {
     auto start = std::chrono::steady_clock::now();
+    require_report_folder(report_dir);
     config::Surrogate settings = config::load_surrogate(config.root);
     StudySource source;
     source.command = command_line;
@@ -35,6 +37,7 @@ void study_step(const config::Config& config, const bench::SweepSelection& selec
         }
 
     std::vector<surrogate::NetStudy> studies;
+    spice::RunnerStats counts;
     for (const auto& corner : selection.corners) {
         kit::Context kit = kit::own_context(config, corner, build_dir / "kit");
         spice::RunnerOptions options = bench::runner_options(config, build_dir / "runs", build_dir / "cache");
@@ -46,11 +49,18 @@ void study_step(const config::Config& config, const bench::SweepSelection& selec
             out << study_lines(studies.back()) << std::flush;
             files::write(build_dir / "study" / corner / (name + "-points.csv"), study_points_csv(studies.back()));
         }
-        source.training_runs += runner.stats().runs + runner.stats().cached;
-        source.cached += runner.stats().cached;
+        counts.runs += runner.stats().runs;
+        counts.cached += runner.stats().cached;
+        counts.repeated += runner.stats().repeated;
     }
+    source.training_runs = counts.runs + counts.cached + counts.repeated;
+    source.cached = counts.cached;
     source.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     write_study_report(studies, source, report_dir);
+    out << "study: " << source.training_runs << " training runs (" << spice::run_counts(counts) << "), "
+        << text::fixed(source.seconds, 0) << " s; wrote " << report_dir.string() << " and the points under "
+        << (build_dir / "study").string() << "\n"
+        << std::flush;
 }
 
 }  // namespace kaptra::report

@@ -444,7 +444,6 @@ TEST(BenchKitTables, PrintedErrorFollowsFromPrintedNumbers) {
     result.corner = "tt";
     result.arcs = {made_up_arc(net, 23.4 * ps, 20.5 * ps, 12.3 * ps, 15 * ps)};
     result.median = median_error(result.arcs);
-    result.runs = 2;
     std::string lines = kit_table_lines(result);
     auto arcs = lines_starting(lines, "kit tables tt: clk_test ");
     ASSERT_EQ(arcs.size(), 1u) << lines;
@@ -470,8 +469,21 @@ TEST(BenchKitTables, PrintedErrorFollowsFromPrintedNumbers) {
     ASSERT_EQ(median_lines.size(), 1u) << lines;
     ASSERT_TRUE(std::regex_search(median_lines[0], match, median)) << median_lines[0];
     EXPECT_NEAR(std::stod(match[1]), 0.5 * (std::fabs(delay_error) + std::fabs(transition_error)), 0.1);
-    EXPECT_TRUE(contains(lines, "kit tables tt: 2 ngspice runs, 0 from the cache")) << lines;
+    EXPECT_FALSE(contains(lines, "ngspice runs")) << lines;
     EXPECT_FALSE(contains(lines, "extrapolated")) << lines;
+}
+
+// The CI log picks this line up by its "kit tables CORNER: N ngspice runs" start
+TEST(BenchKitTables, EndLineNamesTheFileAndEveryCount) {
+    KitTableResult result;
+    result.corner = "tt";
+    result.counts.runs = 2;
+    result.counts.cached = 14;
+    result.counts.repeated = 3;
+    result.seconds = 41.4;
+    EXPECT_EQ(kit_table_end_line(result, "build/results/tt/kit-tables.txt"),
+              "kit tables tt: 2 ngspice runs, 14 from cache entries of earlier runs, 3 repeats within this run, 41 s; "
+              "wrote build/results/tt/kit-tables.txt\n");
 }
 
 TEST(BenchKitTables, PrintedLinesFlagExtrapolationAndAMiss) {
