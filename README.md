@@ -13,11 +13,34 @@ On a fresh Debian machine with the kit (`$PDK_ROOT/asap7`), the flow platforms (
 
 `make test` is what CI runs. Its `kaptra kit-tables` step fails when the median error of a corner's driver arcs against the kit's NLDM tables is over 25%. `make build` only installs the packages and builds `build/cmake/kaptra`.
 
-`make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made earlier. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
+These are the times of the last runs:
+
+| command | time | run |
+|---|---|---|
+| `make bench` | 47 min | the last full run, on the default two workers, eight nets at three corners |
+| `make test` | 653 s | ctest, the kit-table comparison and signoff in the last CI run (commit 346bc3f, a fresh clone with an empty HOME on a shared 8-core machine) |
+| `.ci/run` | about 16.5 min | the whole of the same CI run |
+
+`make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made by earlier runs. The committed reports were made on 6 workers (`--workers 6`), and their times are not those of `make bench`. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
 
 The surrogate study runs outside CI. `make sweep` simulates the full direct grid of the nets and corners in `config/bench.toml` (`[sweep]`, about 1,200 runs per net and corner) into `build/sweep/`, `make study` fits both candidate bases within their budget of `config/surrogate.toml` and rewrites `doc/surrogate/` and the score tables of `doc/surrogate.rst`, and `make benchmark` prints the time of one model evaluation against one ngspice run. The sweep is never committed.
 
-The pool has two workers, as set in `config/bench.toml`. `--workers N` changes that for one command, and the report states the count it ran with. `--root DIR` takes `config/` and `decks/` from DIR and puts `build/` below it. While a step runs, one line on the terminal shows the runs done, cached and failed out of the step's total, the time left and the case being run. On SIGINT or SIGTERM `kaptra` stops its ngspice children before it exits, and the cache keeps only whole entries.
+The pool has two workers, as set in `config/bench.toml`. `--workers N` changes that for one command, and the report states the count it ran with. `--root DIR` takes `config/` and `decks/` from DIR and puts `build/` below it. It can stand before or after the command name (`kaptra --root ../other bench` or `kaptra bench --root ../other`), while every other option goes after the command. `kaptra bench` and `kaptra kit-tables` take `--net NAME`, repeated for more nets, to run some of the configured nets without a root of their own:
+
+    kaptra bench --net clk_icg --corner tt
+    kaptra kit-tables --net q_dffh --net rst_asr
+
+Note that such a run rewrites `build/results/CORNER/` with the chosen nets only, and with `--report` the committed report as well. The report's command line names the nets.
+
+While a step runs, one line on the terminal shows the runs done, cached and failed out of the step's total, the time left and the case being run. Every step of `bench`, `kit-tables`, `sweep` and `study` ends with a line that gives its run counts and names the files it wrote, for example
+
+    bench tt: 92 ngspice runs, 2 from cache entries of earlier runs, 0 repeats within this run, 132 s; wrote build/results/tt/report.md, build/results/tt/arcs.csv
+
+A result is simulated now, taken from a cache entry that an earlier run (or another `kaptra` on the same cache) made, or repeated from a deck that this run has already simulated or read. Decks repeated within one batch are simulated once. The reports give the first two counts.
+
+A run fails when ngspice exits with an error, its log reports one, or its waveform is missing, garbled or short. A waveform is short when it ends more than one `.tran` step before the deck's stop time, whatever the log says, and the error names the job and its deck. Because the cache holds raw ngspice output, a short entry that is already in a cache is an error when it is read back, and the message names the entry to delete.
+
+On SIGINT or SIGTERM `kaptra` stops its ngspice children before it exits, and the cache keeps only whole entries. An entry is written under a temporary name that carries the writer's process id (`KEY.txt.tmp.PID.N`) and then renamed into place. When a runner starts, it removes the temporary files whose process no longer runs and prints how many (`ngspice cache: removed 3 temporary files left by ended kaptra processes in build/cache`). The files of running processes are kept, which lets several `kaptra` commands share one cache.
 
 ## Sign-off
 
@@ -30,14 +53,23 @@ The project needs the `signoff` command. It is the project's sign-off, and only 
 | command | does |
 |---|---|
 | `kaptra kit` | prepares the cells under `build/kit/`, prints the Liberty header facts and the wire values with their source |
-| `kaptra bench [--corner C] [--workers N] [--report DIR]` | runs the benches and writes the short report of each corner under `build/results/`, and into DIR when asked |
-| `kaptra kit-tables [--corner C] [--workers N]` | simulates each net's driver with one lumped load and compares delay and transition with the kit's NLDM table of the arc; exits 1 when a corner's median error is over 25% |
+| `kaptra bench [--net NAME] [--corner C] [--workers N] [--report DIR]` | runs the benches and writes the short report of each corner under `build/results/`, and into DIR when asked |
+| `kaptra kit-tables [--net NAME] [--corner C] [--workers N]` | simulates each net's driver with one lumped load and compares delay and transition with the kit's NLDM table of the arc, with the lines in `build/results/CORNER/kit-tables.txt`; exits 1 when a corner's median error is over 25% |
 | `kaptra check [--workers N]` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
 | `kaptra segments --net NAME [--corner C]` | segment count of a net by the 0.5% convergence rule |
 | `kaptra sweep [--net NAME] [--corner C] [--workers N]` | the surrogate study's direct sweep, written to `build/sweep/CORNER/NET.csv` with a record of its run beside it |
 | `kaptra study [--net NAME] [--corner C] [--workers N] [--report DIR]` | fits the scalar and the waveform basis of every arc within 12 runs and scores them against the sweep; tables, CSV and histograms into `build/study/` or DIR |
 | `kaptra benchmark [--net NAME] [--corner C] [--count N]` | one evaluation of each basis after one load against one ngspice run of the same point, and runs per arc against the sweep's 144 |
 
-Every command takes `--root DIR`. A bad argument, an unknown net or corner, or a configuration error stops the command with a message that names the cause and a non-zero exit.
+`--net` and `--corner` of `bench`, `kit-tables`, `sweep` and `study` can be repeated. Every command takes `--root DIR`, before or after its name.
+
+A bad argument, an unknown net or corner, or a configuration error stops the command before any simulation, with a message that names the cause. The exit status is 0 on success, 1 on every error of the input or the run, and 2 on bad command-line use.
+
+| status | cause |
+|---|---|
+| 1 | a missing or bad configuration file, an unknown net or corner, a `--report` that is a file or lies below one, a missing sweep, a failed ngspice run, a garbled or short cache entry, a kit-table median over its limit |
+| 2 | an unknown command or option, a missing or out-of-range value, an option of a command placed before it, a net or corner named twice |
+
+An unknown net or corner is an error of the input, because the names are checked against the configuration under `--root`, and the message lists the configured ones. A name given twice is wrong on any root and counts as command-line use.
 
 The method is described in `doc/method.rst`, the surrogate study and its chosen basis in `doc/surrogate.rst`, and the findings of the design reviews in `doc/design_review.rst`.
