@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The design was read three times for faults, once before any code was written, once as a set of five
-cases on the surrogate and the paths, and once after the surrogate, validation, SPEF and budget
-sections had changed. Each finding below has its failing case, how serious it is, the fix in the
+The design was read four times for faults, once before any code was written, once as a set of five
+cases on the surrogate and the paths, once after the surrogate, validation, SPEF and budget
+sections had changed, and once after the surrogate's core became a current-source model of the
+drivers and receiver first stages. Each finding below has its failing case, how serious it is, the fix in the
 design, and the test, run or pending row that covers it. Test names are GoogleTest names run by
 ``ctest``. The reports ``doc/results/tt.md``, ``ss.md`` and ``ff.md`` are made by ``make reports``
 and name the commit that made them.
@@ -234,3 +235,75 @@ figures quoted come from the committed reports.
        (1 aggressors-only, 3 centre and 2 corner runs in ``config/surrogate.toml``), and
        ``doc/surrogate.rst`` scores it against the waveform basis on the full sweep. The waveform
        basis was chosen.
+
+Fourth reading: the driver basis
+--------------------------------
+
+The study in ``doc/surrogate.rst`` showed that neither regression linear in ``Cc`` reaches the
+bound, so the surrogate's core became a current-source model of the drivers and the receivers'
+first stages, with the regression taking up what the core leaves over. This reading took the whole
+plan with that change. Most of these parts are not built yet, so the column on the right names the
+issue that builds each fix or the pending row that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The model's own edge error reached the path reference and the writers. A q_dffh anti-phase
+       edge placed 6.7 ps of skew late puts every reference run past the direct edge, 13 to 66 ps
+       below the true worst, and a clock net whose modelled dip stays 10 mV above the threshold
+       while the direct dip goes 10 mV below is written with a delay.
+     - high
+     - The path reference also runs at the direct extreme of the bench's counted search at the
+       net's own slew and ratio and keeps the worst. A double edge at a clock or reset pin in the
+       reference fails ``paths``. The writers keep the arc's measured worst dip error as a margin
+       from a double edge.
+     - Not built (``unbuilt:spef_paths``, ``case:path_reference_direct_extreme``). The worst dip
+       error is carried in the model file by issue 19, and the study reports the edge position
+       error of every delay arc (issue 17).
+   * - F2
+     - The glitch arcs had no working regression. With the victim held, the overlap of the victim's
+       and the aggressors' transitions is zero, the weights sat at levels that a glitch reaches only
+       on its flanks, and only the receiver end was fitted.
+     - high
+     - A glitch arc's alignment term is the overlap of the two aggressors' transitions, its samples
+       are weighted around each end's peak, both ends are fitted apart, and a rank-deficient fit is
+       an error naming the arc.
+     - Issue 18, with a test of the rank-deficient fit. Not built (``unbuilt:surrogate``).
+   * - F3
+     - One table per pin could not hold DFFASRHQNx1's RESETN, which drives a stack onto the master
+       node and a NAND with the node that drives the QN inverter. One brought-out stage either stops
+       the finder, leaving rst_asr without a model, or drops one group's Miller charge.
+     - high
+     - A receiver pin is the set of groups that it drives, each with its own table, capacitances
+       and port, summed at the pin. The reset net settles into the state that neither RESETN edge
+       changes, and the finder stops on a side input that the measured edge would move.
+     - Issue 17, with a unit test that expects two groups on RESETN. Not built
+       (``unbuilt:surrogate``).
+   * - F4
+     - Slews between the characterised ones were never judged. Training and test slews were the
+       same four, so the driver tables' blend across slew, which the writers use, was checked on
+       current only.
+     - medium
+     - Three of each arc's 8 test points lie between the training slews, one in each interval (14,
+       28 and 57 ps), each with its own quiet reference, and the grid gains a training slew where
+       they miss.
+     - The gate's part is not built (``unbuilt:surrogate``, ``case:test_slews_between_training``),
+       and issue 20 places the test points. Issue 19 places the validation points the same way, and
+       issue 17 tests the blend against a characterisation run at an intermediate slew.
+   * - F5
+     - CI's budget counted a characterisation run as one bench run. At the probe's cost of about
+       320 bench runs of CPU per net and corner the build alone takes about 24 minutes and CI
+       passes 60.
+     - high
+     - Runs are counted in bench-run units of CPU, the sum is recomputed with the characterisation
+       at its measured CPU before the model enters CI, and CI prints the characterisation's CPU as
+       an item of its own.
+     - Issue 17 measures the characterisation in bench-run units, and issue 19 recomputes the sum
+       before the fit enters CI. Not built (``unbuilt:surrogate``).

@@ -103,8 +103,8 @@ std::string corner_markdown(const bench::CornerRecords& report, const Source& so
             << ps(arc.slew_change_worst) << " |\n";
 
     out << "\n## Switch factors\n\n";
-    out << "S is in ps per fF. The grounded columns give the delay of a grounded run at each factor, which must "
-           "come back to the coupled extreme.\n\n";
+    out << "S is in ps per fF. The grounded columns give the delay of a grounded run at each factor, to be read "
+           "beside the coupled extreme. This report does not judge their difference.\n\n";
     out << "| net | edge | S | k best | dCc/Cc best | grounded at k best | k worst | dCc/Cc worst | grounded at k worst |\n";
     out << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& arc : rows)
