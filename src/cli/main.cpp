@@ -133,6 +133,12 @@ int main(int argc, char** argv) {
         }
     }
 
+    // The committed reports cover every net, so a report of a few nets must not overwrite them
+    if (*bench && !report_dir.empty() && !nets.empty()) {
+        std::cerr << "kaptra: bench --report writes the committed reports of every net and cannot take --net\n";
+        return 2;
+    }
+
     std::string command_line = "kaptra";
     for (int i = 1; i < argc; ++i) command_line += std::string(" ") + argv[i];
     fs::path build_dir = fs::path(root) / "build";

@@ -205,11 +205,19 @@ TEST_F(Cli, NameGivenTwice) {
     EXPECT_TRUE(written().empty());
 }
 
+TEST_F(Cli, CommittedReportOfSomeNetsIsRefused) {
+    const fs::path reports = folder_ / "reports";
+    fs::create_directories(reports);
+    expect_failure(run(root() + " bench --net clk_icg --corner tt --report '" + reports.string() + "'"), usage,
+                   {"bench --report writes the committed reports of every net and cannot take --net"});
+    EXPECT_TRUE(fs::is_empty(reports));
+}
+
 TEST_F(Cli, ReportThatIsAFileIsRefused) {
     const fs::path plain = folder_ / "plain.md";
     std::ofstream(plain) << "kept\n";
     const std::string quoted = "'" + plain.string() + "'";
-    expect_failure(run(root() + " bench --net clk_icg --corner tt --report " + quoted), input,
+    expect_failure(run(root() + " bench --corner tt --report " + quoted), input,
                    {"--report " + plain.string() + " names a file, not a folder"});
     expect_failure(run(root() + " bench --report " + "'" + (plain / "tt").string() + "'"), input,
                    {"cannot be made, because " + plain.string() + " is not a folder"});

@@ -30,7 +30,7 @@ The pool has two workers, as set in `config/bench.toml`. `--workers N` changes t
     kaptra bench --net clk_icg --corner tt
     kaptra kit-tables --net q_dffh --net rst_asr
 
-Note that such a run rewrites `build/results/CORNER/` with the chosen nets only, and with `--report` the committed report as well. The report's command line names the nets.
+Note that such a run rewrites `build/results/CORNER/` with the chosen nets only. `--report` is refused with `--net`, because the committed reports cover every net.
 
 While a step runs, one line on the terminal shows the runs done, cached and failed out of the step's total, the time left and the case being run. Every step of `bench`, `kit-tables`, `sweep` and `study` ends with a line that gives its run counts and names the files it wrote, for example
 
@@ -68,7 +68,7 @@ A bad argument, an unknown net or corner, or a configuration error stops the com
 | status | cause |
 |---|---|
 | 1 | a missing or bad configuration file, an unknown net or corner, a `--report` that is a file or lies below one, a missing sweep, a failed ngspice run, a garbled or short cache entry, a kit-table median over its limit |
-| 2 | an unknown command or option, a missing or out-of-range value, an option of a command placed before it, a net or corner named twice |
+| 2 | an unknown command or option, a missing or out-of-range value, an option of a command placed before it, a net or corner named twice, `bench --report` with `--net` |
 
 An unknown net or corner is an error of the input, because the names are checked against the configuration under `--root`, and the message lists the configured ones. A name given twice is wrong on any root and counts as command-line use.
 
