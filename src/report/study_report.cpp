@@ -4,6 +4,7 @@
 #include <cmath>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 #include "error.h"
 #include "files.h"
@@ -13,30 +14,56 @@
 
 namespace kaptra::report {
 
+namespace {
+
+std::string state_name(int state) { return state < 0 ? std::string("double") : std::to_string(state); }
+
+std::string or_none(bool found, const std::string& figure) { return found ? figure : std::string("none"); }
+
+}  // namespace
+
 std::string study_lines(const surrogate::NetStudy& study) {
     std::ostringstream out;
     for (const auto& score : study.delays) {
         out << score.basis << " " << score.arc << " at " << score.corner << ": runs " << score.runs << ", points "
             << score.points << ", misses " << score.misses << " (state " << score.state_mismatches << ", no reading "
-            << score.no_reading << ")";
-        if (!score.delay_ratios.empty())
+            << score.no_reading << ", extra edges " << score.extra_edges << ")";
+        if (score.worst_delay.found)
             out << ", delay worst " << text::fixed(score.worst_delay.value, 2) << " (" << text::fixed(score.worst_delay.error * 1e12, 1)
                 << " ps at " << text::fixed(score.worst_delay.slew * 1e12, 0) << "/" << score.worst_delay.ratio << "/"
                 << text::fixed(score.worst_delay.skew * 1e12, 1) << ") median " << text::fixed(surrogate::median(score.delay_ratios), 2)
                 << ", slew worst " << text::fixed(score.worst_slew.value, 2) << " median "
                 << text::fixed(surrogate::median(score.slew_ratios), 2);
+        else
+            out << ", delay none, slew none";
         out << " [" << score.notes << "]\n";
-        for (const auto& edge : score.edges)
-            out << "    edge " << text::fixed(edge.slew * 1e12, 0) << "/" << edge.ratio << ": direct "
-                << text::fixed(edge.direct * 1e12, 1) << " +- " << text::fixed(edge.resolution * 1e12, 1) << " ps"
-                << (edge.double_edge ? " (double edge)" : "") << ", model "
-                << (edge.found ? text::fixed(edge.model * 1e12, 1) : std::string("none")) << "\n";
-        for (const auto& factor : score.factors)
-            out << "    factor " << text::fixed(factor.slew * 1e12, 0) << "/" << factor.ratio << ": direct k "
-                << text::fixed(factor.direct.k, 2) << " at " << text::fixed(factor.direct.skew * 1e12, 1) << " ps ("
-                << text::fixed(factor.direct.delay * 1e12, 1) << " ps), model k " << text::fixed(factor.model.k, 2) << " at "
-                << text::fixed(factor.model.skew * 1e12, 1) << " ps (" << text::fixed(factor.model.delay * 1e12, 1)
-                << " ps), ratio " << text::fixed(factor.delay_ratio, 2) << "\n";
+        for (const auto& edge : score.edges) {
+            out << "    edge " << text::fixed(edge.slew * 1e12, 0) << "/" << edge.ratio << " " << state_name(edge.from)
+                << " to " << state_name(edge.to) << ": direct "
+                << (edge.has_direct ? text::fixed(edge.direct * 1e12, 1) + " +- " + text::fixed(edge.resolution * 1e12, 1) + " ps"
+                                    : std::string("none"))
+                << ", model ";
+            if (edge.no_reading)
+                out << "no reading";
+            else
+                out << or_none(edge.has_model, text::fixed(edge.model * 1e12, 1)) << (edge.has_direct ? "" : " (a miss)");
+            out << "\n";
+        }
+        for (const auto& factor : score.factors) {
+            out << "    factor " << text::fixed(factor.slew * 1e12, 0) << "/" << factor.ratio << ": direct ";
+            if (factor.no_direct)
+                out << "none (every run a double edge)";
+            else
+                out << "k " << text::fixed(factor.direct.k, 2) << " at " << text::fixed(factor.direct.skew * 1e12, 1) << " ps ("
+                    << text::fixed(factor.direct.delay * 1e12, 1) << " ps)";
+            out << ", model ";
+            if (std::isfinite(factor.delay_ratio))
+                out << "k " << text::fixed(factor.model.k, 2) << " at " << text::fixed(factor.model.skew * 1e12, 1) << " ps ("
+                    << text::fixed(factor.model.delay * 1e12, 1) << " ps), ratio " << text::fixed(factor.delay_ratio, 2);
+            else
+                out << "none";
+            out << "\n";
+        }
     }
     for (const auto& score : study.glitches)
         out << score.basis << " " << score.arc << " at " << score.corner << ": runs " << score.runs << ", near worst "
@@ -120,28 +147,34 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
     }
     if (delays.empty()) throw Error("study report: no delay arc was scored");
     std::stable_sort(delays.begin(), delays.end(), [](const DelayScore* a, const DelayScore* b) {
-        return std::tie(a->arc_class, a->corner, a->basis) < std::tie(b->arc_class, b->corner, b->basis);
+        return std::tie(a->arc_class, a->corner, a->net, a->basis) < std::tie(b->arc_class, b->corner, b->net, b->basis);
     });
+    auto basis_index = [](const DelayScore* score) { return score->basis == "waveform" ? 0 : 1; };
 
     // delay and slew scores
     std::vector<std::vector<std::string>> rows;
     std::ostringstream csv;
-    csv << "basis,corner,arc_class,arc,runs,points,misses,state_mismatches,no_reading,delay_worst_ratio,delay_worst_ps,"
-           "delay_median_ratio,slew_worst_ratio,slew_median_ratio\n";
+    csv << "basis,corner,net,arc_class,arc,runs,points,misses,state_mismatches,no_reading,extra_edges,delay_worst_ratio,"
+           "delay_worst_ps,delay_median_ratio,slew_worst_ratio,slew_median_ratio\n";
+    auto median_text = [](const std::vector<double>& values, int digits) {
+        return values.empty() ? std::string("none") : text::fixed(surrogate::median(values), digits);
+    };
     for (const DelayScore* score : delays) {
-        bool any = !score->delay_ratios.empty();
-        double delay_median = any ? surrogate::median(score->delay_ratios) : NAN;
-        double slew_median = any ? surrogate::median(score->slew_ratios) : NAN;
-        rows.push_back({score->arc_class, score->corner, score->basis, std::to_string(score->runs),
+        bool any = score->worst_delay.found;
+        rows.push_back({score->arc_class, score->net, score->corner, score->basis, std::to_string(score->runs),
                         std::to_string(score->points), std::to_string(score->misses), std::to_string(score->state_mismatches),
-                        ratio_text(score->worst_delay.value) + " (" + ps(score->worst_delay.error) + " ps at " +
-                            at_text(score->worst_delay) + ")",
-                        ratio_text(delay_median), ratio_text(score->worst_slew.value), ratio_text(slew_median)});
-        csv << score->basis << "," << score->corner << "," << csv_cell(score->arc_class) << "," << csv_cell(score->arc) << ","
-            << score->runs << "," << score->points << "," << score->misses << "," << score->state_mismatches << ","
-            << score->no_reading << "," << text::fixed(score->worst_delay.value, 3) << ","
-            << text::fixed(score->worst_delay.error * 1e12, 2) << "," << text::fixed(delay_median, 3) << ","
-            << text::fixed(score->worst_slew.value, 3) << "," << text::fixed(slew_median, 3) << "\n";
+                        std::to_string(score->extra_edges),
+                        or_none(any, text::fixed(score->worst_delay.value, 2) + " (" + ps(score->worst_delay.error) +
+                                         " ps at " + at_text(score->worst_delay) + ")"),
+                        median_text(score->delay_ratios, 2), or_none(any, text::fixed(score->worst_slew.value, 2)),
+                        median_text(score->slew_ratios, 2)});
+        csv << score->basis << "," << score->corner << "," << csv_cell(score->net) << "," << csv_cell(score->arc_class) << ","
+            << csv_cell(score->arc) << "," << score->runs << "," << score->points << "," << score->misses << ","
+            << score->state_mismatches << "," << score->no_reading << "," << score->extra_edges << ","
+            << or_none(any, text::fixed(score->worst_delay.value, 3)) << ","
+            << or_none(any, text::fixed(score->worst_delay.error * 1e12, 2)) << ","
+            << median_text(score->delay_ratios, 3) << "," << or_none(any, text::fixed(score->worst_slew.value, 3)) << ","
+            << median_text(score->slew_ratios, 3) << "\n";
     }
     std::ostringstream rst;
     rst << "These tables were generated by ``" << source.command << "`` at commit " << source.commit << " ("
@@ -150,8 +183,8 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
     for (const auto& line : source.sweeps) rst << "   " << line << "\n";
     rst << "\n";
     rst << "Delay and slew change\n~~~~~~~~~~~~~~~~~~~~~\n\n";
-    rst << rst_table({"arc class", "corner", "basis", "runs", "points", "misses", "state", "delay worst (at slew, ratio, skew)",
-                      "delay median", "slew worst", "slew median"},
+    rst << rst_table({"arc class", "net", "corner", "basis", "runs", "points", "misses", "state", "extra edges",
+                      "delay worst (at slew, ratio, skew)", "delay median", "slew worst", "slew median"},
                      rows)
         << "\n";
 
@@ -170,50 +203,56 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
                      rows)
         << "\n";
 
-    // edges, both bases side by side
+    // edges of both bases side by side, a model edge without a direct one on a row of its own
+    using Place = std::tuple<std::string, std::string, std::string, double, double, double, int, int, int>;
     rows.clear();
-    std::map<std::string, std::vector<std::string>> edge_rows;
+    std::map<Place, std::vector<std::string>> edge_rows;
     for (const DelayScore* score : delays)
         for (const auto& edge : score->edges) {
-            std::string key = score->arc_class + "|" + score->corner + "|" + text::fixed(edge.slew * 1e12, 0) + "|" +
-                              text::number(edge.ratio) + "|" + ps(edge.direct);
-            auto& row = edge_rows[key];
+            double at = edge.has_direct ? edge.direct : edge.model;
+            int owner = edge.has_direct ? 0 : 1 + basis_index(score);
+            auto& row = edge_rows[Place{score->arc_class, score->net, score->corner, edge.slew, edge.ratio, at, edge.from,
+                                        edge.to, owner}];
             if (row.empty())
-                row = {score->arc_class, score->corner, text::fixed(edge.slew * 1e12, 0) + " ps, " + text::number(edge.ratio),
-                       ps(edge.direct) + " +- " + ps(edge.resolution) + (edge.double_edge ? " (double edge)" : ""), "", ""};
-            std::string cell = edge.no_reading ? std::string("no reading")
-                               : edge.found    ? ps(edge.model) + " (" + ps(std::fabs(edge.model - edge.direct)) + ")"
-                                               : std::string("none");
-            row[score->basis == "waveform" ? 4 : 5] = cell;
+                row = {score->arc_class, score->net, score->corner,
+                       text::fixed(edge.slew * 1e12, 0) + " ps, " + text::number(edge.ratio),
+                       state_name(edge.from) + " to " + state_name(edge.to),
+                       or_none(edge.has_direct, ps(edge.direct) + " +- " + ps(edge.resolution)), "", ""};
+            std::string cell = edge.no_reading    ? std::string("no reading")
+                               : !edge.has_model  ? std::string("none")
+                               : edge.has_direct  ? ps(edge.model) + " (" + ps(std::fabs(edge.model - edge.direct)) + ")"
+                                                  : ps(edge.model) + " (miss)";
+            row[6 + basis_index(score)] = cell;
         }
-    for (const auto& [key, row] : edge_rows) rows.push_back(row);
+    for (const auto& [place, row] : edge_rows) rows.push_back(row);
     rst << "Edges\n~~~~~\n\n";
-    rst << rst_table({"arc class", "corner", "slew, ratio", "direct edge ps", "waveform ps (error)", "scalar ps (error)"}, rows)
+    rst << rst_table({"arc class", "net", "corner", "slew, ratio", "states", "direct edge ps", "waveform ps (error)",
+                      "scalar ps (error)"},
+                     rows)
         << "\n";
 
     // switch factors
+    using Pair = std::tuple<std::string, std::string, std::string, double, double>;
     rows.clear();
-    std::map<std::string, std::vector<std::string>> factor_rows;
+    std::map<Pair, std::vector<std::string>> factor_rows;
     for (const DelayScore* score : delays)
         for (const auto& factor : score->factors) {
-            std::string key = score->arc_class + "|" + score->corner + "|" + text::fixed(factor.slew * 1e12, 0) + "|" +
-                              text::number(factor.ratio);
-            auto& row = factor_rows[key];
+            auto& row = factor_rows[Pair{score->arc_class, score->net, score->corner, factor.slew, factor.ratio}];
             if (row.empty())
-                row = {score->arc_class, score->corner, text::fixed(factor.slew * 1e12, 0) + " ps, " + text::number(factor.ratio),
+                row = {score->arc_class, score->net, score->corner,
+                       text::fixed(factor.slew * 1e12, 0) + " ps, " + text::number(factor.ratio),
                        factor.no_direct ? std::string("every run a double edge")
                                         : text::fixed(factor.direct.k, 2) + ", " + text::fixed(factor.direct.dcc, 2) + " at " +
                                               ps(factor.direct.skew),
                        "", ""};
-            std::string cell = std::isfinite(factor.delay_ratio)
-                                   ? text::fixed(factor.model.k, 2) + ", " + text::fixed(factor.model.dcc, 2) + " at " +
-                                         ps(factor.model.skew) + " (" + ratio_text(factor.delay_ratio) + ")"
-                                   : std::string("none");
-            row[score->basis == "waveform" ? 4 : 5] = cell;
+            row[5 + basis_index(score)] =
+                or_none(std::isfinite(factor.delay_ratio), text::fixed(factor.model.k, 2) + ", " + text::fixed(factor.model.dcc, 2) +
+                                                               " at " + ps(factor.model.skew) + " (" +
+                                                               ratio_text(factor.delay_ratio) + ")");
         }
-    for (const auto& [key, row] : factor_rows) rows.push_back(row);
+    for (const auto& [pair, row] : factor_rows) rows.push_back(row);
     rst << "Switch factors\n~~~~~~~~~~~~~~\n\n";
-    rst << rst_table({"arc class", "corner", "slew, ratio", "direct k, dCc/Cc at skew ps", "waveform (delay ratio)",
+    rst << rst_table({"arc class", "net", "corner", "slew, ratio", "direct k, dCc/Cc at skew ps", "waveform (delay ratio)",
                       "scalar (delay ratio)"},
                      rows)
         << "\n";
@@ -228,9 +267,10 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
         for (const DelayScore* score : scores) {
             bool within = score->misses == 0;
             any_within = any_within || within;
-            row[score->basis == "waveform" ? 2 : 3] = std::to_string(score->misses) + " of " + std::to_string(score->points) +
-                                                      ", delay " + ratio_text(score->worst_delay.value) + ", slew " +
-                                                      ratio_text(score->worst_slew.value);
+            row[score->basis == "waveform" ? 2 : 3] =
+                std::to_string(score->misses) + " of " + std::to_string(score->points) + ", delay " +
+                or_none(score->worst_delay.found, text::fixed(score->worst_delay.value, 2)) + ", slew " +
+                or_none(score->worst_slew.found, text::fixed(score->worst_slew.value, 2));
         }
         if (!any_within) rows.push_back(row);
     }
@@ -264,17 +304,24 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
         auto& slew = slew_values[score->arc_class][score->basis];
         slew.insert(slew.end(), score->slew_ratios.begin(), score->slew_ratios.end());
     }
-    auto series_of = [](const std::map<std::string, std::vector<double>>& by_basis) {
+    // a basis with no scored point of the class is left out, as its rows say none
+    auto series_of = [](const std::map<std::string, std::vector<double>>& by_basis, const std::string& title) {
         std::vector<HistogramSeries> series;
-        for (const auto& [basis, values] : by_basis) series.push_back(HistogramSeries{basis, values});
+        for (const auto& [basis, values] : by_basis)
+            if (!values.empty()) series.push_back(HistogramSeries{basis, values});
+        if (series.empty()) throw Error("study report: " + title + " has no scored point in either basis");
         return series;
     };
-    for (const auto& [arc_class, by_basis] : delay_values)
-        write_histogram(dir / (file_name(arc_class) + "_delay.png"), dir / (file_name(arc_class) + "_delay.csv"),
-                        arc_class + ": delay change error", "error / max(5%, 2 ps)", series_of(by_basis), 0.25, 5);
-    for (const auto& [arc_class, by_basis] : slew_values)
-        write_histogram(dir / (file_name(arc_class) + "_slew.png"), dir / (file_name(arc_class) + "_slew.csv"),
-                        arc_class + ": slew change error", "error / max(5%, 2 ps)", series_of(by_basis), 0.25, 5);
+    for (const auto& [arc_class, by_basis] : delay_values) {
+        std::string title = arc_class + ": delay change error";
+        write_histogram(dir / (file_name(arc_class) + "_delay.png"), dir / (file_name(arc_class) + "_delay.csv"), title,
+                        "error / max(5%, 2 ps)", series_of(by_basis, title), 0.25, 5);
+    }
+    for (const auto& [arc_class, by_basis] : slew_values) {
+        std::string title = arc_class + ": slew change error";
+        write_histogram(dir / (file_name(arc_class) + "_slew.png"), dir / (file_name(arc_class) + "_slew.csv"), title,
+                        "error / max(5%, 2 ps)", series_of(by_basis, title), 0.25, 5);
+    }
     for (bool far_end : {false, true}) {
         std::map<std::string, std::vector<double>> by_basis;
         for (const GlitchScore* score : glitches)
@@ -282,7 +329,7 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
         std::string name = far_end ? "glitch_far" : "glitch_near";
         write_histogram(dir / (name + ".png"), dir / (name + ".csv"),
                         std::string("glitch peak error, ") + (far_end ? "far" : "near") + " end", "error (mV)",
-                        series_of(by_basis), 1, 30);
+                        series_of(by_basis, name), 1, 30);
     }
 }
 

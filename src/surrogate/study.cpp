@@ -37,18 +37,74 @@ const SweepRow& reference_row(const bench::SweepFile& sweep, const std::string& 
 }
 
 void keep_worst(Worst& worst, double value, double error, const Case& item) {
-    if (value > worst.value) worst = Worst{value, error, item.slew, item.ratio, item.skew};
+    if (!worst.found || value > worst.value) worst = Worst{true, value, error, item.slew, item.ratio, item.skew};
 }
 
-std::vector<double> changes(const std::vector<std::pair<double, int>>& points) {
-    std::vector<double> edges;
+// State of the receiver: its crossing count, or on a clock or reset pin single (1) or double edge (-1)
+int state_of(bool sensitive, bool double_edge, int crossings) {
+    if (!sensitive) return crossings;
+    return double_edge ? -1 : 1;
+}
+
+struct Change {
+    double skew = 0, resolution = 0;
+    int from = 0, to = 0;
+};
+
+// points sorted by skew
+std::vector<Change> changes(const std::vector<std::pair<double, int>>& points) {
+    std::vector<Change> found;
     for (size_t i = 0; i + 1 < points.size(); ++i)
-        if (points[i].second != points[i + 1].second) edges.push_back(0.5 * (points[i].first + points[i + 1].first));
-    return edges;
+        if (points[i].second != points[i + 1].second)
+            found.push_back(Change{0.5 * (points[i].first + points[i + 1].first),
+                                   0.5 * (points[i + 1].first - points[i].first), points[i].second,
+                                   points[i + 1].second});
+    return found;
 }
 
-// State of a point for edge finding: its crossing count, or -1 for a double edge
-int state_of(bool double_edge, int crossings) { return double_edge ? -1 : crossings; }
+struct Tally {
+    int pairs = 0;
+    double distance = 0;
+};
+
+bool better(const Tally& a, const Tally& b) { return a.pairs != b.pairs ? a.pairs > b.pairs : a.distance < b.distance; }
+
+// Order-keeping pairs of equal states as (direct, model) indices: the most pairs, then the least summed
+// distance. On a tie the earlier model edge is taken.
+std::vector<std::pair<size_t, size_t>> pair_edges(const std::vector<Change>& direct, const std::vector<Change>& model) {
+    enum Step { skip_direct, skip_model, take };
+    size_t rows = direct.size(), columns = model.size();
+    std::vector<std::vector<Tally>> best(rows + 1, std::vector<Tally>(columns + 1));
+    std::vector<std::vector<Step>> step(rows + 1, std::vector<Step>(columns + 1, skip_direct));
+    for (size_t i = rows; i-- > 0;)
+        for (size_t j = columns; j-- > 0;) {
+            Tally chosen = best[i + 1][j];
+            Step how = skip_direct;
+            if (better(best[i][j + 1], chosen)) {
+                chosen = best[i][j + 1];
+                how = skip_model;
+            }
+            if (direct[i].from == model[j].from && direct[i].to == model[j].to) {
+                Tally taken{best[i + 1][j + 1].pairs + 1,
+                            best[i + 1][j + 1].distance + std::fabs(direct[i].skew - model[j].skew)};
+                if (!better(chosen, taken)) {
+                    chosen = taken;
+                    how = take;
+                }
+            }
+            best[i][j] = chosen;
+            step[i][j] = how;
+        }
+
+    std::vector<std::pair<size_t, size_t>> pairs;
+    for (size_t i = 0, j = 0; i < rows && j < columns;) {
+        Step how = step[i][j];
+        if (how == take) pairs.emplace_back(i, j);
+        if (how != skip_model) ++i;
+        if (how != skip_direct) ++j;
+    }
+    return pairs;
+}
 
 }  // namespace
 
@@ -58,6 +114,7 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
     DelayScore score;
     score.basis = basis;
     score.corner = sweep.corner;
+    score.net = sweep.net;
     score.arc = key.name();
     score.arc_class = key.net->net_class + " " + spice::edge_name(key.edge) + " " + bench::phase_name(key.phase);
     score.runs = model.runs();
@@ -85,6 +142,8 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
             if (!quiet_model.count(pair)) quiet_model[pair] = model.quiet(row.item.slew, row.item.ratio);
             reference = quiet_model[pair];
             point = model.coupled(row.item.slew, row.item.ratio, row.item.skew);
+            for (double figure : {reference.delay, reference.slew, point.delay, point.slew})
+                if (!std::isfinite(figure)) throw Error("model figure is not finite");
         } catch (const Error&) {
             record.no_reading = true;
             score.records.push_back(record);
@@ -97,23 +156,26 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
         record.model_delay = point.delay - reference.delay;
         record.model_slew = point.slew - reference.slew;
         score.records.push_back(record);
-        if (sensitive && point.double_edge != row.double_edge) {
+
+        // a point in another state is one miss, and a data point still has its delay scored
+        bool mismatch = state_of(sensitive, point.double_edge, point.crossings) !=
+                        state_of(sensitive, row.double_edge, row.crossings);
+        if (mismatch) {
             ++score.state_mismatches;
             ++score.misses;
-            continue;
         }
-        if (row.double_edge) continue;
+        if (row.double_edge || (sensitive && point.double_edge)) continue;
 
         double direct = row.delay - quiet.delay, modelled = point.delay - reference.delay;
-        double delay_ratio = std::fabs(modelled - direct) / change_bound(direct);
         double direct_slew = row.slew - quiet.slew, modelled_slew = point.slew - reference.slew;
-        double slew_ratio = std::fabs(modelled_slew - direct_slew) / change_bound(direct_slew);
-        score.delay_ratios.push_back(delay_ratio);
-        score.slew_ratios.push_back(slew_ratio);
+        Against delay = against_bound(modelled - direct, direct);
+        Against slew = against_bound(modelled_slew - direct_slew, direct_slew);
+        score.delay_ratios.push_back(delay.ratio);
+        score.slew_ratios.push_back(slew.ratio);
         score.delay_errors.push_back(modelled - direct);
-        keep_worst(score.worst_delay, delay_ratio, modelled - direct, row.item);
-        keep_worst(score.worst_slew, slew_ratio, modelled_slew - direct_slew, row.item);
-        if (delay_ratio > 1 || slew_ratio > 1) ++score.misses;
+        keep_worst(score.worst_delay, delay.ratio, modelled - direct, row.item);
+        keep_worst(score.worst_slew, slew.ratio, modelled_slew - direct_slew, row.item);
+        if (!mismatch && (delay.over || slew.over)) ++score.misses;
     }
 
     // edges and extremes at the sweep's pairs
@@ -127,7 +189,7 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
                 row.item.phase != key.phase || !same(row.item.slew, slew) || !same(row.item.ratio, ratio))
                 continue;
             if (row.set == "grid" || row.set == "step")
-                direct_states.emplace_back(row.item.skew, state_of(row.double_edge, row.crossings));
+                direct_states.emplace_back(row.item.skew, state_of(sensitive, row.double_edge, row.crossings));
             if (!row.double_edge) delays.push_back(bench::Point{row.item.skew, row.delay});
         }
         // every pair is on the sweep's axes, so fewer rows means the sweep was made with other pairs
@@ -144,29 +206,55 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
         try {
             for (double skew = first; skew <= last + 1e-3 * settings.skew_step; skew += settings.skew_step) {
                 Prediction point = model.coupled(slew, ratio, skew);
-                model_states.emplace_back(skew, state_of(point.double_edge, point.crossings));
+                model_states.emplace_back(skew, state_of(sensitive, point.double_edge, point.crossings));
             }
         } catch (const Error&) {
             scanned = false;
             model_states.clear();
         }
-        std::vector<double> model_edges = changes(model_states);
-        for (size_t i = 0; i + 1 < direct_states.size(); ++i) {
-            if (direct_states[i].second == direct_states[i + 1].second) continue;
+
+        // pairing
+        std::vector<Change> direct_edges = changes(direct_states), model_edges = changes(model_states);
+        std::vector<int> partner(direct_edges.size(), -1);
+        std::vector<bool> paired(model_edges.size(), false);
+        for (const auto& [i, j] : pair_edges(direct_edges, model_edges)) {
+            partner[i] = static_cast<int>(j);
+            paired[j] = true;
+        }
+        std::vector<EdgeScore> edges;
+        for (size_t i = 0; i < direct_edges.size(); ++i) {
             EdgeScore edge;
             edge.slew = slew;
             edge.ratio = ratio;
-            edge.direct = 0.5 * (direct_states[i].first + direct_states[i + 1].first);
-            edge.resolution = 0.5 * (direct_states[i + 1].first - direct_states[i].first);
-            edge.double_edge = direct_states[i].second == -1 || direct_states[i + 1].second == -1;
+            edge.from = direct_edges[i].from;
+            edge.to = direct_edges[i].to;
+            edge.has_direct = true;
+            edge.direct = direct_edges[i].skew;
+            edge.resolution = direct_edges[i].resolution;
             edge.no_reading = !scanned;
-            for (double at : model_edges)
-                if (!edge.found || std::fabs(at - edge.direct) < std::fabs(edge.model - edge.direct)) {
-                    edge.found = true;
-                    edge.model = at;
-                }
-            score.edges.push_back(edge);
+            if (partner[i] >= 0) {
+                edge.has_model = true;
+                edge.model = model_edges[static_cast<size_t>(partner[i])].skew;
+            }
+            edges.push_back(edge);
         }
+        for (size_t j = 0; j < model_edges.size(); ++j) {
+            if (paired[j]) continue;
+            EdgeScore edge;
+            edge.slew = slew;
+            edge.ratio = ratio;
+            edge.from = model_edges[j].from;
+            edge.to = model_edges[j].to;
+            edge.has_model = true;
+            edge.model = model_edges[j].skew;
+            edges.push_back(edge);
+            ++score.extra_edges;
+            ++score.misses;
+        }
+        std::stable_sort(edges.begin(), edges.end(), [](const EdgeScore& a, const EdgeScore& b) {
+            return (a.has_direct ? a.direct : a.model) < (b.has_direct ? b.direct : b.model);
+        });
+        score.edges.insert(score.edges.end(), edges.begin(), edges.end());
 
         // extremes
         if (delays.empty()) {
@@ -201,7 +289,7 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
         try {
             factor.model = model.extreme(slew, ratio, cint, worst, settings.skew_step);
             double change = factor.direct.delay - quiet.delay;
-            factor.delay_ratio = std::fabs(factor.model.delay - factor.direct.delay) / change_bound(change);
+            factor.delay_ratio = against_bound(factor.model.delay - factor.direct.delay, change).ratio;
         } catch (const Error&) {
             factor.delay_ratio = INFINITY;
         }
@@ -232,6 +320,17 @@ GlitchScore score_glitch(const GlitchModel& model, const ArcKey& key, const benc
 }
 
 double change_bound(double direct_change) { return std::max(0.05 * std::fabs(direct_change), 2 * ps); }
+
+// The error is rounded as well as the bound, because scaling ps to seconds leaves a few ulps. An error typed
+// equal to the 2 ps floor, as 112 ps - 110 ps, comes out 2.000000000000006 ps.
+Against against_bound(double error, double direct_change) {
+    constexpr double step = 1e-4 * ps;
+    if (!std::isfinite(error) || !std::isfinite(direct_change))
+        throw Error("error " + text::number(error / ps) + " ps against a change of " + text::number(direct_change / ps) +
+                    " ps: not a finite number");
+    double error_steps = std::round(std::fabs(error) / step), bound_steps = std::round(change_bound(direct_change) / step);
+    return Against{error_steps / bound_steps, error_steps > bound_steps};
+}
 
 double median(std::vector<double> values) {
     if (values.empty()) throw Error("median of an empty list");

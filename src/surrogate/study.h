@@ -19,19 +19,22 @@ struct FactorScore {
     bool no_direct = false;   // every direct run at the pair is a double edge, so there is no extreme
 };
 
-// An edge of the direct sweep at one pair: where the receiver's crossing count changes between neighbours
+// An edge at one sweep pair: where the receiver's state changes between skew neighbours. Direct and model
+// edges are paired one to one on equal from and to states, so an edge may have only one side.
 struct EdgeScore {
     double slew = 0, ratio = 0;
-    double direct = 0;        // skew, halfway between the neighbours
-    double resolution = 0;    // half their distance
-    bool found = false;       // the model has an edge on the scanned range
-    bool no_reading = false;  // the model gave no figure somewhere on that range, so its edges are unknown
-    double model = 0;         // the model's nearest edge
-    bool double_edge = false; // a boundary of a double-edge region
+    int from = 0, to = 0;        // states either side in skew order: the crossing count, -1 for a double edge
+    bool has_direct = false;
+    double direct = 0;           // skew, halfway between the neighbours
+    double resolution = 0;       // half their distance
+    bool has_model = false;      // without a direct edge, a miss
+    double model = 0;
+    bool no_reading = false;     // the model gave no figure somewhere on the scan, so its edges are unknown
 };
 
 // Worst point of an error list
 struct Worst {
+    bool found = false;
     double value = 0;         // ratio to the bound, or mV
     double error = 0;         // ps or mV
     double slew = 0, ratio = 0, skew = 0;
@@ -47,12 +50,13 @@ struct PointRecord {
 };
 
 struct DelayScore {
-    std::string basis, corner, arc, arc_class;   // arc_class: clock rise anti_phase
+    std::string basis, corner, net, arc, arc_class;   // arc_class: clock rise anti_phase
     int runs = 0;
     int points = 0;              // coupled runs of the sweep compared
-    int misses = 0;              // over the bound, a state mismatch or no model reading
-    int state_mismatches = 0;    // clock and reset arcs: model and direct disagree on a double edge
+    int misses = 0;              // points over the bound, in another state or without a reading, and extra edges
+    int state_mismatches = 0;    // points where the model's state differs from the direct one
     int no_reading = 0;          // the model gave no figure (an Error at that point)
+    int extra_edges = 0;         // model edges without a direct one
     std::vector<double> delay_ratios, slew_ratios;   // points with a delay in both
     std::vector<double> delay_errors;                // signed, model minus direct, seconds
     Worst worst_delay, worst_slew;
@@ -77,7 +81,9 @@ struct NetStudy {
 };
 
 // One basis of one delay arc against every coupled row of the arc in the sweep, with the edges and the
-// extremes at the sweep's pairs. A model Error at a point counts as a miss with no reading. Error when a
+// extremes at the sweep's pairs. A model Error or a figure that is not finite counts as a miss with no
+// reading. Direct and model edges at a pair are paired without crossing in skew order, only on equal from
+// and to states, taking the most pairs and of those the least summed distance. Error when a
 // scored row has no quiet reference, a pair has fewer than two grid or step rows or no grounded
 // reference, or the grounded rows give no positive sensitivity.
 DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::SweepFile& sweep,
@@ -90,6 +96,15 @@ GlitchScore score_glitch(const GlitchModel& model, const ArcKey& key, const benc
 
 // Error bound of a delay or slew change: max(5% of the direct change, 2 ps)
 double change_bound(double direct_change);
+
+struct Against {
+    double ratio = 0;
+    bool over = false;
+};
+
+// An error against the change_bound of the direct change, both rounded to the 0.1 fs that the sweep file
+// keeps. Error when either is not finite.
+Against against_bound(double error, double direct_change);
 
 // Median of a list; Error on an empty one
 double median(std::vector<double> values);

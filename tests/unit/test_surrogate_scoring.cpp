@@ -252,8 +252,8 @@ TEST(SurrogateScoreDelay, ErrorExactlyAtTheFloorIsNoMiss) {
     EXPECT_EQ(score.slew_ratios[0], 1.0);
 }
 
-// Shows an error equal to the bound rounding to 1 + 3e-15 and counting as a miss, with no slack in the scorer
-TEST(SurrogateScoreDelay, DISABLED_ErrorEqualToTheBoundRoundsOverIt) {
+// In seconds these errors come out 2.000000000000006 ps, over the bound by the ps-to-seconds scaling alone
+TEST(SurrogateScoreDelay, ErrorEqualToTheBoundRoundsOverIt) {
     config::Net net = net_of("clock");
     Direct direct(net.name);
     direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 100, 25);
@@ -264,6 +264,48 @@ TEST(SurrogateScoreDelay, DISABLED_ErrorEqualToTheBoundRoundsOverIt) {
     EXPECT_EQ(score.misses, 0);
     EXPECT_LE(score.delay_ratios.at(0), 1);
     EXPECT_LE(score.slew_ratios.at(0), 1);
+}
+
+// One step of the sweep's 0.1 fs past the bound misses, and less than half a step reads at the bound
+TEST(SurrogateScoreDelay, ErrorOneSweepStepPastTheBoundMisses) {
+    config::Net net = net_of("clock");
+    Direct direct(net.name);
+    direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 100, 25);
+    direct.grid(0, 110, 65);
+    direct.grid(1, 110, 65);
+    direct.grid(2, 110, 65);
+    direct.grid(3, 110, 65);
+    Scripted model(table({{0, settled(112.0001, 62)},
+                          {1, settled(112.00004, 62)},
+                          {2, settled(112, 62.0001)},
+                          {3, settled(112, 62.00004)}}),
+                   settled(100, 20));
+    DelayScore score = score_delay(model, delay_key(net), direct.file, without_pairs(), surrogate_settings(), cint,
+                                   "scripted");
+    EXPECT_EQ(score.misses, 2);
+    ASSERT_EQ(score.delay_ratios.size(), 4u);
+    EXPECT_NEAR(score.delay_ratios[0], 1.00005, 1e-12);
+    EXPECT_EQ(score.delay_ratios[1], 1.0);
+    EXPECT_NEAR(score.slew_ratios[2], 1.00005, 1e-12);
+    EXPECT_EQ(score.slew_ratios[3], 1.0);
+    EXPECT_NEAR(score.worst_delay.skew, 0, 1e-9 * ps);
+    EXPECT_NEAR(score.worst_slew.skew, 2 * ps, 1e-9 * ps);
+}
+
+// A model figure that is not a number is no reading, never a point within the bound
+TEST(SurrogateScoreDelay, NotFiniteModelFigureIsANoReading) {
+    config::Net net = net_of("clock");
+    Direct direct(net.name);
+    direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 50, 20);
+    direct.grid(0, 60, 30);
+    direct.grid(1, 60, 30);
+    direct.grid(2, 60, 30);
+    Scripted model(table({{0, settled(NAN, 30)}, {1, settled(41, INFINITY)}, {2, settled(41, 30)}}));
+    DelayScore score = score_delay(model, delay_key(net), direct.file, without_pairs(), surrogate_settings(), cint,
+                                   "scripted");
+    EXPECT_EQ(score.no_reading, 2);
+    EXPECT_EQ(score.misses, 2);
+    EXPECT_EQ(score.delay_ratios.size(), 1u);
 }
 
 // Direct quiet slew 20 ps, model quiet slew 30 ps
@@ -381,9 +423,9 @@ TEST(SurrogateScoreDelay, ClockNetCountsEachStateMismatchAsAMiss) {
     EXPECT_EQ(score.records[2].model_crossings, 3);
 }
 
-// A data net never compares states: a direct double edge is left out, and the model's flag is passed
-// over and its delay scored
-TEST(SurrogateScoreDelay, DataNetPassesOverTheDoubleEdgeFlag) {
+// A data net compares crossing counts and passes over the double-edge flag: the counts differ at skews 0
+// and 1, the direct double edges at 0 and 2 are left out, and the model's delay at 1 is still scored
+TEST(SurrogateScoreDelay, DataNetComparesCrossingCounts) {
     config::Net net = net_of("data");
     Direct direct = double_edge_rows(net.name);
     Scripted model = double_edge_model();
@@ -391,15 +433,66 @@ TEST(SurrogateScoreDelay, DataNetPassesOverTheDoubleEdgeFlag) {
                                    "scripted");
 
     EXPECT_EQ(score.points, 4);
-    EXPECT_EQ(score.state_mismatches, 0);
-    EXPECT_EQ(score.misses, 0);
+    EXPECT_EQ(score.state_mismatches, 2);
+    EXPECT_EQ(score.misses, 2);
     ASSERT_EQ(score.delay_ratios.size(), 2u);
     EXPECT_NEAR(score.delay_ratios[0], 0.75, 1e-9);
     EXPECT_NEAR(score.delay_ratios[1], 0.5, 1e-9);
     EXPECT_EQ(score.arc_class, "data rise anti_phase");
 }
 
+// A point in another state and over the bound is one miss
+TEST(SurrogateScoreDelay, StateMismatchOverTheBoundIsOneMiss) {
+    config::Net net = net_of("data");
+    Direct direct(net.name);
+    direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 50, 20);
+    direct.grid(0, 60, 30, 3);
+    direct.grid(1, 60, 30, 1);
+    Scripted model(table({{0, settled(60, 30, 1)}, {1, settled(60, 30, 1)}}));
+    DelayScore score = score_delay(model, delay_key(net), direct.file, without_pairs(), surrogate_settings(), cint,
+                                   "scripted");
+    EXPECT_EQ(score.state_mismatches, 1);
+    EXPECT_EQ(score.misses, 2);
+    ASSERT_EQ(score.delay_ratios.size(), 2u);
+    EXPECT_NEAR(score.delay_ratios[0], 10, 1e-9);
+}
+
+// Equal ratios keep the first point, which is a scored one even when every error is zero
+TEST(SurrogateScoreDelay, WorstOfZeroErrorsIsTheFirstPoint) {
+    config::Net net = net_of("clock");
+    Direct direct(net.name);
+    direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 50, 20);
+    direct.grid(-3, 60, 30);
+    direct.grid(7, 60, 30);
+    Scripted model([](double, double, double) { return settled(40, 40); });
+    DelayScore score = score_delay(model, delay_key(net), direct.file, without_pairs(), surrogate_settings(), cint,
+                                   "scripted");
+    EXPECT_TRUE(score.worst_delay.found);
+    EXPECT_EQ(score.worst_delay.value, 0);
+    EXPECT_NEAR(score.worst_delay.skew, -3 * ps, 1e-9 * ps);
+    EXPECT_NEAR(score.worst_delay.slew, 20 * ps, 1e-9 * ps);
+    EXPECT_DOUBLE_EQ(score.worst_delay.ratio, 0.5);
+    EXPECT_TRUE(score.worst_slew.found);
+}
+
 // Model errors
+
+TEST(SurrogateScoreDelay, ArcWithoutAReadingHasNoWorstPoint) {
+    config::Net net = net_of("clock");
+    Direct direct(net.name);
+    direct.quiet(Edge::rise, Phase::anti_phase, 20, 0.5, 50, 20);
+    direct.grid(0, 60, 30);
+    direct.grid(1, 60, 30);
+    Scripted model([](double, double, double) -> Prediction { throw Error("scripted model has no reading"); });
+    DelayScore score = score_delay(model, delay_key(net), direct.file, without_pairs(), surrogate_settings(), cint,
+                                   "scripted");
+    EXPECT_EQ(score.points, 2);
+    EXPECT_EQ(score.no_reading, 2);
+    EXPECT_EQ(score.misses, 2);
+    EXPECT_TRUE(score.delay_ratios.empty());
+    EXPECT_FALSE(score.worst_delay.found);
+    EXPECT_FALSE(score.worst_slew.found);
+}
 
 TEST(SurrogateScoreDelay, ModelErrorIsANoReadingAndTheRestIsScored) {
     config::Net net = net_of("clock");
@@ -530,13 +623,19 @@ void add_pair_references(Direct& direct, Phase phase = Phase::anti_phase) {
     direct.grounded(Edge::rise, 20, 0.5, 2, 100);
 }
 
-// Three crossings on [from, to) of skew in ps, one elsewhere
-Answer crossings_between(double from, double to, bool clock = false) {
-    return [from, to, clock](double, double, double skew) {
-        if (skew >= from * ps && skew < to * ps) return clock ? double_edge() : settled(60, 30, 3);
+// Three crossings on each [from, to) of skew in ps, one elsewhere
+Answer regions(std::vector<std::pair<double, double>> spans, bool clock = false) {
+    return [spans, clock](double, double, double skew) {
+        for (const auto& [from, to] : spans)
+            if (skew >= from * ps && skew < to * ps) return clock ? double_edge() : settled(60, 30, 3);
         return settled(60, 30);
     };
 }
+
+Answer crossings_between(double from, double to, bool clock = false) { return regions({{from, to}}, clock); }
+
+// The quiet run of add_pair_references, so a settled point has no delay or slew error
+Prediction pair_quiet() { return settled(66, 20); }
 
 // Data net: the crossing count goes from 1 to 3 between the steps at -10 and -5 ps
 Direct data_edge_rows(const std::string& net) {
@@ -548,89 +647,273 @@ Direct data_edge_rows(const std::string& net) {
     return direct;
 }
 
+// Clock net at the pair: grid and step rows, double edges on each [from, to) of skew in ps
+Direct clock_edge_rows(const std::string& net, std::vector<double> grid, std::vector<double> steps,
+                       std::vector<std::pair<double, double>> spans) {
+    Direct direct(net);
+    add_pair_references(direct);
+    auto add = [&](const std::string& set, double skew) {
+        bool twice = false;
+        for (const auto& [from, to] : spans) twice = twice || (skew >= from && skew < to);
+        direct.coupled(set, Edge::rise, Phase::anti_phase, 20, 0.5, skew, twice ? 0 : 60, twice ? 0 : 30,
+                       twice ? 3 : 1, twice);
+    };
+    for (double skew : grid) add("grid", skew);
+    for (double skew : steps) add("step", skew);
+    return direct;
+}
+
+DelayScore edges_of(const Scripted& model, const config::Net& net, const Direct& direct) {
+    return score_delay(model, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint, "scripted");
+}
+
 EdgeScore only_edge(const DelayScore& score) {
     EXPECT_EQ(score.edges.size(), 1u);
     return score.edges.empty() ? EdgeScore{} : score.edges.front();
 }
 
+constexpr int twice = -1;   // the state of a double edge
+
 TEST(SurrogateScoreEdges, EdgeBetweenStepsAtTheMidpoint) {
     config::Net net = net_of("data");
     Direct direct = data_edge_rows(net.name);
-    Scripted model(crossings_between(-6.2, 15.2));
-    DelayScore score = score_delay(model, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint,
-                                   "scripted");
+    Scripted model(crossings_between(-6.2, 100), pair_quiet());
+    DelayScore score = edges_of(model, net, direct);
 
     EdgeScore edge = only_edge(score);
     EXPECT_NEAR(edge.slew, 20 * ps, 1e-9 * ps);
     EXPECT_DOUBLE_EQ(edge.ratio, 0.5);
+    EXPECT_EQ(edge.from, 1);
+    EXPECT_EQ(edge.to, 3);
+    EXPECT_TRUE(edge.has_direct);
     EXPECT_NEAR(edge.direct, -7.5 * ps, 1e-9 * ps);
     EXPECT_NEAR(edge.resolution, 2.5 * ps, 1e-9 * ps);
-    EXPECT_FALSE(edge.double_edge);
-    EXPECT_TRUE(edge.found);
+    EXPECT_TRUE(edge.has_model);
     EXPECT_NEAR(edge.model, -6.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.extra_edges, 0);
+    EXPECT_EQ(score.state_mismatches, 0);
+    EXPECT_EQ(score.misses, 0);
 }
 
-TEST(SurrogateScoreEdges, NearestModelEdgeInEitherOrder) {
+// Model edges at -30.5 (1 to 3), -25.5 and -6.5 ps, then at -8.5 (1 to 3), 10.5 and 14.5 ps
+TEST(SurrogateScoreEdges, NearestModelEdgeOfTheSameStatesInEitherOrder) {
     config::Net net = net_of("data");
     Direct direct = data_edge_rows(net.name);
 
-    // model edges at -6.5 and 15.5 ps, then at -20.5 and -4.5 ps
-    Scripted near_first(crossings_between(-6.2, 15.2));
-    EdgeScore edge = only_edge(score_delay(near_first, delay_key(net), direct.file, one_pair(20, 0.5),
-                                           surrogate_settings(), cint, "scripted"));
-    EXPECT_NEAR(edge.model, -6.5 * ps, 1e-6 * ps);
+    Scripted near_last(regions({{-30.2, -25.2}, {-6.2, 100}}), pair_quiet());
+    DelayScore score = edges_of(near_last, net, direct);
+    ASSERT_EQ(score.edges.size(), 3u);
+    EXPECT_FALSE(score.edges[0].has_direct);
+    EXPECT_NEAR(score.edges[0].model, -30.5 * ps, 1e-6 * ps);
+    EXPECT_FALSE(score.edges[1].has_direct);
+    EXPECT_NEAR(score.edges[1].model, -25.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.edges[1].from, 3);
+    EXPECT_EQ(score.edges[1].to, 1);
+    EXPECT_TRUE(score.edges[2].has_direct && score.edges[2].has_model);
+    EXPECT_NEAR(score.edges[2].model, -6.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.extra_edges, 2);
+    EXPECT_EQ(score.misses, 2);
 
-    Scripted near_second(crossings_between(-20.2, -4.2));
-    edge = only_edge(score_delay(near_second, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(),
-                                 cint, "scripted"));
-    EXPECT_TRUE(edge.found);
-    EXPECT_NEAR(edge.model, -4.5 * ps, 1e-6 * ps);
+    Scripted near_first(regions({{-8.2, 10.2}, {14.8, 100}}), pair_quiet());
+    score = edges_of(near_first, net, direct);
+    ASSERT_EQ(score.edges.size(), 3u);
+    EXPECT_TRUE(score.edges[0].has_direct && score.edges[0].has_model);
+    EXPECT_NEAR(score.edges[0].model, -8.5 * ps, 1e-6 * ps);
+    EXPECT_NEAR(score.edges[1].model, 10.5 * ps, 1e-6 * ps);
+    EXPECT_NEAR(score.edges[2].model, 14.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.edges[2].from, 1);
+    EXPECT_EQ(score.edges[2].to, 3);
+    EXPECT_FALSE(score.edges[2].has_direct);
+    EXPECT_EQ(score.extra_edges, 2);
 }
 
-TEST(SurrogateScoreEdges, DoubleEdgeBoundariesAreMarked) {
+// The model's 3 to 1 edge at -7.5 ps sits on the direct 1 to 3 edge, which takes the one at 20.5 ps
+TEST(SurrogateScoreEdges, StatesDecideBeforeDistance) {
+    config::Net net = net_of("data");
+    Direct direct = data_edge_rows(net.name);
+    Scripted model(regions({{-100, -7.2}, {20.8, 100}}), pair_quiet());
+    DelayScore score = edges_of(model, net, direct);
+
+    ASSERT_EQ(score.edges.size(), 2u);
+    EXPECT_TRUE(score.edges[0].has_direct && score.edges[0].has_model);
+    EXPECT_NEAR(score.edges[0].model, 20.5 * ps, 1e-6 * ps);
+    EXPECT_FALSE(score.edges[1].has_direct);
+    EXPECT_NEAR(score.edges[1].model, -7.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.edges[1].from, 3);
+    EXPECT_EQ(score.edges[1].to, 1);
+
+    // 3 crossings at -40 to -10 ps and 1 at -5 to 20 ps, against 1 and 3 in the sweep
+    EXPECT_EQ(score.state_mismatches, 7);
+    EXPECT_EQ(score.extra_edges, 1);
+    EXPECT_EQ(score.misses, 8);
+}
+
+// Direct double edges from -5 to 35 ps and the model's from 5 ps to the end of the scan
+TEST(SurrogateScoreEdges, DirectEdgeWithoutAModelOneReadsNone) {
     config::Net net = net_of("clock");
+    Direct direct = clock_edge_rows(net.name, {-40, -20, 0, 20, 40}, {-6, -4, 34, 36}, {{-5, 35}});
+    Scripted model(crossings_between(4.5, 100, true), pair_quiet());
+    DelayScore score = edges_of(model, net, direct);
+
+    ASSERT_EQ(score.edges.size(), 2u);
+    const EdgeScore& matched = score.edges[0];
+    EXPECT_EQ(matched.from, 1);
+    EXPECT_EQ(matched.to, twice);
+    EXPECT_NEAR(matched.direct, -5 * ps, 1e-9 * ps);
+    EXPECT_NEAR(matched.resolution, 1 * ps, 1e-9 * ps);
+    EXPECT_TRUE(matched.has_model);
+    EXPECT_NEAR(matched.model, 4.5 * ps, 1e-6 * ps);
+    const EdgeScore& unmatched = score.edges[1];
+    EXPECT_EQ(unmatched.from, twice);
+    EXPECT_EQ(unmatched.to, 1);
+    EXPECT_TRUE(unmatched.has_direct);
+    EXPECT_NEAR(unmatched.direct, 35 * ps, 1e-9 * ps);
+    EXPECT_FALSE(unmatched.has_model);
+    EXPECT_FALSE(unmatched.no_reading);
+    EXPECT_EQ(score.extra_edges, 0);
+
+    // the model's extra state at 36 and 40 ps, and its late start at -4 and 0 ps
+    int extra = 0, late = 0;
+    for (const auto& record : score.records) {
+        extra += record.model_double && !record.direct_double;
+        late += record.direct_double && !record.model_double;
+    }
+    EXPECT_EQ(extra, 2);
+    EXPECT_EQ(late, 2);
+    EXPECT_EQ(score.state_mismatches, 4);
+    EXPECT_EQ(score.misses, 4);
+}
+
+// Direct edges 2 ps apart, as on clock fall anti-phase at tt, 20 ps and 0.7, against one model edge at
+// 18.5 ps: a rising one pairs with the first direct edge only, a falling one with the second
+TEST(SurrogateScoreEdges, OneModelEdgeStandsForOneDirectEdge) {
+    config::Net net = net_of("clock");
+    Direct direct = clock_edge_rows(net.name, {-40, -20, 0, 40}, {16.7, 18.7, 20.7}, {{18, 20}});
+
+    Scripted rising(crossings_between(18.2, 100, true), pair_quiet());
+    DelayScore score = edges_of(rising, net, direct);
+    ASSERT_EQ(score.edges.size(), 2u);
+    EXPECT_NEAR(score.edges[0].direct, 17.7 * ps, 1e-9 * ps);
+    EXPECT_TRUE(score.edges[0].has_model);
+    EXPECT_NEAR(score.edges[0].model, 18.5 * ps, 1e-6 * ps);
+    EXPECT_NEAR(score.edges[1].direct, 19.7 * ps, 1e-9 * ps);
+    EXPECT_FALSE(score.edges[1].has_model);
+    EXPECT_EQ(score.extra_edges, 0);
+
+    Scripted falling(crossings_between(-100, 18.2, true), pair_quiet());
+    score = edges_of(falling, net, direct);
+    ASSERT_EQ(score.edges.size(), 2u);
+    EXPECT_FALSE(score.edges[0].has_model);
+    EXPECT_TRUE(score.edges[1].has_model);
+    EXPECT_NEAR(score.edges[1].model, 18.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.edges[1].from, twice);
+    EXPECT_EQ(score.extra_edges, 0);
+}
+
+// Direct double edges on 0 to 10 and 20 to 30 ps; the model's one region pairs with the nearer
+TEST(SurrogateScoreEdges, EdgesPairForTheLeastDistanceInEitherOrder) {
+    config::Net net = net_of("clock");
+    Direct direct = clock_edge_rows(net.name, {-40, -20, 40}, {-1, 1, 9, 11, 19, 21, 29, 31}, {{0, 10}, {20, 30}});
+
+    auto paired_at = [](const DelayScore& score) {
+        std::vector<double> found;
+        for (const auto& edge : score.edges)
+            if (edge.has_direct && edge.has_model) found.push_back(edge.direct / ps);
+        return found;
+    };
+
+    Scripted late(crossings_between(18.8, 30.8, true), pair_quiet());
+    DelayScore score = edges_of(late, net, direct);
+    ASSERT_EQ(score.edges.size(), 4u);
+    std::vector<double> found = paired_at(score);
+    ASSERT_EQ(found.size(), 2u);
+    EXPECT_NEAR(found[0], 20, 1e-9);
+    EXPECT_NEAR(found[1], 30, 1e-9);
+    EXPECT_NEAR(score.edges[2].model, 18.5 * ps, 1e-6 * ps);
+    EXPECT_NEAR(score.edges[3].model, 30.5 * ps, 1e-6 * ps);
+
+    Scripted early(crossings_between(-0.8, 10.8, true), pair_quiet());
+    score = edges_of(early, net, direct);
+    found = paired_at(score);
+    ASSERT_EQ(found.size(), 2u);
+    EXPECT_NEAR(found[0], 0, 1e-9);
+    EXPECT_NEAR(found[1], 10, 1e-9);
+    EXPECT_EQ(score.extra_edges, 0);
+}
+
+TEST(SurrogateScoreEdges, ModelEdgeWithoutADirectOneIsAMiss) {
+    config::Net net = net_of("data");
     Direct direct(net.name);
     add_pair_references(direct);
-    direct.grid(-40, 60, 30);
-    direct.grid(-20, 60, 30);
-    direct.grid(0, 0, 0, 3, true);
-    direct.grid(20, 0, 0, 3, true);
-    direct.grid(40, 60, 30);
+    for (double skew : {-40, -20, 0, 20, 40}) direct.grid(skew, 60, 30);
+
+    Scripted model(crossings_between(25.2, 100), pair_quiet());
+    DelayScore score = edges_of(model, net, direct);
+    EdgeScore edge = only_edge(score);
+    EXPECT_FALSE(edge.has_direct);
+    EXPECT_TRUE(edge.has_model);
+    EXPECT_NEAR(edge.model, 25.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(edge.from, 1);
+    EXPECT_EQ(edge.to, 3);
+    EXPECT_EQ(score.extra_edges, 1);
+    EXPECT_EQ(score.state_mismatches, 1);
+    EXPECT_EQ(score.misses, 2);
+
+    // a region that starts past the last scanned skew makes no edge
+    Scripted past(crossings_between(40.2, 100), pair_quiet());
+    score = edges_of(past, net, direct);
+    EXPECT_TRUE(score.edges.empty());
+    EXPECT_EQ(score.extra_edges, 0);
+    EXPECT_EQ(score.misses, 0);
+}
+
+TEST(SurrogateScoreEdges, DoubleEdgeBoundariesCarryTheirStates) {
+    config::Net net = net_of("clock");
+    Direct direct = clock_edge_rows(net.name, {-40, -20, 0, 20, 40}, {}, {{0, 21}});
 
     // model double edges from -5 to 24 ps: edges at -5.5 and 24.5 ps
-    Scripted model(crossings_between(-5.2, 24.2, true));
-    DelayScore score = score_delay(model, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint,
-                                   "scripted");
+    Scripted model(crossings_between(-5.2, 24.2, true), pair_quiet());
+    DelayScore score = edges_of(model, net, direct);
 
     ASSERT_EQ(score.edges.size(), 2u);
     EXPECT_NEAR(score.edges[0].direct, -10 * ps, 1e-9 * ps);
     EXPECT_NEAR(score.edges[0].resolution, 10 * ps, 1e-9 * ps);
-    EXPECT_TRUE(score.edges[0].double_edge);
+    EXPECT_EQ(score.edges[0].from, 1);
+    EXPECT_EQ(score.edges[0].to, twice);
     EXPECT_NEAR(score.edges[0].model, -5.5 * ps, 1e-6 * ps);
     EXPECT_NEAR(score.edges[1].direct, 30 * ps, 1e-9 * ps);
-    EXPECT_TRUE(score.edges[1].double_edge);
+    EXPECT_EQ(score.edges[1].from, twice);
+    EXPECT_EQ(score.edges[1].to, 1);
     EXPECT_NEAR(score.edges[1].model, 24.5 * ps, 1e-6 * ps);
+    EXPECT_EQ(score.state_mismatches, 0);
+    EXPECT_EQ(score.misses, 0);
 }
 
 TEST(SurrogateScoreEdges, ModelWithoutAStateChangeFindsNone) {
     config::Net net = net_of("data");
     Direct direct = data_edge_rows(net.name);
-    Scripted flat([](double, double, double) { return settled(60, 30); });
-    EdgeScore edge = only_edge(
-        score_delay(flat, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint, "scripted"));
-    EXPECT_FALSE(edge.found);
-
+    Scripted flat([](double, double, double) { return settled(60, 30); }, pair_quiet());
+    DelayScore score = edges_of(flat, net, direct);
+    EdgeScore edge = only_edge(score);
+    EXPECT_TRUE(edge.has_direct);
+    EXPECT_FALSE(edge.has_model);
     EXPECT_FALSE(edge.no_reading);
+    EXPECT_EQ(score.extra_edges, 0);
+
+    // 1 crossing against 3 at -5, 0, 20 and 40 ps
+    EXPECT_EQ(score.state_mismatches, 4);
+    EXPECT_EQ(score.misses, 4);
 
     // an Error anywhere on the scan leaves the model's edges unknown, not absent
     Scripted failing([](double, double, double skew) {
         if (skew > 30 * ps) throw Error("scripted model has no reading past 30 ps");
         return crossings_between(-6.2, 15.2)(0, 0, skew);
     });
-    edge = only_edge(
-        score_delay(failing, delay_key(net), direct.file, one_pair(20, 0.5), surrogate_settings(), cint, "scripted"));
-    EXPECT_FALSE(edge.found);
+    score = edges_of(failing, net, direct);
+    edge = only_edge(score);
+    EXPECT_FALSE(edge.has_model);
     EXPECT_TRUE(edge.no_reading);
+    EXPECT_EQ(score.extra_edges, 0);
 }
 
 // Extremes at the pair

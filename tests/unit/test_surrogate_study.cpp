@@ -21,8 +21,8 @@ constexpr double fF = 1e-15;
 // Run budget
 
 TEST(SurrogateBudget, TwelveRunsFitTwelve) {
-    check_budget(12, 12, "waveform basis clk_a rise/anti_phase");
-    check_budget(0, 12, "waveform basis clk_a rise/anti_phase");
+    EXPECT_NO_THROW(check_budget(12, 12, "waveform basis clk_a rise/anti_phase"));
+    EXPECT_NO_THROW(check_budget(0, 12, "waveform basis clk_a rise/anti_phase"));
 }
 
 TEST(SurrogateBudget, ThirteenRunsAreOverTwelve) {
@@ -301,6 +301,44 @@ TEST(SurrogateChangeBound, NegativeChangeUsesItsSize) {
     EXPECT_DOUBLE_EQ(change_bound(-39.9 * ps), 2 * ps);
     EXPECT_NEAR(change_bound(-40.1 * ps), 2.005 * ps, 1e-9 * ps);
     EXPECT_NEAR(change_bound(-100 * ps), 5 * ps, 1e-9 * ps);
+}
+
+// Error against the bound
+
+TEST(SurrogateAgainstBound, ErrorAtTheFloorIsWithin) {
+    Against at = against_bound(112 * ps - 110 * ps, 10 * ps);
+    EXPECT_FALSE(at.over);
+    EXPECT_EQ(at.ratio, 1.0);
+    at = against_bound(-(112 * ps - 110 * ps), -10 * ps);
+    EXPECT_FALSE(at.over);
+    EXPECT_EQ(at.ratio, 1.0);
+}
+
+TEST(SurrogateAgainstBound, OneStepPastTheFloorIsOver) {
+    Against past = against_bound(2.0001 * ps, 10 * ps);
+    EXPECT_TRUE(past.over);
+    EXPECT_NEAR(past.ratio, 1.00005, 1e-12);
+    EXPECT_TRUE(against_bound(-2.0001 * ps, 10 * ps).over);
+
+    // less than half a step past rounds to the bound
+    EXPECT_FALSE(against_bound(2.00004 * ps, 10 * ps).over);
+    EXPECT_TRUE(against_bound(2.00006 * ps, 10 * ps).over);
+}
+
+// 5% of a 100 ps change is 5 ps
+TEST(SurrogateAgainstBound, FivePercentAboveTheFloor) {
+    EXPECT_FALSE(against_bound(5 * ps, 100 * ps).over);
+    EXPECT_FALSE(against_bound(5 * ps, -100 * ps).over);
+    EXPECT_TRUE(against_bound(5.0001 * ps, 100 * ps).over);
+    EXPECT_NEAR(against_bound(2.5 * ps, 100 * ps).ratio, 0.5, 1e-12);
+    EXPECT_EQ(against_bound(0, 100 * ps).ratio, 0.0);
+}
+
+TEST(SurrogateAgainstBound, NotFiniteFails) {
+    std::string message = error_of([] { against_bound(NAN, 10 * ps); });
+    EXPECT_TRUE(contains(message, "not a finite number")) << message;
+    message = error_of([] { against_bound(2 * ps, INFINITY); });
+    EXPECT_TRUE(contains(message, "against a change of inf ps: not a finite number")) << message;
 }
 
 }  // namespace
