@@ -56,6 +56,7 @@ void bench_corner(const config::Config& config, const std::string& corner, const
     source.workers = runner_options.workers;
     source.simulated = runner.stats().runs;
     source.cached = runner.stats().cached;
+    source.repeated = runner.stats().repeated;
     source.seconds = seconds;
     std::string markdown = corner_markdown(records, source);
     write_corner_results(options.build_dir, corner, markdown, corner_csv(records));

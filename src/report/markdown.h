@@ -15,6 +15,7 @@ struct Source {
     int workers = 0;
     int simulated = 0;   // ngspice runs made for this report
     int cached = 0;      // results taken from cache entries made earlier
+    int repeated = 0;    // results of decks that this run had already simulated or read
     double seconds = 0;
 };
 

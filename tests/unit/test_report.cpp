@@ -210,6 +210,7 @@ report::Source source() {
     source.workers = 2;
     source.simulated = 41;
     source.cached = 3;
+    source.repeated = 2;
     source.seconds = 12.4;
     return source;
 }
