@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 
 #include "bench/arc.h"
 #include "error.h"
@@ -172,7 +171,6 @@ void WaveformDelayArc::fit_corrections(const TrainingPool& pool) {
         w(i) = rows_w[i];
     }
     correction_ = least_squares(a, y, w, key_.name() + " waveform correction");
-    if (std::getenv("KAPTRA_PROBE_NO_CORRECTION")) correction_.setZero();
     runs_ = pool.count(key_.name());
 }
 
