@@ -122,11 +122,16 @@ void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const st
 }
 
 double earliest_skew(const DeckContext& context, const Case& item, double victim_input) {
+    return earliest_skew(context.kit.thresholds, context.timing, item, victim_input);
+}
+
+double earliest_skew(const kit::LibertyHeader& thresholds, const config::Timing& timing, const Case& item,
+                     double victim_input) {
     Edge aggressor_edge = aggressors_rise(item) ? Edge::rise : Edge::fall;
-    double level = context.kit.thresholds.input_threshold(aggressor_edge);
-    double to_threshold = ramp_time(context.kit.thresholds, aggressor_edge, item.slew) *
-                          (aggressor_edge == Edge::rise ? level : 1.0 - level);
-    return context.timing.settled() + to_threshold - victim_input;
+    double level = thresholds.input_threshold(aggressor_edge);
+    double to_threshold =
+        ramp_time(thresholds, aggressor_edge, item.slew) * (aggressor_edge == Edge::rise ? level : 1.0 - level);
+    return timing.settled() + to_threshold - victim_input;
 }
 
 void set_windows(const DeckContext& context, EdgeRecord& edge) {

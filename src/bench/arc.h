@@ -77,6 +77,8 @@ void add_references(Batch& batch, const Bench& bench, EdgeRecord& edge, const st
 // First skew of a coupled case whose aggressor ramps start after the settling interval, the victim input
 // crossing at victim_input
 double earliest_skew(const DeckContext& context, const Case& item, double victim_input);
+double earliest_skew(const kit::LibertyHeader& thresholds, const config::Timing& timing, const Case& item,
+                     double victim_input);
 
 // Window of each arc from its quiet and timing runs, starting no earlier than the first skew whose
 // aggressor ramps start after the settling interval. Error when nothing of the window is left.

@@ -108,10 +108,15 @@ double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew) {
 }
 
 double victim_input_crossing(const DeckContext& context, const config::Net& net, const Case& item) {
+    return victim_input_crossing(context.kit.thresholds, context.timing, net, item);
+}
+
+double victim_input_crossing(const kit::LibertyHeader& thresholds, const config::Timing& timing,
+                             const config::Net& net, const Case& item) {
     Edge input_edge = driver_input_edge(net, item.edge);
-    double ramp = ramp_time(context.kit.thresholds, input_edge, item.slew);
-    double level = context.kit.thresholds.input_threshold(input_edge);
-    return context.timing.edge_start + ramp * (input_edge == Edge::rise ? level : 1.0 - level);
+    double ramp = ramp_time(thresholds, input_edge, item.slew);
+    double level = thresholds.input_threshold(input_edge);
+    return timing.edge_start + ramp * (input_edge == Edge::rise ? level : 1.0 - level);
 }
 
 Probes probes(const config::Net& net) {

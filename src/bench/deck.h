@@ -21,6 +21,8 @@ DeckContext coupled_net_context(const config::Config& config, kit::Context kit);
 
 // Time at which the victim driver input crosses its input threshold on the measured edge
 double victim_input_crossing(const DeckContext& context, const config::Net& net, const Case& item);
+double victim_input_crossing(const kit::LibertyHeader& thresholds, const config::Timing& timing,
+                             const config::Net& net, const Case& item);
 
 // Full ramp time of an input of the given Liberty slew
 double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew);

@@ -481,14 +481,6 @@ std::vector<double> slews_of(const Table& table, const std::string& name) {
     return slews;
 }
 
-std::vector<double> ratios_of(const Table& table, const std::string& name) {
-    std::vector<double> ratios = table.numbers(name);
-    for (size_t i = 0; i < ratios.size(); ++i)
-        if (!(ratios[i] > 0 && ratios[i] < 1))
-            table.fail_item(name, i, "must lie strictly between 0 and 1, not " + number_text(ratios[i]));
-    return ratios;
-}
-
 // training slews of an interpolation rise, so that every slew between them has an interval
 std::vector<double> rising_slews(const Table& table, const std::string& name, size_t minimum = 2) {
     std::vector<double> slews = slews_of(table, name);
@@ -498,9 +490,13 @@ std::vector<double> rising_slews(const Table& table, const std::string& name, si
     return slews;
 }
 
-void same_length(const Table& table, const std::string& first, size_t count, const std::string& name, size_t size) {
-    if (size != count)
-        table.fail(name, "must have one entry for each of the " + std::to_string(count) + " entries of " + first);
+// One run of a [[...]] list: its slew and ratio, and the skew when the run has one
+SkewedRun listed_run(const Table& entry, bool skewed) {
+    SkewedRun run;
+    run.slew = entry.positive("slew_ps") * ps;
+    run.ratio = entry.fraction("ratio");
+    if (skewed) run.skew = entry.number("skew_ps") * ps;
+    return run;
 }
 
 }  // namespace
@@ -518,31 +514,23 @@ Surrogate load_surrogate(const fs::path& root) {
     surrogate.waveform.quiet_slews = rising_slews(waveform, "quiet_slews_ps");
     surrogate.waveform.noise_slews = rising_slews(waveform, "noise_slews_ps");
     surrogate.waveform.grounded_slews = rising_slews(waveform, "grounded_slews_ps", 1);
-    surrogate.waveform.correction_slews = slews_of(waveform, "correction_slews_ps");
-    surrogate.waveform.correction_ratios = ratios_of(waveform, "correction_ratios");
-    same_length(waveform, "correction_slews_ps", surrogate.waveform.correction_slews.size(), "correction_ratios",
-                surrogate.waveform.correction_ratios.size());
-    surrogate.waveform.correction_skews = waveform.strings("correction_skews");
-    same_length(waveform, "correction_slews_ps", surrogate.waveform.correction_slews.size(), "correction_skews",
-                surrogate.waveform.correction_skews.size());
-    for (size_t i = 0; i < surrogate.waveform.correction_skews.size(); ++i) {
-        const std::string& place = surrogate.waveform.correction_skews[i];
-        if (place != "extreme" && place != "start" && place != "middle" && place != "end")
-            waveform.fail_item("correction_skews", i, "must be extreme, start, middle or end, not " + place);
+    for (const Table& entry : waveform.tables("correction")) {
+        SkewedRun run = listed_run(entry, false);
+        std::string skew = entry.string("skew");
+        if (skew != "extreme" && skew != "start" && skew != "middle" && skew != "end")
+            entry.fail("skew", "must be extreme, start, middle or end, not " + skew);
+        entry.finish();
+        surrogate.waveform.corrections.push_back(PlacedRun{run.slew, run.ratio, skew});
     }
     waveform.finish();
 
     Table glitch = top.table("waveform_glitch");
     surrogate.waveform_glitch.noise_ratio = glitch.fraction("noise_ratio");
     surrogate.waveform_glitch.noise_slews = rising_slews(glitch, "noise_slews_ps");
-    surrogate.waveform_glitch.correction_slews = slews_of(glitch, "correction_slews_ps");
-    surrogate.waveform_glitch.correction_ratios = ratios_of(glitch, "correction_ratios");
-    for (double skew : glitch.numbers("correction_skews_ps")) surrogate.waveform_glitch.correction_skews.push_back(skew * ps);
-    size_t corrections = surrogate.waveform_glitch.correction_slews.size();
-    same_length(glitch, "correction_slews_ps", corrections, "correction_ratios",
-                surrogate.waveform_glitch.correction_ratios.size());
-    same_length(glitch, "correction_slews_ps", corrections, "correction_skews_ps",
-                surrogate.waveform_glitch.correction_skews.size());
+    for (const Table& entry : glitch.tables("correction")) {
+        surrogate.waveform_glitch.corrections.push_back(listed_run(entry, true));
+        entry.finish();
+    }
     glitch.finish();
 
     Table scalar = top.table("scalar");
@@ -551,21 +539,19 @@ Surrogate load_surrogate(const fs::path& root) {
     surrogate.scalar.grounded_slews = rising_slews(scalar, "grounded_slews_ps");
     surrogate.scalar.centre_slew = scalar.positive("centre_slew_ps") * ps;
     surrogate.scalar.centre_ratio = scalar.fraction("centre_ratio");
-    surrogate.scalar.corner_slews = slews_of(scalar, "corner_slews_ps");
-    surrogate.scalar.corner_ratios = ratios_of(scalar, "corner_ratios");
-    same_length(scalar, "corner_slews_ps", surrogate.scalar.corner_slews.size(), "corner_ratios",
-                surrogate.scalar.corner_ratios.size());
+    for (const Table& entry : scalar.tables("corner")) {
+        SkewedRun run = listed_run(entry, false);
+        entry.finish();
+        surrogate.scalar.corners.push_back(SlewRatio{run.slew, run.ratio});
+    }
     surrogate.scalar.edge_offset = scalar.positive("edge_offset_ps") * ps;
     scalar.finish();
 
     Table scalar_glitch = top.table("scalar_glitch");
-    surrogate.scalar_glitch.slews = slews_of(scalar_glitch, "slews_ps");
-    surrogate.scalar_glitch.ratios = ratios_of(scalar_glitch, "ratios");
-    for (double skew : scalar_glitch.numbers("skews_ps")) surrogate.scalar_glitch.skews.push_back(skew * ps);
-    same_length(scalar_glitch, "slews_ps", surrogate.scalar_glitch.slews.size(), "ratios",
-                surrogate.scalar_glitch.ratios.size());
-    same_length(scalar_glitch, "slews_ps", surrogate.scalar_glitch.slews.size(), "skews_ps",
-                surrogate.scalar_glitch.skews.size());
+    for (const Table& entry : scalar_glitch.tables("run")) {
+        surrogate.scalar_glitch.runs.push_back(listed_run(entry, true));
+        entry.finish();
+    }
     scalar_glitch.finish();
     top.finish();
     return surrogate;

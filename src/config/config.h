@@ -113,27 +113,37 @@ struct Config {
     Config sample() const;                   // the same configuration with only the check's nets
 };
 
-// Runs of the surrogate's candidate bases, per arc, from config/surrogate.toml. Slews in seconds.
+// Runs of the surrogate's candidate bases, per arc, from config/surrogate.toml. Slews in seconds. Each
+// listed run is one table of the file, so its slew, ratio and skew stay together.
+struct PlacedRun {
+    double slew = 0, ratio = 0;
+    std::string skew;   // extreme (of the uncorrected model), start, middle or end of the model's window
+};
+struct SkewedRun {
+    double slew = 0, ratio = 0, skew = 0;
+};
+struct SlewRatio {
+    double slew = 0, ratio = 0;
+};
 struct WaveformBasis {
     double reference_ratio = 0;                    // quiet, noise and grounded runs
     std::vector<double> quiet_slews, noise_slews, grounded_slews;
-    std::vector<double> correction_slews, correction_ratios;
-    std::vector<std::string> correction_skews;   // extreme (of the uncorrected model), start, middle or end of its window
+    std::vector<PlacedRun> corrections;
 };
 struct WaveformGlitch {
     double noise_ratio = 0;
     std::vector<double> noise_slews;
-    std::vector<double> correction_slews, correction_ratios, correction_skews;
+    std::vector<SkewedRun> corrections;
 };
 struct ScalarBasis {
     double reference_ratio = 0;                    // quiet and grounded runs
     std::vector<double> quiet_slews, grounded_slews;
     double centre_slew = 0, centre_ratio = 0;      // aggressors-only run and three coupled skews
-    std::vector<double> corner_slews, corner_ratios;   // one coupled run each, just before the edge
+    std::vector<SlewRatio> corners;                // one coupled run each, just before the edge
     double edge_offset = 0;                        // coupled skews this far either side of the edge
 };
 struct ScalarGlitch {
-    std::vector<double> slews, ratios, skews;
+    std::vector<SkewedRun> runs;
 };
 struct Surrogate {
     int runs_per_arc = 0;

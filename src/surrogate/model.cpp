@@ -10,15 +10,28 @@
 namespace kaptra::surrogate {
 
 std::string ArcKey::name() const {
-    if (glitch) return net->name + " glitch/held_" + (held_high ? "high" : "low");
-    return net->name + " " + spice::edge_name(edge) + "/" + bench::phase_name(phase);
+    if (glitch) return net.name + " glitch/held_" + (held_high ? "high" : "low");
+    return net.name + " " + spice::edge_name(edge) + "/" + bench::phase_name(phase);
+}
+
+ArcFigures arc_figures(const bench::DeckContext& context, const config::Net& net) {
+    ArcFigures figures;
+    figures.thresholds = context.kit.thresholds;
+    figures.vdd = context.kit.corner.vdd;
+    figures.timing = context.timing;
+    figures.cint = context.kit.line_capacitance(net);
+    return figures;
+}
+
+double ArcFigures::input_crossing(const config::Net& net, const Case& item) const {
+    return bench::victim_input_crossing(thresholds, timing, net, item);
 }
 
 Prediction read_receiver(const std::vector<double>& time, const std::vector<double>& value,
-                         const bench::DeckContext& context, const config::Net& net, Edge edge, bool first,
-                         double t_from, const std::string& label) {
-    const kit::LibertyHeader& header = context.kit.thresholds;
-    double vdd = context.kit.corner.vdd;
+                         const ArcFigures& figures, const config::Net& net, Edge edge, bool first, double t_from,
+                         const std::string& label) {
+    const kit::LibertyHeader& header = figures.thresholds;
+    double vdd = figures.vdd;
     spice::Crossings found = spice::crossings(time, value, header.input_threshold(edge) * vdd, edge, t_from);
     if (found.count == 0) throw Error(label + ": the modelled receiver never crosses its threshold");
 
@@ -45,18 +58,18 @@ Trace run_trace(const TrainingRun& run, const std::string& name, double origin, 
     return resample(raw, start, step, count);
 }
 
-Window clamped_window(const bench::DeckContext& context, const ArcKey& key, double slew, double ratio,
-                      Window window) {
+Window clamped_window(const ArcFigures& figures, const ArcKey& key, double slew, double ratio, Window window) {
     Case item = Case::coupled(key.edge, key.phase, slew, ratio, 0, 0);
-    double earliest = bench::earliest_skew(context, item, bench::victim_input_crossing(context, *key.net, item));
+    double earliest =
+        bench::earliest_skew(figures.thresholds, figures.timing, item, figures.input_crossing(key.net, item));
     window.start = std::max(window.start, earliest);
     if (!(window.end > window.start)) throw Error(key.name() + " window is empty after the settling interval");
     return window;
 }
 
 GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label,
-                           SlewShift slew_shift)
-    : cint_(cint), label_(label), slew_shift_(std::move(slew_shift)) {
+                           QuietTable quiet)
+    : cint_(cint), label_(label), quiet_(std::move(quiet)) {
     std::vector<std::pair<double, std::pair<double, double>>> rows;
     for (const TrainingRun* run : runs) {
         if (run->item.kind != bench::CaseKind::grounded) continue;
@@ -75,8 +88,8 @@ GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double c
     }
     std::sort(rows.begin(), rows.end());
     if (rows.empty()) throw Error(label + ": no grounded runs");
-    if (rows.size() < 2 && !slew_shift_)
-        throw Error(label + ": grounded runs at one slew, and no slew shift to carry them to other slews");
+    if (rows.size() < 2 && quiet_.slews.empty())
+        throw Error(label + ": grounded runs at one slew, and no quiet delays to carry them to other slews");
     for (const auto& [slew, delays] : rows) {
         if (std::isnan(delays.first) || std::isnan(delays.second))
             throw Error(label + ": no grounded k = " + (std::isnan(delays.first) ? "0" : "2") + " run at slew " +
@@ -85,10 +98,19 @@ GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double c
         k0_.push_back(delays.first);
         k2_.push_back(delays.second);
     }
+    // the quiet table must rise and reach the grounded slew
+    if (slews_.size() == 1) linear_in_slew(quiet_.slews, quiet_.delays, slews_[0], label + " quiet table");
+}
+
+// A listed slew gives its own delay, which interpolation would only reach to within rounding
+double GroundedLine::quiet_delay(double slew) const {
+    for (size_t i = 0; i < quiet_.slews.size(); ++i)
+        if (quiet_.slews[i] == slew) return quiet_.delays[i];
+    return linear_in_slew(quiet_.slews, quiet_.delays, slew, label_ + " quiet table");
 }
 
 double GroundedLine::linear(const std::vector<double>& values, double slew) const {
-    if (slews_.size() == 1) return values[0] + slew_shift_(slew);
+    if (slews_.size() == 1) return values[0] + (quiet_delay(slew) - quiet_delay(slews_[0]));
     double w = 0;
     size_t i = slew_interval(slews_, slew, w, label_ + " grounded");
     return values[i] + w * (values[i + 1] - values[i]);

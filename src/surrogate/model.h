@@ -1,6 +1,5 @@
 #pragma once
 
-#include <functional>
 #include <string>
 #include <vector>
 
@@ -21,13 +20,25 @@ using bench::Window;
 
 // A delay arc or a glitch arc of one net at one corner
 struct ArcKey {
-    const config::Net* net = nullptr;
+    config::Net net;
     bool glitch = false;
     Edge edge = Edge::rise;             // delay arc
     Phase phase = Phase::anti_phase;    // delay arc
     bool held_high = false;             // glitch arc; its aggressors push against the held level
     std::string name() const;           // clk_icg rise/anti_phase, clk_icg glitch/held_low
 };
+
+// Kit and timing figures of one corner that a fitted arc reads, copied in so that the arc needs neither
+// the deck context nor the bench once it is fitted
+struct ArcFigures {
+    kit::LibertyHeader thresholds;
+    double vdd = 0;
+    config::Timing timing;
+    double cint = 0;   // Cint L of the net's whole line
+
+    double input_crossing(const config::Net& net, const Case& item) const;   // victim driver input
+};
+ArcFigures arc_figures(const bench::DeckContext& context, const config::Net& net);
 
 // What the bench's crossing rules read off a receiver waveform
 struct Prediction {
@@ -40,8 +51,8 @@ struct Prediction {
 // rules: first crossing for an in-phase arc, last otherwise, a double edge on a clock or reset pin. Error
 // when the waveform never crosses the threshold or a slew level.
 Prediction read_receiver(const std::vector<double>& time, const std::vector<double>& value,
-                         const bench::DeckContext& context, const config::Net& net, Edge edge, bool first,
-                         double t_from, const std::string& label);
+                         const ArcFigures& figures, const config::Net& net, Edge edge, bool first, double t_from,
+                         const std::string& label);
 
 // One training run with its waveforms
 struct TrainingRun {
@@ -57,21 +68,25 @@ Trace run_trace(const TrainingRun& run, const std::string& name, double origin, 
 
 // A model's skew window from its quiet and aggressor timing, started no earlier than the first skew whose
 // aggressor ramps start after the settling interval; Error naming the arc when nothing is left
-Window clamped_window(const bench::DeckContext& context, const ArcKey& key, double slew, double ratio,
-                      Window window);
+Window clamped_window(const ArcFigures& figures, const ArcKey& key, double slew, double ratio, Window window);
+
+// Quiet delay of an arc's own model at rising slews
+struct QuietTable {
+    std::vector<double> slews, delays;
+};
 
 // Grounded k = 0 and k = 2 delays at one or more training slews of one ratio. The grounded delay is a
 // straight line in (k - 1) ratio, so S and d_g(0) follow at every ratio. Between training slews the
-// delays are linear in slew. From a single slew they move with slew as slew_shift says (the quiet
-// delay's own change from that slew), and S is taken as the same at every slew.
+// delays are linear in slew. From a single slew they move with the quiet delay's own change from that
+// slew, read from the quiet table (its own value at a listed slew, linear between), and S is taken as
+// the same at every slew.
 class GroundedLine {
 public:
-    using SlewShift = std::function<double(double)>;
     GroundedLine() = default;
     // runs hold k = 0 and k = 2 at every slew; Error naming the missing one, a double edge, or a single
-    // slew without slew_shift
+    // slew without a quiet table of two or more rising slews around it
     GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label,
-                 SlewShift slew_shift = nullptr);
+                 QuietTable quiet = {});
     double sensitivity(double slew) const;                  // s/F
     double delay_k0(double slew, double ratio) const;
     double delay_k1(double slew) const;
@@ -80,8 +95,9 @@ private:
     std::vector<double> slews_, k0_, k2_;
     double ratio_ = 0, cint_ = 0;
     std::string label_;
-    SlewShift slew_shift_;
+    QuietTable quiet_;
     double linear(const std::vector<double>& values, double slew) const;
+    double quiet_delay(double slew) const;
 };
 
 // Switch factor and dCc/Cc of an extreme delay at a slew and ratio

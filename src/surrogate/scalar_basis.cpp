@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <tuple>
 
 #include "bench/arc.h"
 #include "error.h"
@@ -67,14 +68,14 @@ double overlap(const Trace& first, const Trace& second, double shift, double ste
 // Delay arc
 
 ScalarDelayArc::ScalarDelayArc(const ArcKey& key, const bench::DeckContext& context, const config::Surrogate& settings)
-    : key_(key), context_(context), settings_(settings) {
-    cint_ = context.kit.line_capacitance(*key.net);
-}
+    : key_(key), figures_(arc_figures(context, key.net)), settings_(settings) {}
 
 void ScalarDelayArc::want_references(TrainingPool& pool) {
     const config::ScalarBasis& plan = settings_.scalar;
     std::string arc = key_.name();
     double stop = pool.bench().quiet_stop();
+    quiet_runs_.clear();
+    grounded_runs_.clear();
     for (double slew : plan.quiet_slews)
         quiet_runs_.push_back(pool.want(arc, Case::quiet(key_.edge, key_.phase, slew, plan.reference_ratio, stop)));
     for (double slew : plan.grounded_slews)
@@ -84,15 +85,20 @@ void ScalarDelayArc::want_references(TrainingPool& pool) {
 }
 
 void ScalarDelayArc::build_references(const TrainingPool& pool) {
-    bench::Probes names = bench::probes(*key_.net);
-    double settled = context_.timing.settled();
+    bench::Probes names = bench::probes(key_.net);
+    double settled = figures_.timing.settled();
     double step = settings_.time_step;
-    double vdd = context_.kit.corner.vdd;
+    double vdd = figures_.vdd;
 
     quiet_slews_.clear();
+    quiet_delay_.clear();
+    quiet_slew_.clear();
+    mid_start_.clear();
+    far_settled_.clear();
     quiet_middle_.clear();
-    for (size_t index : quiet_runs_) {
-        const TrainingRun& run = pool.at(index);
+    middle_anchor_.clear();
+    for (const RunHandle& handle : quiet_runs_) {
+        const TrainingRun& run = pool.at(handle);
         const Measured& m = run.measured;
         if (m.double_edge) throw Error(key_.name() + ": quiet run " + run.item.label() + " has a double edge");
         quiet_slews_.push_back(run.item.slew);
@@ -115,8 +121,8 @@ void ScalarDelayArc::build_references(const TrainingPool& pool) {
     aggressor_mid_end_ = timing.measured.aggressor_mid_end;
 
     std::vector<const TrainingRun*> grounded;
-    for (size_t index : grounded_runs_) grounded.push_back(&pool.at(index));
-    grounded_ = GroundedLine(grounded, cint_, key_.name());
+    for (const RunHandle& handle : grounded_runs_) grounded.push_back(&pool.at(handle));
+    grounded_ = GroundedLine(grounded, figures_.cint, key_.name());
     runs_ = pool.count(key_.name());
 }
 
@@ -133,7 +139,7 @@ double ScalarDelayArc::alignment(double slew, double skew) const {
 }
 
 Window ScalarDelayArc::window(double slew, double ratio) const {
-    return clamped_window(context_, key_, slew, ratio,
+    return clamped_window(figures_, key_, slew, ratio,
                           bench::skew_window(quiet_value(mid_start_, slew), quiet_value(far_settled_, slew),
                                              aggressor_mid_start_, aggressor_mid_end_));
 }
@@ -141,23 +147,24 @@ Window ScalarDelayArc::window(double slew, double ratio) const {
 void ScalarDelayArc::want_coupled(TrainingPool& pool) {
     const config::ScalarBasis& plan = settings_.scalar;
     std::string arc = key_.name();
+    coupled_runs_.clear();
     auto add = [&](double slew, double ratio, double skew) {
         Window range = window(slew, ratio);
         skew = std::clamp(skew, range.start, range.end);
         Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, skew, 0);
-        item.tstop = coupled_stop(pool.bench(), *key_.net, item, quiet_value(far_settled_, slew));
+        item.tstop = coupled_stop(pool.bench(), key_.net, item, quiet_value(far_settled_, slew));
         coupled_runs_.push_back(pool.want(arc, item));
     };
     double centre_edge = edge_skew(plan.centre_slew);
     add(plan.centre_slew, plan.centre_ratio, window(plan.centre_slew, plan.centre_ratio).start);
     add(plan.centre_slew, plan.centre_ratio, centre_edge - plan.edge_offset);
     add(plan.centre_slew, plan.centre_ratio, centre_edge + plan.edge_offset);
-    for (size_t i = 0; i < plan.corner_slews.size(); ++i)
-        add(plan.corner_slews[i], plan.corner_ratios[i], edge_skew(plan.corner_slews[i]) - plan.edge_offset);
+    for (const config::SlewRatio& corner : plan.corners)
+        add(corner.slew, corner.ratio, edge_skew(corner.slew) - plan.edge_offset);
 }
 
 Eigen::VectorXd ScalarDelayArc::terms(double slew, double ratio, double skew) const {
-    double cc = ratio * cint_;
+    double cc = ratio * figures_.cint;
     double s = slew / slew_unit;
     double a = alignment(slew, skew);
     Eigen::VectorXd row(4);
@@ -168,8 +175,8 @@ Eigen::VectorXd ScalarDelayArc::terms(double slew, double ratio, double skew) co
 void ScalarDelayArc::fit(const TrainingPool& pool) {
     std::vector<Eigen::VectorXd> rows[2];
     std::vector<double> delays[2], slews[2];
-    for (size_t index : coupled_runs_) {
-        const TrainingRun& run = pool.at(index);
+    for (const RunHandle& handle : coupled_runs_) {
+        const TrainingRun& run = pool.at(handle);
         if (run.measured.double_edge) continue;
         const Case& item = run.item;
         int side = item.skew < edge_skew(item.slew) ? 0 : 1;
@@ -235,22 +242,21 @@ std::string ScalarDelayArc::notes() const {
 
 ScalarGlitchArc::ScalarGlitchArc(const ArcKey& key, const bench::DeckContext& context,
                                  const config::Bench& bench_settings, const config::Surrogate& settings)
-    : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
-    cint_ = context.kit.line_capacitance(*key.net);
-}
+    : key_(key), figures_(arc_figures(context, key.net)), settings_(settings),
+      glitch_stop_(glitch_stop(context, bench_settings)) {}
 
 void ScalarGlitchArc::want_runs(TrainingPool& pool) {
     const config::ScalarGlitch& plan = settings_.scalar_glitch;
-    double stop = glitch_stop(context_, bench_settings_);
-    for (size_t i = 0; i < plan.slews.size(); ++i)
-        runs_of_.push_back(pool.want(key_.name(), Case::glitch(key_.held_high, !key_.held_high, plan.slews[i],
-                                                               plan.ratios[i], plan.skews[i], stop)));
+    runs_of_.clear();
+    for (const config::SkewedRun& run : plan.runs)
+        runs_of_.push_back(pool.want(key_.name(), Case::glitch(key_.held_high, !key_.held_high, run.slew, run.ratio,
+                                                               run.skew, glitch_stop_)));
 }
 
 Eigen::VectorXd ScalarGlitchArc::terms(double slew, double ratio, double skew) const {
     Trace middle = blended(slews_, aggressor_middle_, anchors_, slew, settings_.time_step, key_.name() + " aggressor middle");
     double a = overlap(middle, middle, skew, settings_.time_step);
-    double cc = ratio * cint_;
+    double cc = ratio * figures_.cint;
     double s = slew / slew_unit;
     Eigen::VectorXd row(5);
     row << 1, cc, cc * s, cc * a, cc * s * a;
@@ -258,20 +264,21 @@ Eigen::VectorXd ScalarGlitchArc::terms(double slew, double ratio, double skew) c
 }
 
 void ScalarGlitchArc::fit(const TrainingPool& pool) {
-    bench::Probes names = bench::probes(*key_.net);
-    double vdd = context_.kit.corner.vdd;
+    bench::Probes names = bench::probes(key_.net);
+    double vdd = figures_.vdd;
     slews_.clear();
     aggressor_middle_.clear();
     anchors_.clear();
-    std::vector<std::pair<double, size_t>> by_slew;
-    for (size_t index : runs_of_) by_slew.emplace_back(pool.at(index).item.slew, index);
+    // by slew, then in the pool's order
+    std::vector<std::tuple<double, size_t, size_t>> by_slew;
+    for (size_t i = 0; i < runs_of_.size(); ++i) by_slew.emplace_back(pool.at(runs_of_[i]).item.slew, runs_of_[i].index, i);
     std::sort(by_slew.begin(), by_slew.end());
-    for (const auto& [slew, index] : by_slew) {
+    for (const auto& [slew, index, i] : by_slew) {
         if (!slews_.empty() && slews_.back() == slew) continue;
-        const TrainingRun& run = pool.at(index);
+        const TrainingRun& run = pool.at(runs_of_[i]);
         slews_.push_back(slew);
         aggressor_middle_.push_back(run_trace(run, names.aggressor_middle, run.measured.aggressor_a,
-                                                 context_.timing.settled(), settings_.time_step));
+                                                 figures_.timing.settled(), settings_.time_step));
         anchors_.push_back(aggressor_middle_.back().reach(0.5 * vdd, !key_.held_high, aggressor_middle_.back().time.front(),
                                                           key_.name() + " aggressor middle"));
     }

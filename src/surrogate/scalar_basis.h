@@ -49,9 +49,8 @@ private:
     Eigen::VectorXd terms(double slew, double ratio, double skew) const;
 
     ArcKey key_;
-    const bench::DeckContext& context_;
-    const config::Surrogate& settings_;
-    double cint_ = 0;
+    ArcFigures figures_;
+    config::Surrogate settings_;
     std::vector<double> quiet_slews_, quiet_delay_, quiet_slew_, mid_start_, far_settled_;
     std::vector<Trace> quiet_middle_;
     std::vector<double> middle_anchor_;
@@ -60,8 +59,8 @@ private:
     double aggressor_mid_start_ = 0, aggressor_mid_end_ = 0;
     GroundedLine grounded_;
     Side before_, after_;
-    std::vector<size_t> quiet_runs_, grounded_runs_, coupled_runs_;
-    size_t timing_run_ = 0;
+    std::vector<RunHandle> quiet_runs_, grounded_runs_, coupled_runs_;
+    RunHandle timing_run_;
     int runs_ = 0;
 };
 
@@ -80,15 +79,14 @@ public:
 private:
     Eigen::VectorXd terms(double slew, double ratio, double skew) const;
     ArcKey key_;
-    const bench::DeckContext& context_;
-    const config::Bench& bench_settings_;
-    const config::Surrogate& settings_;
-    double cint_ = 0;
+    ArcFigures figures_;
+    config::Surrogate settings_;
+    double glitch_stop_ = 0;
     std::vector<double> slews_;
     std::vector<Trace> aggressor_middle_;   // one per training slew
     std::vector<double> anchors_;
     Eigen::VectorXd near_, far_;
-    std::vector<size_t> runs_of_;
+    std::vector<RunHandle> runs_of_;
     int runs_ = 0;
 };
 

@@ -59,10 +59,10 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
     score.basis = basis;
     score.corner = sweep.corner;
     score.arc = key.name();
-    score.arc_class = key.net->net_class + " " + spice::edge_name(key.edge) + " " + bench::phase_name(key.phase);
+    score.arc_class = key.net.net_class + " " + spice::edge_name(key.edge) + " " + bench::phase_name(key.phase);
     score.runs = model.runs();
     score.notes = model.notes();
-    bool sensitive = key.net->edge_sensitive();
+    bool sensitive = key.net.edge_sensitive();
 
     std::map<std::pair<double, double>, Prediction> quiet_model;
     for (const auto& row : sweep.rows) {
@@ -249,9 +249,9 @@ FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Sur
     const config::Bench& bench_settings = bench.config().bench;
     FittedNet fitted;
     for (Edge edge : bench::edges)
-        for (Phase phase : bench::phases) fitted.delay_keys.push_back(ArcKey{&net, false, edge, phase, false});
+        for (Phase phase : bench::phases) fitted.delay_keys.push_back(ArcKey{net, false, edge, phase, false});
     for (bool held_high : {false, true})
-        fitted.glitch_keys.push_back(ArcKey{&net, true, Edge::rise, Phase::anti_phase, held_high});
+        fitted.glitch_keys.push_back(ArcKey{net, true, Edge::rise, Phase::anti_phase, held_high});
 
     // waveform basis
     TrainingPool waveform_pool(bench, net);

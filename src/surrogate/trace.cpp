@@ -92,6 +92,9 @@ double weight_between(double x, double a, double b, const std::string& what) {
 
 double linear_in_slew(const std::vector<double>& slews, const std::vector<double>& values, double slew,
                       const std::string& what) {
+    if (values.size() != slews.size())
+        throw Error(what + ": " + std::to_string(slews.size()) + " training slews and " +
+                    std::to_string(values.size()) + " values");
     double w = 0;
     size_t low = slew_interval(slews, slew, w, what);
     return values[low] + w * (values[low + 1] - values[low]);

@@ -48,7 +48,8 @@ double weight_between(double x, double a, double b, const std::string& what);
 // when they do not rise
 size_t slew_interval(const std::vector<double>& slews, double slew, double& w, const std::string& what);
 
-// values (one per training slew) linear between the two training slews around slew
+// values (one per training slew) linear between the two training slews around slew; Error when the
+// counts differ
 double linear_in_slew(const std::vector<double>& slews, const std::vector<double>& values, double slew,
                       const std::string& what);
 

@@ -1,6 +1,7 @@
 #include "surrogate/training.h"
 
 #include <algorithm>
+#include <sstream>
 
 #include "error.h"
 #include "text.h"
@@ -13,6 +14,21 @@ void check_budget(int runs, int limit, const std::string& arc) {
                     " per arc");
 }
 
+namespace {
+
+// A case's label and stop time, with every value written out in full when other's would read the same
+std::string described(const Case& item, const Case& other) {
+    std::string text = item.label() + " tstop=" + text::number(item.tstop * 1e9) + "ns";
+    if (text != other.label() + " tstop=" + text::number(other.tstop * 1e9) + "ns") return text;
+    std::ostringstream exact;
+    exact.precision(17);
+    exact << " (slew " << item.slew << " s, ratio " << item.ratio << ", skew " << item.skew << " s, k " << item.k
+          << ", tstop " << item.tstop << " s)";
+    return text + exact.str();
+}
+
+}  // namespace
+
 double coupled_stop(bench::Bench& bench, const config::Net& net, const Case& item, double settle) {
     Measured quiet;
     quiet.victim_input = bench::victim_input_crossing(bench.context(), net, item);
@@ -20,8 +36,13 @@ double coupled_stop(bench::Bench& bench, const config::Net& net, const Case& ite
     return bench.coupled_stop(quiet, item);
 }
 
-size_t TrainingPool::want(const std::string& arc, const Case& item) {
-    std::string key = item.label() + " tstop=" + text::number(item.tstop);
+TrainingPool::Key TrainingPool::key_of(const Case& item) {
+    return Key{static_cast<int>(item.kind), static_cast<int>(item.edge), static_cast<int>(item.phase),
+               item.slew, item.ratio, item.skew, item.k, item.held_high, item.aggressors_rise, item.tstop};
+}
+
+RunHandle TrainingPool::want(const std::string& arc, const Case& item) {
+    Key key = key_of(item);
     auto found = index_.find(key);
     size_t index = 0;
     if (found == index_.end()) {
@@ -34,7 +55,7 @@ size_t TrainingPool::want(const std::string& arc, const Case& item) {
     }
     std::vector<size_t>& used = arcs_[arc];
     if (std::find(used.begin(), used.end(), index) == used.end()) used.push_back(index);
-    return index;
+    return RunHandle{index, item};
 }
 
 void TrainingPool::run() {
@@ -54,10 +75,18 @@ void TrainingPool::run() {
     }
 }
 
-const TrainingRun& TrainingPool::at(size_t index) const {
-    if (index >= runs_.size() || !done_[index])
-        throw Error("training run " + std::to_string(index) + " of " + net_.name + " has not run");
-    return runs_[index];
+const TrainingRun& TrainingPool::at(const RunHandle& handle) const {
+    if (handle.index >= runs_.size())
+        throw Error("training run " + std::to_string(handle.index) + " of " + net_.name + ", asked for as " +
+                    described(handle.item, handle.item) + ", is not in the pool of " + std::to_string(runs_.size()));
+    const TrainingRun& run = runs_[handle.index];
+    if (key_of(run.item) != key_of(handle.item))
+        throw Error("training run " + std::to_string(handle.index) + " of " + net_.name + " is " +
+                    described(run.item, handle.item) + ", not " + described(handle.item, run.item) + " as asked");
+    if (!done_[handle.index])
+        throw Error("training run " + std::to_string(handle.index) + " of " + net_.name + " (" +
+                    described(handle.item, handle.item) + ") has not run");
+    return run;
 }
 
 int TrainingPool::count(const std::string& arc) const {
@@ -69,7 +98,7 @@ std::vector<const TrainingRun*> TrainingPool::runs_of(const std::string& arc) co
     std::vector<const TrainingRun*> runs;
     auto found = arcs_.find(arc);
     if (found == arcs_.end()) return runs;
-    for (size_t index : found->second) runs.push_back(&at(index));
+    for (size_t index : found->second) runs.push_back(&at(RunHandle{index, runs_[index].item}));
     return runs;
 }
 

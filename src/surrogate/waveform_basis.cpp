@@ -31,19 +31,22 @@ double glitch_stop(const bench::DeckContext& context, const config::Bench& setti
 
 WaveformDelayArc::WaveformDelayArc(const ArcKey& key, const bench::DeckContext& context,
                                    const config::Bench& bench_settings, const config::Surrogate& settings)
-    : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
-    cint_ = context.kit.line_capacitance(*key.net);
-}
+    : key_(key), figures_(arc_figures(context, key.net)), settings_(settings),
+      glitch_stop_(glitch_stop(context, bench_settings)) {}
 
 void WaveformDelayArc::want_references(TrainingPool& pool) {
     const config::WaveformBasis& plan = settings_.waveform;
     std::string arc = key_.name();
     double quiet_stop = pool.bench().quiet_stop();
+    quiet_runs_.clear();
+    noise_runs_.clear();
+    start_noise_runs_.clear();
+    grounded_runs_.clear();
     for (double slew : plan.quiet_slews)
         quiet_runs_.push_back(pool.want(arc, Case::quiet(key_.edge, key_.phase, slew, plan.reference_ratio, quiet_stop)));
     for (double slew : plan.noise_slews) {
-        noise_runs_.push_back(pool.want(
-            arc, noise_case(key_.edge, key_.phase, slew, plan.reference_ratio, glitch_stop(context_, bench_settings_))));
+        noise_runs_.push_back(
+            pool.want(arc, noise_case(key_.edge, key_.phase, slew, plan.reference_ratio, glitch_stop_)));
         start_noise_runs_.push_back(
             pool.want(arc, Case::aggressors_only(key_.edge, key_.phase, slew, plan.reference_ratio, quiet_stop)));
     }
@@ -54,16 +57,16 @@ void WaveformDelayArc::want_references(TrainingPool& pool) {
 }
 
 void WaveformDelayArc::build_references(const TrainingPool& pool) {
-    double vdd = context_.kit.corner.vdd;
+    double vdd = figures_.vdd;
     double step = settings_.time_step;
-    bench::Probes names = bench::probes(*key_.net);
-    double settled = context_.timing.settled();
+    bench::Probes names = bench::probes(key_.net);
+    double settled = figures_.timing.settled();
     bool rise = key_.edge == Edge::rise;
-    double threshold = context_.kit.thresholds.input_threshold(key_.edge) * vdd;
+    double threshold = figures_.thresholds.input_threshold(key_.edge) * vdd;
 
     quiet_.clear();
-    for (size_t index : quiet_runs_) {
-        const TrainingRun& run = pool.at(index);
+    for (const RunHandle& handle : quiet_runs_) {
+        const TrainingRun& run = pool.at(handle);
         Reference reference;
         reference.slew = run.item.slew;
         reference.measured = run.measured;
@@ -76,24 +79,24 @@ void WaveformDelayArc::build_references(const TrainingPool& pool) {
 
     noise_.clear();
     double held = rise ? vdd : 0.0;
-    for (size_t index : noise_runs_) {
-        const TrainingRun& run = pool.at(index);
+    for (const RunHandle& handle : noise_runs_) {
+        const TrainingRun& run = pool.at(handle);
         Reference reference;
         reference.slew = run.item.slew;
         reference.measured = run.measured;
-        double cc = run.item.ratio * cint_;
+        double cc = run.item.ratio * figures_.cint;
         reference.far = run_trace(run, names.far, run.measured.aggressor_a, settled, step, held, 1 / cc);
         reference.anchor = reference.far.peak_time(0);
         noise_.push_back(std::move(reference));
     }
 
     start_noise_.clear();
-    for (size_t index : start_noise_runs_) {
-        const TrainingRun& run = pool.at(index);
+    for (const RunHandle& handle : start_noise_runs_) {
+        const TrainingRun& run = pool.at(handle);
         Reference reference;
         reference.slew = run.item.slew;
         reference.measured = run.measured;
-        double cc = run.item.ratio * cint_;
+        double cc = run.item.ratio * figures_.cint;
         reference.far = run_trace(run, names.far, run.measured.aggressor_a, settled, step, rise ? 0.0 : vdd, 1 / cc);
         reference.anchor = reference.far.peak_time(0);
         reference.aggressor = run_trace(run, names.aggressor_middle, run.measured.aggressor_a, settled, step, 0, 1);
@@ -102,45 +105,59 @@ void WaveformDelayArc::build_references(const TrainingPool& pool) {
     }
 
     std::vector<const TrainingRun*> grounded;
-    for (size_t index : grounded_runs_) grounded.push_back(&pool.at(index));
-    auto slew_shift = [this](double slew) {
-        return quiet(slew, 0.5).delay - quiet(settings_.waveform.grounded_slews.front(), 0.5).delay;
-    };
-    grounded_ = GroundedLine(grounded, cint_, key_.name(), slew_shift);
+    for (const RunHandle& handle : grounded_runs_) grounded.push_back(&pool.at(handle));
+    grounded_ = GroundedLine(grounded, figures_.cint, key_.name(), quiet_table());
     runs_ = pool.count(key_.name());
+}
+
+// The model's own quiet delay at every slew the arc trains at
+QuietTable WaveformDelayArc::quiet_table() const {
+    const config::WaveformBasis& plan = settings_.waveform;
+    std::vector<double> slews = plan.quiet_slews;
+    slews.insert(slews.end(), plan.noise_slews.begin(), plan.noise_slews.end());
+    slews.insert(slews.end(), plan.grounded_slews.begin(), plan.grounded_slews.end());
+    for (const config::PlacedRun& run : plan.corrections) slews.push_back(run.slew);
+    std::sort(slews.begin(), slews.end());
+    slews.erase(std::unique(slews.begin(), slews.end()), slews.end());
+
+    QuietTable table;
+    table.slews = slews;
+    for (double slew : slews) table.delays.push_back(quiet(slew, 0.5).delay);
+    return table;
 }
 
 void WaveformDelayArc::want_corrections(TrainingPool& pool) {
     const config::WaveformBasis& plan = settings_.waveform;
     std::string arc = key_.name();
-    for (size_t i = 0; i < plan.correction_slews.size(); ++i) {
-        double slew = plan.correction_slews[i], ratio = plan.correction_ratios[i];
-        const std::string& place = plan.correction_skews[i];
+    correction_runs_.clear();
+    for (const config::PlacedRun& run : plan.corrections) {
+        double slew = run.slew, ratio = run.ratio;
+        const std::string& place = run.skew;
         Window range = window(slew, ratio);
         double skew = place == "start"    ? range.start
                       : place == "middle" ? 0.5 * (range.start + range.end)
                       : place == "end"    ? range.end
-                                          : extreme(slew, ratio, cint_, key_.phase == Phase::anti_phase, settings_.skew_step).skew;
+                                          : extreme(slew, ratio, figures_.cint, key_.phase == Phase::anti_phase, settings_.skew_step).skew;
         Case item = Case::coupled(key_.edge, key_.phase, slew, ratio, skew, 0);
 
-        item.tstop = coupled_stop(pool.bench(), *key_.net, item, quiet_settle(slew));
+        item.tstop = coupled_stop(pool.bench(), key_.net, item, quiet_settle(slew));
         correction_runs_.push_back(pool.want(arc, item));
     }
 }
 
 void WaveformDelayArc::fit_corrections(const TrainingPool& pool) {
-    double vdd = context_.kit.corner.vdd;
-    const kit::LibertyHeader& header = context_.kit.thresholds;
+    double vdd = figures_.vdd;
+    const kit::LibertyHeader& header = figures_.thresholds;
     // the threshold and both slew levels, where the read delay and slew are taken
     double levels[3] = {header.input_threshold(key_.edge) * vdd, header.slew_lower(key_.edge) * vdd,
                         header.slew_upper(key_.edge) * vdd};
-    bench::Probes names = bench::probes(*key_.net);
+    bench::Probes names = bench::probes(key_.net);
 
     std::vector<double> rows_y, rows_a0, rows_a1, rows_a2, rows_w;
     // fitted on the uncorrected model
     correction_.setZero();
-    for (size_t index : correction_runs_) {
-        const TrainingRun& run = pool.at(index);
+    for (const RunHandle& handle : correction_runs_) {
+        const TrainingRun& run = pool.at(handle);
         Sampled sampled = sample(run.item.slew, run.item.ratio, run.item.skew);
         Trace direct = make_trace(run.wave.time, run.wave.at(names.far), run.measured.victim_input,
                                   run.item.label() + " " + names.far);
@@ -184,7 +201,7 @@ const WaveformDelayArc::Reference& WaveformDelayArc::pick(const std::vector<Refe
 
 double WaveformDelayArc::from(double slew) const {
     Case item = Case::quiet(key_.edge, key_.phase, slew, 0.5, 0);
-    return context_.timing.settled() - bench::victim_input_crossing(context_, *key_.net, item);
+    return figures_.timing.settled() - figures_.input_crossing(key_.net, item);
 }
 
 WaveformDelayArc::Sampled WaveformDelayArc::sample(double slew, double ratio, double skew) const {
@@ -205,9 +222,9 @@ WaveformDelayArc::Sampled WaveformDelayArc::sample(double slew, double ratio, do
     Blend start_noise = blend(m0.far, m0.anchor, m1.far, m1.anchor, w_noise);
     Blend aggressor = blend(m0.aggressor, m0.aggressor_anchor, m1.aggressor, m1.aggressor_anchor, w_noise);
 
-    double vdd = context_.kit.corner.vdd;
+    double vdd = figures_.vdd;
     bool rise = key_.edge == Edge::rise;
-    double cc = ratio * cint_;
+    double cc = ratio * figures_.cint;
     double start = from(slew);
     double end = std::min(q0.far.time.back() + far.low_shift, q1.far.time.back() + far.high_shift);
     double step = settings_.time_step;
@@ -244,7 +261,7 @@ Prediction WaveformDelayArc::read(const Sampled& sampled, double ratio, bool wit
                         correction_(0) * sampled.leaving[i] + correction_(2) * sampled.moving[i];
     }
     (void)ratio;
-    return read_receiver(sampled.time, value, context_, *key_.net, key_.edge, key_.phase == Phase::in_phase,
+    return read_receiver(sampled.time, value, figures_, key_.net, key_.edge, key_.phase == Phase::in_phase,
                          sampled.time.front(), key_.name());
 }
 
@@ -275,7 +292,7 @@ Window WaveformDelayArc::window(double slew, double ratio) const {
         aggressor_end.push_back(reference.measured.aggressor_mid_end);
     }
     std::string what = key_.name() + " window";
-    return clamped_window(context_, key_, slew, ratio,
+    return clamped_window(figures_, key_, slew, ratio,
                           bench::skew_window(linear_in_slew(quiet_slews, mid_start, slew, what),
                                              quiet_settle(slew),
                                              linear_in_slew(noise_slews, aggressor_start, slew, what),
@@ -291,31 +308,32 @@ std::string WaveformDelayArc::notes() const {
 
 WaveformGlitchArc::WaveformGlitchArc(const ArcKey& key, const bench::DeckContext& context,
                                      const config::Bench& bench_settings, const config::Surrogate& settings)
-    : key_(key), context_(context), bench_settings_(bench_settings), settings_(settings) {
-    cint_ = context.kit.line_capacitance(*key.net);
-}
+    : key_(key), figures_(arc_figures(context, key.net)), settings_(settings),
+      glitch_stop_(glitch_stop(context, bench_settings)) {}
 
 void WaveformGlitchArc::want_runs(TrainingPool& pool) {
     const config::WaveformGlitch& plan = settings_.waveform_glitch;
     std::string arc = key_.name();
-    double stop = glitch_stop(context_, bench_settings_);
+    double stop = glitch_stop_;
+    noise_runs_.clear();
+    correction_runs_.clear();
     for (double slew : plan.noise_slews)
         noise_runs_.push_back(pool.want(arc, Case::glitch(key_.held_high, !key_.held_high, slew, plan.noise_ratio, 0, stop)));
-    for (size_t i = 0; i < plan.correction_slews.size(); ++i)
-        correction_runs_.push_back(pool.want(arc, Case::glitch(key_.held_high, !key_.held_high, plan.correction_slews[i],
-                                                               plan.correction_ratios[i], plan.correction_skews[i], stop)));
+    for (const config::SkewedRun& run : plan.corrections)
+        correction_runs_.push_back(
+            pool.want(arc, Case::glitch(key_.held_high, !key_.held_high, run.slew, run.ratio, run.skew, stop)));
 }
 
 void WaveformGlitchArc::fit(const TrainingPool& pool) {
-    double vdd = context_.kit.corner.vdd;
+    double vdd = figures_.vdd;
     double held = key_.held_high ? vdd : 0.0;
-    bench::Probes names = bench::probes(*key_.net);
-    double settled = context_.timing.settled();
+    bench::Probes names = bench::probes(key_.net);
+    double settled = figures_.timing.settled();
 
     noise_.clear();
-    for (size_t index : noise_runs_) {
-        const TrainingRun& run = pool.at(index);
-        double cc = run.item.ratio * cint_;
+    for (const RunHandle& handle : noise_runs_) {
+        const TrainingRun& run = pool.at(handle);
+        double cc = run.item.ratio * figures_.cint;
         Noise noise;
         noise.slew = run.item.slew;
         noise.near = run_trace(run, names.near, run.measured.aggressor_a, settled, settings_.time_step, held, 1 / cc);
@@ -355,7 +373,7 @@ double WaveformGlitchArc::uncorrected_peak(bool far_end, double slew, double rat
     Blend g = far_end ? blend(n0.far, n0.far_anchor, n1.far, n1.far_anchor, w)
                       : blend(n0.near, n0.near_anchor, n1.near, n1.near_anchor, w);
     const Trace& base = far_end ? n0.far : n0.near;
-    double cc = ratio * cint_;
+    double cc = ratio * figures_.cint;
     double start = base.time.front() + std::min(0.0, skew);
     double end = base.time.back() + std::max(0.0, skew);
     double peak = 0;

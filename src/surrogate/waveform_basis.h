@@ -11,15 +11,21 @@ namespace kaptra::surrogate {
 // with a correction per unit Cc:
 //
 //     n(t) = (1 - u(t)) g_start(t - tau; s) + u(t) g_final(t - tau; s)
-//     v(t) = v_q(t; s) + Cc (1 + b0 sigma(t) + b1 phi(t)) n(t)
+//     v(t) = v_q(t; s) + Cc (n(t) (1 + b1 phi(t)) + b0 f(t) + b2 m(t))
 //
 // u is the quiet driver output's share of its swing. g_start and g_final are the noise with the victim
 // held at its start and its final level, so noise that lands before the edge sees the start level's
-// holding. sigma = 1 - u once the driver output has left its start level (else 0), and phi = 4 u (1 - u);
-// both vanish at a held level, where the noise runs already hold the truth, and are large while the
-// switching driver sinks little of the injected charge. b0 and b1 are fitted by least squares on the
-// coupled runs' receiver waveforms, weighted toward the threshold. Delay and slew come from the modelled
-// waveform by the bench's crossing rules.
+// holding. The driver has left its start level at t_on, where u first passes 2%, and from then on
+// sigma = 1 - u (before it, 0). f = sigma (g_start(t_on - tau) - g_start(t - tau)) is the start-level
+// noise held at its t_on value, less what the held driver would have drained since. m = sigma (a(t - tau)
+// - a(t_on - tau)) is the aggressor midpoint's movement since t_on, in volts. phi = 4 u (1 - u). All three
+// vanish at a held level, where the noise runs already hold the truth, and are large while the switching
+// driver sinks little of the injected charge. b0, b1 and b2 are fitted by least squares on the coupled
+// runs' receiver waveforms, weighted toward the threshold and both slew levels. Delay and slew come from
+// the modelled waveform by the bench's crossing rules.
+//
+// A fitted arc holds values only, so it can be copied and outlives the pool, the bench and the
+// configuration it was fitted from.
 class WaveformDelayArc : public DelayModel {
 public:
     WaveformDelayArc(const ArcKey& key, const bench::DeckContext& context, const config::Bench& bench_settings,
@@ -40,10 +46,13 @@ public:
     const Eigen::VectorXd& correction() const { return correction_; }
     double quiet_settle(double slew) const;   // quiet receiver settled, after the victim input crossing
 
-    // The uncorrected model's waveform and the correction's own term at one point, on the model's grid
+    // The uncorrected model's waveform and the correction's terms at one point, on the model's grid
     struct Sampled {
-        std::vector<double> time, quiet, noise, leaving, transition;   // noise: Cc n(t); leaving: sigma; transition: phi
-        std::vector<double> moving;   // Cc sigma(t) (a(t - tau) - a(t_on - tau)), a the aggressor midpoint in volts
+        std::vector<double> time, quiet;
+        std::vector<double> noise;        // Cc n(t)
+        std::vector<double> leaving;      // Cc f(t)
+        std::vector<double> transition;   // phi(t)
+        std::vector<double> moving;       // Cc m(t)
     };
     Sampled sample(double slew, double ratio, double skew) const;
 
@@ -58,16 +67,16 @@ private:
     const Reference& pick(const std::vector<Reference>& list, double slew, double& w, size_t& low) const;
     Prediction read(const Sampled& sampled, double ratio, bool with_noise) const;
     double from(double slew) const;   // start of the modelled waveform, after the settling interval
+    QuietTable quiet_table() const;
 
     ArcKey key_;
-    const bench::DeckContext& context_;
-    const config::Bench& bench_settings_;
-    const config::Surrogate& settings_;
-    double cint_ = 0;
+    ArcFigures figures_;
+    config::Surrogate settings_;
+    double glitch_stop_ = 0;
     std::vector<Reference> quiet_, noise_, start_noise_;
     GroundedLine grounded_;
     Eigen::VectorXd correction_ = Eigen::VectorXd::Zero(3);
-    std::vector<size_t> quiet_runs_, noise_runs_, start_noise_runs_, grounded_runs_, correction_runs_;
+    std::vector<RunHandle> quiet_runs_, noise_runs_, start_noise_runs_, grounded_runs_, correction_runs_;
     int runs_ = 0;
 };
 
@@ -96,13 +105,12 @@ private:
         double near_anchor = 0, far_anchor = 0;
     };
     ArcKey key_;
-    const bench::DeckContext& context_;
-    const config::Bench& bench_settings_;
-    const config::Surrogate& settings_;
-    double cint_ = 0;
+    ArcFigures figures_;
+    config::Surrogate settings_;
+    double glitch_stop_ = 0;
     std::vector<Noise> noise_;
     Eigen::Vector3d near_gain_ = Eigen::Vector3d::Zero(), far_gain_ = Eigen::Vector3d::Zero();
-    std::vector<size_t> noise_runs_, correction_runs_;
+    std::vector<RunHandle> noise_runs_, correction_runs_;
     int runs_ = 0;
 };
 

@@ -168,7 +168,7 @@ Answer table(std::map<int, Prediction> points) {
 }
 
 ArcKey delay_key(const config::Net& net, Edge edge = Edge::rise, Phase phase = Phase::anti_phase) {
-    return ArcKey{&net, false, edge, phase, false};
+    return ArcKey{net, false, edge, phase, false};
 }
 
 // Point errors against the bound
@@ -804,7 +804,7 @@ Direct glitch_rows(const std::string& net, bool reversed) {
 
 TEST(SurrogateScoreGlitch, NearAndFarErrorsWithTheWorstInEitherOrder) {
     config::Net net = net_of("clock");
-    ArcKey key{&net, true, Edge::rise, Phase::anti_phase, false};
+    ArcKey key{net, true, Edge::rise, Phase::anti_phase, false};
     ScriptedGlitch model({{0, {123, 130}}, {5, {73, 104}}, {10, {380, 350}}});
     for (bool reversed : {false, true}) {
         Direct direct = glitch_rows(net.name, reversed);
@@ -838,7 +838,7 @@ TEST(SurrogateScoreGlitch, NearAndFarErrorsWithTheWorstInEitherOrder) {
 
 TEST(SurrogateScoreGlitch, HeldHighArcReadsOnlyItsRows) {
     config::Net net = net_of("clock");
-    ArcKey key{&net, true, Edge::rise, Phase::anti_phase, true};
+    ArcKey key{net, true, Edge::rise, Phase::anti_phase, true};
     ScriptedGlitch model({{0, {123, 130}}, {5, {73, 104}}, {10, {-118, -151}}});
     GlitchScore score = score_glitch(model, key, glitch_rows(net.name, false).file, "scripted");
     ASSERT_EQ(score.near_errors.size(), 1u);
@@ -848,7 +848,7 @@ TEST(SurrogateScoreGlitch, HeldHighArcReadsOnlyItsRows) {
 
 TEST(SurrogateScoreGlitch, NoRowsOfTheHeldLevelNamesTheArc) {
     config::Net net = net_of("clock");
-    ArcKey key{&net, true, Edge::rise, Phase::anti_phase, false};
+    ArcKey key{net, true, Edge::rise, Phase::anti_phase, false};
     ScriptedGlitch model({{10, {-118, -151}}});
     Direct direct(net.name);
     direct.glitch(true, 20, 0.5, 10, -120, -150);

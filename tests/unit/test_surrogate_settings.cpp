@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <map>
 #include <set>
 #include <stdexcept>
 #include <tuple>
@@ -36,18 +37,18 @@ TEST(SurrogateSettings, EveryAllocationUsesExactlyTheBudget) {
     const WaveformBasis& waveform = settings.waveform;
     // noise with the victim held at its start and at its final level at each noise slew
     size_t waveform_delay = waveform.quiet_slews.size() + 2 * waveform.noise_slews.size() +
-                            2 * waveform.grounded_slews.size() + waveform.correction_slews.size();
+                            2 * waveform.grounded_slews.size() + waveform.corrections.size();
     EXPECT_EQ(waveform_delay, 12u);
 
     const WaveformGlitch& waveform_glitch = settings.waveform_glitch;
-    EXPECT_EQ(waveform_glitch.noise_slews.size() + waveform_glitch.correction_slews.size(), 12u);
+    EXPECT_EQ(waveform_glitch.noise_slews.size() + waveform_glitch.corrections.size(), 12u);
 
     // quiet, grounded k = 0 and 2, one aggressors-only run, three centre skews, one run per corner
     const ScalarBasis& scalar = settings.scalar;
-    size_t scalar_delay = scalar.quiet_slews.size() + 2 * scalar.grounded_slews.size() + 1 + 3 + scalar.corner_slews.size();
+    size_t scalar_delay = scalar.quiet_slews.size() + 2 * scalar.grounded_slews.size() + 1 + 3 + scalar.corners.size();
     EXPECT_EQ(scalar_delay, 12u);
 
-    EXPECT_EQ(settings.scalar_glitch.slews.size(), 12u);
+    EXPECT_EQ(settings.scalar_glitch.runs.size(), 12u);
 }
 
 // A repeated case would run once and count once, so the arc would get fewer runs than the file says
@@ -55,23 +56,18 @@ TEST(SurrogateSettings, AllocatedRunsAreDistinct) {
     Surrogate settings = load_surrogate(source_dir());
 
     std::set<std::pair<double, double>> corrections;
-    for (size_t i = 0; i < settings.waveform.correction_slews.size(); ++i)
-        corrections.insert({settings.waveform.correction_slews[i], settings.waveform.correction_ratios[i]});
-    EXPECT_EQ(corrections.size(), settings.waveform.correction_slews.size());
+    for (const PlacedRun& run : settings.waveform.corrections) corrections.insert({run.slew, run.ratio});
+    EXPECT_EQ(corrections.size(), settings.waveform.corrections.size());
 
     const WaveformGlitch& waveform_glitch = settings.waveform_glitch;
     std::set<std::tuple<double, double, double>> glitches;
     for (double slew : waveform_glitch.noise_slews) glitches.insert({slew, waveform_glitch.noise_ratio, 0.0});
-    for (size_t i = 0; i < waveform_glitch.correction_slews.size(); ++i)
-        glitches.insert({waveform_glitch.correction_slews[i], waveform_glitch.correction_ratios[i],
-                         waveform_glitch.correction_skews[i]});
-    EXPECT_EQ(glitches.size(), waveform_glitch.noise_slews.size() + waveform_glitch.correction_slews.size());
+    for (const SkewedRun& run : waveform_glitch.corrections) glitches.insert({run.slew, run.ratio, run.skew});
+    EXPECT_EQ(glitches.size(), waveform_glitch.noise_slews.size() + waveform_glitch.corrections.size());
 
-    const ScalarGlitch& scalar_glitch = settings.scalar_glitch;
     glitches.clear();
-    for (size_t i = 0; i < scalar_glitch.slews.size(); ++i)
-        glitches.insert({scalar_glitch.slews[i], scalar_glitch.ratios[i], scalar_glitch.skews[i]});
-    EXPECT_EQ(glitches.size(), scalar_glitch.slews.size());
+    for (const SkewedRun& run : settings.scalar_glitch.runs) glitches.insert({run.slew, run.ratio, run.skew});
+    EXPECT_EQ(glitches.size(), settings.scalar_glitch.runs.size());
 }
 
 // Every slew a basis is read at must lie between its training slews, or the fit stops on it
@@ -82,7 +78,8 @@ TEST(SurrogateSettings, TrainedSlewsCoverTheSlewsTheyAreReadAt) {
     };
 
     const WaveformBasis& waveform = settings.waveform;
-    for (double slew : waveform.correction_slews) {
+    for (const PlacedRun& run : waveform.corrections) {
+        double slew = run.slew;
         EXPECT_TRUE(inside(waveform.quiet_slews, slew)) << slew / ps;
         EXPECT_TRUE(inside(waveform.noise_slews, slew)) << slew / ps;
         // a single grounded slew is carried to others by the quiet delay's change
@@ -90,13 +87,13 @@ TEST(SurrogateSettings, TrainedSlewsCoverTheSlewsTheyAreReadAt) {
             EXPECT_TRUE(inside(waveform.grounded_slews, slew)) << slew / ps;
         }
     }
-    for (double slew : settings.waveform_glitch.correction_slews)
-        EXPECT_TRUE(inside(settings.waveform_glitch.noise_slews, slew)) << slew / ps;
+    for (const SkewedRun& run : settings.waveform_glitch.corrections)
+        EXPECT_TRUE(inside(settings.waveform_glitch.noise_slews, run.slew)) << run.slew / ps;
 
     const ScalarBasis& scalar = settings.scalar;
-    for (double slew : scalar.corner_slews) {
-        EXPECT_TRUE(inside(scalar.quiet_slews, slew)) << slew / ps;
-        EXPECT_TRUE(inside(scalar.grounded_slews, slew)) << slew / ps;
+    for (const SlewRatio& corner : scalar.corners) {
+        EXPECT_TRUE(inside(scalar.quiet_slews, corner.slew)) << corner.slew / ps;
+        EXPECT_TRUE(inside(scalar.grounded_slews, corner.slew)) << corner.slew / ps;
     }
     EXPECT_TRUE(inside(scalar.quiet_slews, scalar.centre_slew));
     EXPECT_TRUE(inside(scalar.grounded_slews, scalar.centre_slew));
@@ -104,7 +101,8 @@ TEST(SurrogateSettings, TrainedSlewsCoverTheSlewsTheyAreReadAt) {
 
 // Copies of the repository file with one change
 
-// config/surrogate.toml in a temporary root, edited line by line by table and key
+// config/surrogate.toml in a temporary root, edited line by line by table and key. The n-th table of a
+// [[name]] list is addressed as name[n].
 class Copy {
 public:
     Copy() {
@@ -128,6 +126,20 @@ public:
     }
     Copy& drop(const std::string& table, const std::string& key) {
         lines_.erase(lines_.begin() + static_cast<long>(line_of(table, key)));
+        return *this;
+    }
+    // a header and its keys
+    Copy& drop_table(const std::string& table) {
+        size_t first = header_of(table), last = first + 1;
+        while (last < lines_.size() && is_key(lines_[last])) ++last;
+        lines_.erase(lines_.begin() + static_cast<long>(first), lines_.begin() + static_cast<long>(last));
+        return *this;
+    }
+    // the keys of two tables of the same shape, each block moved whole to the other's place
+    Copy& swap_tables(const std::string& first, const std::string& second) {
+        size_t a = header_of(first) + 1, b = header_of(second) + 1;
+        for (; a < lines_.size() && b < lines_.size() && is_key(lines_[a]) && is_key(lines_[b]); ++a, ++b)
+            std::swap(lines_[a], lines_[b]);
         return *this;
     }
     // a line just after the table's header, or at the top of the file
@@ -171,18 +183,33 @@ private:
     static std::string at(size_t line, size_t column) {
         return "config/surrogate.toml:" + std::to_string(line + 1) + ":" + std::to_string(column + 1);
     }
+    static bool is_key(const std::string& line) { return !line.empty() && line[0] != '[' && line[0] != '#'; }
+    // names of the table each line belongs to
+    std::vector<std::string> tables() const {
+        std::vector<std::string> names;
+        std::map<std::string, int> listed;
+        std::string current;
+        for (const std::string& line : lines_) {
+            if (line.rfind("[[", 0) == 0) {
+                std::string name = line.substr(2, line.find("]]") - 2);
+                current = name + "[" + std::to_string(listed[name]++) + "]";
+            } else if (!line.empty() && line[0] == '[') {
+                current = line.substr(1, line.find(']') - 1);
+            }
+            names.push_back(current);
+        }
+        return names;
+    }
     size_t header_of(const std::string& table) const {
+        std::vector<std::string> names = tables();
         for (size_t i = 0; i < lines_.size(); ++i)
-            if (lines_[i] == "[" + table + "]") return i;
+            if (names[i] == table && !lines_[i].empty() && lines_[i][0] == '[') return i;
         throw std::logic_error("config/surrogate.toml has no table " + table);
     }
     size_t line_of(const std::string& table, const std::string& key) const {
-        std::string current;
-        for (size_t i = 0; i < lines_.size(); ++i) {
-            const std::string& line = lines_[i];
-            if (!line.empty() && line[0] == '[') current = line.substr(1, line.find(']') - 1);
-            else if (current == table && line.rfind(key + " = ", 0) == 0) return i;
-        }
+        std::vector<std::string> names = tables();
+        for (size_t i = 0; i < lines_.size(); ++i)
+            if (names[i] == table && lines_[i].rfind(key + " = ", 0) == 0) return i;
         throw std::logic_error("config/surrogate.toml has no " + key + " in table " + table);
     }
 
@@ -198,8 +225,14 @@ void expect_named(const std::string& message, const std::string& place, const st
 TEST(SurrogateSettings, UnchangedCopyLoads) {
     Surrogate copied = Copy().load(), original = load_surrogate(source_dir());
     EXPECT_EQ(copied.runs_per_arc, original.runs_per_arc);
-    EXPECT_EQ(copied.waveform.correction_slews, original.waveform.correction_slews);
-    EXPECT_EQ(copied.scalar_glitch.skews, original.scalar_glitch.skews);
+    ASSERT_EQ(copied.waveform.corrections.size(), original.waveform.corrections.size());
+    for (size_t i = 0; i < copied.waveform.corrections.size(); ++i) {
+        EXPECT_EQ(copied.waveform.corrections[i].slew, original.waveform.corrections[i].slew) << i;
+        EXPECT_EQ(copied.waveform.corrections[i].skew, original.waveform.corrections[i].skew) << i;
+    }
+    ASSERT_EQ(copied.scalar_glitch.runs.size(), original.scalar_glitch.runs.size());
+    for (size_t i = 0; i < copied.scalar_glitch.runs.size(); ++i)
+        EXPECT_EQ(copied.scalar_glitch.runs[i].skew, original.scalar_glitch.runs[i].skew) << i;
 }
 
 TEST(SurrogateSettings, MissingKeyIsNamed) {
@@ -216,6 +249,17 @@ TEST(SurrogateSettings, MissingKeyIsNamed) {
     waveform.drop("waveform", "grounded_slews_ps");
     expect_named(waveform.error(), waveform.header("waveform"), "missing key waveform.grounded_slews_ps");
 
+    Copy entry;
+    entry.drop("waveform.correction[2]", "ratio");
+    expect_named(entry.error(), entry.header("waveform.correction[2]"), "missing key waveform.correction[2].ratio");
+
+    Copy skew;
+    skew.drop("scalar_glitch.run[11]", "skew_ps");
+    expect_named(skew.error(), skew.header("scalar_glitch.run[11]"), "missing key scalar_glitch.run[11].skew_ps");
+
+    Copy corners;
+    corners.drop_table("scalar.corner[0]").drop_table("scalar.corner[0]");
+    expect_named(corners.error(), corners.header("scalar"), "missing key scalar.corner");
 }
 
 TEST(SurrogateSettings, SlewsThatDoNotRiseAreNamed) {
@@ -239,26 +283,108 @@ TEST(SurrogateSettings, SlewsThatDoNotRiseAreNamed) {
     EXPECT_TRUE(contains(none.error(), "waveform.grounded_slews_ps")) << none.error();
 }
 
-TEST(SurrogateSettings, ListsOfDifferentLengthsAreNamed) {
+// Each run is one table, so its slew, ratio and skew cannot be paired with another run's
+
+TEST(SurrogateSettings, RunsLoadInTheFileOrderWithTheirOwnValues) {
+    Surrogate settings = load_surrogate(source_dir());
+    const std::vector<PlacedRun>& corrections = settings.waveform.corrections;
+    ASSERT_EQ(corrections.size(), 4u);
+    EXPECT_DOUBLE_EQ(corrections[0].slew, 20 * ps);
+    EXPECT_DOUBLE_EQ(corrections[0].ratio, 0.85);
+    EXPECT_EQ(corrections[0].skew, "extreme");
+    EXPECT_DOUBLE_EQ(corrections[2].slew, 80 * ps);
+    EXPECT_DOUBLE_EQ(corrections[2].ratio, 0.7);
+    EXPECT_EQ(corrections[2].skew, "start");
+
+    const std::vector<SkewedRun>& glitches = settings.waveform_glitch.corrections;
+    ASSERT_EQ(glitches.size(), 8u);
+    EXPECT_DOUBLE_EQ(glitches[1].slew, 20 * ps);
+    EXPECT_DOUBLE_EQ(glitches[1].ratio, 0.3);
+    EXPECT_DOUBLE_EQ(glitches[1].skew, -40 * ps);
+
+    ASSERT_EQ(settings.scalar.corners.size(), 2u);
+    EXPECT_DOUBLE_EQ(settings.scalar.corners[1].slew, 80 * ps);
+    EXPECT_DOUBLE_EQ(settings.scalar.corners[1].ratio, 0.85);
+
+    const SkewedRun& last = settings.scalar_glitch.runs.at(11);
+    EXPECT_DOUBLE_EQ(last.slew, 80 * ps);
+    EXPECT_DOUBLE_EQ(last.ratio, 0.7);
+    EXPECT_DOUBLE_EQ(last.skew, 20 * ps);
+}
+
+TEST(SurrogateSettings, SwappedTablesSwapWholeRuns) {
+    Surrogate original = load_surrogate(source_dir());
+    Copy copy;
+    copy.swap_tables("waveform.correction[1]", "waveform.correction[2]");
+    copy.swap_tables("waveform_glitch.correction[0]", "waveform_glitch.correction[7]");
+    Surrogate swapped = copy.load();
+
+    for (auto [a, b] : {std::pair<size_t, size_t>{1, 2}, {2, 1}, {0, 0}, {3, 3}}) {
+        EXPECT_EQ(swapped.waveform.corrections[a].slew, original.waveform.corrections[b].slew) << a;
+        EXPECT_EQ(swapped.waveform.corrections[a].ratio, original.waveform.corrections[b].ratio) << a;
+        EXPECT_EQ(swapped.waveform.corrections[a].skew, original.waveform.corrections[b].skew) << a;
+    }
+    for (auto [a, b] : {std::pair<size_t, size_t>{0, 7}, {7, 0}, {3, 3}}) {
+        EXPECT_EQ(swapped.waveform_glitch.corrections[a].slew, original.waveform_glitch.corrections[b].slew) << a;
+        EXPECT_EQ(swapped.waveform_glitch.corrections[a].ratio, original.waveform_glitch.corrections[b].ratio) << a;
+        EXPECT_EQ(swapped.waveform_glitch.corrections[a].skew, original.waveform_glitch.corrections[b].skew) << a;
+    }
+}
+
+// A file written for the parallel lists fails rather than loading without its runs
+TEST(SurrogateSettings, ParallelListsAreUnknownKeys) {
     Copy waveform;
-    waveform.set("waveform", "correction_ratios", "[0.85, 0.7, 0.5]");
-    expect_named(waveform.error(), waveform.place("waveform", "correction_ratios"),
-                 "waveform.correction_ratios must have one entry for each of the 4 entries of correction_slews_ps");
+    waveform.add("waveform", "correction_slews_ps = [20, 40, 80, 10]");
+    expect_named(waveform.error(), waveform.added("waveform"), "unknown key waveform.correction_slews_ps");
 
     Copy glitch;
-    glitch.set("waveform_glitch", "correction_skews_ps", "[20, -40, 0, 40, -20, 40, -20, 0, 10]");
-    expect_named(glitch.error(), glitch.place("waveform_glitch", "correction_skews_ps"),
-                 "waveform_glitch.correction_skews_ps must have one entry for each of the 8 entries");
+    glitch.add("waveform_glitch", "correction_skews_ps = [20, -40, 0, 40, -20, 40, -20, 0]");
+    expect_named(glitch.error(), glitch.added("waveform_glitch"), "unknown key waveform_glitch.correction_skews_ps");
 
     Copy scalar;
-    scalar.set("scalar", "corner_ratios", "[0.3]");
-    expect_named(scalar.error(), scalar.place("scalar", "corner_ratios"),
-                 "scalar.corner_ratios must have one entry for each of the 2 entries of corner_slews_ps");
+    scalar.add("scalar", "corner_ratios = [0.3, 0.85]");
+    expect_named(scalar.error(), scalar.added("scalar"), "unknown key scalar.corner_ratios");
 
     Copy scalar_glitch;
-    scalar_glitch.set("scalar_glitch", "ratios", "[0.3, 0.5]");
-    expect_named(scalar_glitch.error(), scalar_glitch.place("scalar_glitch", "ratios"),
-                 "scalar_glitch.ratios must have one entry for each of the 12 entries of slews_ps");
+    scalar_glitch.add("scalar_glitch", "slews_ps = [10, 20]");
+    expect_named(scalar_glitch.error(), scalar_glitch.added("scalar_glitch"), "unknown key scalar_glitch.slews_ps");
+}
+
+TEST(SurrogateSettings, UnknownPlaceIsNamed) {
+    Copy copy;
+    copy.set("waveform.correction[1]", "skew", "\"edge\"");
+    expect_named(copy.error(), copy.place("waveform.correction[1]", "skew"),
+                 "waveform.correction[1].skew must be extreme, start, middle or end, not edge");
+
+    Copy number;
+    number.set("waveform.correction[3]", "skew", "10");
+    expect_named(number.error(), number.place("waveform.correction[3]", "skew"),
+                 "waveform.correction[3].skew must be a string");
+
+    for (const char* place : {"extreme", "start", "middle", "end"}) {
+        Copy known;
+        known.set("waveform.correction[0]", "skew", std::string("\"") + place + "\"");
+        EXPECT_EQ(known.load().waveform.corrections[0].skew, place);
+    }
+}
+
+TEST(SurrogateSettings, SlewOfAListedRunMustBePositive) {
+    Copy zero;
+    zero.set("scalar.corner[0]", "slew_ps", "0");
+    expect_named(zero.error(), zero.place("scalar.corner[0]", "slew_ps"), "scalar.corner[0].slew_ps must be positive");
+
+    Copy negative;
+    negative.set("waveform_glitch.correction[4]", "slew_ps", "-10");
+    expect_named(negative.error(), negative.place("waveform_glitch.correction[4]", "slew_ps"),
+                 "waveform_glitch.correction[4].slew_ps must be positive");
+
+    Copy small;
+    small.set("scalar.corner[0]", "slew_ps", "0.001");
+    EXPECT_DOUBLE_EQ(small.load().scalar.corners[0].slew, 0.001 * ps);
+
+    Copy text;
+    text.set("scalar_glitch.run[3]", "skew_ps", "\"late\"");
+    expect_named(text.error(), text.place("scalar_glitch.run[3]", "skew_ps"), "scalar_glitch.run[3].skew_ps must be a number");
 }
 
 TEST(SurrogateSettings, RatioOfOneIsNamed) {
@@ -273,9 +399,18 @@ TEST(SurrogateSettings, RatioOfOneIsNamed) {
                  "waveform.reference_ratio must lie strictly between 0 and 1");
 
     Copy listed;
-    listed.set("scalar", "corner_ratios", "[0.3, 1]");
-    expect_named(listed.error(), listed.place("scalar", "corner_ratios", 6),
-                 "scalar.corner_ratios[1] must lie strictly between 0 and 1, not 1");
+    listed.set("scalar.corner[1]", "ratio", "1");
+    expect_named(listed.error(), listed.place("scalar.corner[1]", "ratio"),
+                 "scalar.corner[1].ratio must lie strictly between 0 and 1");
+
+    Copy glitch;
+    glitch.set("waveform_glitch.correction[2]", "ratio", "0");
+    expect_named(glitch.error(), glitch.place("waveform_glitch.correction[2]", "ratio"),
+                 "waveform_glitch.correction[2].ratio must lie strictly between 0 and 1");
+
+    Copy listed_under;
+    listed_under.set("scalar_glitch.run[0]", "ratio", "0.999");
+    EXPECT_DOUBLE_EQ(listed_under.load().scalar_glitch.runs[0].ratio, 0.999);
 
     Copy zero;
     zero.set("waveform_glitch", "noise_ratio", "0");
@@ -288,7 +423,8 @@ TEST(SurrogateSettings, RatioOfOneIsNamed) {
 }
 
 TEST(SurrogateSettings, UnknownKeyIsNamed) {
-    for (const char* table : {"", "waveform", "waveform_glitch", "scalar", "scalar_glitch"}) {
+    for (const char* table : {"", "waveform", "waveform_glitch", "scalar", "scalar_glitch", "waveform.correction[3]",
+                              "waveform_glitch.correction[0]", "scalar.corner[1]", "scalar_glitch.run[5]"}) {
         Copy copy;
         copy.add(table, "stray = 12345");
         std::string key = std::string(table).empty() ? "stray" : std::string(table) + ".stray";

@@ -35,10 +35,10 @@ TEST(SurrogateBudget, ThirteenRunsAreOverTwelve) {
 
 TEST(SurrogateArcKey, NamesTheNetEdgeAndPhaseOrHeldLevel) {
     config::Net net = made_up_clock_net(4);
-    EXPECT_EQ((ArcKey{&net, false, Edge::rise, Phase::anti_phase, false}.name()), "clk_test rise/anti_phase");
-    EXPECT_EQ((ArcKey{&net, false, Edge::fall, Phase::in_phase, false}.name()), "clk_test fall/in_phase");
-    EXPECT_EQ((ArcKey{&net, true, Edge::rise, Phase::anti_phase, false}.name()), "clk_test glitch/held_low");
-    EXPECT_EQ((ArcKey{&net, true, Edge::rise, Phase::anti_phase, true}.name()), "clk_test glitch/held_high");
+    EXPECT_EQ((ArcKey{net, false, Edge::rise, Phase::anti_phase, false}.name()), "clk_test rise/anti_phase");
+    EXPECT_EQ((ArcKey{net, false, Edge::fall, Phase::in_phase, false}.name()), "clk_test fall/in_phase");
+    EXPECT_EQ((ArcKey{net, true, Edge::rise, Phase::anti_phase, false}.name()), "clk_test glitch/held_low");
+    EXPECT_EQ((ArcKey{net, true, Edge::rise, Phase::anti_phase, true}.name()), "clk_test glitch/held_high");
 }
 
 // Grounded line
@@ -135,18 +135,20 @@ TEST(SurrogateGroundedLine, OneSlewFails) {
     std::vector<TrainingRun> runs = training();
     runs.resize(2);
     std::string message = error_of([&] { GroundedLine line(pointers(runs), cint, arc); });
-    EXPECT_TRUE(contains(message, arc + ": grounded runs at one slew, and no slew shift")) << message;
+    EXPECT_TRUE(contains(message, arc + ": grounded runs at one slew, and no quiet delays")) << message;
 
     message = error_of([] { GroundedLine line({}, cint, arc); });
     EXPECT_TRUE(contains(message, arc + ": no grounded runs")) << message;
 }
 
-// From one slew the delays move by the shift, and S stays that slew's
-TEST(SurrogateGroundedLine, OneSlewMovesWithTheShift) {
+// Quiet delays of 30 ps at 10 ps and 47.5 ps at 80 ps: 0.25 ps per ps of slew
+QuietTable quiet_table() { return QuietTable{{10 * ps, 80 * ps}, {30 * ps, 47.5 * ps}}; }
+
+// From one slew the delays move with the quiet delay, and S stays that slew's
+TEST(SurrogateGroundedLine, OneSlewMovesWithTheQuietDelay) {
     std::vector<TrainingRun> runs = training();
     runs.resize(2);
-    auto shift = [](double slew) { return 0.25 * (slew - 10 * ps); };
-    GroundedLine line(pointers(runs), cint, arc, shift);
+    GroundedLine line(pointers(runs), cint, arc, quiet_table());
     double k0 = runs[0].item.k == 0 ? runs[0].measured.delay : runs[1].measured.delay;
     double k2 = runs[0].item.k == 2 ? runs[0].measured.delay : runs[1].measured.delay;
     double cc = runs[0].item.ratio * cint;
@@ -154,6 +156,46 @@ TEST(SurrogateGroundedLine, OneSlewMovesWithTheShift) {
     EXPECT_NEAR(line.sensitivity(60 * ps), sensitivity, 1e-9 * sensitivity);
     EXPECT_NEAR(line.delay_k1(60 * ps), 0.5 * (k0 + k2) + 12.5 * ps, 1e-18);
     EXPECT_NEAR(line.delay_k0(60 * ps, 0.3), 0.5 * (k0 + k2) + 12.5 * ps - sensitivity * 0.3 * cint, 1e-18);
+    EXPECT_NEAR(line.delay_k1(80 * ps), 0.5 * (k0 + k2) + 17.5 * ps, 1e-18);
+}
+
+// A listed slew gives exactly its own quiet delay, never a weighted sum of two, and so exactly no shift
+// at the grounded slew itself
+TEST(SurrogateGroundedLine, ListedSlewsGiveTheirOwnQuietDelay) {
+    std::vector<TrainingRun> runs = {grounded(20 * ps, 0, 20 * ps), grounded(20 * ps, 2, 30 * ps)};
+    QuietTable table{{10 * ps, 20 * ps, 40 * ps, 80 * ps}, {0.1 * ps, 0.3 * ps, 0.7 * ps, 1.3 * ps}};
+    GroundedLine line(pointers(runs), cint, arc, table);
+    EXPECT_EQ(line.delay_k1(20 * ps), 0.5 * (20 * ps + 30 * ps));
+    for (size_t i = 0; i < table.slews.size(); ++i) {
+        double shift = table.delays[i] - table.delays[1];
+        EXPECT_EQ(line.delay_k1(table.slews[i]), 0.5 * ((20 * ps + shift) + (30 * ps + shift))) << i;
+    }
+
+    // between listed slews the quiet delay is linear: 30 ps lies halfway from 20 to 40 ps
+    EXPECT_NEAR(line.delay_k1(30 * ps), 25 * ps + 0.2 * ps, 1e-9 * ps);
+}
+
+TEST(SurrogateGroundedLine, QuietTableThatCannotCarryOneSlewFails) {
+    std::vector<TrainingRun> runs = training();
+    runs.resize(2);
+
+    std::string message = error_of([&] { GroundedLine line(pointers(runs), cint, arc, {{10 * ps}, {30 * ps}}); });
+    EXPECT_TRUE(contains(message, arc + " quiet table: 1 training slews, need two")) << message;
+
+    message = error_of([&] { GroundedLine line(pointers(runs), cint, arc, {{10 * ps, 80 * ps}, {30 * ps}}); });
+    EXPECT_TRUE(contains(message, arc + " quiet table: 2 training slews and 1 values")) << message;
+
+    message = error_of(
+        [&] { GroundedLine line(pointers(runs), cint, arc, {{80 * ps, 10 * ps}, {47.5 * ps, 30 * ps}}); });
+    EXPECT_TRUE(contains(message, arc + " quiet table: training slews 80 and 10 ps do not rise")) << message;
+
+    // the grounded slew of 10 ps just outside the table
+    message = error_of([&] { GroundedLine line(pointers(runs), cint, arc, {{10.1 * ps, 80 * ps}, {30 * ps, 47.5 * ps}}); });
+    EXPECT_TRUE(contains(message, arc + " quiet table slew (ps) 10 outside the trained range 10.1 to 80")) << message;
+
+    GroundedLine inside(pointers(runs), cint, arc, {{10 * ps, 80 * ps}, {30 * ps, 47.5 * ps}});
+    message = error_of([&] { inside.delay_k1(80.1 * ps); });
+    EXPECT_TRUE(contains(message, arc + " quiet table slew (ps) 80.1 outside the trained range 10 to 80")) << message;
 }
 
 TEST(SurrogateGroundedLine, SlewOutsideTheTrainingFails) {

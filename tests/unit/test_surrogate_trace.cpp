@@ -223,6 +223,20 @@ TEST(SurrogateSlew, GarbledTrainingSlewsFail) {
     EXPECT_TRUE(contains(message, "clk_a noise: training slews 80 and 40 ps do not rise")) << message;
 }
 
+// One value short or one over: a list filled twice would otherwise be read at its first two entries
+TEST(SurrogateSlew, ValuesThatAreNotOnePerSlewFail) {
+    EXPECT_NEAR(linear_in_slew(trained, {3, 5, 11}, 60 * ps, "clk_a quiet"), 8, 1e-12);
+
+    std::string message = error_of([&] { linear_in_slew(trained, {3, 5}, 20 * ps, "clk_a quiet"); });
+    EXPECT_TRUE(contains(message, "clk_a quiet: 3 training slews and 2 values")) << message;
+
+    message = error_of([&] { linear_in_slew(trained, {3, 5, 11, 3}, 20 * ps, "clk_a quiet"); });
+    EXPECT_TRUE(contains(message, "clk_a quiet: 3 training slews and 4 values")) << message;
+
+    message = error_of([&] { linear_in_slew(trained, {}, 20 * ps, "clk_a quiet"); });
+    EXPECT_TRUE(contains(message, "clk_a quiet: 3 training slews and 0 values")) << message;
+}
+
 TEST(SurrogateSlew, WeightBetween) {
     EXPECT_NEAR(weight_between(19, 10, 40, "slew"), 0.3, 1e-12);
     EXPECT_NEAR(weight_between(70, 40, 80, "slew"), 0.75, 1e-12);
