@@ -126,46 +126,61 @@ runs   case                                 where
 Changes and the runs behind them
 --------------------------------
 
-Each change below was made after a ``kaptra study --net NET --corner tt`` run on the sweep above. The
-runs were made from the working tree on the way to the commit named, so the commit holds the code
-after the change. Figures are worst and median delay change error as a ratio to the bound.
+Each change below was made after a ``kaptra study --net NET --corner tt`` run on the sweep. The figures
+quoted here were produced again from the commit named, by ``kaptra study --net NET --corner tt
+--workers 3`` on the sweep made at 346bc3f, which has the same decks as the sweep of 88cc0cf. Figures
+are worst and median delay change error as a ratio to the bound. Two changes came from trees that
+were never committed, so their figures are not given.
 
-#. **Held-final noise with a gain** (code of 56d45d7). ``v = v_q + Cc (1 + b0 + b1 phi) g_final``. On
-   clk_icg rise anti-phase it had 26 double-edge mismatches, because the constant gain inflated the
-   noise after the victim had settled and made false double edges at late skews (20 ps, 0.85,
-   51.6 ps), and a worst of 5.47 with median 0.83.
-#. **Start-level noise, no correction** (on the way to 407b7fa). The false double edges went (6
-   left), but noise that arrives before the driver switches was short by half: at 20 ps, 0.85 and
-   -27.2 ps the direct change is 13.8 ps and the model's 6.5 ps (worst 5.50, median 0.67). The held
-   driver drains that noise, while a switching one does not.
+#. **Held-final noise with a gain.** ``v = v_q + Cc (1 + b0 + b1 phi) g_final``. The constant gain
+   inflated the noise after the victim had settled and made false double edges at late skews on
+   clk_icg rise anti-phase. The run that showed it came from a tree that was never committed. Its
+   commit, 56d45d7, stops on a rank error in the clk_icg held-low glitch fit before it scores any arc,
+   because its least squares tested the rank before scaling the columns.
+#. **Start-level noise, no correction** (407b7fa, run with its switch ``KAPTRA_PROBE_NO_CORRECTION``
+   set, which zeroes the fitted correction and has since been removed). The model is that of the next
+   item with no correction. The false double edges went (6 left), but noise that arrives before the
+   driver switches was short by half: at 20 ps, 0.85 and -27.2 ps the direct change is 13.8 ps and the
+   model's 6.5 ps (worst 5.50, median 0.67). The held driver drains that noise, while a switching one
+   does not.
 #. **Frozen start noise, aggressor movement and phi** (407b7fa). clk_icg came within 1.44 to 1.67
    worst, but q_dffh anti-phase medians were 1.23 (rise) and 2.24 (fall), with the coupled runs
    placed at the extreme twice and the window start twice.
 #. **Coupled runs at the extreme, middle, start and middle** (6004acd). q_dffh anti-phase medians
-   fell to 0.56 and 0.76, clk_icg kept its worst of 1.49 to 1.88.
+   fell to 0.56 and 0.76, while the clk_icg worst moved to 1.49 to 1.88.
 #. **A first-order hold** (tried after 6004acd and not kept): the noise as ``T dn/dt + n = T j`` with
    the injection ``j`` and hold times taken from the noise runs, the drain cut by ``kappa (1 - u)^p``
-   while switching and the injection scaled while switching. It missed more points (clk_icg 370 misses
-   against 236, q_dffh 606 against 578), with ``kappa`` at the top of its grid.
+   while switching and the injection scaled while switching. It missed more points than 6004acd (236
+   misses over the clk_icg delay arcs and 578 over q_dffh), but its tree was never committed, so its
+   own counts are not given.
 #. **Scalar sides** (c97c99b). With as many terms as points each side was exactly determined, and
-   q_dffh rise in-phase reached 10,488 ps of error at 80 ps and 0.85. Half as many terms as points
-   brings it to 14.3 ps.
+   q_dffh rise in-phase reached 10,488 ps of error at 80 ps and 0.85 (6004acd). Half as many terms as
+   points brings its worst to 14.3 ps.
 #. **Glitch offset** (9913041). The direct far peak per unit ratio of q_dffh held low at tt grows from
-   340 mV at ratio 0.3 to 372 mV at 0.85, so a peak through zero missed by up to 15.8 mV. An offset
-   beside the gain brings q_dffh to 10.9 mV and clk_icg to 6.7 mV.
+   339 mV at ratio 0.3 to 372 mV at 0.85 (10 ps slew, read from the sweep), so a peak through zero
+   missed by up to 15.8 mV (c5d1ff3, the commit before). An offset beside the gain brings q_dffh to
+   10.9 mV and clk_icg to 6.5 mV at tt.
 
 Scores
 ------
 
 Points are every coupled run of the sweep (grid, edge steps and search), compared by their delay and
-slew change against the quiet run of their slew and ratio. A miss is a point over the bound on delay or
-slew, a double-edge disagreement on a clock arc, or a point where the model gives no reading. Worst and
-median are ratios to the bound. Edges are where the receiver's crossing count changes between
-neighbouring skews of the grid and the 2 ps steps (the direct edge is known to half the step), and the
-model's is its nearest change over the same skews at 0.5 ps steps; on a clock arc these are the
-double-edge boundaries. Switch factors are the searched direct extreme's ``k`` and ``dCc/Cc`` against
-the model's extreme over its own window, never clamped, with the extreme delays' difference as a ratio
-to the bound.
+slew change against the quiet run of their slew and ratio. A point misses when its delay or slew
+change error is over the bound, when the model's state differs from the direct one (single or double
+edge on a clock or reset pin, the crossing count on a data pin), or when the model gives no reading.
+The error is compared with the bound at the sweep file's resolution of 0.1 fs, so an error exactly at
+the bound is not a miss. Worst and median are ratios to the bound, and an arc with no scored point
+reads "none".
+
+A state is the receiver's crossing count, or on a clock or reset pin whether it sees a double edge.
+A direct edge lies where the state changes between neighbouring skews of the grid and the 2 ps steps
+(known to half the step), and a model edge where the model's state changes over the same skews at
+``skew_step_ps`` of ``config/surrogate.toml`` (0.5 ps). The two lists are paired one to one in skew
+order, only between edges with the same states on either side, taking the most pairs and then the
+least total distance. A direct edge without a model partner reads "none", and a model edge without
+a direct one is a miss of its own. Switch factors are the searched direct extreme's ``k`` and
+``dCc/Cc`` against the model's extreme over its own window, never clamped, with the extreme delays'
+difference as a ratio to the bound.
 
 .. begin generated scores
 
@@ -453,11 +468,15 @@ Weaknesses
 - A fitted arc does not read back all its own coupled training runs within the bound: clk_icg rise
   anti-phase at tt misses by 3.0 ps (bound 2 ps) at 10 ps, 0.3 (the test
   ``DISABLED_CoupledRunsReadBackWithinTheBound`` shows it).
-- The correction coefficients are fitted per arc and corner on four runs, and the first-order hold,
-  the physical form of the same effect, did worse; the correction is empirical.
+- The correction coefficients are fitted per arc and corner on four runs and are empirical. The
+  first-order hold, which tried the physical form of the same effect, was not committed.
 - The scalar basis scores show what this allocation buys, not the best a scalar fit can do with more
   runs.
 - The study covers clk_icg and q_dffh at tt and ss. ff, the other six nets and rst_asr's reset arcs
   were not swept.
-- An error exactly at the bound can score a hair over 1 through rounding (the test
-  ``DISABLED_ErrorEqualToTheBoundRoundsOverIt``).
+- A matched edge is listed with its distance but never judged, so a pair 40 ps apart is not a miss in
+  itself. An unmatched direct edge costs only the state mismatches of the sweep points between it
+  and the model's state change, and none when no point lies there.
+- The grounded line of a waveform arc follows the model's quiet delay at the arc's training slews
+  (10, 20, 40 and 80 ps) and is linear in slew between them, so at slews between the training ones
+  it was not compared with a grounded run.
