@@ -131,6 +131,9 @@ StudySource source() {
     made_up.commit = "abc1234";
     made_up.sweeps = {"sweep clk_icg tt: made up", "sweep clk_icg_mixed tt: made up"};
     made_up.training_runs = 48;
+    made_up.simulated = 30;
+    made_up.cached = 12;
+    made_up.repeated = 6;
     return made_up;
 }
 
@@ -202,6 +205,14 @@ protected:
 
     fs::path folder_;
 };
+
+TEST_F(ReportStudy, RunCountsAreNamedApart) {
+    std::string rst = written({clk_icg()}, "report");
+    EXPECT_NE(rst.find("at commit abc1234 (48 training runs: 30 simulated, 12 from cache entries of earlier runs, "
+                       "6 repeats within this run, "),
+              std::string::npos)
+        << rst.substr(0, 300);
+}
 
 TEST_F(ReportStudy, TwoNetsOfOneClassKeepTheirOwnFactors) {
     std::string rst = written({clk_icg(), clk_icg_mixed()}, "report");
