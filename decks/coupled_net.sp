@@ -39,8 +39,8 @@ vaggressor_b inb 0 pwl({{aggressor_b}})
 * analysis
 * abstol is raised from 1 pA to 0.1 nA because the flip-flop's leakage otherwise collapses the
 * time step after the settling pulse.
-.options abstol=1e-10
-.tran {{step}} {{tstop}} 0 {{max_step}} uic
+.options abstol=1e-10{{operating_point}}
+.tran {{step}} {{tstop}} 0 {{max_step}}{{uic}}
 
 * measurements
 .control

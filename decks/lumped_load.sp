@@ -16,8 +16,8 @@ cload out 0 {{c_load}}
 .ic v(out)={{out_start}}
 
 * analysis
-.options abstol=1e-10
-.tran {{step}} {{tstop}} 0 {{max_step}} uic
+.options abstol=1e-10{{operating_point}}
+.tran {{step}} {{tstop}} 0 {{max_step}}{{uic}}
 
 * measurements
 .control

@@ -83,6 +83,14 @@ std::map<std::string, std::string> tie_nodes(const std::map<std::string, int>& t
     return nodes;
 }
 
+// At ff the operating point of q_dhl with its flop receiver does not converge within ngspice's default
+// 100 DC iterations, so decks that start there allow 1000
+std::string operating_point_options(const config::Net& net) {
+    return starts_at_operating_point(net) ? " itl1=1000" : "";
+}
+
+std::string uic_option(const config::Net& net) { return starts_at_operating_point(net) ? "" : " uic"; }
+
 }  // namespace
 
 DeckContext coupled_net_context(const config::Config& config, kit::Context kit) {
@@ -124,6 +132,12 @@ Probes probes(const config::Net& net) {
     return names;
 }
 
+// A data pulse leaves the middle node of one input stack of a transparent latch behind a pass transistor
+// that brings it toward the rail only in subthreshold, so the D-to-Q delay of DHLx1 at tt still moved by
+// 0.13 ps when the edge came 1 ns later. The latch stores nothing, so it needs no pulse, and its decks
+// start at the operating point with every node settled.
+bool starts_at_operating_point(const config::Net& net) { return net.driver.kind == "latch"; }
+
 DriverStimulus driver_stimulus(const DeckContext& context, const config::Net& net, const Case& item) {
     const config::Timing& timing = context.timing;
     double vdd = context.kit.corner.vdd;
@@ -148,8 +162,10 @@ DriverStimulus driver_stimulus(const DeckContext& context, const config::Net& ne
     }
     double start_level = input_start_high ? vdd : 0, other_level = input_start_high ? 0 : vdd;
     input.add(0, start_level);
-    input.ramp(timing.pulse_start, timing.settle_ramp, other_level);
-    input.ramp(timing.pulse_end, timing.settle_ramp, start_level);
+    if (!starts_at_operating_point(net)) {
+        input.ramp(timing.pulse_start, timing.settle_ramp, other_level);
+        input.ramp(timing.pulse_end, timing.settle_ramp, start_level);
+    }
     if (!glitch) {
         Edge input_edge = driver_input_edge(net, item.edge);
         if ((input_edge == Edge::rise) == input_start_high)
@@ -299,6 +315,8 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
                  {"step", number(timing.step)},
                  {"tstop", number(item.tstop)},
                  {"max_step", number(timing.max_step)},
+                 {"operating_point", operating_point_options(net)},
+                 {"uic", uic_option(net)},
                  {"probes", probe_list}});
 }
 
@@ -323,7 +341,9 @@ std::string write_lumped_deck(const DeckContext& context, const config::Net& net
                  {"out_start", number(victim_starts_high(item) ? vdd : 0.0)},
                  {"step", number(context.timing.step)},
                  {"tstop", number(item.tstop)},
-                 {"max_step", number(context.timing.max_step)}});
+                 {"max_step", number(context.timing.max_step)},
+                 {"operating_point", operating_point_options(net)},
+                 {"uic", uic_option(net)}});
 }
 
 }  // namespace kaptra::bench

@@ -25,6 +25,10 @@ double victim_input_crossing(const DeckContext& context, const config::Net& net,
 // Full ramp time of an input of the given Liberty slew
 double ramp_time(const kit::LibertyHeader& thresholds, Edge edge, double slew);
 
+// Decks of a transparent latch driver start at ngspice's operating point, with no settling pulse on its
+// input, and every other deck starts with uic
+bool starts_at_operating_point(const config::Net& net);
+
 // PWL texts of the victim driver's input and data sources: the settling pulse, the flop data change and
 // the measured edge, or a held input for a glitch
 struct DriverStimulus {

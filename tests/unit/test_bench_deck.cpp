@@ -553,10 +553,13 @@ using Points = std::vector<std::pair<double, double>>;
 Case quiet_case(Edge edge) { return Case::quiet(edge, Phase::anti_phase, 20 * ps, 0.7, 1e-9); }
 
 // Driver input that pulses away from its start level and back, then makes the measured edge over the
-// 25 ps ramp of a 20 ps slew; a glitch case has no measured edge
-Points settling_input(const config::Timing& timing, bool start_high, bool measured_edge) {
+// 25 ps ramp of a 20 ps slew; a glitch case has no measured edge. The transparent latch of q_dhl holds
+// its input from the start instead of pulsing.
+Points settling_input(const config::Timing& timing, bool start_high, bool measured_edge, bool pulsed = true) {
     double start = start_high ? 0.7 : 0.0, away = start_high ? 0.0 : 0.7;
-    Points points{{0, start},
+    Points points{{0, start}};
+    if (pulsed)
+        points = {{0, start},
                   {timing.pulse_start, start},
                   {timing.pulse_start + timing.settle_ramp, away},
                   {timing.pulse_end, away},
@@ -618,8 +621,9 @@ TEST(BenchDeck, DriverInputPulsesFromItsStartLevelOnEveryKind) {
         std::string where = net.name + " " + item.label();
         std::string deck = write_deck(context, net, item);
 
-        expect_points(pwl_of(deck, "vvictim_in"), settling_input(context.timing, expected.input_starts_high, true),
-                      where);
+        bool pulsed = net.name != "q_dhl";
+        expect_points(pwl_of(deck, "vvictim_in"),
+                      settling_input(context.timing, expected.input_starts_high, true, pulsed), where);
         EXPECT_EQ(driver_input_edge(net, expected.edge), expected.input_edge) << where;
         EXPECT_NEAR(victim_input_crossing(context, net, item), context.timing.edge_start + 12.5 * ps, 1e-16) << where;
         EXPECT_NEAR(last_crossing(pwl_of(deck, "vvictim_in"), 0.35), context.timing.edge_start + 12.5 * ps, 1e-16)
@@ -679,8 +683,9 @@ TEST(BenchDeck, GlitchHasTheSettlingPulseButNoMeasuredEdge) {
         Case item = Case::glitch(expected.held_high, !expected.held_high, 20 * ps, 0.7, 0, 1e-9);
         std::string where = net.name + " " + item.label();
         std::string deck = write_deck(context, net, item);
-        expect_points(pwl_of(deck, "vvictim_in"), settling_input(context.timing, expected.input_starts_high, false),
-                      where);
+        bool pulsed = net.name != "q_dhl";
+        expect_points(pwl_of(deck, "vvictim_in"),
+                      settling_input(context.timing, expected.input_starts_high, false, pulsed), where);
         expect_victim_start(deck, expected.held_high, where);
 
         // a flop's data holds the level that keeps the victim where it is
