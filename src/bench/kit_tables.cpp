@@ -163,4 +163,31 @@ std::string kit_table_lines(const KitTableResult& result) {
     return out.str();
 }
 
+bool delay_settled(double early, double late) {
+    if (!std::isfinite(early) || !std::isfinite(late))
+        throw Error("settling check: delay " + text::number(early) + " s at the earlier edge and " +
+                    text::number(late) + " s at the later one, not both finite");
+    return std::fabs(late - early) <= settled_delay_move;
+}
+
+std::vector<std::string> unsettled_arcs(const std::vector<DriverArc>& early, const std::vector<DriverArc>& late,
+                                        double later) {
+    if (early.size() != late.size())
+        throw Error("settling check: " + std::to_string(early.size()) + " arcs at the configured edge time and " +
+                    std::to_string(late.size()) + " at the later one");
+    std::vector<std::string> lines;
+    for (size_t i = 0; i < early.size(); ++i) {
+        if (early[i].name() != late[i].name())
+            throw Error("settling check: arc " + std::to_string(i) + " is " + early[i].name() +
+                        " at the configured edge time and " + late[i].name() + " at the later one");
+        double before = early[i].simulated.delay, after = late[i].simulated.delay;
+        if (delay_settled(before, after)) continue;
+        lines.push_back(early[i].name() + ": delay " + text::fixed(before * 1e12, 3) + " ps at the configured edge, " +
+                        text::fixed(after * 1e12, 3) + " ps with the edge " + text::fixed(later * 1e12, 0) +
+                        " ps later, a move of " + text::fixed((after - before) * 1e12, 3) + " ps against " +
+                        text::fixed(settled_delay_move * 1e12, 1) + " ps");
+    }
+    return lines;
+}
+
 }  // namespace kaptra::bench

@@ -71,4 +71,17 @@ KitTableResult compare_kit_tables(const config::Config& config, const std::strin
 // One line per arc, then the median against its limit and the run count
 std::string kit_table_lines(const KitTableResult& result);
 
+// Largest move of a driver arc's delay, when its edge comes later, that still counts as settled
+constexpr double settled_delay_move = 0.1e-12;
+
+// Whether the delay at the later edge lies within settled_delay_move of the delay at the earlier one.
+// Error when either delay is not finite.
+bool delay_settled(double early, double late);
+
+// One line for each arc whose delay moved by more than settled_delay_move between runs of the same arcs
+// with the edge at its configured time (early) and later by later seconds. Error when the two lists do
+// not hold the same arcs in the same order.
+std::vector<std::string> unsettled_arcs(const std::vector<DriverArc>& early, const std::vector<DriverArc>& late,
+                                        double later);
+
 }  // namespace kaptra::bench
