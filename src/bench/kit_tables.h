@@ -79,4 +79,17 @@ std::string kit_table_end_line(const KitTableResult& result, const fs::path& wri
 KitTableResult report_kit_tables(const config::Config& config, const std::string& corner, const fs::path& build_dir,
                                  int workers, std::ostream& out);
 
+// Largest move of a driver arc's delay, when its edge comes later, that still counts as settled
+constexpr double settled_delay_move = 0.1e-12;
+
+// Whether the delay at the later edge lies within settled_delay_move of the delay at the earlier one.
+// Error when either delay is not finite.
+bool delay_settled(double early, double late);
+
+// One line for each arc whose delay moved by more than settled_delay_move between runs of the same arcs
+// with the edge at its configured time (early) and later by later seconds. Error when the two lists do
+// not hold the same arcs in the same order.
+std::vector<std::string> unsettled_arcs(const std::vector<DriverArc>& early, const std::vector<DriverArc>& late,
+                                        double later);
+
 }  // namespace kaptra::bench
