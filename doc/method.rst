@@ -120,6 +120,21 @@ when a receiver clocked at 200 ps captured it. Both were seen in ngspice runs of
 ss with the receivers' outputs probed. ``BenchSettling`` in the unit tests runs those decks at the
 three corners and checks every receiver's output before the edge.
 
+The latch driver of ``q_dhl`` is the one exception. A DHLx1 input pulse leaves the middle node of an
+input stack charging through a pass transistor in subthreshold (``N_M2_d`` at 518 mV and rising at
+87 mV/ns at 450 ps at tt after a rising D, ``N_M10_d`` falling at 85 mV/ns after a falling one), so
+the D to Q delay kept creeping with the edge time, from 56.77 ps at 450 ps to 57.03 ps at 5.45 ns in
+the lumped-load deck at tt. Any pulse on D restarts that climb. The q_dhl decks therefore hold D at
+its start level from the beginning, with no pulse, and start from ngspice's operating point instead
+of ``uic``, with ``itl1=1000`` because 100 iterations did not converge with the DFFHQNx1 receiver at
+ff in 4 of 30 sample decks. The delay is then 57.29 ps at every edge time. Every other deck keeps the
+settling above, with the same text as before. ``BenchSettling`` also runs each driver arc of the
+kit-table step at its edge time and 1 ns later and fails where the delay moves by more than 0.1 ps.
+The flip-flops have nodes of the same kind (the middle of a PMOS stack drifting toward ground,
+``N_M14_d`` of DFFHQNx1 at 93 mV/ns at tt), which move their QN fall delays by 0.21 ps (q_dffh),
+0.29 ps (q_sdfh) and 0.44 ps (q_asr) at ss for a 1 ns later edge, and those three cases are listed
+misses in the unit tests. At tt and ff they stay within 0.1 ps.
+
 .. list-table::
    :header-rows: 1
 
