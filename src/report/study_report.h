@@ -20,7 +20,8 @@ std::string study_points_csv(const surrogate::NetStudy& study);
 struct StudySource {
     std::string command, commit;
     std::vector<std::string> sweeps;   // the record of each sweep file's run
-    int training_runs = 0, simulated = 0, cached = 0, repeated = 0;
+    int simulated = 0, cached = 0, repeated = 0;   // training runs
+    int training_runs() const { return simulated + cached + repeated; }
     double seconds = 0;
 };
 

@@ -53,13 +53,12 @@ void study_step(const config::Config& config, const bench::SweepSelection& selec
         counts.cached += runner.stats().cached;
         counts.repeated += runner.stats().repeated;
     }
-    source.training_runs = counts.runs + counts.cached + counts.repeated;
     source.simulated = counts.runs;
     source.cached = counts.cached;
     source.repeated = counts.repeated;
     source.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     write_study_report(studies, source, report_dir);
-    out << "study: " << source.training_runs << " training runs (" << spice::run_counts(counts) << "), "
+    out << "study: " << source.training_runs() << " training runs (" << spice::run_counts(counts) << "), "
         << text::fixed(source.seconds, 0) << " s; wrote " << report_dir.string() << " and the points under "
         << (build_dir / "study").string() << "\n"
         << std::flush;

@@ -221,13 +221,17 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
             partner[i] = static_cast<int>(j);
             paired[j] = true;
         }
-        std::vector<EdgeScore> edges;
-        for (size_t i = 0; i < direct_edges.size(); ++i) {
+        auto edge_of = [&](const Change& change) {
             EdgeScore edge;
             edge.slew = slew;
             edge.ratio = ratio;
-            edge.from = direct_edges[i].from;
-            edge.to = direct_edges[i].to;
+            edge.from = change.from;
+            edge.to = change.to;
+            return edge;
+        };
+        std::vector<EdgeScore> edges;
+        for (size_t i = 0; i < direct_edges.size(); ++i) {
+            EdgeScore edge = edge_of(direct_edges[i]);
             edge.has_direct = true;
             edge.direct = direct_edges[i].skew;
             edge.resolution = direct_edges[i].resolution;
@@ -240,11 +244,7 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
         }
         for (size_t j = 0; j < model_edges.size(); ++j) {
             if (paired[j]) continue;
-            EdgeScore edge;
-            edge.slew = slew;
-            edge.ratio = ratio;
-            edge.from = model_edges[j].from;
-            edge.to = model_edges[j].to;
+            EdgeScore edge = edge_of(model_edges[j]);
             edge.has_model = true;
             edge.model = model_edges[j].skew;
             edges.push_back(edge);

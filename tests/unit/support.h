@@ -6,9 +6,11 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "config/config.h"
 #include "error.h"
+#include "kit/context.h"
 #include "kit/liberty_header.h"
 
 namespace kaptra::testing {
@@ -67,6 +69,37 @@ inline kit::LibertyHeader seq_rvt_thresholds() {
     header.slew_upper_rise = header.slew_upper_fall = 0.9;
     header.slew_derate = 1;
     return header;
+}
+
+// Kit at tt with every cell of the configured nets declared by its ports and M2 at the platform's
+// values, for decks that are written but never simulated
+inline kit::Context hand_made_kit(const config::Config& config) {
+    kit::Context kit;
+    kit.corner = config.kit.corner("tt");
+    kit.setup = ".include models.pm\n.temp 25\n.include cells.sp";
+    auto add = [&](const std::string& name, std::vector<std::string> ports) {
+        kit.cells[name] = kit::Subcircuit{name, std::move(ports)};
+    };
+    add("ICGx2_ASAP7_75t_R", {"VSS", "VDD", "ENA", "SE", "CLK", "GCLK"});
+    add("DFFHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
+    add("BUFx4f_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
+    add("INVx2_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
+    add("DFFLQNx2_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
+    add("DHLx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "Q"});
+    add("SDFHx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "SE", "D", "SI", "QN"});
+    add("DFFASRHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "RESETN", "SETN", "QN"});
+    kit.thresholds = seq_rvt_thresholds();
+    kit.wire.layers["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
+    return kit;
+}
+
+// Lines of a text that start with prefix
+inline std::vector<std::string> lines_starting(const std::string& text, const std::string& prefix) {
+    std::vector<std::string> found;
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);)
+        if (line.rfind(prefix, 0) == 0) found.push_back(line);
+    return found;
 }
 
 }  // namespace kaptra::testing

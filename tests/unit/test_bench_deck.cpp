@@ -60,23 +60,7 @@ const config::Config& repository_config() {
 DeckContext make_context() {
     const config::Config& config = repository_config();
     DeckContext context;
-    context.kit.corner = config.kit.corner("tt");
-    context.kit.setup = ".include models.pm\n.temp 25\n.include cells.sp";
-    auto add = [&](const std::string& name, std::vector<std::string> ports) {
-        context.kit.cells[name] = kit::Subcircuit{name, std::move(ports)};
-    };
-    add("ICGx2_ASAP7_75t_R", {"VSS", "VDD", "ENA", "SE", "CLK", "GCLK"});
-    add("DFFHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
-    add("BUFx4f_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
-    add("INVx2_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
-    add("DFFLQNx2_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
-    add("DHLx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "Q"});
-    add("SDFHx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "SE", "D", "SI", "QN"});
-    add("DFFASRHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "RESETN", "SETN", "QN"});
-
-    context.kit.thresholds = seq_rvt_thresholds();
-
-    context.kit.wire.layers["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
+    context.kit = hand_made_kit(config);
     context.timing = config.bench.timing;
     context.aggressor = config.aggressor;
     context.deck_template = read_all(source_dir() / "decks/coupled_net.sp");

@@ -97,14 +97,6 @@ Case lumped_case(const DeckContext& context, Edge edge) {
     return Case::quiet(edge, Phase::anti_phase, 20 * ps, 0.5, context.timing.edge_start + context.timing.quiet_after);
 }
 
-std::vector<std::string> lines_starting(const std::string& text, const std::string& prefix) {
-    std::vector<std::string> found;
-    std::istringstream stream(text);
-    for (std::string line; std::getline(stream, line);)
-        if (line.rfind(prefix, 0) == 0) found.push_back(line);
-    return found;
-}
-
 // Made-up lumped-load waveforms on a 0.5 ps grid
 
 using Signal = std::function<double(double)>;

@@ -24,34 +24,6 @@ const config::Config& repository_config() {
     return config;
 }
 
-kit::Context hand_made_kit() {
-    kit::Context kit;
-    kit.corner = repository_config().kit.corner("tt");
-    kit.setup = ".include models.pm\n.temp 25\n.include cells.sp";
-    auto add = [&](const std::string& name, std::vector<std::string> ports) {
-        kit.cells[name] = kit::Subcircuit{name, std::move(ports)};
-    };
-    add("ICGx2_ASAP7_75t_R", {"VSS", "VDD", "ENA", "SE", "CLK", "GCLK"});
-    add("DFFHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
-    add("BUFx4f_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
-    add("INVx2_ASAP7_75t_R", {"VSS", "VDD", "A", "Y"});
-    add("DFFLQNx2_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "QN"});
-    add("DHLx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "Q"});
-    add("SDFHx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "SE", "D", "SI", "QN"});
-    add("DFFASRHQNx1_ASAP7_75t_R", {"VSS", "VDD", "CLK", "D", "RESETN", "SETN", "QN"});
-    kit.thresholds = seq_rvt_thresholds();
-    kit.wire.layers["M2"] = kit::LayerRC{"M2", 46.2311, 0.184542e-15};
-    return kit;
-}
-
-std::vector<std::string> lines_starting(const std::string& text, const std::string& prefix) {
-    std::vector<std::string> found;
-    std::istringstream stream(text);
-    for (std::string line; std::getline(stream, line);)
-        if (line.rfind(prefix, 0) == 0) found.push_back(line);
-    return found;
-}
-
 bool ends_with(const std::string& text, const std::string& tail) {
     return text.size() >= tail.size() && text.compare(text.size() - tail.size(), tail.size(), tail) == 0;
 }
@@ -59,8 +31,8 @@ bool ends_with(const std::string& text, const std::string& tail) {
 // Every kind of deck of a net: lumped and coupled-net quiet decks of both edges, a coupled and a grounded
 // case, and a glitch at each held level
 std::vector<std::string> decks_of(const config::Net& net) {
-    DeckContext coupled = coupled_net_context(repository_config(), hand_made_kit());
-    DeckContext lumped = lumped_load_context(repository_config(), hand_made_kit());
+    DeckContext coupled = coupled_net_context(repository_config(), hand_made_kit(repository_config()));
+    DeckContext lumped = lumped_load_context(repository_config(), hand_made_kit(repository_config()));
     double stop = coupled.timing.edge_start + coupled.timing.quiet_after;
     std::vector<std::string> decks;
     for (Edge edge : {Edge::rise, Edge::fall}) {
@@ -95,7 +67,7 @@ TEST(BenchStart, LatchDecksHaveNoUicAndMoreDcIterations) {
 }
 
 TEST(BenchStart, LatchInputHoldsItsStartLevelUntilTheEdge) {
-    DeckContext context = coupled_net_context(repository_config(), hand_made_kit());
+    DeckContext context = coupled_net_context(repository_config(), hand_made_kit(repository_config()));
     const config::Net& net = repository_config().net("q_dhl");
     double stop = context.timing.edge_start + context.timing.quiet_after;
     EXPECT_EQ(driver_stimulus(context, net, Case::quiet(Edge::rise, Phase::anti_phase, 20 * ps, 0.7, stop)).input,

@@ -130,7 +130,6 @@ StudySource source() {
     made_up.command = "kaptra study --report out";
     made_up.commit = "abc1234";
     made_up.sweeps = {"sweep clk_icg tt: made up", "sweep clk_icg_mixed tt: made up"};
-    made_up.training_runs = 48;
     made_up.simulated = 30;
     made_up.cached = 12;
     made_up.repeated = 6;
