@@ -50,7 +50,7 @@ aggressors are BUFx4f.
    * - ``rst_asr``
      - reset
      - gate: INVx2 A to Y
-     - DFFASRHQNx1 RESETN (D = SETN = 1, CLK pulsed)
+     - DFFASRHQNx1 RESETN (D = 0, SETN = 1, CLK pulsed)
 
 ``ASYNC_DFFHx1_ASAP7_75t_R`` is in neither the netlist nor the Liberty of the kit on this machine, so
 DFFASRHQNx1 stands in for the asynchronous flop, and ``cell:ASYNC_DFFHx1_ASAP7_75t_R`` stays on
@@ -110,8 +110,8 @@ The driver input pulse gives every receiver on a clock net a rising and a fallin
 either edge captures its tied data and a latch passes it. A flop driver's clock makes its capturing
 edge first (a rising flop starts low, a falling one starts high). On a data net the receivers are
 clocked by their own pulsed CLK, which captures the net's start level. The reset receiver of
-``rst_asr`` is reset by the settling pulse and then captures D = 1, so a falling RESETN at the
-measured edge really resets it.
+``rst_asr`` captures D = 0, so it stays in the reset state and neither RESETN edge changes it. The
+driver basis needs that, because a first stage's side inputs must hold through the measured edge.
 
 The receivers' pulse is as wide as the driver's, 100 ps, because a 50 ps pulse at ss is shorter than
 DFFASRHQNx1's minimum pulse width (60 ps in the kit's ss table) and left it reset. It starts at

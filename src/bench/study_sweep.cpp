@@ -17,10 +17,26 @@ namespace kaptra::bench {
 
 namespace {
 
-bool at_pair(const config::Sweep& sweep, double slew, double ratio) {
-    for (size_t i = 0; i < sweep.pair_slews.size(); ++i)
-        if (std::fabs(sweep.pair_slews[i] - slew) < 1e-15 && sweep.pair_ratios[i] == ratio) return true;
+bool at_pair(const config::Sweep& sweep, const std::string& net, double slew, double ratio) {
+    bool reduced = sweep.reduced(net);
+    const auto& slews = reduced ? sweep.reduced_slews : sweep.pair_slews;
+    const auto& ratios = reduced ? sweep.reduced_ratios : sweep.pair_ratios;
+    for (size_t i = 0; i < slews.size(); ++i)
+        if (std::fabs(slews[i] - slew) < 1e-15 && ratios[i] == ratio) return true;
     return false;
+}
+
+// Slew and ratio pairs of a net's sweep: the whole axes grid, or a reduced net's own pairs
+std::vector<std::pair<double, double>> swept_pairs(const config::Bench& settings, const std::string& net) {
+    std::vector<std::pair<double, double>> pairs;
+    if (settings.sweep.reduced(net)) {
+        for (size_t i = 0; i < settings.sweep.reduced_slews.size(); ++i)
+            pairs.emplace_back(settings.sweep.reduced_slews[i], settings.sweep.reduced_ratios[i]);
+        return pairs;
+    }
+    for (double slew : settings.slews)
+        for (double ratio : settings.ratios) pairs.emplace_back(slew, ratio);
+    return pairs;
 }
 
 // One searched extreme, its bisection runs kept in order
@@ -70,29 +86,36 @@ std::vector<double> inner_steps(double start, double end, double step) {
 
 void check_sweep_pairs(const config::Bench& settings) {
     const config::Sweep& sweep = settings.sweep;
-    for (size_t i = 0; i < sweep.pair_slews.size(); ++i) {
-        bool slew_on_axis = false;
-        for (double slew : settings.slews) slew_on_axis = slew_on_axis || std::fabs(slew - sweep.pair_slews[i]) < 1e-15;
-        bool ratio_on_axis = false;
-        for (double ratio : settings.ratios) ratio_on_axis = ratio_on_axis || ratio == sweep.pair_ratios[i];
-        for (size_t j = 0; j < i; ++j)
-            if (std::fabs(sweep.pair_slews[j] - sweep.pair_slews[i]) < 1e-15 && sweep.pair_ratios[j] == sweep.pair_ratios[i])
-                throw Error("config/bench.toml: sweep pair " + std::to_string(i) + " repeats pair " + std::to_string(j) +
-                            " (slew " + text::number(sweep.pair_slews[i] * 1e12) + " ps, ratio " +
-                            text::number(sweep.pair_ratios[i]) + ")");
-        if (!slew_on_axis || !ratio_on_axis)
-            throw Error("config/bench.toml: sweep pair " + std::to_string(i) + " (slew " +
-                        text::number(sweep.pair_slews[i] * 1e12) + " ps, ratio " + text::number(sweep.pair_ratios[i]) +
-                        ") is not on axes.slews_ps and axes.ratios");
-    }
+    auto check = [&](const std::vector<double>& slews, const std::vector<double>& ratios, const std::string& what) {
+        for (size_t i = 0; i < slews.size(); ++i) {
+            bool slew_on_axis = false;
+            for (double slew : settings.slews) slew_on_axis = slew_on_axis || std::fabs(slew - slews[i]) < 1e-15;
+            bool ratio_on_axis = false;
+            for (double ratio : settings.ratios) ratio_on_axis = ratio_on_axis || ratio == ratios[i];
+            for (size_t j = 0; j < i; ++j)
+                if (std::fabs(slews[j] - slews[i]) < 1e-15 && ratios[j] == ratios[i])
+                    throw Error("config/bench.toml: " + what + " " + std::to_string(i) + " repeats pair " +
+                                std::to_string(j) + " (slew " + text::number(slews[i] * 1e12) + " ps, ratio " +
+                                text::number(ratios[i]) + ")");
+            if (!slew_on_axis || !ratio_on_axis)
+                throw Error("config/bench.toml: " + what + " " + std::to_string(i) + " (slew " +
+                            text::number(slews[i] * 1e12) + " ps, ratio " + text::number(ratios[i]) +
+                            ") is not on axes.slews_ps and axes.ratios");
+        }
+    };
+    check(sweep.pair_slews, sweep.pair_ratios, "sweep pair");
+    check(sweep.reduced_slews, sweep.reduced_ratios, "reduced sweep pair");
 }
 
-int study_sweep_run_count(const config::Config& config) {
+int study_sweep_run_count(const config::Config& config, const std::string& net) {
     const config::Bench& settings = config.bench;
-    int pairs = static_cast<int>(settings.slews.size() * settings.ratios.size());
+    bool reduced = settings.sweep.reduced(net);
+    int pairs = reduced ? static_cast<int>(settings.sweep.reduced_slews.size())
+                        : static_cast<int>(settings.slews.size() * settings.ratios.size());
+    int searched_pairs = static_cast<int>(reduced ? settings.sweep.reduced_slews.size() : settings.sweep.pair_slews.size());
     int references = 2 * 6, glitch = 2 * static_cast<int>(settings.glitch_skews.size());
     int grid = 4 * settings.skews;
-    int searched = static_cast<int>(settings.sweep.pair_slews.size()) * 4 * 2 * settings.search_bisection;
+    int searched = searched_pairs * 4 * 2 * settings.search_bisection;
     return pairs * (references + glitch + grid) + searched;
 }
 
@@ -106,17 +129,16 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
     // references, grounded runs and glitch grid of every slew and ratio
     std::vector<EdgeRecord> edges;
     std::deque<GlitchRecord> glitches;
-    for (double slew : settings.slews)
-        for (double ratio : settings.ratios)
-            for (auto& edge : edge_records(bench, nets, slew, ratio)) edges.push_back(edge);
+    std::vector<std::pair<double, double>> pairs = swept_pairs(settings, net.name);
+    for (const auto& [slew, ratio] : pairs)
+        for (auto& edge : edge_records(bench, nets, slew, ratio)) edges.push_back(edge);
     Batch references;
     for (auto& edge : edges) add_references(references, bench, edge, {0.0, 2.0});
-    for (double slew : settings.slews)
-        for (double ratio : settings.ratios)
-            for (bool held_high : {false, true}) {
-                glitches.push_back(GlitchRecord{&nets[0], held_high, {}});
-                add_glitch_sweep(references, bench, glitches.back(), slew, ratio);
-            }
+    for (const auto& [slew, ratio] : pairs)
+        for (bool held_high : {false, true}) {
+            glitches.push_back(GlitchRecord{&nets[0], held_high, {}});
+            add_glitch_sweep(references, bench, glitches.back(), slew, ratio);
+        }
     references.run(bench);
 
     // skew grid of every delay arc
@@ -132,7 +154,7 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
     std::deque<Measured> steps;
     Batch round;
     for (const auto& edge : edges) {
-        if (!at_pair(settings.sweep, edge.slew, edge.ratio)) continue;
+        if (!at_pair(settings.sweep, net.name, edge.slew, edge.ratio)) continue;
         for (Phase phase : phases) {
             const ArcRecord& arc = edge.arc(phase);
             searches.push_back(Searched{&edge, phase,
@@ -220,7 +242,7 @@ void sweep_step(const config::Config& config, const SweepSelection& selection, c
             const config::Net& net = config.net(name);
             auto start = std::chrono::steady_clock::now();
             spice::RunnerStats before = runner.stats();
-            runner.start_step("sweep " + name + " " + corner, study_sweep_run_count(config));
+            runner.start_step("sweep " + name + " " + corner, study_sweep_run_count(config, name));
             SweepFile sweep = run_study_sweep(bench, net);
             runner.finish_step();
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

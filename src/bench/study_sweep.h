@@ -22,12 +22,12 @@ std::vector<double> inner_steps(double start, double end, double step);
 void check_sweep_pairs(const config::Bench& settings);
 
 // Direct sweep of one net at the bench's corner: references, grounded k = 0 and 2 and the glitch grid at
-// every slew and ratio of the axes, the skew grid of every delay arc, and at the configured pairs the
+// every slew and ratio of the axes (a reduced net's own pairs only), the skew grid of every delay arc, and at the configured pairs the
 // searched extremes and the finer steps across each edge
 SweepFile run_study_sweep(Bench& bench, const config::Net& net);
 
-// Runs that run_study_sweep expects before the edges are known (each edge interval adds a few)
-int study_sweep_run_count(const config::Config& config);
+// Runs that run_study_sweep expects of a net before the edges are known (each edge interval adds a few)
+int study_sweep_run_count(const config::Config& config, const std::string& net);
 
 // Nets and corners of the sweep and the study: the asked ones, else config/bench.toml's [sweep]. Error
 // naming an unknown net or corner.

@@ -446,6 +446,15 @@ void read_bench(const Document& file, Bench& bench) {
                                       " entries of pair_slews_ps");
     for (double slew : pair_slews) bench.sweep.pair_slews.push_back(slew * ps);
     bench.sweep.edge_step = sweep.positive("edge_step_ps") * ps;
+    Table reduced = sweep.table("reduced");
+    bench.sweep.reduced_nets = reduced.strings("nets");
+    std::vector<double> reduced_slews = reduced.numbers("slews_ps");
+    bench.sweep.reduced_ratios = reduced.numbers("ratios");
+    if (reduced_slews.size() != bench.sweep.reduced_ratios.size())
+        reduced.fail("ratios", "must have one ratio for each of the " + std::to_string(reduced_slews.size()) +
+                                   " entries of slews_ps");
+    for (double slew : reduced_slews) bench.sweep.reduced_slews.push_back(slew * ps);
+    reduced.finish();
     sweep.finish();
 
     Table pool = top.table("pool");
@@ -553,8 +562,48 @@ Surrogate load_surrogate(const fs::path& root) {
         entry.finish();
     }
     scalar_glitch.finish();
+
+    Table core = top.table("core");
+    surrogate.core.solver_step = core.positive("solver_step_ps") * ps;
+    surrogate.core.newton_limit = core.integer("newton_limit", 1);
+    surrogate.core.newton_tolerance = core.positive("newton_tolerance_v");
+
+    Table driver = core.table("driver");
+    DriverCharacterisation& characterisation = surrogate.core.driver;
+    characterisation.slews = rising_slews(driver, "slews_ps", 1);
+    characterisation.level_low = driver.number("level_low_v");
+    characterisation.level_high = driver.number("level_high_v");
+    if (!(characterisation.level_high > characterisation.level_low))
+        driver.fail("level_high_v", "must lie above level_low_v");
+    characterisation.levels = driver.integer("levels", 4);
+    characterisation.table_start = driver.positive("table_start_ps") * ps;
+    characterisation.stop_after_edge = driver.positive("stop_after_edge_ps") * ps;
+    characterisation.step = driver.positive("step_ps") * ps;
+    characterisation.max_step = driver.positive("max_step_ps") * ps;
+    characterisation.table_step = driver.positive("table_step_ps") * ps;
+    characterisation.ramp_time = driver.positive("ramp_ps") * ps;
+    characterisation.ramp_after_edge = driver.positive("ramp_after_edge_ps") * ps;
+    driver.finish();
+
+    Table receiver = core.table("receiver");
+    ReceiverCharacterisation& stage = surrogate.core.receiver;
+    stage.pin_slews = rising_slews(receiver, "pin_slews_ps", 3);
+    stage.level_low = receiver.number("level_low_v");
+    stage.level_high = receiver.number("level_high_v");
+    if (!(stage.level_high > stage.level_low)) receiver.fail("level_high_v", "must lie above level_low_v");
+    stage.level_step = receiver.positive("level_step_v");
+    stage.stop_after_edge = receiver.positive("stop_after_edge_ps") * ps;
+    stage.step = receiver.positive("step_ps") * ps;
+    stage.max_step = receiver.positive("max_step_ps") * ps;
+    receiver.finish();
+    core.finish();
+
     top.finish();
     return surrogate;
+}
+
+bool Sweep::reduced(const std::string& net) const {
+    return std::find(reduced_nets.begin(), reduced_nets.end(), net) != reduced_nets.end();
 }
 
 const Corner& Kit::corner(const std::string& name) const {
@@ -614,6 +663,13 @@ Config load(const fs::path& root) {
     }
 
     // the sweep names configured nets and corners
+    for (const auto& name : config.bench.sweep.reduced_nets) {
+        bool known = false;
+        for (const auto& net : config.nets) known = known || net.name == name;
+        if (!known)
+            throw Error((root / "config/bench.toml").string() + ": sweep.reduced.nets names " + name +
+                        ", which config/nets.toml does not configure");
+    }
     for (const auto& name : config.bench.sweep.nets) {
         bool known = false;
         for (const auto& net : config.nets) known = known || net.name == name;

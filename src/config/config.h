@@ -83,6 +83,10 @@ struct Sweep {
     std::vector<std::string> nets, corners;
     std::vector<double> pair_slews, pair_ratios;
     double edge_step = 0;
+    // Nets swept at their own pairs only, each pair with its references, grid, extremes and edge steps
+    std::vector<std::string> reduced_nets;
+    std::vector<double> reduced_slews, reduced_ratios;
+    bool reduced(const std::string& net) const;
 };
 
 struct Bench {
@@ -145,6 +149,32 @@ struct ScalarBasis {
 struct ScalarGlitch {
     std::vector<SkewedRun> runs;
 };
+// Driver basis: characterisation runs of the driver cells and the receivers' first stages. Times in seconds.
+struct DriverCharacterisation {
+    std::vector<double> slews;           // training slews, one run each
+    double level_low = 0, level_high = 0;
+    int levels = 0;                      // held output levels, evenly spaced, both ends included
+    double table_start = 0;              // deck time of a table's first row, after the driver has settled
+    double stop_after_edge = 0;          // the run ends this long after the measured edge's ramp starts
+    double step = 0, max_step = 0;       // .tran
+    double table_step = 0;               // step of the current tables
+    double ramp_time = 0;                // output ramp of the capacitance copies, each way
+    double ramp_after_edge = 0;          // the after-edge ramp starts this long after the edge's ramp
+};
+struct ReceiverCharacterisation {
+    std::vector<double> pin_slews;       // pin ramps of the fitted capacitances
+    double level_low = 0, level_high = 0, level_step = 0;   // DC sweep of pin and stage, volts
+    double stop_after_edge = 0;
+    double step = 0, max_step = 0;
+};
+struct Core {
+    DriverCharacterisation driver;
+    ReceiverCharacterisation receiver;
+    double solver_step = 0;
+    int newton_limit = 0;
+    double newton_tolerance = 0;         // volts
+};
+
 struct Surrogate {
     int runs_per_arc = 0;
     double time_step = 0;      // sample step of a modelled waveform
@@ -153,6 +183,7 @@ struct Surrogate {
     WaveformGlitch waveform_glitch;
     ScalarBasis scalar;
     ScalarGlitch scalar_glitch;
+    Core core;
 };
 
 // Reads config/surrogate.toml under root, with the same errors as load()

@@ -29,7 +29,8 @@ constexpr double ps = 1e-12;
 
 // Output level of each receiver before the measured edge, by the victim's start level. A clock net's
 // receivers hold their tied data. A data or reset net's receivers are clocked by their own pulse and
-// hold the net's start level, so QN is its inverse. The ICGx2 on q_sdfh shows nothing at GCLK while its
+// hold the net's start level, so QN is its inverse, except the reset net's flop, which captures D = 0
+// and stays reset. The ICGx2 on q_sdfh shows nothing at GCLK while its
 // CLK is held low, so only GCLK = 0 is checked there.
 struct Expected {
     std::string node;
@@ -46,7 +47,7 @@ const std::map<std::string, std::vector<Expected>>& expected() {
         {"q_dhl", {{"receiver0_QN", 1, 0}}},
         {"q_sdfh", {{"receiver0_QN", 1, 0}, {"receiver1_GCLK", 0, 0}}},
         {"q_asr", {{"receiver0_QN", 1, 0}}},
-        {"rst_asr", {{"receiver0_QN", 1, 0}}},
+        {"rst_asr", {{"receiver0_QN", 1, 1}}},
     };
     return table;
 }

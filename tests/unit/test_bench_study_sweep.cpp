@@ -307,5 +307,31 @@ TEST(BenchStudySweep, RunCountBeforeTheEdges) {
     config.bench.sweep.pair_ratios = {0.3};
 
     // per slew and ratio: 12 references, 10 glitch runs and 36 grid runs; 4 arcs of 10 searched runs at the pair
-    EXPECT_EQ(study_sweep_run_count(config), 4 * (12 + 10 + 36) + 40);
+    EXPECT_EQ(study_sweep_run_count(config, "clk_test"), 4 * (12 + 10 + 36) + 40);
+}
+
+TEST(BenchStudySweep, RunCountOfAReducedNet) {
+    config::Config config;
+    config.bench.slews = {10 * ps, 20 * ps, 80 * ps};
+    config.bench.ratios = {0.3, 0.7, 0.85};
+    config.bench.skews = 9;
+    config.bench.glitch_skews = {-40 * ps, -20 * ps, 0, 20 * ps, 40 * ps};
+    config.bench.search_bisection = 5;
+    config.bench.sweep.pair_slews = {10 * ps};
+    config.bench.sweep.pair_ratios = {0.3};
+    config.bench.sweep.reduced_nets = {"q_test"};
+    config.bench.sweep.reduced_slews = {20 * ps, 80 * ps};
+    config.bench.sweep.reduced_ratios = {0.7, 0.85};
+
+    // two pairs, each searched; the other net keeps the whole 3 by 3 grid and its one searched pair
+    EXPECT_EQ(study_sweep_run_count(config, "q_test"), 2 * (12 + 10 + 36) + 2 * 40);
+    EXPECT_EQ(study_sweep_run_count(config, "clk_test"), 9 * (12 + 10 + 36) + 40);
+}
+
+TEST(BenchStudySweep, ReducedPairOffTheAxesIsAnError) {
+    config::Config config = config::load(source_dir());
+    config.bench.sweep.reduced_slews = {20 * ps, 30 * ps};
+    config.bench.sweep.reduced_ratios = {0.7, 0.85};
+    std::string message = error_of([&] { check_sweep_pairs(config.bench); });
+    EXPECT_TRUE(contains(message, "reduced sweep pair 1 (slew 30 ps, ratio 0.85) is not on axes")) << message;
 }

@@ -106,6 +106,11 @@ pair_slews_ps = [30, 10]
 pair_ratios = [0.6, 0.4]
 edge_step_ps = 2
 
+[sweep.reduced]
+nets = [ "clk_a" ]
+slews_ps = [20, 80]
+ratios = [0.7, 0.85]
+
 [timing]
 settle_ramp_ps = 10
 pulse_start_ps = 10
@@ -1145,6 +1150,11 @@ TEST(Config, SweepNetAndCornerAreConfigured) {
     corner.replace("bench.toml", "corners = [\"tt\"]", "corners = [\"tt\", \"nocorner\"]");
     message = corner.error();
     EXPECT_TRUE(contains(message, "no corner named nocorner")) << message;
+
+    Files reduced;
+    reduced.replace("bench.toml", "nets = [ \"clk_a\" ]", "nets = [ \"clk_a\", \"nonet\" ]");
+    message = reduced.error();
+    EXPECT_TRUE(contains(message, "sweep.reduced.nets names nonet, which config/nets.toml does not configure")) << message;
 
     Files step;
     step.replace("bench.toml", "edge_step_ps = 2", "edge_step_ps = 0");

@@ -1,0 +1,71 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace kaptra::surrogate {
+
+// A driver cell at the near end of a line: the current it pushes into its output node and the output's
+// own capacitance, both at a time (seconds, deck time) and an output voltage. Error naming the cell when
+// the voltage leaves the tabulated levels.
+class LineDriver {
+public:
+    virtual ~LineDriver() = default;
+    virtual double current(double time, double volts) const = 0;       // into the node, amperes
+    virtual double conductance(double time, double volts) const = 0;   // d current / d volts
+    virtual double capacitance(double time, double volts) const = 0;   // farads
+};
+
+// One channel-connected group of a receiver's first stage at the far end of the victim line, count
+// copies lumped. The group drives its own stage node n from the pin p:
+//
+//     pin:   count (Cp(p) dp/dt + Cm d(p - n)/dt)
+//     stage: Cn dn/dt + Cm d(n - p)/dt = I(p, n)
+class ReceiverGroup {
+public:
+    virtual ~ReceiverGroup() = default;
+    virtual int count() const = 0;
+    virtual double current(double pin, double stage) const = 0;            // into the stage node
+    virtual double current_by_pin(double pin, double stage) const = 0;     // dI/dp
+    virtual double current_by_stage(double pin, double stage) const = 0;   // dI/dn
+    virtual double pin_capacitance(double pin) const = 0;                  // Cp(p)
+    virtual double miller_capacitance() const = 0;                         // Cm
+    virtual double stage_capacitance() const = 0;                          // Cn
+};
+
+// The bench's segmented RC of the three lines (victim v between aggressors a and b), per segment as the
+// coupled-net deck writes it: a series resistor, half the ground capacitance at each end of a segment and
+// half of Cc to each aggressor at every victim node (ends at half share). A grounded line moves every
+// coupling cap to ground, k times on the victim and once on the aggressors.
+struct LineNetwork {
+    int segments = 0;
+    double r_segment = 0;               // ohms
+    double c_ground_victim = 0;         // per segment, farads
+    double c_ground_aggressor = 0;
+    double c_couple = 0;                // per segment, to each aggressor
+    bool grounded = false;
+    double k = 1;
+};
+
+struct SolverSettings {
+    double step = 0.25e-12;
+    int newton_limit = 50;       // iterations per time point, and for the DC start
+    double tolerance = 1e-6;     // volts, largest Newton update at convergence
+};
+
+// Every node's waveform on the solver's grid: v0..vN, a0..aN, b0..bN, then one stage node per receiver
+// group in the order given
+struct LineSolution {
+    std::vector<double> time;
+    std::vector<std::vector<double>> victim, aggressor_a, aggressor_b, stages;
+};
+
+// Fixed-step trapezoidal integration of the three lines from a DC start at start to stop, with Newton
+// iterations on every node. The DC start solves the network with every capacitor open at the drivers'
+// currents at start. Error naming label and the time when Newton does not converge within the limit or
+// a driver or group leaves its table.
+LineSolution solve_lines(const LineNetwork& network, const LineDriver& victim, const LineDriver& aggressor_a,
+                         const LineDriver& aggressor_b, const std::vector<const ReceiverGroup*>& receivers,
+                         double start, double stop, const SolverSettings& settings, const std::string& label);
+
+}  // namespace kaptra::surrogate
