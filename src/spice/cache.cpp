@@ -5,6 +5,7 @@
 
 #include <cerrno>
 
+#include <charconv>
 #include <iomanip>
 #include <sstream>
 
@@ -49,18 +50,34 @@ bool parse_count(std::string_view word, size_t& count) {
     return true;
 }
 
+// Decimal or exponent form as to_chars prints it. We filter the characters first because strtod
+// alone would also take hex, inf and nan.
+bool parse_cpu(std::string_view word, double& seconds) {
+    if (word.empty() || word.find_first_not_of("0123456789.e+-") != std::string_view::npos || word[0] == '-' ||
+        word[0] == '+')
+        return false;
+    return text::parse_number(word, seconds) && seconds >= 0;
+}
+
 }  // namespace
 
 fs::path entry_path(const fs::path& folder, const std::string& key) {
     return folder / key.substr(0, 2) / (key + ".txt");
 }
 
-std::string entry_text(const std::string& key, const std::string& raw) {
-    return "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw) + "\n" +
-           raw;
+std::string entry_text(const std::string& key, const std::string& raw, double cpu_seconds) {
+    std::string header =
+        "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw);
+    if (cpu_seconds >= 0) {
+        // shortest text that reads back to the same double
+        char number[64];
+        const auto written = std::to_chars(number, number + sizeof number, cpu_seconds);
+        header += " cpu " + std::string(number, written.ptr);
+    }
+    return header + "\n" + raw;
 }
 
-std::string read_entry(const fs::path& path, const std::string& key, const Transient& tran) {
+Entry read_entry(const fs::path& path, const std::string& key, const OutputCheck& check) {
     const std::string contents = files::read(path, "cache entry");
     const auto garbled = [&](const std::string& why) {
         return Error("garbled cache entry " + path.string() + ": " + why + " (delete it to rerun the job)");
@@ -80,10 +97,13 @@ std::string read_entry(const fs::path& path, const std::string& key, const Trans
                     "kaptra (delete the cache folder " + path.parent_path().parent_path().string() +
                     " to rerun its jobs)");
     size_t bytes = 0;
-    if (!tagged || words.size() != 8 || words[6] != "sha256" || !parse_count(words[5], bytes))
+    if (!tagged || (words.size() != 8 && words.size() != 10) || words[6] != "sha256" || !parse_count(words[5], bytes))
         throw garbled("bad header line");
     if (words[3] != key)
         throw garbled("header names key " + std::string(words[3]));
+    Entry entry;
+    if (words.size() == 10 && (words[8] != "cpu" || !parse_cpu(words[9], entry.cpu_seconds)))
+        throw garbled("bad cpu field \"" + std::string(words[8]) + " " + std::string(words[9]) + "\" in the header");
 
     // body
     const std::string raw = contents.substr(newline + 1);
@@ -92,23 +112,25 @@ std::string read_entry(const fs::path& path, const std::string& key, const Trans
     const std::string hash = sha256_hex(raw);
     if (hash != words[7])
         throw garbled("content has sha256 " + hash + ", header says " + std::string(words[7]));
-    Waveform wave;
+    std::string short_reason;
     try {
-        wave = parse_wrdata(raw, path.string());
+        short_reason = short_output(raw, check, path.string());
     } catch (const Error& error) {
         throw garbled(error.what());
     }
 
     // Entries hold raw ngspice output, and one made before this check existed can be short.
-    const std::string short_reason = short_waveform(raw, wave, tran);
     if (!short_reason.empty())
-        throw Error("cache entry " + path.string() + " is cut short: " + short_reason + " (delete it to rerun the job)");
-    return raw;
+        throw Error("cache entry " + path.string() +
+                    (check.analysis == Analysis::dc ? " is not the whole dc table: " : " is cut short: ") +
+                    short_reason + " (delete it to rerun the job)");
+    entry.raw = raw;
+    return entry;
 }
 
-void write_entry(const fs::path& path, const std::string& key, const std::string& raw) {
+void write_entry(const fs::path& path, const std::string& key, const std::string& raw, double cpu_seconds) {
     try {
-        files::write(path, entry_text(key, raw));
+        files::write(path, entry_text(key, raw, cpu_seconds));
     } catch (const Error& error) {
         throw Error(std::string("cannot store cache entry: ") + error.what());
     }

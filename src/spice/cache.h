@@ -11,14 +11,20 @@ namespace fs = std::filesystem;
 
 fs::path entry_path(const fs::path& folder, const std::string& key);
 
-// Header line "* kaptra cache KEY bytes N sha256 HASH", then the raw waveform text
-std::string entry_text(const std::string& key, const std::string& raw);
+// Header line "* kaptra cache KEY bytes N sha256 HASH cpu S", then the raw output text. S is the CPU of
+// the run that made raw, and the field is left out when that is unknown (negative).
+std::string entry_text(const std::string& key, const std::string& raw, double cpu_seconds);
 
-// The raw waveform of the entry. Error naming the path on anything that does not match its header, and on
-// a waveform short of tran.
-std::string read_entry(const fs::path& path, const std::string& key, const Transient& tran);
+struct Entry {
+    std::string raw;
+    double cpu_seconds = -1;   // -1 for an entry written without the cpu field
+};
 
-void write_entry(const fs::path& path, const std::string& key, const std::string& raw);
+// Error naming the path on anything that does not match its header, on a cpu field that is not a finite
+// number of 0 or more, and on an output that fails check.
+Entry read_entry(const fs::path& path, const std::string& key, const OutputCheck& check);
+
+void write_entry(const fs::path& path, const std::string& key, const std::string& raw, double cpu_seconds);
 
 // The writer's process id in a temporary name of files::write (KEY.txt.tmp.PID.SERIAL), or 0 when the
 // name is not one

@@ -2,6 +2,7 @@
 
 #include <fcntl.h>
 #include <pthread.h>
+#include <sys/resource.h>
 #include <sys/types.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -128,7 +129,7 @@ BlockStopSignals::~BlockStopSignals() {
     pthread_sigmask(SIG_SETMASK, &old_mask_, nullptr);
 }
 
-int run_ngspice(const fs::path& folder, const std::string& program) {
+Exit run_ngspice(const fs::path& folder, const std::string& program) {
     // Everything the child touches is prepared before fork, because only async-signal-safe calls
     // are allowed between fork and exec in a threaded process.
     const std::string folder_text = folder.string();
@@ -185,19 +186,31 @@ int run_ngspice(const fs::path& folder, const std::string& program) {
         waited = waitid(P_PID, pid, &info, WEXITED | WNOWAIT);
     while (waited < 0 && errno == EINTR);
     children[slot].store(slot_free);
+
+    // The shell execs ngspice in its own process, so this usage is ngspice's. It also holds the CPU
+    // of any child that ngspice waited for, such as a shell command of its control block.
     int status = 0;
+    struct rusage usage = {};
     pid_t reaped;
     do
-        reaped = waitpid(pid, &status, 0);
+        reaped = wait4(pid, &status, 0, &usage);
     while (reaped < 0 && errno == EINTR);
     if (waited < 0 || reaped < 0)
         throw Error("lost the " + program + " process running in " + folder_text);
 
+    // whole microseconds, so the value prints and reads back exactly
+    const long long microseconds =
+        (static_cast<long long>(usage.ru_utime.tv_sec) + usage.ru_stime.tv_sec) * 1000000LL +
+        usage.ru_utime.tv_usec + usage.ru_stime.tv_usec;
+    Exit result;
+    result.cpu_seconds = static_cast<double>(microseconds) / 1e6;
     if (WIFEXITED(status))
-        return WEXITSTATUS(status);
-    if (WIFSIGNALED(status))
-        return 128 + WTERMSIG(status);
-    return 255;
+        result.status = WEXITSTATUS(status);
+    else if (WIFSIGNALED(status))
+        result.status = 128 + WTERMSIG(status);
+    else
+        result.status = 255;
+    return result;
 }
 
 std::string read_version(const std::string& program) {

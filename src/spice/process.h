@@ -9,9 +9,13 @@ namespace kaptra::spice::process {
 
 namespace fs = std::filesystem;
 
-// Runs "program -b deck.sp" inside folder with stdout and stderr in run.log. Returns the exit status,
-// or 128 + signal number when the process was killed.
-int run_ngspice(const fs::path& folder, const std::string& program);
+struct Exit {
+    int status = 0;           // exit status, or 128 + signal number when the process was killed
+    double cpu_seconds = 0;   // user plus system CPU of the process, whole microseconds
+};
+
+// Runs "program -b deck.sp" inside folder with stdout and stderr in run.log
+Exit run_ngspice(const fs::path& folder, const std::string& program);
 
 // The version line of "program -v"
 std::string read_version(const std::string& program);

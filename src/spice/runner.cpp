@@ -52,8 +52,10 @@ std::string first_error_line(const std::string& log) {
     return "";
 }
 
-// Runs one job in a worker folder and returns the output text; throws Error on any sign of failure
-std::string run_job(const fs::path& folder, const std::string& program, const Job& job, const Transient& tran) {
+// Runs one job in a worker folder and returns the output text; throws Error on any sign of failure.
+// cpu_seconds gets the CPU of ngspice as soon as it has ended, failed runs included.
+std::string run_job(const fs::path& folder, const std::string& program, const Job& job, const OutputCheck& check,
+                    double& cpu_seconds) {
     const fs::path deck = folder / "deck.sp";
     const fs::path log = folder / "run.log";
     const fs::path output = folder / job.output_file;
@@ -64,7 +66,9 @@ std::string run_job(const fs::path& folder, const std::string& program, const Jo
     if (fs::exists(output))
         throw Error("job " + job.name + ": cannot remove the old output " + output.string());
 
-    const int status = process::run_ngspice(folder, program);
+    const process::Exit ended = process::run_ngspice(folder, program);
+    const int status = ended.status;
+    cpu_seconds = ended.cpu_seconds;
 
     const std::string log_text = fs::is_regular_file(log) ? files::read(log, "ngspice log") : "";
     std::string raw;
@@ -82,7 +86,7 @@ std::string run_job(const fs::path& folder, const std::string& program, const Jo
         reason = "empty output file " + output.string();
     } else {
         try {
-            reason = short_waveform(raw, parse_wrdata(raw, output.string()), tran);
+            reason = short_output(raw, check, output.string());
         } catch (const Error& error) {
             reason = error.what();
         }
@@ -174,7 +178,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
 
     std::vector<JobResult> results(jobs.size());
     std::vector<std::string> keys(jobs.size());
-    std::vector<Transient> transients(jobs.size());
+    std::vector<OutputCheck> checks(jobs.size());
     std::vector<size_t> pending;
     std::vector<std::pair<size_t, size_t>> repeats;  // job, earlier job of this batch with its key
     std::map<std::string, size_t> batch_keys;
@@ -185,20 +189,27 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
             throw Error("job " + jobs[i].name + ": output file must be a plain file name, got \"" +
                         jobs[i].output_file + "\"");
         try {
-            transients[i] = read_transient(jobs[i].deck, "deck of job " + jobs[i].name);
+            checks[i] = output_check(jobs[i]);
             if (!jobs[i].use_cache) {
                 pending.push_back(i);
                 continue;
             }
             keys[i] = cache_key(jobs[i]);
             if (const auto earlier = batch_keys.find(keys[i]); earlier != batch_keys.end()) {
+                // A repeat takes the earlier job's output unchecked, so both must expect the same rows.
+                if (jobs[i].expected_rows != jobs[earlier->second].expected_rows)
+                    throw Error("the same deck as job " + jobs[earlier->second].name + " with expected_rows " +
+                                std::to_string(jobs[i].expected_rows) + " instead of " +
+                                std::to_string(jobs[earlier->second].expected_rows));
                 repeats.emplace_back(i, earlier->second);
                 continue;
             }
             batch_keys.emplace(keys[i], i);
             const fs::path path = cache::entry_path(options_.cache_dir, keys[i]);
             if (fs::exists(path)) {
-                results[i].raw = cache::read_entry(path, keys[i], transients[i]);
+                cache::Entry entry = cache::read_entry(path, keys[i], checks[i]);
+                results[i].raw = std::move(entry.raw);
+                results[i].cpu_seconds = entry.cpu_seconds;
                 const bool seen = seen_keys_.count(keys[i]) > 0;
                 results[i].cached = !seen;
                 results[i].repeated = seen;
@@ -217,6 +228,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
     const auto fill_repeats = [&] {
         for (const auto& [repeat, earlier] : repeats) {
             results[repeat].raw = results[earlier].raw;
+            results[repeat].cpu_seconds = results[earlier].cpu_seconds;
             results[repeat].repeated = true;
             ++stats_.repeated;
             progress_.found_cached();
@@ -250,16 +262,20 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs) {
             }
 
             std::string failure;
+            double cpu_seconds = 0;
             try {
-                std::string raw = run_job(folder, options_.ngspice, jobs[index], transients[index]);
+                std::string raw = run_job(folder, options_.ngspice, jobs[index], checks[index], cpu_seconds);
                 if (jobs[index].use_cache)
-                    cache::write_entry(cache::entry_path(options_.cache_dir, keys[index]), keys[index], raw);
+                    cache::write_entry(cache::entry_path(options_.cache_dir, keys[index]), keys[index], raw,
+                                       cpu_seconds);
                 results[index].raw = std::move(raw);
+                results[index].cpu_seconds = cpu_seconds;
             } catch (const std::exception& error) {
                 failure = error.what();
             }
 
             std::lock_guard<std::mutex> lock(mutex);
+            stats_.cpu_seconds += cpu_seconds;
             progress_.ended(!failure.empty());
             if (!failure.empty()) {
                 // The failed worker takes no further job, which keeps its deck.sp and run.log for inspection.

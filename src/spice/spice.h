@@ -50,17 +50,58 @@ Transient read_transient(const std::string& deck, const std::string& source_name
 // and at no earlier than the stop time less one step, within the nine digits that wrdata prints.
 std::string short_waveform(const std::string& raw, const Waveform& wave, const Transient& tran);
 
+// Table written by "wrdata FILE ..." after a dc sweep, the sweep column first. A nested sweep is one
+// table with the inner sweep running fastest, so the sweep column starts over at every outer step.
+struct DcTable {
+    std::vector<std::string> names;             // every column as printed: v-sweep v(out) i(v1)
+    std::vector<std::vector<double>> columns;   // columns[i] belongs to names[i]
+    size_t rows() const { return columns.empty() ? 0 : columns[0].size(); }
+    const std::vector<double>& at(const std::string& name) const;  // throws Error naming a missing column
+};
+
+// Throws Error on an empty text, a bad header, a row with the wrong column count or a value that is not
+// a finite number
+DcTable parse_dc_table(const std::string& text, const std::string& source_name);
+
+// Why the table is not the whole sweep, or "" when it is. A whole table ends with a newline and has
+// exactly expected_rows data rows.
+std::string short_dc_table(const std::string& raw, const DcTable& table, int expected_rows);
+
+// A dc deck has no .tran line and exactly one dc analysis, as a .dc line or as a dc command in its
+// control block. Error naming source_name and the line otherwise.
+void check_dc_deck(const std::string& deck, const std::string& source_name);
+
+enum class Analysis { transient, dc };
+
 struct Job {
     std::string name;      // label for progress and errors: "net case at corner"
     std::string deck;      // whole deck text; it writes its waveforms with wrdata to output_file
     std::string output_file = "wave.txt";
     bool use_cache = true; // false for benches run by signoff
+    Analysis analysis = Analysis::transient;
+    int expected_rows = 0; // dc jobs: data rows of the output after its header line
 };
+
+// What a whole output of a job looks like, read from its deck
+struct OutputCheck {
+    Analysis analysis = Analysis::transient;
+    Transient tran;
+    int expected_rows = 0;
+};
+
+// Error naming the job's deck when its .tran line is missing or bad, when a dc deck fails check_dc_deck,
+// and when a dc job's expected_rows is not positive
+OutputCheck output_check(const Job& job);
+
+// Why raw is not a whole output of its job, or "" when it is. Throws Error naming source_name when raw
+// does not parse as a waveform or dc table.
+std::string short_output(const std::string& raw, const OutputCheck& check, const std::string& source_name);
 
 struct JobResult {
     std::string raw;       // the output file's text, from ngspice or from the cache
     bool cached = false;   // from a cache entry that this runner did not make or read before
     bool repeated = false; // the result of an earlier job of this runner with the same key
+    double cpu_seconds = -1;  // CPU of the ngspice run that made raw, user plus system; -1 when unknown
 };
 
 struct RunnerOptions {
@@ -79,19 +120,20 @@ struct RunnerStats {
     int failed = 0;
     int stale_removed = 0;  // temporary files of ended writers removed from the cache on start
     double seconds = 0;
+    double cpu_seconds = 0; // ngspice CPU of the runs counted in runs, failed ones included
 };
 
 // "12 ngspice runs, 30 from cache entries of earlier runs, 4 repeats within this run"
 std::string run_counts(const RunnerStats& stats);
 
 // Pool of ngspice workers, one process per worker at a time, num_threads=1. Each result is cached
-// under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version.
-// A failed run is never cached, and a run whose waveform is short of its deck's .tran is a failed
-// run whatever its log says. Jobs of one batch with the same key run once. run() lets the jobs under
-// way finish, starts no other, and throws Error naming the first failed job in list order, its deck
-// file and its log tail. A cache entry whose header, length or SHA-256 does not match, or whose
-// waveform is short, is an Error, not a miss. While run() has ngspice processes, SIGINT and SIGTERM
-// stop them before kaptra ends.
+// under SHA-256 of the expanded deck, the OSDI bytes, the .spiceinit text and the ngspice version,
+// together with the CPU of the run that made it. A failed run is never cached, and a run whose output
+// fails short_output is a failed run whatever its log says. Jobs of one batch with the same key run
+// once and must expect the same rows. run() lets the jobs under way finish, starts no other, and
+// throws Error naming the first failed job in list order, its deck file and its log tail. A cache
+// entry whose header, length or SHA-256 does not match, or whose output is short, is an Error, not a
+// miss. While run() has ngspice processes, SIGINT and SIGTERM stop them before kaptra ends.
 //
 // Several kaptra processes can share one cache. On start the runner removes the temporary files
 // whose writing process has ended, and says how many on stderr.

@@ -5,6 +5,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <charconv>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
@@ -60,6 +61,21 @@ const std::string broken_deck = transient_deck("broken",
                                                "V1 in 0 PWL(0 0 10p 0.7)\nR1 in out 1k\nC1 out 0 10f\n"
                                                "X1 out in nosuchcell\n",
                                                ".tran 1p 100p");
+
+// Resistor divider with out = (2 in + ref) / 3, so every row can be checked by hand
+std::string divider_deck(const std::string& sweep_line, const std::string& analysis = "run",
+                         const std::string& after_wrdata = "") {
+    return "* resistor divider\nV1 in 0 0\nV2 ref 0 0\nR1 in out 1k\nR2 out ref 2k\n" + sweep_line +
+           ".control\n" + analysis + "\nset wr_singlescale\nset wr_vecnames\nwrdata dc.txt v(out) v(ref)\n" +
+           after_wrdata + ".endc\n.end\n";
+}
+
+// V1 inner in 5 points, V2 outer in 3
+const std::string nested_sweep = ".dc V1 0 1 0.25 V2 0 0.5 0.25\n";
+
+Job dc_job(const std::string& name, const std::string& deck, int expected_rows) {
+    return {name, deck, "dc.txt", true, Analysis::dc, expected_rows};
+}
 
 // Every test gets its own folder under /tmp, removed when the test passes
 class SpiceFolder : public ::testing::Test {
@@ -122,10 +138,20 @@ class SpiceCache : public SpiceFolder {};
 class SpiceSignal : public SpiceFolder {};
 class SpiceMeasureDeck : public SpiceFolder {};
 
-// Cache entry text as the runner writes it
-std::string entry_of(const std::string& key, const std::string& raw) {
-    return "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw) + "\n" +
-           raw;
+// Shortest text that reads back to the same double
+std::string cpu_text(double seconds) {
+    char number[64];
+    const auto written = std::to_chars(number, number + sizeof number, seconds);
+    return std::string(number, written.ptr);
+}
+
+// Cache entry text as the runner writes it, or without the cpu field as older runners did
+std::string entry_of(const std::string& key, const std::string& raw, double cpu_seconds = -1) {
+    std::string header =
+        "* kaptra cache " + key + " bytes " + std::to_string(raw.size()) + " sha256 " + sha256_hex(raw);
+    if (cpu_seconds >= 0)
+        header += " cpu " + cpu_text(cpu_seconds);
+    return header + "\n" + raw;
 }
 
 // Processes
@@ -229,7 +255,8 @@ TEST_F(SpiceRunner, SecondRunIsCached) {
     EXPECT_FALSE(first[0].cached);
     const Waveform wave = parse_wrdata(first[0].raw, "first run");
     EXPECT_NEAR(wave.at("v(out)").back(), 0.7, 1e-3);
-    EXPECT_EQ(files::read(entry(runner, job), "entry"), entry_of(runner.cache_key(job), first[0].raw));
+    EXPECT_EQ(files::read(entry(runner, job), "entry"),
+              entry_of(runner.cache_key(job), first[0].raw, first[0].cpu_seconds));
 
     // the same runner counts its own entry as a repeat, another runner as an earlier run's entry
     const auto second = runner.run({job});
@@ -461,6 +488,168 @@ TEST_F(SpiceCache, EntryEndingOneStepShortIsRead) {
     EXPECT_EQ(runner.stats().runs + other.stats().runs, 0);
 }
 
+// CPU time
+
+TEST_F(SpiceRunner, CpuTimeOfEachRun) {
+    const Job job{"rc/cpu", rc_deck(load, 0.45)};
+    const Job other{"rc/cpu other", rc_deck(load, 0.55)};
+    Runner runner(options(2));
+    const auto first = runner.run({job, other, job});
+    ASSERT_EQ(first.size(), 3u);
+    EXPECT_GT(first[0].cpu_seconds, 0);
+    EXPECT_GT(first[1].cpu_seconds, 0);
+    EXPECT_TRUE(first[2].repeated);
+    EXPECT_EQ(first[2].cpu_seconds, first[0].cpu_seconds);
+    const double spent = first[0].cpu_seconds + first[1].cpu_seconds;
+    EXPECT_EQ(runner.stats().cpu_seconds, spent);
+
+    // the header carries the run's CPU exactly
+    const std::string text = files::read(entry(runner, job), "entry");
+    const auto header = text::split_words(text.substr(0, text.find('\n')));
+    ASSERT_EQ(header.size(), 10u) << text.substr(0, text.find('\n'));
+    EXPECT_EQ(header[8], "cpu");
+    EXPECT_EQ(std::strtod(std::string(header[9]).c_str(), nullptr), first[0].cpu_seconds);
+
+    // results read back from entries, in this runner or another, add nothing
+    const auto again = runner.run({job});
+    EXPECT_TRUE(again[0].repeated);
+    EXPECT_EQ(again[0].cpu_seconds, first[0].cpu_seconds);
+    EXPECT_EQ(runner.stats().cpu_seconds, spent);
+
+    Runner later(options());
+    const auto read = later.run({job, job});
+    EXPECT_TRUE(read[0].cached);
+    EXPECT_TRUE(read[1].repeated);
+    EXPECT_EQ(read[0].cpu_seconds, first[0].cpu_seconds);
+    EXPECT_EQ(read[1].cpu_seconds, first[0].cpu_seconds);
+    EXPECT_EQ(later.stats().cpu_seconds, 0);
+    EXPECT_EQ(run_counts(later.stats()),
+              "0 ngspice runs, 1 from cache entries of earlier runs, 1 repeats within this run");
+
+    // uncached and failed runs count as well
+    Job fresh = job;
+    fresh.use_cache = false;
+    const auto uncached = later.run({fresh});
+    EXPECT_GT(uncached[0].cpu_seconds, 0);
+    EXPECT_EQ(later.stats().cpu_seconds, uncached[0].cpu_seconds);
+    error_of([&] { later.run({{"bad", broken_deck}}); });
+    EXPECT_EQ(later.stats().runs, 2);
+    EXPECT_GT(later.stats().cpu_seconds, uncached[0].cpu_seconds);
+}
+
+// DC jobs
+
+TEST_F(SpiceRunner, DcSweepOfADivider) {
+    const Job job = dc_job("divider/nested", divider_deck(nested_sweep), 15);
+    Runner runner(options());
+    const auto results = runner.run({job});
+    const DcTable table = parse_dc_table(results[0].raw, "divider");
+    EXPECT_EQ(table.names, (std::vector<std::string>{"v-sweep", "v(out)", "v(ref)"}));
+    ASSERT_EQ(table.rows(), 15u);
+    for (size_t row = 0; row < table.rows(); ++row) {
+        const double in = 0.25 * static_cast<double>(row % 5);
+        const double ref = 0.25 * static_cast<double>(row / 5);
+        EXPECT_NEAR(table.at("v-sweep")[row], in, 1e-12) << row;
+        EXPECT_NEAR(table.at("v(ref)")[row], ref, 1e-12) << row;
+        EXPECT_NEAR(table.at("v(out)")[row], (2 * in + ref) / 3, 1e-8) << row;
+    }
+    EXPECT_GT(results[0].cpu_seconds, 0);
+    EXPECT_TRUE(fs::is_regular_file(entry(runner, job)));
+
+    Runner later(options());
+    const auto read = later.run({job});
+    EXPECT_TRUE(read[0].cached);
+    EXPECT_EQ(read[0].raw, results[0].raw);
+    EXPECT_EQ(read[0].cpu_seconds, results[0].cpu_seconds);
+    EXPECT_EQ(later.stats().runs, 0);
+
+    // the entry is checked against the job that reads it
+    Job more = job;
+    more.expected_rows = 16;
+    Runner other(options());
+    const std::string message = error_of([&] { other.run({more}); });
+    EXPECT_TRUE(contains(message, "job divider/nested: cache entry " + entry(other, job).string() +
+                                      " is not the whole dc table: the dc table has 15 data rows, the job expects 16 "
+                                      "(delete it to rerun the job)"))
+        << message;
+    EXPECT_EQ(other.stats().runs, 0);
+}
+
+TEST_F(SpiceRunner, DcCommandAndOnePointSweep) {
+    Runner runner(options());
+    const auto results =
+        runner.run({dc_job("divider/control", divider_deck("", "dc V1 0 1 0.25 V2 0 0.5 0.25"), 15),
+                    dc_job("divider/one point", divider_deck(".dc V1 0.6 0.6 0.1\n"), 1)});
+    const DcTable control = parse_dc_table(results[0].raw, "control");
+    ASSERT_EQ(control.rows(), 15u);
+    EXPECT_NEAR(control.at("v(out)")[14], 2.5 / 3, 1e-8);
+    const DcTable single = parse_dc_table(results[1].raw, "one point");
+    ASSERT_EQ(single.rows(), 1u);
+    EXPECT_NEAR(single.at("v(out)")[0], 0.4, 1e-8);
+    EXPECT_EQ(runner.stats().runs, 2);
+}
+
+TEST_F(SpiceRunner, DcTableOfOtherLengthFails) {
+    Runner runner(options());
+    for (int rows : {16, 14}) {
+        const Job job = dc_job("divider/rows " + std::to_string(rows), divider_deck(nested_sweep), rows);
+        const std::string message = error_of([&] { runner.run({job}); });
+        EXPECT_TRUE(contains(message, "ngspice run of job " + job.name + " failed: the dc table has 15 data rows, the "
+                                      "job expects " + std::to_string(rows) + "\n  deck: " +
+                                      (folder / "runs/w0/deck.sp").string()))
+            << message;
+        EXPECT_FALSE(fs::exists(entry(runner, job)));
+    }
+    EXPECT_EQ(runner.stats().runs, 2);
+    EXPECT_EQ(runner.stats().failed, 2);
+    EXPECT_TRUE(files_under(folder / "cache").empty());
+}
+
+TEST_F(SpiceRunner, DcTableWithGarbledNumberFails) {
+    // sed runs after wrdata and spoils the V1 value of the second row
+    const std::string garble = "shell sed -i '3s/e-01/x-01/' dc.txt\n";
+    const Job job = dc_job("divider/garbled", divider_deck(nested_sweep, "run", garble), 15);
+    Runner runner(options());
+    const std::string message = error_of([&] { runner.run({job}); });
+    EXPECT_TRUE(contains(message, "ngspice run of job divider/garbled failed: " + (folder / "runs/w0/dc.txt").string() +
+                                      ":3: \"2.50000000x-01\" is not a finite number"))
+        << message;
+    EXPECT_EQ(runner.stats().failed, 1);
+    EXPECT_TRUE(files_under(folder / "cache").empty());
+}
+
+TEST_F(SpiceRunner, DcJobNeedsRows) {
+    Runner runner(options());
+    for (int rows : {0, -1}) {
+        const Job job = dc_job("divider/no rows", divider_deck(nested_sweep), rows);
+        const std::string message = error_of([&] { runner.run({{"rc/a", rc_deck(load)}, job}); });
+        EXPECT_TRUE(contains(message, "job divider/no rows: a dc job needs expected_rows of 1 or more, got " +
+                                          std::to_string(rows)))
+            << message;
+    }
+    EXPECT_EQ(runner.stats().runs, 0);
+}
+
+TEST_F(SpiceRunner, RepeatsMustExpectTheSameRows) {
+    Runner runner(options());
+    const std::string deck = divider_deck(nested_sweep);
+    const std::string message =
+        error_of([&] { runner.run({dc_job("divider/a", deck, 15), dc_job("divider/b", deck, 14)}); });
+    EXPECT_TRUE(contains(message, "job divider/b: the same deck as job divider/a with expected_rows 14 instead of 15"))
+        << message;
+    EXPECT_EQ(runner.stats().runs, 0);
+}
+
+TEST_F(SpiceRunner, DcDeckWithTranFailsBeforeAnyRun) {
+    Runner runner(options());
+    const std::string deck = divider_deck(nested_sweep + ".tran 1p 100p\n");
+    const std::string message = error_of([&] { runner.run({dc_job("divider/tran", deck, 15)}); });
+    EXPECT_TRUE(contains(message, "job divider/tran: deck of job divider/tran:7 (\".tran 1p 100p\"): a dc deck must "
+                                  "have no .tran line"))
+        << message;
+    EXPECT_EQ(runner.stats().runs, 0);
+}
+
 // Temporary files left in the cache
 
 TEST(SpiceCacheNames, WriterOfATemporaryName) {
@@ -655,7 +844,7 @@ TEST_F(SpiceCache, GarbledEntryIsAnError) {
     const fs::path path = entry(runner, job);
     const std::string key = runner.cache_key(job);
     const std::string good = files::read(path, "entry");
-    ASSERT_EQ(good, entry_of(key, first[0].raw));
+    ASSERT_EQ(good, entry_of(key, first[0].raw, first[0].cpu_seconds));
     const std::string header = good.substr(0, good.find('\n') + 1);
     const std::string raw = first[0].raw;
 
@@ -735,6 +924,90 @@ TEST_F(SpiceCache, EntryWithoutHashIsAnError) {
     const std::string message = error_of([&] { runner.run({job}); });
     EXPECT_TRUE(contains(message, "cache entry " + path.string() + " has no sha256 in its header")) << message;
     EXPECT_TRUE(contains(message, "delete the cache folder " + (folder / "cache").string())) << message;
+}
+
+TEST_F(SpiceCache, EntryWithoutCpuReadsAsUnknown) {
+    const Job job{"rc/no cpu", rc_deck(load)};
+    Runner runner(options());
+    const std::string raw = runner.run({job})[0].raw;
+    files::write(entry(runner, job), entry_of(runner.cache_key(job), raw));
+
+    Runner later(options());
+    const auto results = later.run({job, job});
+    EXPECT_TRUE(results[0].cached);
+    EXPECT_EQ(results[0].raw, raw);
+    EXPECT_EQ(results[0].cpu_seconds, -1);
+    EXPECT_EQ(results[1].cpu_seconds, -1);
+    EXPECT_EQ(later.stats().runs, 0);
+    EXPECT_EQ(later.stats().cpu_seconds, 0);
+}
+
+TEST_F(SpiceCache, GarbledCpuFieldIsAnError) {
+    const Job job{"rc/cpu field", rc_deck(load)};
+    Runner runner(options());
+    const std::string raw = runner.run({job})[0].raw;
+    const fs::path path = entry(runner, job);
+    const std::string head = "* kaptra cache " + runner.cache_key(job) + " bytes " + std::to_string(raw.size()) +
+                             " sha256 " + sha256_hex(raw);
+
+    const std::vector<std::pair<std::string, std::string>> damage{
+        {" cpu", "bad header line"},
+        {" cpu x", "bad cpu field \"cpu x\" in the header"},
+        {" cpu -3", "bad cpu field \"cpu -3\" in the header"},
+        {" cpu nan", "bad cpu field \"cpu nan\" in the header"},
+        {" cpu inf", "bad cpu field \"cpu inf\" in the header"},
+        {" cpu 0x1p3", "bad cpu field \"cpu 0x1p3\" in the header"},
+        {" cpu 1.5s", "bad cpu field \"cpu 1.5s\" in the header"},
+        {" time 1.5", "bad cpu field \"time 1.5\" in the header"},
+        {" cpu 1.5 2", "bad header line"},
+    };
+    for (const auto& [field, cause] : damage) {
+        files::write(path, head + field + "\n" + raw);
+        const std::string message = error_of([&] { runner.run({job}); });
+        EXPECT_TRUE(contains(message, "job rc/cpu field: garbled cache entry " + path.string() + ": " + cause +
+                                          " (delete it to rerun the job)"))
+            << field << ": " << message;
+    }
+    EXPECT_EQ(runner.stats().runs, 1);
+
+    // zero and the exponent form read as written
+    for (const auto& [field, seconds] : std::vector<std::pair<std::string, double>>{{"0", 0}, {"2.5e-05", 2.5e-5}}) {
+        files::write(path, head + " cpu " + field + "\n" + raw);
+        Runner later(options());
+        EXPECT_EQ(later.run({job})[0].cpu_seconds, seconds) << field;
+    }
+}
+
+TEST_F(SpiceCache, DcEntryIsChecked) {
+    const Job job = dc_job("divider/entry", divider_deck(nested_sweep), 2);
+    Runner runner(options());
+    const fs::path path = entry(runner, job);
+    const std::string key = runner.cache_key(job);
+    const std::string head = " v-sweep         v(out)          v(ref)          \n";
+    const std::string first = " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n";
+    const std::string second = " 2.50000000e-01  1.66666667e-01  0.00000000e+00 \n";
+
+    files::write(path, entry_of(key, head + first + second, 0.125));
+    const auto results = runner.run({job});
+    EXPECT_TRUE(results[0].cached);
+    EXPECT_EQ(results[0].cpu_seconds, 0.125);
+
+    const std::string whole = "cache entry " + path.string() + " is not the whole dc table: ";
+    const std::vector<std::pair<std::string, std::string>> damage{
+        {head + first, whole + "the dc table has 1 data rows, the job expects 2"},
+        {head + first + second + first, whole + "the dc table has 3 data rows, the job expects 2"},
+        {head + first + second.substr(0, second.size() - 1), whole + "the dc table ends inside a row"},
+        {head + first + " 2.50000000e-01  nan  0.00000000e+00 \n",
+         "garbled cache entry " + path.string() + ": " + path.string() + ":3: \"nan\" is not a finite number"},
+    };
+    for (const auto& [body, cause] : damage) {
+        files::write(path, entry_of(key, body, 0.125));
+        Runner later(options());
+        const std::string message = error_of([&] { later.run({job}); });
+        EXPECT_TRUE(contains(message, "job divider/entry: " + cause)) << message;
+        EXPECT_TRUE(contains(message, "(delete it to rerun the job)")) << message;
+        EXPECT_EQ(later.stats().runs, 0);
+    }
 }
 
 TEST_F(SpiceCache, ExpandIncludes) {
