@@ -47,25 +47,38 @@ struct LineNetwork {
     double k = 1;
 };
 
+// Where the DC start's Newton iterations begin: each driver's line, and one level per receiver group in
+// the order given (the stage's settled level is a good guess)
+struct StartLevels {
+    double victim = 0, aggressor_a = 0, aggressor_b = 0;   // volts
+    std::vector<double> stages;
+};
+
 struct SolverSettings {
     double step = 0.25e-12;
     int newton_limit = 50;       // iterations per time point, and for the DC start
     double tolerance = 1e-6;     // volts, largest Newton update at convergence
 };
 
-// Every node's waveform on the solver's grid: v0..vN, a0..aN, b0..bN, then one stage node per receiver
-// group in the order given
+// Every node's waveform on the solver's grid, start + k step up to the first sample at or after stop:
+// victim[i] is node vi (v0..vN), likewise a and b, then one stage node per receiver group in the order
+// given. The iteration counts are the most that the DC start and any one time point took.
 struct LineSolution {
     std::vector<double> time;
     std::vector<std::vector<double>> victim, aggressor_a, aggressor_b, stages;
+    int dc_iterations = 0;
+    int newton_iterations = 0;
 };
 
 // Fixed-step trapezoidal integration of the three lines from a DC start at start to stop, with Newton
 // iterations on every node. The DC start solves the network with every capacitor open at the drivers'
-// currents at start. Error naming label and the time when Newton does not converge within the limit or
-// a driver or group leaves its table.
+// currents at start, beginning from levels. A capacitance that depends on time and voltage enters as
+// C(t, v) dv/dt, and its dC/dv is left out of the Newton matrix. Error naming label and the time when
+// Newton does not converge within the limit, a value is not finite, or a driver or group leaves its
+// table; Error naming label on a garbled network, settings or receiver.
 LineSolution solve_lines(const LineNetwork& network, const LineDriver& victim, const LineDriver& aggressor_a,
                          const LineDriver& aggressor_b, const std::vector<const ReceiverGroup*>& receivers,
-                         double start, double stop, const SolverSettings& settings, const std::string& label);
+                         const StartLevels& levels, double start, double stop, const SolverSettings& settings,
+                         const std::string& label);
 
 }  // namespace kaptra::surrogate
