@@ -17,6 +17,9 @@ namespace kaptra::surrogate {
 
 namespace {
 
+using Matrix = Eigen::Matrix<double, Eigen::Dynamic, Eigen::Dynamic, Eigen::RowMajor>;
+using Vector = Eigen::VectorXd;
+
 std::string picoseconds(double time) { return text::number(time * 1e12) + " ps"; }
 
 bool finite_not_negative(double value) { return std::isfinite(value) && value >= 0; }
@@ -24,53 +27,24 @@ bool finite_not_negative(double value) { return std::isfinite(value) && value >=
 // A run longer than this is a garbled step or stop, and would not fit in memory anyway
 constexpr double most_steps = 1e8;
 
-// Cholesky factor of a symmetric positive definite band matrix, row i holding columns i - band to i
-class BandCholesky {
-public:
-    BandCholesky() = default;
+// The nonlinear unknowns start with v0, a0, b0 and vN, and the stage nodes follow
+constexpr int pin = 3;
+constexpr int core = 4;
 
-    explicit BandCholesky(const Eigen::MatrixXd& matrix) : size_(static_cast<int>(matrix.rows())) {
-        for (int i = 0; i < size_; ++i)
-            for (int j = 0; j < size_; ++j)
-                if (matrix(i, j) != 0) band_ = std::max(band_, std::abs(i - j));
-        factor_.assign(static_cast<size_t>(size_) * (band_ + 1), 0.0);
-        for (int i = 0; i < size_; ++i)
-            for (int j = std::max(0, i - band_); j <= i; ++j) {
-                double sum = matrix(i, j);
-                for (int k = std::max(0, i - band_); k < j; ++k) sum -= at(i, k) * at(j, k);
-                if (i == j) {
-                    if (!(sum > 0)) throw Error("the linear part of the network is not positive definite");
-                    at(i, i) = std::sqrt(sum);
-                } else {
-                    at(i, j) = sum / at(j, j);
-                }
-            }
+// y += sign a x, in plain loops because Eigen's matrix-vector product costs more than the work at these
+// few rows
+void multiply_add(const Matrix& a, const double* x, double* y, double sign) {
+    const long rows = a.rows(), columns = a.cols();
+    const double* row = a.data();
+    for (long i = 0; i < rows; ++i, row += columns) {
+        double sum = 0;
+        for (long j = 0; j < columns; ++j) sum += row[j] * x[j];
+        y[i] += sign * sum;
     }
-
-    void solve(double* x) const {
-        for (int i = 0; i < size_; ++i) {
-            double sum = x[i];
-            for (int k = std::max(0, i - band_); k < i; ++k) sum -= at(i, k) * x[k];
-            x[i] = sum / at(i, i);
-        }
-        for (int i = size_ - 1; i >= 0; --i) {
-            double sum = x[i];
-            for (int k = i + 1; k <= std::min(size_ - 1, i + band_); ++k) sum -= at(k, i) * x[k];
-            x[i] = sum / at(i, i);
-        }
-    }
-
-private:
-    double& at(int i, int j) { return factor_[static_cast<size_t>(i) * (band_ + 1) + (i - j)]; }
-    double at(int i, int j) const { return factor_[static_cast<size_t>(i) * (band_ + 1) + (i - j)]; }
-
-    int size_ = 0;
-    int band_ = 0;
-    std::vector<double> factor_;
-};
+}
 
 // Gaussian elimination with partial pivoting on a row-major square matrix; rhs becomes the solution.
-// False on a zero pivot.
+// False on a zero pivot. Each pivot is replaced by its inverse on the way.
 bool solve_small(double* matrix, double* rhs, int size) {
     for (int column = 0; column < size; ++column) {
         int pivot = column;
@@ -81,8 +55,10 @@ bool solve_small(double* matrix, double* rhs, int size) {
             for (int k = column; k < size; ++k) std::swap(matrix[pivot * size + k], matrix[column * size + k]);
             std::swap(rhs[pivot], rhs[column]);
         }
+        double inverse = 1 / matrix[column * size + column];
+        matrix[column * size + column] = inverse;
         for (int row = column + 1; row < size; ++row) {
-            double factor = matrix[row * size + column] / matrix[column * size + column];
+            double factor = matrix[row * size + column] * inverse;
             if (factor == 0) continue;
             for (int k = column + 1; k < size; ++k) matrix[row * size + k] -= factor * matrix[column * size + k];
             rhs[row] -= factor * rhs[column];
@@ -91,7 +67,7 @@ bool solve_small(double* matrix, double* rhs, int size) {
     for (int row = size - 1; row >= 0; --row) {
         double sum = rhs[row];
         for (int k = row + 1; k < size; ++k) sum -= matrix[row * size + k] * rhs[k];
-        rhs[row] = sum / matrix[row * size + row];
+        rhs[row] = sum * matrix[row * size + row];
     }
     return true;
 }
@@ -121,8 +97,9 @@ public:
 
         for (long k = 1; k <= steps; ++k) {
             double time = start + k * settings_.step;
-            history();
-            predict();
+            target_.setZero();
+            multiply_add(transfer_, history_.data(), target_.data(), 1);
+            x_ = settings_.step * history_.head(nonlinear_) - volts_.head(nonlinear_);
             solution.newton_iterations = std::max(solution.newton_iterations, newton(time));
             advance();
             record(solution, k, time);
@@ -186,7 +163,8 @@ private:
         if (!finite) garbled("a start level is not finite");
     }
 
-    // Linear network and its elimination
+    // Linear network and its elimination. Internally the unknowns are ordered v0, a0, b0, vN, the stages,
+    // and then the linear nodes.
     void assemble() {
         const LineNetwork& n = network_;
         int segments = n.segments;
@@ -194,10 +172,21 @@ private:
         nodes_ = 3 * (segments + 1) + groups_;
         two_over_step_ = 2 / settings_.step;
 
-        Eigen::MatrixXd capacitance = Eigen::MatrixXd::Zero(nodes_, nodes_);
-        Eigen::MatrixXd conductance = Eigen::MatrixXd::Zero(nodes_, nodes_);
-        auto to_ground = [&](int a, double c) { capacitance(a, a) += c; };
-        auto between = [](Eigen::MatrixXd& matrix, int a, int b, double value) {
+        std::vector<int> order = {node(0, 0), node(1, 0), node(2, 0), node(0, segments)};
+        for (int g = 0; g < groups_; ++g) order.push_back(stage_node(g));
+        nonlinear_ = static_cast<int>(order.size());
+        for (int i = 0; i < nodes_; ++i)
+            if (std::find(order.begin(), order.end(), i) == order.end()) order.push_back(i);
+        linear_ = nodes_ - nonlinear_;
+        internal_.assign(nodes_, 0);
+        for (int i = 0; i < nodes_; ++i) internal_[order[i]] = i;
+
+        Matrix capacitance = Matrix::Zero(nodes_, nodes_);
+        Matrix conductance = Matrix::Zero(nodes_, nodes_);
+        auto to_ground = [&](int a, double c) { capacitance(internal_[a], internal_[a]) += c; };
+        auto between = [&](Matrix& matrix, int a, int b, double value) {
+            a = internal_[a];
+            b = internal_[b];
             matrix(a, a) += value;
             matrix(b, b) += value;
             matrix(a, b) -= value;
@@ -232,75 +221,29 @@ private:
             to_ground(stage_node(g), count * receivers_[g]->stage_capacitance());
         }
 
-        // node sets
-        nonlinear_ = {node(0, 0), node(1, 0), node(2, 0), node(0, segments)};
-        for (int g = 0; g < groups_; ++g) nonlinear_.push_back(stage_node(g));
-        linear_.clear();
-        for (int i = 0; i < nodes_; ++i)
-            if (std::find(nonlinear_.begin(), nonlinear_.end(), i) == nonlinear_.end()) linear_.push_back(i);
-        int m = static_cast<int>(nonlinear_.size()), l = static_cast<int>(linear_.size());
-
-        Eigen::MatrixXd system = two_over_step_ * capacitance + conductance;
-        Eigen::MatrixXd linear_block(l, l);
-        for (int i = 0; i < l; ++i)
-            for (int j = 0; j < l; ++j) linear_block(i, j) = system(linear_[i], linear_[j]);
-        try {
-            linear_factor_ = BandCholesky(linear_block);
-        } catch (const Error& error) {
-            garbled(error.what());
-        }
-
-        // S = A_LL^-1 A_LM and the reduced matrix K = A_MM - A_ML S
-        reach_.assign(static_cast<size_t>(l) * m, 0.0);
-        std::vector<double> column(l);
-        for (int j = 0; j < m; ++j) {
-            for (int i = 0; i < l; ++i) column[i] = system(linear_[i], nonlinear_[j]);
-            linear_factor_.solve(column.data());
-            for (int i = 0; i < l; ++i) reach_[i * m + j] = column[i];
-        }
-        reduced_.assign(static_cast<size_t>(m) * m, 0.0);
-        for (int i = 0; i < m; ++i)
-            for (int j = 0; j < m; ++j) {
-                double value = system(nonlinear_[i], nonlinear_[j]);
-                for (int k = 0; k < l; ++k) value -= system(nonlinear_[i], linear_[k]) * reach_[k * m + j];
-                reduced_[i * m + j] = value;
-            }
+        // With w = 2 v / h + dv/dt at the last point, the trapezoidal slope at the new point is 2 v / h - w,
+        // so (2 C / h + G) v = C w - (nonlinear currents). The linear rows give v_L = Y w - S x for the
+        // nonlinear unknowns x, which leaves K x + f(x) = P w on the nonlinear rows.
+        int m = nonlinear_, l = linear_;
+        Matrix system = two_over_step_ * capacitance + conductance;
+        Eigen::LLT<Eigen::MatrixXd> factor(system.bottomRightCorner(l, l));
+        if (factor.info() != Eigen::Success) garbled("the linear part of the network is not positive definite");
+        follow_ = factor.solve(Eigen::MatrixXd(capacitance.bottomRows(l)));
+        reach_ = factor.solve(Eigen::MatrixXd(system.bottomLeftCorner(l, m)));
+        transfer_ = capacitance.topRows(m) - system.topRightCorner(m, l) * follow_;
+        reduced_ = system.topLeftCorner(m, m) - system.topRightCorner(m, l) * reach_;
 
         // A linear node moves by S times the nonlinear update. In a passive network no row of S sums past
         // one, but we scale the convergence test by the largest row sum so that it holds on every node.
-        gain_ = 1;
-        for (int i = 0; i < l; ++i) {
-            double sum = 0;
-            for (int j = 0; j < m; ++j) sum += std::fabs(reach_[i * m + j]);
-            gain_ = std::max(gain_, sum);
-        }
+        gain_ = std::max(1.0, reach_.cwiseAbs().rowwise().sum().maxCoeff());
 
-        coupling_.clear();
-        for (int i = 0; i < m; ++i)
-            for (int k = 0; k < l; ++k)
-                if (system(nonlinear_[i], linear_[k]) != 0)
-                    coupling_.push_back({i, k, system(nonlinear_[i], linear_[k])});
-
-        cap_start_.assign(1, 0);
-        cap_column_.clear();
-        cap_value_.clear();
-        for (int i = 0; i < nodes_; ++i) {
-            for (int j = 0; j < nodes_; ++j)
-                if (capacitance(i, j) != 0) {
-                    cap_column_.push_back(j);
-                    cap_value_.push_back(capacitance(i, j));
-                }
-            cap_start_.push_back(static_cast<int>(cap_column_.size()));
-        }
-
-        volts_.assign(nodes_, 0.0);
-        history_.assign(nodes_, 0.0);
-        charge_.assign(nodes_, 0.0);
-        linear_part_.assign(l, 0.0);
-        target_.assign(m, 0.0);
-        x_.assign(m, 0.0);
-        matrix_.assign(static_cast<size_t>(m) * m, 0.0);
-        update_.assign(m, 0.0);
+        volts_ = Vector::Zero(nodes_);
+        history_ = Vector::Zero(nodes_);
+        target_ = Vector::Zero(m);
+        x_ = Vector::Zero(m);
+        update_ = Vector::Zero(m);
+        stage_diagonal_.assign(groups_, 0.0);
+        stage_by_pin_.assign(groups_, 0.0);
     }
 
     // DC start: every capacitor open, so a line sits at one level where its driver's current is zero, and
@@ -315,17 +258,17 @@ private:
                                      });
 
         std::vector<double> stage_levels = levels.stages;
-        double pin = line_levels[0];
+        double pin_level = line_levels[0];
         int stage_iterations = settle(stage_levels, "DC start of the receiver stages", start,
                                       [&](size_t g, double volts, double& current, double& slope) {
-                                          current = receivers_[g]->current(pin, volts);
-                                          slope = receivers_[g]->current_by_stage(pin, volts);
+                                          current = receivers_[g]->current(pin_level, volts);
+                                          slope = receivers_[g]->current_by_stage(pin_level, volts);
                                       });
 
         for (int position = 0; position <= network_.segments; ++position)
-            for (int line = 0; line < 3; ++line) volts_[node(line, position)] = line_levels[line];
-        for (int g = 0; g < groups_; ++g) volts_[stage_node(g)] = stage_levels[g];
-        for (int i = 0; i < nodes_; ++i) history_[i] = two_over_step_ * volts_[i];
+            for (int line = 0; line < 3; ++line) volts_(internal_[node(line, position)]) = line_levels[line];
+        for (int g = 0; g < groups_; ++g) volts_(internal_[stage_node(g)]) = stage_levels[g];
+        history_ = two_over_step_ * volts_;
         return std::max(line_iterations, stage_iterations);
     }
 
@@ -354,64 +297,39 @@ private:
              start);
     }
 
-    // Trapezoidal companion in current form: with w = 2 v / h + dv/dt at the last point, the new slope is
-    // 2 v / h - w and the capacitor currents are C (2 v / h - w), so C w is the history source
-    void history() {
-        for (int i = 0; i < nodes_; ++i) {
-            double sum = 0;
-            for (int e = cap_start_[i]; e < cap_start_[i + 1]; ++e) sum += cap_value_[e] * history_[cap_column_[e]];
-            charge_[i] = sum;
-        }
-        int l = static_cast<int>(linear_.size()), m = static_cast<int>(nonlinear_.size());
-        for (int k = 0; k < l; ++k) linear_part_[k] = charge_[linear_[k]];
-        linear_factor_.solve(linear_part_.data());
-        for (int i = 0; i < m; ++i) target_[i] = charge_[nonlinear_[i]];
-        for (const auto& entry : coupling_) target_[entry.row] -= entry.value * linear_part_[entry.column];
-    }
-
-    // linear extrapolation along the last slope
-    void predict() {
-        for (size_t i = 0; i < nonlinear_.size(); ++i) {
-            int at = nonlinear_[i];
-            x_[i] = settings_.step * history_[at] - volts_[at];
-        }
-    }
-
+    // Newton right-hand side -F(x) on every nonlinear row, the Jacobian of v0, a0, b0 and vN in core_, and
+    // each stage row's two entries apart. The Jacobian leaves out dC/dv.
     void evaluate(double time) {
-        int m = static_cast<int>(nonlinear_.size());
-        std::copy(reduced_.begin(), reduced_.end(), matrix_.begin());
-        for (int i = 0; i < m; ++i) {
-            double sum = -target_[i];
-            for (int j = 0; j < m; ++j) sum += reduced_[i * m + j] * x_[j];
-            update_[i] = -sum;
-        }
+        update_ = target_;
+        multiply_add(reduced_, x_.data(), update_.data(), -1);
+        for (int i = 0; i < core; ++i)
+            for (int j = 0; j < core; ++j) core_[i * core + j] = reduced_(i, j);
 
         for (int line = 0; line < 3; ++line) {
-            double volts = x_[line];
-            double slope = two_over_step_ * volts - history_[nonlinear_[line]];
-            double c = drivers_[line]->capacitance(time, volts);
-            update_[line] -= c * slope - drivers_[line]->current(time, volts);
-            matrix_[line * m + line] += c * two_over_step_ - drivers_[line]->conductance(time, volts);
+            double volts = x_(line);
+            double slope = two_over_step_ * volts - history_(line);
+            DriverPoint point = drivers_[line]->at(time, volts);
+            update_(line) -= point.capacitance * slope - point.current;
+            core_[line * core + line] += point.capacitance * two_over_step_ - point.conductance;
         }
 
-        const int pin = 3;
-        double p = x_[pin];
-        double pin_slope = two_over_step_ * p - history_[nonlinear_[pin]];
+        double p = x_(pin);
+        double pin_slope = two_over_step_ * p - history_(pin);
         for (int g = 0; g < groups_; ++g) {
             const ReceiverGroup& group = *receivers_[g];
-            int row = 4 + g;
-            double n = x_[row], count = counts_[g];
+            int row = core + g;
+            double n = x_(row), count = counts_[g];
             double cp = count * group.pin_capacitance(p);
-            update_[pin] -= cp * pin_slope;
-            matrix_[pin * m + pin] += cp * two_over_step_;
-            update_[row] += count * group.current(p, n);
-            matrix_[row * m + row] -= count * group.current_by_stage(p, n);
-            matrix_[row * m + pin] -= count * group.current_by_pin(p, n);
+            update_(pin) -= cp * pin_slope;
+            core_[pin * core + pin] += cp * two_over_step_;
+            StagePoint point = group.at(p, n);
+            update_(row) += count * point.current;
+            stage_diagonal_[g] = reduced_(row, row) - count * point.by_stage;
+            stage_by_pin_[g] = reduced_(row, pin) - count * point.by_pin;
         }
     }
 
     int newton(double time) {
-        int m = static_cast<int>(nonlinear_.size());
         double largest = 0;
         for (int iteration = 1; iteration <= settings_.newton_limit; ++iteration) {
             try {
@@ -419,14 +337,24 @@ private:
             } catch (const Error& error) {
                 fail(error.what(), time);
             }
-            if (!solve_small(matrix_.data(), update_.data(), m)) fail("the Newton matrix is singular", time);
 
-            largest = 0;
-            for (int i = 0; i < m; ++i) {
-                if (!std::isfinite(update_[i])) fail("a Newton update is not finite", time);
-                x_[i] += update_[i];
-                largest = std::max(largest, std::fabs(update_[i]));
+            // A stage row holds only its own stage and the pin, so each stage folds into the pin row
+            for (int g = 0; g < groups_; ++g) {
+                int row = core + g;
+                if (stage_diagonal_[g] == 0) fail("the Newton matrix is singular at a receiver stage", time);
+                double ratio = reduced_(pin, row) / stage_diagonal_[g];
+                core_[pin * core + pin] -= ratio * stage_by_pin_[g];
+                update_(pin) -= ratio * update_(row);
             }
+            if (!solve_small(core_, update_.data(), core)) fail("the Newton matrix is singular", time);
+            for (int g = 0; g < groups_; ++g) {
+                int row = core + g;
+                update_(row) = (update_(row) - stage_by_pin_[g] * update_(pin)) / stage_diagonal_[g];
+            }
+
+            if (!update_.allFinite()) fail("a Newton update is not finite", time);
+            x_ += update_;
+            largest = update_.cwiseAbs().maxCoeff();
             if (largest * gain_ < settings_.tolerance) return iteration;
         }
         fail("Newton did not converge within " + std::to_string(settings_.newton_limit) + " iterations (last update " +
@@ -435,30 +363,23 @@ private:
     }
 
     void advance() {
-        int m = static_cast<int>(nonlinear_.size()), l = static_cast<int>(linear_.size());
-        for (int i = 0; i < m; ++i) volts_[nonlinear_[i]] = x_[i];
-        for (int k = 0; k < l; ++k) {
-            double value = linear_part_[k];
-            for (int j = 0; j < m; ++j) value -= reach_[k * m + j] * x_[j];
-            volts_[linear_[k]] = value;
-        }
-        for (int i = 0; i < nodes_; ++i) history_[i] = 2 * two_over_step_ * volts_[i] - history_[i];
+        volts_.head(nonlinear_) = x_;
+        double* linear_volts = volts_.data() + nonlinear_;
+        std::fill(linear_volts, linear_volts + linear_, 0.0);
+        multiply_add(follow_, history_.data(), linear_volts, 1);
+        multiply_add(reach_, x_.data(), linear_volts, -1);
+        history_ = 2 * two_over_step_ * volts_ - history_;
     }
 
     void record(LineSolution& solution, long k, double time) const {
         solution.time[k] = time;
         for (int position = 0; position <= network_.segments; ++position) {
-            solution.victim[position][k] = volts_[node(0, position)];
-            solution.aggressor_a[position][k] = volts_[node(1, position)];
-            solution.aggressor_b[position][k] = volts_[node(2, position)];
+            solution.victim[position][k] = volts_(internal_[node(0, position)]);
+            solution.aggressor_a[position][k] = volts_(internal_[node(1, position)]);
+            solution.aggressor_b[position][k] = volts_(internal_[node(2, position)]);
         }
-        for (int g = 0; g < groups_; ++g) solution.stages[g][k] = volts_[stage_node(g)];
+        for (int g = 0; g < groups_; ++g) solution.stages[g][k] = volts_(core + g);
     }
-
-    struct Entry {
-        int row, column;
-        double value;
-    };
 
     const LineNetwork& network_;
     const LineDriver* drivers_[3];
@@ -466,18 +387,16 @@ private:
     const SolverSettings& settings_;
     const std::string& label_;
 
-    int groups_ = 0, nodes_ = 0;
+    int groups_ = 0, nodes_ = 0, nonlinear_ = 0, linear_ = 0;
     double two_over_step_ = 0, gain_ = 1;
     std::vector<double> counts_;
-    std::vector<int> nonlinear_, linear_;   // v0, a0, b0, vN, stages; the rest in node order
-    BandCholesky linear_factor_;
-    std::vector<double> reach_;             // S, linear by nonlinear
-    std::vector<double> reduced_;           // K, nonlinear by nonlinear
-    std::vector<Entry> coupling_;           // A_ML
-    std::vector<int> cap_start_, cap_column_;
-    std::vector<double> cap_value_;
+    std::vector<int> internal_;   // internal index of each node
+    Matrix follow_, reach_;       // Y and S, linear by all nodes and by nonlinear
+    Matrix transfer_, reduced_;   // P and K, nonlinear by all nodes and by nonlinear
 
-    std::vector<double> volts_, history_, charge_, linear_part_, target_, x_, matrix_, update_;
+    Vector volts_, history_, target_, x_, update_;
+    double core_[core * core] = {};
+    std::vector<double> stage_diagonal_, stage_by_pin_;
 };
 
 }  // namespace

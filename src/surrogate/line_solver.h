@@ -5,15 +5,27 @@
 
 namespace kaptra::surrogate {
 
+struct DriverPoint {
+    double current, conductance, capacitance;
+};
+
 // A driver cell at the near end of a line: the current it pushes into its output node and the output's
 // own capacitance, both at a time (seconds, deck time) and an output voltage. Error naming the cell when
-// the voltage leaves the tabulated levels.
+// the voltage leaves the tabulated levels. The solver asks for all three at once through at(), which a
+// driver can override to share the table search between them.
 class LineDriver {
 public:
     virtual ~LineDriver() = default;
     virtual double current(double time, double volts) const = 0;       // into the node, amperes
     virtual double conductance(double time, double volts) const = 0;   // d current / d volts
     virtual double capacitance(double time, double volts) const = 0;   // farads
+    virtual DriverPoint at(double time, double volts) const {
+        return {current(time, volts), conductance(time, volts), capacitance(time, volts)};
+    }
+};
+
+struct StagePoint {
+    double current, by_pin, by_stage;
 };
 
 // One channel-connected group of a receiver's first stage at the far end of the victim line, count
@@ -21,6 +33,8 @@ public:
 //
 //     pin:   count (Cp(p) dp/dt + Cm d(p - n)/dt)
 //     stage: Cn dn/dt + Cm d(n - p)/dt = I(p, n)
+//
+// As with a driver, at() gives the current and both derivatives at once.
 class ReceiverGroup {
 public:
     virtual ~ReceiverGroup() = default;
@@ -31,6 +45,9 @@ public:
     virtual double pin_capacitance(double pin) const = 0;                  // Cp(p)
     virtual double miller_capacitance() const = 0;                         // Cm
     virtual double stage_capacitance() const = 0;                          // Cn
+    virtual StagePoint at(double pin, double stage) const {
+        return {current(pin, stage), current_by_pin(pin, stage), current_by_stage(pin, stage)};
+    }
 };
 
 // The bench's segmented RC of the three lines (victim v between aggressors a and b), per segment as the

@@ -580,6 +580,53 @@ TEST(SurrogateLineSolver, DcStartLimitJustPastWhatItNeedsIsError) {
     EXPECT_TRUE(contains(message, "q_test dc at 50 ps: DC start of the ")) << message;
 }
 
+// A driver or group whose conductance outweighs 2 C / h needs more iterations than the linear nodes,
+// which settle in two. Once at a driver and once at the last stage, the limit just below what it needs
+// must fail.
+TEST(SurrogateLineSolver, NewtonWaitsForTheSlowestNode) {
+    for (bool at_stage : {false, true}) {
+        Rig rig = linear_rig(2);
+        if (at_stage) {
+            InverterShape stiff;
+            stiff.ion = 3e-4;
+            stiff.stage_swing = 0.05;
+            stiff.cn = 0.2 * fF;
+            rig.groups[1] = std::make_unique<InverterGroup>(stiff);
+            rig.levels.stages[1] = 0.68;
+        } else {
+            TanhShape stiff{1e-3, 0.05, 0.3 * fF, 0.1 * fF, 0};
+            rig.aggressor_b = std::make_unique<TanhDriver>(ramp(0, vdd, edge + 5 * ps, 15 * ps), held(0), stiff);
+            rig.levels.aggressor_b = 0;
+        }
+        int needed = rig.solve().newton_iterations;
+        std::cout << (at_stage ? "stiff stage" : "stiff driver") << " needs " << needed << " Newton iterations\n";
+        ASSERT_GE(needed, 3) << at_stage;
+        rig.settings.newton_limit = needed - 1;
+        std::string message = error_of([&] { rig.solve("q_test stiff"); });
+        EXPECT_TRUE(contains(message, "did not converge within " + std::to_string(needed - 1))) << message;
+    }
+}
+
+// The DC start's count is the larger of its two phases, whichever that is
+TEST(SurrogateLineSolver, DcStartCountsTheSlowerPhase) {
+    Rig rig = nonlinear_rig();
+    LineSolution settled = rig.solve();
+    std::vector<double> stages = {settled.stages[0][0], settled.stages[1][0]};
+
+    for (bool lines_off : {true, false}) {
+        Rig trial = nonlinear_rig();
+        if (lines_off) trial.levels.stages = stages;
+        else trial.levels = {0, vdd, vdd, {0.6, 0.62}};
+        int needed = trial.solve().dc_iterations;
+        ASSERT_GE(needed, 3) << lines_off;
+        trial.settings.newton_limit = needed - 1;
+        std::string message = error_of([&] { trial.solve("q_test dc"); });
+        std::string phase = lines_off ? "DC start of the lines did not converge" :
+                                        "DC start of the receiver stages did not converge";
+        EXPECT_TRUE(contains(message, "q_test dc at 50 ps: " + phase)) << message;
+    }
+}
+
 TEST(SurrogateLineSolver, DriverLeavingItsLevelsMidRunIsError) {
     Rig rig = nonlinear_rig();
     TanhShape narrow{2e-4, 0.12, 0.9 * fF, 0.2 * fF, -0.15 * fF, 0.2, 1.0};
