@@ -43,7 +43,7 @@ void multiply_add(const Matrix& a, const double* x, double* y, double sign) {
     }
 }
 
-// Gaussian elimination with partial pivoting on a row-major square matrix; rhs becomes the solution.
+// Gaussian elimination with partial pivoting on a row-major square matrix, solved in place in rhs.
 // False on a zero pivot. Each pivot is replaced by its inverse on the way.
 bool solve_small(double* matrix, double* rhs, int size) {
     for (int column = 0; column < size; ++column) {
@@ -85,6 +85,7 @@ public:
         check(levels, start, stop);
         assemble();
 
+        // output grid
         long steps = std::lround(std::ceil((stop - start) / settings_.step - 1e-6));
         LineSolution solution;
         solution.time.resize(steps + 1);
@@ -95,6 +96,7 @@ public:
         solution.dc_iterations = dc_start(levels, start);
         record(solution, 0, start);
 
+        // time steps
         for (long k = 1; k <= steps; ++k) {
             double time = start + k * settings_.step;
             target_.setZero();
@@ -172,6 +174,7 @@ private:
         nodes_ = 3 * (segments + 1) + groups_;
         two_over_step_ = 2 / settings_.step;
 
+        // node order
         std::vector<int> order = {node(0, 0), node(1, 0), node(2, 0), node(0, segments)};
         for (int g = 0; g < groups_; ++g) order.push_back(stage_node(g));
         nonlinear_ = static_cast<int>(order.size());
@@ -193,6 +196,7 @@ private:
             matrix(b, a) -= value;
         };
 
+        // line capacitances and resistors
         for (int position = 0; position <= segments; ++position) {
             double share = (position == 0 || position == segments) ? 0.5 : 1.0;
             int victim = node(0, position), a = node(1, position), b = node(2, position);
@@ -246,9 +250,9 @@ private:
         stage_by_pin_.assign(groups_, 0.0);
     }
 
-    // DC start: every capacitor open, so a line sits at one level where its driver's current is zero, and
-    // a stage sits where its group's current is zero at the victim's level. We settle the lines before the
-    // stages, because a stage's Newton step taken from a guessed pin level can leave its table.
+    // With every capacitor open, a line sits at one level where its driver's current is zero, and a stage
+    // sits where its group's current is zero at the victim's level. We settle the lines before the stages,
+    // because a stage's Newton step taken from a guessed pin level can leave its table.
     int dc_start(const StartLevels& levels, double start) {
         std::vector<double> line_levels = {levels.victim, levels.aggressor_a, levels.aggressor_b};
         int line_iterations = settle(line_levels, "DC start of the lines", start,
@@ -305,6 +309,7 @@ private:
         for (int i = 0; i < core; ++i)
             for (int j = 0; j < core; ++j) core_[i * core + j] = reduced_(i, j);
 
+        // drivers
         for (int line = 0; line < 3; ++line) {
             double volts = x_(line);
             double slope = two_over_step_ * volts - history_(line);
@@ -313,6 +318,7 @@ private:
             core_[line * core + line] += point.capacitance * two_over_step_ - point.conductance;
         }
 
+        // receiver groups
         double p = x_(pin);
         double pin_slope = two_over_step_ * p - history_(pin);
         for (int g = 0; g < groups_; ++g) {
@@ -352,6 +358,7 @@ private:
                 update_(row) = (update_(row) - stage_by_pin_[g] * update_(pin)) / stage_diagonal_[g];
             }
 
+            // convergence
             if (!update_.allFinite()) fail("a Newton update is not finite", time);
             x_ += update_;
             largest = update_.cwiseAbs().maxCoeff();

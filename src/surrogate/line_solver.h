@@ -77,9 +77,9 @@ struct SolverSettings {
     double tolerance = 1e-6;     // volts, largest Newton update at convergence
 };
 
-// Every node's waveform on the solver's grid, start + k step up to the first sample at or after stop:
-// victim[i] is node vi (v0..vN), likewise a and b, then one stage node per receiver group in the order
-// given. The iteration counts are the most that the DC start and any one time point took.
+// Every node's waveform on the solver's grid (start + k step, up to the first sample at or after stop).
+// victim[i] is node vi (v0..vN), likewise a and b, and stages holds one stage node per receiver group in
+// the order given. The iteration counts are the most that the DC start and any one time point took.
 struct LineSolution {
     std::vector<double> time;
     std::vector<std::vector<double>> victim, aggressor_a, aggressor_b, stages;
@@ -89,10 +89,10 @@ struct LineSolution {
 
 // Fixed-step trapezoidal integration of the three lines from a DC start at start to stop, with Newton
 // iterations on every node. The DC start solves the network with every capacitor open at the drivers'
-// currents at start, beginning from levels. A capacitance that depends on time and voltage enters as
-// C(t, v) dv/dt, and its dC/dv is left out of the Newton matrix. Error naming label and the time when
-// Newton does not converge within the limit, a value is not finite, or a driver or group leaves its
-// table; Error naming label on a garbled network, settings or receiver.
+// currents at start, the lines first and then the stages, each by Newton from levels. A capacitance that
+// depends on time and voltage enters as C(t, v) dv/dt, and its dC/dv is left out of the Newton matrix.
+// Error naming label and the time when Newton does not converge within the limit, a value is not finite,
+// or a driver or group leaves its table. A garbled network, settings or receiver is an Error naming label.
 LineSolution solve_lines(const LineNetwork& network, const LineDriver& victim, const LineDriver& aggressor_a,
                          const LineDriver& aggressor_b, const std::vector<const ReceiverGroup*>& receivers,
                          const StartLevels& levels, double start, double stop, const SolverSettings& settings,

@@ -1,5 +1,4 @@
-// The line solver against ngspice on the bench's three lines, with made-up drivers and receiver groups
-// that ngspice can also simulate
+// Line solver against ngspice, with made-up drivers and receiver groups on the bench's lines
 
 #include "ngspice_support.h"
 #include "support.h"
@@ -80,7 +79,7 @@ public:
     virtual std::string spice_lines(const std::string& pin, const std::string& stage, const std::string& name) const = 0;
 };
 
-// A capacitance in current form, C dv/dt, as ngspice elements: a 1 fF copy of the node's voltage gives
+// A capacitance in current form (C dv/dt) as ngspice elements. A 1 fF copy of the node's voltage gives
 // dv/dt through its sense source. A B source with ddt() on a node with no other capacitance diverged
 // in ngspice 45, so we do not use ddt.
 std::string current_form_cap(const std::string& node, const std::string& name, const std::string& farads) {
@@ -370,7 +369,7 @@ double interpolate(const std::vector<double>& time, const std::vector<double>& v
     return value[j - 1] + (value[j] - value[j - 1]) * (at - time[j - 1]) / (time[j] - time[j - 1]);
 }
 
-// First crossing of level, linear between samples; NaN when there is none
+// First crossing of level, linear between samples, or NaN
 double crossing(const std::vector<double>& time, const std::vector<double>& value, double level) {
     for (size_t i = 1; i < time.size(); ++i)
         if ((value[i - 1] - level) * (value[i] - level) <= 0 && value[i] != value[i - 1])
@@ -405,16 +404,14 @@ Agreement compare(const Rig& rig, const LineSolution& solution, const spice::Wav
     return result;
 }
 
-void expect_agreement(const Rig& rig, const std::string& name, bool check_crossing = true) {
+void expect_agreement(const Rig& rig, const std::string& name) {
     LineSolution solution = rig.solve(name);
     spice::Waveform wave = run_ngspice(rig, name);
     Agreement agreement = compare(rig, solution, wave);
     EXPECT_LT(agreement.largest, sample_limit)
         << name << ": " << agreement.node << " at " << agreement.at / ps << " ps";
-    if (check_crossing) {
-        ASSERT_TRUE(std::isfinite(agreement.far_crossing)) << name << ": the far node does not cross half the supply";
-        EXPECT_LT(std::fabs(agreement.far_crossing), crossing_limit) << name;
-    }
+    ASSERT_TRUE(std::isfinite(agreement.far_crossing)) << name << ": the far node does not cross half the supply";
+    EXPECT_LT(std::fabs(agreement.far_crossing), crossing_limit) << name;
     std::cout << name << ": largest difference " << agreement.largest * 1e3 << " mV (" << agreement.node << " at "
               << agreement.at / ps << " ps), far crossing " << agreement.far_crossing / ps << " ps\n";
 }
