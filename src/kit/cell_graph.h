@@ -11,6 +11,7 @@ struct Transistor {
     std::string name;          // NM3
     bool pmos = false;
     std::string drain, gate, source, bulk;   // net names
+    std::vector<std::string> nodes;          // drain, gate, source and bulk node names as written
     std::string line;          // the instance line as prepared, terminals on their own node names
 };
 
