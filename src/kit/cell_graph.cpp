@@ -129,7 +129,8 @@ CellGraph read_cell_graph(const std::string& prepared_text, const std::string& c
             continue;
         }
 
-        // x_PM_CELL%NET vss n1 n2 ... PM_CELL%NET, where vss is the parasitic network's own ground
+        // The leading vss of a PM_ instance is not placed on any net. It is the parasitic network's ground,
+        // which ngspice joins to VSS because node names ignore case.
         bool joins = kind == 'X' && words.size() > 3 && text::lower(words[1]) == "vss" &&
                      words.back().size() > parasitic.size() && words.back().substr(0, parasitic.size()) == parasitic &&
                      std::none_of(words.begin(), words.end(), has_equals);

@@ -27,7 +27,8 @@ struct CellGraph {
     bool rail(const std::string& net) const;
 };
 
-// Error naming the cell when the prepared text does not hold it or a transistor line cannot be read
+// Error naming the cell when the prepared text does not hold it, a transistor line cannot be read, or a
+// body line is neither a transistor, a PM_ net of this cell nor a cc_ coupling capacitor
 CellGraph read_cell_graph(const std::string& prepared_text, const std::string& cell);
 
 // A channel-connected group that a pin drives: the transistors reached from those whose gate is on the
@@ -51,7 +52,8 @@ std::vector<StageGroup> pin_groups(const CellGraph& cell, const std::string& pin
 std::vector<std::string> output_stage_gates(const CellGraph& cell, const std::string& output);
 
 // Copy of the cell's .subckt named new_name, with the given nets brought out as extra ports after the
-// cell's own (each through its node_for node)
+// cell's own (each through its node_for node). The body is copied as it is and still calls the shared PM_
+// subcircuits. Error naming the cell for an unknown net, a net that is already a port or a net listed twice.
 std::string port_copy(const std::string& prepared_text, const CellGraph& cell, const std::string& new_name,
                       const std::vector<std::string>& nets);
 

@@ -3,9 +3,12 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
+#include <iostream>
 #include <map>
 #include <memory>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -25,6 +28,7 @@ using namespace kaptra::testing;
 using kit::CellGraph;
 using kit::StageGroup;
 using Strings = std::vector<std::string>;
+namespace fs = std::filesystem;
 
 constexpr double supply = 0.7;
 
@@ -360,6 +364,238 @@ TEST(KitCellGraph, KitOutputStagesHaveOneGate) {
         EXPECT_EQ(gates.size(), 1u) << name << " " << pin << ": " << text::join(gates, " ");
     }
     EXPECT_EQ(kit::output_stage_gates(kit_cell("INVx2"), "Y"), (Strings{"A"}));
+}
+
+// Settled levels from ngspice
+
+enum class Drive { low, high, high_pulse, low_pulse, rise };
+
+// Inputs of one held state and the level that the named output must settle to
+struct HeldState {
+    std::string cell;
+    std::map<std::string, Drive> inputs;
+    std::string output;
+    int output_level = 0;
+};
+
+std::string source_of(Drive drive, double vdd) {
+    std::string high = text::number(vdd);
+    switch (drive) {
+        case Drive::low: return "0";
+        case Drive::high: return high;
+        case Drive::high_pulse: return "pwl(0 0 200p 0 220p " + high + " 500p " + high + " 520p 0)";
+        case Drive::low_pulse: return "pwl(0 " + high + " 200p " + high + " 220p 0 500p 0 520p " + high + ")";
+        case Drive::rise: return "pwl(0 0 200p 0 220p " + high + ")";
+    }
+    throw std::logic_error("unknown drive");
+}
+
+struct Simulation {
+    fs::path folder;
+    config::Config config;
+    kit::Context context;
+    std::string spiceinit;
+    std::map<std::string, std::map<std::string, double>> levels;
+};
+
+Simulation& simulation() {
+    static Simulation* state = [] {
+        auto* created = new Simulation;
+        char pattern[] = "/tmp/kaptra-cell-graph-XXXXXX";
+        created->folder = mkdtemp(pattern);
+        created->config = config::load(source_dir());
+        created->context = kit::own_context(created->config, "tt", created->folder / "kit");
+        spice::RunnerOptions options =
+            bench::runner_options(created->config, created->folder / "runs", created->folder / "cache");
+        options.progress = false;
+        created->spiceinit = spice::Runner(options).spiceinit_text();
+        std::atexit([] {
+            std::error_code ignored;
+            fs::remove_all(simulation().folder, ignored);
+        });
+        return created;
+    }();
+    return *state;
+}
+
+// Level of every net at the end of a short transient at tt that holds the cell in the given state. Every
+// net that is not a port comes out through a port copy. The deck starts with uic because the flops have
+// no unique operating point, and it needs abstol=1e-10 like our benches, or DFFLQNx2 stops on a time step
+// too small at 285 ps.
+const std::map<std::string, double>& settled_levels(const std::string& label, const HeldState& state) {
+    Simulation& sim = simulation();
+    auto known = sim.levels.find(label);
+    if (known != sim.levels.end()) return known->second;
+
+    double vdd = sim.context.corner.vdd;
+    CellGraph cell = kit_cell(state.cell);
+    Strings inner;
+    for (const auto& [net, nodes] : cell.nodes_of_net)
+        if (!cell.rail(net) && !std::count(cell.ports.begin(), cell.ports.end(), cell.node_for(net)))
+            inner.push_back(net);
+
+    // Top-level node of each net
+    std::map<std::string, std::string> top;
+    std::set<std::string> taken;
+    for (const auto& [net, nodes] : cell.nodes_of_net) {
+        std::string name = text::lower(net);
+        std::string node = name == "vss" ? "0" : name == "vdd" ? "vdd" : "n_" + name;
+        if (!taken.insert(node).second) throw std::logic_error(state.cell + ": two nets on node " + node);
+        top[net] = node;
+    }
+
+    std::string deck = "* settled levels of " + state.cell + ", " + label + "\n" + sim.context.setup + "\n";
+    deck += kit::port_copy(prepared_kit().text, cell, cell.cell + "_levels", inner);
+    deck += "vsupply vdd 0 " + text::number(vdd) + "\n";
+    for (const std::string& port : cell.ports) {
+        if (cell.rail(port) || port == state.output) continue;
+        auto drive = state.inputs.find(port);
+        if (drive == state.inputs.end()) throw std::logic_error(state.cell + ": no drive for " + port);
+        deck += "v" + text::lower(port) + " " + top.at(port) + " 0 " + source_of(drive->second, vdd) + "\n";
+    }
+    deck += "xcell";
+    for (const std::string& port : cell.ports) deck += " " + top.at(cell.net_of_node.at(port));
+    for (const std::string& net : inner) deck += " " + top.at(net);
+    deck += " " + cell.cell + "_levels\n";
+    deck += ".options abstol=1e-10\n.tran 2p 1500p uic\n";
+    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset wr_precision=10\nwrdata wave.txt";
+    for (const auto& [net, node] : top)
+        if (node != "0" && node != "vdd") deck += " v(" + node + ")";
+    deck += "\n.endc\n.end\n";
+
+    // Run and read the last sample
+    fs::path folder = sim.folder / label;
+    run_ngspice_in(folder, sim.spiceinit, deck);
+    std::string raw = files::read(folder / "wave.txt", "levels waveform");
+    spice::Waveform wave = spice::parse_wrdata(raw, label);
+    std::string short_by = spice::short_waveform(raw, wave, spice::read_transient(deck, label));
+    if (!short_by.empty()) throw Error(label + ": " + short_by);
+    std::map<std::string, double> levels;
+    for (const auto& [net, node] : top)
+        if (node != "0" && node != "vdd") levels[net] = wave.at("v(" + node + ")").back();
+
+    double output = levels.at(state.output);
+    if (std::fabs(output - state.output_level * vdd) > 0.1 * vdd)
+        throw Error(label + ": " + state.output + " settled at " + text::number(output) + " V");
+    return sim.levels[label] = levels;
+}
+
+const std::map<std::string, HeldState>& held_states() {
+    using D = Drive;
+    static const std::map<std::string, HeldState> states = {
+        {"dffh_clk_low", {"DFFHQNx1", {{"CLK", D::high_pulse}, {"D", D::low}}, "QN", 1}},
+        {"dffl_clk_high", {"DFFLQNx2", {{"CLK", D::low_pulse}, {"D", D::low}}, "QN", 1}},
+        {"dhl_clk_low", {"DHLx1", {{"CLK", D::high_pulse}, {"D", D::low}}, "Q", 0}},
+        {"sdfh_se_low", {"SDFHx1", {{"CLK", D::high_pulse}, {"SE", D::low}, {"D", D::low}, {"SI", D::low}}, "QN", 1}},
+        {"sdfh_se_high", {"SDFHx1", {{"CLK", D::high_pulse}, {"SE", D::high}, {"D", D::low}, {"SI", D::low}}, "QN", 1}},
+        {"icg_clk_low", {"ICGx2", {{"CLK", D::high_pulse}, {"SE", D::low}, {"ENA", D::low}}, "GCLK", 0}},
+        {"asr_reset_high",
+         {"DFFASRHQNx1", {{"CLK", D::high_pulse}, {"D", D::low}, {"SETN", D::high}, {"RESETN", D::high}}, "QN", 1}},
+        {"asr_reset_low",
+         {"DFFASRHQNx1", {{"CLK", D::high_pulse}, {"D", D::low}, {"SETN", D::high}, {"RESETN", D::low}}, "QN", 1}},
+        {"asr_one_clk_high",
+         {"DFFASRHQNx1", {{"CLK", D::rise}, {"D", D::high}, {"SETN", D::high}, {"RESETN", D::high}}, "QN", 0}},
+    };
+    return states;
+}
+
+std::vector<StageGroup> kit_groups(const std::string& state, const std::string& pin) {
+    const HeldState& held = held_states().at(state);
+    return kit::pin_groups(kit_cell(held.cell), pin, settled_levels(state, held), simulation().context.corner.vdd);
+}
+
+// Groups of the kit's flop pins
+
+TEST(KitCellGraph, DffhClockDrivesOnlyItsInputInverter) {
+    auto groups = kit_groups("dffh_clk_low", "CLK");
+    ASSERT_EQ(groups.size(), 1u);
+    EXPECT_EQ(groups[0].transistors.size(), 2u);
+}
+
+// In the kit's extraction net 8 is the master node: the D clocked inverter (NM3, NM15) and the feedback
+// stage (NM4, NM16) both drive it, and it feeds the inverter NM6, NM18.
+TEST(KitCellGraph, DffhDataWithClockLowDrivesTheMasterNode) {
+    auto groups = kit_groups("dffh_clk_low", "D");
+    ASSERT_EQ(groups.size(), 1u);
+    EXPECT_EQ(groups[0].output, "8");
+
+    CellGraph cell = kit_cell("DFFHQNx1");
+    Strings drivers, loads;
+    for (const auto& item : cell.transistors) {
+        if (item.drain == "8" || item.source == "8") drivers.push_back(item.name);
+        if (item.gate == "8") loads.push_back(item.name);
+    }
+    EXPECT_EQ(drivers, (Strings{"NM3", "NM4", "NM15", "NM16"}));
+    EXPECT_EQ(loads, (Strings{"NM6", "NM18"}));
+}
+
+void expect_reset_stack_and_nand(const std::string& state) {
+    std::string master = kit_groups("asr_reset_high", "D").at(0).output;
+    std::string qn_gate = kit::output_stage_gates(kit_cell("DFFASRHQNx1"), "QN").at(0);
+    auto groups = kit_groups(state, "RESETN");
+    ASSERT_EQ(groups.size(), 2u) << state;
+    EXPECT_EQ(groups[0].output, master) << state;
+    EXPECT_FALSE(groups[0].internal.empty()) << state;
+    EXPECT_EQ(groups[1].side_inputs, (Strings{qn_gate})) << state;
+}
+
+// Listed miss. With CLK low after the capture pulse the RESETN stack onto the master node is cut off by
+// its own clocked transistors (NM4 gate at net 6 = 0 V, NM20 gate at net 4 = VDD), and NM5 (gate at net
+// 7) is off as well while the master holds D = 0. So NM6 alone is a group whose only channel net is 18,
+// and pin_groups fails with "the group NM6 has no output among its channel nets 18", for RESETN high and
+// low alike.
+TEST(KitCellGraph, DISABLED_AsrResetDrivesTheMasterStackAndTheNandWithResetHigh) {
+    expect_reset_stack_and_nand("asr_reset_high");
+}
+
+TEST(KitCellGraph, DISABLED_AsrResetDrivesTheMasterStackAndTheNandWithResetLow) {
+    expect_reset_stack_and_nand("asr_reset_low");
+}
+
+TEST(KitCellGraph, AsrResetGroupsFailWithTheClockLow) {
+    for (const std::string state : {"asr_reset_high", "asr_reset_low"}) {
+        std::string message = error_of([&] { kit_groups(state, "RESETN"); });
+        EXPECT_TRUE(contains(message, "the group NM6 has no output among its channel nets 18")) << state << message;
+    }
+}
+
+// After a rising CLK edge that captures D = 1, both RESETN stages conduct to an output
+TEST(KitCellGraph, AsrResetDrivesTheMasterStackAndTheNandWhenAOneIsHeld) {
+    expect_reset_stack_and_nand("asr_one_clk_high");
+    auto groups = kit_groups("asr_one_clk_high", "RESETN");
+    EXPECT_EQ(groups.at(0).transistors, (Strings{"NM4", "NM5", "NM6", "NM20", "NM22"}));
+    EXPECT_EQ(groups.at(1).transistors, (Strings{"NM13", "NM14", "NM29"}));
+    EXPECT_EQ(groups.at(1).output, "12");
+}
+
+// What the kit gives for the pins that the receiver stages use, in the states listed in held_states()
+struct GroupRow {
+    std::string state, pin;
+    size_t transistors;
+    std::string output;
+    Strings side_inputs;
+};
+
+TEST(KitCellGraph, KitPinGroupsMatchTheirTable) {
+    const std::vector<GroupRow> rows = {
+        {"dffh_clk_low", "CLK", 2, "4", {}},
+        {"dffl_clk_high", "CLK", 2, "4", {}},
+        {"dhl_clk_low", "CLK", 2, "4", {}},
+        {"sdfh_se_low", "CLK", 2, "4", {}},
+        {"asr_reset_high", "CLK", 2, "4", {}},
+        {"dffh_clk_low", "D", 4, "8", {"4", "6"}},
+        {"sdfh_se_low", "D", 7, "11", {"6", "4", "SE", "SI", "9"}},
+        {"sdfh_se_high", "SI", 7, "11", {"SE", "4", "6", "D", "9"}},
+        {"icg_clk_low", "ENA", 3, "5", {"SE"}},
+        {"asr_reset_high", "D", 4, "9", {"4", "6"}},
+    };
+    for (const auto& row : rows) {
+        auto groups = kit_groups(row.state, row.pin);
+        ASSERT_EQ(groups.size(), 1u) << row.state << " " << row.pin;
+        EXPECT_EQ(groups[0].transistors.size(), row.transistors) << row.state << " " << row.pin;
+        EXPECT_EQ(groups[0].output, row.output) << row.state << " " << row.pin;
+        EXPECT_EQ(groups[0].side_inputs, row.side_inputs) << row.state << " " << row.pin;
+    }
 }
 
 }  // namespace
