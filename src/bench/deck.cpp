@@ -16,24 +16,28 @@ namespace {
 
 using text::number;
 
-struct Pwl {
-    std::vector<std::pair<double, double>> points;
-    void add(double time, double value) { points.emplace_back(time, value); }
-    // ramp from the current level to value, starting at start over ramp seconds
-    void ramp(double start, double ramp_time, double value) {
-        if (!(start > points.back().first))
-            throw Error("a ramp at " + number(start * 1e12) + " ps does not start after the previous point at " +
-                        number(points.back().first * 1e12) + " ps");
-        add(start, points.back().second);
-        add(start + ramp_time, value);
-    }
-    std::string text() const {
-        std::string out;
-        for (const auto& [time, value] : points) out += number(time) + " " + number(value) + " ";
-        if (!out.empty()) out.pop_back();
-        return out;
-    }
-};
+const kit::Subcircuit& cell(const DeckContext& context, const std::string& name) {
+    auto found = context.kit.cells.find(name);
+    if (found == context.kit.cells.end()) throw Error("cell " + name + " is not in the prepared netlist");
+    return found->second;
+}
+
+}  // namespace
+
+void Pwl::ramp(double start, double ramp_time, double value) {
+    if (!(start > points.back().first))
+        throw Error("a ramp at " + number(start * 1e12) + " ps does not start after the previous point at " +
+                    number(points.back().first * 1e12) + " ps");
+    add(start, points.back().second);
+    add(start + ramp_time, value);
+}
+
+std::string Pwl::text() const {
+    std::string out;
+    for (const auto& [time, value] : points) out += number(time) + " " + number(value) + " ";
+    if (!out.empty()) out.pop_back();
+    return out;
+}
 
 std::string fill(std::string text, const std::map<std::string, std::string>& values) {
     for (const auto& [key, value] : values) {
@@ -47,13 +51,6 @@ std::string fill(std::string text, const std::map<std::string, std::string>& val
     return text;
 }
 
-const kit::Subcircuit& cell(const DeckContext& context, const std::string& name) {
-    auto found = context.kit.cells.find(name);
-    if (found == context.kit.cells.end()) throw Error("cell " + name + " is not in the prepared netlist");
-    return found->second;
-}
-
-// Instance line with ports bound by name; ports not named are left on their own node
 std::string instance(const DeckContext& context, const std::string& name, const std::string& cell_name,
                      const std::map<std::string, std::string>& nodes) {
     const kit::Subcircuit& subcircuit = cell(context, cell_name);
@@ -90,8 +87,6 @@ std::string operating_point_options(const config::Net& net) {
 }
 
 std::string uic_option(const config::Net& net) { return starts_at_operating_point(net) ? "" : " uic"; }
-
-}  // namespace
 
 DeckContext coupled_net_context(const config::Config& config, kit::Context kit) {
     DeckContext context;

@@ -1,6 +1,9 @@
 #pragma once
 
+#include <map>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "bench/case.h"
 #include "config/config.h"
@@ -15,6 +18,32 @@ struct DeckContext {
     config::Aggressor aggressor;
     std::string deck_template;
 };
+
+// Points of a PWL source
+struct Pwl {
+    std::vector<std::pair<double, double>> points;
+    void add(double time, double value) { points.emplace_back(time, value); }
+    // ramp from the current level to value, starting at start over ramp seconds; Error unless it starts
+    // after the last point
+    void ramp(double start, double ramp_time, double value);
+    std::string text() const;
+};
+
+// Template with every {{key}} replaced; Error naming a placeholder left without a value
+std::string fill(std::string text, const std::map<std::string, std::string>& values);
+
+// Instance line x<name> of a cell with ports bound by name. Unnamed ports go to their own node
+// <name>_<port>, VSS to 0 and VDD to vdd. Error for a cell or pin that the context does not have.
+std::string instance(const DeckContext& context, const std::string& name, const std::string& cell_name,
+                     const std::map<std::string, std::string>& nodes);
+
+// Tied pins on vdd or 0
+std::map<std::string, std::string> tie_nodes(const std::map<std::string, int>& ties);
+
+// ".options" additions and the .tran suffix of a net's decks: itl1=1000 for a deck that starts at the
+// operating point, uic for every other
+std::string operating_point_options(const config::Net& net);
+std::string uic_option(const config::Net& net);
 
 // Reads decks/coupled_net.sp under the configuration's root
 DeckContext coupled_net_context(const config::Config& config, kit::Context kit);

@@ -79,12 +79,18 @@ private:
     double w_, low_shift_, high_shift_;
 };
 
-// decks/driver_current.sp for one training slew of a net
+// The coupled-net context with decks/driver_current.sp as its template
+bench::DeckContext driver_current_context(const config::Config& config, kit::Context kit);
+
+// decks/driver_current.sp for one training slew of a net. The context's setup must include the prepared
+// cells, because the output stage gate is brought out of a copy of each cell.
 std::string write_driver_deck(const bench::DeckContext& context, const config::Net& net,
                               const config::DriverCharacterisation& settings, double slew);
 
-// The tables of a finished run of that deck. Error naming the deck's case when a held level's current
-// column is missing, not finite or cut short, and nothing is defaulted.
+// The tables of a finished run of that deck, from the table start to the stop at the table step. Error
+// naming the net, corner and slew for a column that is missing, not finite or cut short, a gate node
+// that does not swing by half the supply and a capacitance that is not positive. cpu_seconds stays -1,
+// because the waveform does not carry it.
 DriverSet read_driver_run(const spice::Waveform& wave, const bench::DeckContext& context, const config::Net& net,
                           const config::DriverCharacterisation& settings, double slew);
 
