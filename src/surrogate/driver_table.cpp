@@ -7,6 +7,7 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
+#include <string>
 
 #include "error.h"
 #include "files.h"
@@ -130,13 +131,15 @@ RunPlan plan_run(const bench::DeckContext& context, const config::DriverCharacte
         throw fail("the ramps before the edge, from " + ps(settings.table_start) + " for twice " +
                    ps(settings.ramp_time) + ", end after the edge at " + ps(timing.edge_start));
 
+    // Levels are kept as the deck prints them, so the table holds the voltages that ngspice applied
+    auto printed = [](double volts) { return std::stod(number(volts)); };
     RunPlan run;
-    int count = settings.levels;
-    double spacing = (settings.level_high - settings.level_low) / (count - 1);
-    for (int j = 0; j < count; ++j)
-        run.levels.push_back(j == count - 1 ? settings.level_high : settings.level_low + j * spacing);
-    run.bottom = settings.level_low - spacing;
-    run.top = settings.level_high + spacing;
+    int last = settings.levels - 1;
+    for (int j = 0; j <= last; ++j)
+        run.levels.push_back(printed((settings.level_low * (last - j) + settings.level_high * j) / last));
+    double spacing = (settings.level_high - settings.level_low) / last;
+    run.bottom = printed(settings.level_low - spacing);
+    run.top = printed(settings.level_high + spacing);
     run.before_start = settings.table_start;
     run.after_start = timing.edge_start + settings.ramp_after_edge;
     run.stop = std::max(timing.edge_start + settings.stop_after_edge, run.after_start + 2 * settings.ramp_time);
