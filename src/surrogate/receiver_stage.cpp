@@ -63,12 +63,13 @@ std::string join_lines(const std::vector<std::string>& lines) { return text::joi
 
 // Prepared cells
 
-// The .include file of the setup that defines the cell. Our own contexts include the prepared cells
-// by path, and that file is the only place their text lives.
+// The .include file of the setup that defines the cell, searched from the last, where our own contexts
+// put the prepared cells. That file is the only place their text lives.
 std::string prepared_text(const bench::DeckContext& context, const std::string& cell) {
     std::string wanted = ".subckt " + cell + " ";
-    for (const auto line : text::split_lines(context.kit.setup)) {
-        auto words = text::split_words(line);
+    auto lines = text::split_lines(context.kit.setup);
+    for (auto line = lines.rbegin(); line != lines.rend(); ++line) {
+        auto words = text::split_words(*line);
         if (words.size() != 2 || text::lower(words[0]) != ".include") continue;
         std::string path(words[1]);
         if (path.size() >= 2 && (path.front() == '"' || path.front() == '\'')) path = path.substr(1, path.size() - 2);
@@ -109,34 +110,48 @@ struct CopyNodes {
     std::vector<std::string> brought_out;
 };
 
+std::string net_of_port(const kit::CellGraph& graph, const std::string& port) {
+    auto found = graph.net_of_node.find(port);
+    if (found == graph.net_of_node.end()) throw Error("cell " + graph.cell + " has no pin " + port);
+    return found->second;
+}
+
 CopyNodes copy_nodes(const kit::CellGraph& graph, const config::Receiver& receiver, const std::string& prefix) {
     CopyNodes nodes;
-    std::set<std::string> used;
+    std::set<std::string> used, port_nets;
     auto own = [&](const std::string& net) {
         std::string node = prefix + "_" + text::lower(net);
         if (!used.insert(node).second)
             throw Error("cell " + graph.cell + ": nets whose names differ only in case (" + net + ")");
         return node;
     };
-    std::set<std::string> ports(graph.ports.begin(), graph.ports.end());
+    net_of_port(graph, receiver.pin);
     for (const auto& port : graph.ports) {
-        if (graph.rail(port)) continue;
+        std::string net = net_of_port(graph, port);
+        port_nets.insert(net);
+        if (graph.rail(net) || nodes.node_of_net.count(net)) continue;
         if (port == receiver.pin)
-            nodes.node_of_net[port] = own(port);
+            nodes.node_of_net[net] = own(net);
         else if (receiver.ties.count(port))
-            nodes.node_of_net[port] = receiver.ties.at(port) ? "vdd" : "0";
+            nodes.node_of_net[net] = receiver.ties.at(port) ? "vdd" : "0";
         else if (receiver.pulses.count(port))
-            nodes.node_of_net[port] = receiver.pulses.at(port) ? "pulse_high" : "pulse_low";
+            nodes.node_of_net[net] = receiver.pulses.at(port) ? "pulse_high" : "pulse_low";
         else
-            nodes.node_of_net[port] = own(port);
+            nodes.node_of_net[net] = own(net);
     }
     for (const auto& [net, members] : graph.nodes_of_net) {
-        if (graph.rail(net) || ports.count(net)) continue;
+        if (graph.rail(net) || port_nets.count(net)) continue;
         nodes.node_of_net[net] = own(net);
         nodes.brought_out.push_back(net);
     }
-    if (!ports.count(receiver.pin)) throw Error("cell " + graph.cell + " has no pin " + receiver.pin);
     return nodes;
+}
+
+// Deck node of a port of the cell in one copy
+std::string port_node(const kit::CellGraph& graph, const CopyNodes& nodes, const std::string& port) {
+    std::string net = net_of_port(graph, port);
+    if (graph.rail(net)) return is_vdd(net) ? "vdd" : "0";
+    return nodes.node_of_net.at(net);
 }
 
 std::string copy_cell_name(const config::Receiver& receiver, size_t index) {
@@ -373,13 +388,11 @@ std::string write_receiver_ramp_deck(const bench::DeckContext& context, const co
             pin.ramp(timing.pulse_start, timing.settle_ramp, other);
             pin.ramp(timing.pulse_end, timing.settle_ramp, start);
             pin.ramp(timing.edge_start, bench::ramp_time(context.kit.thresholds, copy.edge, copy.slew), other);
-            pin_sources.push_back("vpin_" + copy.prefix + " " + nodes.node_of_net.at(receiver.pin) + " 0 pwl(" +
+            pin_sources.push_back("vpin_" + copy.prefix + " " + port_node(graph, nodes, receiver.pin) + " 0 pwl(" +
                                   pin.text() + ")");
 
             std::string line = "x" + copy.prefix;
-            for (const auto& port : graph.ports)
-                line += " " + (graph.rail(port) ? (is_vdd(port) ? std::string("vdd") : std::string("0"))
-                                                : nodes.node_of_net.at(port));
+            for (const auto& port : graph.ports) line += " " + port_node(graph, nodes, port);
             for (const auto& brought : nodes.brought_out) line += " " + nodes.node_of_net.at(brought);
             instances.push_back(line + " " + copy_cell);
 
@@ -456,13 +469,9 @@ FoundStages find_stages(const spice::Waveform& ramp_run, const bench::DeckContex
         }
         item.levels = levels[0];
 
-        // groups at the first rising and falling copies' levels, the pin at mid supply
-        auto groups_at = [&](std::map<std::string, double> at) {
-            at[receiver.pin] = 0.5 * vdd;
-            return kit::pin_groups(item.graph, receiver.pin, at, vdd);
-        };
-        item.groups = groups_at(levels[0]);
-        std::vector<kit::StageGroup> falling = groups_at(levels[1]);
+        // groups at the first rising and falling copies' levels
+        item.groups = kit::pin_groups(item.graph, receiver.pin, levels[0], vdd);
+        std::vector<kit::StageGroup> falling = kit::pin_groups(item.graph, receiver.pin, levels[1], vdd);
         if (item.groups.empty()) throw Error(name + ": the pin drives no channel-connected group");
         bool same = falling.size() == item.groups.size();
         for (size_t g = 0; same && g < falling.size(); ++g)
@@ -518,11 +527,11 @@ std::string write_receiver_dc_deck(const bench::DeckContext& context, const conf
             channel.insert(group.output);
 
             std::map<std::string, std::string> node_of_net;
-            node_of_net[receiver.pin] = "pin";
+            node_of_net[net_of_port(graph, receiver.pin)] = "pin";
             node_of_net[group.output] = prefix + "_stage";
             for (const auto& internal : group.internal) node_of_net[internal] = prefix + "_" + text::lower(internal);
             for (const auto& side : group.side_inputs) {
-                if (channel.count(side) || side == receiver.pin) continue;
+                if (channel.count(side)) continue;
                 auto level = receiver.levels.find(side);
                 if (level == receiver.levels.end()) throw Error(label + ": side input " + side + " has no settled level");
                 std::string node = prefix + "_side_" + text::lower(side);
@@ -681,7 +690,7 @@ std::vector<PinRamp> pin_ramps(const spice::Waveform& ramp_run, const config::Ne
         PinRamp ramp;
         ramp.slew = copy.slew;
         ramp.edge = copy.edge;
-        const auto& pin = ramp_run.at(voltage_name(nodes.node_of_net.at(item.pin)));
+        const auto& pin = ramp_run.at(voltage_name(port_node(item.graph, nodes, item.pin)));
         const auto& source = ramp_run.at(pin_current_name(copy));
         std::vector<const std::vector<double>*> stages;
         for (const auto& group : item.groups) stages.push_back(column(ramp_run, nodes.node_of_net.at(group.output)));

@@ -66,8 +66,7 @@ std::string write_receiver_ramp_deck(const bench::DeckContext& context, const co
 // Groups of each receiver pin from the ramp run's settled levels. Error naming the cell and pin when a
 // pin has no group, when the measured edge moves a side input of a group by more than a tenth of the
 // supply, when a side input's settled level differs by as much between the rising and falling copies, or
-// when the rising and falling copies' levels give different groups. The pin is taken at half the supply
-// when the groups are found, so that its own level holds no transistor off.
+// when the rising and falling copies' levels give different groups.
 struct FoundStages {
     struct Receiver {
         std::string cell, pin;

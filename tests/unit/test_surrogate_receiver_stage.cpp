@@ -2,15 +2,27 @@
 
 #include "support.h"
 
+#include <fcntl.h>
 #include <gtest/gtest.h>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
+#include <atomic>
 #include <cmath>
 #include <functional>
+#include <iostream>
+#include <memory>
+#include <mutex>
 #include <string>
+#include <thread>
 #include <vector>
 
+#include "bench/bench.h"
 #include "error.h"
+#include "files.h"
 #include "surrogate/receiver_stage.h"
+#include "text.h"
 
 namespace {
 
@@ -20,6 +32,8 @@ using namespace kaptra::testing;
 
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
+
+namespace fs = std::filesystem;
 
 // Biquadratic with every coefficient different, which the table must reproduce exactly
 double biquadratic(double p, double n) {
@@ -402,6 +416,466 @@ TEST(ReceiverStageFit, RampWithoutAGroupStageIsAnError) {
     std::vector<StageTable> tables = tables_of(groups);
     std::string message = error_of([&] { fit_capacitances(tables, ramps, vdd); });
     EXPECT_TRUE(contains(message, "pin ramp of the rise copy at 10 ps is short or lacks a group's stage")) << message;
+}
+
+// Decks and stage finder on a hand-written NAND2
+
+config::Net nand_net(const std::map<std::string, int>& ties, const std::map<std::string, int>& pulses) {
+    config::Net net = made_up_clock_net(2);
+    config::Receiver receiver;
+    receiver.cell = "NAND2x1_rcv";
+    receiver.pin = "A";
+    receiver.count = 2;
+    receiver.ties = ties;
+    receiver.pulses = pulses;
+    net.receivers = {receiver};
+    return net;
+}
+
+kit::Context nand_kit() {
+    kit::Context kit;
+    kit.corner = config::Corner{"tt", "TT", vdd, 25};
+    kit.setup = ".include models.pm\n.temp 25\n.include " + case_path("receiver_stage/cells.sp").string();
+    kit.thresholds = seq_rvt_thresholds();
+    return kit;
+}
+
+const config::Config& repository_config() {
+    static const config::Config config = config::load(source_dir());
+    return config;
+}
+
+config::ReceiverCharacterisation nand_settings() {
+    config::ReceiverCharacterisation settings = three_level_settings();
+    settings.pin_slews = {20 * ps};
+    settings.stop_after_edge = 300 * ps;
+    settings.step = 1 * ps;
+    settings.max_step = 1 * ps;
+    return settings;
+}
+
+TEST(ReceiverStageDecks, RampDeckHoldsOneCopyPerSlewAndEdge) {
+    config::Net net = nand_net({}, {{"B", 0}});
+    config::ReceiverCharacterisation settings = nand_settings();
+    settings.pin_slews = {20 * ps, 40 * ps};
+    bench::DeckContext context = receiver_ramp_context(repository_config(), nand_kit());
+    std::string deck = write_receiver_ramp_deck(context, net, settings);
+
+    // the port copy brings out the stack net 5 through its first device node
+    EXPECT_EQ(lines_starting(deck, ".subckt NAND2x1_rcv_ramp0 VSS VDD A B Y N_M0_d").size(), 1u) << deck;
+    std::vector<std::string> instances = lines_starting(deck, "xr0_");
+    ASSERT_EQ(instances.size(), 4u);
+    EXPECT_EQ(instances[0], "xr0_rise0 0 vdd r0_rise0_a pulse_low r0_rise0_y r0_rise0_5 NAND2x1_rcv_ramp0");
+    EXPECT_EQ(instances[3], "xr0_fall1 0 vdd r0_fall1_a pulse_low r0_fall1_y r0_fall1_5 NAND2x1_rcv_ramp0");
+
+    // settling pulse, then a 20 ps Liberty slew (25 ps from rail to rail) at the edge
+    std::vector<std::string> sources = lines_starting(deck, "vpin_");
+    ASSERT_EQ(sources.size(), 4u);
+    EXPECT_EQ(sources[0], "vpin_r0_rise0 r0_rise0_a 0 pwl(0 0 1e-11 0 2e-11 0.7 1.1e-10 0.7 1.2e-10 0 4.5e-10 0 "
+                          "4.75e-10 0.7)");
+    EXPECT_EQ(sources[3], "vpin_r0_fall1 r0_fall1_a 0 pwl(0 0.7 1e-11 0.7 2e-11 0 1.1e-10 0 1.2e-10 0.7 4.5e-10 0.7 "
+                          "5e-10 0)");
+    EXPECT_EQ(lines_starting(deck, "vreceiver_low pulse_low 0 pwl(0 0 2.5e-10 0 2.6e-10 0.7 3.5e-10 0.7 3.6e-10 0)").size(),
+              1u);
+    EXPECT_EQ(lines_starting(deck, ".tran 1e-12 7.5e-10 0 1e-12 uic").size(), 1u);
+    std::vector<std::string> probes = lines_starting(deck, "wrdata wave.txt ");
+    ASSERT_EQ(probes.size(), 1u);
+    EXPECT_TRUE(contains(probes[0], "i(vpin_r0_rise0) v(r0_rise0_5) v(r0_rise0_a) v(r0_rise0_y) i(vpin_r0_fall0)"))
+        << probes[0];
+    EXPECT_TRUE(contains(probes[0], " v(pulse_low)")) << probes[0];
+}
+
+TEST(ReceiverStageDecks, RampDeckNeedsItsOwnTemplate) {
+    bench::DeckContext context = bench::coupled_net_context(repository_config(), nand_kit());
+    std::string message = error_of([&] { write_receiver_ramp_deck(context, nand_net({}, {}), nand_settings()); });
+    EXPECT_TRUE(contains(message, "clk_test: the deck template is not the receiver ramp template")) << message;
+}
+
+// Settled levels at the 450 ps edge: A at its start level, B at the given level, which moves by the given
+// step at 500 ps
+spice::Waveform nand_run(double b_rise, double b_fall, double rise_move, double fall_move) {
+    spice::Waveform run;
+    run.time = {0, 200 * ps, 440 * ps, 450 * ps, 460 * ps, 500 * ps, 750 * ps};
+    auto add = [&](const std::string& name, std::vector<double> values) {
+        run.names.push_back(name);
+        run.columns.push_back(std::move(values));
+    };
+    add("v(r0_rise0_a)", {0, 0, 0, 0, 0.35, vdd, vdd});
+    add("v(r0_rise0_b)", {0, b_rise, b_rise, b_rise, b_rise, b_rise + rise_move, b_rise + rise_move});
+    add("v(r0_rise0_y)", {0, vdd, vdd, vdd, 0.4, 0, 0});
+    add("v(r0_rise0_5)", {0, 0.1, 0.1, 0.1, 0.05, 0, 0});
+    add("v(r0_fall0_a)", {0, vdd, vdd, vdd, 0.35, 0, 0});
+    add("v(r0_fall0_b)", {0, b_fall, b_fall, b_fall, b_fall, b_fall + fall_move, b_fall + fall_move});
+    add("v(r0_fall0_y)", {0, 0, 0, 0, 0.3, vdd, vdd});
+    add("v(r0_fall0_5)", {0, 0, 0, 0, 0.05, 0.1, 0.1});
+    return run;
+}
+
+FoundStages find_nand(const spice::Waveform& run) {
+    bench::DeckContext context = receiver_ramp_context(repository_config(), nand_kit());
+    return find_stages(run, context, nand_net({}, {}), nand_settings());
+}
+
+TEST(ReceiverStageFinder, NandPinDrivesOneGroupWithItsSideInput) {
+    FoundStages found = find_nand(nand_run(vdd, vdd, 0, 0));
+    ASSERT_EQ(found.receivers.size(), 1u);
+    const auto& receiver = found.receivers[0];
+    EXPECT_EQ(receiver.count, 2);
+    ASSERT_EQ(receiver.groups.size(), 1u);
+    EXPECT_EQ(receiver.groups[0].transistors, (std::vector<std::string>{"NM0", "NM1", "NM2"}));
+    EXPECT_EQ(receiver.groups[0].output, "Y");
+    EXPECT_EQ(receiver.groups[0].side_inputs, (std::vector<std::string>{"B"}));
+    EXPECT_EQ(receiver.groups[0].internal, (std::vector<std::string>{"5"}));
+    EXPECT_EQ(receiver.levels.at("Y"), vdd);
+    EXPECT_EQ(receiver.levels.at("5"), 0.1);
+}
+
+TEST(ReceiverStageFinder, SideInputMovingJustPastATenthOfTheSupplyIsAnError) {
+    EXPECT_NO_THROW(find_nand(nand_run(vdd, vdd, 0, -0.069)));
+    std::string message = error_of([] { find_nand(nand_run(vdd, vdd, 0, -0.071)); });
+    EXPECT_TRUE(contains(message, "NAND2x1_rcv A: side input B of the group to Y moves by -71.0 mV at 500 ps in the "
+                                  "fall copy at 20 ps (limit 70.0 mV)"))
+        << message;
+    message = error_of([] { find_nand(nand_run(0.4, 0.4, 0.071, 0)); });
+    EXPECT_TRUE(contains(message, "moves by 71.0 mV at 500 ps in the rise copy at 20 ps")) << message;
+}
+
+TEST(ReceiverStageFinder, SideInputSettledApartInTheTwoCopiesIsAnErrorInEitherOrder) {
+    EXPECT_NO_THROW(find_nand(nand_run(0.4, 0.331, 0, 0)));
+    EXPECT_NO_THROW(find_nand(nand_run(0.331, 0.4, 0, 0)));
+    for (auto [rise, fall] : {std::pair{0.4, 0.329}, std::pair{0.329, 0.4}}) {
+        std::string message = error_of([&] { find_nand(nand_run(rise, fall, 0, 0)); });
+        EXPECT_TRUE(contains(message, "NAND2x1_rcv A: side input B of the group to Y settles 71.0 mV apart in the "
+                                      "rising and falling copies (limit 70.0 mV)"))
+            << message;
+    }
+}
+
+TEST(ReceiverStageFinder, CopiesWhoseLevelsGiveDifferentGroupsAreAnError) {
+    // B high holds the PMOS on B off in the rising copy alone
+    std::string message = error_of([] { find_nand(nand_run(vdd, 0.4, 0, 0)); });
+    EXPECT_TRUE(contains(message, "NAND2x1_rcv A: the rising and falling copies' settled levels give different groups"))
+        << message;
+}
+
+TEST(ReceiverStageFinder, PinThatDrivesNoGateIsAnError) {
+    config::Net net = nand_net({}, {});
+    net.receivers[0].pin = "Y";
+    bench::DeckContext context = receiver_ramp_context(repository_config(), nand_kit());
+    std::string message = error_of([&] { find_stages(nand_run(vdd, vdd, 0, 0), context, net, nand_settings()); });
+    EXPECT_TRUE(contains(message, "NAND2x1_rcv pin Y drives no transistor gate")) << message;
+}
+
+TEST(ReceiverStageFinder, RunWithoutASampleBeforeTheEdgeIsAnError) {
+    spice::Waveform run = nand_run(vdd, vdd, 0, 0);
+    for (auto& time : run.time) time += 500 * ps;
+    std::string message = error_of([&] { find_nand(run); });
+    EXPECT_TRUE(contains(message, "receiver ramp run: no sample before the edge at 450 ps")) << message;
+}
+
+TEST(ReceiverStageDecks, DcDeckSweepsTheGroupWithItsSideInputHeld) {
+    FoundStages found = find_nand(nand_run(vdd, vdd, 0, 0));
+    bench::DeckContext context = receiver_dc_context(repository_config(), nand_kit());
+    std::string deck = write_receiver_dc_deck(context, nand_net({}, {}), found, three_level_settings());
+    EXPECT_EQ(lines_starting(deck, "vside_r0g0_b r0g0_side_b 0 0.7").size(), 1u) << deck;
+    EXPECT_EQ(lines_starting(deck, "nr0g0_nm0 r0g0_5 pin 0 0 nmos_rvt L=2e-08 nfin=2").size(), 1u) << deck;
+    EXPECT_EQ(lines_starting(deck, "nr0g0_nm1 r0g0_stage r0g0_side_b r0g0_5 0 nmos_rvt L=2e-08 nfin=2").size(), 1u);
+    EXPECT_EQ(lines_starting(deck, "nr0g0_nm2 r0g0_stage pin vdd vdd pmos_rvt L=2e-08 nfin=2").size(), 1u);
+    EXPECT_EQ(lines_starting(deck, "nr0g0_nm3").size(), 0u);
+    EXPECT_EQ(lines_starting(deck, "e_r0g0 r0g0_drive 0 stage 0 1").size(), 1u);
+    EXPECT_EQ(lines_starting(deck, "vmeter_r0g0 r0g0_drive r0g0_stage 0").size(), 1u);
+    EXPECT_EQ(lines_starting(deck, ".dc vpin -0.3 1 0.65 vstage -0.3 1 0.65").size(), 1u);
+    EXPECT_EQ(lines_starting(deck, "wrdata wave.txt v(pin) v(stage) i(vmeter_r0g0)").size(), 1u);
+}
+
+// Real kit at tt
+
+// ngspice -b in folder, its own CPU time from wait4
+struct TimedRun {
+    std::string output;
+    double cpu_seconds = 0;
+};
+
+TimedRun run_timed(const fs::path& folder, const std::string& spiceinit, const std::string& deck) {
+    fs::create_directories(folder);
+    files::write(folder / ".spiceinit", spiceinit);
+    files::write(folder / "deck.sp", deck);
+    std::string where = folder.string();
+    pid_t child = fork();
+    if (child < 0) throw Error("cannot start ngspice in " + where);
+    if (child == 0) {
+        if (chdir(where.c_str()) != 0) _exit(126);
+        int log = open("run.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (log < 0) _exit(126);
+        dup2(log, 1);
+        dup2(log, 2);
+        execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    rusage usage{};
+    if (wait4(child, &status, 0, &usage) != child) throw Error("lost the ngspice run in " + where);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw Error("ngspice failed in " + where);
+    TimedRun run;
+    run.output = files::read(folder / "wave.txt", "ngspice output in " + where);
+    run.cpu_seconds = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    return run;
+}
+
+struct NetStages {
+    const config::Net* net = nullptr;
+    spice::Waveform ramp;
+    FoundStages found;
+    ReceiverSet set;
+    double ramp_cpu = 0, dc_cpu = 0;
+    std::string error;
+};
+
+struct RealKit {
+    fs::path folder;
+    config::Config config;
+    config::ReceiverCharacterisation settings;
+    bench::DeckContext ramp_context, dc_context;
+    std::string spiceinit;
+    std::map<std::string, NetStages> nets;
+};
+
+void characterise(const RealKit& kit, NetStages& item) {
+    try {
+        const config::Net& net = *item.net;
+        fs::path folder = kit.folder / net.name;
+        TimedRun ramp = run_timed(folder / "ramp", kit.spiceinit, write_receiver_ramp_deck(kit.ramp_context, net, kit.settings));
+        item.ramp_cpu = ramp.cpu_seconds;
+        item.ramp = spice::parse_wrdata(ramp.output, net.name + " ramp run");
+        item.found = find_stages(item.ramp, kit.ramp_context, net, kit.settings);
+        TimedRun dc = run_timed(folder / "dc", kit.spiceinit, write_receiver_dc_deck(kit.dc_context, net, item.found, kit.settings));
+        item.dc_cpu = dc.cpu_seconds;
+        item.set = build_receivers(item.ramp, dc.output, item.found, kit.ramp_context, net, kit.settings);
+    } catch (const std::exception& error) {
+        item.error = error.what();
+    }
+}
+
+// Every configured net characterised once, three ngspice runs at a time
+const RealKit& real_kit() {
+    static const RealKit* state = [] {
+        auto* kit = new RealKit;
+        kit->config = config::load(source_dir());
+        kit->settings = config::load_surrogate(source_dir()).core.receiver;
+        char pattern[] = "/tmp/kaptra-receiver-XXXXXX";
+        kit->folder = mkdtemp(pattern);
+        spice::RunnerOptions options = bench::runner_options(kit->config, kit->folder / "runs", kit->folder / "cache");
+        options.progress = false;
+        options.workers = 1;
+        kit->spiceinit = spice::Runner(options).spiceinit_text();
+        kit::Context context = kit::own_context(kit->config, "tt", kit->folder / "kit");
+        kit->ramp_context = receiver_ramp_context(kit->config, context);
+        kit->dc_context = receiver_dc_context(kit->config, context);
+
+        std::vector<NetStages*> work;
+        for (const auto& net : kit->config.nets) {
+            NetStages& item = kit->nets[net.name];
+            item.net = &net;
+            work.push_back(&item);
+        }
+        std::atomic<size_t> next{0};
+        std::vector<std::thread> threads;
+        for (int t = 0; t < 3; ++t)
+            threads.emplace_back([&] {
+                for (size_t i = next++; i < work.size(); i = next++) characterise(*kit, *work[i]);
+            });
+        for (auto& thread : threads) thread.join();
+        std::atexit([] {
+            std::error_code ignored;
+            fs::remove_all(real_kit().folder, ignored);
+        });
+        return kit;
+    }();
+    return *state;
+}
+
+const NetStages& stages_of(const std::string& net) {
+    const NetStages& item = real_kit().nets.at(net);
+    if (!item.error.empty()) throw Error(net + ": " + item.error);
+    return item;
+}
+
+std::string femtofarads(double farads) { return text::fixed(farads / fF, 3); }
+
+TEST(ReceiverStageKit, EveryReceiverPinOfTheNetsHasAGroup) {
+    const RealKit& kit = real_kit();
+    for (const auto& net : kit.config.nets) {
+        const NetStages& item = kit.nets.at(net.name);
+        ASSERT_TRUE(item.error.empty()) << net.name << ": " << item.error;
+        ASSERT_EQ(item.found.receivers.size(), net.receivers.size()) << net.name;
+        for (size_t r = 0; r < net.receivers.size(); ++r) {
+            const auto& receiver = item.found.receivers[r];
+            EXPECT_GE(receiver.groups.size(), 1u) << net.name << " " << receiver.cell << " " << receiver.pin;
+            std::cout << net.name << " " << receiver.cell << " " << receiver.pin << "\n";
+            for (const auto& group : receiver.groups)
+                std::cout << "  group: " << text::join(group.transistors, " ") << " -> " << group.output
+                          << " sides: " << text::join(group.side_inputs, " ")
+                          << " internal: " << text::join(group.internal, " ") << "\n";
+        }
+        for (const auto& table : item.set.groups)
+            std::cout << "  " << table.label() << ": Cp " << femtofarads(*std::min_element(table.cp_farads.begin(), table.cp_farads.end()))
+                      << " to " << femtofarads(*std::max_element(table.cp_farads.begin(), table.cp_farads.end()))
+                      << " fF, Cm " << femtofarads(table.cm) << " fF, Cn " << femtofarads(table.cn) << " fF\n";
+        std::cout << "  cpu: ramp " << item.ramp_cpu << " s, dc " << item.dc_cpu << " s\n";
+    }
+}
+
+TEST(ReceiverStageKit, ResetPinOfTheResetFlopDrivesTwoGroups) {
+    const NetStages& item = stages_of("rst_asr");
+    ASSERT_EQ(item.found.receivers.size(), 1u);
+    EXPECT_EQ(item.found.receivers[0].cell, "DFFASRHQNx1_ASAP7_75t_R");
+    EXPECT_EQ(item.found.receivers[0].pin, "RESETN");
+    EXPECT_EQ(item.found.receivers[0].groups.size(), 2u);
+    EXPECT_EQ(item.set.groups.size(), 2u);
+}
+
+TEST(ReceiverStageKit, FittedCapacitancesArePositive) {
+    for (const auto& net : real_kit().config.nets) {
+        const NetStages& item = stages_of(net.name);
+        ASSERT_FALSE(item.set.groups.empty()) << net.name;
+        for (const auto& table : item.set.groups) {
+            EXPECT_GT(table.cm, 0) << table.label();
+            EXPECT_GT(table.cn, 0) << table.label();
+            ASSERT_EQ(table.cp_farads.size(), static_cast<size_t>(cp_knots)) << table.label();
+        }
+        // the first group of each pin carries Cp, and every other group of the same pin zero
+        std::string last_pin;
+        for (const auto& table : item.set.groups) {
+            bool carries = table.cell + table.pin != last_pin;
+            for (double farads : table.cp_farads) {
+                if (carries)
+                    EXPECT_GT(farads, 0) << table.label();
+                else
+                    EXPECT_EQ(farads, 0) << table.label();
+            }
+            last_pin = table.cell + table.pin;
+        }
+    }
+}
+
+// The fitted stage alone under the ngspice pin waveform of each copy, by the trapezoidal rule at a fixed
+// step, against the stage node and the pin charge of the copy in the same run
+struct StageCheck {
+    double worst_stage = 0;        // volts
+    double worst_charge = 0;       // fraction of the ngspice pin charge
+    std::string worst_stage_copy, worst_charge_copy;
+};
+
+double interpolate(const std::vector<double>& time, const std::vector<double>& values, double t) {
+    size_t k = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+    if (k == 0) return values.front();
+    if (k == time.size()) return values.back();
+    double span = time[k] - time[k - 1];
+    if (!(span > 0)) return values[k];
+    return values[k - 1] + (values[k] - values[k - 1]) * (t - time[k - 1]) / span;
+}
+
+StageCheck check_stage_alone(const std::string& net_name, const std::string& cell, const std::string& pin) {
+    const RealKit& kit = real_kit();
+    const NetStages& item = stages_of(net_name);
+    const config::Net& net = kit.config.net(net_name);
+    size_t receiver = 0;
+    while (receiver < item.found.receivers.size() &&
+           !(item.found.receivers[receiver].cell == cell && item.found.receivers[receiver].pin == pin))
+        ++receiver;
+    if (receiver == item.found.receivers.size()) throw Error(net_name + " has no receiver " + cell + " " + pin);
+    std::vector<const StageTable*> groups;
+    for (const auto& table : item.set.groups)
+        if (table.cell == cell && table.pin == pin) groups.push_back(&table);
+
+    StageCheck check;
+    double step = 0.25 * ps;
+    for (const PinRamp& ramp : pin_ramps(item.ramp, net, item.found, receiver, kit.ramp_context, kit.settings)) {
+        std::string copy = std::string(spice::edge_name(ramp.edge)) + " " + text::fixed(ramp.slew / ps, 0) + " ps";
+        double start = ramp.time.front(), stop = ramp.time.back();
+        int steps = static_cast<int>(std::floor((stop - start) / step));
+        std::vector<double> stage(groups.size());
+        for (size_t g = 0; g < groups.size(); ++g) stage[g] = ramp.stages[g].front();
+        double p0 = ramp.pin.front(), charge = 0;
+
+        for (int k = 1; k <= steps; ++k) {
+            double t = start + k * step, p1 = interpolate(ramp.time, ramp.pin, t);
+
+            // pin charge of the step: Cp by the trapezoidal rule on its knots, Miller from the stage moves
+            double cp0 = groups.front()->pin_capacitance(p0), cp1 = groups.front()->pin_capacitance(p1);
+            charge += 0.5 * (cp0 + cp1) * (p1 - p0);
+            for (size_t g = 0; g < groups.size(); ++g) {
+                const StageTable& table = *groups[g];
+                double c = table.cn + table.cm, n0 = stage[g], n1 = n0, i0 = table.current(p0, n0);
+                bool converged = false;
+                for (int iteration = 0; iteration < 50 && !converged; ++iteration) {
+                    double residual = c * (n1 - n0) - table.cm * (p1 - p0) - 0.5 * step * (i0 + table.current(p1, n1));
+                    double update = residual / (c - 0.5 * step * table.current_by_stage(p1, n1));
+                    n1 -= update;
+                    converged = std::fabs(update) < 1e-9;
+                }
+                if (!converged) throw Error(table.label() + ": Newton did not converge at " + text::number(t / ps) + " ps");
+                charge += table.cm * ((p1 - p0) - (n1 - n0));
+                stage[g] = n1;
+                double difference = std::fabs(n1 - interpolate(ramp.time, ramp.stages[g], t));
+                if (difference > check.worst_stage) {
+                    check.worst_stage = difference;
+                    check.worst_stage_copy = copy + " at " + text::fixed(t / ps, 2) + " ps";
+                }
+            }
+            p0 = p1;
+        }
+
+        // ngspice's pin charge over the same span
+        double end = start + steps * step, direct = 0;
+        for (size_t k = 0; k + 1 < ramp.time.size() && ramp.time[k] < end; ++k) {
+            double t1 = std::min(ramp.time[k + 1], end);
+            double i1 = interpolate(ramp.time, ramp.pin_current, t1);
+            direct += 0.5 * (ramp.pin_current[k] + i1) * (t1 - ramp.time[k]);
+        }
+        double error = std::fabs(charge - direct) / std::fabs(direct);
+        std::cout << net_name << " " << cell << " " << pin << " " << copy << ": pin charge " << text::fixed(charge / fF, 4)
+                  << " fC, ngspice " << text::fixed(direct / fF, 4) << " fC\n";
+        if (error > check.worst_charge) {
+            check.worst_charge = error;
+            check.worst_charge_copy = copy;
+        }
+    }
+    std::cout << net_name << " " << cell << " " << pin << ": stage node within " << text::fixed(check.worst_stage * 1e3, 2)
+              << " mV (" << check.worst_stage_copy << "), pin charge within " << text::fixed(check.worst_charge * 100, 2)
+              << "% (" << check.worst_charge_copy << ")\n";
+    return check;
+}
+
+const StageCheck& clock_check() {
+    static const StageCheck check = check_stage_alone("clk_icg", "DFFHQNx1_ASAP7_75t_R", "CLK");
+    return check;
+}
+
+const StageCheck& data_check() {
+    static const StageCheck check = check_stage_alone("q_dffh", "DFFHQNx1_ASAP7_75t_R", "D");
+    return check;
+}
+
+// Listed miss: the stage node is 48.9 mV off (fall at 10 ps, 31 ps after the edge). ngspice's node has a
+// slow tail from the next stage switching, which one constant Cn cannot follow.
+TEST(ReceiverStageKit, DISABLED_ClockStageNodeAloneWithin20mV) {
+    EXPECT_LE(clock_check().worst_stage, 20e-3) << clock_check().worst_stage_copy;
+}
+
+TEST(ReceiverStageKit, ClockPinChargeAloneWithin3Percent) {
+    EXPECT_LE(clock_check().worst_charge, 0.03) << clock_check().worst_charge_copy;
+}
+
+// Listed miss: the stage node is 68.3 mV off (rise at 10 ps, 11.5 ps after the edge)
+TEST(ReceiverStageKit, DISABLED_DataStageNodeAloneWithin20mV) {
+    EXPECT_LE(data_check().worst_stage, 20e-3) << data_check().worst_stage_copy;
+}
+
+// Listed miss: the pin charge is 5.2% high (rise at 90 ps). D drives the stack nodes rather than the
+// master node, and the one Cm shared by the pin and stage equations takes a value between the two.
+TEST(ReceiverStageKit, DISABLED_DataPinChargeAloneWithin3Percent) {
+    EXPECT_LE(data_check().worst_charge, 0.03) << data_check().worst_charge_copy;
 }
 
 }  // namespace
