@@ -1,7 +1,7 @@
 * kaptra driver characterisation {{net}}: {{case}}
-* Victim driver copies at both output edges and aggressor copies both ways, each output held at one of
-* {{levels}} levels from {{level_low}} V to {{level_high}} V, and per kind two copies with a ramped output
-* and the input held, one before the edge and one after it.
+* Victim driver copies at both output edges and aggressor copies both ways, each output held at one
+* of {{levels}} levels from {{level_low}} V to {{level_high}} V. Per kind, two more copies have their
+* input held and their output ramped, one before the edge and one after it.
 * The first {{edge_start_ps}} ps settle the storage cells, as in the coupled-net bench.
 
 * parameters
@@ -20,8 +20,8 @@ vsupply vdd 0 {{vdd}}
 * held outputs
 {{held}}
 
-* Ramped outputs run one level spacing beyond the end levels, so every level is read on a straight part
-* of the ramp, clear of the turns where the current steps.
+* Ramped outputs run a quarter of the level range beyond the end levels. The output stage gate takes
+* several ps to follow a turn of the ramp, so a level read close to a turn gives a wrong capacitance.
 {{ramps}}
 
 * analysis

@@ -104,7 +104,7 @@ std::string ramp_source(const Kind& kind, bool after) {
 // Levels, ramps and stop time of one run
 struct RunPlan {
     std::vector<double> levels;
-    double bottom = 0, top = 0;                   // ramp ends, one level spacing beyond the end levels
+    double bottom = 0, top = 0;                   // ramp ends, a quarter of the level range beyond the end levels
     double before_start = 0, after_start = 0;     // ramp starts
     double stop = 0;
 };
@@ -137,9 +137,9 @@ RunPlan plan_run(const bench::DeckContext& context, const config::DriverCharacte
     int last = settings.levels - 1;
     for (int j = 0; j <= last; ++j)
         run.levels.push_back(printed((settings.level_low * (last - j) + settings.level_high * j) / last));
-    double spacing = (settings.level_high - settings.level_low) / last;
-    run.bottom = printed(settings.level_low - spacing);
-    run.top = printed(settings.level_high + spacing);
+    double margin = (settings.level_high - settings.level_low) / 4;
+    run.bottom = printed(settings.level_low - margin);
+    run.top = printed(settings.level_high + margin);
     run.before_start = settings.table_start;
     run.after_start = timing.edge_start + settings.ramp_after_edge;
     run.stop = std::max(timing.edge_start + settings.stop_after_edge, run.after_start + 2 * settings.ramp_time);
