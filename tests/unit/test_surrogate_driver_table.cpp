@@ -665,6 +665,18 @@ TEST(DriverCharacterisation, ClockIcgAtTTAt20ps) {
     }
 }
 
+// Listed miss: at ss the ramp below ground reads a negative capacitance, -0.105 fF for BUFx4f's rising
+// copy before the edge at -0.3 V (and -0.029 fF for q_dffh's rising victim), so the run is refused. With
+// the output below ground the on NMOS conducts in reverse, and its gate, which follows the ramp through
+// Cgd, then raises the current into the node on the way up.
+TEST(DriverCharacterisation, DISABLED_ClockIcgAtSSAt20ps) {
+    KitRuns runs("ss");
+    const config::Net& net = runs.config.net("clk_icg");
+    std::string deck = write_driver_deck(runs.context, net, runs.settings, 20 * ps);
+    std::vector<spice::Waveform> waves = runs.run({deck});
+    EXPECT_NO_THROW(read_driver_run(waves[0], runs.context, net, runs.settings, 20 * ps));
+}
+
 // Tables at 40 and 80 ps blended at 57 ps against a run at 57 ps, with the weight linear in slew.
 // Listed miss: with the settings of config/surrogate.toml the blend is off the 57 ps run by 12.2% of the
 // peak current for the victim's rising output, 13.8% falling, and 16.6% and 14.0% for BUFx4f, each worst
