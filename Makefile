@@ -23,15 +23,20 @@ reports: build
 segments: build
 	scripts/segments-record.sh $(BUILD)/kaptra doc/results/segments.md
 
-# the surrogate study's direct sweep (outside CI), results under build/sweep
+# the surrogate study's direct sweep (outside CI), results under build/sweep: the first two nets at tt
+# and ss over the whole grid, the other nets at tt at their reduced pairs
 SWEEP_WORKERS ?= 6
+OTHER_NETS := clk_icg_mixed q_dffl q_dhl q_sdfh q_asr rst_asr
 sweep: build
 	$(BUILD)/kaptra kit
 	$(BUILD)/kaptra sweep --workers $(SWEEP_WORKERS)
+	$(BUILD)/kaptra sweep $(foreach net,$(OTHER_NETS),--net $(net)) --corner tt --workers $(SWEEP_WORKERS)
 
-# the study's committed figures from the sweep under build/sweep: doc/surrogate/ and doc/surrogate.rst
+# the study's committed figures from the sweep under build/sweep: doc/surrogate/ and doc/surrogate.rst,
+# and the core's scores at 20 ps with the drivers characterised at 10, 40 and 80 ps only
 study: build
 	scripts/study-record.sh $(BUILD)/kaptra $(SWEEP_WORKERS)
+	scripts/slew-blend-record.sh $(BUILD)/kaptra $(SWEEP_WORKERS)
 
 # one evaluation of each basis against one ngspice run, and runs per arc against the sweep's
 benchmark: build

@@ -89,7 +89,7 @@ int main(int argc, char** argv) {
     sweep->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     sweep->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));
 
-    auto* study = app.add_subcommand("study", "fit both surrogate bases and score them against the sweep under build/sweep");
+    auto* study = app.add_subcommand("study", "fit the three surrogate bases and score them against the sweep under build/sweep");
     study->add_option("--net", nets, "nets (default: config/bench.toml sweep.nets)");
     study->add_option("--corner", corners, "corners (default: config/bench.toml sweep.corners)");
     study->add_option("--workers", workers, "ngspice workers (default: config/bench.toml)")->check(CLI::Range(1, 64));

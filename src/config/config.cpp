@@ -565,6 +565,7 @@ Surrogate load_surrogate(const fs::path& root) {
 
     Table core = top.table("core");
     surrogate.core.solver_step = core.positive("solver_step_ps") * ps;
+    surrogate.core.grounded_ratio = core.fraction("grounded_ratio");
     surrogate.core.newton_limit = core.integer("newton_limit", 1);
     surrogate.core.newton_tolerance = core.positive("newton_tolerance_v");
 

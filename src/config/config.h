@@ -171,6 +171,7 @@ struct Core {
     DriverCharacterisation driver;
     ReceiverCharacterisation receiver;
     double solver_step = 0;
+    double grounded_ratio = 0;           // ratio of the solved grounded line
     int newton_limit = 0;
     double newton_tolerance = 0;         // volts
 };

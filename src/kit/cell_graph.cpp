@@ -203,17 +203,23 @@ std::vector<StageGroup> pin_groups(const CellGraph& cell, const std::string& pin
 
     // Components grown from each pin-gated transistor
     std::vector<int> group_of(transistors.size(), -1);
+    std::vector<bool> cut;   // growth of the group stopped at a held-off transistor
     int groups = 0;
     for (size_t seed = 0; seed < transistors.size(); ++seed) {
         if (transistors[seed].gate != pin_net || group_of[seed] >= 0) continue;
         std::vector<size_t> queue = {seed};
         group_of[seed] = groups;
+        cut.push_back(false);
         while (!queue.empty()) {
             size_t at = queue.back();
             queue.pop_back();
             for (const std::string& net : channel(transistors[at])) {
                 for (size_t next : on_channel[net]) {
-                    if (group_of[next] >= 0 || held_off(transistors[next])) continue;
+                    if (group_of[next] >= 0) continue;
+                    if (held_off(transistors[next])) {
+                        cut[groups] = true;
+                        continue;
+                    }
                     group_of[next] = groups;
                     queue.push_back(next);
                 }
@@ -244,6 +250,9 @@ std::vector<StageGroup> pin_groups(const CellGraph& cell, const std::string& pin
                 if (group_of[i] != g && transistors[i].gate == net) gate_elsewhere = true;
             if (port || gate_elsewhere) outputs.push_back(net);
         }
+        // A pin-gated transistor whose every path is cut by held-off transistors drives no stage, so it
+        // adds only its gate charge, which the pin capacitance takes
+        if (outputs.empty() && cut[g]) continue;
         if (outputs.size() != 1)
             throw Error(where + ": the group " + join(group.transistors, " ") + " has " +
                         (outputs.empty() ? "no output among its channel nets " + join(channel_nets, " ")
@@ -259,6 +268,7 @@ std::vector<StageGroup> pin_groups(const CellGraph& cell, const std::string& pin
             if (net != group.output) group.internal.push_back(net);
         result.push_back(group);
     }
+    if (result.empty()) throw Error(where + ": every group that the pin drives is cut off by held-off transistors");
     return result;
 }
 

@@ -41,9 +41,10 @@ struct StageGroup {
     std::vector<std::string> internal;      // channel nets other than the output (stack nodes)
 };
 
-// Groups that pin drives, with levels the settled voltage of every net of the cell. Error naming the
-// cell and pin when the pin drives no gate, a group has no output or more than one, or a side input has
-// no settled level.
+// Groups that pin drives, with levels the settled voltage of every net of the cell. A group without an
+// output whose growth stopped at a held-off transistor is cut off and left out. Error naming the cell
+// and pin when the pin drives no gate, every group is cut off, any other group has no output or more than
+// one, or a side input has no settled level.
 std::vector<StageGroup> pin_groups(const CellGraph& cell, const std::string& pin,
                                    const std::map<std::string, double>& levels, double vdd);
 

@@ -131,6 +131,22 @@ std::string csv_cell(const std::string& cell) {
     return quoted + "\"";
 }
 
+// Bases in the order of the tables' columns: the driver basis's core, then the two regressions
+const std::vector<std::string>& bases() {
+    static const std::vector<std::string> order{"core", "waveform", "scalar"};
+    return order;
+}
+
+size_t basis_index(const std::string& basis) {
+    auto found = std::find(bases().begin(), bases().end(), basis);
+    if (found == bases().end()) throw Error("study report: unknown basis " + basis);
+    return static_cast<size_t>(found - bases().begin());
+}
+
+std::string runs_text(int runs, double cpu_units) {
+    return std::to_string(runs) + (cpu_units >= 0 ? " (" + text::fixed(cpu_units, 1) + " units)" : std::string());
+}
+
 std::string file_name(std::string label) {
     std::replace(label.begin(), label.end(), ' ', '_');
     return label;
@@ -147,21 +163,21 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
     }
     if (delays.empty()) throw Error("study report: no delay arc was scored");
     std::stable_sort(delays.begin(), delays.end(), [](const DelayScore* a, const DelayScore* b) {
-        return std::tie(a->arc_class, a->corner, a->net, a->basis) < std::tie(b->arc_class, b->corner, b->net, b->basis);
+        return std::make_tuple(a->arc_class, a->corner, a->net, basis_index(a->basis)) <
+               std::make_tuple(b->arc_class, b->corner, b->net, basis_index(b->basis));
     });
-    auto basis_index = [](const DelayScore* score) { return score->basis == "waveform" ? 0 : 1; };
 
     // delay and slew scores
     std::vector<std::vector<std::string>> rows;
     std::ostringstream csv;
-    csv << "basis,corner,net,arc_class,arc,runs,points,misses,state_mismatches,no_reading,extra_edges,delay_worst_ratio,"
+    csv << "basis,corner,net,arc_class,arc,runs,cpu_units,points,misses,state_mismatches,no_reading,extra_edges,delay_worst_ratio,"
            "delay_worst_ps,delay_median_ratio,slew_worst_ratio,slew_median_ratio\n";
     auto median_text = [](const std::vector<double>& values, int digits) {
         return values.empty() ? std::string("none") : text::fixed(surrogate::median(values), digits);
     };
     for (const DelayScore* score : delays) {
         bool any = score->worst_delay.found;
-        rows.push_back({score->arc_class, score->net, score->corner, score->basis, std::to_string(score->runs),
+        rows.push_back({score->arc_class, score->net, score->corner, score->basis, runs_text(score->runs, score->cpu_units),
                         std::to_string(score->points), std::to_string(score->misses), std::to_string(score->state_mismatches),
                         std::to_string(score->extra_edges),
                         or_none(any, text::fixed(score->worst_delay.value, 2) + " (" + ps(score->worst_delay.error) +
@@ -169,7 +185,8 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
                         median_text(score->delay_ratios, 2), or_none(any, text::fixed(score->worst_slew.value, 2)),
                         median_text(score->slew_ratios, 2)});
         csv << score->basis << "," << score->corner << "," << csv_cell(score->net) << "," << csv_cell(score->arc_class) << ","
-            << csv_cell(score->arc) << "," << score->runs << "," << score->points << "," << score->misses << ","
+            << csv_cell(score->arc) << "," << score->runs << ","
+            << (score->cpu_units >= 0 ? text::fixed(score->cpu_units, 2) : std::string("none")) << "," << score->points << "," << score->misses << ","
             << score->state_mismatches << "," << score->no_reading << "," << score->extra_edges << ","
             << or_none(any, text::fixed(score->worst_delay.value, 3)) << ","
             << or_none(any, text::fixed(score->worst_delay.error * 1e12, 2)) << ","
@@ -189,10 +206,49 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
                      rows)
         << "\n";
 
+    // each arc class over its nets, with the worst edge position error of the paired edges
+    struct ClassTotals {
+        int points = 0, misses = 0, state = 0, edges = 0, unpaired = 0;
+        std::vector<double> delay, slew;
+        double edge_error = -1;
+    };
+    std::map<std::tuple<std::string, std::string, size_t>, ClassTotals> classes;
+    for (const DelayScore* score : delays) {
+        ClassTotals& totals = classes[std::make_tuple(score->arc_class, score->corner, basis_index(score->basis))];
+        totals.points += score->points;
+        totals.misses += score->misses;
+        totals.state += score->state_mismatches;
+        totals.delay.insert(totals.delay.end(), score->delay_ratios.begin(), score->delay_ratios.end());
+        totals.slew.insert(totals.slew.end(), score->slew_ratios.begin(), score->slew_ratios.end());
+        for (const auto& edge : score->edges) {
+            if (edge.has_direct && edge.has_model) {
+                ++totals.edges;
+                totals.edge_error = std::max(totals.edge_error, std::fabs(edge.model - edge.direct));
+            } else {
+                ++totals.unpaired;
+            }
+        }
+    }
+    auto worst_text = [](const std::vector<double>& values) {
+        return values.empty() ? std::string("none") : text::fixed(*std::max_element(values.begin(), values.end()), 2);
+    };
+    rows.clear();
+    for (const auto& [place, totals] : classes)
+        rows.push_back({std::get<0>(place), std::get<1>(place), bases()[std::get<2>(place)], std::to_string(totals.points),
+                        std::to_string(totals.misses), std::to_string(totals.state), worst_text(totals.delay),
+                        median_text(totals.delay, 2), worst_text(totals.slew), median_text(totals.slew, 2),
+                        std::to_string(totals.edges) + ", " + or_none(totals.edge_error >= 0, ps(totals.edge_error)),
+                        std::to_string(totals.unpaired)});
+    rst << "By arc class\n~~~~~~~~~~~~\n\n";
+    rst << rst_table({"arc class", "corner", "basis", "points", "misses", "state", "delay worst", "delay median",
+                      "slew worst", "slew median", "paired edges, worst error ps", "unpaired edges"},
+                     rows)
+        << "\n";
+
     // glitch
     rows.clear();
     for (const GlitchScore* score : glitches)
-        rows.push_back({score->arc, score->corner, score->basis, std::to_string(score->runs),
+        rows.push_back({score->arc, score->corner, score->basis, runs_text(score->runs, score->cpu_units),
                         std::to_string(score->near_errors.size()),
                         text::fixed(score->worst_near.value, 1) + " (" + at_text(score->worst_near) + ")",
                         text::fixed(surrogate::median(score->near_errors) * 1e3, 1),
@@ -204,31 +260,31 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
                      rows)
         << "\n";
 
-    // edges of both bases side by side, a model edge without a direct one on a row of its own
+    // edges of every basis side by side, a model edge without a direct one on a row of its own
     using Place = std::tuple<std::string, std::string, std::string, double, double, double, int, int, int>;
     rows.clear();
     std::map<Place, std::vector<std::string>> edge_rows;
     for (const DelayScore* score : delays)
         for (const auto& edge : score->edges) {
             double at = edge.has_direct ? edge.direct : edge.model;
-            int owner = edge.has_direct ? 0 : 1 + basis_index(score);
+            int owner = edge.has_direct ? 0 : 1 + static_cast<int>(basis_index(score->basis));
             auto& row = edge_rows[Place{score->arc_class, score->net, score->corner, edge.slew, edge.ratio, at, edge.from,
                                         edge.to, owner}];
             if (row.empty())
                 row = {score->arc_class, score->net, score->corner,
                        text::fixed(edge.slew * 1e12, 0) + " ps, " + text::number(edge.ratio),
                        state_name(edge.from) + " to " + state_name(edge.to),
-                       or_none(edge.has_direct, ps(edge.direct) + " +- " + ps(edge.resolution)), "", ""};
+                       or_none(edge.has_direct, ps(edge.direct) + " +- " + ps(edge.resolution)), "", "", ""};
             std::string cell = edge.no_reading    ? std::string("no reading")
                                : !edge.has_model  ? std::string("none")
                                : edge.has_direct  ? ps(edge.model) + " (" + ps(std::fabs(edge.model - edge.direct)) + ")"
                                                   : ps(edge.model) + " (miss)";
-            row[6 + basis_index(score)] = cell;
+            row[6 + basis_index(score->basis)] = cell;
         }
     for (const auto& [place, row] : edge_rows) rows.push_back(row);
     rst << "Edges\n~~~~~\n\n";
-    rst << rst_table({"arc class", "net", "corner", "slew, ratio", "states", "direct edge ps", "waveform ps (error)",
-                      "scalar ps (error)"},
+    rst << rst_table({"arc class", "net", "corner", "slew, ratio", "states", "direct edge ps", "core ps (error)",
+                      "waveform ps (error)", "scalar ps (error)"},
                      rows)
         << "\n";
 
@@ -245,54 +301,58 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
                        factor.no_direct ? std::string("every run a double edge")
                                         : text::fixed(factor.direct.k, 2) + ", " + text::fixed(factor.direct.dcc, 2) + " at " +
                                               ps(factor.direct.skew),
-                       "", ""};
-            row[5 + basis_index(score)] =
+                       "", "", ""};
+            row[5 + basis_index(score->basis)] =
                 or_none(std::isfinite(factor.delay_ratio), text::fixed(factor.model.k, 2) + ", " + text::fixed(factor.model.dcc, 2) +
                                                                " at " + ps(factor.model.skew) + " (" +
                                                                ratio_text(factor.delay_ratio) + ")");
         }
     for (const auto& [pair, row] : factor_rows) rows.push_back(row);
     rst << "Switch factors\n~~~~~~~~~~~~~~\n\n";
-    rst << rst_table({"arc class", "net", "corner", "slew, ratio", "direct k, dCc/Cc at skew ps", "waveform (delay ratio)",
-                      "scalar (delay ratio)"},
+    rst << rst_table({"arc class", "net", "corner", "slew, ratio", "direct k, dCc/Cc at skew ps", "core (delay ratio)",
+                      "waveform (delay ratio)", "scalar (delay ratio)"},
                      rows)
         << "\n";
 
-    // arcs that neither basis brings within the bound
+    // arcs that no basis brings within the bound
     rows.clear();
     std::map<std::string, std::vector<const DelayScore*>> by_arc;
     for (const DelayScore* score : delays) by_arc[score->arc + "|" + score->corner].push_back(score);
     for (const auto& [key, scores] : by_arc) {
         bool any_within = false;
-        std::vector<std::string> row{scores.front()->arc, scores.front()->corner, "", ""};
+        std::vector<std::string> row{scores.front()->arc, scores.front()->corner, "none", "none", "none"};
         for (const DelayScore* score : scores) {
             bool within = score->misses == 0;
             any_within = any_within || within;
-            row[score->basis == "waveform" ? 2 : 3] =
+            row[2 + basis_index(score->basis)] =
                 std::to_string(score->misses) + " of " + std::to_string(score->points) + ", delay " +
                 or_none(score->worst_delay.found, text::fixed(score->worst_delay.value, 2)) + ", slew " +
                 or_none(score->worst_slew.found, text::fixed(score->worst_slew.value, 2));
         }
         if (!any_within) rows.push_back(row);
     }
-    rst << "Arcs that neither basis brings within the bound\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n";
-    rst << rst_table({"arc", "corner", "waveform: misses, worst delay and slew ratio", "scalar: misses, worst ratios"}, rows) << "\n";
+    rst << "Arcs that no basis brings within the bound\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n";
+    rst << (rows.empty() ? std::string("None.\n")
+                         : rst_table({"arc", "corner", "core: misses, worst delay and slew ratio", "waveform", "scalar"}, rows))
+        << "\n";
 
     rows.clear();
     std::map<std::string, std::vector<const GlitchScore*>> by_glitch;
     for (const GlitchScore* score : glitches) by_glitch[score->arc + "|" + score->corner].push_back(score);
     for (const auto& [key, scores] : by_glitch) {
         bool any_within = false;
-        std::vector<std::string> row{scores.front()->arc, scores.front()->corner, "", ""};
+        std::vector<std::string> row{scores.front()->arc, scores.front()->corner, "none", "none", "none"};
         for (const GlitchScore* score : scores) {
             double worst = std::max(score->worst_near.value, score->worst_far.value);
             any_within = any_within || worst <= 10;
-            row[score->basis == "waveform" ? 2 : 3] = text::fixed(worst, 1) + " mV";
+            row[2 + basis_index(score->basis)] = text::fixed(worst, 1) + " mV";
         }
         if (!any_within) rows.push_back(row);
     }
-    rst << "Glitch arcs that neither basis brings within 10 mV\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n";
-    rst << (rows.empty() ? std::string("None.\n") : rst_table({"arc", "corner", "waveform worst", "scalar worst"}, rows)) << "\n";
+    rst << "Glitch arcs that no basis brings within 10 mV\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n";
+    rst << (rows.empty() ? std::string("None.\n")
+                         : rst_table({"arc", "corner", "core worst", "waveform worst", "scalar worst"}, rows))
+        << "\n";
 
     files::write(dir / "scores.rst", rst.str());
     files::write(dir / "scores.csv", csv.str());
@@ -310,7 +370,7 @@ void write_study_report(const std::vector<surrogate::NetStudy>& studies, const S
         std::vector<HistogramSeries> series;
         for (const auto& [basis, values] : by_basis)
             if (!values.empty()) series.push_back(HistogramSeries{basis, values});
-        if (series.empty()) throw Error("study report: " + title + " has no scored point in either basis");
+        if (series.empty()) throw Error("study report: " + title + " has no scored point in any basis");
         return series;
     };
     for (const auto& [arc_class, by_basis] : delay_values) {

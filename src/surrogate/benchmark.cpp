@@ -6,6 +6,7 @@
 #include "bench/sweep_file.h"
 #include "error.h"
 #include "kit/context.h"
+#include "surrogate/core.h"
 #include "surrogate/scalar_basis.h"
 #include "surrogate/study.h"
 #include "surrogate/training.h"
@@ -60,6 +61,7 @@ void benchmark_step(const config::Config& config, const std::string& net_name, c
     double skew = 0.5 * (window.start + window.end);
 
     double sink = 0;
+    double core = time_model(*fitted.core_delays[arc], slew, ratio, skew, count, sink);
     double waveform = time_model(*fitted.waveform_delays[arc], slew, ratio, skew, count, sink);
     double scalar = time_model(*fitted.scalar_delays[arc], slew, ratio, skew, count, sink);
 
@@ -96,14 +98,17 @@ void benchmark_step(const config::Config& config, const std::string& net_name, c
     out << "benchmark " << net_name << " at " << corner << ": " << fitted.delay_keys[arc].name() << " at slew "
         << text::number(slew * 1e12) << " ps, ratio " << text::number(ratio) << ", skew " << text::fixed(skew * 1e12, 2)
         << " ps\n";
-    out << "load (both bases of the net fitted from their training runs, taken from the cache): "
+    out << "load (the three bases of the net fitted from their training runs, taken from the cache): "
         << text::fixed(load, 2) << " s\n";
     out << "ngspice run of the point: " << text::fixed(spice_seconds, 2) << " s, delay "
         << text::fixed(run.delay * 1e12, 2) << " ps\n";
-    for (const auto& [basis, per] : {std::make_pair(std::string("waveform"), waveform), std::make_pair(std::string("scalar"), scalar)}) {
+    const std::vector<std::tuple<std::string, double, const DelayModel*>> bases{
+        {"core", core, fitted.core_delays[arc].get()},
+        {"waveform", waveform, fitted.waveform_delays[arc].get()},
+        {"scalar", scalar, fitted.scalar_delays[arc].get()}};
+    for (const auto& [basis, per, model_pointer] : bases) {
         auto [runs, median_ratio, worst] = summary(basis);
-        const DelayModel& model = basis == "waveform" ? static_cast<const DelayModel&>(*fitted.waveform_delays[arc])
-                                                      : static_cast<const DelayModel&>(*fitted.scalar_delays[arc]);
+        const DelayModel& model = *model_pointer;
         out << basis << " basis: " << text::fixed(per * 1e6, 1) << " us per evaluation over " << count
             << " evaluations (delay " << text::fixed(model.coupled(slew, ratio, skew).delay * 1e12, 2)
             << " ps), ngspice run over evaluation " << text::fixed(spice_seconds / per, 0) << "\n";

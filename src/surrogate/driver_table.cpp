@@ -476,18 +476,36 @@ DriverSet read_driver_run(const spice::Waveform& wave, const bench::DeckContext&
     auto capacitance = [&](const Kind& kind, bool after) {
         const std::vector<double>& current = column("i(" + ramp_source(kind, after) + ")");
         double start = after ? run.after_start : run.before_start;
-        CapacitanceCurve curve;
+        std::vector<double> farads;
         for (double level : run.levels) {
             double up = start + (level - run.bottom) / slope;
             double down = start + settings.ramp_time + (run.top - level) / slope;
-            double farads = (sample(wave.time, current, down) - sample(wave.time, current, up)) / (2 * slope);
-            if (!(farads > 0))
-                throw Error(where + ": " + kind.name + " capacitance " + (after ? "after" : "before") +
-                            " the edge at " + number(level) + " V is " + number(farads * 1e15) +
-                            " fF, not positive");
-            curve.volts.push_back(level);
-            curve.farads.push_back(farads);
+            farads.push_back((sample(wave.time, current, down) - sample(wave.time, current, up)) / (2 * slope));
         }
+
+        // Beyond the rails the output stage's gate follows the ramp through its gate-drain capacitance, and
+        // at ss the difference of the two ramps turns negative below ground. The curve then ends at the last
+        // positive level outside the rails, and a solve that goes further is an error there. Between the
+        // rails every level must read positive.
+        size_t first = 0, last = farads.size();
+        for (size_t i = 0; i < farads.size(); ++i)
+            if (!(farads[i] > 0) && run.levels[i] < 0) first = i + 1;
+        for (size_t i = farads.size(); i-- > 0;)
+            if (!(farads[i] > 0) && run.levels[i] > vdd) last = i;
+        CapacitanceCurve curve;
+        for (size_t i = first; i < last; ++i) {
+            if (!(farads[i] > 0))
+                throw Error(where + ": " + kind.name + " capacitance " + (after ? "after" : "before") +
+                            " the edge at " + number(run.levels[i]) + " V is " + number(farads[i] * 1e15) +
+                            " fF, not positive");
+            curve.volts.push_back(run.levels[i]);
+            curve.farads.push_back(farads[i]);
+        }
+        if (curve.volts.size() < 2 || curve.volts.front() > 0 || curve.volts.back() < vdd)
+            throw Error(where + ": " + kind.name + " capacitance " + (after ? "after" : "before") +
+                        " the edge is positive only from " + (curve.volts.empty() ? std::string("no level") :
+                        number(curve.volts.front()) + " to " + number(curve.volts.back()) + " V") +
+                        ", which does not cover the rails");
         return curve;
     };
 

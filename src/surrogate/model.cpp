@@ -17,6 +17,7 @@ std::string ArcKey::name() const {
 ArcFigures arc_figures(const bench::DeckContext& context, const config::Net& net) {
     ArcFigures figures;
     figures.thresholds = context.kit.thresholds;
+    figures.corner = context.kit.corner.name;
     figures.vdd = context.kit.corner.vdd;
     figures.timing = context.timing;
     figures.cint = context.kit.line_capacitance(net);
@@ -100,6 +101,25 @@ GroundedLine::GroundedLine(const std::vector<const TrainingRun*>& runs, double c
     }
     // the quiet table must rise and reach the grounded slew
     if (slews_.size() == 1) linear_in_slew(quiet_.slews, quiet_.delays, slews_[0], label + " quiet table");
+}
+
+GroundedLine GroundedLine::from_delays(std::vector<double> slews, std::vector<double> k0, std::vector<double> k2,
+                                       double ratio, double cint, const std::string& label) {
+    if (slews.size() < 2 || k0.size() != slews.size() || k2.size() != slews.size())
+        throw Error(label + ": a grounded line needs k = 0 and k = 2 delays at two or more slews");
+    for (size_t i = 1; i < slews.size(); ++i)
+        if (!(slews[i] > slews[i - 1])) throw Error(label + ": grounded slews do not rise");
+    for (size_t i = 0; i < slews.size(); ++i)
+        if (!std::isfinite(k0[i]) || !std::isfinite(k2[i]))
+            throw Error(label + ": grounded delay at slew " + text::number(slews[i] * 1e12) + " ps is not finite");
+    GroundedLine line;
+    line.slews_ = std::move(slews);
+    line.k0_ = std::move(k0);
+    line.k2_ = std::move(k2);
+    line.ratio_ = ratio;
+    line.cint_ = cint;
+    line.label_ = label;
+    return line;
 }
 
 // A listed slew gives its own delay, which interpolation would only reach to within rounding

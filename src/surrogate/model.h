@@ -32,6 +32,7 @@ struct ArcKey {
 // the deck context nor the bench once it is fitted
 struct ArcFigures {
     kit::LibertyHeader thresholds;
+    std::string corner;
     double vdd = 0;
     config::Timing timing;
     double cint = 0;   // Cint L of the net's whole line
@@ -87,6 +88,9 @@ public:
     // slew without a quiet table of two or more rising slews around it
     GroundedLine(const std::vector<const TrainingRun*>& runs, double cint, const std::string& label,
                  QuietTable quiet = {});
+    // k = 0 and k = 2 delays already known at two or more rising slews of one ratio; Error otherwise
+    static GroundedLine from_delays(std::vector<double> slews, std::vector<double> k0, std::vector<double> k2,
+                                    double ratio, double cint, const std::string& label);
     double sensitivity(double slew) const;                  // s/F
     double delay_k0(double slew, double ratio) const;
     double delay_k1(double slew) const;
@@ -115,6 +119,7 @@ public:
     virtual Window window(double slew, double ratio) const = 0;
     virtual const GroundedLine& grounded() const = 0;
     virtual int runs() const = 0;
+    virtual double cpu_units() const { return -1; }   // training CPU in bench-run units, -1 when not counted
     virtual std::string notes() const { return {}; }
 
     // Largest (anti-phase) or smallest (in-phase) delay over the model's window at a step of step
@@ -127,6 +132,7 @@ public:
     virtual ~GlitchModel() = default;
     virtual double peak(bool far_end, double slew, double ratio, double skew) const = 0;   // signed, volts
     virtual int runs() const = 0;
+    virtual double cpu_units() const { return -1; }
     virtual std::string notes() const { return {}; }
 };
 

@@ -6,6 +6,7 @@
 
 #include "bench/arc.h"
 #include "error.h"
+#include "surrogate/core.h"
 #include "surrogate/scalar_basis.h"
 #include "surrogate/training.h"
 #include "surrogate/waveform_basis.h"
@@ -118,6 +119,7 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
     score.arc = key.name();
     score.arc_class = key.net.net_class + " " + spice::edge_name(key.edge) + " " + bench::phase_name(key.phase);
     score.runs = model.runs();
+    score.cpu_units = model.cpu_units();
     score.notes = model.notes();
     bool sensitive = key.net.edge_sensitive();
 
@@ -303,8 +305,10 @@ GlitchScore score_glitch(const GlitchModel& model, const ArcKey& key, const benc
     GlitchScore score;
     score.basis = basis;
     score.corner = sweep.corner;
+    score.net = key.net.name;
     score.arc = key.name();
     score.runs = model.runs();
+    score.cpu_units = model.cpu_units();
     score.notes = model.notes();
     for (const auto& row : sweep.rows) {
         if (row.set != "glitch" || row.item.held_high != key.held_high) continue;
@@ -352,6 +356,14 @@ FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Sur
     for (bool held_high : {false, true})
         fitted.glitch_keys.push_back(ArcKey{net, true, Edge::rise, Phase::anti_phase, held_high});
 
+    // driver basis core
+    fitted.core_tables = std::make_shared<const CoreTables>(characterise(bench, net, settings.core));
+    for (const auto& key : fitted.delay_keys)
+        fitted.core_delays.push_back(std::make_unique<CoreDelayArc>(key, context, fitted.core_tables, settings.core));
+    for (const auto& key : fitted.glitch_keys)
+        fitted.core_glitches.push_back(
+            std::make_unique<CoreGlitchArc>(key, context, fitted.core_tables, settings.core, glitch_stop(context, bench_settings)));
+
     // waveform basis
     TrainingPool waveform_pool(bench, net);
     for (const auto& key : fitted.delay_keys) {
@@ -394,6 +406,7 @@ FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Sur
     for (size_t i = 0; i < fitted.delay_keys.size(); ++i) {
         check_budget(fitted.waveform_delays[i]->runs(), settings.runs_per_arc, "waveform basis " + fitted.delay_keys[i].name());
         check_budget(fitted.scalar_delays[i]->runs(), settings.runs_per_arc, "scalar basis " + fitted.delay_keys[i].name());
+        check_budget(fitted.core_delays[i]->runs(), settings.runs_per_arc, "driver basis " + fitted.delay_keys[i].name());
     }
     for (size_t i = 0; i < fitted.glitch_keys.size(); ++i) {
         check_budget(fitted.waveform_glitches[i]->runs(), settings.runs_per_arc,
@@ -418,11 +431,13 @@ NetStudy score_net(const FittedNet& fitted, const bench::SweepFile& sweep, const
     NetStudy study;
     for (size_t i = 0; i < fitted.delay_keys.size(); ++i) {
         const ArcKey& key = fitted.delay_keys[i];
+        study.delays.push_back(score_delay(*fitted.core_delays[i], key, sweep, bench_settings, settings, cint, "core"));
         study.delays.push_back(score_delay(*fitted.waveform_delays[i], key, sweep, bench_settings, settings, cint, "waveform"));
         study.delays.push_back(score_delay(*fitted.scalar_delays[i], key, sweep, bench_settings, settings, cint, "scalar"));
     }
     for (size_t i = 0; i < fitted.glitch_keys.size(); ++i) {
         const ArcKey& key = fitted.glitch_keys[i];
+        study.glitches.push_back(score_glitch(*fitted.core_glitches[i], key, sweep, "core"));
         study.glitches.push_back(score_glitch(*fitted.waveform_glitches[i], key, sweep, "waveform"));
         study.glitches.push_back(score_glitch(*fitted.scalar_glitches[i], key, sweep, "scalar"));
     }

@@ -52,6 +52,7 @@ struct PointRecord {
 struct DelayScore {
     std::string basis, corner, net, arc, arc_class;   // arc_class: clock rise anti_phase
     int runs = 0;
+    double cpu_units = -1;       // training CPU in bench-run units, where the basis counts it
     int points = 0;              // coupled runs of the sweep compared
     int misses = 0;              // points over the bound, in another state or without a reading, and extra edges
     int state_mismatches = 0;    // points where the model's state differs from the direct one
@@ -67,8 +68,9 @@ struct DelayScore {
 };
 
 struct GlitchScore {
-    std::string basis, corner, arc;
+    std::string basis, corner, net, arc;
     int runs = 0;
+    double cpu_units = -1;
     std::vector<double> near_errors, far_errors;   // |model - direct| in volts, one per glitch run
     Worst worst_near, worst_far;
     std::string notes;
@@ -113,10 +115,17 @@ class WaveformDelayArc;
 class WaveformGlitchArc;
 class ScalarDelayArc;
 class ScalarGlitchArc;
+class CoreDelayArc;
+class CoreGlitchArc;
+struct CoreTables;
 
-// Both bases of every arc of one net, fitted within the run budget
+// The three bases of every arc of one net: the driver basis's core, and the waveform and scalar
+// regressions, each fitted within the run budget
 struct FittedNet {
     std::vector<ArcKey> delay_keys, glitch_keys;
+    std::shared_ptr<const CoreTables> core_tables;
+    std::vector<std::unique_ptr<CoreDelayArc>> core_delays;
+    std::vector<std::unique_ptr<CoreGlitchArc>> core_glitches;
     std::vector<std::unique_ptr<WaveformDelayArc>> waveform_delays;
     std::vector<std::unique_ptr<WaveformGlitchArc>> waveform_glitches;
     std::vector<std::unique_ptr<ScalarDelayArc>> scalar_delays;
@@ -126,7 +135,7 @@ struct FittedNet {
     FittedNet(FittedNet&&) noexcept;
 };
 
-// Error when an arc of either basis is over the budget
+// Error when an arc of any basis is over the budget
 FittedNet fit_net(bench::Bench& bench, const config::Net& net, const config::Surrogate& settings);
 
 // Both bases of every arc of the net, each fitted within the run budget from the bench's runs and scored

@@ -725,7 +725,7 @@ TEST(BenchDeck, PulsedReceiverPinsLandOnTheSharedSource) {
     EXPECT_EQ(receivers_of("q_dhl"),
               (std::vector<std::string>{"xreceiver0 0 vdd pulse_low v16 receiver0_QN DFFHQNx1_ASAP7_75t_R"}));
     EXPECT_EQ(receivers_of("rst_asr"),
-              (std::vector<std::string>{"xreceiver0 0 vdd pulse_low vdd v16 vdd receiver0_QN DFFASRHQNx1_ASAP7_75t_R"}));
+              (std::vector<std::string>{"xreceiver0 0 vdd pulse_low 0 v16 vdd receiver0_QN DFFASRHQNx1_ASAP7_75t_R"}));
     EXPECT_EQ(receivers_of("q_sdfh"),
               (std::vector<std::string>{"xreceiver0 0 vdd pulse_low vdd 0 v16 receiver0_QN SDFHx1_ASAP7_75t_R",
                                         "xreceiver1 0 vdd v16 0 0 receiver1_GCLK ICGx2_ASAP7_75t_R"}));
@@ -772,9 +772,9 @@ TEST(BenchDeck, ReceiverPulseSourcesByHeldLevel) {
     EXPECT_EQ(instance_lines(deck, "vreceiver_high")[0].rfind("vreceiver_high pulse_high 0 pwl(", 0), 0u);
     const std::string cell = " DFFASRHQNx1_ASAP7_75t_R";
     EXPECT_EQ(instance_lines(deck, "xreceiver"),
-              (std::vector<std::string>{"xreceiver0 0 vdd pulse_low vdd v16 vdd receiver0_QN" + cell,
-                                        "xreceiver1 0 vdd pulse_low vdd v16 vdd receiver1_QN" + cell,
-                                        "xreceiver2 0 vdd pulse_high vdd v16 vdd receiver2_QN" + cell}));
+              (std::vector<std::string>{"xreceiver0 0 vdd pulse_low 0 v16 vdd receiver0_QN" + cell,
+                                        "xreceiver1 0 vdd pulse_low 0 v16 vdd receiver1_QN" + cell,
+                                        "xreceiver2 0 vdd pulse_high 0 v16 vdd receiver2_QN" + cell}));
 
     // no pulsed pin, no source
     std::string clock_deck = write_deck(context, clock_net(), quiet_case(Edge::rise));

@@ -248,11 +248,19 @@ TEST(KitCellGraph, NandWithItsOtherInputHighLeavesThePmosOut) {
     EXPECT_EQ(groups[0].internal, (Strings{"5"}));
 }
 
-TEST(KitCellGraph, NandWithItsOtherInputLowHasAGroupWithoutOutput) {
-    std::string message =
-        error_of([] { kit::pin_groups(hand_cell("NAND2x1_case"), "A", {{"B", 0}}, supply); });
-    EXPECT_TRUE(contains(message, "NAND2x1_case pin A")) << message;
-    EXPECT_TRUE(contains(message, "group NM0 has no output among its channel nets 5")) << message;
+// B low holds NM1 off, so the NMOS of A is cut off from Y and only the PMOS side drives it
+TEST(KitCellGraph, NandWithItsOtherInputLowLeavesTheCutOffStackOut) {
+    auto groups = kit::pin_groups(hand_cell("NAND2x1_case"), "A", {{"B", 0}}, supply);
+    ASSERT_EQ(groups.size(), 1u);
+    EXPECT_EQ(groups[0].transistors, (Strings{"NM2", "NM3"}));
+    EXPECT_EQ(groups[0].output, "Y");
+    EXPECT_EQ(groups[0].side_inputs, (Strings{"B"}));
+}
+
+TEST(KitCellGraph, EveryGroupCutOffIsAnError) {
+    EXPECT_EQ(kit::pin_groups(hand_cell("STACKx1_case"), "A", {{"B", supply}}, supply).size(), 1u);
+    std::string message = error_of([] { kit::pin_groups(hand_cell("STACKx1_case"), "A", {{"B", 0}}, supply); });
+    EXPECT_TRUE(contains(message, "STACKx1_case pin A: every group that the pin drives is cut off")) << message;
 }
 
 TEST(KitCellGraph, ClockDrivesTheClockedStageAndTheInverterApart) {
@@ -541,9 +549,8 @@ void expect_reset_stack_and_nand(const std::string& state) {
 
 // Listed miss. With CLK low after the capture pulse the RESETN stack onto the master node is cut off by
 // its own clocked transistors (NM4 gate at net 6 = 0 V, NM20 gate at net 4 = VDD), and NM5 (gate at net
-// 7) is off as well while the master holds D = 0. So NM6 alone is a group whose only channel net is 18,
-// and pin_groups fails with "the group NM6 has no output among its channel nets 18", for RESETN high and
-// low alike.
+// 7) is off as well while the master holds D = 0. So NM6 is cut off and left out, and RESETN drives the
+// NAND alone, for RESETN high and low alike.
 TEST(KitCellGraph, DISABLED_AsrResetDrivesTheMasterStackAndTheNandWithResetHigh) {
     expect_reset_stack_and_nand("asr_reset_high");
 }
@@ -552,10 +559,13 @@ TEST(KitCellGraph, DISABLED_AsrResetDrivesTheMasterStackAndTheNandWithResetLow) 
     expect_reset_stack_and_nand("asr_reset_low");
 }
 
-TEST(KitCellGraph, AsrResetGroupsFailWithTheClockLow) {
+TEST(KitCellGraph, AsrResetWithTheClockLowDrivesTheNandAlone) {
     for (const std::string state : {"asr_reset_high", "asr_reset_low"}) {
-        std::string message = error_of([&] { kit_groups(state, "RESETN"); });
-        EXPECT_TRUE(contains(message, "the group NM6 has no output among its channel nets 18")) << state << message;
+        auto groups = kit_groups(state, "RESETN");
+        ASSERT_EQ(groups.size(), 1u) << state;
+        EXPECT_EQ(groups[0].transistors, (Strings{"NM29", "NM30"})) << state;
+        EXPECT_EQ(groups[0].side_inputs, (Strings{"11"})) << state;
+        EXPECT_EQ(groups[0].output, "12") << state;
     }
 }
 

@@ -223,11 +223,12 @@ TEST_F(ReportStudy, TwoNetsOfOneClassKeepTheirOwnFactors) {
     EXPECT_EQ(first[0][2], "tt");
     EXPECT_EQ(first[0][3], "20 ps, 0.7");
     EXPECT_EQ(first[0][4], "2.47, 1.57 at 13.0");
-    EXPECT_EQ(first[0][5], "2.56, 1.66 at 18.1 (0.52)");
-    EXPECT_EQ(first[0][6], "2.58, 1.68 at 18.1 (0.30)");
+    EXPECT_EQ(first[0][5], "");
+    EXPECT_EQ(first[0][6], "2.56, 1.66 at 18.1 (0.52)");
+    EXPECT_EQ(first[0][7], "2.58, 1.68 at 18.1 (0.30)");
     EXPECT_EQ(second[0][4], "2.31, 1.41 at 13.0");
-    EXPECT_EQ(second[0][5], "2.40, 1.50 at 18.1 (0.81)");
-    EXPECT_EQ(second[0][6], "none");
+    EXPECT_EQ(second[0][6], "2.40, 1.50 at 18.1 (0.81)");
+    EXPECT_EQ(second[0][7], "none");
 }
 
 TEST_F(ReportStudy, TwoNetsOfOneClassKeepTheirOwnEdges) {
@@ -239,21 +240,22 @@ TEST_F(ReportStudy, TwoNetsOfOneClassKeepTheirOwnEdges) {
     ASSERT_EQ(first.size(), 4u);
     EXPECT_EQ(first[0][4], "1 to double");
     EXPECT_EQ(first[0][5], "9.5 +- 1.0");
-    EXPECT_EQ(first[0][6], "10.1 (0.6)");
-    EXPECT_EQ(first[0][7], "none");
+    EXPECT_EQ(first[0][6], "");
+    EXPECT_EQ(first[0][7], "10.1 (0.6)");
+    EXPECT_EQ(first[0][8], "none");
     EXPECT_EQ(first[1][4], "double to 1");
     EXPECT_EQ(first[1][5], "17.7 +- 1.0");
-    EXPECT_EQ(first[1][6], "18.1 (0.4)");
+    EXPECT_EQ(first[1][7], "18.1 (0.4)");
     EXPECT_EQ(first[2][5], "19.7 +- 1.0");
-    EXPECT_EQ(first[2][6], "none");
+    EXPECT_EQ(first[2][7], "none");
     EXPECT_EQ(first[3][5], "none");
-    EXPECT_EQ(first[3][6], "40.5 (miss)");
-    EXPECT_EQ(first[3][7], "");
+    EXPECT_EQ(first[3][7], "40.5 (miss)");
+    EXPECT_EQ(first[3][8], "");
 
     ASSERT_EQ(second.size(), 1u);
     EXPECT_EQ(second[0][5], "21.3 +- 1.0");
-    EXPECT_EQ(second[0][6], "22.9 (1.6)");
-    EXPECT_EQ(second[0][7], "no reading");
+    EXPECT_EQ(second[0][7], "22.9 (1.6)");
+    EXPECT_EQ(second[0][8], "no reading");
 }
 
 TEST_F(ReportStudy, TwoNetsOfOneClassKeepTheirOwnScores) {
@@ -262,12 +264,12 @@ TEST_F(ReportStudy, TwoNetsOfOneClassKeepTheirOwnScores) {
     auto first = of_net(delays, "clk_icg"), second = of_net(delays, "clk_icg_mixed");
     ASSERT_EQ(first.size(), 2u);
     ASSERT_EQ(second.size(), 2u);
-    EXPECT_EQ(first[0][3], "scalar");
-    EXPECT_EQ(first[0][9], "11.80 (23.6 ps at 20 ps, 0.7, 18.0 ps)");
-    EXPECT_EQ(first[1][3], "waveform");
-    EXPECT_EQ(first[1][8], "1");
-    EXPECT_EQ(first[1][9], "1.55 (3.1 ps at 20 ps, 0.7, 18.0 ps)");
-    EXPECT_EQ(second[1][9], "0.85 (1.7 ps at 20 ps, 0.7, 18.0 ps)");
+    EXPECT_EQ(first[1][3], "scalar");
+    EXPECT_EQ(first[1][9], "11.80 (23.6 ps at 20 ps, 0.7, 18.0 ps)");
+    EXPECT_EQ(first[0][3], "waveform");
+    EXPECT_EQ(first[0][8], "1");
+    EXPECT_EQ(first[0][9], "1.55 (3.1 ps at 20 ps, 0.7, 18.0 ps)");
+    EXPECT_EQ(second[0][9], "0.85 (1.7 ps at 20 ps, 0.7, 18.0 ps)");
 }
 
 // An arc with no scored point reads none in every figure, never 0.00
@@ -275,19 +277,19 @@ TEST_F(ReportStudy, ArcWithoutAScoredPointReadsNone) {
     std::string rst = written({clk_icg(), clk_icg_mixed()}, "report");
     auto delays = of_net(table(rst, "Delay and slew change"), "clk_icg_mixed");
     ASSERT_EQ(delays.size(), 2u);
-    EXPECT_EQ(delays[0][3], "scalar");
-    for (size_t cell : {9, 10, 11, 12}) EXPECT_EQ(delays[0][cell], "none") << cell;
+    EXPECT_EQ(delays[1][3], "scalar");
+    for (size_t cell : {9, 10, 11, 12}) EXPECT_EQ(delays[1][cell], "none") << cell;
 
     bool listed = false;
-    for (const auto& row : table(rst, "Arcs that neither basis brings within the bound"))
+    for (const auto& row : table(rst, "Arcs that no basis brings within the bound"))
         if (row[0] == "clk_icg_mixed rise/anti_phase") {
             listed = true;
-            EXPECT_EQ(row[3], "3 of 3, delay none, slew none");
+            EXPECT_EQ(row[4], "3 of 3, delay none, slew none");
         }
     EXPECT_FALSE(listed) << "the waveform basis has no miss, so the arc is within the bound";
 
     std::string csv = files::read(folder_ / "report" / "scores.csv", "scores");
-    EXPECT_TRUE(contains(csv, "scalar,tt,clk_icg_mixed,clock rise anti_phase,clk_icg_mixed rise/anti_phase,12,3,3,0,3,0,"
+    EXPECT_TRUE(contains(csv, "scalar,tt,clk_icg_mixed,clock rise anti_phase,clk_icg_mixed rise/anti_phase,12,none,3,3,0,3,0,"
                               "none,none,none,none,none\n"))
         << csv;
     EXPECT_FALSE(contains(csv, "0.000")) << csv;
@@ -298,24 +300,72 @@ TEST_F(ReportStudy, ArcWithoutAScoredPointReadsNone) {
 TEST_F(ReportStudy, StudyOrderDoesNotMatter) {
     std::string forward = written({clk_icg(), clk_icg_mixed()}, "forward");
     std::string backward = written({clk_icg_mixed(), clk_icg()}, "backward");
-    for (const char* heading : {"Delay and slew change", "Edges", "Switch factors",
-                                "Arcs that neither basis brings within the bound"})
+    for (const char* heading : {"Delay and slew change", "Edges", "Switch factors", "By arc class",
+                                "Arcs that no basis brings within the bound"})
         EXPECT_EQ(table(forward, heading), table(backward, heading)) << heading;
     EXPECT_EQ(files::read(folder_ / "forward" / "scores.csv", "scores"),
               files::read(folder_ / "backward" / "scores.csv", "scores"));
 }
 
-TEST_F(ReportStudy, ArcsWithMissesInBothBasesAreListed) {
+TEST_F(ReportStudy, ArcsWithMissesInEveryBasisAreListed) {
     NetStudy study = clk_icg_mixed();
     study.delays[0].misses = 1;
     std::string rst = written({clk_icg(), study}, "report");
-    auto listed = table(rst, "Arcs that neither basis brings within the bound");
+    auto listed = table(rst, "Arcs that no basis brings within the bound");
     ASSERT_EQ(listed.size(), 2u);
     EXPECT_EQ(listed[0][0], "clk_icg rise/anti_phase");
-    EXPECT_EQ(listed[0][2], "1 of 3, delay 1.55, slew 0.75");
+    EXPECT_EQ(listed[0][2], "none");
+    EXPECT_EQ(listed[0][3], "1 of 3, delay 1.55, slew 0.75");
     EXPECT_EQ(listed[1][0], "clk_icg_mixed rise/anti_phase");
-    EXPECT_EQ(listed[1][2], "1 of 3, delay 0.85, slew 0.75");
-    EXPECT_EQ(listed[1][3], "3 of 3, delay none, slew none");
+    EXPECT_EQ(listed[1][3], "1 of 3, delay 0.85, slew 0.75");
+    EXPECT_EQ(listed[1][4], "3 of 3, delay none, slew none");
+}
+
+// The class row takes the worst of both nets and of every paired edge, whichever net comes first
+TEST_F(ReportStudy, ClassRowTakesTheWorstOfItsNets) {
+    for (bool swapped : {false, true}) {
+        std::vector<NetStudy> studies{clk_icg(), clk_icg_mixed()};
+        if (swapped) std::swap(studies[0], studies[1]);
+        std::string rst = written(studies, swapped ? "backward" : "forward");
+        auto classes = table(rst, "By arc class");
+        ASSERT_EQ(classes.size(), 2u);
+        const auto& waveform = classes[0];
+        EXPECT_EQ(waveform[2], "waveform");
+        EXPECT_EQ(waveform[3], "6");
+        EXPECT_EQ(waveform[4], "1");
+        EXPECT_EQ(waveform[6], "1.55");   // clk_icg's 1.55 against clk_icg_mixed's 0.85
+        EXPECT_EQ(waveform[7], "0.50");
+        EXPECT_EQ(waveform[10], "3, 1.6");   // 0.6 and 0.4 on clk_icg, 1.6 on clk_icg_mixed
+        EXPECT_EQ(waveform[11], "2");
+        const auto& scalar = classes[1];
+        EXPECT_EQ(scalar[2], "scalar");
+        EXPECT_EQ(scalar[6], "11.80");
+        EXPECT_EQ(scalar[10], "0, none");
+        EXPECT_EQ(scalar[11], "4");
+    }
+}
+
+TEST_F(ReportStudy, CoreRowsCarryTheirCpu) {
+    NetStudy study = clk_icg();
+    DelayScore core = delay_score("clk_icg", "core", 0.6);
+    core.runs = 6;
+    core.cpu_units = 48.26;
+    study.delays.push_back(core);
+    std::string rst = written({study}, "report");
+    auto delays = table(rst, "Delay and slew change");
+    ASSERT_EQ(delays.size(), 3u);
+    EXPECT_EQ(delays[0][3], "core");
+    EXPECT_EQ(delays[0][4], "6 (48.3 units)");
+    EXPECT_EQ(delays[1][4], "12");
+    std::string csv = files::read(folder_ / "report" / "scores.csv", "scores");
+    EXPECT_TRUE(contains(csv, "core,tt,clk_icg,clock rise anti_phase,clk_icg rise/anti_phase,6,48.26,3,0,")) << csv;
+}
+
+TEST_F(ReportStudy, UnknownBasisFails) {
+    NetStudy study = clk_icg();
+    study.delays[0].basis = "nobasis";
+    std::string message = error_of([&] { write_study_report({study}, source(), folder_ / "report"); });
+    EXPECT_TRUE(contains(message, "study report: unknown basis nobasis")) << message;
 }
 
 TEST_F(ReportStudy, NoDelayArcFails) {
@@ -331,7 +381,7 @@ TEST_F(ReportStudy, ClassWithoutAScoredPointFailsAfterTheTables) {
     study.delays.erase(study.delays.begin());
     std::string message = error_of([&] { write_study_report({study}, source(), folder_ / "report"); });
     EXPECT_TRUE(contains(message, "study report: clock rise anti_phase: delay change error has no scored point in "
-                                  "either basis"))
+                                  "any basis"))
         << message;
     EXPECT_TRUE(fs::exists(folder_ / "report" / "scores.rst"));
     EXPECT_TRUE(fs::exists(folder_ / "report" / "scores.csv"));

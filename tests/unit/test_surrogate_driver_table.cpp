@@ -415,13 +415,14 @@ TEST(DriverRun, CapacitanceNotPositiveIsError) {
     while (wave.names[column] != "i(vramp_victim_fall_after)") ++column;
     spice::Waveform negative = wave;
     for (double& value : negative.columns[column]) value = -value;
+    // the levels outside the rails (-0.2 and 1 V) leave the curve, and the first level between them fails
     std::string message = error_of([&] { read_case(negative); });
-    EXPECT_TRUE(contains(message, "victim_fall capacitance after the edge at -0.2 V is -1")) << message;
+    EXPECT_TRUE(contains(message, "victim_fall capacitance after the edge at 0.2 V is -1")) << message;
     EXPECT_TRUE(contains(message, "fF, not positive")) << message;
 
     for (double& value : wave.columns[column]) value = 0;
     message = error_of([&] { read_case(wave); });
-    EXPECT_TRUE(contains(message, "victim_fall capacitance after the edge at -0.2 V is 0 fF, not positive")) << message;
+    EXPECT_TRUE(contains(message, "victim_fall capacitance after the edge at 0.2 V is 0 fF, not positive")) << message;
 }
 
 // Deck text
@@ -665,16 +666,21 @@ TEST(DriverCharacterisation, ClockIcgAtTTAt20ps) {
     }
 }
 
-// Listed miss: at ss the ramp below ground reads a negative capacitance, -0.105 fF for BUFx4f's rising
-// copy before the edge at -0.3 V (and -0.029 fF for q_dffh's rising victim), so the run is refused. With
-// the output below ground the on NMOS conducts in reverse, and its gate, which follows the ramp through
-// Cgd, then raises the current into the node on the way up.
-TEST(DriverCharacterisation, DISABLED_ClockIcgAtSSAt20ps) {
+// At ss the ramp below ground reads a negative capacitance, -0.105 fF for BUFx4f's rising copy before the
+// edge at -0.3 V (and -0.029 fF for q_dffh's rising victim). With the output below ground the on NMOS
+// conducts in reverse, and its gate, which follows the ramp through Cgd, then raises the current into the
+// node on the way up. The curve ends at the last positive level, so that copy's starts above -0.3 V.
+TEST(DriverCharacterisation, ClockIcgAtSSAt20ps) {
     KitRuns runs("ss");
     const config::Net& net = runs.config.net("clk_icg");
     std::string deck = write_driver_deck(runs.context, net, runs.settings, 20 * ps);
     std::vector<spice::Waveform> waves = runs.run({deck});
-    EXPECT_NO_THROW(read_driver_run(waves[0], runs.context, net, runs.settings, 20 * ps));
+    DriverSet set = read_driver_run(waves[0], runs.context, net, runs.settings, 20 * ps);
+    EXPECT_GT(set.aggressor_rise.before.volts.front(), runs.settings.level_low + 1e-9);
+    EXPECT_LE(set.aggressor_rise.before.volts.front(), 0.0);
+    EXPECT_GE(set.aggressor_rise.before.volts.back(), 0.63);
+    std::string message = error_of([&] { set.aggressor_rise.capacitance_at(set.aggressor_rise.time.front(), -0.3); });
+    EXPECT_TRUE(contains(message, "-0.3 V lies outside")) << message;
 }
 
 // Tables at 40 and 80 ps blended at 57 ps against a run at 57 ps, with the weight linear in slew.

@@ -91,3 +91,12 @@ r1 1 2 10
 NM0 X N_M0_g Y VSS nmos_rvt L=2e-08 nfin=1
 x_PM_PASSx1_case%A vss A N_M0_g PM_PASSx1_case%A
 .ends
+
+.subckt PM_STACKx1_case%5 vss 1 2
+r1 1 2 5
+.ends
+.subckt STACKx1_case VSS VDD A B Y
+NM0 N_M0_d A VSS VSS nmos_rvt L=2e-08 nfin=1
+NM1 Y B N_M1_s VSS nmos_rvt L=2e-08 nfin=1
+x_PM_STACKx1_case%5 vss N_M0_d N_M1_s PM_STACKx1_case%5
+.ends

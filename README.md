@@ -23,7 +23,7 @@ These are the times of the last runs:
 
 `make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made by earlier runs. The committed reports were made on 6 workers (`--workers 6`), and their times are not those of `make bench`. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
 
-The surrogate study runs outside CI. `make sweep` simulates the full direct grid of the nets and corners in `config/bench.toml` (`[sweep]`, about 1,200 runs per net and corner) into `build/sweep/`, `make study` fits both candidate bases within their budget of `config/surrogate.toml` and rewrites `doc/surrogate/` and the score tables of `doc/surrogate.rst`, and `make benchmark` prints the time of one model evaluation against one ngspice run. The sweep is never committed.
+The surrogate study runs outside CI. `make sweep` simulates the full direct grid of the nets and corners in `config/bench.toml` (`[sweep]`, about 1,200 runs per net and corner) into `build/sweep/`, `make study` characterises the driver basis's core (current-source driver tables and receiver first stages, solved on the lines), fits the two regressions within their budget of `config/surrogate.toml`, scores all three and rewrites `doc/surrogate/` and the score tables of `doc/surrogate.rst`. The six other nets are swept at two pairs each at tt (`kaptra sweep --net NAME --corner tt`, `[sweep.reduced]`) and scored with them, and `make benchmark` prints the time of one model evaluation against one ngspice run. The sweep is never committed.
 
 The pool has two workers, as set in `config/bench.toml`. `--workers N` changes that for one command, and the report states the count it ran with. `--root DIR` takes `config/` and `decks/` from DIR and puts `build/` below it. It can stand before or after the command name (`kaptra --root ../other bench` or `kaptra bench --root ../other`), while every other option goes after the command. `kaptra bench` and `kaptra kit-tables` take `--net NAME`, repeated for more nets, to run some of the configured nets without a root of their own:
 
@@ -58,7 +58,7 @@ The project needs the `signoff` command. It is the project's sign-off, and only 
 | `kaptra check [--workers N]` | signoff's bench, reading `$SIGNOFF_CORNER`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` |
 | `kaptra segments --net NAME [--corner C]` | segment count of a net by the 0.5% convergence rule |
 | `kaptra sweep [--net NAME] [--corner C] [--workers N]` | the surrogate study's direct sweep, written to `build/sweep/CORNER/NET.csv` with a record of its run beside it |
-| `kaptra study [--net NAME] [--corner C] [--workers N] [--report DIR]` | fits the scalar and the waveform basis of every arc within 12 runs and scores them against the sweep; tables, CSV and histograms into `build/study/` or DIR |
+| `kaptra study [--net NAME] [--corner C] [--workers N] [--report DIR]` | characterises the core of the driver basis and fits the scalar and the waveform basis of every arc within 12 runs, and scores the three against the sweep; tables, CSV and histograms into `build/study/` or DIR |
 | `kaptra benchmark [--net NAME] [--corner C] [--count N]` | one evaluation of each basis after one load against one ngspice run of the same point, and runs per arc against the sweep's 144 |
 
 `--net` and `--corner` of `bench`, `kit-tables`, `sweep` and `study` can be repeated. Every command takes `--root DIR`, before or after its name.
