@@ -182,8 +182,11 @@ DelayScore score_delay(const DelayModel& model, const ArcKey& key, const bench::
 
     // edges and extremes at the sweep's pairs
     const config::Sweep& pairs = bench_settings.sweep;
-    for (size_t p = 0; p < pairs.pair_slews.size(); ++p) {
-        double slew = pairs.pair_slews[p], ratio = pairs.pair_ratios[p];
+    bool reduced = pairs.reduced(key.net.name);
+    const std::vector<double>& pair_slews = reduced ? pairs.reduced_slews : pairs.pair_slews;
+    const std::vector<double>& pair_ratios = reduced ? pairs.reduced_ratios : pairs.pair_ratios;
+    for (size_t p = 0; p < pair_slews.size(); ++p) {
+        double slew = pair_slews[p], ratio = pair_ratios[p];
         std::vector<std::pair<double, int>> direct_states;
         std::vector<bench::Point> delays;
         for (const auto& row : sweep.rows) {

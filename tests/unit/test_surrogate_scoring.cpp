@@ -614,6 +614,29 @@ TEST(SurrogateScoreDelay, PairWithoutGridRowsFails) {
         << message;
 }
 
+// A reduced net is scored at its own pairs, not at the sweep's
+TEST(SurrogateScoreDelay, ReducedNetUsesItsOwnPairs) {
+    config::Net net = net_of("clock");
+    Scripted model([](double, double, double) { return settled(40, 30); });
+    Direct direct = pair_rows(net.name);
+    direct.grounded(Edge::rise, 20, 0.5, 0, 40);
+    direct.grounded(Edge::rise, 20, 0.5, 2, 100);
+    config::Bench settings = one_pair(40, 0.5);
+    settings.sweep.reduced_nets = {net.name};
+    settings.sweep.reduced_slews = {20 * ps};
+    settings.sweep.reduced_ratios = {0.5};
+    DelayScore score = score_delay(model, delay_key(net), direct.file, settings, surrogate_settings(), cint, "scripted");
+    ASSERT_EQ(score.factors.size(), 1u);
+    EXPECT_NEAR(score.factors[0].slew, 20 * ps, 1e-9 * ps);
+
+    // the same net unreduced asks for the sweep's pair, which it does not have
+    settings.sweep.reduced_nets = {"other"};
+    std::string message = error_of([&] {
+        score_delay(model, delay_key(net), direct.file, settings, surrogate_settings(), cint, "scripted");
+    });
+    EXPECT_TRUE(contains(message, "0 grid or step rows for rise anti_phase at slew 40 ps")) << message;
+}
+
 // Edges at the pair
 
 // Quiet and grounded references of the pair of 20 ps and 0.5: S Cc = 30 ps
