@@ -5,7 +5,6 @@
 #include <algorithm>
 #include <cmath>
 #include <set>
-#include <sstream>
 
 #include "error.h"
 #include "files.h"
@@ -82,7 +81,6 @@ std::string prepared_text(const bench::DeckContext& context, const std::string& 
 // Copies of the ramp deck
 
 struct Copy {
-    size_t slew_index = 0;
     double slew = 0;
     Edge edge = Edge::rise;
     std::string prefix;   // r0_rise1
@@ -93,7 +91,7 @@ std::vector<Copy> ramp_copies(size_t receiver, const config::ReceiverCharacteris
     std::vector<Copy> copies;
     for (size_t s = 0; s < settings.pin_slews.size(); ++s)
         for (Edge edge : {Edge::rise, Edge::fall})
-            copies.push_back({s, settings.pin_slews[s], edge,
+            copies.push_back({settings.pin_slews[s], edge,
                               "r" + std::to_string(receiver) + "_" + spice::edge_name(edge) + std::to_string(s)});
     return copies;
 }
