@@ -431,8 +431,11 @@ std::string write_driver_deck(const bench::DeckContext& context, const config::N
                         {"step", number(settings.step)},
                         {"tstop", number(run.stop)},
                         {"max_step", number(settings.max_step)},
-                        {"operating_point", bench::operating_point_options(net)},
-                        {"uic", bench::uic_option(net)},
+                        // Every copy starts with uic, the latch too. With its outputs held and ramped the
+                        // deck has no operating point for DHLx1 (gmin and source stepping fail at tt), and a
+                        // transparent latch settles from uic long before the table starts.
+                        {"operating_point", ""},
+                        {"uic", " uic"},
                         {"probes", probes.substr(1)}});
 }
 
@@ -484,9 +487,9 @@ DriverSet read_driver_run(const spice::Waveform& wave, const bench::DeckContext&
         }
 
         // Beyond the rails the output stage's gate follows the ramp through its gate-drain capacitance, and
-        // at ss the difference of the two ramps turns negative below ground. The curve then ends at the last
-        // positive level outside the rails, and a solve that goes further is an error there. Between the
-        // rails every level must read positive.
+        // the difference of the two ramps can turn negative below ground (DFFLQNx2 at tt, BUFx4f at ss).
+        // Such a level reads no capacitance, so the curve holds the last positive level's value out to the
+        // end of the levels. Between the rails every level must read positive.
         size_t first = 0, last = farads.size();
         for (size_t i = 0; i < farads.size(); ++i)
             if (!(farads[i] > 0) && run.levels[i] < 0) first = i + 1;
@@ -506,6 +509,14 @@ DriverSet read_driver_run(const spice::Waveform& wave, const bench::DeckContext&
                         " the edge is positive only from " + (curve.volts.empty() ? std::string("no level") :
                         number(curve.volts.front()) + " to " + number(curve.volts.back()) + " V") +
                         ", which does not cover the rails");
+        for (size_t i = first; i-- > 0;) {
+            curve.volts.insert(curve.volts.begin(), run.levels[i]);
+            curve.farads.insert(curve.farads.begin(), curve.farads.front());
+        }
+        for (size_t i = last; i < run.levels.size(); ++i) {
+            curve.volts.push_back(run.levels[i]);
+            curve.farads.push_back(curve.farads.back());
+        }
         return curve;
     };
 

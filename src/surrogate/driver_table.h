@@ -10,7 +10,8 @@
 
 namespace kaptra::surrogate {
 
-// Capacitance of a driver output against its voltage, from an output ramp with the input held
+// Capacitance of a driver output against its voltage, from an output ramp with the input held. Levels
+// outside the rails where the ramps read no positive capacitance hold the nearest positive reading.
 struct CapacitanceCurve {
     std::vector<double> volts, farads;
     double at(double v) const;   // linear between points; Error outside them

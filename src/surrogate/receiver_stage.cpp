@@ -28,35 +28,8 @@ constexpr double rank_threshold = 1e-6;
 
 std::string millivolts(double volts) { return text::fixed(volts * 1e3, 1) + " mV"; }
 
-struct Pwl {
-    std::vector<std::pair<double, double>> points;
-    void add(double time, double value) { points.emplace_back(time, value); }
-    void ramp(double start, double ramp_time, double value) {
-        if (!(start > points.back().first))
-            throw Error("a ramp at " + number(start / ps) + " ps does not start after the previous point at " +
-                        number(points.back().first / ps) + " ps");
-        add(start, points.back().second);
-        add(start + ramp_time, value);
-    }
-    std::string text() const {
-        std::string out;
-        for (const auto& [time, value] : points) out += number(time) + " " + number(value) + " ";
-        if (!out.empty()) out.pop_back();
-        return out;
-    }
-};
-
-std::string fill(std::string text, const std::map<std::string, std::string>& values) {
-    for (const auto& [key, value] : values) {
-        std::string token = "{{" + key + "}}";
-        for (size_t at = text.find(token); at != std::string::npos; at = text.find(token, at + value.size()))
-            text.replace(at, token.size(), value);
-    }
-    size_t left = text.find("{{");
-    if (left != std::string::npos)
-        throw Error("deck template: no value for " + text.substr(left, text.find("}}", left) + 2 - left));
-    return text;
-}
+using bench::fill;
+using bench::Pwl;
 
 std::string join_lines(const std::vector<std::string>& lines) { return text::join(lines, "\n"); }
 

@@ -506,7 +506,7 @@ TEST(DriverDeck, FlopDataAndLatchStart) {
     std::string message = error_of([&] { write_driver_deck(context, flop, case_settings(), 20 * ps); });
     EXPECT_TRUE(contains(message, "the output stage of NAND_case Y has 2 gate nets (B A)")) << message;
 
-    // a flop gets its data on the held and the ramped copies alike; the latch starts at its operating point
+    // a flop gets its data on the held and the ramped copies alike; the latch starts with uic as well
     flop.driver.cell = "ICG_case";
     flop.driver.input = "CLK";
     flop.driver.data = "ENA";
@@ -520,8 +520,8 @@ TEST(DriverDeck, FlopDataAndLatchStart) {
     config::Net latch = case_net();
     latch.driver.kind = "latch";
     deck = write_driver_deck(context, latch, case_settings(), 20 * ps);
-    EXPECT_EQ(lines_starting(deck, ".tran ")[0], ".tran 1e-12 2e-10 0 1e-12");
-    EXPECT_EQ(lines_starting(deck, ".options ")[0], ".options abstol=1e-10 itl1=1000");
+    EXPECT_EQ(lines_starting(deck, ".tran ")[0], ".tran 1e-12 2e-10 0 1e-12 uic");
+    EXPECT_EQ(lines_starting(deck, ".options ")[0], ".options abstol=1e-10");
 }
 
 TEST(DriverDeck, SettingsOutOfReachAreErrors) {
@@ -669,18 +669,20 @@ TEST(DriverCharacterisation, ClockIcgAtTTAt20ps) {
 // At ss the ramp below ground reads a negative capacitance, -0.105 fF for BUFx4f's rising copy before the
 // edge at -0.3 V (and -0.029 fF for q_dffh's rising victim). With the output below ground the on NMOS
 // conducts in reverse, and its gate, which follows the ramp through Cgd, then raises the current into the
-// node on the way up. The curve ends at the last positive level, so that copy's starts above -0.3 V.
+// node on the way up. The curve holds the last positive level's value below it.
 TEST(DriverCharacterisation, ClockIcgAtSSAt20ps) {
     KitRuns runs("ss");
     const config::Net& net = runs.config.net("clk_icg");
     std::string deck = write_driver_deck(runs.context, net, runs.settings, 20 * ps);
     std::vector<spice::Waveform> waves = runs.run({deck});
     DriverSet set = read_driver_run(waves[0], runs.context, net, runs.settings, 20 * ps);
-    EXPECT_GT(set.aggressor_rise.before.volts.front(), runs.settings.level_low + 1e-9);
-    EXPECT_LE(set.aggressor_rise.before.volts.front(), 0.0);
-    EXPECT_GE(set.aggressor_rise.before.volts.back(), 0.63);
-    std::string message = error_of([&] { set.aggressor_rise.capacitance_at(set.aggressor_rise.time.front(), -0.3); });
-    EXPECT_TRUE(contains(message, "-0.3 V lies outside")) << message;
+    const CapacitanceCurve& curve = set.aggressor_rise.before;
+    EXPECT_NEAR(curve.volts.front(), runs.settings.level_low, 1e-12);
+    EXPECT_GE(curve.volts.back(), 0.63);
+    EXPECT_EQ(curve.farads[0], curve.farads[1]);
+    for (double farads : curve.farads) EXPECT_GT(farads, 0);
+    std::string message = error_of([&] { curve.at(runs.settings.level_low - 0.01); });
+    EXPECT_TRUE(contains(message, "lies outside")) << message;
 }
 
 // Tables at 40 and 80 ps blended at 57 ps against a run at 57 ps, with the weight linear in slew.

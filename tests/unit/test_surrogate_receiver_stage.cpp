@@ -752,12 +752,20 @@ TEST(ReceiverStageKit, EveryReceiverPinOfTheOtherNetsHasAGroup) {
 
 TEST(ReceiverStageKit, FittedCapacitancesOfTheOtherNetsArePositive) {
     for (const auto& net : real_kit().config.nets)
-        if (net.name != "rst_asr") expect_positive_capacitances(stages_of(net.name));
+        expect_positive_capacitances(stages_of(net.name));
 }
 
-// Listed miss: kit::pin_groups stops with "cell DFFASRHQNx1_ASAP7_75t_R pin RESETN: the group NM6 has no
-// output among its channel nets 18". NM6 sits between VSS and the stack node 18, whose other transistor
-// (NM5, gate on net 7) the reset state holds off, so that component drives no output.
+// Listed miss. With CLK low after the capture of D = 0, the RESETN stack onto the master node is cut off:
+// NM6 sits between VSS and the stack node 18, whose other transistor (NM5, gate on net 7) the reset state
+// holds off. kit::pin_groups leaves that component out, so RESETN drives the NAND alone.
+TEST(ReceiverStageKit, ResetPinOfTheResetFlopDrivesTheNand) {
+    const NetStages& item = stages_of("rst_asr");
+    ASSERT_EQ(item.found.receivers.size(), 1u);
+    ASSERT_EQ(item.found.receivers[0].groups.size(), 1u);
+    EXPECT_EQ(item.found.receivers[0].groups[0].output, "12");
+    EXPECT_EQ(item.set.groups.size(), 1u);
+}
+
 TEST(ReceiverStageKit, DISABLED_ResetPinOfTheResetFlopDrivesTwoGroups) {
     std::cout << "rst_asr: ngspice CPU " << text::fixed(real_kit().nets.at("rst_asr").ramp_cpu, 2) << " s ramp\n";
     const NetStages& item = stages_of("rst_asr");
