@@ -57,14 +57,68 @@ clk_icg   ss       1213   1211          2        45            993 s
 q_dffh    ss       1281   1244          37       0             402 s
 ========  =======  =====  ============  =======  ============  ======
 
-The two bases
--------------
+The three bases
+---------------
 
-Both bases live in ``src/surrogate/``, and ``config/surrogate.toml`` holds their allocation of runs. An
+The bases live in ``src/surrogate/``, and ``config/surrogate.toml`` holds their allocation of runs. An
 arc counts every run it uses, and a run shared with another arc counts for both. ``kaptra study``
-fits both bases of every arc within the budget (an arc over 12 runs is an error), scores them against
-every coupled, glitch and reference row of the sweep, and writes the tables below, ``scores.csv`` and
-the histograms into ``doc/surrogate/`` (``make study``).
+characterises the driver basis's core of each net and fits the two regressions of every arc within the
+budget (an arc over 12 runs is an error), scores all three against every coupled, glitch and reference
+row of the sweep, and writes the tables below, ``scores.csv`` and the histograms into
+``doc/surrogate/`` (``make study``).
+
+Driver basis core
+~~~~~~~~~~~~~~~~~
+
+The core is a current-source model of the cells, solved on the bench's own lines. Each driver (the
+net's victim driver at both output edges, and BUFx4f rising and falling) is a table of the current
+that it pushes into its output at each held output level and time, ``I(t, Vo)``, with an output
+capacitance ``C(Vo)`` measured before and after the edge and blended by the progress of the output
+stage's gate node. Each receiver pin is the set of channel-connected groups that it drives in the
+prepared cell netlist, each group a static table ``I(Vpin, Vstage)`` of its own transistors with a pin
+capacitance ``Cp(V)``, a Miller capacitance ``Cm`` and a stage capacitance ``Cn``. The three lines,
+the drivers and the stages are integrated by a fixed-step trapezoidal solver at 0.25 ps with Newton
+iterations on every node, from a DC start 10 ps before the first ramp. The core's waveforms carry the
+bench's probe names and are read by the bench's own measurement code, so delay, slew, crossing count,
+double edges and glitch peaks follow exactly the rules of the direct runs. The grounded line (``S`` and
+``d_g(0)``) is a solve of the core with the coupling caps moved to ground at ``k`` = 0 and 2, ratio
+0.85 and every training slew. There is no regression on top yet, so every core figure below is the
+core alone.
+
+The core of a net takes six runs, shared by all six arcs:
+
+=====  ==============================================  ============================================
+runs   case                                            deck
+=====  ==============================================  ============================================
+4      drivers, one per training slew (10, 20, 40,     ``decks/driver_current.sp``: victim driver at
+       80 ps)                                          both edges and BUFx4f both ways, each output
+                                                       held at 14 levels from -0.3 to 1.0 V, and
+                                                       output ramps before and after the edge
+1      receiver ramps                                  ``decks/receiver_stage.sp``: each receiver
+                                                       cell with every net brought out, pin ramps at
+                                                       10, 30 and 90 ps both ways
+1      receiver stages DC                              ``decks/receiver_dc.sp``: each group's own
+                                                       transistors, pin and stage swept from -0.3 to
+                                                       1.0 V at 25 mV
+=====  ==============================================  ============================================
+
+The groups are found from the levels that the ramp run settles to before its edge: a transistor whose
+gate those levels hold off (within a tenth of the supply of its off rail) is neither taken into a
+group nor crossed, a group that such a transistor cuts off from every output is left out (its gate
+charge is in ``Cp``), and a side input that moves by more than a tenth of the supply through the edge
+is an error naming the pin. On the eight nets at tt every CLK pin drives its cell's input inverter,
+each data pin one clocked stage onto its master node, ICGx2 ENA one stage, and DFFASRHQNx1 RESETN one
+NAND onto the node that drives the QN inverter. That last one differs from the plan, which expects two
+groups on RESETN. With CLK low after the capture of D = 0 (the state that neither RESETN edge
+changes, which ``rst_asr`` now sets), the stack onto the master node is cut off by its own clocked
+transistors. The two groups appear only with a one held and CLK high, and the test that expects them
+in ``rst_asr``'s state is a listed miss.
+
+Two measurements needed care. Below ground, the ramp difference that gives ``C(Vo)`` turns negative for
+some copies (DFFLQNx2 at tt, BUFx4f at ss), because the output stage's gate follows the ramp through
+its gate-drain capacitance, so the curve holds the last positive reading beyond the rails. And the
+DHLx1 copies have no operating point with their outputs held, so every characterisation deck starts
+with ``uic``, the latch too.
 
 Waveform basis
 ~~~~~~~~~~~~~~

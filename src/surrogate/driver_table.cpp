@@ -319,12 +319,19 @@ std::string write_driver_deck(const bench::DeckContext& context, const config::N
     auto bring_out = [&](const std::string& cell, const std::string& output) {
         std::string name = cell + "_" + output + "_gate";
         if (gate_ports.count(name)) return name;
+        if (gate_ports.count(cell)) return cell;
         kit::CellGraph graph = kit::read_cell_graph(prepared, cell);
         std::vector<std::string> gates = kit::output_stage_gates(graph, output);
         if (gates.size() != 1)
             throw Error(where + ": the output stage of " + cell + " " + output + " has " +
                         std::to_string(gates.size()) + " gate nets (" + text::join(gates, " ") +
                         "), and its progress needs exactly one");
+        // An output stage driven straight from a pin (INVx2) needs no copy, and its pin is probed
+        for (const std::string& pin : graph.ports)
+            if (graph.net_of_node.count(pin) && graph.net_of_node.at(pin) == gates.front()) {
+                gate_ports[cell] = pin;
+                return cell;
+            }
         std::string port = graph.node_for(gates.front());
         cell_copies += kit::port_copy(prepared, graph, name, gates);
         if (cell_copies.back() != '\n') cell_copies += "\n";
@@ -385,7 +392,12 @@ std::string write_driver_deck(const bench::DeckContext& context, const config::N
             std::map<std::string, std::string> nodes =
                 kind.victim ? victim_nodes(input, data, output) : aggressor_nodes(input, output);
             const std::string& copy = kind.victim ? victim_copy : aggressor_copy;
-            nodes[gate_ports.at(copy)] = gate_node(kind, j);
+            const std::string& gate_port = gate_ports.at(copy);
+            auto bound = nodes.find(gate_port);
+            if (bound == nodes.end())
+                nodes[gate_port] = gate_node(kind, j);
+            else
+                held += "vprobe_" + copy_name(kind, j) + " " + gate_node(kind, j) + " " + bound->second + " 0\n";
             held += bench::instance(local, copy_name(kind, j), copy, nodes) + "\n";
             held += held_source(kind, j) + " " + output + " 0 " + number(run.levels[j]) + "\n";
             probes += " i(" + held_source(kind, j) + ") v(" + gate_node(kind, j) + ")";

@@ -259,6 +259,7 @@ bench::DeckContext case_context() {
     context.kit.cells["ICG_case"] = kit::Subcircuit{"ICG_case", {"VSS", "VDD", "ENA", "SE", "CLK", "GCLK"}};
     context.kit.cells["BUF_case"] = kit::Subcircuit{"BUF_case", {"VSS", "VDD", "A", "Y"}};
     context.kit.cells["NAND_case"] = kit::Subcircuit{"NAND_case", {"VSS", "VDD", "A", "B", "Y"}};
+    context.kit.cells["INV_case"] = kit::Subcircuit{"INV_case", {"VSS", "VDD", "A", "Y"}};
     context.timing = config.bench.timing;
     context.timing.settle_ramp = 10 * ps;
     context.timing.pulse_start = 10 * ps;
@@ -522,6 +523,27 @@ TEST(DriverDeck, FlopDataAndLatchStart) {
     deck = write_driver_deck(context, latch, case_settings(), 20 * ps);
     EXPECT_EQ(lines_starting(deck, ".tran ")[0], ".tran 1e-12 2e-10 0 1e-12 uic");
     EXPECT_EQ(lines_starting(deck, ".options ")[0], ".options abstol=1e-10");
+}
+
+// An inverter's output stage is driven from its input pin, so the held copies are the cell itself and
+// their gate probe follows the input through a 0 V source
+TEST(DriverDeck, InverterGateIsItsInputPin) {
+    bench::DeckContext context = case_context();
+    config::Net net = case_net();
+    net.driver.cell = "INV_case";
+    net.driver.input = "A";
+    net.driver.output = "Y";
+    net.driver.inverting = true;
+    net.driver.ties = {};
+    std::string deck = write_driver_deck(context, net, case_settings(), 20 * ps);
+    EXPECT_FALSE(contains(deck, ".subckt INV_case_Y_gate")) << deck;
+    auto probes = lines_starting(deck, "vprobe_victim_rise_0 ");
+    ASSERT_EQ(probes.size(), 1u) << deck;
+    EXPECT_EQ(probes[0], "vprobe_victim_rise_0 gate_victim_rise_0 in_victim_rise 0");
+    auto copies = lines_starting(deck, "xvictim_rise_0 ");
+    ASSERT_EQ(copies.size(), 1u);
+    EXPECT_TRUE(contains(copies[0], " in_victim_rise ")) << copies[0];
+    EXPECT_TRUE(contains(copies[0], " INV_case")) << copies[0];
 }
 
 TEST(DriverDeck, SettingsOutOfReachAreErrors) {

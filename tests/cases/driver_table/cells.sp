@@ -85,3 +85,18 @@ x_PM_NAND_case%B vss B N_M1_g N_M3_g PM_NAND_case%B
 x_PM_NAND_case%Y vss Y N_M1_d N_M2_d N_M3_d PM_NAND_case%Y
 x_PM_NAND_case%5 vss N_M0_d N_M1_s PM_NAND_case%5
 .ends
+
+.subckt PM_INV_case%A vss 1 2 3
+r1 1 2 10
+r2 2 3 10
+.ends
+.subckt PM_INV_case%Y vss 1 2 3
+r1 1 2 10
+r2 1 3 10
+.ends
+.subckt INV_case VSS VDD A Y
+NM0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=2
+NM1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=2
+x_PM_INV_case%A vss A N_M0_g N_M1_g PM_INV_case%A
+x_PM_INV_case%Y vss Y N_M0_d N_M1_d PM_INV_case%Y
+.ends
