@@ -50,8 +50,8 @@ summary() {
 {
     echo "arc,driver slews,points at 20 ps,misses,delay worst,slew worst"
     for net in clk_icg q_dffh; do
-        summary "10, 20, 40, 80 ps" "build/study/tt/$net-points.csv"
-        summary "10, 40, 80 ps" "$blend/build/study/tt/$net-points.csv"
+        summary "10 20 40 80 ps" "build/study/tt/$net-points.csv"
+        summary "10 40 80 ps" "$blend/build/study/tt/$net-points.csv"
     done | sort
 } > "$out.csv"
 
