@@ -156,12 +156,13 @@ q_dffh   14, 2 ps (configured)       191.1 s (107.0)        0, 14, 6, 27        
 
 The misses are in the order rise in-phase, rise anti-phase, fall in-phase, fall anti-phase. The coarser
 setting costs a few misses on the in-phase arcs and up to 0.8 mV of glitch, and takes a quarter to a
-third of the CPU, so it is kept. Held currents with 14 levels and a 2 ps step differ from a 27-level,
-0.5 ps run of clk_icg at 20 ps by at most 2.6% of their peak (a unit-test run of the driver deck). The
+third of the CPU, so it is kept. The
 plan's target of 60 units per net and corner is met by clk_icg (32.5 at tt, 41.7 at ss), clk_icg_mixed
 (21.9), q_dhl (49.8) and rst_asr (32.0), and missed by the nets whose bench run is cheap beside their
 flop driver's copies: q_dffh (107.0 at tt, 91.1 at ss), q_dffl (59.6), q_sdfh (62.1) and q_asr
-(149.4), all from the study at 6f82aff. Against the direct sweep, whose 1,176 to 1,281 runs per net and
+(149.4), all from the study at 6f82aff. The stop (the after-edge ramps start 250 ps after the edge's ramp) was set from runs of the driver
+deck made while it was written, which were not committed, and its effect on the scores was not
+measured. Against the direct sweep, whose 1,176 to 1,281 runs per net and
 corner are each about one unit, the characterisation is 2% (clk_icg) to 9% (q_dffh) of the CPU.
 
 Two measurements needed care. Below ground, the ramp difference that gives ``C(Vo)`` turns negative for
@@ -958,7 +959,7 @@ training slews are kept, for four driver runs and six runs per net. A unit test 
 currents alone: tables at 40 and 80 ps blended at 57 ps differ from a run at 57 ps by 12 to 17% of the
 peak current, 19 to 25 ps after the input crossing, where the two tables switch at different times
 (``DISABLED_BlendAcrossTheLastSlewInterval``). Aligning at the output stage's gate midpoint instead
-brought that to 4% in a trial that was not kept.
+brought that to 4% in a trial whose code was not committed.
 
 Error histograms
 ----------------

@@ -379,7 +379,7 @@ CoreTables characterise(bench::Bench& bench, const config::Net& net, const confi
     dc.name = net.name + " receiver stages DC at " + corner;
     dc.deck = write_receiver_dc_deck(dc_context, net, found, settings.receiver);
     dc.analysis = spice::Analysis::dc;
-    long levels = std::lround((settings.receiver.level_high - settings.receiver.level_low) / settings.receiver.level_step) + 1;
+    size_t levels = sweep_levels(settings.receiver).size();
     dc.expected_rows = static_cast<int>(levels * levels);
     spice::JobResult dc_result = bench.runner().run({dc}).front();
     count_cpu(dc_result);

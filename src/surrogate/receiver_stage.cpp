@@ -162,20 +162,6 @@ const config::Receiver& receiver_config(const config::Net& net, size_t index, co
 
 // Sweep levels
 
-std::vector<double> sweep_levels(const config::ReceiverCharacterisation& settings) {
-    double span = settings.level_high - settings.level_low;
-    if (!(settings.level_step > 0) || !(span > 0))
-        throw Error("receiver characterisation: levels " + number(settings.level_low) + " to " +
-                    number(settings.level_high) + " V at " + number(settings.level_step) + " V do not make a sweep");
-    double intervals = span / settings.level_step;
-    long count = std::lround(intervals);
-    if (std::fabs(intervals - count) > 1e-6)
-        throw Error("receiver characterisation: " + number(span) + " V of levels is not a whole number of " +
-                    number(settings.level_step) + " V steps");
-    std::vector<double> levels;
-    for (long i = 0; i <= count; ++i) levels.push_back(settings.level_low + i * settings.level_step);
-    return levels;
-}
 
 std::string group_prefix(size_t receiver, size_t group) {
     return "r" + std::to_string(receiver) + "g" + std::to_string(group);
@@ -310,6 +296,21 @@ std::vector<double> cp_knot_volts(double vdd) {
 }
 
 }  // namespace
+
+std::vector<double> sweep_levels(const config::ReceiverCharacterisation& settings) {
+    double span = settings.level_high - settings.level_low;
+    if (!(settings.level_step > 0) || !(span > 0))
+        throw Error("receiver characterisation: levels " + number(settings.level_low) + " to " +
+                    number(settings.level_high) + " V at " + number(settings.level_step) + " V do not make a sweep");
+    double intervals = span / settings.level_step;
+    long count = std::lround(intervals);
+    if (std::fabs(intervals - count) > 1e-6)
+        throw Error("receiver characterisation: " + number(span) + " V of levels is not a whole number of " +
+                    number(settings.level_step) + " V steps");
+    std::vector<double> levels;
+    for (long i = 0; i <= count; ++i) levels.push_back(settings.level_low + i * settings.level_step);
+    return levels;
+}
 
 // Contexts
 

@@ -80,6 +80,9 @@ struct FoundStages {
 FoundStages find_stages(const spice::Waveform& ramp_run, const bench::DeckContext& context, const config::Net& net,
                         const config::ReceiverCharacterisation& settings);
 
+// Levels of the DC sweep of pin and stage, both ends included; Error unless the step divides the span
+std::vector<double> sweep_levels(const config::ReceiverCharacterisation& settings);
+
 // DC deck of every found group's own transistors, side inputs at their settled levels, pin and stage
 // swept over the levels. Every group's pin is on one swept node, and every stage node is driven from one
 // swept source through a controlled copy and its own 0 V meter, because .dc sweeps two sources only.
