@@ -184,6 +184,16 @@ std::string driver_instance(const DeckContext& context, const config::Net& net, 
     return instance(context, "driver", driver.cell, nodes);
 }
 
+std::string receiver_pulse_source(const config::Timing& timing, double vdd, int level) {
+    double held = level ? vdd : 0, away = level ? 0 : vdd;
+    Pwl pulse;
+    pulse.add(0, held);
+    pulse.ramp(timing.receiver_pulse_start, timing.settle_ramp, away);
+    pulse.ramp(timing.receiver_pulse_end, timing.settle_ramp, held);
+    std::string name = level ? "high" : "low";
+    return "vreceiver_" + name + " pulse_" + name + " 0 pwl(" + pulse.text() + ")";
+}
+
 std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item) {
     const config::Timing& timing = context.timing;
     double vdd = context.kit.corner.vdd;
@@ -263,15 +273,7 @@ std::string write_deck(const DeckContext& context, const config::Net& net, const
             receiver_lines += instance(context, "receiver" + std::to_string(index++), receiver.cell, nodes) + "\n";
     }
     if (!receiver_lines.empty()) receiver_lines.pop_back();
-    for (int level : pulse_levels) {
-        double held = level ? vdd : 0, away = level ? 0 : vdd;
-        Pwl pulse;
-        pulse.add(0, held);
-        pulse.ramp(timing.receiver_pulse_start, timing.settle_ramp, away);
-        pulse.ramp(timing.receiver_pulse_end, timing.settle_ramp, held);
-        pulse_lines += std::string("vreceiver_") + (level ? "high" : "low") + " pulse_" + (level ? "high" : "low") +
-                       " 0 pwl(" + pulse.text() + ")\n";
-    }
+    for (int level : pulse_levels) pulse_lines += receiver_pulse_source(timing, vdd, level) + "\n";
     if (pulse_lines.empty()) pulse_lines = "* no receiver pin is pulsed";
     else pulse_lines.pop_back();
 

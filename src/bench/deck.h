@@ -70,6 +70,9 @@ DriverStimulus driver_stimulus(const DeckContext& context, const config::Net& ne
 // Instance line of the victim driver on vin and vdata with its output on output_node and its ties held
 std::string driver_instance(const DeckContext& context, const config::Net& net, const std::string& output_node);
 
+// Source of the receivers' pulsed pins held at level (0 or 1): away from it and back while the net settles
+std::string receiver_pulse_source(const config::Timing& timing, double vdd, int level);
+
 // Deck text. Error for a grounded case whose node capacitance is not positive (callers check first and
 // list such points) and for a cell or pin that the netlist does not have.
 std::string write_deck(const DeckContext& context, const config::Net& net, const Case& item);

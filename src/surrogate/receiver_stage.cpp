@@ -381,15 +381,7 @@ std::string write_receiver_ramp_deck(const bench::DeckContext& context, const co
     probes.insert(probes.end(), shared_probes.begin(), shared_probes.end());
 
     std::vector<std::string> pulse_lines;
-    for (int level : pulse_levels) {
-        double held = level ? vdd : 0, away = level ? 0 : vdd;
-        Pwl pulse;
-        pulse.add(0, held);
-        pulse.ramp(timing.receiver_pulse_start, timing.settle_ramp, away);
-        pulse.ramp(timing.receiver_pulse_end, timing.settle_ramp, held);
-        pulse_lines.push_back(std::string("vreceiver_") + (level ? "high" : "low") + " pulse_" +
-                              (level ? "high" : "low") + " 0 pwl(" + pulse.text() + ")");
-    }
+    for (int level : pulse_levels) pulse_lines.push_back(bench::receiver_pulse_source(timing, vdd, level));
     if (pulse_lines.empty()) pulse_lines.push_back("* no receiver pin is pulsed");
 
     bool operating_point = bench::starts_at_operating_point(net);
