@@ -12,9 +12,13 @@ Bench::Bench(const config::Config& config, DeckContext context, spice::Runner& r
 double Bench::quiet_stop() const { return context_.timing.edge_start + context_.timing.quiet_after; }
 
 double Bench::coupled_stop(const Measured& quiet, const Case& item) const {
-    const config::Timing& timing = context_.timing;
+    return bench::coupled_stop(context_.kit.thresholds, context_.timing, quiet, item);
+}
+
+double coupled_stop(const kit::LibertyHeader& thresholds, const config::Timing& timing, const Measured& quiet,
+                    const Case& item) {
     double settle = quiet.far_settled - quiet.victim_input;
-    double ramp = ramp_time(context_.kit.thresholds, Edge::rise, item.slew);
+    double ramp = ramp_time(thresholds, Edge::rise, item.slew);
     return quiet.victim_input + std::max(item.skew, 0.0) + ramp + timing.settle_after_factor * settle + timing.margin;
 }
 

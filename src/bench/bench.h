@@ -47,6 +47,10 @@ private:
     int runs_ = 0;
 };
 
+// Stop of a coupled case: past the later input crossing by the ramp and the quiet run's settling, scaled
+double coupled_stop(const kit::LibertyHeader& thresholds, const config::Timing& timing, const Measured& quiet,
+                    const Case& item);
+
 // Jobs gathered from several records, run together so the pool stays busy, each result stored in the
 // field that asked for it
 class Batch {

@@ -231,11 +231,8 @@ const bench::Measured& CoreModel::quiet_run(Edge edge, Phase phase, double slew,
 }
 
 double CoreModel::coupled_stop(const Case& item) const {
-    const config::Timing& timing = figures_.timing;
     const bench::Measured& quiet = quiet_run(item.edge, item.phase, item.slew, item.ratio);
-    double settle = quiet.far_settled - quiet.victim_input;
-    double ramp = bench::ramp_time(figures_.thresholds, Edge::rise, item.slew);
-    return quiet.victim_input + std::max(item.skew, 0.0) + ramp + timing.settle_after_factor * settle + timing.margin;
+    return bench::coupled_stop(figures_.thresholds, figures_.timing, quiet, item);
 }
 
 Prediction prediction_of(const bench::Measured& measured) {
