@@ -7,9 +7,6 @@
 
 namespace kaptra::bench {
 
-namespace {
-
-// Direct extreme of one arc over its window; every evaluated run is kept in the arc's sweep
 void search_arc(Bench& bench, const EdgeRecord& edge, ArcRecord& arc) {
     const config::Bench& settings = bench.config().bench;
     auto evaluate = [&](const std::vector<double>& skews) {
@@ -30,8 +27,6 @@ void search_arc(Bench& bench, const EdgeRecord& edge, ArcRecord& arc) {
     arc.extreme = search_extreme(arc.window, settings.search_coarse, settings.search_bisection, arc.worst(), evaluate)
                       .extreme;
 }
-
-}  // namespace
 
 int report_run_count(const config::Config& config) {
     const config::Bench& settings = config.bench;

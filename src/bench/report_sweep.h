@@ -24,6 +24,9 @@ struct CornerRecords {
 // of each arc, then grounded runs at the searched factors where the node capacitance stays positive
 CornerRecords run_report(Bench& bench);
 
+// Direct extreme of one arc over its window; every evaluated run is kept in the arc's sweep
+void search_arc(Bench& bench, const EdgeRecord& edge, ArcRecord& arc);
+
 // Runs a step of the report expects, before any grounded run at a factor is dropped as out of reach
 int report_run_count(const config::Config& config);
 
