@@ -145,6 +145,7 @@ void set_windows(const DeckContext& context, EdgeRecord& edge) {
         // so the window starts no earlier than the first skew whose ramps start after it.
         Case item = Case::coupled(edge.edge, phase, edge.slew, edge.ratio, 0, 0);
         double earliest = earliest_skew(context, item, arc.quiet.victim_input);
+        arc.earliest = earliest;
         arc.window_clamped = arc.window.start < earliest;
         if (arc.window_clamped) {
             arc.window_open = arc.window.start;

@@ -16,6 +16,8 @@ struct ArcRecord {
     Measured quiet;                   // aggressors held at the level they start from
     Measured timing;                  // victim held at its start level, aggressors switching at zero skew
     Window window;
+    double earliest = 0;              // first skew whose aggressor ramps start after the settling interval
+    std::optional<Window> searched;   // coarse points of the extreme search, grown points included
     bool window_clamped = false;      // the start moved later to keep aggressor ramps out of the settling interval
     double window_open = 0;           // start before that move
     std::vector<Measured> sweep;      // coupled runs in the order they ran
@@ -23,6 +25,7 @@ struct ArcRecord {
     std::optional<Measured> grounded_at_factor;
 
     bool worst() const { return phase == Phase::anti_phase; }
+    bool grown() const { return searched && (searched->start < window.start || searched->end > window.end); }
     std::vector<Point> delays() const;   // swept points that have a delay
     double extreme_slew() const;         // receiver slew of the swept run at the extreme; Error when none
 };

@@ -24,8 +24,15 @@ void search_arc(Bench& bench, const EdgeRecord& edge, ArcRecord& arc) {
             values.emplace_back(!arc.sweep[i].double_edge, arc.sweep[i].delay);
         return values;
     };
-    arc.extreme = search_extreme(arc.window, settings.search_coarse, settings.search_bisection, arc.worst(), evaluate)
-                      .extreme;
+    SearchResult found;
+    try {
+        found = search_extreme(arc.window, settings.search_coarse, settings.search_bisection, arc.worst(),
+                               Growth{settings.search_growth, arc.earliest}, evaluate);
+    } catch (const Error& error) {
+        throw Error(edge.name(arc.phase) + ": " + error.what());
+    }
+    arc.extreme = found.extreme;
+    arc.searched = found.span;
 }
 
 int report_run_count(const config::Config& config) {

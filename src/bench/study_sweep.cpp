@@ -45,6 +45,15 @@ struct Searched {
     Phase phase = Phase::anti_phase;
     ExtremeSearch search;
     std::deque<Measured> runs;
+
+    void feed(const SkewValues& values) {
+        try {
+            search.feed(values);
+        } catch (const Error& error) {
+            throw Error(edge->name(phase) + " at slew " + text::number(edge->slew * 1e12) + " ps, ratio " +
+                        text::number(edge->ratio) + ": " + error.what());
+        }
+    }
 };
 
 }  // namespace
@@ -158,11 +167,12 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
         for (Phase phase : phases) {
             const ArcRecord& arc = edge.arc(phase);
             searches.push_back(Searched{&edge, phase,
-                                        ExtremeSearch(arc.window, settings.skews, settings.search_bisection, arc.worst()),
+                                        ExtremeSearch(arc.window, settings.skews, settings.search_bisection, arc.worst(),
+                                                      Growth{settings.search_growth, arc.earliest}),
                                         {}});
             SkewValues values;
             for (const auto& run : arc.sweep) values.emplace_back(!run.double_edge, run.delay);
-            searches.back().search.feed(values);
+            searches.back().feed(values);
 
             for (const auto& [low, high] : edge_intervals(arc.sweep))
                 for (double skew : inner_steps(arc.sweep[low].item.skew, arc.sweep[high].item.skew,
@@ -195,7 +205,7 @@ SweepFile run_study_sweep(Bench& bench, const config::Net& net) {
             SkewValues values;
             for (size_t i = first; i < searched->runs.size(); ++i)
                 values.emplace_back(!searched->runs[i].double_edge, searched->runs[i].delay);
-            searched->search.feed(values);
+            searched->feed(values);
         }
     }
 

@@ -431,6 +431,7 @@ void read_bench(const Document& file, Bench& bench) {
     Table search = top.table("search");
     bench.search_coarse = search.integer("coarse", 3);
     bench.search_bisection = search.integer("bisection", 0);
+    bench.search_growth = search.integer("growth", 0);
     search.finish();
 
     read_timing(top.table("timing"), bench.timing);

@@ -98,7 +98,7 @@ struct Bench {
     std::vector<std::string> check_nets;  // the fixed sample that signoff's bench sweeps
     double kit_tables_slew = 0;
     std::vector<double> glitch_skews;
-    int search_coarse = 0, search_bisection = 0;
+    int search_coarse = 0, search_bisection = 0, search_growth = 0;
     Timing timing;
     int workers = 2;
     double segments_limit = 0;

@@ -86,7 +86,7 @@ std::string corner_markdown(const bench::CornerRecords& report, const Source& so
     out << "## Delay arcs\n\n";
     out << "Delays run from the driver input to the receiver pin, in ps. The quiet delays hold the aggressors at the "
            "level they start from in the in-phase and anti-phase cases. The extremes are searched over the skew "
-           "window, and the skew is the aggressor input crossing minus the victim input crossing.\n\n";
+           "window, grown where the best point lay on an end, and the skew is the aggressor input crossing minus the victim input crossing.\n\n";
     out << "| net | edge | quiet in | quiet anti | d_g(0) | d_g(1) | d_g(2) | k=1 off line | best | at skew | worst | at skew |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& arc : rows)
@@ -178,6 +178,23 @@ std::string corner_markdown(const bench::CornerRecords& report, const Source& so
         out << "These skew windows would have placed aggressor ramps inside the settling interval, so their start "
                "was moved later:\n\n";
         for (const auto& line : moved) out << "- " << line << "\n";
+        out << "\n";
+    }
+    std::vector<std::string> grown;
+    for (const auto& edge : report.edges)
+        for (bench::Phase phase : bench::phases) {
+            const bench::ArcRecord& arc = edge.arc(phase);
+            if (arc.grown())
+                grown.push_back(edge.name(phase) + ": from " + ps(arc.window.start) + " to " + ps(arc.window.end) +
+                                " ps, searched from " + ps(arc.searched->start) + " to " + ps(arc.searched->end) +
+                                " ps");
+        }
+    if (grown.empty())
+        out << "No extreme search grew its skew window.\n\n";
+    else {
+        out << "The best point of these searches lay on an end of the skew window, so the search added points "
+               "beyond it until the best lay inside:\n\n";
+        for (const auto& line : grown) out << "- " << line << "\n";
         out << "\n";
     }
     if (report.out_of_reach.empty())

@@ -5,6 +5,7 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <string>
 
 #include "bench/arc.h"
 #include "bench/report_sweep.h"
@@ -18,20 +19,19 @@ using namespace kaptra::testing;
 
 constexpr double ps = 1e-12;
 
-// The in-phase q_asr fall arc at tt, 20 ps and ratio 0.7: the searched best must lie inside the span
-// that the search covered, and a run one coarse spacing before that span must not be faster.
-// Listed miss: the best is 53.4 ps at the window's start (20.2 ps), and a run at -1.1 ps gives 51.4 ps.
-TEST(BenchExtreme, DISABLED_AsrFallInPhaseBestInsideItsSpanAtTT) {
+// The searched best of one in-phase fall arc at 20 ps and ratio 0.7 must lie inside the span that the
+// search covered, and a run one coarse spacing before that span must not be faster.
+void expect_best_inside_span(const std::string& net, const std::string& corner) {
     config::Config config = config::load(source_dir());
     char pattern[] = "/tmp/kaptra-extreme-XXXXXX";
     fs::path folder = mkdtemp(pattern);
-    DeckContext context = coupled_net_context(config, kit::own_context(config, "tt", folder / "kit"));
+    DeckContext context = coupled_net_context(config, kit::own_context(config, corner, folder / "kit"));
     spice::RunnerOptions options = runner_options(config, folder / "runs", folder / "cache");
     options.progress = false;
     spice::Runner runner(options);
     Bench bench(config, context, runner, true);
 
-    std::vector<config::Net> nets{config.net("q_asr")};
+    std::vector<config::Net> nets{config.net(net)};
     std::vector<EdgeRecord> edges = edge_records(bench, nets, 20 * ps, 0.7);
     EdgeRecord& edge = edges[1];
     ASSERT_EQ(edge.edge, Edge::fall);
@@ -42,12 +42,13 @@ TEST(BenchExtreme, DISABLED_AsrFallInPhaseBestInsideItsSpanAtTT) {
     ArcRecord& arc = edge.in_phase;
     search_arc(bench, edge, arc);
     ASSERT_TRUE(arc.extreme);
+    ASSERT_TRUE(arc.searched);
 
-    const Window& span = arc.window;
-    double spacing = (span.end - span.start) / (config.bench.search_coarse - 1);
+    const Window& span = *arc.searched;
+    double spacing = (arc.window.end - arc.window.start) / (config.bench.search_coarse - 1);
     EXPECT_GT(arc.extreme->skew, span.start + 0.5 * spacing)
-        << "best " << arc.extreme->value / ps << " ps at " << arc.extreme->skew / ps << " ps, span from "
-        << span.start / ps << " to " << span.end / ps << " ps";
+        << net << " at " << corner << ": best " << arc.extreme->value / ps << " ps at " << arc.extreme->skew / ps
+        << " ps, searched from " << span.start / ps << " to " << span.end / ps << " ps";
     EXPECT_LT(arc.extreme->skew, span.end - 0.5 * spacing);
 
     Measured before;
@@ -58,11 +59,17 @@ TEST(BenchExtreme, DISABLED_AsrFallInPhaseBestInsideItsSpanAtTT) {
     outside.run(bench);
     ASSERT_FALSE(before.double_edge);
     EXPECT_GE(before.delay, arc.extreme->value)
-        << "a run at " << (span.start - spacing) / ps << " ps gives " << before.delay / ps << " ps against the best "
-        << arc.extreme->value / ps << " ps at " << arc.extreme->skew / ps << " ps";
+        << net << " at " << corner << ": a run at " << (span.start - spacing) / ps << " ps gives "
+        << before.delay / ps << " ps against the best " << arc.extreme->value / ps << " ps at "
+        << arc.extreme->skew / ps << " ps";
 
     std::error_code ignored;
     fs::remove_all(folder, ignored);
 }
+
+// The window's start held the reported best of these two (53.4 ps at 20.2 ps of skew at tt, 71.0 ps at
+// 25.2 ps at ss), while runs before it gave less delay.
+TEST(BenchExtreme, AsrFallInPhaseBestInsideItsSpanAtTT) { expect_best_inside_span("q_asr", "tt"); }
+TEST(BenchExtreme, DffhFallInPhaseBestInsideItsSpanAtSS) { expect_best_inside_span("q_dffh", "ss"); }
 
 }  // namespace

@@ -303,48 +303,135 @@ Evaluate from(const std::function<double(double)>& delay, const std::function<bo
 
 const Window window{-50 * ps, 50 * ps};
 
-TEST(BenchSearch, GreatestAtLeftEdge) {
-    SearchResult found = search_extreme(window, 6, 5, true, from([](double s) { return 30 * ps - 0.1 * s; }));
-    EXPECT_EQ(found.extreme.skew, window.start);
-    EXPECT_NEAR(found.extreme.value, 35 * ps, 1e-18);
-    EXPECT_EQ(found.evaluations, 6 + 2 * 5);
+const Growth growth{4};
+
+TEST(BenchSearch, GreatestBeforeTheWindowGrowsItLeft) {
+    // coarse points 20 ps apart; the first wins, so -70 and -90 ps are added and -70 ps wins inside
+    double peak = -62 * ps;
+    SearchResult found =
+        search_extreme(window, 6, 5, true, growth, from([&](double s) { return 30 * ps - 0.5 * std::fabs(s - peak); }));
+    EXPECT_NEAR(found.extreme.skew, peak, 1.25 * ps);
+    EXPECT_GT(found.extreme.value, 30 * ps - 0.7 * ps);
+    EXPECT_NEAR(found.span.start, -90 * ps, 1e-18);
+    EXPECT_NEAR(found.span.end, window.end, 1e-18);
+    EXPECT_EQ(found.evaluations, 6 + 2 + 2 * 5);
 }
 
-TEST(BenchSearch, GreatestAtRightEdge) {
-    SearchResult found = search_extreme(window, 6, 5, true, from([](double s) { return 30 * ps + 0.1 * s; }));
-    EXPECT_EQ(found.extreme.skew, window.end);
-    EXPECT_NEAR(found.extreme.value, 35 * ps, 1e-18);
+TEST(BenchSearch, GreatestAfterTheWindowGrowsItRight) {
+    double peak = 75 * ps;
+    SearchResult found =
+        search_extreme(window, 6, 5, true, growth, from([&](double s) { return 30 * ps - 0.5 * std::fabs(s - peak); }));
+    EXPECT_NEAR(found.extreme.skew, peak, 1.25 * ps);
+    EXPECT_NEAR(found.span.start, window.start, 1e-18);
+    EXPECT_NEAR(found.span.end, 90 * ps, 1e-18);
 }
 
 TEST(BenchSearch, GreatestInMiddle) {
     double peak = 7 * ps;
     SearchResult found =
-        search_extreme(window, 6, 5, true, from([&](double s) { return 30 * ps - 0.5 * std::fabs(s - peak); }));
+        search_extreme(window, 6, 5, true, growth, from([&](double s) { return 30 * ps - 0.5 * std::fabs(s - peak); }));
     // coarse spacing 20 ps, five bisection steps shrink the bracket to 40/32 ps
     EXPECT_NEAR(found.extreme.skew, peak, 1.25 * ps);
     EXPECT_GT(found.extreme.value, 30 * ps - 0.7 * ps);
     EXPECT_LE(found.extreme.value, 30 * ps);
+    EXPECT_EQ(found.span.start, window.start);
+    EXPECT_EQ(found.span.end, window.end);
+    EXPECT_EQ(found.evaluations, 6 + 2 * 5);
 }
 
-TEST(BenchSearch, LeastAtLeftEdge) {
-    SearchResult found = search_extreme(window, 6, 5, false, from([](double s) { return 30 * ps + 0.1 * s; }));
-    EXPECT_EQ(found.extreme.skew, window.start);
-    EXPECT_NEAR(found.extreme.value, 25 * ps, 1e-18);
+TEST(BenchSearch, LeastBeforeTheWindowGrowsItLeft) {
+    double dip = -85 * ps;
+    SearchResult found =
+        search_extreme(window, 6, 5, false, growth, from([&](double s) { return 20 * ps + 0.5 * std::fabs(s - dip); }));
+    EXPECT_NEAR(found.extreme.skew, dip, 1.25 * ps);
+    EXPECT_LT(found.extreme.value, 20 * ps + 0.7 * ps);
+    // -70 and -90 ps in the first round, -90 ps wins, so -110 and -130 ps in the second
+    EXPECT_NEAR(found.span.start, -130 * ps, 1e-18);
+    EXPECT_EQ(found.evaluations, 6 + 2 * 2 + 2 * 5);
 }
 
-TEST(BenchSearch, LeastAtRightEdge) {
-    SearchResult found = search_extreme(window, 6, 5, false, from([](double s) { return 30 * ps - 0.1 * s; }));
-    EXPECT_EQ(found.extreme.skew, window.end);
-    EXPECT_NEAR(found.extreme.value, 25 * ps, 1e-18);
+TEST(BenchSearch, LeastAfterTheWindowGrowsItRight) {
+    double dip = 64 * ps;
+    SearchResult found =
+        search_extreme(window, 6, 5, false, growth, from([&](double s) { return 20 * ps + 0.5 * std::fabs(s - dip); }));
+    EXPECT_NEAR(found.extreme.skew, dip, 1.25 * ps);
+    EXPECT_NEAR(found.span.end, 90 * ps, 1e-18);
 }
 
 TEST(BenchSearch, LeastInMiddle) {
     double dip = -13 * ps;
     SearchResult found =
-        search_extreme(window, 6, 5, false, from([&](double s) { return 20 * ps + 0.5 * std::fabs(s - dip); }));
+        search_extreme(window, 6, 5, false, growth, from([&](double s) { return 20 * ps + 0.5 * std::fabs(s - dip); }));
     EXPECT_NEAR(found.extreme.skew, dip, 1.25 * ps);
     EXPECT_LT(found.extreme.value, 20 * ps + 0.7 * ps);
     EXPECT_GE(found.extreme.value, 20 * ps);
+}
+
+TEST(BenchSearch, BestStillOnAnEndAfterTheLastRoundIsError) {
+    // four rounds reach -210 and 210 ps; a slope that never turns keeps the best on the end
+    std::string message =
+        error_of([] { search_extreme(window, 6, 5, true, growth, from([](double s) { return 30 * ps - 0.1 * s; })); });
+    EXPECT_TRUE(contains(message, "still the first after 4 growth rounds, from -210 to 50 ps")) << message;
+    message =
+        error_of([] { search_extreme(window, 6, 5, false, growth, from([](double s) { return 30 * ps - 0.1 * s; })); });
+    EXPECT_TRUE(contains(message, "still the last after 4 growth rounds, from -50 to 210 ps")) << message;
+}
+
+TEST(BenchSearch, PeakReachedInTheLastRoundOnly) {
+    // the best lands inside in round 4 (190 ps, beside 170 and 210 ps); three rounds are one too few
+    auto delay = from([](double s) { return 30 * ps - 0.5 * std::fabs(s - 188 * ps); });
+    SearchResult found = search_extreme(window, 6, 5, true, growth, delay);
+    EXPECT_NEAR(found.extreme.skew, 188 * ps, 1.25 * ps);
+    EXPECT_NEAR(found.span.end, 210 * ps, 1e-18);
+    std::string message = error_of([&] { search_extreme(window, 6, 5, true, Growth{3}, delay); });
+    EXPECT_TRUE(contains(message, "still the last after 3 growth rounds")) << message;
+}
+
+TEST(BenchSearch, GrowthStopsAtTheEarliestSkew) {
+    // the least lies 3 ps after the earliest skew; -70 ps is moved to -60 ps and -90 ps is dropped
+    std::vector<std::vector<double>> asked;
+    auto delay = from([](double s) { return 20 * ps + 0.5 * std::fabs(s + 57 * ps); });
+    Evaluate recorded = [&](const std::vector<double>& skews) {
+        asked.push_back(skews);
+        return delay(skews);
+    };
+    SearchResult found = search_extreme(window, 6, 5, false, Growth{4, -60 * ps}, recorded);
+    ASSERT_GE(asked.size(), 2u);
+    ASSERT_EQ(asked[1].size(), 1u);
+    EXPECT_NEAR(asked[1][0], -60 * ps, 1e-18);
+    EXPECT_NEAR(found.extreme.skew, -57 * ps, 1.25 * ps);
+    EXPECT_NEAR(found.span.start, -60 * ps, 1e-18);
+}
+
+TEST(BenchSearch, BestAtTheEarliestSkewIsError) {
+    std::string message = error_of([] {
+        search_extreme(window, 6, 5, false, Growth{4, -60 * ps}, from([](double s) { return 30 * ps + 0.1 * s; }));
+    });
+    EXPECT_TRUE(contains(message, "lies at the earliest skew -60 ps")) << message;
+    EXPECT_TRUE(contains(message, "timing.edge_start_ps must move later")) << message;
+
+    // the same slope the other way has its best on the last point, which the earliest skew does not stop
+    message = error_of([] {
+        search_extreme(window, 6, 5, true, Growth{4, -60 * ps}, from([](double s) { return 30 * ps + 0.1 * s; }));
+    });
+    EXPECT_TRUE(contains(message, "still the last after 4 growth rounds")) << message;
+}
+
+TEST(BenchSearch, WindowBeforeTheEarliestSkewIsError) {
+    std::string message = error_of([] {
+        search_extreme(window, 6, 5, true, Growth{4, -40 * ps}, from([](double) { return 30 * ps; }));
+    });
+    EXPECT_TRUE(contains(message, "before the earliest skew -40 ps")) << message;
+}
+
+TEST(BenchSearch, GrownPointWithoutDelayBoundsTheBest) {
+    // delays rise toward a double-edge region from -80 to -65 ps and are small beyond it
+    auto valid = [](double s) { return s > -65 * ps || s < -80 * ps; };
+    auto delay = [](double s) { return s > -65 * ps ? 30 * ps - 0.1 * s : 20 * ps; };
+    SearchResult found = search_extreme(window, 6, 5, true, growth, from(delay, valid));
+    EXPECT_GT(found.extreme.skew, -65 * ps);
+    EXPECT_LT(found.extreme.skew, -63 * ps);
+    EXPECT_NEAR(found.span.start, -90 * ps, 1e-18);
 }
 
 TEST(BenchSearch, DoubleEdgeCoarsePointsSkipped) {
@@ -356,7 +443,7 @@ TEST(BenchSearch, DoubleEdgeCoarsePointsSkipped) {
         for (double skew : skews) values.emplace_back(valid(skew), valid(skew) ? delay(skew) : 1.0);
         return values;
     };
-    SearchResult found = search_extreme(window, 6, 5, true, evaluate);
+    SearchResult found = search_extreme(window, 6, 5, true, growth, evaluate);
     EXPECT_GT(found.extreme.skew, -45 * ps);
     EXPECT_LT(found.extreme.value, 1e-9);
     EXPECT_NEAR(found.extreme.value, delay(found.extreme.skew), 1e-18);
@@ -366,7 +453,7 @@ TEST(BenchSearch, DoubleEdgeCoarsePointsSkipped) {
         for (double skew : skews) values.emplace_back(valid(skew), valid(skew) ? 30 * ps + 0.1 * skew : -1.0);
         return values;
     };
-    found = search_extreme(window, 6, 5, false, low_garbage);
+    found = search_extreme(window, 6, 5, false, growth, low_garbage);
     EXPECT_GT(found.extreme.skew, -45 * ps);
     EXPECT_GT(found.extreme.value, 0);
 }
@@ -385,23 +472,22 @@ TEST(BenchSearch, DoubleEdgeBisectionPointsSkipped) {
             values.emplace_back(on_grid(skew), on_grid(skew) ? 30 * ps - 0.5 * std::fabs(skew - 10 * ps) : 1.0);
         return values;
     };
-    SearchResult found = search_extreme(window, 6, 5, true, evaluate);
+    SearchResult found = search_extreme(window, 6, 5, true, growth, evaluate);
     EXPECT_NEAR(found.extreme.skew, 10 * ps, 1e-18);
     EXPECT_NEAR(found.extreme.value, 30 * ps, 1e-18);
 }
 
 TEST(BenchSearch, CoarseCountAtLimit) {
-    SearchResult found = search_extreme(window, 2, 3, true, from([](double s) { return 30 * ps + 0.1 * s; }));
-    EXPECT_EQ(found.extreme.skew, window.end);
-    EXPECT_NEAR(found.extreme.value, 35 * ps, 1e-18);
-    EXPECT_EQ(found.evaluations, 2 + 2 * 3);
-
-    found = search_extreme(window, 2, 3, false, from([](double s) { return 30 * ps + 0.1 * s; }));
-    EXPECT_EQ(found.extreme.skew, window.start);
+    // two coarse points 100 ps apart always put the best on an end, so the first round grows
+    SearchResult found = search_extreme(window, 2, 3, true, growth,
+                                        from([](double s) { return 30 * ps - 0.1 * std::fabs(s - 120 * ps); }));
+    EXPECT_NEAR(found.span.end, 250 * ps, 1e-18);
+    EXPECT_EQ(found.evaluations, 2 + 2 + 2 * 3);
+    EXPECT_NEAR(found.extreme.skew, 120 * ps, 100 * ps / 8 + 1e-18);
 
     for (int coarse : {1, 0}) {
         std::string message =
-            error_of([&] { search_extreme(window, coarse, 3, true, from([](double) { return 30 * ps; })); });
+            error_of([&] { search_extreme(window, coarse, 3, true, growth, from([](double) { return 30 * ps; })); });
         EXPECT_TRUE(contains(message, "at least two points")) << "coarse " << coarse << ": " << message;
     }
 }
@@ -434,7 +520,7 @@ SearchResult search_both_better(const BothBetter& setup, std::vector<std::vector
     for (double value : {1.0, 2.0, 3.0, 4.0, 3.0, 2.0}) coarse.push_back(sign * value * ps);
     std::vector<std::pair<double, double>> pairs{{sign * setup.left * ps, sign * setup.right * ps},
                                                  {sign * 1.0 * ps, sign * 1.0 * ps}};
-    return search_extreme(window, 6, 2, setup.greatest_wanted, scripted(coarse, pairs, asked));
+    return search_extreme(window, 6, 2, setup.greatest_wanted, growth, scripted(coarse, pairs, asked));
 }
 
 TEST(BenchSearch, BothSidesBetterLeftBetterWins) {
@@ -469,7 +555,7 @@ TEST(BenchSearch, WrongValueCountIsError) {
     Evaluate short_coarse = [](const std::vector<double>&) {
         return std::vector<std::pair<bool, double>>{{true, 30 * ps}};
     };
-    std::string message = error_of([&] { search_extreme(window, 6, 5, true, short_coarse); });
+    std::string message = error_of([&] { search_extreme(window, 6, 5, true, growth, short_coarse); });
     EXPECT_TRUE(contains(message, "extreme search")) << message;
     EXPECT_TRUE(contains(message, "1 values for 6 skews")) << message;
 
@@ -477,17 +563,17 @@ TEST(BenchSearch, WrongValueCountIsError) {
         std::vector<std::pair<bool, double>> values(skews.size() == 2 ? 1 : skews.size(), {true, 30 * ps});
         return values;
     };
-    message = error_of([&] { search_extreme(window, 6, 5, true, short_pair); });
+    message = error_of([&] { search_extreme(window, 6, 5, true, growth, short_pair); });
     EXPECT_TRUE(contains(message, "1 values for 2 skews")) << message;
 }
 
 TEST(BenchSearch, NoValidCoarsePointIsError) {
     std::string message = error_of([] {
-        search_extreme(window, 6, 5, true, from([](double) { return 30 * ps; }, [](double) { return false; }));
+        search_extreme(window, 6, 5, true, growth, from([](double) { return 30 * ps; }, [](double) { return false; }));
     });
     EXPECT_TRUE(contains(message, "no skew")) << message;
     message = error_of([] {
-        search_extreme(window, 6, 5, false, from([](double) { return 30 * ps; }, [](double) { return false; }));
+        search_extreme(window, 6, 5, false, growth, from([](double) { return 30 * ps; }, [](double) { return false; }));
     });
     EXPECT_TRUE(contains(message, "no skew")) << message;
 }

@@ -154,10 +154,11 @@ SkewValues values_at(const std::vector<double>& skews, double (*delay)(double)) 
 
 double peak_at_7(double skew) { return 30 * ps - 0.5 * std::fabs(skew - 7 * ps); }
 double dip_at_minus_13(double skew) { return 20 * ps + 0.5 * std::fabs(skew + 13 * ps); }
+double peak_at_minus_62(double skew) { return 30 * ps - 0.5 * std::fabs(skew + 62 * ps); }
 
 // Fed one round at a time, counting the rounds and the skews asked in each
 SearchResult by_rounds(bool greatest_wanted, double (*delay)(double), std::vector<size_t>& asked) {
-    ExtremeSearch search(window, 6, 5, greatest_wanted);
+    ExtremeSearch search(window, 6, 5, greatest_wanted, Growth{4});
     while (!search.done()) {
         asked.push_back(search.next().size());
         search.feed(values_at(search.next(), delay));
@@ -172,7 +173,7 @@ TEST(BenchStudySweepSearch, RoundsMatchTheWholeSearch) {
         double (*delay)(double) = greatest_wanted ? peak_at_7 : dip_at_minus_13;
         std::vector<size_t> asked;
         SearchResult rounds = by_rounds(greatest_wanted, delay, asked);
-        SearchResult whole = search_extreme(window, 6, 5, greatest_wanted,
+        SearchResult whole = search_extreme(window, 6, 5, greatest_wanted, Growth{4},
                                             [&](const std::vector<double>& skews) { return values_at(skews, delay); });
         EXPECT_EQ(rounds.extreme.skew, whole.extreme.skew) << greatest_wanted;
         EXPECT_EQ(rounds.extreme.value, whole.extreme.value) << greatest_wanted;
@@ -183,14 +184,22 @@ TEST(BenchStudySweepSearch, RoundsMatchTheWholeSearch) {
     }
 }
 
+TEST(BenchStudySweepSearch, GrowthRoundComesBeforeTheSteps) {
+    std::vector<size_t> asked;
+    SearchResult rounds = by_rounds(true, peak_at_minus_62, asked);
+    EXPECT_EQ(asked, (std::vector<size_t>{6, 2, 2, 2, 2, 2, 2}));
+    EXPECT_EQ(rounds.evaluations, 6 + 2 + 2 * 5);
+    EXPECT_NEAR(rounds.extreme.skew, -62 * ps, 1.25 * ps);
+}
+
 TEST(BenchStudySweepSearch, CoarseRoundIsTheSpread) {
-    ExtremeSearch search(window, 9, 5, true);
+    ExtremeSearch search(window, 9, 5, true, Growth{4});
     EXPECT_FALSE(search.done());
     EXPECT_EQ(search.next(), spread(window.start, window.end, 9));
 }
 
 TEST(BenchStudySweepSearch, WrongValueCountNamesBothCounts) {
-    ExtremeSearch search(window, 6, 5, true);
+    ExtremeSearch search(window, 6, 5, true, Growth{4});
     SkewValues five(5, {true, 30 * ps});
     std::string message = error_of([&] { search.feed(five); });
     EXPECT_TRUE(contains(message, "the runs gave 5 values for 6 skews")) << message;
@@ -202,7 +211,7 @@ TEST(BenchStudySweepSearch, WrongValueCountNamesBothCounts) {
 }
 
 TEST(BenchStudySweepSearch, ResultOnlyAfterTheLastRound) {
-    ExtremeSearch search(window, 6, 5, true);
+    ExtremeSearch search(window, 6, 5, true, Growth{4});
     std::string message = error_of([&] { search.result(); });
     EXPECT_TRUE(contains(message, "asked for its result before round 5 ended")) << message;
 
@@ -218,7 +227,7 @@ TEST(BenchStudySweepSearch, ResultOnlyAfterTheLastRound) {
 }
 
 TEST(BenchStudySweepSearch, FeedAfterTheLastRoundFails) {
-    ExtremeSearch search(window, 6, 0, false);
+    ExtremeSearch search(window, 6, 0, false, Growth{4});
     search.feed(values_at(search.next(), dip_at_minus_13));
     ASSERT_TRUE(search.done());
     std::string message = error_of([&] { search.feed({}); });

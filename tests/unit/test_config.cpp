@@ -97,6 +97,7 @@ skews_ps = [-20, 0, 20]
 
 [search]
 coarse = 4
+growth = 2
 bisection = 3
 
 [sweep]
@@ -348,6 +349,7 @@ TEST(Config, ReadsBenchInSeconds) {
     EXPECT_EQ(bench.glitch_skews, (std::vector<double>{-20 * ps, 0, 20 * ps}));
     EXPECT_EQ(bench.search_coarse, 4);
     EXPECT_EQ(bench.search_bisection, 3);
+    EXPECT_EQ(bench.search_growth, 2);
 
     const Timing& timing = bench.timing;
     EXPECT_DOUBLE_EQ(timing.settle_ramp, 10 * ps);
@@ -810,6 +812,7 @@ TEST(Config, CountLimits) {
         {"bench.toml", "coarse = 4", "coarse = 3", "coarse = 2", "coarse = ", "2", "search.coarse must be at least 3"},
         {"bench.toml", "bisection = 3", "bisection = 0", "bisection = -1", "bisection = ", "-1",
          "search.bisection must be at least 0"},
+        {"bench.toml", "growth = 2", "growth = 0", "growth = -1", "growth = ", "-1", "search.growth must be at least 0"},
         {"bench.toml", "skews = 5", "skews = 2", "skews = 1", "skews = ", "1", "axes.skews must be at least 2"},
         {"bench.toml", "skews = 7", "skews = 2", "skews = 1", "skews = ", "1", "check.skews must be at least 2"},
         {"nets.toml", "count = 3", "count = 1", "count = 0", "count = ", "0", "net[0].receiver[0].count must be at least 1"},

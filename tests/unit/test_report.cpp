@@ -118,6 +118,7 @@ std::vector<EdgeRecord> made_up_edges() {
                            swept(Edge::rise, Phase::in_phase, -5 * ps, 17 * ps, 12.5 * ps),
                            swept(Edge::rise, Phase::in_phase, 40 * ps, 23.5 * ps, 14 * ps)};
     rise.in_phase.extreme = Point{-5 * ps, 17 * ps};
+    rise.in_phase.searched = Window{-30 * ps, 40 * ps};
     rise.in_phase.grounded_at_factor = grounded(Edge::rise, -0.6, 17.2 * ps);
     rise.anti_phase.quiet = quiet(Edge::rise, Phase::anti_phase, 26 * ps, 14 * ps);
     rise.anti_phase.timing = timing_run(Edge::rise, Phase::anti_phase, -0.2 * ps);
@@ -140,6 +141,7 @@ std::vector<EdgeRecord> made_up_edges() {
                            swept(Edge::fall, Phase::in_phase, -10 * ps, 12 * ps, 9 * ps),
                            swept(Edge::fall, Phase::in_phase, 30 * ps, 29.5 * ps, 12 * ps)};
     fall.in_phase.extreme = Point{-10 * ps, 12 * ps};
+    fall.in_phase.searched = Window{-61 * ps, 30 * ps};
     fall.anti_phase.quiet = quiet(Edge::fall, Phase::anti_phase, 23 * ps, 11 * ps);
     fall.anti_phase.timing = timing_run(Edge::fall, Phase::anti_phase, 0);
     fall.anti_phase.window = Window{-20 * ps, 50 * ps};
