@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The design was read four times for faults, once before any code was written, once as a set of five
+The design was read five times for faults, once before any code was written, once as a set of five
 cases on the surrogate and the paths, once after the surrogate, validation, SPEF and budget
-sections had changed, and once after the surrogate's core became a current-source model of the
-drivers and receiver first stages. Each finding below has its failing case, how serious it is, the fix in the
+sections had changed, once after the surrogate's core became a current-source model of the
+drivers and receiver first stages, and once after the extreme search began to grow its window. Each finding below has its failing case, how serious it is, the fix in the
 design, and the test, run or pending row that covers it. Test names are GoogleTest names run by
 ``ctest``. The reports ``doc/results/tt.md``, ``ss.md`` and ``ff.md`` are made by ``make reports``
 and name the commit that made them.
@@ -75,10 +75,11 @@ First reading
      - The extremes lie between grid points, and the edge moves out of a window fixed for all
        corners.
      - high
-     - The window is set per corner, slew and ratio from quiet timing, and the extremes are searched
-       with 6 coarse skews and 5 bisection steps.
-     - ``BenchSearch.*`` and ``BenchFiguresWindow.*``, with the windows and extremes of each corner
-       in the reports. The path reference is not built (``unbuilt:spef_paths``).
+     - The window is set per corner, slew and ratio from quiet timing. The extremes are searched
+       from 6 coarse skews, grown by two points a round while the best is on an end (at most 4
+       rounds), then 5 bisection steps.
+     - ``BenchSearch.*``, ``BenchFiguresWindow.*`` and ``BenchExtreme.*``, with the windows, the
+       grown windows and the extremes of each corner in the reports. The path reference is not built (``unbuilt:spef_paths``).
    * - L3
      - A left-out arc lets the accuracy figures pass over the rest.
      - medium
@@ -307,3 +308,59 @@ issue that builds each fix or the pending row that holds it open.
        an item of its own.
      - Issue 17 measures the characterisation in bench-run units, and issue 19 recomputes the sum
        before the fit enters CI. Not built (``unbuilt:surrogate``).
+
+Fifth reading: the grown skew window
+------------------------------------
+
+The in-phase best of the flop and latch data nets could lie before the window, so the search grows
+it (row W0). One reader took the plan with that change, the bench reports and the configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W0
+     - q_asr fall in phase at tt was reported as 53.4 ps at the window's start, against 44.6 ps at
+       5 ps of skew.
+     - high
+     - The search grows the window while its best point lies on an end.
+     - ``BenchExtreme.AsrFallInPhaseBestInsideItsSpanAtTT`` and
+       ``BenchExtreme.DffhFallInPhaseBestInsideItsSpanAtSS``.
+   * - W1
+     - The study's grid, the validation and test points and the model stay on the window, so the
+       grown part, where the best of q_asr fall at tt now lies, is never judged by the gate.
+     - high
+     - The surrogate's grid and test points cover each arc's searched span, with a test point in
+       the grown part of every grown arc, and the model file keeps the span.
+     - Not built (``unbuilt:surrogate``, ``case:searched_span``).
+   * - W2
+     - The writers look for a double-edge region inside the window only, so a region in the grown
+       part would pass.
+     - medium
+     - The writers' double-edge test covers the searched span.
+     - Not built (``unbuilt:spef_paths``, ``case:searched_span``).
+   * - W3
+     - A least a few ps after the earliest skew that the settling interval allows can leave the
+       best coarse point on that skew, and a clamped growth point can repeat it.
+     - medium
+     - A best point on the earliest skew is bisected like any other, repeated skews are dropped,
+       and only a result on that skew is an error.
+     - ``BenchSearch.GrowthStopsAtTheEarliestSkew`` and
+       ``BenchSearch.BestAtTheEarliestSkewIsError``.
+   * - W4
+     - A searched extreme can now cost 6 + 8 + 10 = 24 runs against the 16 that the plan's signoff
+       budget counts per delay arc, and the q_dffh best factors quoted in the method move.
+     - low
+     - The surrogate gate's and the path reference's budgets count up to 24 runs per searched
+       extreme. The method quotes the factors of the reports made with the grown search.
+     - ``case:searched_span`` for the budgets, ``doc/method.rst`` for the factors.
+   * - W5
+     - The kit test covered tt only, while the largest misses were at ss.
+     - low
+     - A second kit test runs q_dffh fall in phase at ss.
+     - ``BenchExtreme.DffhFallInPhaseBestInsideItsSpanAtSS``.

@@ -211,8 +211,17 @@ aggressor line's midpoint transition relative to its own input crossing. The win
 aggressor transition ends before the victim's starts, and ends where it starts after the victim has
 settled.
 
-The extremes are searched over the window with six coarse skews, then five bisection steps of two
-runs each, about 1 ps at the end. A double-edge point is never a candidate.
+The extremes are searched from six coarse skews spread over the window. The window is only where the
+search starts. On the flop and latch data nets an in-phase aggressor that switches before the window
+leaves a glitch toward the final level that has not decayed when the victim starts, so the least
+delay can lie before the window's start. While the best coarse point is the first or the last, the
+search adds two more points beyond it at the coarse spacing, for at most four rounds
+(``search.growth``), and never places aggressor ramps inside the settling interval. Five bisection
+steps of two runs each then close in on the best point between its neighbours, about 1 ps at the
+end. A best point that is still on an end after the last round, or that lies at the earliest skew
+the settling interval allows, stops the step with an error naming the arc. A double-edge point is
+never a candidate. The reports list every window that the search grew. The signoff sweep and the
+study's grid stay on the window itself.
 
 Records
 -------
@@ -328,6 +337,10 @@ are not built yet. These rules for them came out of the design readings, and eac
 * The SPEF carries the larger worst and the smaller best factor over a net's edges, and each edge's
   delays go through SDF as min and max triples.
 * The design that CI times uses only the sampled nets, configured as in the sample.
+* The surrogate's grid, validation and test points and model file cover each arc's searched span,
+  with a test point in the grown part of every grown arc, and the writers look for a double-edge
+  region over that span. A searched extreme is budgeted at up to 24 runs (6 coarse, 8 grown and 10
+  bisection).
 
 Surrogate study
 ---------------
