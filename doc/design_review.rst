@@ -54,7 +54,7 @@ First reading
        written, and a point where it is not positive is listed instead of simulated.
      - ``BenchFiguresGrounded.ZeroAtRatioPointEightAndKMinusQuarter`` and
        ``BenchDeck.GroundedAtZeroNodeCapacitanceRefused``. The tt report lists q_dffh rise and fall
-       in phase, with factors of -0.80 and -0.94 at ratio 0.7.
+       in phase, with factors of -0.82 and -1.16 at ratio 0.7.
    * - O5
      - With INVx1 and 500 um wires equation 10 reads about 41% high.
      - medium
@@ -166,7 +166,7 @@ Each case was taken to the shortest run that shows it where the part exists.
    * - 5
      - A strongly coupled net stops the best SPEF, so the design gets no min paths.
      - not built, listed
-     - The premise holds. The tt report has best factors of -0.80 and -0.94 for q_dffh at ratio 0.7,
+     - The premise holds. The tt report has best factors of -0.82 and -1.16 for q_dffh at ratio 0.7,
        where ``1 - 0.7 (1 - k)`` is negative, and no grounded run was made there. The paths part
        must still give min analysis for such a net (``case:negative_best_factor``).
 
@@ -326,7 +326,7 @@ it (row W0). One reader took the plan with that change, the bench reports and th
      - covered by
    * - W0
      - q_asr fall in phase at tt was reported as 53.4 ps at the window's start, against 44.6 ps at
-       5 ps of skew.
+       4.9 ps of skew.
      - high
      - The search grows the window while its best point lies on an end.
      - ``BenchExtreme.AsrFallInPhaseBestInsideItsSpanAtTT`` and

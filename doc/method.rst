@@ -333,7 +333,7 @@ are not built yet. These rules for them came out of the design readings, and eac
   sides of the edge, and each pair has its own simulated quiet reference, counted in the budget.
 * A net whose best factor makes the grounded capacitance negative is written at ``k = 0`` in the best
   SPEF and gets its min delays from the SDF, which is built with the SPEF. The q_dffh in-phase arcs
-  are such nets at every corner (``k`` between -0.71 and -0.94 at ratio 0.7).
+  are such nets at every corner (``k`` from -0.71, ff rise, to -1.39, ss fall, at ratio 0.7).
 * The SPEF carries the larger worst and the smaller best factor over a net's edges, and each edge's
   delays go through SDF as min and max triples.
 * The design that CI times uses only the sampled nets, configured as in the sample.

@@ -21,7 +21,7 @@ These are the times of the last runs:
 | `make test` | 653 s | ctest, the kit-table comparison and signoff in the last CI run (commit 346bc3f, a fresh clone with an empty HOME on a shared 8-core machine) |
 | `.ci/run` | about 16.5 min | the whole of the same CI run |
 
-`make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made by earlier runs. The committed reports were made on 6 workers (`--workers 6`), and their times are not those of `make bench`. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
+`make bench` writes everything under `build/`: the prepared cells in `build/kit/`, one run folder per worker in `build/runs/wN/`, the cache in `build/cache/`, and each corner's report and CSV in `build/results/CORNER/`. The committed reports in `doc/results/` are rewritten only on purpose, by `make reports` (`kaptra bench --report doc/results`), and each says which commit made it, on how many workers, how many ngspice runs it simulated and how many results it took from cache entries made by earlier runs. Their times depend on the worker count and on the cache, so they are not those of `make bench`. `make segments` rewrites the record of the segment counts, `doc/results/segments.md`.
 
 The surrogate study runs outside CI. `make sweep` simulates the full direct grid of the nets and corners in `config/bench.toml` (`[sweep]`, about 1,200 runs per net and corner) into `build/sweep/`, `make study` characterises the driver basis's core (current-source driver tables and receiver first stages, solved on the lines), fits the two regressions within their budget of `config/surrogate.toml`, scores all three and rewrites `doc/surrogate/` and the score tables of `doc/surrogate.rst`. The six other nets are swept at two pairs each at tt (`kaptra sweep --net NAME --corner tt`, `[sweep.reduced]`) and scored with them, and `make benchmark` prints the time of one model evaluation against one ngspice run. The sweep is never committed.
 
