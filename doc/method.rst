@@ -228,8 +228,9 @@ Records
 
 The steps hand each other records with named fields. An arc record (``ArcRecord``) holds one phase
 of a victim edge: its quiet reference, its timing run, its window, every coupled run of its sweep or
-search, its extreme and the grounded run at its factor. An edge record holds both arcs of an edge
-with the grounded references that they share, and gives the sensitivity, the factors and ``dCc/Cc``.
+search, the span that its search covered, its extreme and the grounded run at its factor. An edge
+record holds both arcs of an edge with the grounded references that they share, and gives the
+sensitivity, the factors and ``dCc/Cc``.
 A glitch record holds one held level's sweep. Jobs from many records go to the pool together, and
 each result lands in the field that asked for it. The report, the signoff sweep and the surrogate
 read the same records.
