@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "error.h"
+#include "text.h"
 
 namespace kaptra::bench {
 
@@ -13,11 +14,7 @@ namespace {
 // Skews closer than this are one point
 constexpr double same_skew = 1e-15;
 
-std::string ps(double seconds) {
-    std::ostringstream text;
-    text << seconds * 1e12;
-    return text.str();
-}
+std::string ps(double seconds) { return text::number(seconds * 1e12); }
 
 }  // namespace
 
