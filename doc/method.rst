@@ -179,8 +179,11 @@ the receiver the bench records the first and the last crossing of the input thre
 direction of the edge, and their count. Anti-phase cases and their quiet reference take the last
 crossing, and in-phase cases and theirs the first. On a clock or reset pin a second crossing is a
 double edge. Such a point is written as a functional failure with its arc, slew, ratio and skew, and
-gets no delay. A signal that never crosses, an input that does not cross exactly once, or a receiver
-that has not settled at the end of the run stops the step with an error naming the case.
+gets no delay. The reports list only the double-edge points that the search ran. At tt the fall
+anti-phase arcs of clk_icg, clk_icg_mixed and rst_asr also cross twice just past their worst skew,
+where the search ran no point. A signal that never crosses, an input that does not cross exactly
+once, or a receiver that has not settled at the end of the run stops the step with an error naming
+the case.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +324,8 @@ are not built yet. These rules for them came out of the design readings, and eac
 
 * The model holds the double-edge region of every clock and reset arc and returns a failure inside
   it. Signoff checks the region's boundary against ngspice, and the SPEF writer stops on a net that
-  can enter it. The rise anti-phase arcs of clk_icg, clk_icg_mixed and rst_asr have such a region at
-  every corner (``doc/results``).
+  can enter it. The anti-phase arcs of clk_icg, clk_icg_mixed and rst_asr have such a region, the rise
+  arcs at every corner and the fall arcs at least at tt and ff.
 * ``sf_equivalence`` runs the grounded deck with the factor that the model file returns for every
   written arc, and compares it with the searched extreme. Only an arc that is not written uses the
   factor from its direct runs. Where a factor cannot be grounded, the model's extreme delay is

@@ -157,8 +157,9 @@ std::string corner_markdown(const bench::CornerRecords& report, const Source& so
     if (report.failures.empty())
         out << "No searched point had a double edge on a clock or reset pin.\n";
     else {
-        out << "These points crossed the receiver threshold more than once on a clock or reset pin. They are "
-               "failures and have no delay.\n\n| net | pin | arc | slew (ps) | ratio | skew (ps) | crossings |\n"
+        out << "These points of the search crossed the receiver threshold more than once on a clock or reset pin. "
+               "They are failures and have no delay. An arc's double-edge region can be wider than its points here, "
+               "and an arc with no point here can still have one.\n\n| net | pin | arc | slew (ps) | ratio | skew (ps) | crossings |\n"
                "|---|---|---|---|---|---|---|\n";
         for (const auto& failure : report.failures)
             out << "| " << failure.net << " | " << failure.pin << " | " << failure.arc << " | " << ps(failure.slew)
